@@ -1,0 +1,74 @@
+# Trisco build, benches and tests
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CORNER ?= typ
+
+CELLS := dco_core dco_bank_coarse dco_bank_acq dco_bank_fine bias cml2cmos tspc_div2 div8 \
+         tdc sampler dac4 ref_buf cml_buf out_drv
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RUN := build/run/make
+
+.PHONY: all deps netlists test pytest signoff loop cycles settle timed pushing ref-path out-path \
+        bias-bench dac-bench clean
+all: netlists cosim
+
+# Python packages the benches import
+deps:
+	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet -r requirements.txt
+
+netlists: $(NETLISTS)
+
+# One schematic, one subcircuit. undo_type memory keeps parallel runs apart.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  --tcl 'set netlist_dir $(abspath $(@D))' -o $(abspath $(@D)) $< >$@.log 2>&1
+	@grep -q '^\.subckt' $@ || { cat $@.log; rm -f $@; echo "netlist of $< has no subcircuit"; exit 1; }
+
+include cosim/Makefile.inc
+
+# Tests that CI runs, then sign-off
+test: deps netlists cosim pytest logic-test signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists cosim
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	signoff run signoff/trisco.toml
+
+# Closed loop on transistors at one corner, with its lock figures and plot
+loop: deps netlists cosim
+	$(PYTHON) -m trisco.loop --corner $(CORNER) --dir $(RUN)/loop-$(CORNER)
+	$(PYTHON) -m trisco.plots lock $(RUN)/loop-$(CORNER)/closed doc/img/lock_transient.png
+
+cycles: deps netlists cosim
+	$(PYTHON) -m trisco.cycles --corner $(CORNER) --dir $(RUN)/cycles-$(CORNER)
+
+# Behavioural settling run: acquisition, handover and gears
+settle: deps netlists cosim
+	$(PYTHON) -m trisco.bench benches/settle.sp --post settle_post --corner typ --dir $(RUN)/settle
+	$(PYTHON) -m trisco.plots settle $(RUN)/settle doc/img/settling.png
+
+# Timed 100 ns run of the whole transistor loop
+timed: deps netlists cosim
+	/usr/bin/time -v $(PYTHON) -m trisco.bench benches/loop.sp --param tstop=100n --corner typ \
+	  --dir $(RUN)/timed 2>&1 | tee $(RUN)/timed.log | grep -E "Elapsed|User time|Maximum resident|bench"
+
+# Supply-sensitivity benches (design-review R2, R3)
+pushing: netlists
+	$(PYTHON) -m trisco.bench benches/dco_pushing.sp --corner $(CORNER) --dir $(RUN)/pushing-$(CORNER)
+ref-path: netlists
+	$(PYTHON) -m trisco.bench benches/ref_path.sp --corner $(CORNER) --dir $(RUN)/ref_path-$(CORNER)
+out-path: netlists
+	$(PYTHON) -m trisco.bench benches/out_path.sp --post delaymeas --corner $(CORNER) --dir $(RUN)/out_path-$(CORNER)
+bias-bench: netlists
+	$(PYTHON) -m trisco.bench benches/bias.sp --corner $(CORNER) --dir $(RUN)/bias-$(CORNER)
+dac-bench: netlists
+	$(PYTHON) -m trisco.bench benches/dac.sp --post dacmeas --corner $(CORNER) --dir $(RUN)/dac-$(CORNER)
+
+clean:
+	rm -rf build

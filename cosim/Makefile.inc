@@ -1,0 +1,30 @@
+# Loop logic cosimulation library and logic testbench
+
+COSIM_SOURCES := cosim/trisco_cosim.sv $(wildcard rtl/*.sv)
+RTL_SOURCES   := $(wildcard rtl/*.sv)
+COSIM_LINT    := -Wall --top-module trisco_cosim
+
+
+.PHONY: cosim logic-test
+cosim: build/cosim/trisco_cosim.so
+
+# vlnggen names its output after the first source ending in .v, so the
+# wrapper is linked under that name. It exits 0 on a failed build, hence
+# the test on the library.
+define cosim_build
+	rm -rf $(1) && mkdir -p $(1)
+	ln -s $(abspath cosim/trisco_cosim.sv) $(1)/trisco_cosim.v
+	cd $(1) && ngspice vlnggen -- -sv $(COSIM_LINT) trisco_cosim.v \
+	  $(abspath $(RTL_SOURCES)) >vlnggen.log 2>&1 || true
+	@test -s $(1)/trisco_cosim.so || { cat $(1)/vlnggen.log; echo "cosim build in $(1) failed"; exit 1; }
+	cp $(1)/trisco_cosim.so $@
+endef
+
+build/cosim/trisco_cosim.so: $(COSIM_SOURCES) cosim/Makefile.inc
+	$(call cosim_build,build/cosim/default)
+
+logic-test: $(RTL_SOURCES) tests/logic/trisco_core_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/trisco_core_tb.vvp tests/logic/trisco_core_tb.sv $(RTL_SOURCES)
+	set -o pipefail; vvp -n build/logic/trisco_core_tb.vvp | tee build/logic/trisco_core_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/trisco_core_tb.log || { echo "logic testbench failed"; exit 1; }

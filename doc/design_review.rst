@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was designed, and again later by a second reading of the plan and the specification. Each row below is a failing case that the reviews showed, the fix that the design carries, and the test or run that covers it today. Where nothing covers a case yet, the row says so, and the item is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 16-zero handover leaves up to 10 MHz (typical) and 15 MHz (slow) of frequency error, and a bang-bang step of 80 kHz captures nothing above about 0.5 MHz.
+     - high
+     - Gears: gear A steps the held acquisition word, gears B and C enable 1 MHz and 250 kHz varactors driven by the latch, then tracking. Each gear's integral step is about 1/16 of its proportional step, and the integrator starts from H2's fractional bits.
+     - Logic testbench (handover preset, gear order and signs). Transistor ``loop`` bench runs gears B, C and tracking. Capture from the 16-zero bound at every corner needs the model, which is not built.
+   * - R2
+     - A CMOS output chain and a CMOS reference buffer turn supply ripple into 5.5 ps and 2.4 ps of jitter at slow.
+     - high
+     - Output path CML from the tank to ``clk_out`` (``cml_buf``, ``out_drv``), reference path CML up to one CMOS stage at the sampler clock (``ref_buf``).
+     - ``make out-path`` and ``make ref-path`` (delay per millivolt). The model that adds them into ``supply_jitter`` is not built.
+   * - R3
+     - Bank controls at a logic level carry vdd ripple into the tank, 70 to 105 MHz/V of pushing.
+     - high
+     - Static bank controls are driven by inverters inside the bank cells, supplied from ``vctl``, a filtered rail made in ``bias``.
+     - ``make pushing`` (DCO pushing with vdd on the core and on the bank drivers' inputs).
+   * - R4
+     - Re-centring in lock by stepping the acquisition word alone slips tens of cycles.
+     - high
+     - Not built. The second review found that the one-cycle swap planned in its place also drops lock (case S1).
+     - Nothing yet.
+   * - R5
+     - A lock flag that watches only a TDC window rises while the loop slips.
+     - high
+     - ``lock`` needs the TDC code held for 128 cycles and no run of equal decisions over 32. Loss of lock is not built.
+     - Logic testbench (runs of 30 lock, runs of 34 do not).
+   * - R6
+     - With beta = 8 the acquisition bandwidth reaches 12.5 MHz at fast, and alpha of 1 or more leaves under 45 degrees.
+     - medium
+     - alpha = 1/8 and beta = 4, programmable as shifts.
+     - Logic testbench (exact acquisition words). The ``tdc`` bench gives the step at typical. The phase-margin and bandwidth rows need the model, which is not built.
+   * - R7
+     - Band search fails on a good DCO because one count is 25 MHz.
+     - high
+     - Not built (band search is later work).
+     - Nothing yet.
+   * - R8
+     - A lost reference freezes ``lock`` high, a dead DCO hangs band search, CTRL writes wait for an absent clock.
+     - medium
+     - Not built (reference watchdog, APB and crossings are later work).
+     - Nothing yet.
+   * - R9
+     - A transistor settling run from a 1 ns error takes millions of time points.
+     - medium
+     - The transistor ``loop`` bench starts in the bang-bang loop from preset codes with at least 20 ps of phase error. A timed 100 ns run set the benches' lengths.
+     - The timed run in the README. CI wall time in the README.
+   * - R10
+     - Budget figures (bang-bang term, fine range, output driver power, process spread, sampler AC coupling) were low.
+     - medium
+     - Budgets recomputed in the plan. Block benches replace the estimates as they are built.
+     - Block benches (figures in the datasheet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A one-cycle re-centring swap leaves 4 MHz uncancelled for the DAC filter's 53 ns, about 66 ps at the output, and the loop then runs over 64 equal decisions, which reads as lost lock.
+     - high
+     - Not built. The rule for it: ramp the changing acquisition LSB slowly (about 200 us) so that H1 follows it in closed loop, and bound the phase excursion in a model case that re-centres in lock.
+     - Nothing yet.
+   * - S2
+     - The reference buffer needs the bias, and the sequencer that starts the bias runs on the reference, so the IP never starts.
+     - high
+     - Not built. The rule for it: ``bias`` enable comes from the ``pclk`` domain, and the bias and ``ref_buf`` stay on while the loop is disabled for configuration. In the model, ``ref_clk`` runs only once the bias is ready.
+     - Nothing yet. The transistor benches start with the bias enabled.
+   * - S3
+     - A locked divider edge within a few picoseconds of a TDC threshold toggles the code under supply ripple, so ``lock`` never rises.
+     - medium
+     - ``lock`` accepts a code that stays within two adjacent values for 128 cycles.
+     - Logic testbench (a code toggling between adjacent values locks, one toggling by two steps does not). The model case with ripple is not built.
+   * - S4
+     - The lock rows pass on a frozen loop, because the peak-to-peak phase of the last 16 cycles is small before any settling.
+     - high
+     - The ``loop`` bench reports ``phase_pp_ps`` only when the run began at least 20 ps from the sampler's decision point and the mean phase of the last 16 cycles ends within 5 ps of it; otherwise it fails.
+     - Measurement tests (a frozen loop 20 ps off and a run that starts 5 ps away both fail).

@@ -1,0 +1,61 @@
+// Acquisition loop filter H2
+
+module acq_filter (
+  input  logic              clk,
+  input  logic              rst,
+  input  logic              load,
+  input  logic [5:0]        load_word,
+  input  logic              run,
+  input  logic              gears,
+  input  logic signed [2:0] code,
+  input  logic signed [2:0] offset,
+  input  logic [2:0]        alpha_shift,
+  input  logic [1:0]        beta_shift,
+  output logic [5:0]        word,
+  output logic [7:0]        fraction
+);
+
+  localparam int FRAC = 8;
+  localparam logic signed [15:0] TOP = 16'sd64 * 16'sd256 - 16'sd1;
+
+  logic [13:0]        integral;
+  logic               act;
+  logic signed [15:0] step;
+  logic signed [15:0] sum;
+  logic [13:0]        integral_next;
+  logic signed [7:0]  proportional;
+  logic signed [7:0]  total;
+  logic [5:0]         word_next;
+
+  // Act every cycle in acquisition, in the gears only on a large code
+  assign act = run && (!gears || code >= 3'sd2 || code <= -3'sd2);
+
+  // Integrate alpha times the code with saturation
+  assign step = act ? (16'(code) <<< (4'(FRAC) - {1'b0, alpha_shift})) : '0;
+  assign sum  = $signed({2'b00, integral}) + step;
+
+  assign integral_next = (sum < 0) ? '0 : (sum > TOP) ? TOP[13:0] : sum[13:0];
+
+  // Add the proportional term and the gear A step
+  assign proportional = act ? (8'(code) <<< beta_shift) : '0;
+  assign total = $signed({2'b00, integral_next[13:FRAC]}) + proportional + 8'(offset);
+
+  assign word_next = (total < 0) ? '0 : (total > 8'sd63) ? 6'd63 : total[5:0];
+
+  // Start half an LSB up so that the word rounds evenly both ways
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      integral <= '0;
+      word     <= '0;
+    end else if (load) begin
+      integral <= {load_word, 8'h80};
+      word     <= load_word;
+    end else if (run) begin
+      integral <= integral_next;
+      word     <= word_next;
+    end
+  end
+
+  assign fraction = integral[FRAC-1:0];
+
+endmodule

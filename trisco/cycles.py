@@ -1,0 +1,64 @@
+"""Ten reference cycles on transistors started in lock, with opposite phase errors."""
+import argparse
+import os
+import pathlib
+import sys
+
+from trisco import lockmeas, loop
+from trisco.spice import figures
+from trisco.waves import WaveError, read_wrdata
+
+SIGNALS = ["tank", "ref_clk", "early"]
+
+# Phase error of each run, either side of the aimed decision point
+ERROR = 40e-12
+
+
+def run_table(folder):
+    time, wave = read_wrdata(folder / "loop_waves.txt", SIGNALS)
+    vdd = float((folder / "vdd.txt").read_text().split()[-1])
+    edges, phase, count, decision = lockmeas.cycle_table(
+        time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
+    return phase[-10:], count[-10:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--dir", default="build/run/cycles")
+    args = parser.parse_args(argv)
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
+
+    try:
+        preset = loop.find_preset(base, args.corner)
+        jobs = []
+        for sign, name in ((+1, "plus"), (-1, "minus")):
+            skew = preset["skew"] - loop.START_ERROR + sign * ERROR
+            params = {"tstop": "125n", "trst": "0.5n", "vfine_ic": f"{preset['vfine']:.5f}",
+                      "skew": f"{skew * 1e12:.2f}p"}
+            cosim = {"integ": preset["integ"], "dwell_b": 1, "dwell_c": 1}
+            jobs.append((base / name, loop.bench_command(base / name, args.corner, params, cosim)))
+        print("cycles: two runs from opposite phase errors", flush=True)
+        loop.run_parallel(jobs)
+        phase_plus, count_plus = run_table(base / "plus")
+        phase_minus, count_minus = run_table(base / "minus")
+        result = lockmeas.correction_figures(phase_plus, phase_minus, count_plus, count_minus)
+        power = [figures((base / name / "run.log").read_text())["power_mw"]
+                 for name in ("plus", "minus")]
+    except (loop.PresetError, lockmeas.LockError, WaveError, OSError, ValueError,
+            KeyError) as error:
+        print(f"cycles: {error}", file=sys.stderr)
+        return 1
+    with open(base / "cycles.txt", "w") as table:
+        table.write("cycle phase_plus_ps phase_minus_ps count_plus count_minus\n")
+        for k in range(len(phase_plus)):
+            table.write(f"{k} {phase_plus[k] * 1e12:.3f} {phase_minus[k] * 1e12:.3f} "
+                        f"{count_plus[k]} {count_minus[k]}\n")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"power_mw = {max(power):.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

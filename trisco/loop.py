@@ -1,0 +1,138 @@
+"""Closed loop on transistors: find the preset, then run from it until settled."""
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from trisco import lockmeas, loop_post
+from trisco.waves import WaveError, crossings, read_wrdata
+
+DECK = "benches/loop.sp"
+FNOM = 3.2e9
+
+# DAC codes of the two preset runs
+CODES = (6, 10)
+
+# Clock-to-decision delay of the sampler (sampler bench, no mismatch, run
+# sampler at each corner), used to aim the starting phase error
+DECISION_DELAY = {"typ": 23.2e-12, "slow": 38.6e-12, "fast": 14.6e-12}
+
+# Starting phase error aimed for; the bench then checks it was at least 20 ps
+START_ERROR = 27e-12
+
+
+class PresetError(RuntimeError):
+    pass
+
+
+def bench_command(folder, corner, params, cosim):
+    command = [sys.executable, "-m", "trisco.bench", DECK, "--dir", str(folder)]
+    if "SIGNOFF_HEADER" not in os.environ:
+        command += ["--corner", corner]
+    for name, value in params.items():
+        command += ["--param", f"{name}={value}"]
+    for name, value in cosim.items():
+        command += ["--cosim", f"{name}={value}"]
+    return command
+
+
+def run_parallel(jobs):
+    """Run bench commands side by side; every one must succeed."""
+    procs = []
+    for folder, command in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        log = open(folder / "bench.log", "w")
+        procs.append((folder, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log))
+    failed = []
+    for folder, proc, log in procs:
+        proc.wait()
+        log.close()
+        if proc.returncode != 0:
+            failed.append(folder.name)
+    if failed:
+        raise PresetError(f"runs failed: {', '.join(failed)} (see bench.log there)")
+
+
+def preset_run(folder):
+    """Frequency, start phase and DAC references of a run with the logic in reset."""
+    time, wave = read_wrdata(folder / "loop_waves.txt", ["tank", "ref_clk"])
+    _, words = read_wrdata(folder / "loop_words.txt",
+                           ["v(xpll.vfine)", "v(xpll.vrefh)", "v(xpll.vrefl)"])
+    vdd = float((folder / "vdd.txt").read_text().split()[-1])
+    edges = crossings(time, wave["tank"], 0.0)
+    late = edges[edges > time[-1] - 15e-9]
+    if len(late) < 20:
+        raise PresetError(f"{folder.name}: the DCO did not oscillate")
+    frequency = (len(late) - 1) / (late[-1] - late[0])
+    ref = crossings(time, wave["ref_clk"], vdd / 2)
+    if len(ref) < 1:
+        raise PresetError(f"{folder.name}: no reference edge")
+    first = ref[0]
+    phase = first - edges[np.argmin(np.abs(edges - first))]
+    return {
+        "frequency": frequency,
+        "phase": phase,
+        "vfine": words["v(xpll.vfine)"][-1],
+        "vrefh": words["v(xpll.vrefh)"][0],
+        "vrefl": words["v(xpll.vrefl)"][0],
+    }
+
+
+def find_preset(base, corner):
+    """Integrator word, DAC voltage and reference skew for 3.2 GHz and the aimed start."""
+    jobs = []
+    for code in CODES:
+        vfine = 0.293 + code * 0.0367
+        params = {"trst": "1u", "tstop": "32n", "vfine_ic": f"{vfine:.4f}"}
+        jobs.append((base / f"preset{code}",
+                     bench_command(base / f"preset{code}", corner, params, {"integ": 16 * code})))
+    print(f"loop: preset runs at DAC codes {CODES}", flush=True)
+    run_parallel(jobs)
+    low, high = (preset_run(base / f"preset{code}") for code in CODES)
+    print(f"loop: {low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz "
+          f"at vfine {low['vfine']:.4f} and {high['vfine']:.4f} V", flush=True)
+    slope = (high["frequency"] - low["frequency"]) / (high["vfine"] - low["vfine"])
+    if slope <= 0:
+        raise PresetError("the DCO frequency does not rise with vfine")
+    vfine = low["vfine"] + (FNOM - low["frequency"]) / slope
+    lsb = (low["vrefh"] - low["vrefl"]) / 16
+    integ = int(round(16 * (vfine - low["vrefl"]) / lsb))
+    if not 16 <= integ <= 224:
+        raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
+    share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])
+    phase = low["phase"] + share * (high["phase"] - low["phase"])
+    target = -DECISION_DELAY[corner] + START_ERROR
+    period = 1 / FNOM
+    skew = (target - phase + period / 2) % period - period / 2
+    return {"integ": integ, "vfine": vfine, "skew": skew}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--dir", default="build/run/loop")
+    parser.add_argument("--tstop", default="270n")
+    args = parser.parse_args(argv)
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
+
+    try:
+        preset = find_preset(base, args.corner)
+        print(f"loop: preset DAC word {preset['integ'] / 16:.4f}, vfine {preset['vfine']:.4f} V, "
+              f"skew {preset['skew'] * 1e12:.1f} ps", flush=True)
+        params = {"tstop": args.tstop, "vfine_ic": f"{preset['vfine']:.5f}",
+                  "skew": f"{preset['skew'] * 1e12:.2f}p"}
+        folder = base / "closed"
+        run_parallel([(folder, bench_command(folder, args.corner, params,
+                                             {"integ": preset["integ"]}))])
+        print((folder / "bench.log").read_text(), end="")
+    except (PresetError, WaveError, OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    return loop_post.main(folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+"""Lock figures of a closed-loop settling run."""
+import pathlib
+import sys
+
+from trisco import lockmeas
+from trisco.waves import WaveError, read_wrdata
+
+WAVES = "loop_waves.txt"
+SIGNALS = ["tank", "ref_clk", "early"]
+
+
+def main(run):
+    run = pathlib.Path(run)
+    print(f"loop: reading {run / WAVES}", flush=True)
+    try:
+        time, wave = read_wrdata(run / WAVES, SIGNALS)
+        vdd = float((run / "vdd.txt").read_text().split()[-1])
+        edges, phase, count, decision = lockmeas.cycle_table(
+            time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
+        figures = lockmeas.lock_figures(phase, count, decision)
+    except (WaveError, lockmeas.LockError, OSError, ValueError, IndexError) as error:
+        print(f"loop: no lock figures: {error}", file=sys.stderr)
+        return 1
+    with open(run / "cycles.txt", "w") as table:
+        table.write("edge_ns phase_ps count early\n")
+        for row in zip(edges, phase, count, decision):
+            table.write(f"{row[0] * 1e9:.4f} {row[1] * 1e12:.3f} {row[2]} {int(row[3])}\n")
+    print(f"cycles = {len(phase)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))

@@ -1,0 +1,64 @@
+"""Small PNG plots for the datasheet."""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def read_table(path):
+    path = pathlib.Path(path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def lock(run, png):
+    """Reference-to-DCO phase a reference cycle, from the loop run's cycle table."""
+    table = read_table(pathlib.Path(run) / "cycles.txt")
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    early = table["early"] > 0
+    ax.plot(table["edge_ns"], table["phase_ps"], color="0.6", lw=0.8)
+    ax.plot(table["edge_ns"][early], table["phase_ps"][early], "v", ms=3, label="early")
+    ax.plot(table["edge_ns"][~early], table["phase_ps"][~early], "^", ms=3, label="late")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("reference - DCO crossing (ps)")
+    ax.set_title(f"Closed loop on transistors ({pathlib.Path(run).name})", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"plots: wrote {png}")
+
+
+def settle(run, png):
+    """Tuning words and state of the behavioural settling run."""
+    table = read_table(pathlib.Path(run) / "settle_words.txt")
+    fig, axes = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
+    t = table["time_us"]
+    axes[0].plot(t, table["freq_mhz"], lw=0.7)
+    axes[0].set_ylabel("DCO - 3200 (MHz)")
+    axes[1].step(t, table["acq"], where="post", lw=0.8, label="acquisition word")
+    axes[1].step(t, table["dac"], where="post", lw=0.8, label="DAC code")
+    axes[1].legend(fontsize=7)
+    axes[2].step(t, table["state"], where="post", lw=0.8)
+    axes[2].set_yticks(range(6))
+    axes[2].set_yticklabels(["reset", "acq", "gear A", "gear B", "gear C", "track"], fontsize=7)
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title("Behavioural settling run (DCO and divider fitted to their benches)",
+                      fontsize=9)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"plots: wrote {png}")
+
+
+if __name__ == "__main__":
+    kind, run, png = sys.argv[1:4]
+    pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
+    {"lock": lock, "settle": settle}[kind](run, png)

@@ -1,0 +1,109 @@
+"""Deck assembly and ngspice runs."""
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CORNERS = {
+    "typ": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(corner, seed=1, vdd=None, temp=None):
+    """Model libraries and conditions of one corner, as a deck fragment."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    vdd = c["vdd"] if vdd is None else vdd
+    temp = c["temp"] if temp is None else temp
+    return "\n".join([
+        f"* {corner}: {c['process']}, {vdd} V, {temp} C",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{c['process']}",
+        f".option seed={seed}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {STDCELLS}",
+    ])
+
+
+def levels():
+    """SPICE levels above the leaf cells."""
+    return sorted((ROOT / "spice").glob("*.sp"))
+
+
+def assemble(deck, header, netlists, params=None):
+    """Title, header, cells, levels, then the deck's body with $ROOT resolved."""
+    lines = pathlib.Path(deck).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{deck} is empty")
+    body = [lines[0], header]
+    body += [f".include {n}" for n in netlists]
+    body += [f".include {level}" for level in levels()]
+    rest = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    while rest and not rest[-1].strip():
+        rest.pop()
+    if rest and rest[-1].strip().lower() == ".end":
+        rest.pop()
+    body += rest
+
+    # Overrides last, because ngspice keeps the last value of a parameter
+    for name, value in (params or {}).items():
+        body.append(f".param {name}={value}")
+    return "\n".join(body) + "\n.end\n"
+
+
+def write_init(run):
+    """Kit start-up file beside the deck, one thread."""
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (run / ".spiceinit").write_text(
+        init + "\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+
+
+def run_ngspice(text, run, log_name="run.log"):
+    """Run one assembled deck in its folder; return the log text."""
+    run = pathlib.Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    write_init(run)
+    (run / "run.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), ROOT=str(ROOT),
+               SPICE_USERINIT_DIR=str(run))
+    with open(run / log_name, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=env,
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (run / log_name).read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.startswith("Error") or "simulation(s) aborted" in line
+              or "Simulation interrupted" in line or "doAnalyses: TRAN:  Timestep too small" in line]
+    if proc.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit {proc.returncode}"
+        raise SimulationError(f"ngspice failed in {run}: {detail}")
+    return text
+
+
+def figures(text):
+    """The `name = number` lines of a log, last value of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
