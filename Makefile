@@ -48,8 +48,18 @@ loop: deps netlists cosim
 cycles: deps netlists cosim
 	$(PYTHON) -m trisco.cycles --corner $(CORNER) --dir $(RUN)/cycles-$(CORNER)
 
-# Behavioural settling run: acquisition, handover and gears
-settle: deps netlists cosim
+# Behavioural settling run: acquisition, handover and gears, with the DCO and
+# divider fitted to their benches at typical
+$(RUN)/fit-typ/dco.log: $(NETLISTS) benches/dco.sp
+	@mkdir -p $(@D)
+	set -o pipefail; $(PYTHON) -m trisco.bench benches/dco.sp --corner typ --dir $(RUN)/fit-typ/dco | tee $@.tmp && mv $@.tmp $@
+$(RUN)/fit-typ/div.log: $(NETLISTS) benches/div.sp
+	@mkdir -p $(@D)
+	set -o pipefail; $(PYTHON) -m trisco.bench benches/div.sp --post div_measure --corner typ --dir $(RUN)/fit-typ/div | tee $@.tmp && mv $@.tmp $@
+$(RUN)/settle_fit.sp: $(RUN)/fit-typ/dco.log $(RUN)/fit-typ/div.log
+	$(PYTHON) -m trisco.fit $^ $@
+
+settle: deps netlists cosim $(RUN)/settle_fit.sp
 	$(PYTHON) -m trisco.bench benches/settle.sp --post settle_post --corner typ --dir $(RUN)/settle
 	$(PYTHON) -m trisco.plots settle $(RUN)/settle doc/img/settling.png
 

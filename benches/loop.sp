@@ -2,18 +2,23 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * Fast relock from preset codes in gear B. trisco.loop finds the codes, the
 * DAC voltage and the reference skew from two runs with the logic in reset.
 * Band and word for 3.2 GHz at each corner are the dco bench's, with the word
-* raised by 9 LSB for the tank's real loads (preset runs at typical gave
-* 3.167 GHz at band 9, word 29).
+* raised by 5 LSB for the tank's real loads (preset runs at typical gave
+* 3.214 GHz at band 9, word 38).
 *cosim relock 1
 *cosim band 9
-*cosim acq 38
+*cosim acq 34
 *cosim.slow band 11
-*cosim.slow acq 42
+*cosim.slow acq 38
 *cosim.fast band 6
-*cosim.fast acq 41
+*cosim.fast acq 37
 *cosim integ 128
 *cosim dwell_b 255
-.param tstop=270n skew=0 tref=2.5n trst=2n vfine_ic=0.58
+.param tstop=270n skew=0 tref=2.5n trst=2n
+
+* configured codes on the analog nodes at the operating point
+*ic band 0 band3 band2 band1 band0
+*ic acq 0 acq5 acq4 acq3 acq2 acq1 acq0
+*ic integ 4 dac3 dac2 dac1 dac0
 
 * supply
 vdd vdd 0 {vdd}
@@ -77,9 +82,13 @@ rband1 bandd1 band1 200
 rband0 bandd0 band0 200
 
 * tank started with an imbalance
-.ic v(xpll.outp)=0.75 v(xpll.outn)=0.45 v(xpll.vfine)={vfine_ic}
-.options method=trap klu
-.tran 1p {tstop} 0 6p
+.ic v(xpll.outp)=0.75 v(xpll.outn)=0.45
+* keep only what the measurements read, because a full save takes gigabytes
+.save v(xpll.outp) v(xpll.outn) v(ref_clk) v(early) v(st2) v(st1) v(st0) v(lock)
+.save v(acq5) v(acq4) v(acq3) v(acq2) v(acq1) v(acq0) v(dacd3) v(dacd2) v(dacd1) v(dacd0)
+.save v(xpll.vfine) v(xpll.vrefh) v(xpll.vrefl) v(div) v(vdd) i(vdd)
+.options method=trap klu reltol=2e-3
+.tran 1p {tstop} 0 8p
 
 .control
 run

@@ -1,9 +1,10 @@
 * sampler: static phase error, sampling delay, kickback and power
 
 * tank drive
-* 0.45 V peak differential is the design target swing at slow, until the DCO bench figure replaces it
+* The dco bench gives 0.887 V peak differential at slow; 0.85 V allows for the tank's
+* heavier load in the loop
 .param fdco=3.2e9
-.param swing=0.45
+.param swing=0.85
 .param rtank=150
 .param ctank=0.8p
 * The source is raised for the 150 ohm and the tank plus sampler load (about 40 fF a side), so

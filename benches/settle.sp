@@ -1,9 +1,13 @@
 Trisco settling run: behavioural DCO and divider, transistor TDC, sampler, DAC and bias
-* Normal start from a band, 24 MHz above the acquisition word that gives 3.2 GHz
+* Normal start in the band of the fit, six words (about 23 MHz) above the word
+* that gives 3.2 GHz
 *cosim relock 0
+*cosim band 9
+*cosim acq 35
+*cosim integ 128
 .include $ROOT/model/spice/behavioural.sp
 .include $ROOT/build/run/make/settle_fit.sp
-.param tstop=3u tref=2.5n trst=2n
+.param tstop=4u tref=2.5n trst=2n
 
 * supply
 vdd vdd 0 {vdd}
@@ -37,6 +41,8 @@ adac [d_dac3 d_dac2 d_dac1 d_dac0 d_be3 d_be2 d_be1 d_be0 d_g1 d_g0
 + [dac3 dac2 dac1 dac0 beta3 beta2 beta1 beta0 gear1 gear0
 + acq5 acq4 acq3 acq2 acq1 acq0 band3 band2 band1 band0 st2 st1 st0 lock] fromlogic
 
+* phase deviation starts at zero
+.ic v(xpll.xdco.deviation)=0
 .options method=trap klu
 .tran 10p {tstop} 0 50p
 

@@ -10,14 +10,15 @@ cosim: build/cosim/trisco_cosim.so
 
 # vlnggen names its output after the first source ending in .v, so the
 # wrapper is linked under that name. It exits 0 on a failed build, hence
-# the test on the library.
+# the test on the library. The library is replaced by a rename, so that runs
+# which have it loaded keep their copy.
 define cosim_build
 	rm -rf $(1) && mkdir -p $(1)
 	ln -s $(abspath cosim/trisco_cosim.sv) $(1)/trisco_cosim.v
 	cd $(1) && ngspice vlnggen -- -sv $(COSIM_LINT) trisco_cosim.v \
 	  $(abspath $(RTL_SOURCES)) >vlnggen.log 2>&1 || true
 	@test -s $(1)/trisco_cosim.so || { cat $(1)/vlnggen.log; echo "cosim build in $(1) failed"; exit 1; }
-	cp $(1)/trisco_cosim.so $@
+	cp $(1)/trisco_cosim.so $@.tmp && mv $@.tmp $@
 endef
 
 build/cosim/trisco_cosim.so: $(COSIM_SOURCES) cosim/Makefile.inc

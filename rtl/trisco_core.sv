@@ -53,6 +53,7 @@ module trisco_core (
   logic [3:0]        band_q;
   logic [5:0]        acq_word;
   logic [3:0]        dac_code;
+  logic              dac_wait;
 
   // Assert reset at once, release it on the second reference edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -149,7 +150,16 @@ module trisco_core (
   // from settled bank and DAC voltages rather than from code zero.
   assign band = load ? band_cfg : band_q;
   assign acq  = load ? acq_cfg : acq_word;
-  assign dac  = load ? integ_cfg[7:4] : dac_code;
+  assign dac  = (load || dac_wait) ? integ_cfg[7:4] : dac_code;
+
+  // Hold the DAC one cycle longer, because the modulator's output register
+  // follows the integrator that load has just set
+  always_ff @(posedge ref_clk or posedge rst) begin
+    if (rst)
+      dac_wait <= 1'b1;
+    else
+      dac_wait <= load;
+  end
 
   // Enable the analog proportional paths by gear
   always_ff @(posedge ref_clk or posedge rst) begin

@@ -38,3 +38,21 @@ def test_deck_without_logic(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\nr1 a 0 1k\n")
     assert bench.cosim_settings(deck, "typ") is None
+
+
+def test_code_conditions_bits_and_order(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n*ic band 0 b3 b2 b1 b0\n*ic integ 4 d3 d2 d1 d0\n.model x d_cosim\n")
+    lines = bench.code_conditions(deck, {"band": 9, "integ": 0x6b}, 1.2)
+    assert lines[:4] == [".ic v(b0)=1.2", ".ic v(b1)=0", ".ic v(b2)=0", ".ic v(b3)=1.2"]
+    assert ".ic v(d1)=1.2" in lines and ".ic v(d2)=1.2" in lines and ".ic v(d0)=0" in lines
+
+
+def test_code_conditions_overflow_and_garble(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n*ic band 0 b1 b0\n")
+    with pytest.raises(ValueError, match="does not fit"):
+        bench.code_conditions(deck, {"band": 9}, 1.2)
+    deck.write_text("title\n*ic gain 0 b1 b0\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        bench.code_conditions(deck, {"band": 9}, 1.2)

@@ -53,6 +53,31 @@ def cosim_settings(deck, corner):
     return {**common, **special}
 
 
+def code_conditions(deck, settings, vdd):
+    """Initial conditions that put the logic's configured codes on the analog nodes.
+
+    A deck line `*ic SETTING SHIFT NODE...` names the nodes of a code, most
+    significant bit first; the code is the setting shifted right by SHIFT. The
+    d_cosim outputs reach the analog side only after time zero, so without these
+    the operating point sees every code at zero.
+    """
+    lines = []
+    for line in pathlib.Path(deck).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "*ic":
+            continue
+        if len(words) < 4 or words[1] not in settings or not words[2].isdigit():
+            raise ValueError(f"{deck}: unreadable initial-condition line: {line}")
+        value = settings[words[1]] >> int(words[2])
+        nodes = words[3:]
+        if value >= 1 << len(nodes):
+            raise ValueError(f"{deck}: {words[1]} = {value} does not fit {len(nodes)} bits")
+        for position, node in enumerate(reversed(nodes)):
+            level = vdd if value >> position & 1 else 0.0
+            lines.append(f".ic v({node})={level:g}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -63,6 +88,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
+    parser.add_argument("--ic", action="append", default=[],
+                        help="NODE=VALUE initial condition, repeatable")
     parser.add_argument("--cosim", action="append", default=[],
                         help="NAME=VALUE logic setting over the deck's, repeatable")
     args = parser.parse_args(argv)
@@ -85,13 +112,6 @@ def main(argv=None):
     run = run.resolve()
     print(f"bench: {deck.name} in {run}", flush=True)
 
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    settings = cosim_settings(deck, corner)
-    if settings is not None:
-        settings.update({k: int(v) for k, v in (c.split("=", 1) for c in args.cosim)})
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "trisco_cosim.cfg").write_text(cosim_file(settings))
-
     supply = re.search(r"^\.param vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
     if not supply:
         print("bench: the header sets no supply", file=sys.stderr)
@@ -99,7 +119,16 @@ def main(argv=None):
     run.mkdir(parents=True, exist_ok=True)
     (run / "vdd.txt").write_text(supply.group(1) + "\n")
 
-    text = spice.assemble(deck, header, netlists, params)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    settings = cosim_settings(deck, corner)
+    extra = []
+    if settings is not None:
+        settings.update({k: int(v) for k, v in (c.split("=", 1) for c in args.cosim)})
+        (run / "trisco_cosim.cfg").write_text(cosim_file(settings))
+        extra = code_conditions(deck, {**COSIM_DEFAULTS, **settings}, float(supply.group(1)))
+
+    extra += [f".ic v({node})={value}" for node, value in (c.split("=", 1) for c in args.ic)]
+    text = spice.assemble(deck, header, netlists, params, extra)
     try:
         log = spice.run_ngspice(text, run)
     except spice.SimulationError as error:

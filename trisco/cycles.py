@@ -36,7 +36,7 @@ def main(argv=None):
             skew = preset["skew"] - loop.START_ERROR + sign * ERROR
             params = {"tstop": "125n", "trst": "0.5n", "vfine_ic": f"{preset['vfine']:.5f}",
                       "skew": f"{skew * 1e12:.2f}p"}
-            cosim = {"integ": preset["integ"], "dwell_b": 1, "dwell_c": 1}
+            cosim = {"integ": preset["integ"], "acq": preset["acq"], "dwell_b": 1, "dwell_c": 1}
             jobs.append((base / name, loop.bench_command(base / name, args.corner, params, cosim)))
         print("cycles: two runs from opposite phase errors", flush=True)
         loop.run_parallel(jobs)

@@ -16,20 +16,25 @@ FNOM = 3.2e9
 # DAC codes of the two preset runs
 CODES = (6, 10)
 
-# Clock-to-decision delay of the sampler (sampler bench, no mismatch, run
-# sampler at each corner), used to aim the starting phase error
-DECISION_DELAY = {"typ": 23.2e-12, "slow": 38.6e-12, "fast": 14.6e-12}
+# Clock-to-decision delay of the sampler (sampler bench at each corner, no
+# mismatch), used only to aim the starting phase error
+DECISION_DELAY = {"typ": 25.0e-12, "slow": 40.8e-12, "fast": 16.2e-12}
 
 # Starting phase error aimed for; the bench then checks it was at least 20 ps
 START_ERROR = 27e-12
+
+# Acquisition-bank gain a word (dco bench at each corner), to move the preset word
+K_ACQ = {"typ": 3.79e6, "slow": 3.61e6, "fast": 4.03e6}
 
 
 class PresetError(RuntimeError):
     pass
 
 
-def bench_command(folder, corner, params, cosim):
+def bench_command(folder, corner, params, cosim, conditions=None):
     command = [sys.executable, "-m", "trisco.bench", DECK, "--dir", str(folder)]
+    for node, value in (conditions or {}).items():
+        command += ["--ic", f"{node}={value}"]
     if "SIGNOFF_HEADER" not in os.environ:
         command += ["--corner", corner]
     for name, value in params.items():
@@ -59,11 +64,10 @@ def run_parallel(jobs):
 def preset_run(folder):
     """Frequency, start phase and DAC references of a run with the logic in reset."""
     time, wave = read_wrdata(folder / "loop_waves.txt", ["tank", "ref_clk"])
-    _, words = read_wrdata(folder / "loop_words.txt",
-                           ["v(xpll.vfine)", "v(xpll.vrefh)", "v(xpll.vrefl)"])
+    _, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)"])
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges = crossings(time, wave["tank"], 0.0)
-    late = edges[edges > time[-1] - 15e-9]
+    late = edges[edges > time[-1] - 10e-9]
     if len(late) < 20:
         raise PresetError(f"{folder.name}: the DCO did not oscillate")
     frequency = (len(late) - 1) / (late[-1] - late[0])
@@ -76,38 +80,53 @@ def preset_run(folder):
         "frequency": frequency,
         "phase": phase,
         "vfine": words["v(xpll.vfine)"][-1],
-        "vrefh": words["v(xpll.vrefh)"][0],
-        "vrefl": words["v(xpll.vrefl)"][0],
     }
 
 
-def find_preset(base, corner):
-    """Integrator word, DAC voltage and reference skew for 3.2 GHz and the aimed start."""
-    jobs = []
-    for code in CODES:
-        vfine = 0.293 + code * 0.0367
-        params = {"trst": "1u", "tstop": "32n", "vfine_ic": f"{vfine:.4f}"}
-        jobs.append((base / f"preset{code}",
-                     bench_command(base / f"preset{code}", corner, params, {"integ": 16 * code})))
-    print(f"loop: preset runs at DAC codes {CODES}", flush=True)
-    run_parallel(jobs)
-    low, high = (preset_run(base / f"preset{code}") for code in CODES)
-    print(f"loop: {low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz "
-          f"at vfine {low['vfine']:.4f} and {high['vfine']:.4f} V", flush=True)
-    slope = (high["frequency"] - low["frequency"]) / (high["vfine"] - low["vfine"])
-    if slope <= 0:
-        raise PresetError("the DCO frequency does not rise with vfine")
-    vfine = low["vfine"] + (FNOM - low["frequency"]) / slope
-    lsb = (low["vrefh"] - low["vrefl"]) / 16
-    integ = int(round(16 * (vfine - low["vrefl"]) / lsb))
-    if not 16 <= integ <= 224:
+def deck_word(corner):
+    """Acquisition word the deck gives for this corner."""
+    from trisco.bench import cosim_settings
+    return cosim_settings(DECK, corner)["acq"]
+
+
+def find_preset(base, corner, tries=2):
+    """Word, integrator, DAC voltage and reference skew for 3.2 GHz and the aimed start.
+
+    Two runs with the logic in reset, at DAC codes 6 and 10, give the frequency
+    against vfine. Where 3.2 GHz lies outside the DAC's range, the acquisition
+    word moves by the dco bench's gain and the runs are made again, once.
+    """
+    word = deck_word(corner)
+    for attempt in range(tries):
+        jobs = []
+        for code in CODES:
+            params = {"trst": "1u", "tstop": "22n"}
+            folder = base / f"preset{attempt}_{code}"
+            jobs.append((folder, bench_command(folder, corner, params,
+                                               {"integ": 16 * code, "acq": word})))
+        print(f"loop: preset runs at word {word}, DAC codes {CODES}", flush=True)
+        run_parallel(jobs)
+        low, high = (preset_run(base / f"preset{attempt}_{code}") for code in CODES)
+        print(f"loop: {low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz "
+              f"at vfine {low['vfine']:.4f} and {high['vfine']:.4f} V", flush=True)
+        slope = (high["frequency"] - low["frequency"]) / (high["vfine"] - low["vfine"])
+        if slope <= 0:
+            raise PresetError("the DCO frequency does not rise with vfine")
+        vfine = low["vfine"] + (FNOM - low["frequency"]) / slope
+        lsb = (high["vfine"] - low["vfine"]) / (CODES[1] - CODES[0])
+        integ = int(round(16 * (CODES[0] + (vfine - low["vfine"]) / lsb)))
+        if 40 <= integ <= 200:
+            break
+        middle = 0.5 * (low["frequency"] + high["frequency"])
+        word += int(round((FNOM - middle) / K_ACQ[corner]))
+    else:
         raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
     share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])
     phase = low["phase"] + share * (high["phase"] - low["phase"])
     target = -DECISION_DELAY[corner] + START_ERROR
     period = 1 / FNOM
     skew = (target - phase + period / 2) % period - period / 2
-    return {"integ": integ, "vfine": vfine, "skew": skew}
+    return {"acq": word, "integ": integ, "vfine": vfine, "skew": skew}
 
 
 def main(argv=None):
@@ -115,18 +134,27 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/loop")
     parser.add_argument("--tstop", default="270n")
+    parser.add_argument("--only", help="comma-separated corners to run at; others fail at once")
     args = parser.parse_args(argv)
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
 
+    # A corner left out fails plainly instead of running for half an hour
+    if args.only and args.corner not in args.only.split(","):
+        print(f"loop: not run at {args.corner}: this configuration runs the closed loop at "
+              f"{args.only} only, because one corner takes about 35 minutes; "
+              f"run make loop CORNER={args.corner}", file=sys.stderr)
+        return 1
+
     try:
         preset = find_preset(base, args.corner)
-        print(f"loop: preset DAC word {preset['integ'] / 16:.4f}, vfine {preset['vfine']:.4f} V, "
+        print(f"loop: preset word {preset['acq']}, DAC word {preset['integ'] / 16:.4f}, "
+              f"vfine {preset['vfine']:.4f} V, "
               f"skew {preset['skew'] * 1e12:.1f} ps", flush=True)
-        params = {"tstop": args.tstop, "vfine_ic": f"{preset['vfine']:.5f}",
-                  "skew": f"{preset['skew'] * 1e12:.2f}p"}
+        params = {"tstop": args.tstop, "skew": f"{preset['skew'] * 1e12:.2f}p"}
         folder = base / "closed"
         run_parallel([(folder, bench_command(folder, args.corner, params,
-                                             {"integ": preset["integ"]}))])
+                                             {"integ": preset["integ"], "acq": preset["acq"]},
+                                             {"xpll.vfine": f"{preset['vfine']:.5f}"}))])
         print((folder / "bench.log").read_text(), end="")
     except (PresetError, WaveError, OSError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)

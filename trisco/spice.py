@@ -50,7 +50,7 @@ def levels():
     return sorted((ROOT / "spice").glob("*.sp"))
 
 
-def assemble(deck, header, netlists, params=None):
+def assemble(deck, header, netlists, params=None, extra=()):
     """Title, header, cells, levels, then the deck's body with $ROOT resolved."""
     lines = pathlib.Path(deck).read_text().splitlines()
     if not lines:
@@ -68,6 +68,7 @@ def assemble(deck, header, netlists, params=None):
     # Overrides last, because ngspice keeps the last value of a parameter
     for name, value in (params or {}).items():
         body.append(f".param {name}={value}")
+    body += list(extra)
     return "\n".join(body) + "\n.end\n"
 
 

@@ -1,10 +1,10 @@
 * Behavioural DCO and divider for settling runs
 
-* DCO: frequency from the tuning inputs, phase integrated as the deviation from fnom
+* DCO: frequency from the tuning inputs, phase integrated as the deviation from the carrier
 .subckt dco_behav outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss cycles
-+ fnom=3.2e9 band_at=8 acq_at=32 vfine_at=0.6 kband=35e6 kacq=4e6 kvfine=40e6 kgearb=1e6 kgearc=250e3
-+ kunit=10e3 amp=0.5 vcm=0.6 vth=0.6 rsource=150
++ fat=3.2e9 band_at=8 acq_at=32 vfine_at=0.6 kband=35e6 kacq=4e6 kvfine=40e6 kgearb=1e6 kgearc=250e3
++ kunit=10e3 amp=0.5 vcm=0.6 vth=0.6 rsource=150 fcarrier=3.2e9
 
 * tuning words from logic levels
 bband band vss v = 8*u(v(band3)-vth) + 4*u(v(band2)-vth) + 2*u(v(band1)-vth) + u(v(band0)-vth)
@@ -14,16 +14,18 @@ bunits units vss v = 8*u(v(beta3)-vth) + 4*u(v(beta2)-vth) + 2*u(v(beta1)-vth) +
 bstep step vss v = kgearb*u(v(gear0)-vth) + kgearc*u(v(gear1)-vth) + kunit*v(units)
 
 * frequency, with early lowering it by half the proportional step and late raising it
-bfreq freq vss v = fnom + kband*(v(band)-band_at) + kacq*(v(acq)-acq_at) + kvfine*(v(vfine)-vfine_at)
+bfreq freq vss v = fat + kband*(v(band)-band_at) + kacq*(v(acq)-acq_at) + kvfine*(v(vfine)-vfine_at)
 + + v(step)*(0.5 - u(v(early)-vth))
 
-* phase deviation in cycles: 1 F integrates the frequency error in hertz
-gphase vss deviation cur = v(freq) - fnom
+* phase deviation from the 3.2 GHz carrier in cycles: 1 F integrates the
+* frequency error in hertz, and the leak only gives the node a DC path
+gphase vss deviation cur = v(freq) - fcarrier
 cphase deviation vss 1
-bcycles cycles vss v = fnom*time + v(deviation)
+rphase deviation vss 1e15
+bcycles cycles vss v = fcarrier*time + v(deviation)
 
 * Tank voltages behind the tank's source impedance. Only the deviation from
-* fnom drives them: the reference period holds a whole number of fnom cycles,
+* the carrier drives them: the reference period holds a whole number of carrier cycles,
 * so the sampler sees at its decision instants what the full tank would give,
 * up to a fixed phase, and the run can take steps much longer than a cycle.
 bp tankp vss v = vcm + 0.5*amp*sin(2*pi*v(deviation))
@@ -34,9 +36,9 @@ rn tankn outn {rsource}
 
 * Divide-by-32 from the DCO's cycle count, with the chain's delay
 .subckt div32_behav cycles rstb div state3 state2 state1 state0 vdd vss
-+ fnom=3.2e9 delay=400p offset=0 sharpness=100
++ fcarrier=3.2e9 delay=400p offset=0 sharpness=100
 bdiv div vss v = v(vdd)*u(v(rstb)-0.5*v(vdd))
-+ * 0.5*(1 + tanh(sharpness*sin(2*pi*(v(cycles) - fnom*delay - offset)/32)))
++ * 0.5*(1 + tanh(sharpness*sin(2*pi*(v(cycles) - fcarrier*delay - offset)/32)))
 rstate3 state3 vss 1meg
 rstate2 state2 vss 1meg
 rstate1 state1 vss 1meg
@@ -51,12 +53,12 @@ rstate0 state0 vss 1meg
 xbias en vbp vbn vrefh vrefl vctl ready vdd vss bias
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss cycles dco_behav
-+ fnom={fnom} band_at={band_at} acq_at={acq_at} vfine_at={vfine_at} kband={kband} kacq={kacq}
++ fat={fnom} band_at={band_at} acq_at={acq_at} vfine_at={vfine_at} kband={kband} kacq={kacq}
 + kvfine={kvfine} kgearb={kgearb} kgearc={kgearc} kunit={kunit} amp={amp}
 xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vdd vss dac4
 xref ref_in ref_clk vbn vdd vss ref_buf
 xsampler outp outn ref_clk early late vdd vss sampler
-xdiv cycles rstb div state3 state2 state1 state0 vdd vss div32_behav fnom={fnom} delay={div_delay}
+xdiv cycles rstb div state3 state2 state1 state0 vdd vss div32_behav delay={div_delay}
 xtdc ref_clk div lead2 lead1 lead0 lag2 lag1 lag0 vdd vss tdc
 cw_ref_clk ref_clk vss 20f
 cw_early early vss 10f

@@ -341,6 +341,12 @@ module trisco_core_tb;
     end
     check(state == 3'd3 && !visited, "relock starts in gear B");
     check(band == 4'd9 && acq == 6'd40 && dut.u_bb.integ == 18'h95 << 10, "relock loads band, word and integrator");
+    count = 0;
+    for (int i = 0; i < 8; i++) begin
+      if (dac < 4'd8 || dac > 4'd11) count++;
+      cycles(1);
+    end
+    check(count == 0, "DAC stays near the stored integrator after relock");
 
     // Integrator rails
     $display("rails");

@@ -1,0 +1,108 @@
+# Trisco datasheet
+
+Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network outside every cell.
+
+You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step); its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles, the bang-bang loop takes over: the sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word, gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref_in` | in | 100 MHz reference, CMOS levels |
+| `clk_out_p`, `clk_out_n` | out | 3.2 GHz differential CML clock, 150 fF a side |
+| `lock` | out | lock flag (TDC code within two adjacent values for 128 cycles and no run of equal decisions over 32) |
+| `en` | in | bias enable |
+| `vdd`, `vss` | supply | 1.2 V +-5 % |
+
+The APB register block, `irq` and the band search are not built yet; in this release the loop logic takes its configuration (band, word, integrator, coefficients, dwell counts) as inputs.
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 27 C | typical |
+| slow | ss | 1.14 V | 105 C | worst case |
+| fast | ff | 1.26 V | -40 C | best case |
+
+## Block results
+
+Every figure in this section is from the schematic netlists with estimated wire loads, simulated with ngspice on the kit's models. No layout is drawn yet.
+
+### DCO
+
+From bench `dco` (`benches/dco.sp`) at each corner. The bench loads each tank node with 20 fF in place of the sampler, cml2cmos and cml_buf inputs; in the closed loop the same code runs about 20 MHz lower.
+
+| Corner | fmin (GHz) | fmax (GHz) | Least band overlap (%) | K band (MHz) | K word (MHz) | K vfine (MHz/V) | Gear B (MHz) | Gear C (kHz) | Tracking unit (kHz) | Swing (V, differential peak) | Current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2.844 | 3.603 | 528 | 31.2 | 3.79 | 39.3 | 0.968 | 250 | 10.7 | 0.891 | 4.99 |
+| slow | 2.753 | 3.520 | 420 | 32.9 | 3.61 | 37.8 | 0.957 | 280 | 12.1 | 0.887 | 4.91 |
+| fast | 2.919 | 3.684 | 715 | 30.0 | 4.03 | 41.6 | 0.966 | 235 | 10.2 | 0.887 | 5.05 |
+| slow, -40 C (by hand) | 2.784 | 3.518 | 397 | 32.6 | 3.21 | 33.6 | 0.839 | 280 | 12.0 | 0.974 | 4.97 |
+| fast, 105 C, 1.14 V (by hand) | 2.892 | 3.686 | 767 | 30.3 | 4.51 | 42.8 | 1.125 | 204 | 8.4 | 0.783 | 4.97 |
+
+The acquisition bank spans about 240 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The bang-bang loop's whole reach (gear A's 12 MHz, gear B, gear C, eight tracking units and the vfine varactor's 24 MHz) stays below 50 MHz.
+
+Pushing, from `make pushing` (`benches/dco_pushing.sp`), with vdd moved by 20 mV on the core and on the bank drivers' inputs: -12.3 and +0.2 MHz/V at typical (all capacitance out, all in), -12.0 and +9.2 at slow, -13.9 and -3.0 at fast, against a budget of 15 MHz/V. The static bank controls are driven from `vctl`, so only the core's own pushing is left at the all-out word.
+
+### Divider
+
+From bench `div` (`benches/div.sp`), driven by 0.5 V peak differential through 150 ohm a side and loaded with an inverter and 10 fF. The sweep stops at 4.4 GHz.
+
+| Corner | Highest frequency divided by 32 (GHz) | Delay, input to `div` (ps) | Current (mA) |
+|---|---|---|---|
+| typ | 4.4 or more | 538 | 0.85 |
+| slow | 4.4 or more | 737 | 0.73 |
+| fast | 4.4 or more | 390 | 0.99 |
+| slow, -40 C (by hand) | 4.0 | 751 | 0.67 |
+
+### TDC
+
+From bench `tdc` (`benches/tdc.sp`).
+
+| Corner | Mean step (ns) | Thresholds (ns) | Current (uA) |
+|---|---|---|---|
+| typ | 0.500 | -1.245, -0.728, -0.249, 0.249, 0.737, 1.255 | 61 |
+| slow | 0.789 | -1.948, -1.118, -0.356, 0.386, 1.167, 1.997 | 59 |
+| fast | 0.320 | -0.796, -0.464, -0.161, 0.181, 0.483, 0.806 | 64 |
+
+The step at slow is above the 0.75 ns that the plan assumed, so the handover residual bound there is about 15.8 MHz.
+
+### Sampler and reference buffer
+
+From bench `sampler` (`benches/sampler.sp`), driven with 0.85 V peak differential at 3.2 GHz through 150 ohm a side and clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings.
+
+| Corner | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) | Power with ref_buf (uW) |
+|---|---|---|---|---|
+| typ | 0.28 | 25.0 | 0.021 | 1147 |
+| slow | 0.24 | 40.8 | 0.018 | 958 |
+| fast | 0.26 | 16.2 | 0.024 | 1358 |
+
+Over 30 mismatch samples at slow (the sampler bench under `signoff run`), the static phase error is given in the sign-off table. An earlier set of 30 seeds at slow with a 0.45 V drive gave a mean of 0.19 ps and a sigma of 0.92 ps.
+
+The reference path misses its supply-sensitivity budget: `make ref-path` gives 0.195 ps/mV at typical and 0.425 ps/mV at slow against 0.04 ps/mV. Almost all of it is the last CMOS stage's slow edge.
+
+### Bias, DAC and output path
+
+From `make bias-bench`, `make dac-bench` and `make out-path`.
+
+| Corner | DCO tail into 50 units (mA) | vrefh / vrefl (V) | vctl (V) | vctl ripple for 10 mV at 10 MHz (mV) | ready after enable (ns) | Bias current (uA) |
+|---|---|---|---|---|---|---|
+| typ | 5.06 | 0.880 / 0.293 | 0.943 | 0.044 | 187 | 356 |
+| slow | 4.23 | 0.873 / 0.291 | 0.895 | 0.028 | 230 | 308 |
+| fast | 5.91 | 0.842 / 0.280 | 0.991 | 0.069 | 161 | 392 |
+
+The DAC at typical has a 36.7 mV step, DNL and INL of 0.011 LSB, and a 2.94 MHz filter pole (2.37 MHz at slow, 3.69 MHz at fast).
+
+| Corner | Output path delay per volt (ps/mV) | Output swing (V, single-ended peak-to-peak) | Current (mA) |
+|---|---|---|---|
+| typ | 0.0039 | 0.434 | 3.63 |
+| slow | 0.0072 | 0.380 | 3.07 |
+| fast | 0.0020 | 0.450 | 4.01 |
+
+## Loop results
+
+LOOP_TABLES
+
+## What was not run
+
+Random jitter, phase noise, supply-induced jitter, lock time and the loop bandwidths need the SystemVerilog model and the noise budget, which are not built. No figure here is a random-jitter estimate. Mismatch was run for the sampler only. The corner crossings (slow and cold, fast and hot at low supply) were run once by hand for the DCO, divider, sampler, bias and output path; the TDC, DAC and the closed loop were not run there. Area is not given because nothing is drawn.
