@@ -13,7 +13,7 @@ Trisco closed loop on transistors, started in the bang-bang loop
 *cosim.fast acq 37
 *cosim integ 128
 *cosim dwell_b 255
-.param tstop=270n skew=0 tref=2.5n trst=2n
+.param tstop=270n skew=0 tref=2.5n trst=2n tdrst=0.5n
 
 * configured codes on the analog nodes at the operating point
 *ic band 0 band3 band2 band1 band0
@@ -27,11 +27,13 @@ vdd vdd 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {tref+skew} 100p 100p 4.9n 10n)
 rref refsrc ref_in 50
 
-* enable and reset from the logic's domain
+* enable and resets from the logic's domain; the divider's reset is released
+* on its own, so that its edges can be placed near the reference's
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 vrst rstsrc 0 pwl(0 0 {trst} 0 {trst+0.1n} {vdd})
-rrst rstsrc rstb 1k
+vdrst drstsrc 0 pwl(0 0 {tdrst} 0 {tdrst+0.1n} {vdd})
+rrst drstsrc rstb 1k
 
 xpll ref_in clk_out_p clk_out_n en ready rstb
 + band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 gear1 gear0 beta3 beta2 beta1 beta0
@@ -101,7 +103,7 @@ let state = 4*v(st2) + 2*v(st1) + v(st0)
 let acq = 32*v(acq5) + 16*v(acq4) + 8*v(acq3) + 4*v(acq2) + 2*v(acq1) + v(acq0)
 let dac = 8*v(dacd3) + 4*v(dacd2) + 2*v(dacd1) + v(dacd0)
 wrdata loop_waves.txt tank ref_clk early
-wrdata loop_words.txt state acq dac v(xpll.vfine) v(xpll.vrefh) v(xpll.vrefl) v(div) v(lock)
+wrdata loop_words.txt state acq dac v(xpll.vfine) v(xpll.vrefh) v(xpll.vrefl) v(div) v(lock) v(ref_clk)
 let vdd_now = v(vdd)[0]
 let tlast = time[length(time) - 1]
 meas tran idd avg i(vdd) from=20n to=$&tlast

@@ -23,6 +23,10 @@ DECISION_DELAY = {"typ": 25.0e-12, "slow": 40.8e-12, "fast": 16.2e-12}
 # Starting phase error aimed for; the bench then checks it was at least 20 ps
 START_ERROR = 27e-12
 
+# Period of the divide-by-4 clock that the Johnson counter counts: moving the
+# divider's reset release by one period moves its output by as much
+QUARTER = 4 / FNOM
+
 # Acquisition-bank gain a word (dco bench at each corner), to move the preset word
 K_ACQ = {"typ": 3.79e6, "slow": 3.61e6, "fast": 4.03e6}
 
@@ -64,7 +68,7 @@ def run_parallel(jobs):
 def preset_run(folder):
     """Frequency, start phase and DAC references of a run with the logic in reset."""
     time, wave = read_wrdata(folder / "loop_waves.txt", ["tank", "ref_clk"])
-    _, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)"])
+    wtime, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)", "v(div)", "v(ref_clk)"])
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges = crossings(time, wave["tank"], 0.0)
     late = edges[edges > time[-1] - 10e-9]
@@ -76,10 +80,19 @@ def preset_run(folder):
         raise PresetError(f"{folder.name}: no reference edge")
     first = ref[0]
     phase = first - edges[np.argmin(np.abs(edges - first))]
+
+    # Divider edge against the reference edge, over the last edges
+    div = crossings(wtime, words["v(div)"], vdd / 2)
+    div = div[div > 10e-9]
+    if len(div) < 1:
+        raise PresetError(f"{folder.name}: the divider gave no edge")
+    ref_words = crossings(wtime, words["v(ref_clk)"], vdd / 2)
+    offsets = [(d - ref_words[np.argmin(np.abs(ref_words - d))]) for d in div]
     return {
         "frequency": frequency,
         "phase": phase,
         "vfine": words["v(xpll.vfine)"][-1],
+        "divider": float(np.mean(offsets)),
     }
 
 
@@ -100,7 +113,7 @@ def find_preset(base, corner, tries=2):
     for attempt in range(tries):
         jobs = []
         for code in CODES:
-            params = {"trst": "1u", "tstop": "22n"}
+            params = {"trst": "1u", "tstop": "22n", "tdrst": "0.5n"}
             folder = base / f"preset{attempt}_{code}"
             jobs.append((folder, bench_command(folder, corner, params,
                                                {"integ": 16 * code, "acq": word})))
@@ -126,7 +139,12 @@ def find_preset(base, corner, tries=2):
     target = -DECISION_DELAY[corner] + START_ERROR
     period = 1 / FNOM
     skew = (target - phase + period / 2) % period - period / 2
-    return {"acq": word, "integ": integ, "vfine": vfine, "skew": skew}
+
+    # Divider reset release that puts its edges on the reference's (TDC code 0)
+    divider = low["divider"] - skew
+    shift = round(((-divider) % 10e-9) / QUARTER) * QUARTER % 10e-9
+    return {"acq": word, "integ": integ, "vfine": vfine, "skew": skew,
+            "tdrst": 0.5e-9 + shift, "divider": divider}
 
 
 def main(argv=None):
@@ -148,9 +166,11 @@ def main(argv=None):
     try:
         preset = find_preset(base, args.corner)
         print(f"loop: preset word {preset['acq']}, DAC word {preset['integ'] / 16:.4f}, "
-              f"vfine {preset['vfine']:.4f} V, "
+              f"vfine {preset['vfine']:.4f} V, divider {preset['divider'] * 1e9:.3f} ns "
+              f"from the reference, divider reset at {preset['tdrst'] * 1e9:.2f} ns, "
               f"skew {preset['skew'] * 1e12:.1f} ps", flush=True)
-        params = {"tstop": args.tstop, "skew": f"{preset['skew'] * 1e12:.2f}p"}
+        params = {"tstop": args.tstop, "skew": f"{preset['skew'] * 1e12:.2f}p",
+                  "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
         folder = base / "closed"
         run_parallel([(folder, bench_command(folder, args.corner, params,
                                              {"integ": preset["integ"], "acq": preset["acq"]},

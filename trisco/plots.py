@@ -58,7 +58,30 @@ def settle(run, png):
     print(f"plots: wrote {png}")
 
 
+def tuning(run, png):
+    """Coarse bands against the acquisition word, from the dco bench's log."""
+    rows = []
+    for line in (pathlib.Path(run) / "run.log").read_text().splitlines():
+        words = line.replace(":", "").split()
+        if len(words) >= 5 and words[0] == "band" and words[1].isdigit():
+            rows.append([int(words[1])] + [float(w) for w in words[2:5]])
+    if len(rows) != 16:
+        raise SystemExit(f"plots: {len(rows)} bands in {run}/run.log, expected 16")
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for band, low, middle, high in rows:
+        ax.plot([0, 32, 63], [low, middle, high], lw=0.8, color=plt.cm.viridis(band / 15))
+    ax.axhspan(3.12, 3.28, color="0.85", zorder=0, label="3.12 to 3.28 GHz")
+    ax.set_xlabel("acquisition word")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("DCO tuning, 16 coarse bands (schematic, bench dco)", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8, loc="upper left")
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"plots: wrote {png}")
+
+
 if __name__ == "__main__":
     kind, run, png = sys.argv[1:4]
     pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock, "settle": settle}[kind](run, png)
+    {"lock": lock, "settle": settle, "tuning": tuning}[kind](run, png)

@@ -38,9 +38,10 @@ def main(run):
         return 1
     for name, value in found.items():
         print(f"t_{name}_us = {value * 1e6:.4g}")
+    # Mean frequency error over the last 200 ns, weighted by time
     tail = time > time[-1] - 200e-9
-    error = wave["freq"][tail] - FNOM
-    print(f"final_freq_error_khz = {np.mean(error) / 1e3:.4g}")
+    error = np.trapezoid(wave["freq"][tail] - FNOM, time[tail]) / (time[tail][-1] - time[tail][0])
+    print(f"final_freq_error_khz = {error / 1e3:.4g}")
     lock = np.nonzero(wave["v(lock)"] > vdd / 2)[0]
     if lock.size:
         print(f"t_lock_us = {time[lock[0]] * 1e6:.4g}")

@@ -4,7 +4,7 @@
 .subckt dco_behav outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss cycles
 + fat=3.2e9 band_at=8 acq_at=32 vfine_at=0.6 kband=35e6 kacq=4e6 kvfine=40e6 kgearb=1e6 kgearc=250e3
-+ kunit=10e3 amp=0.5 vcm=0.6 vth=0.6 rsource=150 fcarrier=3.2e9
++ kunit=10e3 amp=0.5 vcm=0.6 vth=0.6 rsource=150 fcarrier=3.2e9 tref=2.5e-9
 
 * tuning words from logic levels
 bband band vss v = 8*u(v(band3)-vth) + 4*u(v(band2)-vth) + 2*u(v(band1)-vth) + u(v(band0)-vth)
@@ -24,12 +24,13 @@ cphase deviation vss 1
 rphase deviation vss 1e15
 bcycles cycles vss v = fcarrier*time + v(deviation)
 
-* Tank voltages behind the tank's source impedance. Only the deviation from
-* the carrier drives them: the reference period holds a whole number of carrier cycles,
-* so the sampler sees at its decision instants what the full tank would give,
-* up to a fixed phase, and the run can take steps much longer than a cycle.
-bp tankp vss v = vcm + 0.5*amp*sin(2*pi*v(deviation))
-bn tankn vss v = vcm - 0.5*amp*sin(2*pi*v(deviation))
+* Tank voltages behind the tank's source impedance. The carrier is given only
+* in a window around each reference edge (at tref plus whole periods), which
+* the sampler's AC coupling passes, so that the run can take long steps
+* between the windows.
+bwindow window vss v = 0.5*(1 + tanh(4e9*(1.2e-9 - abs(time - tref - 10e-9*floor((time - tref)/10e-9 + 0.5)))))
+bp tankp vss v = vcm + 0.5*amp*v(window)*sin(2*pi*(fcarrier*time + v(deviation)))
+bn tankn vss v = vcm - 0.5*amp*v(window)*sin(2*pi*(fcarrier*time + v(deviation)))
 rp tankp outp {rsource}
 rn tankn outn {rsource}
 .ends
@@ -54,7 +55,7 @@ xbias en vbp vbn vrefh vrefl vctl ready vdd vss bias
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss cycles dco_behav
 + fat={fnom} band_at={band_at} acq_at={acq_at} vfine_at={vfine_at} kband={kband} kacq={kacq}
-+ kvfine={kvfine} kgearb={kgearb} kgearc={kgearc} kunit={kunit} amp={amp}
++ kvfine={kvfine} kgearb={kgearb} kgearc={kgearc} kunit={kunit} amp={amp} tref={tref}
 xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vdd vss dac4
 xref ref_in ref_clk vbn vdd vss ref_buf
 xsampler outp outn ref_clk early late vdd vss sampler

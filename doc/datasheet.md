@@ -40,7 +40,7 @@ From bench `dco` (`benches/dco.sp`) at each corner. The bench loads each tank no
 | slow, -40 C (by hand) | 2.784 | 3.518 | 397 | 32.6 | 3.21 | 33.6 | 0.839 | 280 | 12.0 | 0.974 | 4.97 |
 | fast, 105 C, 1.14 V (by hand) | 2.892 | 3.686 | 767 | 30.3 | 4.51 | 42.8 | 1.125 | 204 | 8.4 | 0.783 | 4.97 |
 
-The acquisition bank spans about 240 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The bang-bang loop's whole reach (gear A's 12 MHz, gear B, gear C, eight tracking units and the vfine varactor's 24 MHz) stays below 50 MHz.
+The acquisition bank spans about 240 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The bang-bang loop's whole reach stays below 50 MHz at typical: gear A's three words of 3.8 MHz, gears B and C, eight tracking units and the vfine varactor's 22 MHz over the DAC's 0.29 to 0.84 V add up to about 34 MHz.
 
 Pushing, from `make pushing` (`benches/dco_pushing.sp`), with vdd moved by 20 mV on the core and on the bank drivers' inputs: -12.3 and +0.2 MHz/V at typical (all capacitance out, all in), -12.0 and +9.2 at slow, -13.9 and -3.0 at fast, against a budget of 15 MHz/V. The static bank controls are driven from `vctl`, so only the core's own pushing is left at the all-out word.
 
