@@ -48,7 +48,9 @@ cstate2 state2 0 5f
 cstate1 state1 0 5f
 cstate0 state0 0 5f
 
-* loop logic by d_cosim; bridges stand for the logic's input and output cells
+* loop logic by d_cosim; bridges stand for the logic's input and output cells.
+* The outputs rise in 300 ps, as a logic cell into a long wire does: sharper
+* steps against the codes held at the operating point stopped the run at fast.
 .model tologic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
 aadc [div lag2 lag1 lag0 lead2 lead1 lead0 late early rstsrc ref_clk]
 + [d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early d_rstn d_ref] tologic
@@ -56,7 +58,7 @@ aadc [div lag2 lag1 lag0 lead2 lead1 lead0 late early rstsrc ref_clk]
 atrisco [d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early d_rstn d_ref]
 + [d_st2 d_st1 d_st0 d_lock d_dac3 d_dac2 d_dac1 d_dac0 d_be3 d_be2 d_be1 d_be0 d_g1 d_g0
 +  d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b3 d_b2 d_b1 d_b0] trisco
-.model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+.model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=300p t_fall=300p
 adac [d_dac3 d_dac2 d_dac1 d_dac0 d_be3 d_be2 d_be1 d_be0 d_g1 d_g0
 + d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b3 d_b2 d_b1 d_b0 d_st2 d_st1 d_st0 d_lock]
 + [dacd3 dacd2 dacd1 dacd0 betad3 betad2 betad1 betad0 geard1 geard0

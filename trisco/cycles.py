@@ -4,6 +4,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from trisco import lockmeas, loop
 from trisco.spice import figures
 from trisco.waves import WaveError, read_wrdata
@@ -19,7 +21,10 @@ def run_table(folder):
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges, phase, count, decision = lockmeas.cycle_table(
         time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
-    return phase[-10:], count[-10:]
+    closed = edges > 20e-9
+    if np.count_nonzero(closed) < 10:
+        raise lockmeas.LockError(f"{folder.name}: {np.count_nonzero(closed)} cycles after the loop closed")
+    return phase[closed][:10], count[closed][:10]
 
 
 def main(argv=None):
@@ -34,10 +39,12 @@ def main(argv=None):
         jobs = []
         for sign, name in ((+1, "plus"), (-1, "minus")):
             skew = preset["skew"] - loop.START_ERROR + sign * ERROR
-            params = {"tstop": "125n", "trst": "0.5n", "vfine_ic": f"{preset['vfine']:.5f}",
-                      "skew": f"{skew * 1e12:.2f}p"}
+            params = {"tstop": "127n", "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
+                      "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
             cosim = {"integ": preset["integ"], "acq": preset["acq"], "dwell_b": 1, "dwell_c": 1}
-            jobs.append((base / name, loop.bench_command(base / name, args.corner, params, cosim)))
+            conditions = {"xpll.vfine": f"{preset['vfine']:.5f}"}
+            jobs.append((base / name, loop.bench_command(base / name, args.corner, params, cosim,
+                                                         conditions)))
         print("cycles: two runs from opposite phase errors", flush=True)
         loop.run_parallel(jobs)
         phase_plus, count_plus = run_table(base / "plus")

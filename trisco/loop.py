@@ -20,8 +20,11 @@ CODES = (6, 10)
 # mismatch), used only to aim the starting phase error
 DECISION_DELAY = {"typ": 25.0e-12, "slow": 40.8e-12, "fast": 16.2e-12}
 
-# Starting phase error aimed for; the bench then checks it was at least 20 ps
+# Starting phase error aimed for at the reference edge where the loop closes
+# (the third, once the reset has crossed the logic's synchroniser); the bench
+# then checks it was at least 20 ps. Edges before it see the DCO starting up.
 START_ERROR = 27e-12
+CLOSE = 22.5e-9
 
 # Period of the divide-by-4 clock that the Johnson counter counts: moving the
 # divider's reset release by one period moves its output by as much
@@ -76,8 +79,9 @@ def preset_run(folder):
         raise PresetError(f"{folder.name}: the DCO did not oscillate")
     frequency = (len(late) - 1) / (late[-1] - late[0])
     ref = crossings(time, wave["ref_clk"], vdd / 2)
+    ref = ref[ref > CLOSE - 2e-9]
     if len(ref) < 1:
-        raise PresetError(f"{folder.name}: no reference edge")
+        raise PresetError(f"{folder.name}: no reference edge where the loop closes")
     first = ref[0]
     phase = first - edges[np.argmin(np.abs(edges - first))]
 
@@ -113,7 +117,7 @@ def find_preset(base, corner, tries=2):
     for attempt in range(tries):
         jobs = []
         for code in CODES:
-            params = {"trst": "1u", "tstop": "22n", "tdrst": "0.5n"}
+            params = {"trst": "1u", "tstop": "25n", "tdrst": "0.5n"}
             folder = base / f"preset{attempt}_{code}"
             jobs.append((folder, bench_command(folder, corner, params,
                                                {"integ": 16 * code, "acq": word})))
@@ -151,7 +155,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/loop")
-    parser.add_argument("--tstop", default="270n")
+    parser.add_argument("--tstop", default="290n")
     parser.add_argument("--only", help="comma-separated corners to run at; others fail at once")
     args = parser.parse_args(argv)
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()

@@ -6,6 +6,10 @@ from trisco import lockmeas
 from trisco.waves import WaveError, read_wrdata
 
 WAVES = "loop_waves.txt"
+
+# The loop closes at the third reference edge (22.5 ns); earlier edges see the
+# DCO starting up with the logic in reset, and are left out
+CLOSED_AFTER = 20e-9
 SIGNALS = ["tank", "ref_clk", "early"]
 
 
@@ -17,7 +21,8 @@ def main(run):
         vdd = float((run / "vdd.txt").read_text().split()[-1])
         edges, phase, count, decision = lockmeas.cycle_table(
             time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
-        figures = lockmeas.lock_figures(phase, count, decision)
+        closed = edges > CLOSED_AFTER
+        figures = lockmeas.lock_figures(phase[closed], count[closed], decision[closed])
     except (WaveError, lockmeas.LockError, OSError, ValueError, IndexError) as error:
         print(f"loop: no lock figures: {error}", file=sys.stderr)
         return 1
