@@ -2,15 +2,15 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * Fast relock from preset codes in gear B. trisco.loop finds the codes, the
 * DAC voltage and the reference skew from two runs with the logic in reset.
 * Band and word for 3.2 GHz at each corner are the dco bench's, with the word
-* raised by 5 LSB for the tank's real loads (preset runs at typical gave
+* raised for the tank's real loads (preset runs at typical gave
 * 3.214 GHz at band 9, word 38).
 *cosim relock 1
 *cosim band 9
 *cosim acq 34
 *cosim.slow band 11
-*cosim.slow acq 38
+*cosim.slow acq 35
 *cosim.fast band 6
-*cosim.fast acq 37
+*cosim.fast acq 43
 *cosim integ 128
 *cosim dwell_b 255
 .param tstop=270n skew=0 tref=2.5n trst=2n tdrst=0.5n

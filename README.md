@@ -19,7 +19,33 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. A run named `bench X, corner` is `tools/spicerun benches/X.sp --corner corner` or the same bench under `signoff run`.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | From |
+|---|---|---|---|---|
+| DCO range, all capacitance in / out | 2.844 / 3.603 GHz (typ), 2.753 / 3.520 (slow), 2.919 / 3.684 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, each corner | transistors |
+| Least overlap of adjacent coarse bands | 528 % (typ), 420 % (slow), 715 % (fast) | at least 20 % | bench `dco`, each corner | transistors |
+| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, each corner | transistors |
+| TDC step | 0.500 ns (typ); 0.789 (slow), 0.320 (fast) | 0.45 to 0.55 ns at typical | bench `tdc` | transistors |
+| Static phase error, no mismatch | 0.24 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler` | transistors |
+| Loop settling on transistors | LOOP_FIGURE | at most 20 ps peak-to-peak, no count error | bench `loop`, typ | transistors, logic RTL by d_cosim |
+| Ten locked cycles | CYCLES_FIGURE | no count error, every correction against the error | bench `cycles`, each corner | transistors, logic RTL by d_cosim |
+| Analog power | POWER_FIGURE | at most 36 mW with the logic | bench `cycles`, typ | transistors |
+| DCO pushing with the bank drivers | -12.3 / +0.2 MHz/V (typ), -12.0 / +9.2 (slow), -13.9 / -3.0 (fast), all capacitance out / in | 15 MHz/V (budget) | `make pushing` | transistors |
+| Output path delay per volt | 0.0039 (typ), 0.0072 (slow) ps/mV | 0.02 ps/mV (budget) | `make out-path` | transistors |
+| Reference path delay per volt | 0.195 (typ), 0.425 (slow) ps/mV | 0.04 ps/mV (budget), missed | `make ref-path` | transistors |
+| Settling from reset (normal start, 23 MHz off) | acquisition to gear A at 0.47 us, tracking at 1.75 us | none | `make settle`, typ | behavioural DCO and divider fitted to benches `dco` and `div`, other blocks transistors |
+| Timed 100 ns run of the whole loop | 15 min 7 s wall, 893 s CPU, 36,207 time points, 1.4 GB | sets the benches' lengths | `make timed` (6 ps step, before the benches moved to 8 ps) | transistors |
+
+The `loop` bench starts from a fast relock: two short preset runs with the logic in reset find the acquisition word, the DAC word and `vfine` for 3.2 GHz, place the divider's edge on the reference's, and aim a phase error of 27 ps at the edge where the loop closes. The bench reports the peak-to-peak phase of the last 16 reference cycles only if the run began at least 20 ps from the sampler's decision point and ended with its mean within 5 ps of it. The `cycles` bench runs the same deck twice, 40 ps either side of the decision point, straight into tracking, and compares the two runs cycle by cycle, because the trapezoidal integration's frequency shift is common to both.
+
+The behavioural DCO and divider are used only in `make settle`; every block in the `loop` and `cycles` benches is transistors. The blocks were designed at the block level and then closed in the loop together; the loop was not built up by swapping behavioural blocks for transistors one at a time.
+
+![Lock transient](doc/img/lock_transient.png)
+
+![Settling run](doc/img/settling.png)
+
+![DCO tuning](doc/img/dco_tuning.png)
+
+CI takes longer than its 30-minute aim, because the transistor loop at typical takes about 35 minutes on one thread; the closed loop runs at typical only, and the `lock_all` rows are open.
 
 Random jitter, phase noise, lock time, loop bandwidths and supply-induced jitter need the SystemVerilog model and the noise budget, which are not built yet. They are open items in `signoff/pending`.
 
