@@ -22,14 +22,16 @@ def main(run):
         edges, phase, count, decision = lockmeas.cycle_table(
             time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
         closed = edges > CLOSED_AFTER
+
+        # Keep the cycle table for the plot, settled or not
+        with open(run / "cycles.txt", "w") as table:
+            table.write("edge_ns phase_ps count early\n")
+            for row in zip(edges[closed], phase[closed], count[closed], decision[closed]):
+                table.write(f"{row[0] * 1e9:.4f} {row[1] * 1e12:.3f} {row[2]} {int(row[3])}\n")
         figures = lockmeas.lock_figures(phase[closed], count[closed], decision[closed])
     except (WaveError, lockmeas.LockError, OSError, ValueError, IndexError) as error:
         print(f"loop: no lock figures: {error}", file=sys.stderr)
         return 1
-    with open(run / "cycles.txt", "w") as table:
-        table.write("edge_ns phase_ps count early\n")
-        for row in zip(edges, phase, count, decision):
-            table.write(f"{row[0] * 1e9:.4f} {row[1] * 1e12:.3f} {row[2]} {int(row[3])}\n")
     print(f"cycles = {len(phase)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

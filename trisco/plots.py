@@ -27,7 +27,7 @@ def lock(run, png):
     ax.plot(table["edge_ns"][~early], table["phase_ps"][~early], "^", ms=3, label="late")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("reference - DCO crossing (ps)")
-    ax.set_title(f"Closed loop on transistors ({pathlib.Path(run).name})", fontsize=9)
+    ax.set_title("Closed loop on transistors, gear B, typical (bench loop, schematic)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -26,9 +26,9 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, each corner | transistors |
 | TDC step | 0.500 ns (typ); 0.789 (slow), 0.320 (fast) | 0.45 to 0.55 ns at typical | bench `tdc` | transistors |
 | Static phase error, no mismatch | 0.24 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler` | transistors |
-| Loop settling on transistors | LOOP_FIGURE | at most 20 ps peak-to-peak, no count error | bench `loop`, typ | transistors, logic RTL by d_cosim |
-| Ten locked cycles | CYCLES_FIGURE | no count error, every correction against the error | bench `cycles`, each corner | transistors, logic RTL by d_cosim |
-| Analog power | POWER_FIGURE | at most 36 mW with the logic | bench `cycles`, typ | transistors |
+| Loop settling on transistors | not settled in 290 ns: began 39.5 ps from the decision point, crossed it after 23 cycles of gear B, ended 14.4 ps beyond it; 32 DCO cycles in every reference cycle | at most 20 ps peak-to-peak, no count error | bench `loop`, typ | transistors, logic RTL by d_cosim |
+| Ten locked cycles | no count error at typ, slow and fast; correction not shown (phase difference 78.2 to 71.2 ps at typ) | no count error, every correction against the error | bench `cycles`, each corner | transistors, logic RTL by d_cosim |
+| Analog power | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) | at most 36 mW with the logic | bench `cycles`, typ | transistors |
 | DCO pushing with the bank drivers | -12.3 / +0.2 MHz/V (typ), -12.0 / +9.2 (slow), -13.9 / -3.0 (fast), all capacitance out / in | 15 MHz/V (budget) | `make pushing` | transistors |
 | Output path delay per volt | 0.0039 (typ), 0.0072 (slow) ps/mV | 0.02 ps/mV (budget) | `make out-path` | transistors |
 | Reference path delay per volt | 0.195 (typ), 0.425 (slow) ps/mV | 0.04 ps/mV (budget), missed | `make ref-path` | transistors |
@@ -45,7 +45,7 @@ The behavioural DCO and divider are used only in `make settle`; every block in t
 
 ![DCO tuning](doc/img/dco_tuning.png)
 
-CI takes longer than its 30-minute aim, because the transistor loop at typical takes about 35 minutes on one thread; the closed loop runs at typical only, and the `lock_all` rows are open.
+The loop and cycles figures above are from runs of the benches made by hand with the same decks (`python3 -m trisco.loop`, `python3 -m trisco.cycles`), not yet from a CI run. The lock rows are open: the loop has not yet settled within its run, and the cycles bench does not yet show its correction. CI takes longer than its 30-minute aim, because the transistor loop at typical takes about 35 minutes on one thread, so the closed loop runs at typical only and the `lock_all` rows are open too.
 
 Random jitter, phase noise, lock time, loop bandwidths and supply-induced jitter need the SystemVerilog model and the noise budget, which are not built yet. They are open items in `signoff/pending`.
 

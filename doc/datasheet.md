@@ -101,7 +101,16 @@ The DAC at typical has a 36.7 mV step, DNL and INL of 0.011 LSB, and a 2.94 MHz 
 
 ## Loop results
 
-LOOP_TABLES
+All loop figures are from the schematic netlists with every analog block as transistors and the loop logic as RTL cosimulated through `d_cosim`, from runs of the `loop` and `cycles` benches made by hand at each corner with the same decks that CI runs.
+
+| Run | Figure |
+|---|---|
+| `loop`, typ, fast relock in gear B, 290 ns | began 39.5 ps from the decision point, crossed it after 23 cycles, ended 14.4 ps beyond it: not settled; 32 DCO cycles in every reference cycle |
+| `cycles`, typ / slow / fast | 32 DCO cycles in every reference cycle; the phase difference of the two runs fell from 78.2 to 71.2 ps (typ), 79.3 to 72.4 (slow), 77.0 to 70.6 (fast), but not in every cycle |
+| `cycles`, analog supply power over the ten cycles | 13.3 mW (typ), 10.7 mW (slow), 15.9 mW (fast) |
+| `make settle`, typ, behavioural DCO and divider | normal start 23 MHz off: gear A at 0.47 us, gear B at 0.79 us, gear C at 1.11 us, tracking at 1.75 us; mean frequency error over the last 200 ns 32 kHz; tracking ran in a limit cycle with runs of up to 45 equal decisions, so `lock` did not rise by 4 us |
+
+The analog power budget at typical is 13.3 mW against 36 mW for the whole IP; the logic's power needs the routed flow.
 
 ## What was not run
 
