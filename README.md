@@ -17,7 +17,7 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. A run named `bench X, corner` is `tools/spicerun benches/X.sp --corner corner` or the same bench under `signoff run`.
+Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench, run by hand at the corner named or under `signoff run`.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Least overlap of adjacent coarse bands | 528 % (typ), 420 % (slow), 715 % (fast) | at least 20 % | bench `dco`, each corner | transistors |
 | Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, each corner | transistors |
 | TDC step | 0.500 ns (typ); 0.789 (slow), 0.320 (fast) | 0.45 to 0.55 ns at typical | bench `tdc` | transistors |
-| Static phase error, no mismatch | 0.24 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler` | transistors |
+| Static phase error | 0.24 ps without mismatch; over 30 mismatch samples mean 0.31 ps, sigma 0.67 ps, mean +-3 sigma from -1.69 to 2.32 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler`, slow, under `signoff run` | transistors |
 | Loop settling on transistors | not settled in 290 ns: began 39.5 ps from the decision point, crossed it after 23 cycles of gear B, ended 14.4 ps beyond it; 32 DCO cycles in every reference cycle | at most 20 ps peak-to-peak, no count error | bench `loop`, typ | transistors, logic RTL by d_cosim |
 | Ten locked cycles | no count error at typ, slow and fast; correction not shown (phase difference 78.2 to 71.2 ps at typ) | no count error, every correction against the error | bench `cycles`, each corner | transistors, logic RTL by d_cosim |
 | Analog power | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) | at most 36 mW with the logic | bench `cycles`, typ | transistors |
