@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from trisco import lockmeas, loop
+from trisco import lockmeas, loop, loop_post
 from trisco.spice import figures
 from trisco.waves import WaveError, read_wrdata
 
@@ -21,7 +21,7 @@ def run_table(folder):
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges, phase, count, decision = lockmeas.cycle_table(
         time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
-    closed = edges > 20e-9
+    closed = edges > loop_post.CLOSED_AFTER
     if np.count_nonzero(closed) < 10:
         raise lockmeas.LockError(f"{folder.name}: {np.count_nonzero(closed)} cycles after the loop closed")
     return phase[closed][:10], count[closed][:10]

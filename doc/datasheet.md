@@ -77,7 +77,7 @@ From bench `sampler` (`benches/sampler.sp`), driven with 0.85 V peak differentia
 | slow | 0.24 | 40.8 | 0.018 | 958 |
 | fast | 0.26 | 16.2 | 0.024 | 1358 |
 
-Over 30 mismatch samples at slow (the sampler bench under `signoff run`), the static phase error is given in the sign-off table. An earlier set of 30 seeds at slow with a 0.45 V drive gave a mean of 0.19 ps and a sigma of 0.92 ps.
+Over 30 mismatch samples at slow (the sampler bench under `signoff run` in a CI run on a clean clone, 0.85 V drive), the static phase error has a mean of 0.31 ps and a sigma of 0.67 ps, so mean +-3 sigma spans -1.69 to 2.32 ps. An earlier set of 30 seeds at slow with a 0.45 V drive gave a mean of 0.19 ps and a sigma of 0.92 ps.
 
 The reference path misses its supply-sensitivity budget: `make ref-path` gives 0.195 ps/mV at typical and 0.425 ps/mV at slow against 0.04 ps/mV. Almost all of it is the last CMOS stage's slow edge.
 
