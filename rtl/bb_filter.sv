@@ -40,6 +40,12 @@ module bb_filter (
   logic               saturated;
   logic [13:0]        carried;
   logic [18:0]        preset_sum;
+  logic [2:0]         state_q;
+  logic               seen;
+  logic               last_early;
+  logic               armed;
+  logic               reversal;
+  logic               hold;
 
   // Ignore a decision whose outputs agree
   assign decision_valid = early ^ late;
@@ -62,8 +68,37 @@ module bb_filter (
   assign up   = {1'b0, integ} + {1'b0, alpha};
   assign down = {1'b0, integ} - {1'b0, alpha};
 
-  assign lower = active && decision_valid && early;
-  assign raise = active && decision_valid && !early;
+  // Hold each gear's integral until its first reversal
+  // A gear inherits a phase error that takes many equal decisions to slew out,
+  // and integrating them winds the integral far past the frequency error.
+  assign reversal = decision_valid && seen && early != last_early && state == state_q;
+  assign hold     = !((armed && state == state_q) || reversal);
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      state_q    <= '0;
+      seen       <= 1'b0;
+      last_early <= 1'b0;
+      armed      <= 1'b0;
+    end else begin
+      state_q <= state;
+      if (state != state_q) begin
+        armed      <= 1'b0;
+        seen       <= decision_valid;
+        last_early <= early;
+      end else begin
+        if (reversal)
+          armed <= 1'b1;
+        if (decision_valid) begin
+          seen       <= 1'b1;
+          last_early <= early;
+        end
+      end
+    end
+  end
+
+  assign lower = active && !hold && decision_valid && early;
+  assign raise = active && !hold && decision_valid && !early;
   assign saturated = (lower && down[18]) || (raise && up[18]);
 
   assign integ_next = lower ? (down[18] ? '0 : down[17:0])

@@ -250,27 +250,28 @@ module trisco_core_tb;
     check(dut.u_acq.fraction == 8'd32 && dut.u_bb.integ == 18'd115072,
           "integrator preset from the acquisition fraction");
 
-    // Gear A signs
+    // Gear A signs, with the integral held until the first reversal
     $display("gear A");
     held = acq;
     integ_before = dut.u_bb.integ;
     decide(1, 0);
     cycles(1);
-    check(acq == held - 1 && integ_before - dut.u_bb.integ == 18'd1 << 11,
-          "early acts on the next edge");
-    integ_before = dut.u_bb.integ;
+    check(acq == held - 1 && dut.u_bb.integ == integ_before, "early acts on the word at the next edge");
     cycles(4);
     check(acq == held - 1, "early lowers the acquisition word by stepA");
-    check(integ_before - dut.u_bb.integ == 18'd4 << 11, "early steps the integrator down by alpha A");
-    integ_before = dut.u_bb.integ;
+    check(dut.u_bb.integ == integ_before, "integrator held while the decisions stay early");
     decide(0, 1);
     cycles(1);
     check(acq == held + 1 && dut.u_bb.integ - integ_before == 18'd1 << 11,
-          "late acts on the next edge");
+          "first reversal raises the word and starts the integrator");
     integ_before = dut.u_bb.integ;
     cycles(4);
     check(acq == held + 1, "late raises the acquisition word by stepA");
     check(dut.u_bb.integ - integ_before == 18'd4 << 11, "late steps the integrator up by alpha A");
+    integ_before = dut.u_bb.integ;
+    decide(1, 0);
+    cycles(1);
+    check(integ_before - dut.u_bb.integ == 18'd1 << 11, "early steps the integrator down by alpha A");
     decide(1, 1);
     cycles(2);
     check(acq == held, "invalid decision leaves the word");
@@ -304,7 +305,36 @@ module trisco_core_tb;
     cycles(1);
     integ_before = dut.u_bb.integ;
     cycles(4);
+    check(dut.u_bb.integ == integ_before, "tracking integrator held before its first reversal");
+    decide(0, 1);
+    cycles(1);
+    integ_before = dut.u_bb.integ;
+    decide(1, 0);
+    cycles(4);
     check(integ_before - dut.u_bb.integ == 18'd4 << 6, "tracking integrator step is alpha T");
+
+    // Each gear holds its integral again on entry
+    $display("integral hold on gear entry");
+    defaults();
+    relock  = 1'b1;
+    dwell_b = 8'd8;
+    dwell_c = 8'd40;
+    restart();
+    wait_state(3'd3, 10, waited);
+    integ_before = dut.u_bb.integ;
+    decide(0, 1);
+    cycles(5);
+    check(state == 3'd3 && dut.u_bb.integ == integ_before, "gear B holds its integral over equal decisions");
+    decide(1, 0);
+    cycles(1);
+    check(integ_before - dut.u_bb.integ == 18'd1 << 9, "gear B integrates from its first reversal");
+    wait_state(3'd4, 10, waited);
+    integ_before = dut.u_bb.integ;
+    cycles(8);
+    check(state == 3'd4 && dut.u_bb.integ == integ_before, "gear C holds again after the gear change");
+    decide(0, 1);
+    cycles(1);
+    check(dut.u_bb.integ - integ_before == 18'd1 << 7, "gear C integrates from its own first reversal");
 
     // H2 in the gears acts only on a large code
     $display("H2 hold in gears");
@@ -356,6 +386,8 @@ module trisco_core_tb;
     integ_cfg = 8'h40;
     restart();
     wait_state(3'd3, 10, waited);
+    decide(0, 1);
+    cycles(1);
     decide(1, 0);
     cycles(8);
     check(dut.u_bb.integ == 18'd0 && integ_rail, "integrator saturates at the low rail");
