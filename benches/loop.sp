@@ -2,15 +2,16 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * Fast relock from preset codes in gear B. trisco.loop finds the codes, the
 * DAC voltage and the reference skew from two runs with the logic in reset.
 * Band and word for 3.2 GHz at each corner are the dco bench's, with the word
-* raised for the tank's real loads (preset runs at typical gave
-* 3.214 GHz at band 9, word 38).
+* raised for the tank's real loads and for the trapezoidal shift of the 8 ps
+* step (preset runs at typical gave 3.189 and 3.196 GHz at word 34 and DAC
+* codes 6 and 10).
 *cosim relock 1
 *cosim band 9
-*cosim acq 34
+*cosim acq 35
 *cosim.slow band 11
-*cosim.slow acq 35
+*cosim.slow acq 36
 *cosim.fast band 6
-*cosim.fast acq 43
+*cosim.fast acq 44
 *cosim integ 128
 *cosim dwell_b 255
 .param tstop=270n skew=0 tref=2.5n trst=2n tdrst=0.5n
@@ -91,7 +92,11 @@ rband0 bandd0 band0 200
 .save v(xpll.outp) v(xpll.outn) v(ref_clk) v(early) v(st2) v(st1) v(st0) v(lock)
 .save v(acq5) v(acq4) v(acq3) v(acq2) v(acq1) v(acq0) v(dacd3) v(dacd2) v(dacd1) v(dacd0)
 .save v(xpll.vfine) v(xpll.vrefh) v(xpll.vrefl) v(div) v(vdd) i(vdd)
-.options method=trap klu reltol=2e-3
+* XSPICE drops the truncation tolerance to 1 when a code model is present,
+* which held the steps near 3 ps. At 3 they sit at the 8 ps limit, and the
+* trapezoidal shift this gives (about 5 MHz down) is common to the preset and
+* closed runs. At 7 the fast corner stopped at start-up with too small a step.
+.options method=trap klu reltol=2e-3 xtrtol=3
 .tran 1p {tstop} 0 8p
 
 .control
