@@ -10,7 +10,7 @@ CELLS := dco_core dco_bank_coarse dco_bank_acq dco_bank_fine bias cml2cmos tspc_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUN := build/run/make
 
-.PHONY: all deps netlists test pytest signoff loop cycles settle timed pushing ref-path out-path \
+.PHONY: all deps netlists test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
         bias-bench dac-bench clean
 all: netlists cosim
 
@@ -56,12 +56,18 @@ $(RUN)/fit-typ/dco.log: $(NETLISTS) benches/dco.sp
 $(RUN)/fit-typ/div.log: $(NETLISTS) benches/div.sp
 	@mkdir -p $(@D)
 	set -o pipefail; $(PYTHON) -m trisco.bench benches/div.sp --post div_measure --corner typ --dir $(RUN)/fit-typ/div | tee $@.tmp && mv $@.tmp $@
-$(RUN)/settle_fit.sp: $(RUN)/fit-typ/dco.log $(RUN)/fit-typ/div.log
+$(RUN)/settle/settle_fit.sp: $(RUN)/fit-typ/dco.log $(RUN)/fit-typ/div.log
+	@mkdir -p $(@D)
 	$(PYTHON) -m trisco.fit $^ $@
 
-settle: deps netlists cosim $(RUN)/settle_fit.sp
-	$(PYTHON) -m trisco.bench benches/settle.sp --post settle_post --corner typ --dir $(RUN)/settle
+settle: deps netlists cosim $(RUN)/settle/settle_fit.sp
+	$(PYTHON) -m trisco.bench benches/settle.sp --post settle_post --corner typ --dir $(RUN)/settle \
+	  --ic xpll.xdco.deviation=0
 	$(PYTHON) -m trisco.plots settle $(RUN)/settle doc/img/settling.png
+
+# Behavioural relock in gear B at one corner, with the lock figures
+relock: deps netlists cosim
+	$(PYTHON) -m trisco.settle --corner $(CORNER) --dir $(RUN)/relock-$(CORNER)
 
 # Timed 100 ns run of the whole transistor loop
 timed: deps netlists cosim

@@ -1,13 +1,20 @@
 Trisco settling run: behavioural DCO and divider, transistor TDC, sampler, DAC and bias
 * Normal start in the band of the fit, six words (about 23 MHz) above the word
-* that gives 3.2 GHz
+* that gives 3.2 GHz. The loop bench starts it in gear B from preset codes
+* instead, and both give the DCO's starting phase as an initial condition.
 *cosim relock 0
 *cosim band 9
 *cosim acq 35
 *cosim integ 128
 .include $ROOT/model/spice/behavioural.sp
-.include $ROOT/build/run/make/settle_fit.sp
-.param tstop=4u tref=2.5n trst=2n
+* parameters fitted to the dco and div benches, written into the run folder
+.include settle_fit.sp
+.param tstop=4u tref=2.5n trst=2n div_offset=0
+
+* configured codes on the analog nodes at the operating point
+*ic band 0 band3 band2 band1 band0
+*ic acq 0 acq5 acq4 acq3 acq2 acq1 acq0
+*ic integ 4 dac3 dac2 dac1 dac0
 
 * supply
 vdd vdd 0 {vdd}
@@ -38,12 +45,31 @@ atrisco [d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early d_rst
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 adac [d_dac3 d_dac2 d_dac1 d_dac0 d_be3 d_be2 d_be1 d_be0 d_g1 d_g0
 + d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b3 d_b2 d_b1 d_b0 d_st2 d_st1 d_st0 d_lock]
-+ [dac3 dac2 dac1 dac0 beta3 beta2 beta1 beta0 gear1 gear0
-+ acq5 acq4 acq3 acq2 acq1 acq0 band3 band2 band1 band0 st2 st1 st0 lock] fromlogic
++ [dacd3 dacd2 dacd1 dacd0 betad3 betad2 betad1 betad0 geard1 geard0
++ acqd5 acqd4 acqd3 acqd2 acqd1 acqd0 bandd3 bandd2 bandd1 bandd0 st2 st1 st0 lock] fromlogic
+* logic output resistance
+rdac3 dacd3 dac3 200
+rdac2 dacd2 dac2 200
+rdac1 dacd1 dac1 200
+rdac0 dacd0 dac0 200
+rbeta3 betad3 beta3 200
+rbeta2 betad2 beta2 200
+rbeta1 betad1 beta1 200
+rbeta0 betad0 beta0 200
+rgear1 geard1 gear1 200
+rgear0 geard0 gear0 200
+racq5 acqd5 acq5 200
+racq4 acqd4 acq4 200
+racq3 acqd3 acq3 200
+racq2 acqd2 acq2 200
+racq1 acqd1 acq1 200
+racq0 acqd0 acq0 200
+rband3 bandd3 band3 200
+rband2 bandd2 band2 200
+rband1 bandd1 band1 200
+rband0 bandd0 band0 200
 
-* phase deviation starts at zero
-.ic v(xpll.xdco.deviation)=0
-.options method=trap klu
+.options method=trap klu xtrtol=3
 .tran 10p {tstop} 0 50p
 
 .control
@@ -55,6 +81,6 @@ let acq = 32*v(acq5) + 16*v(acq4) + 8*v(acq3) + 4*v(acq2) + 2*v(acq1) + v(acq0)
 let dac = 8*v(dac3) + 4*v(dac2) + 2*v(dac1) + v(dac0)
 let freq = v(xpll.xdco.freq)
 let vdd_now = v(vdd)[0]
-wrdata settle_waves.txt freq state acq dac v(lock) v(early)
+wrdata settle_waves.txt freq state acq dac v(lock) v(early) v(ref_clk) v(xpll.cycles) v(xpll.vfine)
 .endc
 .end

@@ -133,3 +133,55 @@ def test_wrdata_missing_and_garbled(tmp_path):
         read_wrdata(short, ["v(b)"])
     time, columns = read_wrdata(short, ["v(a)"])
     assert columns["v(a)"][1] == 2
+
+
+def count_of(shape, cycles=40, step=37e-12, f_dco=F_DCO):
+    """Cycle count of a behavioural DCO whose phase lead follows shape, on an uneven grid."""
+    time = np.cumsum(np.full(int(cycles * T_REF / step), step) * (1 + 0.3 * np.sin(np.arange(
+        int(cycles * T_REF / step)))))
+    time = time[time < cycles * T_REF]
+    lead = np.array([shape(i) for i in range(cycles)])
+    smooth = np.interp(time, (np.arange(cycles) + 0.5) * T_REF, lead)
+    return time, f_dco * (time + smooth - 5e-9)
+
+
+def test_count_edges_known_times():
+    print("checking edges of a count at 3.2 GHz that starts a quarter cycle in")
+    time = np.linspace(0, 10e-9, 777)
+    edges = lockmeas.count_edges(time, F_DCO * time + 0.25)
+    assert len(edges) == 32
+    assert edges[0] == pytest.approx(0.75 / F_DCO, abs=1e-15)
+    assert edges[-1] == pytest.approx(31.75 / F_DCO, abs=1e-15)
+
+
+def test_count_edges_match_the_tank():
+    print("checking the count's phase and counts against the tank's, DCO 12 ps early and late")
+    for lead in (12e-12, -12e-12):
+        time, tank, ref, early = synth(lambda i: lead)
+        count_time, count = count_of(lambda i: lead)
+        ref_edges = crossings(time, ref, VDD / 2)
+        edges, phase, counts, decision = lockmeas.edge_table(
+            ref_edges, lockmeas.count_edges(count_time, count), time, early, VDD)
+        assert np.median(phase) == pytest.approx(lead, abs=0.2e-12)
+        assert set(counts[1:-1]) == {32}
+    count_time, count = count_of(lambda i: 37e-12, f_dco=3.3e9)
+    edges, phase, counts, decision = lockmeas.edge_table(
+        ref_edges, lockmeas.count_edges(count_time, count), time, early, VDD)
+    assert np.all(counts[1:-1] == 33)
+
+
+def test_count_edges_bad_input():
+    with pytest.raises(lockmeas.LockError, match="backwards"):
+        lockmeas.count_edges(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 3.0, 2.5]))
+    with pytest.raises(lockmeas.LockError, match="no cycle count"):
+        lockmeas.count_edges(np.array([0.0]), np.array([]))
+
+
+def test_close_edge_after_release():
+    from trisco import settle
+    print("checking the edge where the loop closes: two edges after the release")
+    ref = 2.7e-9 + 10e-9 * np.arange(20)
+    assert settle.close_edge(ref) == pytest.approx(ref[10])
+    assert settle.close_edge(ref + 8e-9) == pytest.approx(ref[9] + 8e-9)
+    with pytest.raises(WaveError, match="before the loop closes"):
+        settle.close_edge(ref[:9])

@@ -18,6 +18,21 @@ def cycle_table(time, tank, ref_clk, early, vdd, settle_s=1e-9):
     """
     ref_edges = crossings(time, ref_clk, vdd / 2, rising=True)
     dco_edges = crossings(time, tank, 0.0, rising=True)
+    return edge_table(ref_edges, dco_edges, time, early, vdd, settle_s)
+
+
+def count_edges(time, count):
+    """DCO rising edges of a behavioural oscillator: where its cycle count passes a whole number."""
+    if len(time) < 2 or len(count) != len(time):
+        raise LockError("no cycle count to read")
+    if np.any(np.diff(count) < 0):
+        raise LockError("the cycle count runs backwards")
+    whole = np.arange(np.ceil(count[0]), np.floor(count[-1]) + 1)
+    return np.interp(whole, count, time)
+
+
+def edge_table(ref_edges, dco_edges, time, early, vdd, settle_s=1e-9):
+    """Cycle table from reference and DCO edge times; see cycle_table."""
     if len(ref_edges) < 3:
         raise LockError(f"only {len(ref_edges)} reference edges")
     if len(dco_edges) < 2 * RATIO:

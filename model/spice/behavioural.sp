@@ -60,6 +60,7 @@ xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vdd vss dac4
 xref ref_in ref_clk vbn vdd vss ref_buf
 xsampler outp outn ref_clk early late vdd vss sampler
 xdiv cycles rstb div state3 state2 state1 state0 vdd vss div32_behav delay={div_delay}
++ offset={div_offset}
 xtdc ref_clk div lead2 lead1 lead0 lag2 lag1 lag0 vdd vss tdc
 cw_ref_clk ref_clk vss 20f
 cw_early early vss 10f
