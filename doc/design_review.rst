@@ -98,3 +98,99 @@ Second review
      - high
      - The ``loop`` bench reports ``phase_pp_ps`` only when the run began at least 20 ps from the sampler's decision point and the mean phase of the last 16 cycles ends within 5 ps of it; otherwise it fails.
      - Measurement tests (a frozen loop 20 ps off and a run that starts 5 ps away both fail).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``vctl`` (about 58 kOhm) also feeds the latch-driven gear and tracking drivers, and alternating decisions pull it from 0.943 V to 0.808 V within 0.6 us.
+     - high
+     - Not built. The switching drivers move to a regulated rail ``vdrv``.
+     - Nothing yet.
+   * - L2
+     - The reference path's class-A CMOS stage moves the sampling instant by 0.195 ps/mV at typical and 0.425 ps/mV at slow.
+     - high
+     - Not built. An AC-coupled self-biased inverter and tapered inverters on a filtered rail.
+     - ``make ref-path`` shows the miss.
+   * - L3
+     - The reference-path bench steps vdd at DC against a fixed threshold and misses the sampler's own reset devices.
+     - medium
+     - Not built. Measure the decision instant under a 10 MHz ripple by the sampler bench's bisection.
+     - Nothing yet.
+   * - L4
+     - Gear B's integral winds up over the equal decisions of the slew, about 1 MHz against a 0.5 MHz proportional step, so the phase runs through the decision point.
+     - high
+     - Every gear and tracking hold the integral until the first change of decision, and again after a gear change.
+     - Logic testbench (hold in gears A, B, C and tracking, and on a gear change). The ``loop`` bench settles from at least 20 ps.
+   * - L5
+     - Tracking in the noiseless settling run runs in a limit cycle with runs of up to 45 equal decisions, so ``lock`` never rises.
+     - medium
+     - The hold of L4 applies to tracking. The model with its noise sources is not built.
+     - Nothing yet.
+   * - L6
+     - The DCO bench runs with an ideal tail reference, an ideal ``vctl`` and 20 fF loads, about 20 MHz above the loop at the same code.
+     - medium
+     - Not built.
+     - Nothing yet. The loop benches find their own presets in the loop.
+   * - L7
+     - The DAC bench loads ``vfine`` with 49 fF instead of the fine bank.
+     - low
+     - Not built.
+     - Nothing yet.
+   * - L8
+     - The transistor loop costs 6.3 s of CPU a simulated nanosecond, so one corner took about 35 minutes and CI about 45.
+     - medium
+     - XSPICE had dropped the truncation tolerance to 1 for the whole circuit; ``xtrtol=3`` restores it, which gives 3.4 s a nanosecond.
+     - CI wall and CPU time in the README.
+   * - L9
+     - The coil's two halves are uncoupled, so the centre tap's common-mode inductance is too high.
+     - low
+     - Not built. A coupled pi model.
+     - Nothing yet.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The acquisition bank still switches from ``vctl``, and gear A sags it by 41 to 122 mV.
+     - high
+     - Not built (with L1).
+     - Nothing yet.
+   * - M2
+     - Gear A's largest step (10.8 MHz) is below the 15.8 MHz handover bound at slow.
+     - high
+     - Not built. Gear A's step programmable to 5 LSB.
+     - Nothing yet.
+   * - M3
+     - A count of decision reversals advances a gear while the loop slips.
+     - medium
+     - Not built. Reversals count only while the TDC code holds, with a time-out back to gear A.
+     - Nothing yet.
+   * - M4
+     - ``cycles`` started in tracking cannot show a correction against the run's own 0.9 MHz offset.
+     - high
+     - ``cycles`` starts in gear B, about 1.5 ps a cycle for each run, with the two runs 30 ps either side of the decision point, so the difference of the two runs is the correction and the common offset cancels.
+     - ``cycles_correction`` at every corner. The ``agree`` bench is not built.
+   * - M5
+     - Re-centring by a one-cycle swap drops lock.
+     - high
+     - Not built. Re-centring ramps the acquisition LSB in sub-LSB steps.
+     - Nothing yet.

@@ -1,4 +1,4 @@
-"""Ten reference cycles on transistors started in lock, with opposite phase errors."""
+"""Ten reference cycles on transistors started in gear B, with opposite phase errors."""
 import argparse
 import os
 import pathlib
@@ -12,8 +12,12 @@ from trisco.waves import WaveError, read_wrdata
 
 SIGNALS = ["tank", "ref_clk", "early"]
 
-# Phase error of each run, either side of the aimed decision point
-ERROR = 40e-12
+# Phase error of each run, either side of the aimed decision point. Gear B
+# moves each run about 1.5 ps a cycle, and the reference buffer's edge drifts
+# by up to 30 ps (slow) over the first cycles as its AC coupling settles, the
+# same in both runs. With 55 ps neither run crosses the point within the ten
+# cycles while the aim is within 10 ps, so the difference moves every cycle.
+ERROR = 55e-12
 
 
 def run_table(folder):
@@ -41,7 +45,7 @@ def main(argv=None):
             skew = preset["skew"] - loop.START_ERROR + sign * ERROR
             params = {"tstop": "127n", "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
                       "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
-            cosim = {"integ": preset["integ"], "acq": preset["acq"], "dwell_b": 1, "dwell_c": 1}
+            cosim = {"integ": preset["integ"], "acq": preset["acq"]}
             conditions = {"xpll.vfine": f"{preset['vfine']:.5f}"}
             jobs.append((base / name, loop.bench_command(base / name, args.corner, params, cosim,
                                                          conditions)))

@@ -16,14 +16,14 @@ FNOM = 3.2e9
 # DAC codes of the two preset runs
 CODES = (6, 10)
 
-# Clock-to-decision delay of the sampler (sampler bench at each corner, no
-# mismatch), used only to aim the starting phase error
-DECISION_DELAY = {"typ": 25.0e-12, "slow": 40.8e-12, "fast": 16.2e-12}
-
-# Starting phase error aimed for at the reference edge where the loop closes
-# (the third, once the reset has crossed the logic's synchroniser); the bench
-# then checks it was at least 20 ps. Edges before it see the DCO starting up.
-START_ERROR = 27e-12
+# Clock-to-decision delay of the sampler in the loop, used only to aim the
+# starting phase error. The closed loop decided at 32.5 ps at typical and
+# about 60 ps at slow, 7.5 and 19 ps later than the sampler bench (25 and
+# 40.8 ps); fast takes the sampler bench's 16.2 ps plus 7.5 ps. The start is
+# placed with the DCO early by 30 ps, so that an unknown delay of up to 10 ps
+# still leaves 20 ps.
+DECISION_DELAY = {"typ": 32.5e-12, "slow": 60.0e-12, "fast": 23.7e-12}
+START_ERROR = 30e-12
 CLOSE = 22.5e-9
 
 # Period of the divide-by-4 clock that the Johnson counter counts: moving the
@@ -38,8 +38,8 @@ class PresetError(RuntimeError):
     pass
 
 
-def bench_command(folder, corner, params, cosim, conditions=None):
-    command = [sys.executable, "-m", "trisco.bench", DECK, "--dir", str(folder)]
+def bench_command(folder, corner, params, cosim, conditions=None, deck=DECK):
+    command = [sys.executable, "-m", "trisco.bench", deck, "--dir", str(folder)]
     for node, value in (conditions or {}).items():
         command += ["--ic", f"{node}={value}"]
     if "SIGNOFF_HEADER" not in os.environ:
@@ -155,17 +155,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/loop")
-    parser.add_argument("--tstop", default="290n")
-    parser.add_argument("--only", help="comma-separated corners to run at; others fail at once")
+    parser.add_argument("--tstop", default="400n")
     args = parser.parse_args(argv)
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
-
-    # A corner left out fails plainly instead of running for half an hour
-    if args.only and args.corner not in args.only.split(","):
-        print(f"loop: not run at {args.corner}: this configuration runs the closed loop at "
-              f"{args.only} only, because one corner takes about 35 minutes; "
-              f"run make loop CORNER={args.corner}", file=sys.stderr)
-        return 1
 
     try:
         preset = find_preset(base, args.corner)
