@@ -40,10 +40,13 @@ signoff: netlists cosim
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	signoff run signoff/trisco.toml
 
-# Closed loop on transistors at one corner, with its lock figures and plot
+# Closed loop on transistors at one corner, with its lock figures and plot;
+# the datasheet's plot is the typical one
+LOCK_PNG = $(if $(filter typ,$(CORNER)),doc/img/lock_transient.png,$(RUN)/loop-$(CORNER)/lock_transient.png)
+RELEASE ?= 2e-9
 loop: deps netlists cosim
-	$(PYTHON) -m trisco.loop --corner $(CORNER) --dir $(RUN)/loop-$(CORNER)
-	$(PYTHON) -m trisco.plots lock $(RUN)/loop-$(CORNER)/closed doc/img/lock_transient.png
+	$(PYTHON) -m trisco.loop --corner $(CORNER) --release $(RELEASE) --dir $(RUN)/loop-$(CORNER)
+	$(PYTHON) -m trisco.plots lock $(RUN)/loop-$(CORNER)/closed $(LOCK_PNG) $(CORNER)
 
 cycles: deps netlists cosim
 	$(PYTHON) -m trisco.cycles --corner $(CORNER) --dir $(RUN)/cycles-$(CORNER)

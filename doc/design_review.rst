@@ -19,7 +19,7 @@ First review
      - The 16-zero handover leaves up to 10 MHz (typical) and 15 MHz (slow) of frequency error, and a bang-bang step of 80 kHz captures nothing above about 0.5 MHz.
      - high
      - Gears: gear A steps the held acquisition word, gears B and C enable 1 MHz and 250 kHz varactors driven by the latch, then tracking. Each gear's integral step is about 1/16 of its proportional step, and the integrator starts from H2's fractional bits.
-     - Logic testbench (handover preset, gear order and signs). ``make settle`` (behavioural DCO and divider) runs acquisition, the handover and gears A, B and C into tracking at typical. The transistor ``loop`` bench runs gear B. Capture from the 16-zero bound at every corner needs the model, which is not built.
+     - Logic testbench (handover preset, gear order and signs). ``make settle`` (behavioural DCO and divider) runs acquisition, the handover and gears A, B and C into tracking at typical, and shows that gear A's residual can exceed what gears B and C hold (M2, M3). The ``loop`` bench and ``make loop`` settle in gear B. Capture from the 16-zero bound at every corner needs the model, which is not built.
    * - R2
      - A CMOS output chain and a CMOS reference buffer turn supply ripple into 5.5 ps and 2.4 ps of jitter at slow.
      - high
@@ -58,8 +58,8 @@ First review
    * - R9
      - A transistor settling run from a 1 ns error takes millions of time points.
      - medium
-     - The transistor ``loop`` bench starts in the bang-bang loop from preset codes with at least 20 ps of phase error. A timed 100 ns run set the benches' lengths.
-     - ``make timed``: 100 ns of the whole transistor loop took 15 min 7 s on one thread, which is why the ``loop`` bench runs at typical only in CI. CI wall time is in the README.
+     - The loop starts in the bang-bang loop from preset codes with at least 20 ps of phase error. Where the whole transistor loop takes over 30 minutes a corner, the ``loop`` bench is the settling run with the behavioural DCO and divider and ``cycles`` the transistor part.
+     - ``make loop`` (400 ns of the transistor loop in 23 minutes at typical) and the CPU and wall time of CI in the README.
    * - R10
      - Budget figures (bang-bang term, fine range, output driver power, process spread, sampler AC coupling) were low.
      - medium

@@ -17,14 +17,17 @@ FNOM = 3.2e9
 CODES = (6, 10)
 
 # Clock-to-decision delay of the sampler in the loop, used only to aim the
-# starting phase error. The closed loop decided at 32.5 ps at typical and
-# about 60 ps at slow, 7.5 and 19 ps later than the sampler bench (25 and
-# 40.8 ps); fast takes the sampler bench's 16.2 ps plus 7.5 ps. The start is
-# placed with the DCO early by 30 ps, so that an unknown delay of up to 10 ps
-# still leaves 20 ps.
-DECISION_DELAY = {"typ": 32.5e-12, "slow": 60.0e-12, "fast": 23.7e-12}
+# starting phase error: the decision points that the closed loop showed at
+# each corner (the sampler bench gives 25, 40.8 and 16.2 ps). The start is
+# placed with the DCO early by 30 ps, so that a delay off by up to 10 ps still
+# leaves 20 ps.
+DECISION_DELAY = {"typ": 32.5e-12, "slow": 60.0e-12, "fast": 20.1e-12}
 START_ERROR = 30e-12
-CLOSE = 22.5e-9
+
+# The logic's reset is released at 2 ns unless asked otherwise, and the loop
+# closes at the third reference edge after that, once the release has crossed
+# the logic's synchroniser
+RELEASE = 2e-9
 
 # Period of the divide-by-4 clock that the Johnson counter counts: moving the
 # divider's reset release by one period moves its output by as much
@@ -68,7 +71,12 @@ def run_parallel(jobs):
         raise PresetError(f"runs failed: {', '.join(failed)} (see bench.log there)")
 
 
-def preset_run(folder):
+def close_time(release):
+    """Nominal reference edge where the loop closes after a release of the reset."""
+    return 2.5e-9 + 10e-9 * np.ceil((release - 2.5e-9) / 10e-9) + 20e-9
+
+
+def preset_run(folder, close):
     """Frequency, start phase and DAC references of a run with the logic in reset."""
     time, wave = read_wrdata(folder / "loop_waves.txt", ["tank", "ref_clk"])
     wtime, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)", "v(div)", "v(ref_clk)"])
@@ -79,7 +87,7 @@ def preset_run(folder):
         raise PresetError(f"{folder.name}: the DCO did not oscillate")
     frequency = (len(late) - 1) / (late[-1] - late[0])
     ref = crossings(time, wave["ref_clk"], vdd / 2)
-    ref = ref[ref > CLOSE - 2e-9]
+    ref = ref[ref > close - 2e-9]
     if len(ref) < 1:
         raise PresetError(f"{folder.name}: no reference edge where the loop closes")
     first = ref[0]
@@ -106,7 +114,7 @@ def deck_word(corner):
     return cosim_settings(DECK, corner)["acq"]
 
 
-def find_preset(base, corner, tries=2):
+def find_preset(base, corner, tries=2, release=RELEASE):
     """Word, integrator, DAC voltage and reference skew for 3.2 GHz and the aimed start.
 
     Two runs with the logic in reset, at DAC codes 6 and 10, give the frequency
@@ -117,13 +125,15 @@ def find_preset(base, corner, tries=2):
     for attempt in range(tries):
         jobs = []
         for code in CODES:
-            params = {"trst": "1u", "tstop": "25n", "tdrst": "0.5n"}
+            params = {"trst": "1u", "tstop": f"{(close_time(release) + 2.5e-9) * 1e9:g}n",
+                      "tdrst": "0.5n"}
             folder = base / f"preset{attempt}_{code}"
             jobs.append((folder, bench_command(folder, corner, params,
                                                {"integ": 16 * code, "acq": word})))
         print(f"loop: preset runs at word {word}, DAC codes {CODES}", flush=True)
         run_parallel(jobs)
-        low, high = (preset_run(base / f"preset{attempt}_{code}") for code in CODES)
+        low, high = (preset_run(base / f"preset{attempt}_{code}", close_time(release))
+                     for code in CODES)
         print(f"loop: {low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz "
               f"at vfine {low['vfine']:.4f} and {high['vfine']:.4f} V", flush=True)
         slope = (high["frequency"] - low["frequency"]) / (high["vfine"] - low["vfine"])
@@ -156,17 +166,19 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/loop")
     parser.add_argument("--tstop", default="400n")
+    parser.add_argument("--release", type=float, default=RELEASE,
+                        help="time in seconds at which the logic leaves reset")
     args = parser.parse_args(argv)
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
 
     try:
-        preset = find_preset(base, args.corner)
+        preset = find_preset(base, args.corner, release=args.release)
         print(f"loop: preset word {preset['acq']}, DAC word {preset['integ'] / 16:.4f}, "
               f"vfine {preset['vfine']:.4f} V, divider {preset['divider'] * 1e9:.3f} ns "
               f"from the reference, divider reset at {preset['tdrst'] * 1e9:.2f} ns, "
               f"skew {preset['skew'] * 1e12:.1f} ps", flush=True)
         params = {"tstop": args.tstop, "skew": f"{preset['skew'] * 1e12:.2f}p",
-                  "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
+                  "tdrst": f"{preset['tdrst'] * 1e12:.1f}p", "trst": f"{args.release * 1e9:g}n"}
         folder = base / "closed"
         run_parallel([(folder, bench_command(folder, args.corner, params,
                                              {"integ": preset["integ"], "acq": preset["acq"]},
@@ -175,7 +187,7 @@ def main(argv=None):
     except (PresetError, WaveError, OSError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    return loop_post.main(folder)
+    return loop_post.main(folder, close_time(args.release) - 2.5e-9)
 
 
 if __name__ == "__main__":

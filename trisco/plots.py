@@ -17,7 +17,10 @@ def read_table(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def lock(run, png):
+CORNER_NAMES = {"typ": "typical", "slow": "slow", "fast": "fast"}
+
+
+def lock(run, png, corner="typ"):
     """Reference-to-DCO phase a reference cycle, from the loop run's cycle table."""
     table = read_table(pathlib.Path(run) / "cycles.txt")
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -27,7 +30,8 @@ def lock(run, png):
     ax.plot(table["edge_ns"][~early], table["phase_ps"][~early], "^", ms=3, label="late")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("reference - DCO crossing (ps)")
-    ax.set_title("Closed loop on transistors, gear B, typical (bench loop, schematic)", fontsize=9)
+    ax.set_title(f"Closed loop on transistors, gear B, {CORNER_NAMES[corner]} (make loop, schematic)",
+                 fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
@@ -84,4 +88,4 @@ def tuning(run, png):
 if __name__ == "__main__":
     kind, run, png = sys.argv[1:4]
     pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock, "settle": settle, "tuning": tuning}[kind](run, png)
+    {"lock": lock, "settle": settle, "tuning": tuning}[kind](run, png, *sys.argv[4:])

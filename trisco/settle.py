@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from trisco import fit, lockmeas, loop
+from trisco import fit, lockmeas, loop, loop_post
 from trisco.waves import WaveError, crossings, read_wrdata
 
 DECK = "benches/settle.sp"
@@ -185,11 +185,7 @@ def main(argv=None):
         dco = lockmeas.count_edges(time, wave["v(xpll.cycles)"])
         edges, phase, count, decision = lockmeas.edge_table(ref, dco, time, wave["v(early)"], vdd)
         closed = edges > close_edge(ref) - 1e-9
-        with open(folder / "cycles.txt", "w") as table:
-            table.write("edge_ns phase_ps count early\n")
-            for row in zip(edges[closed], phase[closed], count[closed], decision[closed]):
-                table.write(f"{row[0] * 1e9:.4f} {row[1] * 1e12:.3f} {row[2]} {int(row[3])}\n")
-        figures = lockmeas.lock_figures(phase[closed], count[closed], decision[closed])
+        figures = loop_post.closed_figures(folder, edges, phase, count, decision, closed)
     except (loop.PresetError, lockmeas.LockError, WaveError, OSError, ValueError,
             KeyError) as error:
         print(f"settle: {error}", file=sys.stderr)

@@ -101,17 +101,21 @@ The DAC at typical has a 36.7 mV step, DNL and INL of 0.011 LSB, and a 2.94 MHz 
 
 ## Loop results
 
-All loop figures are from the schematic netlists with every analog block as transistors and the loop logic as RTL cosimulated through `d_cosim`, from runs of the `loop` and `cycles` benches made by hand at each corner with the same decks that CI runs.
+The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to its own runs of the `dco` and `div` benches at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors.
 
 | Run | Figure |
 |---|---|
-| `loop`, typ, fast relock in gear B, 290 ns | began 39.5 ps from the decision point, crossed it after 23 cycles, ended 14.4 ps beyond it: not settled; 32 DCO cycles in every reference cycle |
-| `cycles`, typ / slow / fast | 32 DCO cycles in every reference cycle; the phase difference of the two runs fell from 78.2 to 71.2 ps (typ), 79.3 to 72.4 (slow), 77.0 to 70.6 (fast), but not in every cycle |
-| `cycles`, analog supply power over the ten cycles | 13.3 mW (typ), 10.7 mW (slow), 15.9 mW (fast) |
-| `make settle`, typ, behavioural DCO and divider | normal start 23 MHz off: gear A at 0.47 us, gear B at 0.79 us, gear C at 1.11 us, tracking at 1.75 us; mean frequency error over the last 200 ns 32 kHz; tracking ran in a limit cycle with runs of up to 45 equal decisions, so `lock` did not rise by 4 us |
+| `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
+| `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 107.3 to 64.1 (fast); no count error |
+| `cycles`, analog supply power over the ten cycles, `signoff run` in a CI run on a clean clone | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) |
+| `make loop`, typ, whole loop on transistors in gear B, 400 ns, before `xtrtol=3` | began 25.7 ps from the decision point (-32.6 ps), slewed to it in about 21 cycles, and the last 16 cycles spanned 5.19 ps with their mean 0.42 ps from it; 32 DCO cycles in every reference cycle |
+| `make loop`, typ, same with `xtrtol=3` | began 17.1 ps from the decision point, less than the 20 ps that the figures need; it had settled (last cycles between -34.8 and -31.9 ps around a point of about -33 ps) |
+| `make loop`, slow, 400 ns, with `xtrtol=7` | began 44 ps from the decision point (about -60 ps); the reference buffer's start-up drift then moved the phase 26 ps further away in five cycles, and the run crossed the point only at 363 ns: not settled |
+| `make loop`, fast, 400 ns, with `xtrtol=3` | began 28.2 ps from the decision point (-20.1 ps), reached it in about 16 cycles, and the last 16 cycles spanned 4.64 ps with their mean 1.07 ps from it; 32 DCO cycles in every reference cycle |
+| `make settle`, typ, behavioural DCO and divider, normal start 23 MHz off | gear A at 0.46 us, gear B at 0.78 us, gear C at 1.10 us, tracking at 1.74 us; gear A's 32-cycle dwell ended with 1.9 MHz left, which gears B and C and tracking could not hold, so the loop slipped to the end of the 4 us run (1.29 MHz mean error over the last 200 ns) |
 
 The analog power budget at typical is 13.3 mW against 36 mW for the whole IP; the logic's power needs the routed flow.
 
 ## What was not run
 
-Random jitter, phase noise, supply-induced jitter, lock time and the loop bandwidths need the SystemVerilog model and the noise budget, which are not built. No figure here is a random-jitter estimate. Mismatch was run for the sampler only. The corner crossings (slow and cold, fast and hot at low supply) were run once by hand for the DCO, divider, sampler, bias and output path; the TDC, DAC and the closed loop were not run there. Area is not given because nothing is drawn.
+Random jitter, phase noise, supply-induced jitter, lock time and the loop bandwidths need the SystemVerilog model and the noise budget, which are not built. No figure here is a random-jitter estimate. Mismatch was run for the sampler only. The corner crossings (slow and cold, fast and hot at low supply) were run once by hand for the DCO, divider, sampler, bias and output path; the TDC, DAC and the closed loop were not run there. The whole transistor loop runs only as `make loop`, and it has not settled at slow. Area is not given because nothing is drawn.
