@@ -43,7 +43,7 @@ signoff: netlists cosim
 # Closed loop on transistors at one corner, with its lock figures and plot;
 # the datasheet's plot is the typical one
 LOCK_PNG = $(if $(filter typ,$(CORNER)),doc/img/lock_transient.png,$(RUN)/loop-$(CORNER)/lock_transient.png)
-RELEASE ?= 2e-9
+RELEASE ?= 80e-9
 loop: deps netlists cosim
 	$(PYTHON) -m trisco.loop --corner $(CORNER) --release $(RELEASE) --dir $(RUN)/loop-$(CORNER)
 	$(PYTHON) -m trisco.plots lock $(RUN)/loop-$(CORNER)/closed $(LOCK_PNG) $(CORNER)

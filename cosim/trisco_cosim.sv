@@ -23,7 +23,7 @@ module trisco_cosim (
   int alpha_c = 7;
   int alpha_t = 8;
   int units = 8;
-  int dwell_a = 32;
+  int dwell_a = 96;
   int dwell_b = 32;
   int dwell_c = 64;
   /* verilator lint_on UNUSEDSIGNAL */

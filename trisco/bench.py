@@ -14,7 +14,7 @@ COSIM_DEFAULTS = {
     "relock": 0, "band": 8, "acq": 32, "integ": 107, "ratio": 43,
     "acq_alpha_shift": 3, "acq_beta_shift": 2, "step_a": 1,
     "alpha_a": 3, "alpha_b": 5, "alpha_c": 7, "alpha_t": 8, "units": 8,
-    "dwell_a": 32, "dwell_b": 32, "dwell_c": 64,
+    "dwell_a": 96, "dwell_b": 32, "dwell_c": 64,
 }
 
 

@@ -150,34 +150,58 @@ def find_preset(base, corner, tries=2, release=RELEASE):
         raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
     share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])
     phase = low["phase"] + share * (high["phase"] - low["phase"])
+    preset = {"acq": word, "integ": integ, "vfine": vfine, "divider_unskewed": low["divider"]}
+    return {**preset, **placement(preset, phase, corner)}
+
+
+def placement(preset, phase, corner):
+    """Reference skew for the aimed start, and the divider reset release for TDC code 0."""
     target = -DECISION_DELAY[corner] + START_ERROR
     period = 1 / FNOM
     skew = (target - phase + period / 2) % period - period / 2
-
-    # Divider reset release that puts its edges on the reference's (TDC code 0)
-    divider = low["divider"] - skew
+    divider = preset["divider_unskewed"] - skew
     shift = round(((-divider) % 10e-9) / QUARTER) * QUARTER % 10e-9
-    return {"acq": word, "integ": integ, "vfine": vfine, "skew": skew,
-            "tdrst": 0.5e-9 + shift, "divider": divider}
+    return {"skew": skew, "tdrst": 0.5e-9 + shift, "divider": divider}
+
+
+def aim(base, corner, preset, release):
+    """Placement from a run with the closed run's codes and vfine, the logic kept in reset.
+
+    The preset runs' phases drift apart at 7 MHz, so their interpolation at a
+    late release can be off by a whole DCO period; this run measures the phase
+    at the closing edge itself.
+    """
+    folder = base / "aim"
+    params = {"trst": "1u", "tstop": f"{(close_time(release) + 2.5e-9) * 1e9:g}n",
+              "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
+    run_parallel([(folder, bench_command(folder, corner, params,
+                                         {"integ": preset["integ"], "acq": preset["acq"]},
+                                         {"xpll.vfine": f"{preset['vfine']:.5f}"}))])
+    phase = preset_run(folder, close_time(release))["phase"]
+    print(f"loop: phase {phase * 1e12:.1f} ps at the closing edge with the closed run's codes",
+          flush=True)
+    return {**preset, **placement(preset, phase, corner)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/loop")
-    parser.add_argument("--tstop", default="400n")
+    parser.add_argument("--tstop", help="run length (default: 380 ns after the loop closes)")
     parser.add_argument("--release", type=float, default=RELEASE,
                         help="time in seconds at which the logic leaves reset")
     args = parser.parse_args(argv)
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
 
     try:
-        preset = find_preset(base, args.corner, release=args.release)
+        preset = aim(base, args.corner, find_preset(base, args.corner, release=args.release),
+                     args.release)
         print(f"loop: preset word {preset['acq']}, DAC word {preset['integ'] / 16:.4f}, "
               f"vfine {preset['vfine']:.4f} V, divider {preset['divider'] * 1e9:.3f} ns "
               f"from the reference, divider reset at {preset['tdrst'] * 1e9:.2f} ns, "
               f"skew {preset['skew'] * 1e12:.1f} ps", flush=True)
-        params = {"tstop": args.tstop, "skew": f"{preset['skew'] * 1e12:.2f}p",
+        tstop = args.tstop or f"{(close_time(args.release) + 380e-9) * 1e9:g}n"
+        params = {"tstop": tstop, "skew": f"{preset['skew'] * 1e12:.2f}p",
                   "tdrst": f"{preset['tdrst'] * 1e12:.1f}p", "trst": f"{args.release * 1e9:g}n"}
         folder = base / "closed"
         run_parallel([(folder, bench_command(folder, args.corner, params,

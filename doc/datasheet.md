@@ -112,7 +112,8 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 | `make loop`, typ, same with `xtrtol=3` | began 17.1 ps from the decision point, less than the 20 ps that the figures need; it had settled (last cycles between -34.8 and -31.9 ps around a point of about -33 ps) |
 | `make loop`, slow, 400 ns, with `xtrtol=7` | began 44 ps from the decision point (about -60 ps); the reference buffer's start-up drift then moved the phase 26 ps further away in five cycles, and the run crossed the point only at 363 ns: not settled |
 | `make loop`, fast, 400 ns, with `xtrtol=3` | began 28.2 ps from the decision point (-20.1 ps), reached it in about 16 cycles, and the last 16 cycles spanned 4.64 ps with their mean 1.07 ps from it; 32 DCO cycles in every reference cycle |
-| `make settle`, typ, behavioural DCO and divider, normal start 23 MHz off | gear A at 0.46 us, gear B at 0.78 us, gear C at 1.10 us, tracking at 1.74 us; gear A's 32-cycle dwell ended with 1.9 MHz left, which gears B and C and tracking could not hold, so the loop slipped to the end of the 4 us run (1.29 MHz mean error over the last 200 ns) |
+| `make settle`, typ, behavioural DCO and divider, normal start 23 MHz off, gear A dwell 96 cycles | gear A at 0.46 us, gear B at 1.42 us, gear C at 1.74 us, tracking at 2.38 us; mean frequency error over the last 200 ns 38 kHz; tracking ran in a limit cycle with runs of up to 44 equal decisions, so `lock` did not rise by 4 us |
+| `make settle`, same with gear A's former 32-cycle dwell | tracking at 1.74 us, but gear A's dwell ended with 1.9 MHz left, which gears B and C and tracking could not hold, so the loop slipped to the end of the run (1.29 MHz mean error over the last 200 ns) |
 
 The analog power budget at typical is 13.3 mW against 36 mW for the whole IP; the logic's power needs the routed flow.
 
