@@ -59,7 +59,7 @@ First review
      - A transistor settling run from a 1 ns error takes millions of time points.
      - medium
      - The loop starts in the bang-bang loop from preset codes with at least 20 ps of phase error. Where the whole transistor loop takes over 30 minutes a corner, the ``loop`` bench is the settling run with the behavioural DCO and divider and ``cycles`` the transistor part.
-     - ``make loop`` (400 ns of the transistor loop in 23 minutes at typical) and the CPU and wall time of CI in the README.
+     - ``make loop`` at each corner (39.6 minutes of wall time at typical with the logic released at 80 ns) and the CPU and wall time of CI in the README.
    * - R10
      - Budget figures (bang-bang term, fine range, output driver power, process spread, sampler AC coupling) were low.
      - medium
@@ -130,7 +130,7 @@ Review of the first closed loop
      - Gear B's integral winds up over the equal decisions of the slew, about 1 MHz against a 0.5 MHz proportional step, so the phase runs through the decision point.
      - high
      - Every gear and tracking hold the integral until the first change of decision, and again after a gear change.
-     - Logic testbench (hold in gears A, B, C and tracking, and on a gear change). The ``loop`` bench settles from at least 20 ps.
+     - Logic testbench (hold in gears A, B, C and tracking, and on a gear change). The ``loop`` bench and ``make loop`` settle from about 30 ps at every corner.
    * - L5
      - Tracking in the noiseless settling run runs in a limit cycle with runs of up to 45 equal decisions, so ``lock`` never rises.
      - medium

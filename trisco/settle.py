@@ -12,12 +12,12 @@ from trisco.waves import WaveError, crossings, read_wrdata
 DECK = "benches/settle.sp"
 FNOM = 3.2e9
 CODES = (6, 10)
+SIGNALS = ["freq", "v(early)", "v(ref_clk)", "v(xpll.cycles)", "v(xpll.vfine)"]
 
 # Runs that measure the DAC under dither, each over four of its filter's time
 # constants from the last
 DITHER = 250e-9
 DITHER_RUNS = 3
-SIGNALS = ["freq", "v(early)", "v(ref_clk)", "v(xpll.cycles)", "v(xpll.vfine)"]
 
 # The logic's reset is released once the reference buffer's AC coupling has
 # settled (its edge moves about 27 ps over the first 100 ns), as the reference
