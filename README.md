@@ -28,14 +28,14 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Static phase error | 0.24 ps without mismatch; over 30 mismatch samples mean 0.31 ps, sigma 0.67 ps, mean +-3 sigma from -1.69 to 2.32 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler`, slow, under `signoff run` | transistors |
 | Lock, settling run from a fast relock | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, each corner, `signoff run` in a CI run on a clean clone | behavioural DCO and divider fitted to benches `dco` and `div` at the corner; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
 | Lock, whole loop on transistors, logic released at 80 ns once the reference buffer has settled | began 29.6 / 31.6 / 23.7 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 2.84 / 3.20 / 4.42 ps with their mean 0.19 / 0.13 / 1.58 ps from it; no count error | same | `make loop`, each corner | transistors, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 107.3 to 64.1 (fast); no count error | no count error, every correction against the error | bench `cycles`, each corner, `signoff run` in a CI run on a clean clone | transistors, logic RTL by d_cosim |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error | no count error, every correction against the error | bench `cycles`, each corner, `signoff run` in a CI run on a clean clone | transistors, logic RTL by d_cosim |
 | Analog power | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) | at most 36 mW with the logic | bench `cycles`, `signoff run` in a CI run on a clean clone | transistors |
 | DCO pushing with the bank drivers | -12.3 / +0.2 MHz/V (typ), -12.0 / +9.2 (slow), -13.9 / -3.0 (fast), all capacitance out / in | 15 MHz/V (budget) | `make pushing` | transistors |
 | Output path delay per volt | 0.0039 (typ), 0.0072 (slow) ps/mV | 0.02 ps/mV (budget) | `make out-path` | transistors |
 | Reference path delay per volt | 0.195 (typ), 0.425 (slow) ps/mV | 0.04 ps/mV (budget), missed | `make ref-path` | transistors |
 | Settling from reset (normal start, 23 MHz off) | gear A at 0.46 us, gear B at 1.42 us, tracking at 2.38 us, 38 kHz mean error over the last 200 ns; `lock` did not rise, because tracking ran in a limit cycle with runs of up to 44 equal decisions | none | `make settle`, typ | behavioural DCO and divider fitted to benches `dco` and `div`, other blocks transistors |
 | Time of the whole transistor loop | 39.6 min wall and 46 CPU-minutes at typ, 32 min wall at slow, 48 min wall at fast, for the preset runs, a placement run and 480 ns of closed loop; the closed runs' steps take 3.4 s of CPU a simulated nanosecond with `xtrtol=3`, 6.3 s before | over 30 minutes a corner, so the settling run stands in | `make loop`, each corner, with other runs sharing the cores | transistors |
-| CI | 26 min 11 s wall on 8 cores, with two other simulations sharing them, and 144 CPU-minutes; SIGNOFF OPEN. The longest bench was `loop` at fast (17.6 min), then `cycles` at fast (15.6 min) | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| CI | 21 min 23 s wall on 8 cores and 140 CPU-minutes; SIGNOFF OPEN. The longest bench was `loop` at fast (14.8 of its 40 minutes), then `cycles` at fast (13.2 minutes) | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
 The `loop` bench is the settling run that the specification allows in place of the whole transistor loop. Closed after the reference buffer has settled, the transistor loop takes over 30 minutes a corner, and three corners of it would take CI past its 200 CPU-minutes. The bench fits the behavioural DCO and divider to its own runs of the `dco` and `div` benches at the corner, finds the acquisition word and DAC word for 3.2 GHz from short runs of the transistor DAC (up to three of them with the modulator dithering, because the DAC's mean under dither differs from its static transfer), aligns the divider's edge with the reference's, and starts the DCO 30 ps late against the sampler's decision point at the edge where the loop closes in gear B. It releases the logic at 80 ns, once the reference buffer has settled. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 

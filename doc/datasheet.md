@@ -106,7 +106,7 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 | Run | Figure |
 |---|---|
 | `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
-| `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 107.3 to 64.1 (fast); no count error |
+| `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error |
 | `cycles`, analog supply power over the ten cycles, `signoff run` in a CI run on a clean clone | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) |
 | `make loop`, typ / slow / fast, whole loop on transistors in gear B, logic released at 80 ns, 480 ns | began 29.6 / 31.6 / 23.7 ps from the decision point (-32.6 / -60.3 / -20.3 ps), and the last 16 cycles spanned 2.84 / 3.20 / 4.42 ps with their mean 0.19 / 0.13 / 1.58 ps from it; 32 DCO cycles in every reference cycle; 39.6 / 32 / 48 min of wall time |
 | `make loop`, typ, whole loop on transistors in gear B, logic released at 2 ns, 400 ns, before `xtrtol=3` | began 25.7 ps from the decision point (-32.6 ps), slewed to it in about 21 cycles, and the last 16 cycles spanned 5.19 ps with their mean 0.42 ps from it; 32 DCO cycles in every reference cycle |
