@@ -49,16 +49,11 @@ def fit_runs(base, corner):
     return fit.fit(base / "fit_dco" / "bench.log", base / "fit_div" / "bench.log")
 
 
-def write_fit(folder, params):
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* Written by trisco/settle.py from this corner's dco and div benches"]
-    lines += [f".param {name}={value:.8g}" for name, value in params.items()]
-    (folder / "settle_fit.sp").write_text("\n".join(lines) + "\n")
-
-
 def run(folder, corner, params, tstop, cosim, deviation, vfine=None, offset=0.0, release=RELEASE):
     """One run of the settling deck with the fitted parameters."""
-    write_fit(folder, params)
+    folder.mkdir(parents=True, exist_ok=True)
+    fit.write(folder / "settle_fit.sp", params,
+              "trisco/settle.py from this corner's dco and div benches")
     conditions = {"xpll.xdco.deviation": f"{deviation:.6f}"}
     if vfine is not None:
         conditions["xpll.vfine"] = f"{vfine:.5f}"
