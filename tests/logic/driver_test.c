@@ -1,0 +1,257 @@
+/* Trisco driver test through Verilator DPI */
+#include <stdint.h>
+#include <stdio.h>
+#include <stdlib.h>
+#include <ucontext.h>
+
+#include "Vtrisco_driver_tb__Dpi.h"
+#include "trisco_driver.h"
+#include "trisco_regs.h"
+
+#define STACK_BYTES (1 << 18)
+#define ACCESS_LIMIT 1000
+#define PAUSE_CYCLES 25
+#define EVENT_POLLS 200
+
+enum request_kind { REQUEST_NONE, REQUEST_READ, REQUEST_WRITE, REQUEST_PAUSE, REQUEST_DONE };
+enum phase { PHASE_IDLE, PHASE_SETUP, PHASE_ACCESS, PHASE_PAUSE, PHASE_DONE };
+
+struct request {
+    enum request_kind kind;
+    uint32_t offset;
+    uint32_t data;
+    int error;
+    int cycles;
+};
+
+static ucontext_t simulator_context;
+static ucontext_t driver_context;
+static char *driver_stack;
+static struct request request;
+static enum phase phase = PHASE_IDLE;
+static int started;
+static int waits;
+static int failures;
+
+/* Switch between the simulator and the driver */
+static void to_simulator(void)
+{
+    swapcontext(&driver_context, &simulator_context);
+}
+
+static void to_driver(void)
+{
+    swapcontext(&simulator_context, &driver_context);
+    switch (request.kind) {
+    case REQUEST_READ:
+    case REQUEST_WRITE: phase = PHASE_SETUP; break;
+    case REQUEST_PAUSE: phase = PHASE_PAUSE; break;
+    case REQUEST_DONE: phase = PHASE_DONE; break;
+    default: phase = PHASE_IDLE; break;
+    }
+}
+
+/* Bus for the driver */
+static int bus_read(void *context, uint32_t offset, uint32_t *value)
+{
+    (void)context;
+    request.kind = REQUEST_READ;
+    request.offset = offset;
+    to_simulator();
+    *value = request.data;
+    return request.error;
+}
+
+static int bus_write(void *context, uint32_t offset, uint32_t value)
+{
+    (void)context;
+    request.kind = REQUEST_WRITE;
+    request.offset = offset;
+    request.data = value;
+    to_simulator();
+    return request.error;
+}
+
+static void pause_cycles(int cycles)
+{
+    request.kind = REQUEST_PAUSE;
+    request.cycles = cycles;
+    to_simulator();
+}
+
+static void bus_pause(void *context)
+{
+    (void)context;
+    pause_cycles(PAUSE_CYCLES);
+}
+
+static const struct trisco_bus bus = { bus_read, bus_write, bus_pause, NULL };
+
+/* Record one check */
+static void check(int ok, const char *name)
+{
+    if (!ok) {
+        failures++;
+        printf("  FAIL %s\n", name);
+    }
+}
+
+static void expect(int result, int wanted, const char *name)
+{
+    if (result != wanted) {
+        failures++;
+        printf("  FAIL %s: %s, expected %s\n", name, trisco_error_name(result), trisco_error_name(wanted));
+    }
+}
+
+/* Reset the logic and the analog side */
+static void restart(void)
+{
+    sim_reference(1);
+    sim_dco(1);
+    sim_shift(0.0);
+    sim_reset(1);
+    pause_cycles(4);
+    sim_reset(0);
+    pause_cycles(4);
+}
+
+/* Wait for the irq pin, at most EVENT_POLLS pauses */
+static int wait_irq(void)
+{
+    for (int i = 0; i < EVENT_POLLS; i++) {
+        if (sim_irq())
+            return 1;
+        pause_cycles(PAUSE_CYCLES);
+    }
+    return 0;
+}
+
+static void driver_main(void)
+{
+    struct trisco device;
+    struct trisco_config config;
+    struct trisco_codes codes;
+    uint32_t events;
+    int result;
+
+    printf("driver: power up and lock\n");
+    restart();
+    expect(trisco_open(&device, &bus), TRISCO_OK, "ID");
+    trisco_default_config(&config);
+    expect(trisco_power_up(&device, &config), TRISCO_OK, "power up");
+    check(trisco_locked(&device) == 1, "locked after power up");
+    check(sim_lock(), "lock pin high");
+    expect(trisco_read_codes(&device, &codes), TRISCO_OK, "codes fresh in lock");
+    printf("driver: band %u, acq %u, dac %u, state %u\n", codes.band, codes.acq, codes.dac, codes.state);
+    check(wait_irq(), "irq on lock");
+    expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    check(events == TRISCO_IRQ_LOCK_CHANGE, "lock change alone pending");
+    check(!sim_irq(), "irq falls once serviced");
+
+    printf("driver: reference lost in lock\n");
+    sim_reference(0);
+    check(wait_irq(), "irq on the lost reference");
+    expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    check((events & TRISCO_IRQ_REF_LOST) != 0, "REF_LOST pending");
+    check(trisco_locked(&device) == 0, "lock low without a reference");
+    expect(trisco_read_codes(&device, &codes), TRISCO_ERR_STALE, "codes stale without a reference");
+    sim_reference(1);
+    expect(trisco_recover(&device), TRISCO_OK, "recovery");
+    check(trisco_locked(&device) == 1, "locked after recovery");
+
+    printf("driver: reference lost for good\n");
+    sim_reference(0);
+    check(wait_irq(), "irq on the lost reference");
+    expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    device.config.lock_polls = 20;
+    expect(trisco_recover(&device), TRISCO_ERR_NO_REF, "recovery gives up without a reference");
+
+    printf("driver: band search that cannot succeed\n");
+    restart();
+    sim_shift(-700.0e6);
+    expect(trisco_open(&device, &bus), TRISCO_OK, "ID");
+    result = trisco_power_up(&device, &config);
+    expect(result, TRISCO_ERR_BAND_FAIL, "power up below the range");
+    check(device.fail_cause == TRISCO_CAUSE_LOW_END, "cause is the low range end");
+    check(trisco_locked(&device) == 0, "no lock");
+    check((device.ctrl & TRISCO_CTRL_ENABLE) == 0 && (device.ctrl & TRISCO_CTRL_BIAS_EN), "loop left disabled, bias on");
+
+    printf("driver: power up without a reference\n");
+    restart();
+    sim_reference(0);
+    expect(trisco_open(&device, &bus), TRISCO_OK, "ID");
+    expect(trisco_power_up(&device, &config), TRISCO_ERR_NO_REF, "power up without a reference");
+    sim_reference(1);
+    device.config.lock_polls = config.lock_polls;
+    expect(trisco_recover(&device), TRISCO_OK, "lock once the reference arrives");
+
+    printf("driver: DCO stops in lock\n");
+    expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    sim_dco(0);
+    check(wait_irq(), "irq on the dead DCO");
+    expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    check((events & TRISCO_IRQ_DCO_DEAD) != 0, "DCO_DEAD pending");
+    check(trisco_locked(&device) == 0, "lock low with the DCO stopped");
+
+    printf("driver_failures %d\n", failures);
+    fflush(stdout);
+    request.kind = REQUEST_DONE;
+    to_simulator();
+}
+
+static void driver_entry(void)
+{
+    driver_main();
+    for (;;) {
+        request.kind = REQUEST_DONE;
+        to_simulator();
+    }
+}
+
+/* Advance the bus by one pclk edge */
+void driver_cycle(int prdata, svBit pready, svBit pslverr, svBit *psel, svBit *penable, svBit *pwrite,
+                  int *paddr, int *pwdata, svBit *finished)
+{
+    if (!started) {
+        started = 1;
+        driver_stack = (char *)malloc(STACK_BYTES);
+        getcontext(&driver_context);
+        driver_context.uc_stack.ss_sp = driver_stack;
+        driver_context.uc_stack.ss_size = STACK_BYTES;
+        driver_context.uc_link = NULL;
+        makecontext(&driver_context, driver_entry, 0);
+        to_driver();
+    } else {
+        switch (phase) {
+        case PHASE_SETUP:
+            phase = PHASE_ACCESS;
+            waits = 0;
+            break;
+        case PHASE_ACCESS:
+            if (pready) {
+                request.data = (uint32_t)prdata;
+                request.error = pslverr ? 1 : 0;
+                to_driver();
+            } else if (++waits > ACCESS_LIMIT) {
+                printf("driver: no pready within %d cycles\n", ACCESS_LIMIT);
+                request.error = 2;
+                to_driver();
+            }
+            break;
+        case PHASE_PAUSE:
+            if (--request.cycles <= 0)
+                to_driver();
+            break;
+        default:
+            break;
+        }
+    }
+
+    *psel = phase == PHASE_SETUP || phase == PHASE_ACCESS;
+    *penable = phase == PHASE_ACCESS;
+    *pwrite = request.kind == REQUEST_WRITE;
+    *paddr = (int)request.offset;
+    *pwdata = (int)request.data;
+    *finished = phase == PHASE_DONE;
+}
