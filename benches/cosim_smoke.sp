@@ -2,10 +2,10 @@ Trisco loop logic cosimulation smoke test
 
 * Loop logic library
 *cosim relock 0
-* d_cosim lists every vector from its top bit down, so din[10] and dout[23]
+* d_cosim lists every vector from its top bit down, so din[14] and dout[23]
 * come first.
 .model trisco d_cosim simulation="$ROOT/build/cosim/trisco_cosim.so" delay=20p
-atrisco [div lag2 lag1 lag0 lead2 lead1 lead0 late early rstn ref]
+atrisco [js3 js2 js1 js0 div lag2 lag1 lag0 lead2 lead1 lead0 late early rstn ref]
 + [st2 st1 st0 lock dac3 dac2 dac1 dac0 be3 be2 be1 be0 g1 g0
 +  a5 a4 a3 a2 a1 a0 b3 b2 b1 b0] trisco
 
@@ -17,10 +17,12 @@ vrst rsta 0 pwl(0 0 52n 0 52.05n 1.2)
 vearly earlya 0 pwl(0 1.2 500n 1.2 500.05n 0)
 vlate latea 0 pwl(0 0 500n 0 500.05n 1.2)
 vzero zeroa 0 0
+vdiv diva 0 pulse(0 1.2 7n 50p 50p 4.95n 10n)
 
 .model tolog adc_bridge in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p
-aref [refa rsta earlya latea] [ref rstn early late] tolog
-azero [zeroa zeroa zeroa zeroa zeroa zeroa zeroa] [div lag2 lag1 lag0 lead2 lead1 lead0] tolog
+aref [refa rsta earlya latea diva] [ref rstn early late div] tolog
+azero [zeroa zeroa zeroa zeroa zeroa zeroa zeroa zeroa zeroa zeroa]
++ [js3 js2 js1 js0 lag2 lag1 lag0 lead2 lead1 lead0] tolog
 
 * Codes as voltages, one volt an LSB
 .model toana dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p

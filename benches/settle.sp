@@ -36,10 +36,12 @@ xpll ref_in en ready rstb
 
 * loop logic by d_cosim; bridges stand for the logic's input and output cells
 .model tologic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
-aadc [div lag2 lag1 lag0 lead2 lead1 lead0 late early rstsrc ref_clk]
-+ [d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early d_rstn d_ref] tologic
+aadc [state3 state2 state1 state0 div lag2 lag1 lag0 lead2 lead1 lead0 late early rstsrc ref_clk]
++ [d_js3 d_js2 d_js1 d_js0 d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early
++  d_rstn d_ref] tologic
 .model trisco d_cosim simulation="$ROOT/build/cosim/trisco_cosim.so" delay=20p
-atrisco [d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late d_early d_rstn d_ref]
+atrisco [d_js3 d_js2 d_js1 d_js0 d_div d_lag2 d_lag1 d_lag0 d_lead2 d_lead1 d_lead0 d_late
++  d_early d_rstn d_ref]
 + [d_st2 d_st1 d_st0 d_lock d_dac3 d_dac2 d_dac1 d_dac0 d_be3 d_be2 d_be1 d_be0 d_g1 d_g0
 +  d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b3 d_b2 d_b1 d_b0] trisco
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p

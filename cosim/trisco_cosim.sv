@@ -2,9 +2,9 @@
 
 // The Verilator shim of d_cosim does not pass sim_args to the model, so the
 // configuration comes from trisco_cosim.cfg in the run folder, one
-// "name value" pair a line, which the bench writes before ngspice starts.
+// hexadecimal value a line, which the bench writes before ngspice starts.
 module trisco_cosim (
-  input  logic [10:0] din,
+  input  logic [14:0] din,
   output logic [23:0] dout
 );
 
@@ -17,30 +17,37 @@ module trisco_cosim (
   int ratio_cfg = 43;
   int acq_alpha_shift = 3;
   int acq_beta_shift = 2;
-  int step_a = 1;
+  int step_a = 3;
   int alpha_a = 3;
   int alpha_b = 5;
-  int alpha_c = 7;
-  int alpha_t = 8;
+  int alpha_c = 8;
+  int alpha_t = 9;
   int units = 8;
-  int dwell_a = 96;
-  int dwell_b = 32;
-  int dwell_c = 64;
+  int enable = 1;
+  int search_en = 0;
+  int recentre_en = 0;
+  int reversals_a = 16;
+  int reversals_b = 16;
+  int reversals_c = 16;
+  int lock_hold = 128;
+  int lock_run = 32;
+  int loss_run = 64;
+  int dwell_a = 200;
+  int dwell_b = 200;
+  int dwell_c = 200;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // Read the configuration once, one hexadecimal value a line: the marker
-  // c0f1, then relock band acq integ ratio acq_alpha_shift acq_beta_shift
-  // step_a alpha_a alpha_b alpha_c alpha_t units dwell_a dwell_b dwell_c.
-  // $readmemh only warns about a missing file, and $fatal hangs ngspice, so
-  // the core is held in reset unless the marker is there.
-  logic [15:0] setting [16];
-  logic [15:0] setting_file [17];
+  // Read the configuration once: the marker c0f1, then the settings above in
+  // their order. $readmemh only warns about a missing file, and $fatal hangs
+  // ngspice, so the core is held in reset unless the marker is there.
+  logic [15:0] setting [25];
+  logic [15:0] setting_file [26];
   logic        config_ok = 1'b0;
 
   initial begin
     $readmemh("trisco_cosim.cfg", setting_file);
     config_ok = setting_file[0] === 16'hc0f1;
-    for (int i = 0; i < 16; i++) setting[i] = setting_file[i + 1];
+    for (int i = 0; i < 25; i++) setting[i] = setting_file[i + 1];
     relock = int'(setting[0]);
     band_cfg = int'(setting[1]);
     acq_cfg = int'(setting[2]);
@@ -54,22 +61,44 @@ module trisco_cosim (
     alpha_c = int'(setting[10]);
     alpha_t = int'(setting[11]);
     units = int'(setting[12]);
-    dwell_a = int'(setting[13]);
-    dwell_b = int'(setting[14]);
-    dwell_c = int'(setting[15]);
+    enable = int'(setting[13]);
+    search_en = int'(setting[14]);
+    recentre_en = int'(setting[15]);
+    reversals_a = int'(setting[16]);
+    reversals_b = int'(setting[17]);
+    reversals_c = int'(setting[18]);
+    lock_hold = int'(setting[19]);
+    lock_run = int'(setting[20]);
+    loss_run = int'(setting[21]);
+    dwell_a = int'(setting[22]);
+    dwell_b = int'(setting[23]);
+    dwell_c = int'(setting[24]);
   end
 
-  logic [3:0] band;
-  logic [5:0] acq;
-  logic [1:0] gear;
-  logic [3:0] beta;
-  logic [3:0] dac;
-  logic       lock;
-  logic [2:0] state;
-  logic       integ_rail;
-  logic       dsm_clamped;
-  logic       unused;
+  logic [3:0]  band;
+  logic [5:0]  acq;
+  logic [1:0]  gear;
+  logic [3:0]  beta;
+  logic [3:0]  dac;
+  logic [15:0] trim;
+  logic        lock;
+  logic        lock_rise;
+  logic        lock_fall;
+  logic [2:0]  state;
+  logic        integ_rail;
+  logic        dsm_clamped;
+  logic [17:0] integ_word;
+  logic        ref_lost;
+  logic        dco_dead;
+  logic        band_fail;
+  logic [2:0]  fail_cause;
+  logic        timeout;
+  logic [1:0]  timeout_gear;
+  logic        recentring;
+  logic        unused;
 
+  // The trim bank is not in the analog netlist yet, so its code goes nowhere
+  // and the benches keep re-centring off
   trisco_core u_core (
     .ref_clk         (din[0]),
     .rst_n           (din[1] & config_ok),
@@ -77,6 +106,11 @@ module trisco_cosim (
     .late            (din[3]),
     .lead            (din[6:4]),
     .lag             (din[9:7]),
+    .div_clk         (din[10]),
+    .div_state       (din[14:11]),
+    .enable          (enable != 0),
+    .search_en       (search_en != 0),
+    .recentre_en     (recentre_en != 0),
     .relock          (relock != 0),
     .band_cfg        (4'(band_cfg)),
     .acq_cfg         (6'(acq_cfg)),
@@ -84,28 +118,45 @@ module trisco_cosim (
     .ratio_cfg       (6'(ratio_cfg)),
     .acq_alpha_shift (3'(acq_alpha_shift)),
     .acq_beta_shift  (2'(acq_beta_shift)),
-    .step_a          (2'(step_a)),
+    .step_a          (3'(step_a)),
     .alpha_shift_a   (4'(alpha_a)),
     .alpha_shift_b   (4'(alpha_b)),
     .alpha_shift_c   (4'(alpha_c)),
     .alpha_shift_t   (4'(alpha_t)),
     .units           (4'(units)),
+    .reversals_a     (8'(reversals_a)),
+    .reversals_b     (8'(reversals_b)),
+    .reversals_c     (8'(reversals_c)),
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
+    .lock_hold       (8'(lock_hold)),
+    .lock_run        (6'(lock_run)),
+    .loss_run        (7'(loss_run)),
     .band            (band),
     .acq             (acq),
     .gear            (gear),
     .beta            (beta),
     .dac             (dac),
+    .trim            (trim),
     .lock            (lock),
+    .lock_rise       (lock_rise),
+    .lock_fall       (lock_fall),
     .state           (state),
     .integ_rail      (integ_rail),
-    .dsm_clamped     (dsm_clamped)
+    .dsm_clamped     (dsm_clamped),
+    .integ_word      (integ_word),
+    .ref_lost        (ref_lost),
+    .dco_dead        (dco_dead),
+    .band_fail       (band_fail),
+    .fail_cause      (fail_cause),
+    .timeout         (timeout),
+    .timeout_gear    (timeout_gear),
+    .recentring      (recentring)
   );
 
-  // Keep din[10] for the divided clock
-  assign unused = &{1'b0, din[10], integ_rail, dsm_clamped};
+  assign unused = &{1'b0, trim, lock_rise, lock_fall, integ_rail, dsm_clamped, integ_word, ref_lost,
+                     dco_dead, band_fail, fail_cause, timeout, timeout_gear, recentring};
 
   assign dout = {state, lock, dac, beta, gear, acq, band};
 

@@ -8,7 +8,8 @@ module acq_filter (
   input  logic              run,
   input  logic              gears,
   input  logic signed [2:0] code,
-  input  logic signed [2:0] offset,
+  input  logic signed [3:0] offset,
+  input  logic signed [1:0] nudge,
   input  logic [2:0]        alpha_shift,
   input  logic [1:0]        beta_shift,
   output logic [5:0]        word,
@@ -32,7 +33,7 @@ module acq_filter (
 
   // Integrate alpha times the code with saturation
   assign step = act ? (16'(code) <<< (4'(FRAC) - {1'b0, alpha_shift})) : '0;
-  assign sum  = $signed({2'b00, integral}) + step;
+  assign sum  = $signed({2'b00, integral}) + step + (16'(nudge) <<< FRAC);
 
   assign integral_next = (sum < 0) ? '0 : (sum > TOP) ? TOP[13:0] : sum[13:0];
 

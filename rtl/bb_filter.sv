@@ -8,15 +8,17 @@ module bb_filter (
   input  logic [2:0]        state,
   input  logic              load,
   input  logic              preset,
+  input  logic              entry,
+  input  logic signed [13:0] adjust,
   input  logic [7:0]        integ_cfg,
   input  logic [5:0]        ratio,
   input  logic [7:0]        fraction,
-  input  logic [1:0]        step_a,
+  input  logic [2:0]        step_a,
   input  logic [3:0]        alpha_shift_a,
   input  logic [3:0]        alpha_shift_b,
   input  logic [3:0]        alpha_shift_c,
   input  logic [3:0]        alpha_shift_t,
-  output logic signed [2:0] acq_step,
+  output logic signed [3:0] acq_step,
   output logic              decision_valid,
   output logic              decision_early,
   output logic [17:0]       integ,
@@ -40,12 +42,13 @@ module bb_filter (
   logic               saturated;
   logic [13:0]        carried;
   logic [18:0]        preset_sum;
-  logic [2:0]         state_q;
   logic               seen;
   logic               last_early;
   logic               armed;
   logic               reversal;
   logic               hold;
+  logic [2:0]         step_size;
+  logic signed [19:0] adjusted;
 
   // Ignore a decision whose outputs agree
   assign decision_valid = early ^ late;
@@ -71,18 +74,32 @@ module bb_filter (
   // Hold each gear's integral until its first reversal
   // A gear inherits a phase error that takes many equal decisions to slew out,
   // and integrating them winds the integral far past the frequency error.
-  assign reversal = decision_valid && seen && early != last_early && state == state_q;
-  assign hold     = !((armed && state == state_q) || reversal);
+  //
+  // Size each gear's integral step alpha so that alpha * N stays below half
+  // the gear's proportional step s (both as +- frequency), where N = e / (s *
+  // 3.125 ps/MHz) is the count of equal decisions that slew the largest phase
+  // error e the gear inherits. At typical (1.4 MHz a DAC LSB, 3.8 MHz an
+  // acquisition word) this gives:
+  //   gear A, e = 156 ps (half a DCO cycle), s = 3.8 MHz a word of step_a:
+  //     N = 13 / step_a, alpha < 146 kHz * step_a^2, shift >= 4 at step_a = 1
+  //     and shift >= 3 from step_a = 2
+  //   gear B, e = one gear A step (11.9 ps * step_a), s = 0.5 MHz:
+  //     N = 7.6 * step_a, alpha < 33 kHz / step_a, shift >= 6 at step_a = 1
+  //     and shift >= 8 at step_a = 5
+  //   gear C, e = two gear B steps (3.1 ps), s = 125 kHz: N = 8, shift >= 8
+  //   tracking, e = two gear C steps (0.8 ps), s = 43 kHz: N = 6, shift >= 9
+  // The hold keeps the first slew out of the integral whatever the shift, so
+  // the rule is what protects a gear against a second slew after a slip.
+  assign reversal = decision_valid && seen && early != last_early && !entry;
+  assign hold     = !((armed && !entry) || reversal);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      state_q    <= '0;
       seen       <= 1'b0;
       last_early <= 1'b0;
       armed      <= 1'b0;
     end else begin
-      state_q <= state;
-      if (state != state_q) begin
+      if (entry) begin
         armed      <= 1'b0;
         seen       <= decision_valid;
         last_early <= early;
@@ -110,6 +127,9 @@ module bb_filter (
   assign carried    = fraction * ratio;
   assign preset_sum = {1'b0, integ_cfg, 10'd0} + {3'b000, carried, 2'b00};
 
+  // Add the re-centring step to the integrator, with saturation
+  assign adjusted = $signed({2'b00, integ_next}) + 20'(adjust);
+
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       integ <= '0;
@@ -121,15 +141,17 @@ module bb_filter (
       integ <= preset_sum[18] ? '1 : preset_sum[17:0];
       rail  <= preset_sum[18];
     end else begin
-      integ <= integ_next;
+      integ <= adjusted < 0 ? '0 : adjusted > 20'sh3FFFF ? '1 : adjusted[17:0];
       rail  <= saturated;
     end
   end
 
-  // Step the held acquisition word in gear A
+  // Step the held acquisition word in gear A, by at most five words
+  assign step_size = step_a > 3'd5 ? 3'd5 : step_a;
+
   always_comb begin
     if (state == GEAR_A && decision_valid)
-      acq_step = early ? -$signed({1'b0, step_a}) : $signed({1'b0, step_a});
+      acq_step = early ? -$signed({1'b0, step_size}) : $signed({1'b0, step_size});
     else
       acq_step = '0;
   end

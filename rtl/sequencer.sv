@@ -3,65 +3,208 @@
 module sequencer (
   input  logic              clk,
   input  logic              rst,
+  input  logic              enable,
   input  logic              relock,
+  input  logic              search_en,
   input  logic signed [2:0] code,
   input  logic              decision_valid,
   input  logic              decision_early,
+  input  logic [7:0]        reversals_a,
+  input  logic [7:0]        reversals_b,
+  input  logic [7:0]        reversals_c,
   input  logic [7:0]        dwell_a,
   input  logic [7:0]        dwell_b,
   input  logic [7:0]        dwell_c,
+  input  logic              div_moved,
+  input  logic              div_dead,
+  input  logic              ref_hold,
+  input  logic              search_done,
+  input  logic              search_fail,
+  input  logic [2:0]        search_cause,
+  input  logic              loss,
   output logic [2:0]        state,
   output logic              load,
   output logic              preset,
-  output logic              lock
+  output logic              entry,
+  output logic              search_start,
+  output logic [6:0]        run,
+  output logic              dco_dead,
+  output logic              band_fail,
+  output logic [2:0]        fail_cause,
+  output logic              timeout,
+  output logic [1:0]        timeout_gear
 );
 
-  localparam logic [2:0] RESET   = 3'd0;
+  localparam logic [2:0] START   = 3'd0;
   localparam logic [2:0] ACQUIRE = 3'd1;
   localparam logic [2:0] GEAR_A  = 3'd2;
   localparam logic [2:0] GEAR_B  = 3'd3;
   localparam logic [2:0] GEAR_C  = 3'd4;
   localparam logic [2:0] TRACK   = 3'd5;
+  localparam logic [2:0] SEARCH  = 3'd6;
+  localparam logic [2:0] FAIL    = 3'd7;
 
-  localparam int ZEROS    = 16;
-  localparam int HOLD     = 128;
-  localparam int MAX_RUN  = 32;
+  localparam logic [2:0] NO_DCO_CLOCK = 3'd1;
 
-  logic [3:0]        zeros;
-  logic [7:0]        dwell;
+  localparam int ZEROS = 16;
+
+  // Reference cycles in Start: about 100 ns for the reference buffer's AC
+  // coupling to settle, and long enough to see several divided edges
+  localparam int START_CYCLES = 16;
+
+  // Longest run of equal decisions over which reversals still count, for
+  // gears A, B and C. A gear left with a residual near its own step makes
+  // runs of (s + r)/(s - r) decisions, and the loop's cycle of delay adds one.
+  localparam logic [6:0] BOUND_A = 7'd4;
+  localparam logic [6:0] BOUND_B = 7'd4;
+  localparam logic [6:0] BOUND_C = 7'd6;
+
   logic [2:0]        state_next;
-  logic              dwell_done;
+  logic [3:0]        zeros;
+  logic [4:0]        waited;
+  logic [1:0]        seen;
+  logic [7:0]        elapsed;
+  logic [7:0]        reversals;
+  logic [7:0]        needed;
+  logic [7:0]        dwell;
+  logic [6:0]        bound;
+  logic              gear;
+  logic              advance;
+  logic              expired;
+  logic              retry;
+  logic              running;
+  logic              early_q;
+  logic              reversal;
   logic signed [2:0] code_low;
   logic signed [2:0] code_high;
-  logic              code_spread;
-  logic              early_q;
-  logic [5:0]        run;
-  logic [7:0]        held;
+  logic              spread;
+  logic              slipping;
 
-  assign dwell_done = dwell <= 8'd1;
+  assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
+  assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
+
+  // Pick the gear's settings
+  always_comb begin
+    case (state)
+      GEAR_A:  begin needed = reversals_a; dwell = dwell_a; bound = BOUND_A; end
+      GEAR_B:  begin needed = reversals_b; dwell = dwell_b; bound = BOUND_B; end
+      default: begin needed = reversals_c; dwell = dwell_c; bound = BOUND_C; end
+    endcase
+  end
+
+  // Advance on reversals, return to gear A on the dwell time-out
+  // A count of zero advances at once, and a dwell of zero never times out.
+  assign advance = gear && reversals >= needed;
+  assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
+  assign retry   = expired;
 
   // Pick the next state
   always_comb begin
     state_next = state;
-    case (state)
-      RESET:   state_next = relock ? GEAR_B : ACQUIRE;
-      ACQUIRE: if (code == 0 && zeros == 4'(ZEROS - 1)) state_next = GEAR_A;
-      GEAR_A:  if (dwell_done) state_next = GEAR_B;
-      GEAR_B:  if (dwell_done) state_next = GEAR_C;
-      GEAR_C:  if (dwell_done) state_next = TRACK;
-      TRACK:   state_next = TRACK;
-      default: state_next = RESET;
-    endcase
+    if (!enable)
+      state_next = START;
+    else if (ref_hold && state == SEARCH)
+      state_next = START;
+    else if (ref_hold && running)
+      state_next = ACQUIRE;
+    else if (div_dead && running)
+      state_next = FAIL;
+    else begin
+      case (state)
+        START:
+          if (relock)
+            state_next = GEAR_B;
+          else if (waited == 5'(START_CYCLES - 1))
+            state_next = seen == 2'd2 ? (search_en ? SEARCH : ACQUIRE) : FAIL;
+        SEARCH:
+          if (search_done)
+            state_next = search_fail ? FAIL : ACQUIRE;
+        ACQUIRE:
+          if (code == 0 && zeros == 4'(ZEROS - 1))
+            state_next = GEAR_A;
+        GEAR_A:
+          if (advance)
+            state_next = GEAR_B;
+          else if (expired)
+            state_next = GEAR_A;
+        GEAR_B:
+          if (advance)
+            state_next = GEAR_C;
+          else if (expired)
+            state_next = GEAR_A;
+        GEAR_C:
+          if (advance)
+            state_next = TRACK;
+          else if (expired)
+            state_next = GEAR_A;
+        TRACK:
+          if (loss)
+            state_next = ACQUIRE;
+        default: ;
+      endcase
+    end
   end
 
-  assign load   = state == RESET;
-  assign preset = state == ACQUIRE && state_next == GEAR_A;
+  assign load         = state == START;
+  assign preset       = state == ACQUIRE && state_next == GEAR_A;
+  assign search_start = state != SEARCH && state_next == SEARCH;
 
   always_ff @(posedge clk or posedge rst) begin
-    if (rst)
-      state <= RESET;
-    else
+    if (rst) begin
+      state <= START;
+      entry <= 1'b0;
+    end else begin
       state <= state_next;
+      entry <= state_next != state || retry;
+    end
+  end
+
+  // Watch for divided edges in Start
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      waited <= '0;
+      seen   <= '0;
+    end else if (state != START || !enable) begin
+      waited <= '0;
+      seen   <= '0;
+    end else begin
+      if (waited != 5'(START_CYCLES - 1))
+        waited <= waited + 5'd1;
+      if (div_moved && seen != 2'd2)
+        seen <= seen + 2'd1;
+    end
+  end
+
+  // Record failures and time-outs until the next start
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      dco_dead     <= 1'b0;
+      band_fail    <= 1'b0;
+      fail_cause   <= '0;
+      timeout      <= 1'b0;
+      timeout_gear <= '0;
+    end else begin
+      if (state == START && enable && waited == 0) begin
+        dco_dead     <= 1'b0;
+        band_fail    <= 1'b0;
+        fail_cause   <= '0;
+        timeout      <= 1'b0;
+        timeout_gear <= '0;
+      end
+      if (state_next == FAIL && state != FAIL) begin
+        band_fail <= 1'b1;
+        if (state == SEARCH && !div_dead) begin
+          fail_cause <= search_cause;
+        end else begin
+          fail_cause <= NO_DCO_CLOCK;
+          dco_dead   <= 1'b1;
+        end
+      end
+      if (expired) begin
+        timeout      <= 1'b1;
+        timeout_gear <= state == GEAR_A ? 2'd0 : state == GEAR_B ? 2'd1 : 2'd2;
+      end
+    end
   end
 
   // Count consecutive zero codes in acquisition
@@ -74,63 +217,50 @@ module sequencer (
       zeros <= zeros + 4'd1;
   end
 
-  // Load the dwell of the gear being entered
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst)
-      dwell <= '0;
-    else if (state_next != state) begin
-      case (state_next)
-        GEAR_A:  dwell <= dwell_a;
-        GEAR_B:  dwell <= dwell_b;
-        GEAR_C:  dwell <= dwell_c;
-        default: dwell <= '0;
-      endcase
-    end else if (dwell != 0)
-      dwell <= dwell - 8'd1;
-  end
-
   // Measure runs of equal decisions
+  assign reversal = decision_valid && run != 0 && decision_early != early_q;
+
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       early_q <= 1'b0;
       run     <= '0;
     end else if (decision_valid) begin
       early_q <= decision_early;
-      if (decision_early != early_q || run == 0)
-        run <= 6'd1;
+      if (reversal || run == 0)
+        run <= 7'd1;
       else if (run != '1)
-        run <= run + 6'd1;
+        run <= run + 7'd1;
     end
   end
 
-  // Qualify lock in tracking
-  // A locked edge can sit on a TDC threshold, where supply ripple toggles the
-  // code, so two adjacent codes count as held. The flag stays high until reset
-  // because loss of lock is not detected yet.
-  assign code_spread = (code > code_high ? code : code_high) - (code < code_low ? code : code_low) > 3'sd1;
+  // Count reversals while the TDC code holds and the runs stay short
+  assign spread   = (code > code_high ? code : code_high) - (code < code_low ? code : code_low) > 3'sd1;
+  assign slipping = spread || run > bound;
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
+      elapsed   <= '0;
+      reversals <= '0;
       code_low  <= '0;
       code_high <= '0;
-      held      <= '0;
-      lock      <= 1'b0;
+    end else if (state_next != state || retry || !gear) begin
+      elapsed   <= '0;
+      reversals <= '0;
+      code_low  <= code;
+      code_high <= code;
     end else begin
-      if (state != TRACK || held == 0 || code_spread || run > 6'(MAX_RUN)) begin
+      if (elapsed != '1)
+        elapsed <= elapsed + 8'd1;
+      if (slipping) begin
+        reversals <= '0;
         code_low  <= code;
         code_high <= code;
       end else begin
+        if (reversal && reversals != '1)
+          reversals <= reversals + 8'd1;
         if (code < code_low) code_low <= code;
         if (code > code_high) code_high <= code;
       end
-      if (state != TRACK || code_spread || run > 6'(MAX_RUN))
-        held <= '0;
-      else if (held != 8'(HOLD))
-        held <= held + 8'd1;
-      if (state != TRACK)
-        lock <= 1'b0;
-      else if (held == 8'(HOLD))
-        lock <= 1'b1;
     end
   end
 

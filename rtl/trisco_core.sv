@@ -1,69 +1,161 @@
 // Trisco loop logic core
 
 module trisco_core (
-  input  logic       ref_clk,
-  input  logic       rst_n,
-  input  logic       early,
-  input  logic       late,
-  input  logic [2:0] lead,
-  input  logic [2:0] lag,
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic        late,
+  input  logic [2:0]  lead,
+  input  logic [2:0]  lag,
+  input  logic        div_clk,
+  input  logic [3:0]  div_state,
 
-  input  logic       relock,
-  input  logic [3:0] band_cfg,
-  input  logic [5:0] acq_cfg,
-  input  logic [7:0] integ_cfg,
-  input  logic [5:0] ratio_cfg,
-  input  logic [2:0] acq_alpha_shift,
-  input  logic [1:0] acq_beta_shift,
-  input  logic [1:0] step_a,
-  input  logic [3:0] alpha_shift_a,
-  input  logic [3:0] alpha_shift_b,
-  input  logic [3:0] alpha_shift_c,
-  input  logic [3:0] alpha_shift_t,
-  input  logic [3:0] units,
-  input  logic [7:0] dwell_a,
-  input  logic [7:0] dwell_b,
-  input  logic [7:0] dwell_c,
+  input  logic        enable,
+  input  logic        search_en,
+  input  logic        recentre_en,
+  input  logic        relock,
+  input  logic [3:0]  band_cfg,
+  input  logic [5:0]  acq_cfg,
+  input  logic [7:0]  integ_cfg,
+  input  logic [5:0]  ratio_cfg,
+  input  logic [2:0]  acq_alpha_shift,
+  input  logic [1:0]  acq_beta_shift,
+  input  logic [2:0]  step_a,
+  input  logic [3:0]  alpha_shift_a,
+  input  logic [3:0]  alpha_shift_b,
+  input  logic [3:0]  alpha_shift_c,
+  input  logic [3:0]  alpha_shift_t,
+  input  logic [3:0]  units,
+  input  logic [7:0]  reversals_a,
+  input  logic [7:0]  reversals_b,
+  input  logic [7:0]  reversals_c,
+  input  logic [7:0]  dwell_a,
+  input  logic [7:0]  dwell_b,
+  input  logic [7:0]  dwell_c,
+  input  logic [7:0]  lock_hold,
+  input  logic [5:0]  lock_run,
+  input  logic [6:0]  loss_run,
 
-  output logic [3:0] band,
-  output logic [5:0] acq,
-  output logic [1:0] gear,
-  output logic [3:0] beta,
-  output logic [3:0] dac,
-  output logic       lock,
-  output logic [2:0] state,
-  output logic       integ_rail,
-  output logic       dsm_clamped
+  output logic [3:0]  band,
+  output logic [5:0]  acq,
+  output logic [1:0]  gear,
+  output logic [3:0]  beta,
+  output logic [3:0]  dac,
+  output logic [15:0] trim,
+  output logic        lock,
+  output logic        lock_rise,
+  output logic        lock_fall,
+  output logic [2:0]  state,
+  output logic        integ_rail,
+  output logic        dsm_clamped,
+  output logic [17:0] integ_word,
+  output logic        ref_lost,
+  output logic        dco_dead,
+  output logic        band_fail,
+  output logic [2:0]  fail_cause,
+  output logic        timeout,
+  output logic [1:0]  timeout_gear,
+  output logic        recentring
 );
 
-  localparam logic [2:0] GEAR_B = 3'd3;
-  localparam logic [2:0] GEAR_C = 3'd4;
-  localparam logic [2:0] TRACK  = 3'd5;
+  localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] GEAR_B  = 3'd3;
+  localparam logic [2:0] GEAR_C  = 3'd4;
+  localparam logic [2:0] TRACK   = 3'd5;
+  localparam logic [2:0] SEARCH  = 3'd6;
 
-  logic [1:0]        sync;
-  logic              rst;
-  logic signed [2:0] code;
-  logic              load;
-  logic              preset;
-  logic              decision_valid;
-  logic              decision_early;
-  logic signed [2:0] acq_step;
-  logic [7:0]        fraction;
-  logic [17:0]       integ;
-  logic [3:0]        band_q;
-  logic [5:0]        acq_word;
-  logic [3:0]        dac_code;
-  logic              dac_wait;
+  logic               rst;
+  logic [1:0]         hold_sync;
+  logic               ref_hold;
+  logic [2:0]         ref_count;
+  logic [2:0]         ref_gray;
+  logic [3:0]         div_gray;
+  logic [4:0]         div_step;
+  logic               div_moved;
+  logic               div_dead;
+  logic signed [2:0]  code;
+  logic               load;
+  logic               preset;
+  logic               entry;
+  logic               decision_valid;
+  logic               decision_early;
+  logic signed [3:0]  acq_step;
+  logic [7:0]         fraction;
+  logic [17:0]        integ;
+  logic [5:0]         acq_word;
+  logic [3:0]         dac_code;
+  logic               dac_wait;
+  logic [3:0]         band_q;
+  logic               search_start;
+  logic [3:0]         search_band;
+  logic               search_busy;
+  logic               search_done;
+  logic               search_fail;
+  logic [2:0]         search_cause;
+  logic [6:0]         run;
+  logic               locked;
+  logic               loss;
+  logic               lock_q;
+  logic [4:0]         trim_units;
+  logic signed [1:0]  nudge;
+  logic signed [13:0] adjust;
 
   // Assert reset at once, release it on the second reference edge
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      sync <= '0;
-    else
-      sync <= {sync[0], 1'b1};
+  reset_sync u_reset (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .rst   (rst)
+  );
+
+  // Count reference edges in Gray code for the watchdog
+  always_ff @(posedge ref_clk or posedge rst) begin
+    if (rst) begin
+      ref_count <= '0;
+      ref_gray  <= '0;
+    end else begin
+      ref_count <= ref_count + 3'd1;
+      ref_gray  <= (ref_count + 3'd1) ^ ((ref_count + 3'd1) >> 1);
+    end
   end
 
-  assign rst = !sync[1];
+  // Divided-clock domain
+  edge_counter u_edges (
+    .div_clk (div_clk),
+    .rst_n   (rst_n),
+    .gray    (div_gray)
+  );
+
+  ref_watchdog u_watchdog (
+    .div_clk  (div_clk),
+    .rst_n    (rst_n),
+    .ref_gray (ref_gray),
+    .ref_lost (ref_lost)
+  );
+
+  // Hold the loop from the moment the reference is lost
+  // ref_lost sets the hold without a reference edge, so lock falls at once;
+  // the hold clears two reference edges after the watchdog has seen the
+  // reference again, which restarts the loop from acquisition. The loop's
+  // reset leaves the hold alone, because ref_lost is low in reset and two
+  // edges in reset clear it.
+  always_ff @(posedge ref_clk or posedge ref_lost) begin
+    if (ref_lost)
+      hold_sync <= 2'b11;
+    else
+      hold_sync <= {hold_sync[0], 1'b0};
+  end
+
+  assign ref_hold = hold_sync[1];
+
+  div_sampler u_div (
+    .clk     (ref_clk),
+    .rst     (rst),
+    .gray    (div_gray),
+    .johnson (div_state),
+    .step    (div_step),
+    .moved   (div_moved),
+    .dead    (div_dead)
+  );
 
   // Decode the TDC and the sampler without a register
   // Both settle within a few nanoseconds of the reference edge and are read
@@ -78,17 +170,49 @@ module trisco_core (
   sequencer u_sequencer (
     .clk            (ref_clk),
     .rst            (rst),
+    .enable         (enable),
     .relock         (relock),
+    .search_en      (search_en),
     .code           (code),
     .decision_valid (decision_valid),
     .decision_early (decision_early),
+    .reversals_a    (reversals_a),
+    .reversals_b    (reversals_b),
+    .reversals_c    (reversals_c),
     .dwell_a        (dwell_a),
     .dwell_b        (dwell_b),
     .dwell_c        (dwell_c),
+    .div_moved      (div_moved),
+    .div_dead       (div_dead),
+    .ref_hold       (ref_hold),
+    .search_done    (search_done),
+    .search_fail    (search_fail),
+    .search_cause   (search_cause),
+    .loss           (loss),
     .state          (state),
     .load           (load),
     .preset         (preset),
-    .lock           (lock)
+    .entry          (entry),
+    .search_start   (search_start),
+    .run            (run),
+    .dco_dead       (dco_dead),
+    .band_fail      (band_fail),
+    .fail_cause     (fail_cause),
+    .timeout        (timeout),
+    .timeout_gear   (timeout_gear)
+  );
+
+  band_search u_search (
+    .clk   (ref_clk),
+    .rst   (rst),
+    .start (search_start),
+    .abort (state != SEARCH),
+    .step  (div_step),
+    .band  (search_band),
+    .busy  (search_busy),
+    .done  (search_done),
+    .fail  (search_fail),
+    .cause (search_cause)
   );
 
   acq_filter u_acq (
@@ -96,10 +220,11 @@ module trisco_core (
     .rst         (rst),
     .load        (load),
     .load_word   (acq_cfg),
-    .run         (state != 3'd0),
-    .gears       (state > 3'd1),
+    .run         (state >= ACQUIRE && state <= TRACK),
+    .gears       (state > ACQUIRE && state <= TRACK),
     .code        (code),
     .offset      (acq_step),
+    .nudge       (nudge),
     .alpha_shift (acq_alpha_shift),
     .beta_shift  (acq_beta_shift),
     .word        (acq_word),
@@ -114,6 +239,8 @@ module trisco_core (
     .state          (state),
     .load           (load),
     .preset         (preset),
+    .entry          (entry),
+    .adjust         (adjust),
     .integ_cfg      (integ_cfg),
     .ratio          (ratio_cfg),
     .fraction       (fraction),
@@ -137,18 +264,61 @@ module trisco_core (
     .clamped (dsm_clamped)
   );
 
-  // Latch the band at start
+  lock_detect u_lock (
+    .clk       (ref_clk),
+    .rst       (rst),
+    .tracking  (state == TRACK),
+    .ref_hold  (ref_hold),
+    .code      (code),
+    .run       (run),
+    .rail      (integ_rail || dsm_clamped),
+    .lock_hold (lock_hold),
+    .lock_run  (lock_run),
+    .loss_run  (loss_run),
+    .locked    (locked),
+    .loss      (loss)
+  );
+
+  recentre u_recentre (
+    .clk    (ref_clk),
+    .rst    (rst),
+    .enable (recentre_en && locked && state == TRACK),
+    .integ  (integ),
+    .ratio  (ratio_cfg),
+    .word   (acq_word),
+    .units  (trim_units),
+    .nudge  (nudge),
+    .adjust (adjust),
+    .busy   (recentring)
+  );
+
+  // Drop lock without waiting for a reference edge
+  assign lock = locked && !ref_hold;
+
+  always_ff @(posedge ref_clk or posedge rst) begin
+    if (rst)
+      lock_q <= 1'b0;
+    else
+      lock_q <= lock;
+  end
+
+  assign lock_rise = lock && !lock_q;
+  assign lock_fall = !lock && lock_q;
+
+  // Keep the band from configuration or from the search
   always_ff @(posedge ref_clk or posedge rst) begin
     if (rst)
       band_q <= '0;
     else if (load)
       band_q <= band_cfg;
+    else if (state == SEARCH && search_done)
+      band_q <= search_band;
   end
 
-  // Hold the DCO at the configured codes while the loop is in reset
+  // Hold the DCO at the configured codes while the loop is in Start
   // The oscillator keeps running through a reset, so a fast relock starts
   // from settled bank and DAC voltages rather than from code zero.
-  assign band = load ? band_cfg : band_q;
+  assign band = load ? band_cfg : (state == SEARCH && search_busy) ? search_band : band_q;
   assign acq  = load ? acq_cfg : acq_word;
   assign dac  = (load || dac_wait) ? integ_cfg[7:4] : dac_code;
 
@@ -161,6 +331,12 @@ module trisco_core (
       dac_wait <= load;
   end
 
+  // Drive the trim bank as a thermometer
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      trim[i] = trim_units > 5'(i);
+  end
+
   // Enable the analog proportional paths by gear
   always_ff @(posedge ref_clk or posedge rst) begin
     if (rst) begin
@@ -171,5 +347,7 @@ module trisco_core (
       beta <= (state == TRACK) ? units : 4'd0;
     end
   end
+
+  assign integ_word = integ;
 
 endmodule

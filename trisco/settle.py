@@ -102,8 +102,8 @@ def preset(base, corner, params):
     for attempt in range(DITHER_RUNS):
         if integ in tried or not 40 <= integ <= 200:
             break
-        frozen = {"relock": 1, "band": band, "acq": word, "integ": integ, "dwell_b": 1,
-                  "dwell_c": 1, "units": 0, "alpha_t": 15}
+        frozen = {"relock": 1, "band": band, "acq": word, "integ": integ, "reversals_b": 0,
+                  "reversals_c": 0, "units": 0, "alpha_t": 15}
         folder = base / f"dither{attempt}"
         loop.run_parallel([run(folder, corner, params, f"{DITHER * 1e9:g}n", frozen, 0.0,
                                vfine, release=2e-9)])
@@ -154,7 +154,7 @@ def main(argv=None):
         params = fit.fit(*args.fit) if args.fit else fit_runs(base, args.corner)
         codes = preset(base, args.corner, params)
         cosim = {"relock": 1, "band": codes["band"], "acq": codes["acq"], "integ": codes["integ"],
-                 "dwell_b": 255}
+                 "dwell_b": 255, "reversals_b": 255}
         print(f"settle: band {codes['band']}, word {codes['acq']}, DAC word "
               f"{codes['integ'] / 16:.4f}, vfine {codes['vfine']:.4f} V", flush=True)
 

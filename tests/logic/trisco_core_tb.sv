@@ -4,46 +4,101 @@
 
 module trisco_core_tb;
 
-  logic       ref_clk = 1'b0;
-  logic       rst_n;
-  logic       early = 1'b0;
-  logic       late = 1'b0;
-  logic [2:0] lead = 3'b000;
-  logic [2:0] lag = 3'b000;
+  logic        ref_clk = 1'b0;
+  logic        rst_n;
+  logic        early = 1'b0;
+  logic        late = 1'b0;
+  logic [2:0]  lead = 3'b000;
+  logic [2:0]  lag = 3'b000;
+  logic        div_clk = 1'b0;
+  logic [3:0]  div_state = 4'b0000;
 
-  logic       relock;
-  logic [3:0] band_cfg;
-  logic [5:0] acq_cfg;
-  logic [7:0] integ_cfg;
-  logic [5:0] ratio_cfg;
-  logic [2:0] acq_alpha_shift;
-  logic [1:0] acq_beta_shift;
-  logic [1:0] step_a;
-  logic [3:0] alpha_shift_a;
-  logic [3:0] alpha_shift_b;
-  logic [3:0] alpha_shift_c;
-  logic [3:0] alpha_shift_t;
-  logic [3:0] units;
-  logic [7:0] dwell_a;
-  logic [7:0] dwell_b;
-  logic [7:0] dwell_c;
+  logic        enable;
+  logic        search_en;
+  logic        recentre_en;
+  logic        relock;
+  logic [3:0]  band_cfg;
+  logic [5:0]  acq_cfg;
+  logic [7:0]  integ_cfg;
+  logic [5:0]  ratio_cfg;
+  logic [2:0]  acq_alpha_shift;
+  logic [1:0]  acq_beta_shift;
+  logic [2:0]  step_a;
+  logic [3:0]  alpha_shift_a;
+  logic [3:0]  alpha_shift_b;
+  logic [3:0]  alpha_shift_c;
+  logic [3:0]  alpha_shift_t;
+  logic [3:0]  units;
+  logic [7:0]  reversals_a;
+  logic [7:0]  reversals_b;
+  logic [7:0]  reversals_c;
+  logic [7:0]  dwell_a;
+  logic [7:0]  dwell_b;
+  logic [7:0]  dwell_c;
+  logic [7:0]  lock_hold;
+  logic [5:0]  lock_run;
+  logic [6:0]  loss_run;
 
-  logic [3:0] band;
-  logic [5:0] acq;
-  logic [1:0] gear;
-  logic [3:0] beta;
-  logic [3:0] dac;
-  logic       lock;
-  logic [2:0] state;
-  logic       integ_rail;
-  logic       dsm_clamped;
+  logic [3:0]  band;
+  logic [5:0]  acq;
+  logic [1:0]  gear;
+  logic [3:0]  beta;
+  logic [3:0]  dac;
+  logic [15:0] trim;
+  logic        lock;
+  logic        lock_rise;
+  logic        lock_fall;
+  logic [2:0]  state;
+  logic        integ_rail;
+  logic        dsm_clamped;
+  logic [17:0] integ_word;
+  logic        ref_lost;
+  logic        dco_dead;
+  logic        band_fail;
+  logic [2:0]  fail_cause;
+  logic        timeout;
+  logic [1:0]  timeout_gear;
+  logic        recentring;
+
+  localparam logic [2:0] START   = 3'd0;
+  localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] GEAR_A  = 3'd2;
+  localparam logic [2:0] GEAR_B  = 3'd3;
+  localparam logic [2:0] GEAR_C  = 3'd4;
+  localparam logic [2:0] TRACK   = 3'd5;
+  localparam logic [2:0] SEARCH  = 3'd6;
+  localparam logic [2:0] FAIL    = 3'd7;
 
   int passed = 0;
   int failed = 0;
 
   trisco_core dut (.*);
 
-  always #5 ref_clk = !ref_clk;
+  // Reference, stopped by ref_on
+  bit ref_on = 1'b1;
+
+  always #5 if (ref_on) ref_clk = !ref_clk;
+
+  // DCO divided by four into a Johnson counter, with the retimed divide-by-32
+  // The frequency follows the band, with a step per band and an offset per
+  // test; dco_table overrides it for a band range with a gap.
+  bit  dco_on = 1'b1;
+  real dco_base = 2.9e9;
+  real dco_band_step = 31.2e6;
+  bit  dco_gap = 1'b0;
+  real dco_freq;
+
+  always begin
+    dco_freq = dco_base + dco_band_step * band;
+    if (dco_gap)
+      dco_freq = band < 8 ? 3.0e9 + 10e6 * band : 3.3e9 + 10e6 * (band - 8);
+    if (dco_on) begin
+      #(4.0e9 / dco_freq);
+      div_clk   = div_state[3];
+      div_state = {div_state[2:0], !div_state[3]};
+    end else
+      #1;
+  end
 
   // Record one check
   task automatic check(input bit ok, input string name);
@@ -57,6 +112,9 @@ module trisco_core_tb;
   endtask
 
   task automatic defaults();
+    enable          = 1'b1;
+    search_en       = 1'b0;
+    recentre_en     = 1'b0;
     relock          = 1'b0;
     band_cfg        = 4'd8;
     acq_cfg         = 6'd32;
@@ -64,15 +122,26 @@ module trisco_core_tb;
     ratio_cfg       = 6'd43;
     acq_alpha_shift = 3'd3;
     acq_beta_shift  = 2'd2;
-    step_a          = 2'd1;
+    step_a          = 3'd1;
     alpha_shift_a   = 4'd3;
     alpha_shift_b   = 4'd5;
     alpha_shift_c   = 4'd7;
     alpha_shift_t   = 4'd8;
     units           = 4'd8;
-    dwell_a         = 8'd32;
-    dwell_b         = 8'd32;
-    dwell_c         = 8'd64;
+    reversals_a     = 8'd16;
+    reversals_b     = 8'd16;
+    reversals_c     = 8'd16;
+    dwell_a         = 8'd0;
+    dwell_b         = 8'd0;
+    dwell_c         = 8'd0;
+    lock_hold       = 8'd128;
+    lock_run        = 6'd32;
+    loss_run        = 7'd64;
+    ref_on          = 1'b1;
+    dco_on          = 1'b1;
+    dco_base        = 2.9e9;
+    dco_band_step   = 31.2e6;
+    dco_gap         = 1'b0;
   endtask
 
   // Drive inputs away from the active edge
@@ -93,10 +162,25 @@ module trisco_core_tb;
   // Reduce the outputs with XOR, which is X if any bit is unknown
   // $isunknown on this concatenation misreads known values in Icarus 13.
   function automatic bit outputs_known();
-    return (^{band, acq, gear, beta, dac, lock, state, integ_rail, dsm_clamped}) !== 1'bx;
+    return (^{band, acq, gear, beta, dac, trim, lock, lock_rise, lock_fall, state, integ_rail,
+              dsm_clamped, integ_word, ref_lost, dco_dead, band_fail, fail_cause, timeout,
+              timeout_gear, recentring}) !== 1'bx;
   endfunction
 
-  // Reset, then wait for the sequencer to leave its reset state
+  // Count unknown output bits one by one
+  function automatic int unknown_bits();
+    logic [71:0] outputs;
+    int count;
+    outputs = {band, acq, gear, beta, dac, trim, lock, lock_rise, lock_fall, state, integ_rail,
+               dsm_clamped, integ_word, ref_lost, dco_dead, band_fail, fail_cause, timeout,
+               timeout_gear, recentring};
+    count = 0;
+    for (int i = 0; i < 72; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
+    return count;
+  endfunction
+
+  // Reset, then wait for the sequencer to leave Start
   task automatic restart();
     int count;
     @(negedge ref_clk);
@@ -106,7 +190,7 @@ module trisco_core_tb;
     cycles(3);
     rst_n = 1'b1;
     count = 0;
-    while (state == 3'd0 && count < 10) begin
+    while (state == START && count < 40) begin
       cycles(1);
       count++;
     end
@@ -121,14 +205,46 @@ module trisco_core_tb;
     end
   endtask
 
+  // Alternate the decisions until lock, at most limit cycles
+  task automatic lock_up(input int limit, output int waited);
+    waited = 0;
+    while (!lock && waited < limit) begin
+      decide(waited % 2 == 0, waited % 2 == 1);
+      cycles(1);
+      waited++;
+    end
+  endtask
+
   int waited;
   int count;
   int peak;
+  int unknown;
   bit known;
   bit visited;
+  bit seen;
   logic [17:0] integ_before;
   logic [5:0]  held;
+  logic [2:0]  last_state;
   real mean;
+
+  // Run a band search on the DCO model and report the result
+  task automatic search_case(input real base, input real band_step, input bit gap,
+                             output int cycles_taken);
+    defaults();
+    search_en     = 1'b1;
+    dco_base      = base;
+    dco_band_step = band_step;
+    dco_gap       = gap;
+    restart();
+    cycles_taken = 0;
+    while ((state == SEARCH || state == START) && cycles_taken < 800) begin
+      cycles(1);
+      cycles_taken++;
+    end
+    $display("search from %0.3f GHz, %0.1f MHz a band%s: band %0d, state %0d, fail %0d, cause %0d after %0d cycles",
+             base / 1e9, band_step / 1e6, gap ? ", with a gap" : "", band, state, band_fail,
+             fail_cause, cycles_taken);
+  endtask
 
   // Check that the DSM mean equals its input over 1024 cycles
   task automatic dsm_case(input logic [7:0] value, input real expected, input bit clamp);
@@ -168,27 +284,37 @@ module trisco_core_tb;
     $display("reset");
     #1;
     check(!outputs_known(), "unknown outputs are detected before reset");
+    unknown = 0;
     rst_n = 1'b0;
     early = 1'bx;
     late  = 1'bx;
     lead  = 3'bxxx;
     lag   = 3'bxxx;
     #1;
+    unknown += unknown_bits();
     check(outputs_known(), "outputs known in reset with unknown inputs");
     cycles(3);
+    unknown += unknown_bits();
     tdc(0);
     decide(0, 0);
+    relock = 1'b1;
     rst_n = 1'b1;
     known = 1'b1;
     count = 0;
     repeat (40) begin
       cycles(1);
+      unknown += unknown_bits();
       if (!outputs_known()) known = 1'b0;
-      if (state == 3'd0) count++;
+      if (state == START) count++;
     end
     check(known, "outputs known after reset release");
     check(count == 2, "reset release takes two reference edges");
+    $display("reset_unknown %0d", unknown);
+    check(unknown == 0, "no unknown output bit in or after reset");
+    relock = 1'b0;
+    restart();
     check(band == 4'd8 && acq == 6'd32 && gear == 2'b00 && beta == 4'd0, "start codes from configuration");
+    check(trim == 16'd0 && !band_fail && !dco_dead && !ref_lost, "no trim and no fault after start");
 
     // TDC decode with bubbles
     $display("tdc decode");
@@ -208,7 +334,7 @@ module trisco_core_tb;
     defaults();
     acq_cfg = 6'd20;
     restart();
-    wait_state(3'd1, 10, waited);
+    wait_state(3'd1, 40, waited);
     check(state == 3'd1, "normal start enters acquisition");
     peak = 0;
     tdc(1);
@@ -276,30 +402,53 @@ module trisco_core_tb;
     cycles(2);
     check(acq == held, "invalid decision leaves the word");
 
-    // Gear sequence with short dwells
-    $display("gear sequence");
+    // Gear A step of five words, and larger settings held at five
+    $display("gear A step");
+    for (int setting = 5; setting <= 7; setting += 2) begin
+      defaults();
+      step_a = 3'(setting);
+      restart();
+      wait_state(ACQUIRE, 40, waited);
+      tdc(0);
+      wait_state(GEAR_A, 40, waited);
+      held = acq;
+      decide(1, 0);
+      cycles(2);
+      check(acq == held - 6'd5, $sformatf("early lowers the word by 5 with step_a = %0d", setting));
+      decide(0, 1);
+      cycles(2);
+      check(acq == held + 6'd5, $sformatf("late raises the word by 5 with step_a = %0d", setting));
+    end
+
+    // Gears advance on reversals while the code holds
+    $display("gear advance");
     defaults();
-    dwell_a = 8'd5;
-    dwell_b = 8'd6;
-    dwell_c = 8'd7;
+    reversals_a = 8'd4;
+    reversals_b = 8'd5;
+    reversals_c = 8'd6;
     restart();
-    wait_state(3'd2, 60, waited);
-    check(state == 3'd2, "normal start reaches gear A");
+    wait_state(GEAR_A, 60, waited);
+    check(state == GEAR_A, "normal start reaches gear A");
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
-      repeat (40) begin
-        if (state == 3'd2) in_a++;
-        if (state == 3'd3) in_b++;
-        if (state == 3'd4) in_c++;
+      for (int k = 0; k < 40; k++) begin
+        if (state == TRACK)
+          decide(0, 0);
+        else
+          decide(k % 2 == 0, k % 2 == 1);
+        if (state == GEAR_A) in_a++;
+        if (state == GEAR_B) in_b++;
+        if (state == GEAR_C) in_c++;
         cycles(1);
         if (gear == 2'b01) on_b++;
         if (gear == 2'b10) on_c++;
       end
-      $display("dwell A %0d B %0d C %0d, gear B on %0d, gear C on %0d", in_a, in_b, in_c, on_b, on_c);
-      check(in_a == 5 && in_b == 6 && in_c == 7, "dwell counts of gears A, B and C");
+      $display("cycles in A %0d B %0d C %0d, gear B on %0d, gear C on %0d", in_a, in_b, in_c, on_b, on_c);
+      // Gear A's first decision follows invalid ones, so it is no reversal
+      check(in_a == 6 && in_b == 6 && in_c == 7, "gears A, B and C each leave after their reversal count");
       check(on_b == 6 && on_c == 7, "gear enables follow the state");
-      check(state == 3'd5 && beta == 4'd8, "tracking with eight units");
+      check(state == TRACK && beta == 4'd8, "tracking with eight units");
     end
     decide(1, 0);
     cycles(1);
@@ -313,25 +462,77 @@ module trisco_core_tb;
     cycles(4);
     check(integ_before - dut.u_bb.integ == 18'd4 << 6, "tracking integrator step is alpha T");
 
+    // No advance while the TDC code wanders over three values
+    defaults();
+    reversals_a = 8'd8;
+    restart();
+    wait_state(GEAR_A, 60, waited);
+    for (int k = 0; k < 60; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc((k / 3) % 3 - 1);
+      cycles(1);
+    end
+    check(state == GEAR_A, "reversals do not count while the code spans three values");
+    tdc(0);
+    for (int k = 0; k < 60; k++) begin
+      decide((k / 5) % 2 == 0, (k / 5) % 2 == 1);
+      cycles(1);
+    end
+    check(state == GEAR_A, "reversals do not count between runs over the gear's bound");
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      cycles(1);
+    end
+    check(state == GEAR_B, "gear A advances once the code holds and the runs are short");
+
+    // Time-out back to gear A with its cause
+    $display("gear time-out");
+    defaults();
+    relock  = 1'b1;
+    reversals_b = 8'd4;
+    dwell_b = 8'd20;
+    restart();
+    check(state == GEAR_B && !timeout, "relock starts in gear B without a time-out");
+    count = 0;
+    while (state == GEAR_B && count < 40) begin
+      decide(count % 2 == 0, count % 2 == 1);
+      tdc((count / 2) % 3 - 1);
+      cycles(1);
+      count++;
+    end
+    $display("gear B timed out after %0d cycles, state %0d, cause gear %0d", count, state, timeout_gear);
+    check(count == 20 && state == GEAR_A, "gear B times out after its dwell into gear A");
+    check(timeout && timeout_gear == 2'd1, "time-out recorded with gear B as its cause");
+    tdc(0);
+    decide(0, 0);
+    restart();
+    check(!timeout && timeout_gear == 2'd0, "a new start clears the time-out");
+
     // Each gear holds its integral again on entry
     $display("integral hold on gear entry");
     defaults();
     relock  = 1'b1;
-    dwell_b = 8'd8;
-    dwell_c = 8'd40;
+    reversals_b = 8'd3;
+    reversals_c = 8'd40;
     restart();
-    wait_state(3'd3, 10, waited);
+    wait_state(GEAR_B, 10, waited);
     integ_before = dut.u_bb.integ;
     decide(0, 1);
-    cycles(5);
-    check(state == 3'd3 && dut.u_bb.integ == integ_before, "gear B holds its integral over equal decisions");
+    cycles(3);
+    check(state == GEAR_B && dut.u_bb.integ == integ_before, "gear B holds its integral over equal decisions");
     decide(1, 0);
     cycles(1);
     check(integ_before - dut.u_bb.integ == 18'd1 << 9, "gear B integrates from its first reversal");
-    wait_state(3'd4, 10, waited);
+    decide(0, 1);
+    cycles(1);
+    decide(1, 0);
+    cycles(1);
+    check(state == GEAR_B, "gear B holds after two reversals");
+    cycles(1);
+    check(state == GEAR_C, "gear B advances after three reversals");
     integ_before = dut.u_bb.integ;
     cycles(8);
-    check(state == 3'd4 && dut.u_bb.integ == integ_before, "gear C holds again after the gear change");
+    check(state == GEAR_C && dut.u_bb.integ == integ_before, "gear C holds again after the gear change");
     decide(0, 1);
     cycles(1);
     check(dut.u_bb.integ - integ_before == 18'd1 << 7, "gear C integrates from its own first reversal");
@@ -404,13 +605,200 @@ module trisco_core_tb;
     dsm_case(8'h08, 1.0, 1'b1);
     dsm_case(8'hF8, 14.0 - 1.0 / 1024, 1'b1);
 
+    // Band search on the DCO model
+    $display("band search");
+    search_case(2.9e9, 31.2e6, 1'b0, count);
+    // 3.2 GHz lies between band 9 (3.181 GHz) and band 10 (3.212 GHz)
+    check(state == ACQUIRE && band == 4'd10 && !band_fail, "search keeps band 10, the closer neighbour");
+    check(count >= 530 && count <= 545, "search takes 536 cycles from Start");
+    search_case(2.9e9 + 0.4 * 31.2e6, 31.2e6, 1'b0, count);
+    // Band 9 now gives 3.193 GHz and band 10 3.225 GHz
+    check(state == ACQUIRE && band == 4'd9 && !band_fail, "search keeps band 9 when it is closer");
+    search_case(3.2e9 - 15 * 31.2e6 - 30e6, 31.2e6, 1'b0, count);
+    check(state == ACQUIRE && band == 4'd15 && !band_fail, "top band 30 MHz slow is within reach");
+    search_case(3.2e9 - 15 * 31.2e6 + 10e6, 31.2e6, 1'b0, count);
+    check(state == ACQUIRE && band == 4'd15 && !band_fail, "top band just above the target is kept");
+
+    // Band searches that cannot succeed
+    $display("band search failures");
+    search_case(2.5e9, 31.2e6, 1'b0, count);
+    check(state == FAIL && band_fail && fail_cause == 3'd3 && band == 4'd15,
+          "DCO too slow in every band fails at the high end");
+    search_case(3.3e9, 31.2e6, 1'b0, count);
+    check(state == FAIL && band_fail && fail_cause == 3'd2 && band == 4'd0,
+          "DCO too fast in every band fails at the low end");
+    search_case(0.0, 0.0, 1'b1, count);
+    check(state == FAIL && band_fail && fail_cause == 3'd4 && (band == 4'd7 || band == 4'd8),
+          "a gap of 100 MHz around the target fails beyond the acquisition reach");
+    check(!dco_dead, "a failed search does not flag a dead DCO");
+    enable = 1'b0;
+    cycles(2);
+    check(state == START, "disable returns to Start");
+    enable = 1'b1;
+    cycles(2);
+    check(!band_fail && fail_cause == 3'd0, "a new start clears the failure");
+
+    // DCO dead
+    $display("DCO dead");
+    defaults();
+    dco_on = 1'b0;
+    restart();
+    wait_state(FAIL, 40, waited);
+    check(state == FAIL && band_fail && fail_cause == 3'd1 && dco_dead, "no DCO clock at enable fails with cause 1");
+    defaults();
+    relock = 1'b1;
+    reversals_b = 8'd0;
+    reversals_c = 8'd0;
+    restart();
+    wait_state(TRACK, 10, waited);
+    cycles(20);
+    check(state == TRACK && !dco_dead, "tracking with the DCO running");
+    dco_on = 1'b0;
+    count = 0;
+    while (state != FAIL && count < 60) begin
+      cycles(1);
+      count++;
+    end
+    $display("DCO stopped in tracking: fail after %0d cycles", count);
+    check(state == FAIL && dco_dead && fail_cause == 3'd1 && count >= 32 && count <= 36,
+          "DCO stopping in tracking fails with cause 1 after 32 cycles");
+
+    // Reference lost in lock and its return
+    $display("reference lost");
+    defaults();
+    relock = 1'b1;
+    reversals_b = 8'd0;
+    reversals_c = 8'd0;
+    restart();
+    wait_state(TRACK, 10, waited);
+    lock_up(200, waited);
+    check(lock && !ref_lost, "locked with the reference running");
+    cycles(5);
+    ref_on = 1'b0;
+    // Eight divided cycles, plus two for the reference count's synchroniser
+    #75;
+    check(lock && !ref_lost, "lock holds for seven divided cycles without the reference");
+    #50;
+    check(!lock && ref_lost, "lock falls with ref_lost and no reference edge");
+    check(lock_fall, "lock_fall waits for the first reference edge");
+    last_state = state;
+    #500;
+    check(!lock && ref_lost && state == last_state, "loop waits while the reference is absent");
+    ref_on = 1'b1;
+    seen = 1'b0;
+    count = 0;
+    @(posedge ref_clk);
+    #1;
+    check(!lock_fall, "lock_fall ends at the first reference edge");
+    while (state != ACQUIRE && count < 10) begin
+      cycles(1);
+      seen |= lock_fall || lock;
+      count++;
+    end
+    check(state == ACQUIRE && !lock && !seen, "reference return restarts from acquisition without a lock glitch");
+    cycles(4);
+    check(!ref_lost, "ref_lost clears once the reference is back");
+
+    // Loss of lock on a long run and on a code two steps away
+    $display("loss of lock");
+    for (int run = 60; run <= 70; run += 10) begin
+      defaults();
+      relock = 1'b1;
+      reversals_b = 8'd0;
+      reversals_c = 8'd0;
+      restart();
+      wait_state(TRACK, 10, waited);
+      lock_up(200, waited);
+      count = 0;
+      while (lock && count < run) begin
+        decide(1, 0);
+        cycles(1);
+        count++;
+      end
+      decide(0, 1);
+      cycles(2);
+      $display("run of %0d early decisions: lock %0d after %0d, state %0d", run, lock, count, state);
+      if (run < 64)
+        check(lock && state == TRACK, "a run of 60 keeps lock");
+      else
+        check(!lock && count >= 64 && count <= 66 && state == ACQUIRE,
+              "a run over 64 drops lock and restarts acquisition");
+    end
+    for (int step = 1; step <= 2; step++) begin
+      defaults();
+      relock = 1'b1;
+      reversals_b = 8'd0;
+      reversals_c = 8'd0;
+      restart();
+      wait_state(TRACK, 10, waited);
+      lock_up(200, waited);
+      tdc(step);
+      cycles(3);
+      if (step == 1)
+        check(lock, "a code one step from its value at lock keeps lock");
+      else
+        check(!lock && state == ACQUIRE, "a code two steps from its value at lock drops lock");
+      tdc(0);
+    end
+
+    // Re-centring steps in lock
+    $display("re-centring");
+    for (int side = 0; side < 2; side++) begin
+      int steps, last_step;
+      bit units_ok, integ_ok;
+      logic [5:0] word_before;
+      logic [17:0] integ_then;
+      logic [15:0] trim_then;
+      defaults();
+      relock      = 1'b1;
+      recentre_en = side == 0 ? 1'b0 : 1'b1;
+      reversals_b = 8'd0;
+      reversals_c = 8'd0;
+      // 4.5 DAC LSB is below the centre by more than one word (2.6875 LSB)
+      integ_cfg   = 8'h48;
+      restart();
+      wait_state(TRACK, 10, waited);
+      word_before = acq;
+      lock_up(200, waited);
+      decide(1, 1);
+      integ_before = dut.u_bb.integ;
+      units_ok = 1'b1;
+      integ_ok = 1'b1;
+      steps = 0;
+      last_step = 0;
+      for (int k = 0; k < 300; k++) begin
+        integ_then = dut.u_bb.integ;
+        trim_then = trim;
+        cycles(1);
+        if (trim != trim_then) begin
+          steps++;
+          if (steps > 1 && k - last_step != 16) units_ok = 1'b0;
+          last_step = k;
+          if (dut.u_bb.integ - integ_then != 18'd43 << 6) integ_ok = 1'b0;
+          if (steps == 1 && !(acq == word_before - 6'd1 && trim == 16'h7FFF)) units_ok = 1'b0;
+          if (steps > 1 && trim != trim_then >> 1) units_ok = 1'b0;
+        end
+      end
+      $display("recentre_en %0d: %0d steps, word %0d to %0d, trim %h, integrator %0d to %0d",
+               recentre_en, steps, word_before, acq, trim, integ_before, dut.u_bb.integ);
+      if (side == 0)
+        check(steps == 0 && trim == 16'd0 && acq == word_before, "no re-centring with recentre_en low");
+      else begin
+        check(steps == 16 && units_ok, "sixteen unit steps 16 cycles apart, the first carrying the word down");
+        check(integ_ok && integ_before + 18'd43 * 1024 == dut.u_bb.integ,
+              "each step raises the integrator by a sixteenth of a word");
+        check(lock && !recentring && trim == 16'h0000 && acq == word_before - 6'd1,
+              "lock held through the ramp, which ends one word down");
+      end
+    end
+
     // Lock qualification
     $display("lock");
     for (int run = 30; run <= 34; run += 4) begin
       defaults();
       relock  = 1'b1;
-      dwell_b = 8'd2;
-      dwell_c = 8'd2;
+      reversals_b = 8'd0;
+      reversals_c = 8'd0;
       restart();
       wait_state(3'd5, 20, waited);
       count = 0;
@@ -430,8 +818,8 @@ module trisco_core_tb;
     for (int spread = 1; spread <= 2; spread++) begin
       defaults();
       relock  = 1'b1;
-      dwell_b = 8'd2;
-      dwell_c = 8'd2;
+      reversals_b = 8'd0;
+      reversals_c = 8'd0;
       restart();
       wait_state(3'd5, 20, waited);
       count = 0;
@@ -456,4 +844,3 @@ module trisco_core_tb;
   end
 
 endmodule
-
