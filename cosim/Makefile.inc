@@ -24,8 +24,11 @@ endef
 build/cosim/trisco_cosim.so: $(COSIM_SOURCES) cosim/Makefile.inc
 	$(call cosim_build,build/cosim/default)
 
-logic-test: $(RTL_SOURCES) tests/logic/trisco_core_tb.sv
+logic-test: $(RTL_SOURCES) tests/logic/trisco_core_tb.sv tests/logic/div_sampler_tb.sv
 	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/div_sampler_tb.vvp tests/logic/div_sampler_tb.sv rtl/div_sampler.sv
+	set -o pipefail; vvp -n build/logic/div_sampler_tb.vvp | tee build/logic/div_sampler_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/div_sampler_tb.log || { echo "divided clock sampler testbench failed"; exit 1; }
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/trisco_core_tb.vvp tests/logic/trisco_core_tb.sv $(RTL_SOURCES)
 	set -o pipefail; vvp -n build/logic/trisco_core_tb.vvp | tee build/logic/trisco_core_tb.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/trisco_core_tb.log || { echo "logic testbench failed"; exit 1; }
