@@ -741,6 +741,26 @@ module trisco_core_tb;
       tdc(0);
     end
 
+    // Loss of lock with the integrator held beyond the DAC's range
+    defaults();
+    relock = 1'b1;
+    reversals_b = 8'd0;
+    reversals_c = 8'd0;
+    alpha_shift_t = 4'd0;
+    restart();
+    wait_state(TRACK, 10, waited);
+    lock_up(200, waited);
+    count = 0;
+    peak = 0;
+    while (lock && count < 400) begin
+      decide(count % 3 == 2, count % 3 != 2);
+      cycles(1);
+      if (dsm_clamped) peak++;
+      count++;
+    end
+    $display("integrator rising two steps in three: lock fell after %0d cycles, %0d of them clamped", count, peak);
+    check(!lock && peak >= 256 && peak <= 260, "256 cycles beyond the DAC's range drop lock");
+
     // Re-centring steps in lock
     $display("re-centring");
     for (int side = 0; side < 2; side++) begin
