@@ -614,6 +614,9 @@ module trisco_core_tb;
     search_case(2.9e9 + 0.4 * 31.2e6, 31.2e6, 1'b0, count);
     // Band 9 now gives 3.193 GHz and band 10 3.225 GHz
     check(state == ACQUIRE && band == 4'd9 && !band_fail, "search keeps band 9 when it is closer");
+    search_case(3.2e9 - 9.5 * 31.2e6, 31.2e6, 1'b0, count);
+    // A tie between bands 9 and 10 may end in either, never in a failure
+    check(state == ACQUIRE && (band == 4'd9 || band == 4'd10) && !band_fail, "a tie keeps band 9 or 10");
     search_case(3.2e9 - 15 * 31.2e6 - 30e6, 31.2e6, 1'b0, count);
     check(state == ACQUIRE && band == 4'd15 && !band_fail, "top band 30 MHz slow is within reach");
     search_case(3.2e9 - 15 * 31.2e6 + 10e6, 31.2e6, 1'b0, count);
