@@ -29,6 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt' $@ || { cat $@.log; rm -f $@; echo "netlist of $< has no subcircuit"; exit 1; }
 
 include cosim/Makefile.inc
+include model/Makefile.inc
 
 # Tests that CI runs, then sign-off
 test: deps netlists cosim pytest logic-test signoff

@@ -1,0 +1,328 @@
+// Loop model around the logic core
+
+`timescale 1ns / 1fs
+
+module loop_harness;
+
+  import model_params::*;
+
+  // Run settings
+  string  params_file;
+  string  trace_file;
+  int     cycles = 3000;
+  int     reset_cycles = 3;
+  int     after_lock = -1;
+  longint seed = 1;
+  int     noisy = 1;
+  real    initial_phase = 0.0;
+  real    drift_offset = 0.0;
+  int     drift_state = 0;
+  real    ramp_rate = 0.0;
+  int     ramp_start = 0;
+  int     ramp_cycles = 0;
+  real    ripple_amplitude = 0.0;
+  real    ripple_frequency = 10e6;
+  real    modulation_amplitude = 0.0;
+  real    modulation_frequencies[16];
+  int     modulation_start = 0;
+  int     modulation_cycles = 0;
+  int     modulation_count = 0;
+  real    phase_step = 0.0;
+  int     phase_step_cycle = -1;
+  real    div_delay_extra = 0.0;
+  real    lock_bound = 0.25;
+  int     ripple_paths = 3;
+
+  // Core configuration
+  int relock = 0;
+  int band_cfg = 8;
+  int acq_cfg = 32;
+  int integ_cfg = 128;
+  int ratio_cfg = 43;
+  int acq_alpha_shift = 3;
+  int acq_beta_shift = 2;
+  int step_a = 1;
+  int alpha_a = 3;
+  int alpha_b = 5;
+  int alpha_c = 7;
+  int alpha_t = 8;
+  int units_cfg = 8;
+  int dwell_a = 96;
+  int dwell_b = 32;
+  int dwell_c = 64;
+
+  // Signals between the blocks
+  logic       ref_clk;
+  logic       rst_n = 1'b0;
+  logic       early;
+  logic       late;
+  logic [2:0] lead;
+  logic [2:0] lag;
+  logic       div_clk;
+  logic [3:0] div_state;
+  logic [3:0] band;
+  logic [5:0] acq;
+  logic [1:0] gear;
+  logic [3:0] units;
+  logic [3:0] dac;
+  logic       lock;
+  logic [2:0] state;
+  logic       integ_rail;
+  logic       dsm_clamped;
+  int         tdc_code;
+  real        ref_edge;
+  int         ref_count;
+  real        drift = 0.0;
+  real        ripple_on_amplitude = 0.0;
+  real        modulation_on = 0.0;
+  real        modulation_frequency = 0.0;
+  logic       ref_stopped = 1'b0;
+
+  // Read the plusargs and parameters before any model starts
+  initial begin
+    if (!$value$plusargs("params=%s", params_file))
+      $fatal(1, "no +params=FILE given");
+    load(params_file);
+    void'($value$plusargs("trace=%s", trace_file));
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("reset_cycles=%d", reset_cycles));
+    void'($value$plusargs("after_lock=%d", after_lock));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("noisy=%d", noisy));
+    void'($value$plusargs("initial_phase=%f", initial_phase));
+    void'($value$plusargs("drift=%f", drift_offset));
+    void'($value$plusargs("drift_state=%d", drift_state));
+    void'($value$plusargs("ramp_rate=%f", ramp_rate));
+    void'($value$plusargs("ramp_start=%d", ramp_start));
+    void'($value$plusargs("ramp_cycles=%d", ramp_cycles));
+    void'($value$plusargs("ripple=%f", ripple_amplitude));
+    void'($value$plusargs("ripple_frequency=%f", ripple_frequency));
+    void'($value$plusargs("modulation=%f", modulation_amplitude));
+    void'($value$plusargs("modulation_start=%d", modulation_start));
+    void'($value$plusargs("modulation_cycles=%d", modulation_cycles));
+    for (int i = 0; i < 16; i++)
+      if ($value$plusargs($sformatf("modulation_frequency%0d=%%f", i), modulation_frequencies[i]))
+        modulation_count = i + 1;
+    void'($value$plusargs("phase_step=%f", phase_step));
+    void'($value$plusargs("phase_step_cycle=%d", phase_step_cycle));
+    void'($value$plusargs("div_delay_extra=%f", div_delay_extra));
+    void'($value$plusargs("lock_bound=%f", lock_bound));
+    void'($value$plusargs("ripple_paths=%d", ripple_paths));
+
+    void'($value$plusargs("relock=%d", relock));
+    void'($value$plusargs("band=%d", band_cfg));
+    void'($value$plusargs("acq=%d", acq_cfg));
+    void'($value$plusargs("integ=%d", integ_cfg));
+    void'($value$plusargs("ratio=%d", ratio_cfg));
+    void'($value$plusargs("acq_alpha_shift=%d", acq_alpha_shift));
+    void'($value$plusargs("acq_beta_shift=%d", acq_beta_shift));
+    void'($value$plusargs("step_a=%d", step_a));
+    void'($value$plusargs("alpha_a=%d", alpha_a));
+    void'($value$plusargs("alpha_b=%d", alpha_b));
+    void'($value$plusargs("alpha_c=%d", alpha_c));
+    void'($value$plusargs("alpha_t=%d", alpha_t));
+    void'($value$plusargs("units=%d", units_cfg));
+    void'($value$plusargs("dwell_a=%d", dwell_a));
+    void'($value$plusargs("dwell_b=%d", dwell_b));
+    void'($value$plusargs("dwell_c=%d", dwell_c));
+
+    // Widen the divider delay for placement cases
+    div_delay = div_delay + div_delay_extra;
+
+    // Keep only the ripple paths asked for: 1 the DCO's pushing, 2 the reference path
+    if ((ripple_paths & 1) == 0) begin
+      push_core = 0.0;
+      push_drivers = 0.0;
+    end
+    if ((ripple_paths & 2) == 0)
+      ref_path_sens = 0.0;
+    ripple_on_amplitude = ripple_amplitude;
+    if (drift_state == 0)
+      drift = drift_offset;
+  end
+
+  reference_model u_ref (
+    .phase_amplitude (modulation_on),
+    .phase_frequency (modulation_frequency),
+    .stopped         (ref_stopped),
+    .ref_clk         (ref_clk),
+    .edge_time       (ref_edge),
+    .edge_count      (ref_count)
+  );
+
+  ripple_model u_ripple (
+    .amplitude (ripple_on_amplitude),
+    .frequency (ripple_frequency)
+  );
+
+  dac_model u_dac (
+    .code (dac)
+  );
+
+  dco_model u_dco (
+    .ref_clk       (ref_clk),
+    .band          (band),
+    .acq           (acq),
+    .trim          (0),
+    .trim_max      (0),
+    .early         (early),
+    .gear          (gear),
+    .units         (units),
+    .drift         (drift),
+    .initial_phase (initial_phase)
+  );
+
+  divider_model u_div (
+    .div_clk   (div_clk),
+    .div_state (div_state)
+  );
+
+  tdc_model u_tdc (
+    .ref_clk (ref_clk),
+    .div_clk (div_clk),
+    .lead    (lead),
+    .lag     (lag),
+    .code    (tdc_code)
+  );
+
+  sampler_model u_sampler (
+    .ref_clk (ref_clk),
+    .seed    (seed),
+    .noisy   (noisy != 0),
+    .early   (early),
+    .late    (late)
+  );
+
+  trisco_core u_core (
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .early           (early),
+    .late            (late),
+    .lead            (lead),
+    .lag             (lag),
+    .relock          (relock != 0),
+    .band_cfg        (4'(band_cfg)),
+    .acq_cfg         (6'(acq_cfg)),
+    .integ_cfg       (8'(integ_cfg)),
+    .ratio_cfg       (6'(ratio_cfg)),
+    .acq_alpha_shift (3'(acq_alpha_shift)),
+    .acq_beta_shift  (2'(acq_beta_shift)),
+    .step_a          (2'(step_a)),
+    .alpha_shift_a   (4'(alpha_a)),
+    .alpha_shift_b   (4'(alpha_b)),
+    .alpha_shift_c   (4'(alpha_c)),
+    .alpha_shift_t   (4'(alpha_t)),
+    .units           (4'(units_cfg)),
+    .dwell_a         (8'(dwell_a)),
+    .dwell_b         (8'(dwell_b)),
+    .dwell_c         (8'(dwell_c)),
+    .band            (band),
+    .acq             (acq),
+    .gear            (gear),
+    .beta            (units),
+    .dac             (dac),
+    .lock            (lock),
+    .state           (state),
+    .integ_rail      (integ_rail),
+    .dsm_clamped     (dsm_clamped)
+  );
+
+  // Record each reference cycle and run the case's schedule
+  // The core's outputs are read before the edge's own updates.
+  int  trace = 0;
+  int  active = 0;
+  int  lock_cycle = -1;
+  int  violations = 0;
+  bit  drift_started = 0;
+
+  function automatic real wrap(real cycles_in);
+    return cycles_in - $floor(cycles_in + 0.5);
+  endfunction
+
+  initial begin
+    #0.2;
+    assert (step_a >= 1 && step_a <= 3)
+      else $fatal(1, "gear A step of %0d LSB is outside the core's 1 to 3", step_a);
+    if (trace_file != "") begin
+      trace = $fopen(trace_file, "w");
+      if (trace == 0)
+        $fatal(1, "cannot write trace file '%s'", trace_file);
+      $fwrite(trace, "cycle,time,phase,modulation,ripple,frequency,state,lock,code,early,band,acq,dac,gear,units,modulation_frequency\n");
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    real now;
+    real phase;
+    real error;
+    int  n;
+    now = now_seconds();
+    n = ref_count;
+    phase = u_dco.phase_at(now) - ratio * n;
+    error = wrap(phase);
+
+    if (trace != 0)
+      $fwrite(trace, "%0d,%.15e,%.9f,%.6e,%.6e,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.6e\n",
+              n, now, phase, now - n / f_ref, u_ripple.value(now), u_dco.frequency_at(now),
+              state, lock, tdc_code, early, band, acq, dac, gear, units, modulation_frequency);
+
+    // Lock must mean a bounded phase error
+    if (lock && (error > lock_bound || error < -lock_bound)) begin
+      violations++;
+      if (violations <= 10)
+        $display("ASSERTION cycle %0d: lock high with the phase %.3f DCO cycles from the decision point",
+                 n, error);
+    end
+    // The clamp flag is registered, so it lags the integrator's preset by a cycle
+    active = (state >= 3'd2) ? active + 1 : 0;
+    if (dsm_clamped && active > 2) begin
+      violations++;
+      if (violations <= 10)
+        $display("ASSERTION cycle %0d: DSM input outside its stable range", n);
+    end
+
+    if (lock && lock_cycle < 0) begin
+      lock_cycle = n;
+      $display("model: lock at cycle %0d, %.3f us", n, now * 1e6);
+    end
+
+    // Release reset
+    if (n == reset_cycles)
+      rst_n <= 1'b1;
+
+    // Start the frequency offset with its state
+    if (!drift_started && drift_state != 0 && int'(state) == drift_state) begin
+      drift_started = 1;
+      drift = drift_offset;
+    end
+
+    // Ramp the drift
+    if (ramp_rate != 0.0 && n >= ramp_start && n < ramp_start + ramp_cycles)
+      drift = drift + ramp_rate / f_ref;
+
+    // Step the phase
+    if (n == phase_step_cycle)
+      u_dco.shift_phase(phase_step);
+
+    // Step through the modulation frequencies
+    if (modulation_count > 0 && n >= modulation_start) begin
+      int index;
+      index = (n - modulation_start) / modulation_cycles;
+      if (index < modulation_count) begin
+        modulation_on = modulation_amplitude;
+        modulation_frequency = modulation_frequencies[index];
+      end else begin
+        modulation_on = 0.0;
+        modulation_frequency = 0.0;
+      end
+    end
+
+    if (n >= cycles || (after_lock >= 0 && lock_cycle >= 0 && n >= lock_cycle + after_lock)) begin
+      $display("model: %0d cycles, lock cycle %0d, %0d assertion failures", n, lock_cycle, violations);
+      if (trace != 0)
+        $fclose(trace);
+      $finish;
+    end
+  end
+
+endmodule

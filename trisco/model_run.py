@@ -1,0 +1,482 @@
+"""Loop model runs and their figures."""
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
+
+# Core settings shared by every run; the gear A step and the band come from the corner
+CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 7,
+        "alpha_t": 8, "units": 8, "dwell_a": 96, "dwell_b": 32, "dwell_c": 64, "ratio": 43}
+STEP_A_MAX = 3
+TRACK = 5
+GEAR_A = 2
+
+MODULATION_MHZ = [0.5, 1, 2, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 32, 40]
+MODULATION_PS = 0.1
+BLOCK = 4500
+SETTLE = 500
+RIPPLE_V = 10e-3
+RIPPLE_HZ = 10e6
+
+
+class ModelError(Exception):
+    pass
+
+
+# Parameters
+
+NAMES = (["corner", "f_ref", "ratio"] + ["f_band_%d" % b for b in range(16)]
+         + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
+            "tau_dac", "push_core", "push_drivers", "tdc_step", "div_delay", "sampler_offset",
+            "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"])
+
+
+def read_params(path):
+    """Read the parameter file; the model's own reader checks it again."""
+    params = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ModelError("cannot read %s: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ModelError("%s:%d: expected 'name value'" % (path, number))
+        name, value = fields
+        if name not in NAMES:
+            raise ModelError("%s:%d: unknown name %s" % (path, number, name))
+        if name in params:
+            raise ModelError("%s:%d: %s given twice" % (path, number, name))
+        if name == "corner":
+            params[name] = value
+            continue
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise ModelError("%s:%d: value %r of %s is not a number" % (path, number, value, name))
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise ModelError("%s: missing %s" % (path, ", ".join(missing)))
+    params["f_band"] = [params["f_band_%d" % b] for b in range(16)]
+    params["f0"] = params["ratio"] * params["f_ref"]
+    return params
+
+
+def write_params(params, path, **changes):
+    """Write a copy of the parameters with some values changed."""
+    with open(path, "w") as out:
+        for name in NAMES:
+            value = changes.get(name, params[name])
+            out.write("%s %s\n" % (name, value if name == "corner" else repr(float(value))))
+
+
+# Operating point of a corner
+
+def handover_bound(params):
+    """Largest frequency error that 16 zero TDC codes allow, Hz."""
+    return params["tdc_step"] * params["f0"] / (16 / params["f_ref"])
+
+
+def step_a_for(params):
+    """Smallest gear A step above the handover bound, in acquisition LSB."""
+    return int(math.floor(handover_bound(params) / params["k_acq"])) + 1
+
+
+def nearest_band(params):
+    return min(range(16), key=lambda b: abs(params["f_band"][b] - params["f0"]))
+
+
+def preset_integ(params, band, acq=32):
+    """Integrator preset (DAC code times 16) that cancels the band's error."""
+    error = params["f0"] - params["f_band"][band] - params["k_acq"] * (acq - 32)
+    code = 8 + error / (params["k_vfine"] * params["dac_lsb"])
+    if not 1.5 <= code <= 13.5:
+        raise ModelError("band %d at acq %d leaves %.2f MHz, beyond the DAC" % (band, acq, error * 1e-6))
+    return int(round(code * 16))
+
+
+def lock_phase(params, extra=0.0, offset=0.0):
+    """DCO phase, in cycles, of the lock point nearest the divider's zero TDC code."""
+    return round((params["div_delay"] + extra) * params["f0"]) + offset
+
+
+# Runs
+
+COLUMNS = ["cycle", "time", "phase", "modulation", "ripple", "frequency", "state", "lock", "code",
+           "early", "band", "acq", "dac", "gear", "units", "modulation_frequency"]
+
+
+def run(params_file, folder, name, settings):
+    """Run the harness once and return its trace as a dict of arrays."""
+    trace = os.path.join(folder, name + ".csv")
+    args = [BINARY, "+params=" + params_file, "+trace=" + trace]
+    args += ["+%s=%s" % (key, value) for key, value in settings.items()]
+    result = subprocess.run(args, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        log.write(" ".join(args) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or "%Error" in result.stdout or "%Fatal" in result.stdout:
+        raise ModelError("run %s failed:\n%s%s" % (name, result.stdout[-2000:], result.stderr[-2000:]))
+    summary = [line for line in result.stdout.splitlines() if "assertion failures" in line]
+    if len(summary) != 1:
+        raise ModelError("run %s ended without its summary line" % name)
+    data = read_trace(trace)
+    data["violations"] = int(summary[0].split(",")[-1].split()[0])
+    data["messages"] = [line for line in result.stdout.splitlines() if line.startswith("ASSERTION")]
+    return data
+
+
+def read_trace(path):
+    try:
+        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError("cannot read trace %s: %s" % (path, error))
+    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
+        raise ModelError("trace %s has no usable rows" % path)
+    return {name: table[:, i] for i, name in enumerate(COLUMNS)}
+
+
+# Measurements
+
+def wrap(cycles):
+    return cycles - np.floor(cycles + 0.5)
+
+
+def output_delay(data, f0):
+    """DCO edge delay against an ideal reference, s (positive when late)."""
+    return data["modulation"] - data["phase"] / f0
+
+
+def lockin(values, time, frequency):
+    """Complex amplitude of one frequency over whole periods of a record."""
+    values = np.asarray(values, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if len(values) < 8 or len(values) != len(time):
+        raise ModelError("lock-in needs matching records of at least 8 samples")
+    periods = math.floor((time[-1] - time[0]) * frequency)
+    if periods < 1:
+        raise ModelError("record shorter than one period of %g Hz" % frequency)
+    keep = time - time[0] < periods / frequency
+    phase = 2 * np.pi * frequency * time[keep]
+    centred = values[keep] - values[keep].mean()
+    return 2 * np.mean(centred * np.exp(-1j * phase))
+
+
+def minus_3db(frequencies, gains):
+    """First frequency where the gain falls below 1/sqrt(2), interpolated in log frequency."""
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise ModelError("need a gain for every frequency")
+    level = 1 / math.sqrt(2)
+    if gains[0] < level:
+        raise ModelError("gain %.3f at the lowest frequency is already below -3 dB" % gains[0])
+    for i in range(1, len(gains)):
+        if gains[i] < level:
+            low, high = math.log(frequencies[i - 1]), math.log(frequencies[i])
+            fraction = (gains[i - 1] - level) / (gains[i - 1] - gains[i])
+            return math.exp(low + fraction * (high - low))
+    raise ModelError("gain stays above -3 dB up to %g Hz" % frequencies[-1])
+
+
+def first_index(mask):
+    index = np.flatnonzero(mask)
+    return int(index[0]) if len(index) else None
+
+
+def runs_of(values):
+    """Lengths of runs of equal values."""
+    values = np.asarray(values)
+    if len(values) == 0:
+        return np.array([], dtype=int)
+    edges = np.flatnonzero(np.diff(values) != 0)
+    bounds = np.concatenate(([0], edges + 1, [len(values)]))
+    return np.diff(bounds)
+
+
+def settled_crossing(phase, tail=200):
+    """Lock point that the run ends at, and how far its last cycles stay from it."""
+    end = np.asarray(phase[-tail:])
+    crossing = round(float(np.mean(end)))
+    return crossing, float(np.max(np.abs(end - crossing)))
+
+
+# Figures
+
+def base_settings(params, band=None):
+    band = nearest_band(params) if band is None else band
+    settings = dict(CORE)
+    settings.update({"band": band, "acq": 32, "integ": preset_integ(params, band),
+                     "step_a": min(step_a_for(params), STEP_A_MAX)})
+    return settings
+
+
+def lock_time(params, params_file, folder, starts=4):
+    """Reset to lock from several start phases; the worst one counts."""
+    worst = 0.0
+    failures = []
+    for start in range(starts):
+        settings = base_settings(params)
+        settings.update({"relock": 0, "integ": 128, "seed": 11 + start, "initial_phase": 0.37 + start / starts * 32,
+                         "cycles": 3000, "after_lock": 300})
+        data = run(params_file, folder, "lock_%d" % start, settings)
+        index = first_index(data["lock"] > 0)
+        if data["violations"]:
+            failures.append("start %d: %s" % (start, "; ".join(data["messages"][:3])))
+        if index is None:
+            failures.append("start %d: no lock in %d cycles" % (start, settings["cycles"]))
+            continue
+        reset_end = 3 / params["f_ref"]
+        worst = max(worst, data["time"][index] - reset_end)
+        print("lock_time: start %d locked after %.2f us" % (start, (data["time"][index] - reset_end) * 1e6))
+    return worst * 1e6, failures
+
+
+def relock_settings(params, offset=0.1):
+    settings = base_settings(params)
+    settings.update({"relock": 1, "initial_phase": lock_phase(params, offset=offset)})
+    return settings
+
+
+def jitter_transfer(params, params_file, folder, name="bb"):
+    """Gain from reference phase to DCO phase at each modulation frequency."""
+    settings = relock_settings(params)
+    start = 1500
+    settings.update({"modulation": MODULATION_PS * 1e-12, "modulation_start": start,
+                     "modulation_cycles": BLOCK, "cycles": start + BLOCK * len(MODULATION_MHZ) + 2, "seed": 5})
+    for i, frequency in enumerate(MODULATION_MHZ):
+        settings["modulation_frequency%d" % i] = frequency * 1e6
+    data = run(params_file, folder, name, settings)
+    if data["violations"]:
+        raise ModelError("%s: %s" % (name, "; ".join(data["messages"][:3])))
+    if not np.all(data["lock"][data["cycle"] >= start] > 0):
+        raise ModelError("%s: lock not held through the modulation" % name)
+    delay = output_delay(data, params["f0"])
+    gains = []
+    for i, frequency in enumerate(MODULATION_MHZ):
+        first = start + i * BLOCK + SETTLE
+        window = (data["cycle"] >= first) & (data["cycle"] < start + (i + 1) * BLOCK)
+        reference = lockin(data["modulation"][window], data["time"][window], frequency * 1e6)
+        response = lockin(delay[window], data["time"][window], frequency * 1e6)
+        gains.append(abs(response / reference))
+        print("%s: %5.1f MHz gain %.3f" % (name, frequency, gains[-1]))
+    return minus_3db([f * 1e6 for f in MODULATION_MHZ], gains) * 1e-6, gains
+
+
+def supply_jitter(params, params_file, folder):
+    """Peak-to-peak output jitter at the ripple frequency, by path and all together."""
+    start = 1500
+    results = {}
+    for name, paths in (("pushing", 1), ("ref_path", 2), ("all", 3)):
+        settings = relock_settings(params)
+        settings.update({"ripple": RIPPLE_V, "ripple_frequency": RIPPLE_HZ, "ripple_paths": paths,
+                         "cycles": start + 4000, "seed": 7})
+        data = run(params_file, folder, "sij_" + name, settings)
+        if data["violations"]:
+            raise ModelError("sij_%s: %s" % (name, "; ".join(data["messages"][:3])))
+        window = data["cycle"] >= start
+        if not np.all(data["lock"][window] > 0):
+            raise ModelError("sij_%s: lock not held under ripple" % name)
+        delay = output_delay(data, params["f0"])
+        if name == "all":
+            delay = delay + params["out_path_sens"] * data["ripple"]
+        results[name] = 2 * abs(lockin(delay[window], data["time"][window], RIPPLE_HZ)) * 1e12
+        print("supply_jitter: %s %.3f ps pp" % (name, results[name]))
+    results["out_path"] = 2 * params["out_path_sens"] * RIPPLE_V * 1e12
+    results["sum"] = results["pushing"] + results["ref_path"] + results["out_path"]
+    return results
+
+
+# Cases
+
+def case_capture(params, params_file, folder, phases=8):
+    """Handover at the 16-zero bound, both signs, any start phase."""
+    bound = handover_bound(params)
+    step_a = step_a_for(params)
+    worst = 0.0
+    failures = []
+    if step_a > STEP_A_MAX:
+        failures.append("gear A needs %d LSB for %.1f MHz, the core gives at most %d"
+                        % (step_a, bound * 1e-6, STEP_A_MAX))
+    for sign in (1, -1):
+        for k in range(phases):
+            extra = k / phases / params["f0"]
+            settings = base_settings(params)
+            start = params["div_delay"] + extra - sign * 0.49 * params["tdc_step"]
+            # A 16th cycle of margin keeps exactly 16 zero codes within the bin
+            settings.update({"relock": 0, "drift": sign * bound * 0.97, "drift_state": 1,
+                             "div_delay_extra": extra, "initial_phase": start * params["f0"],
+                             "cycles": 2500, "seed": 20 + k})
+            name = "capture_%s%d" % ("p" if sign > 0 else "m", k)
+            data = run(params_file, folder, name, settings)
+            handover = first_index(data["state"] == GEAR_A)
+            if handover is None:
+                failures.append("%s: never reached gear A" % name)
+                continue
+            crossing, spread = settled_crossing(data["phase"])
+            slip = abs(crossing - data["phase"][handover])
+            worst = max(worst, slip)
+            if slip > 0.5 or spread > 0.25 or data["lock"][-1] == 0 or data["violations"]:
+                failures.append("%s: slip %.2f cycles, end spread %.2f, lock %d"
+                                % (name, slip, spread, data["lock"][-1]))
+    return worst, failures
+
+
+def case_gear_entry(params, params_file, folder):
+    """Each bang-bang gear entered half a DCO cycle from its lock point."""
+    results = {}
+    failures = []
+    for gear, dwells in (("b", {}), ("c", {"dwell_b": 1}), ("track", {"dwell_b": 1, "dwell_c": 1})):
+        for sign in (1, -1):
+            settings = relock_settings(params, offset=sign * 0.45)
+            settings.update(dwells)
+            settings.update({"cycles": 4000, "seed": 30})
+            name = "entry_%s_%s" % (gear, "p" if sign > 0 else "m")
+            data = run(params_file, folder, name, settings)
+            target = lock_phase(params)
+            delay = (data["phase"] - target) / params["f0"]
+            crossed = first_index(np.sign(delay) != sign)
+            overshoot = 0.0 if crossed is None else float(np.max(-sign * delay[crossed:]))
+            crossing, spread = settled_crossing(data["phase"])
+            results[name] = overshoot * 1e12
+            print("gear_entry: %s overshoot %.2f ps, ends at crossing %+d" % (name, overshoot * 1e12, crossing - target))
+            if crossing != target or crossed is None or data["lock"][-1] == 0 or data["violations"]:
+                failures.append("%s: ends %+d cycles from its lock point, lock %d"
+                                % (name, crossing - target, data["lock"][-1]))
+    return results, failures
+
+
+def case_timeout(params, params_file, folder):
+    """A residual that gear B cannot hold must time out back to gear A."""
+    settings = relock_settings(params)
+    settings.update({"drift": 4 * params["k_gear_b"], "cycles": 3000, "seed": 40})
+    data = run(params_file, folder, "timeout_b", settings)
+    entered_c = first_index(data["state"] == 4)
+    back_to_a = first_index(data["state"] == GEAR_A)
+    phase = data["phase"]
+    slipped = 0.0 if entered_c is None else abs(phase[entered_c] - phase[0])
+    print("timeout: gear C entered at cycle %s after %.1f cycles of slip, gear A again at %s"
+          % (entered_c, slipped, back_to_a))
+    failures = []
+    if back_to_a is None:
+        failures.append("no time-out back to gear A; gear C entered at cycle %s with %.1f DCO cycles slipped"
+                        % (entered_c, slipped))
+    return slipped, failures
+
+
+def case_recentre(params, params_file, folder):
+    """Temperature ramp across several acquisition LSB with a 10 % ratio error."""
+    ratio = params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])
+    settings = relock_settings(params)
+    ramp = 4 * params["k_acq"]
+    settings.update({"ratio": int(round(ratio * 16 * 1.1)), "ramp_start": 1500, "ramp_cycles": 10000,
+                     "ramp_rate": ramp / (10000 / params["f_ref"]), "cycles": 12000, "seed": 50})
+    data = run(params_file, folder, "recentre", settings)
+    after = data["cycle"] >= 1500
+    error = wrap(data["phase"][after] - lock_phase(params))
+    worst = float(np.max(np.abs(error))) / params["f0"] * 1e12
+    lost = bool(np.any(data["lock"][after] == 0))
+    print("recentre: worst phase error %.1f ps, lock %s" % (worst, "lost" if lost else "held"))
+    failures = []
+    if lost or data["violations"]:
+        failures.append("lock %s, %d assertion failures (%s)"
+                        % ("lost" if lost else "held", data["violations"], "; ".join(data["messages"][:2])))
+    return worst, failures
+
+
+def case_threshold(params, params_file, folder):
+    """Divider edge on the +1/2 step TDC threshold in lock, with ripple."""
+    f0 = params["f0"]
+    crossing = round((params["div_delay"] - 0.5 * params["tdc_step"]) * f0)
+    extra = 0.5 * params["tdc_step"] + crossing / f0 - params["div_delay"]
+    settings = base_settings(params)
+    settings.update({"relock": 1, "div_delay_extra": extra, "initial_phase": crossing + 0.1,
+                     "ripple": RIPPLE_V, "ripple_frequency": RIPPLE_HZ, "cycles": 4000, "seed": 60})
+    data = run(params_file, folder, "threshold", settings)
+    locked = first_index(data["lock"] > 0)
+    codes = sorted(set(int(c) for c in data["code"][-2000:]))
+    failures = []
+    if locked is None or np.any(data["lock"][locked:] == 0) or data["violations"]:
+        failures.append("lock %s" % ("never rose" if locked is None else "fell after rising"))
+    if locked is not None and len(set(data["acq"][locked:])) != 1:
+        failures.append("acquisition word moved in lock")
+    print("threshold: codes %s in the last 2000 cycles, lock at %s" % (codes, locked))
+    return codes, failures
+
+
+# Report
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True, help="model parameter file")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--only", default="", help="comma-separated figures or cases to run")
+    args = parser.parse_args(argv)
+
+    os.makedirs(args.dir, exist_ok=True)
+    if not os.access(BINARY, os.X_OK):
+        raise ModelError("no model binary at %s (make model)" % BINARY)
+    params = read_params(args.params)
+    params_file = os.path.abspath(args.params)
+    only = set(filter(None, args.only.split(",")))
+    wanted = lambda name: not only or name in only
+    lines = []
+    failed = []
+
+    def report(name, value, failures=()):
+        text = "model.%s = %s" % (name, value)
+        lines.append(text)
+        print(text, flush=True)
+        for failure in failures:
+            failed.append("%s: %s" % (name, failure))
+            print("model.%s FAIL %s" % (name, failure), flush=True)
+
+    print("model: corner %s, sampler noise %.3g ps (an estimate; bb_bw depends on it)"
+          % (params["corner"], params["sampler_noise"] * 1e12), flush=True)
+    print("model: handover bound %.2f MHz, gear A step %d LSB (%.2f MHz)"
+          % (handover_bound(params) * 1e-6, min(step_a_for(params), STEP_A_MAX),
+             min(step_a_for(params), STEP_A_MAX) * params["k_acq"] * 1e-6), flush=True)
+
+    steps = [
+        ("lock_time", lambda: lock_time(params, params_file, args.dir),
+         lambda r: report("lock_time_us", "%.3f" % r[0], r[1])),
+        ("bb_bw", lambda: jitter_transfer(params, params_file, args.dir),
+         lambda r: report("bb_bw_mhz", "%.3f" % r[0])),
+        ("sij", lambda: supply_jitter(params, params_file, args.dir),
+         lambda r: [report("sij_%s_pp_ps" % k, "%.3f" % r[k]) for k in ("pushing", "ref_path", "out_path", "all")]
+         + [report("sij_pp_ps", "%.3f" % r["sum"])]),
+        ("capture", lambda: case_capture(params, params_file, args.dir),
+         lambda r: report("case.capture_slip_cycles", "%.3f" % r[0], r[1])),
+        ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),
+         lambda r: report("case.gear_entry_overshoot_ps", "%.2f" % max(r[0].values()), r[1])),
+        ("timeout", lambda: case_timeout(params, params_file, args.dir),
+         lambda r: report("case.timeout_slip_cycles", "%.2f" % r[0], r[1])),
+        ("recentre", lambda: case_recentre(params, params_file, args.dir),
+         lambda r: report("case.recentre_error_ps", "%.2f" % r[0], r[1])),
+        ("threshold", lambda: case_threshold(params, params_file, args.dir),
+         lambda r: report("case.threshold_codes", " ".join(str(c) for c in r[0]), r[1])),
+    ]
+    for name, measure, show in steps:
+        if not wanted(name):
+            continue
+        try:
+            show(measure())
+        except ModelError as error:
+            failed.append("%s: %s" % (name, error))
+            print("model.%s FAIL %s" % (name, error), flush=True)
+
+    print("model: %d failures" % len(failed))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        print("model: FAIL %s" % error)
+        sys.exit(1)
