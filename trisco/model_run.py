@@ -416,7 +416,10 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="model parameter file")
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--only", default="", help="comma-separated figures or cases to run")
+    parser.add_argument("--binary", default=None, help="model binary (make model)")
     args = parser.parse_args(argv)
+    global BINARY
+    BINARY = args.binary or BINARY
 
     os.makedirs(args.dir, exist_ok=True)
     if not os.access(BINARY, os.X_OK):

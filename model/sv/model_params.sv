@@ -28,6 +28,9 @@ package model_params;
   real out_path_sens;
 
   localparam int NAMES = 37;
+  localparam string REAL_NAMES [20] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
+    "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_core", "push_drivers", "tdc_step",
+    "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"};
 
   // Check that a token is a plain decimal number
   // $sscanf reads "1.5x" as 1.5, so every character is checked first.
@@ -144,6 +147,11 @@ package model_params;
     end
     $fclose(fd);
 
+    if (!seen.exists("corner")) $fatal(1, "%s: corner missing", path);
+    for (int b = 0; b < 16; b++)
+      if (!seen.exists($sformatf("f_band_%0d", b))) $fatal(1, "%s: f_band_%0d missing", path, b);
+    foreach (REAL_NAMES[i])
+      if (!seen.exists(REAL_NAMES[i])) $fatal(1, "%s: %s missing", path, REAL_NAMES[i]);
     if (seen.num() != NAMES)
       $fatal(1, "%s: %0d of the %0d names given", path, seen.num(), NAMES);
 

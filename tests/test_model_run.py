@@ -1,0 +1,197 @@
+"""Loop model: measurements on signals with known answers, and the model's own answers."""
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from trisco import model_run
+from trisco.model_run import ModelError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+EXACT = os.path.join(CASES, "model_params_exact.txt")
+
+
+# Measurements
+
+def test_lockin_amplitude_and_sign():
+    print("checking the lock-in on a 0.3 ps sine at 5 MHz")
+    time = np.arange(4000) * 10e-9
+    sine = 0.3e-12 * np.sin(2 * np.pi * 5e6 * time) + 1e-12
+    value = model_run.lockin(sine, time, 5e6)
+    assert abs(value) == pytest.approx(0.3e-12, rel=1e-3)
+    assert value.imag == pytest.approx(-0.3e-12, rel=1e-3)
+    assert abs(model_run.lockin(-sine, time, 5e6) + value) < 1e-18
+
+
+def test_lockin_needs_a_period():
+    time = np.arange(50) * 10e-9
+    with pytest.raises(ModelError):
+        model_run.lockin(np.ones(50), time, 1e6)
+    with pytest.raises(ModelError):
+        model_run.lockin(np.ones(40), time, 1e6)
+
+
+def first_order(frequencies, corner):
+    return [1 / math.sqrt(1 + (f / corner) ** 2) for f in frequencies]
+
+
+def test_minus_3db_of_a_first_order_response():
+    print("checking the -3 dB point of a 5 MHz first-order response")
+    frequencies = [f * 1e6 for f in model_run.MODULATION_MHZ]
+    assert model_run.minus_3db(frequencies, first_order(frequencies, 5e6)) == pytest.approx(5e6, rel=0.05)
+    assert model_run.minus_3db(frequencies, first_order(frequencies, 2.5e6)) == pytest.approx(2.5e6, rel=0.05)
+
+
+def test_minus_3db_takes_the_first_crossing():
+    frequencies = [1e6, 2e6, 4e6, 8e6]
+    assert model_run.minus_3db(frequencies, [1.0, 0.5, 0.9, 0.2]) < 2e6
+    assert model_run.minus_3db(frequencies, [1.0, 0.9, 0.5, 0.2]) > 2e6
+
+
+def test_minus_3db_undecided_fails():
+    frequencies = [1e6, 2e6, 4e6]
+    with pytest.raises(ModelError):
+        model_run.minus_3db(frequencies, [1.0, 0.9, 0.8])
+    with pytest.raises(ModelError):
+        model_run.minus_3db(frequencies, [0.5, 0.4, 0.3])
+    with pytest.raises(ModelError):
+        model_run.minus_3db(frequencies, [1.0, 0.5])
+
+
+def test_output_delay_sign():
+    print("checking that a DCO behind the reference reads as a late edge")
+    data = {"phase": np.array([-0.032]), "modulation": np.array([0.0])}
+    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(10e-12)
+    data = {"phase": np.array([0.0]), "modulation": np.array([4e-12])}
+    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(4e-12)
+
+
+def test_runs_and_wrap():
+    assert list(model_run.runs_of([1, 1, 0, 0, 0, 1])) == [2, 3, 1]
+    assert model_run.wrap(np.array([2.3, 2.7, -0.6]))  == pytest.approx([0.3, -0.3, 0.4])
+
+
+def test_settled_crossing():
+    phase = np.concatenate((np.linspace(0.4, 1.0, 300), 1.0 + 0.01 * np.sin(np.arange(300))))
+    crossing, spread = model_run.settled_crossing(phase)
+    assert crossing == 1
+    assert spread == pytest.approx(0.01, abs=1e-3)
+
+
+def test_handover_bound_and_gear_a_step():
+    params = model_run.read_params(EXACT)
+    assert model_run.handover_bound(params) == pytest.approx(10e6)
+    assert model_run.step_a_for(params) == 3
+    assert model_run.nearest_band(params) == 7
+
+
+def test_parameter_reader_refuses_bad_files(tmp_path):
+    for name in ("garbled", "missing", "unknown"):
+        print("checking that the %s parameter file is refused" % name)
+        with pytest.raises(ModelError):
+            model_run.read_params(os.path.join(CASES, "model_params_%s.txt" % name))
+    with pytest.raises(ModelError):
+        model_run.read_params(str(tmp_path / "none.txt"))
+
+
+def test_trace_reader_refuses_bad_files(tmp_path):
+    with pytest.raises(ModelError):
+        model_run.read_trace(str(tmp_path / "none.csv"))
+    bad = tmp_path / "bad.csv"
+    bad.write_text("cycle,time\n1,2\n3,x\n")
+    with pytest.raises(ModelError):
+        model_run.read_trace(str(bad))
+
+
+# Model
+
+def build(root):
+    result = subprocess.run(["make", "-s", "-C", root, "model"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return os.path.join(root, "build", "model", "obj", "Vloop_harness")
+
+
+@pytest.fixture(scope="module")
+def binary():
+    print("building the model")
+    return build(ROOT)
+
+
+def harness(binary, params, **settings):
+    args = [binary, "+params=" + params] + ["+%s=%s" % item for item in settings.items()]
+    return subprocess.run(args, capture_output=True, text=True)
+
+
+def test_model_refuses_bad_parameter_files(binary):
+    for name in ("garbled", "missing", "unknown"):
+        print("checking that the model refuses the %s parameter file" % name)
+        result = harness(binary, os.path.join(CASES, "model_params_%s.txt" % name), cycles=5)
+        assert result.returncode != 0
+        assert "%Fatal" in result.stdout
+
+
+def test_open_loop_dco_frequency(binary, tmp_path):
+    print("checking the open-loop DCO at band 5, acq 40, DAC code 8")
+    trace = tmp_path / "open.csv"
+    result = harness(binary, EXACT, trace=trace, cycles=1200, reset_cycles=5000, band=5, acq=40,
+                     integ=128, noisy=0)
+    assert result.returncode == 0, result.stdout
+    data = model_run.read_trace(str(trace))
+    span = slice(100, 1100)
+    frequency = 3.2e9 + np.diff(data["phase"][span][[0, -1]])[0] / np.diff(data["time"][span][[0, -1]])[0]
+    expected = 3.2e9 - 2 * 30e6 + 8 * 4e6
+    assert frequency == pytest.approx(expected, rel=1e-6)
+    assert data["frequency"][500] == pytest.approx(expected, rel=1e-6)
+
+
+def tdc_code(binary, tmp_path, steps):
+    trace = tmp_path / "tdc.csv"
+    # Divider edge steps * 0.5 ns after the reference: div_delay - phase / f0 = steps * tdc_step
+    phase = (500e-12 - steps * 0.5e-9) * 3.2e9
+    result = harness(binary, EXACT, trace=trace, cycles=40, reset_cycles=5000, band=7, acq=32, integ=128,
+                     noisy=0, initial_phase=repr(phase))
+    assert result.returncode == 0, result.stdout
+    return int(model_run.read_trace(str(trace))["code"][-1])
+
+
+def test_tdc_is_mid_tread(binary, tmp_path):
+    print("checking TDC codes around the 1.5 step threshold")
+    assert tdc_code(binary, tmp_path, 1.501) == 2
+    assert tdc_code(binary, tmp_path, 1.499) == 1
+    assert tdc_code(binary, tmp_path, -1.501) == -2
+    assert tdc_code(binary, tmp_path, 0.3) == 0
+    assert tdc_code(binary, tmp_path, 4.0) == 3
+
+
+def relock(binary, tmp_path):
+    trace = tmp_path / "relock.csv"
+    result = harness(binary, EXACT, trace=trace, cycles=2000, relock=1, band=7, acq=32, integ=128,
+                     initial_phase=repr(2.3), step_a=3)
+    assert result.returncode == 0, result.stdout
+    return model_run.read_trace(str(trace))
+
+
+def test_relock_settles_at_the_nearest_crossing(binary, tmp_path):
+    print("checking a relock 0.3 DCO cycle from the lock point")
+    data = relock(binary, tmp_path)
+    crossing, spread = model_run.settled_crossing(data["phase"])
+    assert crossing == 2
+    assert spread < 0.01
+    assert data["lock"][-1] == 1
+
+
+def test_swapped_early_sign_diverges(tmp_path):
+    print("building the model with the early sign swapped")
+    copy = tmp_path / "copy"
+    for folder in ("model", "rtl", "cosim"):
+        shutil.copytree(os.path.join(ROOT, folder), copy / folder)
+    shutil.copy(os.path.join(ROOT, "Makefile"), copy / "Makefile")
+    patch = os.path.join(ROOT, "tests", "faults", "model_early_sign.patch")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", patch], check=True, capture_output=True)
+    data = relock(build(str(copy)), tmp_path)
+    crossing, spread = model_run.settled_crossing(data["phase"])
+    assert crossing != 2 or spread > 0.1
