@@ -195,3 +195,15 @@ def test_swapped_early_sign_diverges(tmp_path):
     data = relock(build(str(copy)), tmp_path)
     crossing, spread = model_run.settled_crossing(data["phase"])
     assert crossing != 2 or spread > 0.1
+
+
+def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
+    print("checking that four times the tracking step widens the jitter transfer")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    wide = str(tmp_path / "wide.txt")
+    model_run.write_params(params, wide, k_track=4 * params["k_track"])
+    normal, _ = model_run.jitter_transfer(params, EXACT, str(tmp_path), "normal")
+    widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide")
+    assert 1.0 < normal < 12.0
+    assert widened > 2.5 * normal

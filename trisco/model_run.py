@@ -19,7 +19,7 @@ GEAR_A = 2
 
 MODULATION_MHZ = [0.5, 1, 2, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 32, 40]
 MODULATION_PS = 0.1
-BLOCK = 4500
+BLOCK = 10500
 SETTLE = 500
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 10e6
@@ -208,10 +208,12 @@ def settled_crossing(phase, tail=200):
 
 # Figures
 
-def base_settings(params, band=None):
-    band = nearest_band(params) if band is None else band
+def base_settings(params):
+    """Band, word and integrator of a fast relock at 32 f_ref."""
+    band = nearest_band(params)
+    acq = 32 + int(round((params["f0"] - params["f_band"][band]) / params["k_acq"]))
     settings = dict(CORE)
-    settings.update({"band": band, "acq": 32, "integ": preset_integ(params, band),
+    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq),
                      "step_a": min(step_a_for(params), STEP_A_MAX)})
     return settings
 
@@ -222,7 +224,7 @@ def lock_time(params, params_file, folder, starts=4):
     failures = []
     for start in range(starts):
         settings = base_settings(params)
-        settings.update({"relock": 0, "integ": 128, "seed": 11 + start, "initial_phase": 0.37 + start / starts * 32,
+        settings.update({"relock": 0, "acq": 32, "integ": 128, "seed": 11 + start, "initial_phase": 0.37 + start / starts * 32,
                          "cycles": 3000, "after_lock": 300})
         data = run(params_file, folder, "lock_%d" % start, settings)
         index = first_index(data["lock"] > 0)
