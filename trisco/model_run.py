@@ -10,10 +10,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
 
-# Core settings shared by every run; the gear A step and the band come from the corner
-CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 7,
-        "alpha_t": 8, "units": 8, "dwell_a": 96, "dwell_b": 32, "dwell_c": 64, "ratio": 43}
-STEP_A_MAX = 3
+# Core settings shared by every run, as in the cosimulation wrapper; the gear A
+# step, the band and the ratio come from the corner
+CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8,
+        "alpha_t": 9, "units": 8, "reversals_a": 16, "reversals_b": 16, "reversals_c": 16,
+        "dwell_a": 200, "dwell_b": 200, "dwell_c": 200, "lock_hold": 128, "lock_run": 32, "loss_run": 64,
+        "recentre_en": 1}
+STEP_A_MAX = 5
 TRACK = 5
 GEAR_A = 2
 
@@ -111,7 +114,8 @@ def lock_phase(params, extra=0.0, offset=0.0):
 # Runs
 
 COLUMNS = ["cycle", "time", "phase", "modulation", "ripple", "frequency", "state", "lock", "code",
-           "early", "band", "acq", "dac", "gear", "units", "modulation_frequency"]
+           "early", "band", "acq", "dac", "gear", "units", "modulation_frequency", "trim", "timeout",
+           "band_fail"]
 
 
 def run(params_file, folder, name, settings):
@@ -208,13 +212,18 @@ def settled_crossing(phase, tail=200):
 
 # Figures
 
+def ratio_code(params):
+    """K_acq / K_DAC with four fractional bits, as the core takes it."""
+    return int(round(16 * params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])))
+
+
 def base_settings(params):
     """Band, word and integrator of a fast relock at 32 f_ref."""
     band = nearest_band(params)
     acq = 32 + int(round((params["f0"] - params["f_band"][band]) / params["k_acq"]))
     settings = dict(CORE)
     settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq),
-                     "step_a": min(step_a_for(params), STEP_A_MAX)})
+                     "step_a": min(step_a_for(params), STEP_A_MAX), "ratio": ratio_code(params)})
     return settings
 
 
@@ -224,8 +233,8 @@ def lock_time(params, params_file, folder, starts=4):
     failures = []
     for start in range(starts):
         settings = base_settings(params)
-        settings.update({"relock": 0, "acq": 32, "integ": 128, "seed": 11 + start, "initial_phase": 0.37 + start / starts * 32,
-                         "cycles": 3000, "after_lock": 300})
+        settings.update({"relock": 0, "search_en": 1, "band": 0, "acq": 32, "integ": 128, "seed": 11 + start,
+                         "initial_phase": 0.37 + start / starts * 32, "cycles": 3000, "after_lock": 300})
         data = run(params_file, folder, "lock_%d" % start, settings)
         index = first_index(data["lock"] > 0)
         if data["violations"]:
@@ -324,19 +333,34 @@ def case_capture(params, params_file, folder, phases=8):
             slip = abs(crossing - data["phase"][handover])
             worst = max(worst, slip)
             if slip > 0.5 or spread > 0.25 or data["lock"][-1] == 0 or data["violations"]:
-                failures.append("%s: slip %.2f cycles, end spread %.2f, lock %d"
-                                % (name, slip, spread, data["lock"][-1]))
+                failures.append("%s: slip %.2f cycles, end spread %.2f, lock %d%s"
+                                % (name, slip, spread, data["lock"][-1],
+                                   "".join("; " + m for m in data["messages"][:1])))
     return worst, failures
 
 
+def inherited_errors(params):
+    """Largest phase error, in DCO cycles, that each bang-bang gear inherits.
+
+    A fast relock enters gear B anywhere within half a DCO cycle. Gear C and
+    tracking are entered only after reversals with short runs, so they inherit
+    two proportional steps of the gear before.
+    """
+    period = 1 / params["f_ref"]
+    return {"b": 0.45,
+            "c": 2 * 0.5 * params["k_gear_b"] * period,
+            "track": 2 * 0.5 * params["k_gear_c"] * period}
+
+
 def case_gear_entry(params, params_file, folder):
-    """Each bang-bang gear entered half a DCO cycle from its lock point."""
+    """Each bang-bang gear entered at the largest phase error it inherits."""
     results = {}
     failures = []
-    for gear, dwells in (("b", {}), ("c", {"dwell_b": 1}), ("track", {"dwell_b": 1, "dwell_c": 1})):
+    errors = inherited_errors(params)
+    for gear, skips in (("b", {}), ("c", {"reversals_b": 0}), ("track", {"reversals_b": 0, "reversals_c": 0})):
         for sign in (1, -1):
-            settings = relock_settings(params, offset=sign * 0.45)
-            settings.update(dwells)
+            settings = relock_settings(params, offset=sign * errors[gear])
+            settings.update(skips)
             settings.update({"cycles": 4000, "seed": 30})
             name = "entry_%s_%s" % (gear, "p" if sign > 0 else "m")
             data = run(params_file, folder, name, settings)
@@ -346,48 +370,69 @@ def case_gear_entry(params, params_file, folder):
             overshoot = 0.0 if crossed is None else float(np.max(-sign * delay[crossed:]))
             crossing, spread = settled_crossing(data["phase"])
             results[name] = overshoot * 1e12
-            print("gear_entry: %s overshoot %.2f ps, ends at crossing %+d" % (name, overshoot * 1e12, crossing - target))
+            print("gear_entry: %s from %.1f ps, overshoot %.2f ps, ends at crossing %+d"
+                  % (name, sign * errors[gear] / params["f0"] * 1e12, overshoot * 1e12, crossing - target))
             if crossing != target or crossed is None or data["lock"][-1] == 0 or data["violations"]:
-                failures.append("%s: ends %+d cycles from its lock point, lock %d"
-                                % (name, crossing - target, data["lock"][-1]))
+                failures.append("%s: ends %+d cycles from its lock point, lock %d%s"
+                                % (name, crossing - target, data["lock"][-1],
+                                   "".join("; " + m for m in data["messages"][:1])))
     return results, failures
 
 
 def case_timeout(params, params_file, folder):
-    """A residual that gear B cannot hold must time out back to gear A."""
+    """A residual that gear B cannot hold must not reach gear C.
+
+    The loop must either time out back to gear A or remove the residual
+    through H2 first, so that gear C starts within its own step.
+    """
     settings = relock_settings(params)
-    settings.update({"drift": 4 * params["k_gear_b"], "cycles": 3000, "seed": 40})
+    settings.update({"drift": 8 * params["k_gear_b"], "cycles": 4000, "seed": 40})
     data = run(params_file, folder, "timeout_b", settings)
+    timed_out = first_index(data["timeout"] > 0)
     entered_c = first_index(data["state"] == 4)
-    back_to_a = first_index(data["state"] == GEAR_A)
-    phase = data["phase"]
-    slipped = 0.0 if entered_c is None else abs(phase[entered_c] - phase[0])
-    print("timeout: gear C entered at cycle %s after %.1f cycles of slip, gear A again at %s"
-          % (entered_c, slipped, back_to_a))
+    locked = first_index(data["lock"] > 0)
     failures = []
-    if back_to_a is None:
-        failures.append("no time-out back to gear A; gear C entered at cycle %s with %.1f DCO cycles slipped"
-                        % (entered_c, slipped))
-    return slipped, failures
+    residual = float("nan")
+    if entered_c is None or entered_c < 32:
+        failures.append("gear C never entered")
+    else:
+        span = data["time"][entered_c] - data["time"][entered_c - 32]
+        residual = (data["phase"][entered_c] - data["phase"][entered_c - 32]) / span
+        if abs(residual) > params["k_gear_c"]:
+            failures.append("gear C entered with %.0f kHz left, over its %.0f kHz step"
+                            % (residual * 1e-3, params["k_gear_c"] * 1e-3))
+    if locked is None or data["violations"]:
+        failures.append("no lock" if locked is None else "; ".join(data["messages"][:2]))
+    print("timeout: time-out at cycle %s, gear C at %s with %.0f kHz left, lock at %s"
+          % (timed_out, entered_c, residual * 1e-3, locked))
+    return residual * 1e-3, timed_out is not None, failures
 
 
-def case_recentre(params, params_file, folder):
-    """Temperature ramp across several acquisition LSB with a 10 % ratio error."""
+def case_recentre(params, params_file, folder, cycles=50000):
+    """Drift over four acquisition LSB with the ratio 10 % off either way."""
     ratio = params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])
-    settings = relock_settings(params)
-    ramp = 4 * params["k_acq"]
-    settings.update({"ratio": int(round(ratio * 16 * 1.1)), "ramp_start": 1500, "ramp_cycles": 10000,
-                     "ramp_rate": ramp / (10000 / params["f_ref"]), "cycles": 12000, "seed": 50})
-    data = run(params_file, folder, "recentre", settings)
-    after = data["cycle"] >= 1500
-    error = wrap(data["phase"][after] - lock_phase(params))
-    worst = float(np.max(np.abs(error))) / params["f0"] * 1e12
-    lost = bool(np.any(data["lock"][after] == 0))
-    print("recentre: worst phase error %.1f ps, lock %s" % (worst, "lost" if lost else "held"))
+    worst = 0.0
     failures = []
-    if lost or data["violations"]:
-        failures.append("lock %s, %d assertion failures (%s)"
-                        % ("lost" if lost else "held", data["violations"], "; ".join(data["messages"][:2])))
+    for error in (1.1, 0.9):
+        for sign in (1, -1):
+            name = "recentre_%s%d" % ("p" if sign > 0 else "m", round(error * 100))
+            settings = relock_settings(params)
+            settings.update({"ratio": min(63, int(round(ratio * 16 * error))), "ramp_start": 1500,
+                             "ramp_cycles": cycles, "ramp_rate": sign * 4 * params["k_acq"] * params["f_ref"] / cycles,
+                             "cycles": cycles + 2000, "seed": 50})
+            data = run(params_file, folder, name, settings)
+            after = data["cycle"] >= 1500
+            phase_error = wrap(data["phase"][after] - lock_phase(params))
+            peak = float(np.max(np.abs(phase_error))) / params["f0"] * 1e12
+            words = int(np.ptp(data["acq"][after]))
+            lost = bool(np.any(data["lock"][after] == 0))
+            worst = max(worst, peak)
+            print("recentre: %s peak phase error %.1f ps, word moved %d, lock %s"
+                  % (name, peak, words, "lost" if lost else "held"))
+            if lost or data["violations"] or words < 1:
+                failures.append("%s: lock %s, word moved %d, %d assertion failures%s"
+                                % (name, "lost" if lost else "held", words, data["violations"],
+                                   "".join("; " + m for m in data["messages"][:1])))
     return worst, failures
 
 
@@ -460,7 +505,8 @@ def main(argv=None):
         ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),
          lambda r: report("case.gear_entry_overshoot_ps", "%.2f" % max(r[0].values()), r[1])),
         ("timeout", lambda: case_timeout(params, params_file, args.dir),
-         lambda r: report("case.timeout_slip_cycles", "%.2f" % r[0], r[1])),
+         lambda r: [report("case.timeout_seen", "%d" % r[1]),
+                    report("case.timeout_gear_c_residual_khz", "%.1f" % r[0], r[2])]),
         ("recentre", lambda: case_recentre(params, params_file, args.dir),
          lambda r: report("case.recentre_error_ps", "%.2f" % r[0], r[1])),
         ("threshold", lambda: case_threshold(params, params_file, args.dir),

@@ -34,6 +34,9 @@ module loop_harness;
   int     ripple_paths = 3;
 
   // Core configuration
+  int enable = 1;
+  int search_en = 0;
+  int recentre_en = 0;
   int relock = 0;
   int band_cfg = 8;
   int acq_cfg = 32;
@@ -41,15 +44,23 @@ module loop_harness;
   int ratio_cfg = 43;
   int acq_alpha_shift = 3;
   int acq_beta_shift = 2;
-  int step_a = 1;
+  int step_a = 3;
   int alpha_a = 3;
   int alpha_b = 5;
-  int alpha_c = 7;
-  int alpha_t = 8;
+  int alpha_c = 8;
+  int alpha_t = 9;
   int units_cfg = 8;
-  int dwell_a = 96;
-  int dwell_b = 32;
-  int dwell_c = 64;
+  int reversals_a = 16;
+  int reversals_b = 16;
+  int reversals_c = 16;
+  int dwell_a = 200;
+  int dwell_b = 200;
+  int dwell_c = 200;
+  int lock_hold = 128;
+  int lock_run = 32;
+  int loss_run = 64;
+  int ref_stop = -1;
+  int ref_stop_cycles = 0;
 
   // Signals between the blocks
   logic       ref_clk;
@@ -65,10 +76,21 @@ module loop_harness;
   logic [1:0] gear;
   logic [3:0] units;
   logic [3:0] dac;
+  logic [15:0] trim;
   logic       lock;
+  logic       lock_rise;
+  logic       lock_fall;
   logic [2:0] state;
   logic       integ_rail;
   logic       dsm_clamped;
+  logic [17:0] integ_word;
+  logic       ref_lost;
+  logic       dco_dead;
+  logic       band_fail;
+  logic [2:0] fail_cause;
+  logic       timeout;
+  logic [1:0] timeout_gear;
+  logic       recentring;
   int         tdc_code;
   real        ref_edge;
   int         ref_count;
@@ -109,6 +131,9 @@ module loop_harness;
     void'($value$plusargs("lock_bound=%f", lock_bound));
     void'($value$plusargs("ripple_paths=%d", ripple_paths));
 
+    void'($value$plusargs("enable=%d", enable));
+    void'($value$plusargs("search_en=%d", search_en));
+    void'($value$plusargs("recentre_en=%d", recentre_en));
     void'($value$plusargs("relock=%d", relock));
     void'($value$plusargs("band=%d", band_cfg));
     void'($value$plusargs("acq=%d", acq_cfg));
@@ -122,9 +147,17 @@ module loop_harness;
     void'($value$plusargs("alpha_c=%d", alpha_c));
     void'($value$plusargs("alpha_t=%d", alpha_t));
     void'($value$plusargs("units=%d", units_cfg));
+    void'($value$plusargs("reversals_a=%d", reversals_a));
+    void'($value$plusargs("reversals_b=%d", reversals_b));
+    void'($value$plusargs("reversals_c=%d", reversals_c));
     void'($value$plusargs("dwell_a=%d", dwell_a));
     void'($value$plusargs("dwell_b=%d", dwell_b));
     void'($value$plusargs("dwell_c=%d", dwell_c));
+    void'($value$plusargs("lock_hold=%d", lock_hold));
+    void'($value$plusargs("lock_run=%d", lock_run));
+    void'($value$plusargs("loss_run=%d", loss_run));
+    void'($value$plusargs("ref_stop=%d", ref_stop));
+    void'($value$plusargs("ref_stop_cycles=%d", ref_stop_cycles));
 
     // Widen the divider delay for placement cases
     div_delay = div_delay + div_delay_extra;
@@ -163,8 +196,8 @@ module loop_harness;
     .ref_clk       (ref_clk),
     .band          (band),
     .acq           (acq),
-    .trim          (0),
-    .trim_max      (0),
+    .trim          ($countones(trim)),
+    .trim_max      (16),
     .early         (early),
     .gear          (gear),
     .units         (units),
@@ -200,6 +233,11 @@ module loop_harness;
     .late            (late),
     .lead            (lead),
     .lag             (lag),
+    .div_clk         (div_clk),
+    .div_state       (div_state),
+    .enable          (enable != 0),
+    .search_en       (search_en != 0),
+    .recentre_en     (recentre_en != 0),
     .relock          (relock != 0),
     .band_cfg        (4'(band_cfg)),
     .acq_cfg         (6'(acq_cfg)),
@@ -207,25 +245,46 @@ module loop_harness;
     .ratio_cfg       (6'(ratio_cfg)),
     .acq_alpha_shift (3'(acq_alpha_shift)),
     .acq_beta_shift  (2'(acq_beta_shift)),
-    .step_a          (2'(step_a)),
+    .step_a          (3'(step_a)),
     .alpha_shift_a   (4'(alpha_a)),
     .alpha_shift_b   (4'(alpha_b)),
     .alpha_shift_c   (4'(alpha_c)),
     .alpha_shift_t   (4'(alpha_t)),
     .units           (4'(units_cfg)),
+    .reversals_a     (8'(reversals_a)),
+    .reversals_b     (8'(reversals_b)),
+    .reversals_c     (8'(reversals_c)),
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
+    .lock_hold       (8'(lock_hold)),
+    .lock_run        (6'(lock_run)),
+    .loss_run        (7'(loss_run)),
     .band            (band),
     .acq             (acq),
     .gear            (gear),
     .beta            (units),
     .dac             (dac),
+    .trim            (trim),
     .lock            (lock),
+    .lock_rise       (lock_rise),
+    .lock_fall       (lock_fall),
     .state           (state),
     .integ_rail      (integ_rail),
-    .dsm_clamped     (dsm_clamped)
+    .dsm_clamped     (dsm_clamped),
+    .integ_word      (integ_word),
+    .ref_lost        (ref_lost),
+    .dco_dead        (dco_dead),
+    .band_fail       (band_fail),
+    .fail_cause      (fail_cause),
+    .timeout         (timeout),
+    .timeout_gear    (timeout_gear),
+    .recentring      (recentring)
   );
+
+  // Stop the reference for a while; the edge count runs on meanwhile
+  always @(ref_count)
+    ref_stopped = ref_stop >= 0 && ref_count >= ref_stop && ref_count < ref_stop + ref_stop_cycles;
 
   // Record each reference cycle and run the case's schedule
   // The core's outputs are read before the edge's own updates.
@@ -241,13 +300,13 @@ module loop_harness;
 
   initial begin
     #0.2;
-    assert (step_a >= 1 && step_a <= 3)
-      else $fatal(1, "gear A step of %0d LSB is outside the core's 1 to 3", step_a);
+    assert (step_a >= 1 && step_a <= 5)
+      else $fatal(1, "gear A step of %0d LSB is outside the core's 1 to 5", step_a);
     if (trace_file != "") begin
       trace = $fopen(trace_file, "w");
       if (trace == 0)
         $fatal(1, "cannot write trace file '%s'", trace_file);
-      $fwrite(trace, "cycle,time,phase,modulation,ripple,frequency,state,lock,code,early,band,acq,dac,gear,units,modulation_frequency\n");
+      $fwrite(trace, "cycle,time,phase,modulation,ripple,frequency,state,lock,code,early,band,acq,dac,gear,units,modulation_frequency,trim,timeout,band_fail\n");
     end
   end
 
@@ -262,9 +321,10 @@ module loop_harness;
     error = wrap(phase);
 
     if (trace != 0)
-      $fwrite(trace, "%0d,%.15e,%.9f,%.6e,%.6e,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.6e\n",
+      $fwrite(trace, "%0d,%.15e,%.9f,%.6e,%.6e,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.6e,%0d,%0d,%0d\n",
               n, now, phase, now - n / f_ref, u_ripple.value(now), u_dco.frequency_at(now),
-              state, lock, tdc_code, early, band, acq, dac, gear, units, modulation_frequency);
+              state, lock, tdc_code, early, band, acq, dac, gear, units, modulation_frequency,
+              $countones(trim), timeout, band_fail);
 
     // Lock must mean a bounded phase error
     if (lock && (error > lock_bound || error < -lock_bound)) begin
@@ -274,7 +334,7 @@ module loop_harness;
                  n, error);
     end
     // The clamp flag is registered, so it lags the integrator's preset by a cycle
-    active = (state >= 3'd2) ? active + 1 : 0;
+    active = (state >= 3'd2 && state <= 3'd5) ? active + 1 : 0;
     if (dsm_clamped && active > 2) begin
       violations++;
       if (violations <= 10)
