@@ -1,0 +1,88 @@
+# Loop model
+
+The loop model runs the logic core (`rtl/`) unchanged inside real-number SystemVerilog models of the analog blocks, one model a file under `model/sv/`. Every model reads its figures from a parameter file of the corner, so the same build serves every corner. Verilator compiles it into one binary, and `trisco/model_run.py` runs that binary once for each figure and case and prints the results.
+
+The analog world is event-driven. The DCO's phase, in cycles, is integrated in closed form from one event to the next (a reference edge, a decision, a code step), so no DCO edge is simulated. The divider wakes every fourth DCO cycle and the TDC and sampler once a reference cycle. A run of 100 us takes about 0.1 s of CPU, and the whole runner about 10 s at one corner.
+
+| Model | File | Behaviour |
+|---|---|---|
+| DCO | `dco_model.sv` | f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift -/+ (k_gear_b gear B + k_gear_c gear C + k_track units)/2 (early/late) + k_vfine (vfine - dac_mid) + (push_core + push_drivers) ripple |
+| DAC | `dac_model.sv` | each code step starts an exponential towards dac_mid + dac_lsb (code - 8) with tau_dac |
+| Divider | `divider_model.sv` | Johnson state steps every fourth DCO cycle, div_delay late; its top bit is the divide-by-32 output |
+| TDC | `tdc_model.sv` | mid-tread, code = sign(dt) min(3, floor(abs(dt)/tdc_step + 1/2)), dt from the reference edge to the nearest divider edge |
+| Sampler | `sampler_model.sv` | decides early when the DCO has passed its rising zero crossing at the edge + ref_path_sens ripple + sampler_offset + sampler_noise n; shows it sampler_delay later |
+| Ripple | `ripple_model.sv` | amplitude sin(2 pi f t) on vdd |
+| Reference | `reference_model.sv` | edge n at n/f_ref + a sin(2 pi f_m n/f_ref); can stop for a number of edges |
+| Parameters | `model_params.sv` | reads the parameter file; a missing, repeated or unknown name or a value that is not a number is fatal |
+| Harness | `loop_harness.sv` | the core and the models, its settings from plusargs, a trace line a reference cycle |
+
+The models state their assumptions as assertions: the DCO stays within the span its figures were fitted over (the coarse bands with the whole acquisition bank either side), at most 8 tracking units and a trim code within its bank, the divider delay under four DCO cycles, the modulation shallower than a reference period, and the DAC history long enough for the DCO's integral. The harness also fails a run when `lock` is high with the phase more than a quarter of a DCO cycle from the decision point, or when the modulator's input leaves its stable range in the gears or tracking.
+
+## Running it
+
+Build the binary, then run every figure and case at one corner:
+
+```
+make model
+make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
+```
+
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command, log and trace (CSV) in the run folder.
+
+| Line | Meaning |
+|---|---|
+| `model.lock_time_us` | reset to `lock`, band search included, worst of four start phases (us) |
+| `model.bb_bw_mhz` | -3 dB point of the jitter transfer from 0.1 ps of sinusoidal reference phase modulation at 0.5 to 40 MHz, with the sampler's noise on (MHz) |
+| `model.sij_pushing_pp_ps`, `model.sij_ref_path_pp_ps` | output jitter at 10 MHz from a 10 mV peak ripple through the DCO's pushing, and through the reference path, each in the closed loop (ps peak-to-peak) |
+| `model.sij_out_path_pp_ps` | 2 out_path_sens 10 mV (ps peak-to-peak) |
+| `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
+| `model.sij_pp_ps` | the three paths added without regard to phase, the figure for the specification's supply-jitter row (ps peak-to-peak) |
+| `model.case.capture_slip_cycles` | handover at the 16-zero bound at the corner's TDC step, both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5) |
+| `model.case.gear_entry_overshoot_ps` | gears B, C and tracking entered at the largest phase error each inherits: the largest overshoot past the lock point; each run must settle at its nearest crossing |
+| `model.case.timeout_seen`, `model.case.timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
+| `model.case.recentre_error_ps` | drift over four acquisition LSB in 500 us, both signs, ratio 10 % high and low: the largest phase error; lock must hold |
+| `model.case.threshold_codes` | divider edge on the +1/2 step TDC threshold in lock, with the ripple: the codes seen; lock must rise and hold with the word still |
+
+A failure prints `model.NAME FAIL` with its reason. The bang-bang bandwidth and the supply jitter depend on `sampler_noise`, which is an estimate until the noise budget gives it, and the runner says so. Supply jitter counts only the component at the ripple frequency.
+
+## Parameter file
+
+One `name value` pair a line, in SI units, with `#` starting a comment. Every name must be given once.
+
+| Name | Meaning |
+|---|---|
+| `corner` | typ, slow or fast |
+| `f_ref`, `ratio` | reference frequency (Hz) and 32 |
+| `f_band_0` to `f_band_15` | DCO frequency at each coarse code with acq 32, DAC code 8 and the gears off (Hz) |
+| `k_acq`, `k_trim` | acquisition LSB and re-centring unit (Hz) |
+| `k_gear_b`, `k_gear_c`, `k_track` | frequency between early and late of gear B, gear C and one tracking unit (Hz) |
+| `k_vfine`, `dac_lsb`, `dac_mid`, `tau_dac` | fine varactor (Hz/V), DAC step and output at code 8 (V), filter time constant with the fine bank as load (s) |
+| `push_core`, `push_drivers` | pushing through the core and through the bank drivers (Hz/V) |
+| `tdc_step`, `div_delay` | TDC step and DCO-to-divider delay (s) |
+| `sampler_offset`, `sampler_delay`, `sampler_noise` | static phase offset (positive decides early too often), clock-to-decision delay and rms timing noise (s) |
+| `ref_path_sens`, `out_path_sens` | decision-instant shift and output delay per volt of ripple (s/V) |
+
+The files under `tests/cases/` are hand-written test inputs taken from the datasheet's block results; no figure of the `model` bench comes from them.
+
+## Harness settings
+
+Each setting is a plusarg of the binary (`+name=value`); the runner sets them.
+
+| Setting | Default | Meaning |
+|---|---|---|
+| `params`, `trace` | | parameter file (required), trace file |
+| `cycles`, `after_lock` | 3000, off | reference cycles to run, or cycles after `lock` |
+| `reset_cycles` | 3 | reference cycles with `rst_n` low |
+| `seed`, `noisy` | 1, 1 | sampler noise seed and switch |
+| `initial_phase` | 0 | DCO phase at time 0 against 32 f_ref (cycles) |
+| `drift`, `drift_state` | 0, 0 | DCO frequency offset (Hz), applied from the first cycle in that core state (0: at once) |
+| `ramp_rate`, `ramp_start`, `ramp_cycles` | 0 | drift ramp (Hz/s) and its cycles |
+| `ripple`, `ripple_frequency`, `ripple_paths` | 0, 10 MHz, 3 | ripple amplitude (V) and frequency; paths 1 pushing, 2 reference path |
+| `modulation`, `modulation_frequency0` to `15`, `modulation_start`, `modulation_cycles` | 0 | reference phase modulation (s), stepped through the frequencies in blocks |
+| `phase_step`, `phase_step_cycle` | 0, off | DCO phase step (cycles) at a cycle |
+| `div_delay_extra` | 0 | added to div_delay, to place the divider edge |
+| `ref_stop`, `ref_stop_cycles` | off | reference edges left out |
+| `lock_bound` | 0.25 | phase error allowed while `lock` is high (DCO cycles) |
+| core inputs | as the cosimulation wrapper | `enable search_en recentre_en relock band acq integ ratio acq_alpha_shift acq_beta_shift step_a alpha_a alpha_b alpha_c alpha_t units reversals_a reversals_b reversals_c dwell_a dwell_b dwell_c lock_hold lock_run loss_run` |
+
+The trace has one line a reference cycle with the time, the DCO phase against 32 f_ref (cycles), the reference modulation, the ripple, the DCO frequency, and the core's state, lock, TDC code, decision, codes, trim units and flags as they stood before the edge.
