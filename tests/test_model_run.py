@@ -207,3 +207,16 @@ def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
     widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide")
     assert 1.0 < normal < 12.0
     assert widened > 2.5 * normal
+
+
+def test_lock_with_a_large_phase_error_is_flagged(binary, tmp_path):
+    print("checking that lock with the phase beyond the bound fails the run")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    settings = model_run.relock_settings(params)
+    settings.update({"cycles": 1500, "lock_bound": 1e-5})
+    data = model_run.run(EXACT, str(tmp_path), "bound", settings)
+    assert data["violations"] > 0
+    assert any("lock high" in message for message in data["messages"])
+    settings["lock_bound"] = 0.25
+    assert model_run.run(EXACT, str(tmp_path), "bound", settings)["violations"] == 0

@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
+KEEP_TRACES = False
 
 # Core settings shared by every run, as in the cosimulation wrapper; the gear A
 # step, the band and the ratio come from the corner
@@ -132,6 +133,8 @@ def run(params_file, folder, name, settings):
     if len(summary) != 1:
         raise ModelError("run %s ended without its summary line" % name)
     data = read_trace(trace)
+    if not KEEP_TRACES:
+        os.remove(trace)
     data["violations"] = int(summary[0].split(",")[-1].split()[0])
     data["messages"] = [line for line in result.stdout.splitlines() if line.startswith("ASSERTION")]
     return data
@@ -464,9 +467,11 @@ def main(argv=None):
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--only", default="", help="comma-separated figures or cases to run")
     parser.add_argument("--binary", default=None, help="model binary (make model)")
+    parser.add_argument("--keep", action="store_true", help="keep every run's trace")
     args = parser.parse_args(argv)
-    global BINARY
+    global BINARY, KEEP_TRACES
     BINARY = args.binary or BINARY
+    KEEP_TRACES = args.keep
 
     os.makedirs(args.dir, exist_ok=True)
     if not os.access(BINARY, os.X_OK):

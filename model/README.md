@@ -27,7 +27,7 @@ make model
 make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 ```
 
-`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command, log and trace (CSV) in the run folder.
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
 
 | Line | Meaning |
 |---|---|
