@@ -220,3 +220,24 @@ def test_lock_with_a_large_phase_error_is_flagged(binary, tmp_path):
     assert any("lock high" in message for message in data["messages"])
     settings["lock_bound"] = 0.25
     assert model_run.run(EXACT, str(tmp_path), "bound", settings)["violations"] == 0
+
+
+def test_step_response_in_gear_b(binary, tmp_path):
+    print("checking the gear B response to a 15 ps phase step")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    # Gear B moves 1 MHz * 10 ns = 3.125 ps in each cycle where the two runs decide apart
+    gear_b = 1e6 / params["f_ref"] / params["f0"] * 1e12
+    for step in (15.0, -15.0):
+        response = model_run.step_response(params, EXACT, str(tmp_path), step_ps=step)
+        sign = 1 if step > 0 else -1
+        assert sign * response[0] == pytest.approx(15.0, abs=0.05)
+        assert np.all(np.diff(sign * response[:6]) <= 0.05)
+        assert sign * response[4] == pytest.approx(15.0 - 2 * gear_b, abs=0.1)
+
+
+def test_dco_outside_its_fitted_span_fails(binary):
+    print("checking that a DCO pushed outside its fitted span stops the run")
+    result = harness(binary, EXACT, cycles=50, relock=1, band=7, integ=128, drift=1e9)
+    assert result.returncode != 0
+    assert "outside the fitted span" in result.stdout

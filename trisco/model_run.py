@@ -230,7 +230,7 @@ def base_settings(params):
     return settings
 
 
-def lock_time(params, params_file, folder, starts=4):
+def lock_time(params, params_file, folder, starts=8):
     """Reset to lock from several start phases; the worst one counts."""
     worst = 0.0
     failures = []
@@ -304,6 +304,24 @@ def supply_jitter(params, params_file, folder):
     results["out_path"] = 2 * params["out_path_sens"] * RIPPLE_V * 1e12
     results["sum"] = results["pushing"] + results["ref_path"] + results["out_path"]
     return results
+
+
+def step_response(params, params_file, folder, step_ps=15.0, settle=200, cycles=20, settings=None):
+    """Phase response to a DCO phase step in gear B: stepped run minus unstepped, ps a cycle.
+
+    Both runs share every setting and the noise seed, so the loop's own offset
+    and dither cancel in the difference until the decisions part.
+    """
+    base = relock_settings(params, offset=0.0)
+    base.update({"dwell_b": 0, "reversals_b": 255, "cycles": settle + cycles + 2, "seed": 70})
+    base.update(settings or {})
+    step = step_ps * 1e-12 * params["f0"]
+    plain = run(params_file, folder, "step_plain", base)
+    stepped = run(params_file, folder, "step_moved", dict(base, phase_step=step, phase_step_cycle=settle))
+    keep = (plain["cycle"] > settle) & (plain["cycle"] <= settle + cycles)
+    if not np.array_equal(plain["cycle"], stepped["cycle"]) or keep.sum() != cycles:
+        raise ModelError("step runs do not line up")
+    return (stepped["phase"][keep] - plain["phase"][keep]) / params["f0"] * 1e12
 
 
 # Cases
