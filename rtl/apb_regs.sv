@@ -33,11 +33,12 @@ module apb_regs #(
   input  logic [2:0]  fail_cause,
   input  logic [1:0]  timeout_gear,
   input  logic        running,
+  input  logic        recentring,
 
   output logic        snap_start,
   input  logic        snap_done,
   input  logic        snap_timed_out,
-  input  logic [49:0] snap_data,
+  input  logic [48:0] snap_data,
 
   output logic        bias_en,
   output logic        irq
@@ -197,7 +198,7 @@ module apb_regs #(
   end
 
   // Read back
-  assign status = {16'd0, 2'd0, timeout_gear, 1'b0, fail_cause,
+  assign status = {16'd0, 1'b0, recentring, timeout_gear, 1'b0, fail_cause,
                    running, snap_timed_out, dirty || config_busy, timeout, dco_dead, band_fail,
                    ref_lost, lock};
 
@@ -215,7 +216,7 @@ module apb_regs #(
       A_REVERSALS: prdata = {8'd0, reversals};
       A_LOCK_CFG:  prdata = {9'd0, lock_cfg};
       A_CODES:     prdata = {snap_timed_out, snap_data[30:0]};
-      A_INTEG:     prdata = {snap_timed_out, 13'd0, snap_data[49:32]};
+      A_INTEG:     prdata = {snap_timed_out, 13'd0, snap_data[48:31]};
       default:     prdata = '0;
     endcase
   end

@@ -11,7 +11,6 @@ module snapshot #(
   input  logic             dst_clk,
   input  logic             dst_rst_n,
   input  logic             start,
-  output logic             busy,
   output logic             done,
   output logic             timed_out,
   output logic [WIDTH-1:0] dst_data
@@ -26,6 +25,7 @@ module snapshot #(
   logic [WIDTH-1:0]      hold;
   logic [COUNT_BITS-1:0] count;
   logic                  outstanding;
+  logic                  busy;
 
   assign outstanding = request != acknowledge_dst;
 

@@ -12,8 +12,7 @@ module toggle_sync #(
 
   input  logic             dst_clk,
   input  logic             dst_rst_n,
-  output logic [WIDTH-1:0] dst_data,
-  output logic             dst_update
+  output logic [WIDTH-1:0] dst_data
 );
 
   logic             request;
@@ -52,8 +51,6 @@ module toggle_sync #(
       dst_data    <= hold;
     end
   end
-
-  assign dst_update = request_dst != acknowledge;
 
   sync2 u_acknowledge (
     .clk   (src_clk),

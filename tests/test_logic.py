@@ -49,3 +49,20 @@ def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "not installed" in captured.err
     assert " = " not in captured.out
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    print("a tree without the loop model")
+    (tmp_path / "model" / "sv").mkdir(parents=True)
+    (tmp_path / "model" / "sv" / "dco_model.sv").write_text("module dco_model; endmodule\n")
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    with pytest.raises(logic.LogicError, match="model_params.sv"):
+        logic.models()
+
+
+def test_model_order():
+    print("the parameter package first, the model's own harness left out")
+    files = logic.models()
+    assert files[0] == "model/sv/model_params.sv"
+    assert "model/sv/loop_harness.sv" not in files
+    assert "model/sv/dco_model.sv" in files

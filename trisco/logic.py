@@ -1,4 +1,4 @@
-"""Logic bench: reset test and self-checking testbench in Icarus, C driver through Verilator DPI."""
+"""Logic bench: reset test in Icarus, testbench and C driver around the loop model in Verilator."""
 import argparse
 import os
 import pathlib
@@ -8,13 +8,13 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = ["tests/logic/analog_standin.sv", "tests/logic/core_standin.sv"]
+PARAMS = "tests/cases/model_params_typ.txt"
 RESET_TB = "tests/logic/trisco_reset_tb.sv"
 LOGIC_TB = "tests/logic/trisco_logic_tb.sv"
-DRIVER_TB = "tests/logic/trisco_driver_tb.sv"
 DRIVER_C = ["tests/logic/driver_test.c", "sw/trisco_driver.c"]
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector"]
-VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale-override", "1ns/1fs", "-O2", "-Wno-fatal",
+                   "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
 
 LINE = re.compile(r"^(\w+) (-?\d+)$")
 
@@ -43,12 +43,19 @@ def failed_cases(text):
     return [line.split()[1] for line in text.splitlines() if re.match(r"^case \w+ failed", line)]
 
 
-def sources():
-    """RTL of the logic, the core excluded while the stand-in takes its place."""
-    rtl = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
-    if "tests/logic/core_standin.sv" in MODEL:
-        rtl = [path for path in rtl if path != "rtl/trisco_core.sv"]
-    return rtl + MODEL
+def rtl():
+    return sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+
+
+def models():
+    """Loop model files, the parameter package first and the model's own harness left out."""
+    folder = ROOT / "model" / "sv"
+    files = sorted(path.name for path in folder.glob("*.sv"))
+    for name in ("model_params.sv", "loop_harness.sv"):
+        if name not in files:
+            raise LogicError(f"model/sv/{name} is missing")
+    files = ["model_params.sv"] + [name for name in files if name not in ("model_params.sv", "loop_harness.sv")]
+    return [f"model/sv/{name}" for name in files]
 
 
 def run(command, log, cwd=ROOT):
@@ -67,18 +74,19 @@ def run(command, log, cwd=ROOT):
 
 def icarus(folder, testbench, name):
     binary = folder / f"{name}.vvp"
-    run(["iverilog", *IVERILOG_FLAGS, "-o", str(binary), testbench, *sources()], folder / f"{name}.build.log")
+    run(["iverilog", *IVERILOG_FLAGS, "-o", str(binary), testbench, *rtl()], folder / f"{name}.build.log")
     return run(["vvp", "-n", str(binary)], folder / f"{name}.log")
 
 
 def verilator(folder):
-    build = folder / "driver"
+    """Build the testbench around the loop model, with the C driver linked in."""
+    build = folder / "model"
     shutil.rmtree(build, ignore_errors=True)
-    command = ["verilator", *VERILATOR_FLAGS, "--top-module", "trisco_driver_tb", "-Mdir", str(build),
-               "-o", "trisco_driver_tb", "-CFLAGS", f"-I{ROOT / 'sw'}", DRIVER_TB, *sources(),
+    command = ["verilator", *VERILATOR_FLAGS, "--top-module", "trisco_logic_tb", "-Mdir", str(build),
+               "-o", "trisco_logic_tb", "-CFLAGS", f"-I{ROOT / 'sw'}", *models(), *rtl(), LOGIC_TB,
                *(str(ROOT / path) for path in DRIVER_C)]
-    run(command, folder / "driver.build.log")
-    return run([str(build / "trisco_driver_tb")], folder / "driver.log")
+    run(command, folder / "model.build.log")
+    return build / "trisco_logic_tb"
 
 
 def main():
@@ -95,8 +103,10 @@ def main():
             raise LogicError("the reset test could not see unknown outputs")
         figures = {"reset_unknown": summary(reset, ["reset_unknown"])["reset_unknown"]}
 
-        print("logic: testbench", flush=True)
-        bench = icarus(folder, LOGIC_TB, "bench")
+        print("logic: testbench around the loop model", flush=True)
+        binary = verilator(folder)
+        params = f"+params={ROOT / PARAMS}"
+        bench = run([str(binary), params], folder / "bench.log")
         counts = summary(bench, ["logic_cases", "logic_failures"])
         figures["cases"] = counts["logic_cases"]
         figures["failures"] = counts["logic_failures"]
@@ -104,7 +114,7 @@ def main():
             print(f"logic: case {case} failed")
 
         print("logic: C driver through Verilator DPI", flush=True)
-        driver = verilator(folder)
+        driver = run([str(binary), params, "+driver"], folder / "driver.log")
         figures["driver_failures"] = summary(driver, ["driver_failures"])["driver_failures"]
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@
 #include <stdlib.h>
 #include <ucontext.h>
 
-#include "Vtrisco_driver_tb__Dpi.h"
+#include "Vtrisco_logic_tb__Dpi.h"
 #include "trisco_driver.h"
 #include "trisco_regs.h"
 
@@ -109,7 +109,7 @@ static void restart(void)
 {
     sim_reference(1);
     sim_dco(1);
-    sim_shift(0.0);
+    sim_drift(0.0);
     sim_reset(1);
     pause_cycles(4);
     sim_reset(0);
@@ -169,10 +169,10 @@ static void driver_main(void)
 
     printf("driver: band search that cannot succeed\n");
     restart();
-    sim_shift(-700.0e6);
+    sim_drift(300.0e6);
     expect(trisco_open(&device, &bus), TRISCO_OK, "ID");
     result = trisco_power_up(&device, &config);
-    expect(result, TRISCO_ERR_BAND_FAIL, "power up below the range");
+    expect(result, TRISCO_ERR_BAND_FAIL, "power up with every band too fast");
     check(device.fail_cause == TRISCO_CAUSE_LOW_END, "cause is the low range end");
     check(trisco_locked(&device) == 0, "no lock");
     check((device.ctrl & TRISCO_CTRL_ENABLE) == 0 && (device.ctrl & TRISCO_CTRL_BIAS_EN), "loop left disabled, bias on");

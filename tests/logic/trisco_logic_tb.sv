@@ -1,8 +1,10 @@
-// Trisco logic testbench
+// Trisco logic testbench around the loop model
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module trisco_logic_tb;
+
+  import model_params::*;
 
   localparam logic [7:0] ID        = 8'h00;
   localparam logic [7:0] CTRL      = 8'h04;
@@ -10,11 +12,8 @@ module trisco_logic_tb;
   localparam logic [7:0] IRQ       = 8'h0C;
   localparam logic [7:0] IRQ_EN    = 8'h10;
   localparam logic [7:0] BAND      = 8'h14;
-  localparam logic [7:0] ACQ_COEF  = 8'h18;
-  localparam logic [7:0] BB_COEF   = 8'h1C;
   localparam logic [7:0] GEARS     = 8'h20;
   localparam logic [7:0] REVERSALS = 8'h24;
-  localparam logic [7:0] LOCK_CFG  = 8'h28;
   localparam logic [7:0] CODES     = 8'h2C;
   localparam logic [7:0] INTEG     = 8'h30;
 
@@ -26,6 +25,7 @@ module trisco_logic_tb;
   localparam logic [31:0] ST_REF_LOST  = 32'h002;
   localparam logic [31:0] ST_BAND_FAIL = 32'h004;
   localparam logic [31:0] ST_DCO_DEAD  = 32'h008;
+  localparam logic [31:0] ST_TIMEOUT   = 32'h010;
   localparam logic [31:0] ST_PENDING   = 32'h020;
   localparam logic [31:0] ST_SNAP_OUT  = 32'h040;
   localparam logic [31:0] ST_RUNNING   = 32'h080;
@@ -33,10 +33,13 @@ module trisco_logic_tb;
   localparam logic [31:0] IRQ_LOCK      = 32'h01;
   localparam logic [31:0] IRQ_REF_LOST  = 32'h02;
   localparam logic [31:0] IRQ_BAND_FAIL = 32'h04;
+  localparam logic [31:0] IRQ_TIMEOUT   = 32'h08;
   localparam logic [31:0] IRQ_DCO_DEAD  = 32'h10;
 
-  localparam int LOCK_POLLS = 400;
+  localparam int LOCK_POLLS = 100;
+  localparam int POLL_PAUSE = 20;
 
+  // Bus and logic
   logic        pclk = 1'b0;
   logic        presetn = 1'b1;
   logic        psel = 1'b0;
@@ -57,7 +60,7 @@ module trisco_logic_tb;
   logic [2:0]  lag;
   logic [3:0]  band;
   logic [5:0]  acq;
-  logic [3:0]  trim;
+  logic [15:0] trim;
   logic [1:0]  gear;
   logic [3:0]  beta;
   logic [3:0]  dac;
@@ -65,31 +68,167 @@ module trisco_logic_tb;
   logic        lock;
   logic        irq;
 
+  // Analog side
+  string       params_file;
+  real         drift = 0.0;
+  real         drift_in_gear_b = 0.0;
+  bit          ref_on = 1'b1;
+  bit          dco_on = 1'b1;
+  real         no_modulation = 0.0;
+  real         no_ripple = 0.0;
+  real         ripple_frequency = 10e6;
+  real         no_phase = 0.0;
+  logic        ref_stopped;
+  logic        div_clk_model;
+  logic [3:0]  div_state_model;
+  logic        early_model;
+  logic        late_model;
+  real         ref_edge;
+  int          ref_count;
+  int          tdc_code;
+
   int failures = 0;
   int cases = 0;
   int case_failures;
   string failed_cases = "";
+  bit driver_mode = 1'b0;
+
+  initial begin
+    if (!$value$plusargs("params=%s", params_file))
+      $fatal(1, "no +params=FILE given");
+    load(params_file);
+    driver_mode = $test$plusargs("driver");
+  end
 
   trisco_logic dut (.*);
 
-  analog_standin analog (
-    .bias_en   (bias_en),
-    .band      (band),
-    .acq       (acq),
-    .trim      (trim),
-    .gear      (gear),
-    .beta      (beta),
-    .dac       (dac),
-    .ref_clk   (ref_clk),
-    .div_clk   (div_clk),
-    .div_state (div_state),
-    .early     (early),
-    .late      (late),
-    .lead      (lead),
-    .lag       (lag)
+  // The reference buffer and the DCO need the bias
+  assign ref_stopped = !ref_on || !bias_en;
+
+  reference_model u_ref (
+    .phase_amplitude (no_modulation),
+    .phase_frequency (no_modulation),
+    .stopped         (ref_stopped),
+    .ref_clk         (ref_clk),
+    .edge_time       (ref_edge),
+    .edge_count      (ref_count)
   );
 
+  ripple_model u_ripple (
+    .amplitude (no_ripple),
+    .frequency (ripple_frequency)
+  );
+
+  dac_model u_dac (
+    .code (dac)
+  );
+
+  dco_model u_dco (
+    .ref_clk       (ref_clk),
+    .band          (band),
+    .acq           (acq),
+    .trim          ($countones(trim)),
+    .trim_max      (16),
+    .early         (early_model),
+    .gear          (gear),
+    .units         (beta),
+    .drift         (drift),
+    .initial_phase (no_phase)
+  );
+
+  divider_model u_div (
+    .div_clk   (div_clk_model),
+    .div_state (div_state_model)
+  );
+
+  tdc_model u_tdc (
+    .ref_clk (ref_clk),
+    .div_clk (div_clk_model),
+    .lead    (lead),
+    .lag     (lag),
+    .code    (tdc_code)
+  );
+
+  sampler_model u_sampler (
+    .ref_clk (ref_clk),
+    .seed    (64'd1),
+    .noisy   (1'b1),
+    .early   (early_model),
+    .late    (late_model)
+  );
+
+  // Hold the divider and the latch when the DCO stops
+  always @(dco_on, bias_en, div_clk_model, div_state_model, early_model, late_model)
+    if (dco_on && bias_en) begin
+      div_clk   = div_clk_model;
+      div_state = div_state_model;
+      early     = early_model;
+      late      = late_model;
+    end
+
+  // Offset the DCO once gear B starts, for the time-out case
+  always @(posedge ref_clk)
+    if (drift_in_gear_b != 0.0 && dut.state == 3'd3)
+      drift = drift_in_gear_b;
+
   always #10 pclk = !pclk;
+
+  // Hand each pclk edge to the C driver, which returns the next bus state
+  import "DPI-C" context function void driver_cycle(
+    input int prdata, input bit pready, input bit pslverr,
+    output bit psel, output bit penable, output bit pwrite, output int paddr, output int pwdata,
+    output bit finished);
+
+  bit next_psel;
+  bit next_penable;
+  bit next_pwrite;
+  int next_paddr;
+  int next_pwdata;
+  bit finished;
+
+  always @(posedge pclk)
+    if (driver_mode) begin
+      driver_cycle(prdata, pready, pslverr, next_psel, next_penable, next_pwrite, next_paddr,
+                   next_pwdata, finished);
+      psel    <= next_psel;
+      penable <= next_penable;
+      pwrite  <= next_pwrite;
+      paddr   <= 8'(next_paddr);
+      pwdata  <= next_pwdata;
+      if (finished) $finish;
+    end
+
+  // Controls of the analog side for the C driver
+  export "DPI-C" function sim_reset;
+  export "DPI-C" function sim_reference;
+  export "DPI-C" function sim_dco;
+  export "DPI-C" function sim_drift;
+  export "DPI-C" function sim_irq;
+  export "DPI-C" function sim_lock;
+
+  function void sim_reset(input int asserted);
+    presetn = asserted == 0;
+  endfunction
+
+  function void sim_reference(input int on);
+    ref_on = on != 0;
+  endfunction
+
+  function void sim_dco(input int on);
+    dco_on = on != 0;
+  endfunction
+
+  function void sim_drift(input real hertz);
+    drift = hertz;
+  endfunction
+
+  function int sim_irq();
+    return int'(irq);
+  endfunction
+
+  function int sim_lock();
+    return int'(lock);
+  endfunction
 
   // Record one check
   task automatic check(input bit ok, input string name);
@@ -108,7 +247,7 @@ module trisco_logic_tb;
 
   task automatic end_case(input string name);
     if (case_failures == 0)
-      $display("case %s passed", name);
+      $display("case %s passed at %0.2f us", name, $realtime * 1e-3);
     else begin
       $display("case %s failed, %0d checks", name, case_failures);
       failed_cases = {failed_cases, " ", name};
@@ -141,10 +280,10 @@ module trisco_logic_tb;
   endtask
 
   task automatic write_reg(input logic [7:0] address, input logic [31:0] data);
-    logic [31:0] unused;
+    logic [31:0] ignored;
     bit error;
     bit hung;
-    apb(1'b1, address, data, unused, error, hung);
+    apb(1'b1, address, data, ignored, error, hung);
     check(!error && !hung, $sformatf("write of %02h accepted", address));
   endtask
 
@@ -163,24 +302,23 @@ module trisco_logic_tb;
     for (int i = 0; i < polls && !met; i++) begin
       read_reg(STATUS, status);
       met = (status & mask) == value;
-      if (!met) repeat (20) @(posedge pclk);
+      if (!met) repeat (POLL_PAUSE * 10) @(posedge pclk);
     end
   endtask
 
-  // Reset the logic and the analog side
+  // Reset the logic and put the analog side back
   task automatic restart();
-    analog.ref_on  = 1'b1;
-    analog.dco_on  = 1'b1;
-    analog.f_shift = 0.0;
-    presetn = 1'b1;
-    @(posedge pclk);
+    ref_on          = 1'b1;
+    dco_on          = 1'b1;
+    drift           = 0.0;
+    drift_in_gear_b = 0.0;
     presetn = 1'b0;
     repeat (4) @(posedge pclk);
     presetn = 1'b1;
     repeat (4) @(posedge pclk);
   endtask
 
-  // Bias on, configure, enable and wait for lock
+  // Bias on, enable with the band search and wait for lock
   task automatic power_up(output bit locked);
     write_reg(CTRL, CTRL_BIAS);
     write_reg(IRQ_EN, 32'h1F);
@@ -195,147 +333,171 @@ module trisco_logic_tb;
   bit          hung;
 
   initial begin
-    analog.ref_on = 1'b1;
+    #1;
+    if (!driver_mode) begin
+      begin_case("power_up_lock");
+      restart();
+      read_reg(ID, value);
+      check(value == 32'h5452_0001, "ID reads 5452_0001");
+      read_reg(CTRL, value);
+      check(value == CTRL_SEARCH, "CTRL resets to SEARCH_EN alone");
+      check(!bias_en, "bias off after reset");
+      power_up(met);
+      check(met, "lock within the poll bound");
+      check(lock, "lock output high");
+      repeat (4) @(posedge pclk);
+      check(irq, "irq on lock");
+      read_reg(IRQ, value);
+      check(value == IRQ_LOCK, "IRQ shows the lock change alone");
+      read_reg(CODES, codes);
+      check(!codes[31], "CODES snapshot fresh");
+      check(codes[3:0] == band, "CODES band matches the bank");
+      check(codes[27:25] == 3'd5, "CODES state is tracking");
+      // The snapshot is a few cycles old, and tracking moves the integrator by at
+      // most 2^5 a cycle at its default shift
+      read_reg(INTEG, value);
+      check(!value[31] && (int'(value[17:0]) - int'(dut.integ_word) < 1024)
+            && (int'(dut.integ_word) - int'(value[17:0]) < 1024), "INTEG follows the integrator");
+      read_reg(STATUS, value);
+      check((value & (ST_PENDING | ST_RUNNING | ST_SNAP_OUT)) == ST_RUNNING, "STATUS running, nothing pending");
+      end_case("power_up_lock");
 
-    begin_case("power_up_lock");
-    restart();
-    read_reg(ID, value);
-    check(value == 32'h5452_0001, "ID reads 5452_0001");
-    read_reg(CTRL, value);
-    check(value == CTRL_SEARCH, "CTRL resets to SEARCH_EN alone");
-    check(!bias_en, "bias off after reset");
-    power_up(met);
-    check(met, "lock within the poll bound");
-    check(lock, "lock output high");
-    repeat (4) @(posedge pclk);
-    check(irq, "irq on lock");
-    read_reg(IRQ, value);
-    check(value == IRQ_LOCK, "IRQ shows the lock change alone");
-    read_reg(CODES, codes);
-    check(!codes[31], "CODES snapshot fresh");
-    check(codes[3:0] == band && codes[9:4] == acq, "CODES match the bank codes");
-    read_reg(STATUS, value);
-    check((value & (ST_PENDING | ST_RUNNING | ST_SNAP_OUT)) == ST_RUNNING, "STATUS running, nothing pending");
-    end_case("power_up_lock");
+      begin_case("reference_lost_in_lock");
+      write_reg(IRQ, 32'h1F);
+      ref_on = 1'b0;
+      wait_status(ST_LOCK | ST_REF_LOST, ST_REF_LOST, 20, met);
+      check(met, "lock falls and REF_LOST sets without a reference");
+      check(!lock, "lock output low");
+      repeat (4) @(posedge pclk);
+      check(irq, "irq on the lost reference");
+      read_reg(IRQ, value);
+      check(value == (IRQ_LOCK | IRQ_REF_LOST), "IRQ shows the lost reference and the lock change");
+      read_reg(IRQ, value);
+      check(value == (IRQ_LOCK | IRQ_REF_LOST), "reading IRQ clears nothing");
+      write_reg(IRQ, IRQ_REF_LOST);
+      read_reg(IRQ, value);
+      check(value == IRQ_LOCK, "writing one bit clears that bit alone");
+      apb(1'b0, CODES, 32'd0, codes, error, hung);
+      check(!hung && !error, "CODES read completes without a reference");
+      check(codes[31], "CODES marked stale after the timeout");
+      read_reg(STATUS, value);
+      check((value & ST_SNAP_OUT) != 0, "STATUS shows the snapshot timeout");
+      write_reg(IRQ, IRQ_LOCK);
+      repeat (4) @(posedge pclk);
+      check(!irq, "irq falls once every bit is cleared");
+      ref_on = 1'b1;
+      wait_status(ST_LOCK | ST_REF_LOST, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock returns with the reference");
+      read_reg(CODES, codes);
+      check(!codes[31], "CODES fresh again");
+      end_case("reference_lost_in_lock");
 
-    begin_case("reference_lost_in_lock");
-    write_reg(IRQ, 32'h1F);
-    analog.ref_on = 1'b0;
-    wait_status(ST_LOCK | ST_REF_LOST, ST_REF_LOST, 50, met);
-    check(met, "lock falls and REF_LOST sets without a reference");
-    check(!lock, "lock output low");
-    repeat (4) @(posedge pclk);
-    check(irq, "irq on the lost reference");
-    read_reg(IRQ, value);
-    check(value == (IRQ_LOCK | IRQ_REF_LOST), "IRQ shows the lost reference and the lock change");
-    read_reg(IRQ, value);
-    check(value == (IRQ_LOCK | IRQ_REF_LOST), "reading IRQ clears nothing");
-    write_reg(IRQ, IRQ_REF_LOST);
-    read_reg(IRQ, value);
-    check(value == IRQ_LOCK, "writing one bit clears that bit alone");
-    apb(1'b0, CODES, 32'd0, codes, error, hung);
-    check(!hung && !error, "CODES read completes without a reference");
-    check(codes[31], "CODES marked stale after the timeout");
-    read_reg(STATUS, value);
-    check((value & ST_SNAP_OUT) != 0, "STATUS shows the snapshot timeout");
-    write_reg(IRQ, IRQ_LOCK);
-    repeat (4) @(posedge pclk);
-    check(!irq, "irq falls once every bit is cleared");
-    analog.ref_on = 1'b1;
-    wait_status(ST_LOCK | ST_REF_LOST, ST_LOCK, LOCK_POLLS, met);
-    check(met, "lock returns with the reference");
-    read_reg(CODES, codes);
-    check(!codes[31], "CODES fresh again");
-    end_case("reference_lost_in_lock");
+      begin_case("band_search_fails");
+      restart();
+      drift = 300.0e6;
+      power_up(met);
+      check(!met, "no lock with every band too fast");
+      read_reg(STATUS, value);
+      check((value & ST_BAND_FAIL) != 0, "BAND_FAIL set");
+      check(value[10:8] == 3'd2, "fail cause is the low range end");
+      read_reg(IRQ, value);
+      check((value & IRQ_BAND_FAIL) != 0, "IRQ shows the band failure");
+      check(irq, "irq on the band failure");
+      end_case("band_search_fails");
 
-    begin_case("band_search_fails");
-    restart();
-    analog.f_shift = -700.0e6;
-    power_up(met);
-    check(!met, "no lock below the bank's range");
-    read_reg(STATUS, value);
-    check((value & ST_BAND_FAIL) != 0, "BAND_FAIL set");
-    check(value[10:8] == 3'd2, "fail cause is the low range end");
-    read_reg(IRQ, value);
-    check((value & IRQ_BAND_FAIL) != 0, "IRQ shows the band failure");
-    check(irq, "irq on the band failure");
-    end_case("band_search_fails");
+      begin_case("dco_dead_in_lock");
+      restart();
+      power_up(met);
+      check(met, "lock before the DCO stops");
+      write_reg(IRQ, 32'h1F);
+      dco_on = 1'b0;
+      wait_status(ST_LOCK | ST_DCO_DEAD, ST_DCO_DEAD, 20, met);
+      check(met, "DCO_DEAD set and lock low");
+      read_reg(IRQ, value);
+      check((value & IRQ_DCO_DEAD) != 0, "IRQ shows the dead DCO");
+      end_case("dco_dead_in_lock");
 
-    begin_case("dco_dead_in_lock");
-    restart();
-    power_up(met);
-    check(met, "lock before the DCO stops");
-    write_reg(IRQ, 32'h1F);
-    analog.dco_on = 1'b0;
-    wait_status(ST_LOCK | ST_DCO_DEAD, ST_DCO_DEAD, 100, met);
-    check(met, "DCO_DEAD set and lock low");
-    read_reg(IRQ, value);
-    check((value & IRQ_DCO_DEAD) != 0, "IRQ shows the dead DCO");
-    end_case("dco_dead_in_lock");
+      begin_case("ctrl_write_without_reference");
+      restart();
+      write_reg(CTRL, CTRL_BIAS);
+      ref_on = 1'b0;
+      repeat (20) @(posedge pclk);
+      write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
+      repeat (100) @(posedge pclk);
+      read_reg(STATUS, value);
+      check((value & ST_PENDING) != 0, "PENDING while the reference is absent");
+      check((value & ST_RUNNING) == 0, "loop not running without a reference");
+      check(bias_en, "bias stays on while the loop waits");
+      ref_on = 1'b1;
+      wait_status(ST_PENDING, 32'd0, 5, met);
+      check(met, "PENDING clears once the reference returns");
+      wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock after the posted write lands");
+      end_case("ctrl_write_without_reference");
 
-    begin_case("ctrl_write_without_reference");
-    restart();
-    write_reg(CTRL, CTRL_BIAS);
-    analog.ref_on = 1'b0;
-    repeat (20) @(posedge pclk);
-    write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
-    repeat (100) @(posedge pclk);
-    read_reg(STATUS, value);
-    check((value & ST_PENDING) != 0, "PENDING while the reference is absent");
-    check((value & ST_RUNNING) == 0, "loop not running without a reference");
-    check(bias_en, "bias stays on while the loop waits");
-    analog.ref_on = 1'b1;
-    wait_status(ST_PENDING, 32'd0, 20, met);
-    check(met, "PENDING clears once the reference returns");
-    wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
-    check(met, "lock after the posted write lands");
-    end_case("ctrl_write_without_reference");
+      begin_case("gear_timeout");
+      restart();
+      write_reg(CTRL, CTRL_BIAS);
+      write_reg(IRQ_EN, IRQ_TIMEOUT);
+      write_reg(REVERSALS, 32'h0010_1010);
+      write_reg(GEARS, 32'h0040_2060);
+      drift_in_gear_b = 8.0 * k_gear_b;
+      write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
+      wait_status(ST_TIMEOUT, ST_TIMEOUT, LOCK_POLLS, met);
+      check(met, "time-out with gear B unable to hold");
+      read_reg(STATUS, value);
+      check(value[13:12] == 2'd1, "time-out recorded in gear B");
+      read_reg(IRQ, value);
+      check((value & IRQ_TIMEOUT) != 0, "IRQ shows the time-out");
+      check(irq, "irq on the time-out");
+      end_case("gear_timeout");
 
-    begin_case("settings_and_errors");
-    restart();
-    write_reg(BAND, 32'hFFFF_FFF5);
-    read_reg(BAND, value);
-    check(value == 32'h5, "BAND keeps its four bits");
-    write_reg(GEARS, 32'h0040_2060);
-    read_reg(GEARS, value);
-    check(value == 32'h0040_2060, "GEARS reads back");
-    apb(1'b0, 8'h40, 32'd0, value, error, hung);
-    check(error && !hung, "unmapped read answers with pslverr");
-    apb(1'b1, 8'h06, 32'd1, value, error, hung);
-    check(error && !hung, "misaligned write answers with pslverr");
-    apb(1'b1, STATUS, 32'h1F, value, error, hung);
-    check(error, "write to STATUS answers with pslverr");
-    write_reg(CTRL, CTRL_BIAS | CTRL_ENABLE);
-    apb(1'b1, BAND, 32'h3, value, error, hung);
-    check(error, "BAND write refused while the loop runs");
-    read_reg(BAND, value);
-    check(value == 32'h5, "refused write leaves BAND");
-    apb(1'b1, CTRL, CTRL_BIAS | CTRL_ENABLE | CTRL_SEARCH, value, error, hung);
-    check(error, "SEARCH_EN change refused while the loop runs");
-    write_reg(CTRL, CTRL_BIAS);
-    check(bias_en, "bias stays on with the loop disabled");
-    write_reg(BAND, 32'h3);
-    read_reg(BAND, value);
-    check(value == 32'h3, "BAND written once the loop is disabled");
-    end_case("settings_and_errors");
+      begin_case("settings_and_errors");
+      restart();
+      write_reg(BAND, 32'hFFFF_FFF5);
+      read_reg(BAND, value);
+      check(value == 32'h5, "BAND keeps its four bits");
+      write_reg(GEARS, 32'h0040_2060);
+      read_reg(GEARS, value);
+      check(value == 32'h0040_2060, "GEARS reads back");
+      apb(1'b0, 8'h40, 32'd0, value, error, hung);
+      check(error && !hung, "unmapped read answers with pslverr");
+      apb(1'b1, 8'h06, 32'd1, value, error, hung);
+      check(error && !hung, "misaligned write answers with pslverr");
+      apb(1'b1, STATUS, 32'h1F, value, error, hung);
+      check(error, "write to STATUS answers with pslverr");
+      write_reg(CTRL, CTRL_BIAS | CTRL_ENABLE);
+      apb(1'b1, BAND, 32'h3, value, error, hung);
+      check(error, "BAND write refused while the loop runs");
+      read_reg(BAND, value);
+      check(value == 32'h5, "refused write leaves BAND");
+      apb(1'b1, CTRL, CTRL_BIAS | CTRL_ENABLE | CTRL_SEARCH, value, error, hung);
+      check(error, "SEARCH_EN change refused while the loop runs");
+      write_reg(CTRL, CTRL_BIAS);
+      check(bias_en, "bias stays on with the loop disabled");
+      write_reg(BAND, 32'h3);
+      read_reg(BAND, value);
+      check(value == 32'h3, "BAND written once the loop is disabled");
+      end_case("settings_and_errors");
 
-    begin_case("warm_up_after_bias");
-    restart();
-    write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
-    repeat (4) @(posedge pclk);
-    check(!dut.enable, "loop held while the reference buffer settles");
-    read_reg(STATUS, value);
-    check((value & ST_RUNNING) == 0, "RUNNING clear within 16 reference cycles");
-    repeat (20) @(posedge pclk);
-    read_reg(STATUS, value);
-    check((value & ST_RUNNING) != 0, "RUNNING set after the warm-up");
-    end_case("warm_up_after_bias");
+      begin_case("warm_up_after_bias");
+      restart();
+      write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
+      repeat (4) @(posedge pclk);
+      check(!dut.enable, "loop held while the reference buffer settles");
+      read_reg(STATUS, value);
+      check((value & ST_RUNNING) == 0, "RUNNING clear within 16 reference cycles");
+      repeat (20) @(posedge pclk);
+      read_reg(STATUS, value);
+      check((value & ST_RUNNING) != 0, "RUNNING set after the warm-up");
+      end_case("warm_up_after_bias");
 
-    if (failed_cases == "") failed_cases = " none";
-    $display("failed cases:%s", failed_cases);
-    $display("logic_cases %0d", cases);
-    $display("logic_failures %0d", failures);
-    $finish;
+      if (failed_cases == "") failed_cases = " none";
+      $display("failed cases:%s", failed_cases);
+      $display("logic_cases %0d", cases);
+      $display("logic_failures %0d", failures);
+      $finish;
+    end
   end
 
 endmodule

@@ -1,0 +1,303 @@
+// Trisco logic top
+
+module trisco_logic (
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  input  logic        ref_clk,
+  input  logic        div_clk,
+  input  logic [3:0]  div_state,
+  input  logic        early,
+  input  logic        late,
+  input  logic [2:0]  lead,
+  input  logic [2:0]  lag,
+
+  output logic [3:0]  band,
+  output logic [5:0]  acq,
+  output logic [15:0] trim,
+  output logic [1:0]  gear,
+  output logic [3:0]  beta,
+  output logic [3:0]  dac,
+  output logic        bias_en,
+  output logic        lock,
+  output logic        irq
+);
+
+  localparam int CONFIG_BITS = 4 + 4 + 17 + 31 + 24 + 24 + 21;
+  localparam int WARM_CYCLES = 16;
+
+  logic                   rst_pclk;
+  logic                   rst_ref;
+  logic                   rst_warm;
+  logic                   rst_pclk_n;
+  logic                   rst_ref_n;
+  logic                   rst_warm_n;
+
+  logic [4:0]             ctrl;
+  logic [3:0]             band_reg;
+  logic [21:0]            acq_coef;
+  logic [31:0]            bb_coef;
+  logic [23:0]            gears;
+  logic [23:0]            reversals;
+  logic [22:0]            lock_cfg;
+  logic                   config_send;
+  logic                   config_busy;
+  logic [CONFIG_BITS-1:0] config_pclk;
+  logic [CONFIG_BITS-1:0] config_ref;
+
+  logic                   enable_cfg;
+  logic                   search_en;
+  logic                   relock;
+  logic                   recentre_en;
+  logic [3:0]             band_cfg;
+  logic [5:0]             acq_cfg;
+  logic [2:0]             acq_alpha_shift;
+  logic [1:0]             acq_beta_shift;
+  logic [5:0]             ratio_cfg;
+  logic [15:0]            alpha_shifts;
+  logic [3:0]             units;
+  logic [2:0]             step_a;
+  logic [7:0]             integ_cfg;
+  logic [23:0]            dwells;
+  logic [23:0]            reversals_ref;
+  logic [7:0]             lock_hold;
+  logic [5:0]             lock_run;
+  logic [6:0]             loss_run;
+
+  logic [4:0]             warm_count;
+  logic                   warm;
+  logic                   enable;
+
+  logic                   ref_lost;
+  logic                   dco_dead;
+  logic                   band_fail;
+  logic [2:0]             fail_cause;
+  logic                   timeout;
+  logic [1:0]             timeout_gear;
+  logic [17:0]            integ_word;
+  logic [2:0]             state;
+  logic                   recentring;
+  logic                   lock_rise;
+  logic                   lock_fall;
+  logic                   integ_rail;
+  logic                   dsm_clamped;
+  logic                   unused;
+  logic [4:0]             trim_units;
+  logic                   timeout_q;
+  logic                   timeout_toggle;
+
+  logic [12:0]            status_ref;
+  logic [12:0]            status_pclk;
+  logic                   timeout_toggle_q;
+
+  logic [48:0]            codes_ref;
+  logic [48:0]            codes_pclk;
+  logic                   snap_start;
+  logic                   snap_done;
+  logic                   snap_timed_out;
+
+  // Reset each domain
+  // The warm-up reset follows bias_en, so the loop waits for the reference
+  // buffer again whenever the bias has been off.
+  reset_sync u_reset_pclk (.clk(pclk),    .rst_n(presetn), .rst(rst_pclk));
+  reset_sync u_reset_ref  (.clk(ref_clk), .rst_n(presetn), .rst(rst_ref));
+  reset_sync u_reset_warm (.clk(ref_clk), .rst_n(bias_en), .rst(rst_warm));
+
+  assign rst_pclk_n = !rst_pclk;
+  assign rst_ref_n  = !rst_ref;
+  assign rst_warm_n = !rst_warm;
+
+  apb_regs u_regs (
+    .pclk           (pclk),
+    .rst_n          (rst_pclk_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .pslverr        (pslverr),
+    .ctrl           (ctrl),
+    .band           (band_reg),
+    .acq_coef       (acq_coef),
+    .bb_coef        (bb_coef),
+    .gears          (gears),
+    .reversals      (reversals),
+    .lock_cfg       (lock_cfg),
+    .config_send    (config_send),
+    .config_busy    (config_busy),
+    .lock           (status_pclk[0]),
+    .ref_lost       (status_pclk[1]),
+    .band_fail      (status_pclk[2]),
+    .dco_dead       (status_pclk[3]),
+    .timeout        (status_pclk[4]),
+    .fail_cause     (status_pclk[7:5]),
+    .timeout_gear   (status_pclk[9:8]),
+    .running        (status_pclk[10]),
+    .timeout_event  (status_pclk[11] != timeout_toggle_q),
+    .recentring     (status_pclk[12]),
+    .snap_start     (snap_start),
+    .snap_done      (snap_done),
+    .snap_timed_out (snap_timed_out),
+    .snap_data      (codes_pclk),
+    .bias_en        (bias_en),
+    .irq            (irq)
+  );
+
+  // Post the configuration to the reference domain
+  assign config_pclk = {ctrl[4:2], ctrl[0], band_reg, acq_coef[21:16], acq_coef[13:12], acq_coef[10:8],
+                        acq_coef[5:0], bb_coef[31:24], bb_coef[22:0], gears, reversals, lock_cfg[22:16],
+                        lock_cfg[13:0]};
+
+  toggle_sync #(.WIDTH(CONFIG_BITS)) u_config (
+    .src_clk    (pclk),
+    .src_rst_n  (rst_pclk_n),
+    .send       (config_send),
+    .src_data   (config_pclk),
+    .busy       (config_busy),
+    .dst_clk    (ref_clk),
+    .dst_rst_n  (rst_ref_n),
+    .dst_data   (config_ref)
+  );
+
+  assign {recentre_en, relock, search_en, enable_cfg, band_cfg, ratio_cfg, acq_beta_shift, acq_alpha_shift,
+          acq_cfg, integ_cfg, step_a, units, alpha_shifts, dwells, reversals_ref, loss_run, lock_run,
+          lock_hold} = config_ref;
+
+  // Wait for the reference buffer to settle
+  // Its AC coupling moves the edge for about 100 ns after the reference
+  // appears, so the loop starts only after 16 reference cycles.
+  always_ff @(posedge ref_clk or negedge rst_warm_n) begin
+    if (!rst_warm_n)
+      warm_count <= '0;
+    else if (!warm_count[4])
+      warm_count <= warm_count + 5'd1;
+  end
+
+  assign warm   = warm_count == 5'(WARM_CYCLES);
+  assign enable = enable_cfg && warm;
+
+  trisco_core u_core (
+    .ref_clk         (ref_clk),
+    .rst_n           (presetn),
+    .early           (early),
+    .late            (late),
+    .lead            (lead),
+    .lag             (lag),
+    .div_clk         (div_clk),
+    .div_state       (div_state),
+    .enable          (enable),
+    .search_en       (search_en),
+    .recentre_en     (recentre_en),
+    .relock          (relock),
+    .band_cfg        (band_cfg),
+    .acq_cfg         (acq_cfg),
+    .integ_cfg       (integ_cfg),
+    .ratio_cfg       (ratio_cfg),
+    .acq_alpha_shift (acq_alpha_shift),
+    .acq_beta_shift  (acq_beta_shift),
+    .step_a          (step_a),
+    .alpha_shift_a   (alpha_shifts[3:0]),
+    .alpha_shift_b   (alpha_shifts[7:4]),
+    .alpha_shift_c   (alpha_shifts[11:8]),
+    .alpha_shift_t   (alpha_shifts[15:12]),
+    .units           (units),
+    .reversals_a     (reversals_ref[7:0]),
+    .reversals_b     (reversals_ref[15:8]),
+    .reversals_c     (reversals_ref[23:16]),
+    .dwell_a         (dwells[7:0]),
+    .dwell_b         (dwells[15:8]),
+    .dwell_c         (dwells[23:16]),
+    .lock_hold       (lock_hold),
+    .lock_run        (lock_run),
+    .loss_run        (loss_run),
+    .band            (band),
+    .acq             (acq),
+    .gear            (gear),
+    .beta            (beta),
+    .dac             (dac),
+    .trim            (trim),
+    .lock            (lock),
+    .lock_rise       (lock_rise),
+    .lock_fall       (lock_fall),
+    .state           (state),
+    .integ_rail      (integ_rail),
+    .dsm_clamped     (dsm_clamped),
+    .integ_word      (integ_word),
+    .ref_lost        (ref_lost),
+    .dco_dead        (dco_dead),
+    .band_fail       (band_fail),
+    .fail_cause      (fail_cause),
+    .timeout         (timeout),
+    .timeout_gear    (timeout_gear),
+    .recentring      (recentring)
+  );
+
+  // Turn each gear time-out into a toggle, so that a one-cycle pulse crosses
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      timeout_q      <= 1'b0;
+      timeout_toggle <= 1'b0;
+    end else begin
+      timeout_q <= timeout;
+      if (timeout && !timeout_q)
+        timeout_toggle <= !timeout_toggle;
+    end
+  end
+
+  // Synchronise status bits to pclk
+  // fail_cause and timeout_gear are set with their flags and then held, so
+  // they are stable by the time the flag has crossed.
+  assign status_ref = {recentring, timeout_toggle, enable, timeout_gear, fail_cause, timeout, dco_dead,
+                       band_fail, ref_lost, lock};
+
+  sync2 #(.WIDTH(13)) u_status (
+    .clk   (pclk),
+    .rst_n (rst_pclk_n),
+    .d     (status_ref),
+    .q     (status_pclk)
+  );
+
+  always_ff @(posedge pclk or negedge rst_pclk_n) begin
+    if (!rst_pclk_n)
+      timeout_toggle_q <= 1'b0;
+    else
+      timeout_toggle_q <= status_pclk[11];
+  end
+
+  // Leave reserved register bits and spare core flags unconnected
+  assign unused = &{1'b0, ctrl[1], acq_coef[15:14], acq_coef[11], acq_coef[7:6], bb_coef[23], lock_cfg[15:14],
+                    lock_rise, lock_fall, integ_rail, dsm_clamped};
+
+  // Snapshot the codes for CODES and INTEG
+  // Count the trim bank's thermometer units
+  always_comb begin
+    trim_units = '0;
+    for (int i = 0; i < 16; i++)
+      trim_units = trim_units + 5'(trim[i]);
+  end
+
+  assign codes_ref = {integ_word, 3'd0, state, beta, gear, trim_units, dac, acq, band};
+
+  snapshot #(.WIDTH(49), .TIMEOUT(64)) u_snapshot (
+    .src_clk   (ref_clk),
+    .src_rst_n (rst_ref_n),
+    .src_data  (codes_ref),
+    .dst_clk   (pclk),
+    .dst_rst_n (rst_pclk_n),
+    .start     (snap_start),
+    .done      (snap_done),
+    .timed_out (snap_timed_out),
+    .dst_data  (codes_pclk)
+  );
+
+endmodule
