@@ -85,6 +85,7 @@ module trisco_logic (
   logic [17:0]            integ_word;
   logic [2:0]             state;
   logic                   recentring;
+  logic                   core_lock;
   logic                   lock_rise;
   logic                   lock_fall;
   logic                   integ_rail;
@@ -226,7 +227,7 @@ module trisco_logic (
     .beta            (beta),
     .dac             (dac),
     .trim            (trim),
-    .lock            (lock),
+    .lock            (core_lock),
     .lock_rise       (lock_rise),
     .lock_fall       (lock_fall),
     .state           (state),
@@ -241,6 +242,11 @@ module trisco_logic (
     .timeout_gear    (timeout_gear),
     .recentring      (recentring)
   );
+
+  // Drop lock as soon as the bias goes off
+  // The reference and the DCO stop together then, so the core's own watchdog,
+  // clocked by the divided DCO, cannot see the reference go.
+  assign lock = core_lock && warm;
 
   // Turn each gear time-out into a toggle, so that a one-cycle pulse crosses
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin

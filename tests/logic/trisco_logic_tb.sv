@@ -452,6 +452,23 @@ module trisco_logic_tb;
       check(irq, "irq on the time-out");
       end_case("gear_timeout");
 
+      begin_case("bias_off_in_lock");
+      restart();
+      power_up(met);
+      check(met, "lock before the bias goes off");
+      write_reg(IRQ, 32'h1F);
+      write_reg(CTRL, CTRL_SEARCH | CTRL_ENABLE);
+      repeat (20) @(posedge pclk);
+      check(!bias_en && !lock, "lock falls with the bias off");
+      read_reg(STATUS, value);
+      check((value & (ST_LOCK | ST_RUNNING)) == 0, "STATUS neither locked nor running");
+      read_reg(IRQ, value);
+      check((value & IRQ_LOCK) != 0, "IRQ shows the lock change");
+      write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
+      wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock again once the bias is back");
+      end_case("bias_off_in_lock");
+
       begin_case("settings_and_errors");
       restart();
       write_reg(BAND, 32'hFFFF_FFF5);
