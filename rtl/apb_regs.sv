@@ -129,9 +129,9 @@ module apb_regs #(
       ctrl      <= 5'b00100;
       band      <= 4'd8;
       acq_coef  <= {6'd43, 2'd0, 2'd2, 1'b0, 3'd3, 2'd0, 6'd32};
-      bb_coef   <= {8'h6B, 1'b0, 3'd1, 4'd8, 4'd8, 4'd7, 4'd5, 4'd3};
-      gears     <= {8'd64, 8'd32, 8'd96};
-      reversals <= {8'd8, 8'd8, 8'd8};
+      bb_coef   <= {8'h6B, 1'b0, 3'd3, 4'd8, 4'd9, 4'd8, 4'd5, 4'd3};
+      gears     <= {8'd200, 8'd200, 8'd200};
+      reversals <= {8'd16, 8'd16, 8'd16};
       lock_cfg  <= {7'd64, 2'd0, 6'd32, 8'd128};
       irq_en    <= '0;
     end else if (write) begin

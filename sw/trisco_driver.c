@@ -38,13 +38,13 @@ void trisco_default_config(struct trisco_config *config)
     config->acq_coef = TRISCO_PUT(32, TRISCO_ACQ_WORD) | TRISCO_PUT(3, TRISCO_ACQ_ALPHA) |
                        TRISCO_PUT(2, TRISCO_ACQ_BETA) | TRISCO_PUT(43, TRISCO_ACQ_RATIO);
     config->bb_coef = TRISCO_PUT(3, TRISCO_BB_ALPHA_A) | TRISCO_PUT(5, TRISCO_BB_ALPHA_B) |
-                      TRISCO_PUT(7, TRISCO_BB_ALPHA_C) | TRISCO_PUT(8, TRISCO_BB_ALPHA_T) |
-                      TRISCO_PUT(8, TRISCO_BB_UNITS) | TRISCO_PUT(1, TRISCO_BB_STEP_A) |
+                      TRISCO_PUT(8, TRISCO_BB_ALPHA_C) | TRISCO_PUT(9, TRISCO_BB_ALPHA_T) |
+                      TRISCO_PUT(8, TRISCO_BB_UNITS) | TRISCO_PUT(3, TRISCO_BB_STEP_A) |
                       TRISCO_PUT(0x6B, TRISCO_BB_INTEG);
-    config->gears = TRISCO_PUT(96, TRISCO_GEAR_A) | TRISCO_PUT(32, TRISCO_GEAR_B) |
-                    TRISCO_PUT(64, TRISCO_GEAR_C);
-    config->reversals = TRISCO_PUT(8, TRISCO_GEAR_A) | TRISCO_PUT(8, TRISCO_GEAR_B) |
-                        TRISCO_PUT(8, TRISCO_GEAR_C);
+    config->gears = TRISCO_PUT(200, TRISCO_GEAR_A) | TRISCO_PUT(200, TRISCO_GEAR_B) |
+                    TRISCO_PUT(200, TRISCO_GEAR_C);
+    config->reversals = TRISCO_PUT(16, TRISCO_GEAR_A) | TRISCO_PUT(16, TRISCO_GEAR_B) |
+                        TRISCO_PUT(16, TRISCO_GEAR_C);
     config->lock_cfg = TRISCO_PUT(128, TRISCO_LOCK_HOLD) | TRISCO_PUT(32, TRISCO_LOCK_RUN) |
                        TRISCO_PUT(64, TRISCO_LOSS_RUN);
     config->pending_polls = 20;

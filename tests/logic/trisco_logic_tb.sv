@@ -12,8 +12,11 @@ module trisco_logic_tb;
   localparam logic [7:0] IRQ       = 8'h0C;
   localparam logic [7:0] IRQ_EN    = 8'h10;
   localparam logic [7:0] BAND      = 8'h14;
+  localparam logic [7:0] ACQ_COEF  = 8'h18;
+  localparam logic [7:0] BB_COEF   = 8'h1C;
   localparam logic [7:0] GEARS     = 8'h20;
   localparam logic [7:0] REVERSALS = 8'h24;
+  localparam logic [7:0] LOCK_CFG  = 8'h28;
   localparam logic [7:0] CODES     = 8'h2C;
   localparam logic [7:0] INTEG     = 8'h30;
 
@@ -471,6 +474,16 @@ module trisco_logic_tb;
 
       begin_case("settings_and_errors");
       restart();
+      read_reg(ACQ_COEF, value);
+      check(value == 32'h002B_2320, "ACQ_COEF resets to word 32, shifts 3 and 2, ratio 43");
+      read_reg(BB_COEF, value);
+      check(value == 32'h6B38_9853, "BB_COEF resets to the core's defaults");
+      read_reg(GEARS, value);
+      check(value == 32'h00C8_C8C8, "GEARS resets to 200 cycles a gear");
+      read_reg(REVERSALS, value);
+      check(value == 32'h0010_1010, "REVERSALS resets to 16 a gear");
+      read_reg(LOCK_CFG, value);
+      check(value == 32'h0040_2080, "LOCK_CFG resets to 128, 32 and 64");
       write_reg(BAND, 32'hFFFF_FFF5);
       read_reg(BAND, value);
       check(value == 32'h5, "BAND keeps its four bits");
