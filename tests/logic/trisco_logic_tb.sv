@@ -474,6 +474,8 @@ module trisco_logic_tb;
 
       begin_case("settings_and_errors");
       restart();
+      read_reg(STATUS, value);
+      check(value == ST_PENDING, "STATUS after reset shows the posted reset values pending");
       read_reg(ACQ_COEF, value);
       check(value == 32'h002B_2320, "ACQ_COEF resets to word 32, shifts 3 and 2, ratio 43");
       read_reg(BB_COEF, value);
