@@ -26,15 +26,18 @@ module snapshot #(
   logic [COUNT_BITS-1:0] count;
   logic                  outstanding;
   logic                  busy;
+  logic                  requested;
 
   assign outstanding = request != acknowledge_dst;
 
   // Request a capture and wait for it, at most TIMEOUT cycles
-  // A request left outstanding by a timeout is not toggled again, because a
-  // second toggle would cancel it and its late answer would pass as fresh.
+  // A request left outstanding by a timeout is drained before a new one is
+  // toggled, because a second toggle would cancel it and its late answer,
+  // captured before this request, would pass as fresh.
   always_ff @(posedge dst_clk or negedge dst_rst_n) begin
     if (!dst_rst_n) begin
       request   <= 1'b0;
+      requested <= 1'b0;
       busy      <= 1'b0;
       done      <= 1'b0;
       timed_out <= 1'b0;
@@ -46,10 +49,11 @@ module snapshot #(
         busy      <= 1'b1;
         timed_out <= 1'b0;
         count     <= '0;
+        requested <= !outstanding;
         if (!outstanding)
           request <= !request;
       end else if (busy) begin
-        if (!outstanding && count != 0) begin
+        if (!outstanding && requested) begin
           busy     <= 1'b0;
           done     <= 1'b1;
           dst_data <= hold;
@@ -57,8 +61,13 @@ module snapshot #(
           busy      <= 1'b0;
           done      <= 1'b1;
           timed_out <= 1'b1;
-        end else
+        end else begin
           count <= count + 1'b1;
+          if (!outstanding) begin
+            request   <= !request;
+            requested <= 1'b1;
+          end
+        end
       end
     end
   end

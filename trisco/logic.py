@@ -1,4 +1,4 @@
-"""Logic bench: reset test in Icarus, testbench and C driver around the loop model in Verilator."""
+"""Logic bench: reset and crossing tests in Icarus, testbench and C driver around the loop model in Verilator."""
 import argparse
 import os
 import pathlib
@@ -10,6 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model_params_typ.txt"
 RESET_TB = "tests/logic/trisco_reset_tb.sv"
+CROSSINGS_TB = "tests/logic/crossings_tb.sv"
 LOGIC_TB = "tests/logic/trisco_logic_tb.sv"
 DRIVER_C = ["tests/logic/driver_test.c", "sw/trisco_driver.c"]
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector"]
@@ -73,8 +74,12 @@ def run(command, log, cwd=ROOT):
 
 
 def icarus(folder, testbench, name):
+    """Compile and run one testbench; a compiler warning is an error, as it hides a port mismatch."""
     binary = folder / f"{name}.vvp"
-    run(["iverilog", *IVERILOG_FLAGS, "-o", str(binary), testbench, *rtl()], folder / f"{name}.build.log")
+    log = run(["iverilog", *IVERILOG_FLAGS, "-o", str(binary), testbench, *rtl()], folder / f"{name}.build.log")
+    warnings = [line for line in log.splitlines() if "warning:" in line]
+    if warnings:
+        raise LogicError(f"iverilog warned: {warnings[0]}")
     return run(["vvp", "-n", str(binary)], folder / f"{name}.log")
 
 
@@ -103,15 +108,22 @@ def main():
             raise LogicError("the reset test could not see unknown outputs")
         figures = {"reset_unknown": summary(reset, ["reset_unknown"])["reset_unknown"]}
 
+        print("logic: crossing tests", flush=True)
+        crossings = icarus(folder, CROSSINGS_TB, "crossings")
+
         print("logic: testbench around the loop model", flush=True)
         binary = verilator(folder)
         params = f"+params={ROOT / PARAMS}"
         bench = run([str(binary), params], folder / "bench.log")
-        counts = summary(bench, ["logic_cases", "logic_failures"])
-        figures["cases"] = counts["logic_cases"]
-        figures["failures"] = counts["logic_failures"]
-        for case in failed_cases(bench):
-            print(f"logic: case {case} failed")
+
+        figures["cases"] = 0
+        figures["failures"] = 0
+        for text in (crossings, bench):
+            counts = summary(text, ["logic_cases", "logic_failures"])
+            figures["cases"] += counts["logic_cases"]
+            figures["failures"] += counts["logic_failures"]
+            for case in failed_cases(text):
+                print(f"logic: case {case} failed")
 
         print("logic: C driver through Verilator DPI", flush=True)
         driver = run([str(binary), params, "+driver"], folder / "driver.log")

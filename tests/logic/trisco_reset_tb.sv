@@ -4,8 +4,6 @@
 
 module trisco_reset_tb;
 
-  localparam int OUTPUT_BITS = 32 + 1 + 1 + 4 + 6 + 4 + 2 + 4 + 4 + 1 + 1 + 1;
-
   logic        pclk = 1'b0;
   logic        presetn;
   logic        psel = 1'b0;
@@ -26,13 +24,17 @@ module trisco_reset_tb;
   logic [2:0]  lag = '0;
   logic [3:0]  band;
   logic [5:0]  acq;
-  logic [3:0]  trim;
+  logic [15:0] trim;
   logic [1:0]  gear;
   logic [3:0]  beta;
   logic [3:0]  dac;
   logic        bias_en;
   logic        lock;
   logic        irq;
+
+  localparam int OUTPUT_BITS = $bits(prdata) + $bits(pready) + $bits(pslverr) + $bits(band) + $bits(acq)
+                              + $bits(trim) + $bits(gear) + $bits(beta) + $bits(dac) + $bits(bias_en)
+                              + $bits(lock) + $bits(irq);
 
   bit clocks_on = 1'b0;
   int unknown = 0;

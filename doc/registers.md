@@ -170,14 +170,19 @@ When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are s
 
 ## Verification
 
-The `logic` bench (`python3 -m trisco.logic`) runs three parts:
+The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 
 - a reset test in Icarus Verilog, which counts output bits (and `prdata` of every address) that are unknown in reset without clocks, after release with every clock running, and after release with `pclk` alone,
+- a crossing testbench in Icarus Verilog of the toggle and snapshot handshakes alone,
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` with the typical hand-written parameter file of `tests/cases`, built with Verilator,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge.
 
 | Case | What it checks |
 |---|---|
+| `words_to_faster_clock`, `words_to_slower_clock` | 40 configuration words posted at 50 and 137 MHz into 137 and 27 MHz: no word received that was never sent, and the last one lands |
+| `snapshot_fresh` | ten snapshots, each captured after its request |
+| `snapshot_without_source_clock` | a timeout with the reference-side clock stopped, then a fresh answer once it runs |
+| `snapshot_late_answer` | a first request that times out and is answered late, over 16 clock periods: the next request never takes that answer |
 | `power_up_lock` | reset values, lock from reset with the band search, lock interrupt, CODES and INTEG |
 | `reference_lost_in_lock` | lock falls, REF_LOST and its interrupt, W1C clears only the bits written, CODES times out with STALE, relock when the reference returns |
 | `band_search_fails` | every band 300 MHz too fast: BAND_FAIL at the low end of the bands, interrupt, no lock |
@@ -193,7 +198,7 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 | Figure | Value | Limit |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
-| `logic.cases` | 9 | at least 6 |
+| `logic.cases` | 14 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 0 | 0 |
 
