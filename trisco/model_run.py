@@ -523,6 +523,8 @@ def main(argv=None):
         ("sij", lambda: supply_jitter(params, params_file, args.dir),
          lambda r: [report("sij_%s_pp_ps" % k, "%.3f" % r[k]) for k in ("pushing", "ref_path", "out_path", "all")]
          + [report("sij_pp_ps", "%.3f" % r["sum"])]),
+        ("step", lambda: step_response(params, params_file, args.dir),
+         lambda r: report("step_response_ps", " ".join("%.2f" % v for v in r))),
         ("capture", lambda: case_capture(params, params_file, args.dir),
          lambda r: report("case.capture_slip_cycles", "%.3f" % r[0], r[1])),
         ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),

@@ -27,7 +27,7 @@ make model
 make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 ```
 
-`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
 
 | Line | Meaning |
 |---|---|
@@ -37,6 +37,7 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 | `model.sij_out_path_pp_ps` | 2 out_path_sens 10 mV (ps peak-to-peak) |
 | `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
 | `model.sij_pp_ps` | the three paths added without regard to phase, the figure for the specification's supply-jitter row (ps peak-to-peak) |
+| `model.step_response_ps` | a fast relock held in gear B and stepped by 15 ps of DCO phase: the stepped run minus an unstepped one with the same seed, for 20 cycles from the step (ps); `trisco.model_run.step_response` gives the same from any start |
 | `model.case.capture_slip_cycles` | handover at the 16-zero bound at the corner's TDC step, both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5) |
 | `model.case.gear_entry_overshoot_ps` | gears B, C and tracking entered at the largest phase error each inherits: the largest overshoot past the lock point; each run must settle at its nearest crossing |
 | `model.case.timeout_seen`, `model.case.timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
