@@ -241,3 +241,21 @@ def test_dco_outside_its_fitted_span_fails(binary):
     result = harness(binary, EXACT, cycles=50, relock=1, band=7, integ=128, drift=1e9)
     assert result.returncode != 0
     assert "outside the fitted span" in result.stdout
+
+
+def test_loop_margins_of_a_proportional_loop():
+    print("checking the margins of a proportional TDC loop with a known answer")
+    # With alpha = 0, |L| = g / (2 sin(w/2)) and the phase is -90 - 3w/2 degrees' worth
+    for gain in (0.5, 0.25):
+        crossing = 2 * math.asin(gain / 2)
+        margin, _ = model_run.loop_margins(gain, 0.0, 1.0, 100e6)
+        assert margin == pytest.approx(90 - math.degrees(1.5 * crossing), abs=0.1)
+
+
+def test_loop_margins_follow_the_gain():
+    narrow = model_run.loop_margins(0.05, 1 / 8, 4, 100e6)
+    wide = model_run.loop_margins(0.10, 1 / 8, 4, 100e6)
+    assert wide[1] > 1.7 * narrow[1]
+    assert wide[0] < narrow[0]
+    with pytest.raises(ModelError):
+        model_run.loop_margins(1e-9, 0.0, 1e-9, 100e6)

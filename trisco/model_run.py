@@ -213,6 +213,40 @@ def settled_crossing(phase, tail=200):
     return crossing, float(np.max(np.abs(end - crossing)))
 
 
+# Acquisition loop
+
+def loop_margins(gain, alpha, beta, f_ref, points=20000):
+    """Phase margin (degrees) and closed-loop -3 dB frequency (Hz) of the TDC loop.
+
+    L(z) = gain (alpha / (1 - z^-1) + beta) z^-1 * z^-1 / (1 - z^-1): H2 with
+    its cycle of delay, then the DCO, whose new frequency shows in the next
+    divider edge.
+    """
+    omega = np.logspace(-5, math.log10(math.pi), points)
+    delay = np.exp(-1j * omega)
+    loop = gain * (alpha / (1 - delay) + beta) * delay * delay / (1 - delay)
+    magnitude = np.abs(loop)
+    crossing = first_index(magnitude < 1)
+    if crossing is None or crossing == 0:
+        raise ModelError("loop gain %.3g never crosses unity" % gain)
+    angle = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180.0 + angle[crossing]
+    closed = np.abs(loop / (1 + loop))
+    peak = int(np.argmax(closed))
+    corner = first_index(closed[peak:] < 1 / math.sqrt(2))
+    if corner is None:
+        raise ModelError("closed loop stays above -3 dB up to half the reference")
+    return margin, omega[peak + corner] * f_ref / (2 * math.pi)
+
+
+def acquisition_loop(params):
+    """Acquisition loop with the corner's TDC step and bank gain, H2 as configured."""
+    alpha = 2.0 ** -CORE["acq_alpha_shift"]
+    beta = 2.0 ** CORE["acq_beta_shift"]
+    gain = params["k_acq"] / params["f_ref"] / (params["f0"] * params["tdc_step"])
+    return loop_margins(gain, alpha, beta, params["f_ref"])
+
+
 # Figures
 
 def ratio_code(params):
@@ -518,6 +552,8 @@ def main(argv=None):
     steps = [
         ("lock_time", lambda: lock_time(params, params_file, args.dir),
          lambda r: report("lock_time_us", "%.3f" % r[0], r[1])),
+        ("acquisition", lambda: acquisition_loop(params),
+         lambda r: [report("acq_phase_margin_deg", "%.1f" % r[0]), report("acq_bw_mhz", "%.3f" % (r[1] * 1e-6))]),
         ("bb_bw", lambda: jitter_transfer(params, params_file, args.dir),
          lambda r: report("bb_bw_mhz", "%.3f" % r[0])),
         ("sij", lambda: supply_jitter(params, params_file, args.dir),

@@ -27,11 +27,12 @@ make model
 make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 ```
 
-`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, acquisition, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
 
 | Line | Meaning |
 |---|---|
 | `model.lock_time_us` | reset to `lock`, band search included, worst of eight start phases (us) |
+| `model.acq_phase_margin_deg`, `model.acq_bw_mhz` | phase margin and closed-loop -3 dB frequency of the acquisition loop, from its linear z-domain transfer with the corner's TDC step and acquisition gain and H2 as configured (no simulation) |
 | `model.bb_bw_mhz` | -3 dB point of the jitter transfer from 0.1 ps of sinusoidal reference phase modulation at 0.5 to 40 MHz, with the sampler's noise on (MHz) |
 | `model.sij_pushing_pp_ps`, `model.sij_ref_path_pp_ps` | output jitter at 10 MHz from a 10 mV peak ripple through the DCO's pushing, and through the reference path, each in the closed loop (ps peak-to-peak) |
 | `model.sij_out_path_pp_ps` | 2 out_path_sens 10 mV (ps peak-to-peak) |
