@@ -291,29 +291,37 @@ def relock_settings(params, offset=0.1):
     return settings
 
 
-def jitter_transfer(params, params_file, folder, name="bb"):
-    """Gain from reference phase to DCO phase at each modulation frequency."""
-    settings = relock_settings(params)
+def jitter_transfer(params, params_file, folder, name="bb", seeds=(5, 6, 7, 8)):
+    """Gain from reference phase to DCO phase at each modulation frequency.
+
+    The gains of runs with different noise seeds are averaged, because one
+    run's gain scatters by about 10 % with the loop's own dither.
+    """
     start = 1500
-    settings.update({"modulation": MODULATION_PS * 1e-12, "modulation_start": start,
-                     "modulation_cycles": BLOCK, "cycles": start + BLOCK * len(MODULATION_MHZ) + 2, "seed": 5})
-    for i, frequency in enumerate(MODULATION_MHZ):
-        settings["modulation_frequency%d" % i] = frequency * 1e6
-    data = run(params_file, folder, name, settings)
-    if data["violations"]:
-        raise ModelError("%s: %s" % (name, "; ".join(data["messages"][:3])))
-    if not np.all(data["lock"][data["cycle"] >= start] > 0):
-        raise ModelError("%s: lock not held through the modulation" % name)
-    delay = output_delay(data, params["f0"])
-    gains = []
-    for i, frequency in enumerate(MODULATION_MHZ):
-        first = start + i * BLOCK + SETTLE
-        window = (data["cycle"] >= first) & (data["cycle"] < start + (i + 1) * BLOCK)
-        reference = lockin(data["modulation"][window], data["time"][window], frequency * 1e6)
-        response = lockin(delay[window], data["time"][window], frequency * 1e6)
-        gains.append(abs(response / reference))
-        print("%s: %5.1f MHz gain %.3f" % (name, frequency, gains[-1]))
-    return minus_3db([f * 1e6 for f in MODULATION_MHZ], gains) * 1e-6, gains
+    gains = np.zeros(len(MODULATION_MHZ))
+    for seed in seeds:
+        settings = relock_settings(params)
+        settings.update({"modulation": MODULATION_PS * 1e-12, "modulation_start": start,
+                         "modulation_cycles": BLOCK, "cycles": start + BLOCK * len(MODULATION_MHZ) + 2,
+                         "seed": seed})
+        for i, frequency in enumerate(MODULATION_MHZ):
+            settings["modulation_frequency%d" % i] = frequency * 1e6
+        label = "%s_%d" % (name, seed)
+        data = run(params_file, folder, label, settings)
+        if data["violations"]:
+            raise ModelError("%s: %s" % (label, "; ".join(data["messages"][:3])))
+        if not np.all(data["lock"][data["cycle"] >= start] > 0):
+            raise ModelError("%s: lock not held through the modulation" % label)
+        delay = output_delay(data, params["f0"])
+        for i, frequency in enumerate(MODULATION_MHZ):
+            first = start + i * BLOCK + SETTLE
+            window = (data["cycle"] >= first) & (data["cycle"] < start + (i + 1) * BLOCK)
+            reference = lockin(data["modulation"][window], data["time"][window], frequency * 1e6)
+            response = lockin(delay[window], data["time"][window], frequency * 1e6)
+            gains[i] += abs(response / reference) / len(seeds)
+    for frequency, gain in zip(MODULATION_MHZ, gains):
+        print("%s: %5.1f MHz gain %.3f" % (name, frequency, gain))
+    return minus_3db([f * 1e6 for f in MODULATION_MHZ], list(gains)) * 1e-6, list(gains)
 
 
 def supply_jitter(params, params_file, folder):

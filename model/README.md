@@ -33,7 +33,7 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 |---|---|
 | `model.lock_time_us` | reset to `lock`, band search included, worst of eight start phases (us) |
 | `model.acq_phase_margin_deg`, `model.acq_bw_mhz` | phase margin and closed-loop -3 dB frequency of the acquisition loop, from its linear z-domain transfer with the corner's TDC step and acquisition gain and H2 as configured (no simulation) |
-| `model.bb_bw_mhz` | -3 dB point of the jitter transfer from 0.1 ps of sinusoidal reference phase modulation at 0.5 to 40 MHz, with the sampler's noise on (MHz) |
+| `model.bb_bw_mhz` | -3 dB point of the jitter transfer from 0.1 ps of sinusoidal reference phase modulation at 0.5 to 40 MHz, with the sampler's noise on, the gain averaged over four noise seeds (MHz) |
 | `model.sij_pushing_pp_ps`, `model.sij_ref_path_pp_ps` | output jitter at 10 MHz from a 10 mV peak ripple through the DCO's pushing, and through the reference path, each in the closed loop (ps peak-to-peak) |
 | `model.sij_out_path_pp_ps` | 2 out_path_sens 10 mV (ps peak-to-peak) |
 | `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
