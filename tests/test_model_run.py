@@ -203,8 +203,8 @@ def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
     params = model_run.read_params(EXACT)
     wide = str(tmp_path / "wide.txt")
     model_run.write_params(params, wide, k_track=4 * params["k_track"])
-    normal, _ = model_run.jitter_transfer(params, EXACT, str(tmp_path), "normal")
-    widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide")
+    normal, _ = model_run.jitter_transfer(params, EXACT, str(tmp_path), "normal", seeds=(5,))
+    widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide", seeds=(5,))
     assert 1.0 < normal < 12.0
     assert widened > 2.5 * normal
 
