@@ -267,7 +267,6 @@ def base_settings(params):
 def lock_time(params, params_file, folder, starts=8):
     """Reset to lock from several start phases; the worst one counts."""
     worst = 0.0
-    failures = []
     for start in range(starts):
         settings = base_settings(params)
         settings.update({"relock": 0, "search_en": 1, "band": 0, "acq": 32, "integ": 128, "seed": 11 + start,
@@ -275,14 +274,13 @@ def lock_time(params, params_file, folder, starts=8):
         data = run(params_file, folder, "lock_%d" % start, settings)
         index = first_index(data["lock"] > 0)
         if data["violations"]:
-            failures.append("start %d: %s" % (start, "; ".join(data["messages"][:3])))
+            raise ModelError("start %d: %s" % (start, "; ".join(data["messages"][:3])))
         if index is None:
-            failures.append("start %d: no lock in %d cycles" % (start, settings["cycles"]))
-            continue
+            raise ModelError("start %d: no lock in %d cycles" % (start, settings["cycles"]))
         reset_end = 3 / params["f_ref"]
         worst = max(worst, data["time"][index] - reset_end)
         print("lock_time: start %d locked after %.2f us" % (start, (data["time"][index] - reset_end) * 1e6))
-    return worst * 1e6, failures
+    return worst * 1e6
 
 
 def relock_settings(params, offset=0.1):
@@ -528,6 +526,7 @@ def main(argv=None):
     parser.add_argument("--only", default="", help="comma-separated figures or cases to run")
     parser.add_argument("--binary", default=None, help="model binary (make model)")
     parser.add_argument("--keep", action="store_true", help="keep every run's trace")
+    parser.add_argument("--prefix", default="model.", help="prefix of the figure names")
     args = parser.parse_args(argv)
     global BINARY, KEEP_TRACES
     BINARY = args.binary or BINARY
@@ -540,16 +539,17 @@ def main(argv=None):
     params_file = os.path.abspath(args.params)
     only = set(filter(None, args.only.split(",")))
     wanted = lambda name: not only or name in only
-    lines = []
-    failed = []
+    unmeasured = []
+    failed_runs = []
 
-    def report(name, value, failures=()):
-        text = "model.%s = %s" % (name, value)
-        lines.append(text)
-        print(text, flush=True)
+    def report(name, value):
+        print("%s%s = %s" % (args.prefix, name, value), flush=True)
+
+    def failures_of(case, failures):
         for failure in failures:
-            failed.append("%s: %s" % (name, failure))
-            print("model.%s FAIL %s" % (name, failure), flush=True)
+            failed_runs.append(failure)
+            print("%scase_%s FAIL %s" % (args.prefix, case, failure), flush=True)
+        report("case_%s_failures" % case, len(failures))
 
     print("model: corner %s, sampler noise %.3g ps (an estimate; bb_bw depends on it)"
           % (params["corner"], params["sampler_noise"] * 1e12), flush=True)
@@ -559,7 +559,7 @@ def main(argv=None):
 
     steps = [
         ("lock_time", lambda: lock_time(params, params_file, args.dir),
-         lambda r: report("lock_time_us", "%.3f" % r[0], r[1])),
+         lambda r: report("lock_time_us", "%.3f" % r)),
         ("acquisition", lambda: acquisition_loop(params),
          lambda r: [report("acq_phase_margin_deg", "%.1f" % r[0]), report("acq_bw_mhz", "%.3f" % (r[1] * 1e-6))]),
         ("bb_bw", lambda: jitter_transfer(params, params_file, args.dir),
@@ -570,16 +570,18 @@ def main(argv=None):
         ("step", lambda: step_response(params, params_file, args.dir),
          lambda r: report("step_response_ps", " ".join("%.2f" % v for v in r))),
         ("capture", lambda: case_capture(params, params_file, args.dir),
-         lambda r: report("case.capture_slip_cycles", "%.3f" % r[0], r[1])),
+         lambda r: [report("case_capture_slip_cycles", "%.3f" % r[0]), failures_of("capture", r[1])]),
         ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),
-         lambda r: report("case.gear_entry_overshoot_ps", "%.2f" % max(r[0].values()), r[1])),
+         lambda r: [report("case_gear_entry_overshoot_ps", "%.2f" % max(r[0].values())),
+                    failures_of("gear_entry", r[1])]),
         ("timeout", lambda: case_timeout(params, params_file, args.dir),
-         lambda r: [report("case.timeout_seen", "%d" % r[1]),
-                    report("case.timeout_gear_c_residual_khz", "%.1f" % r[0], r[2])]),
+         lambda r: [report("case_timeout_seen", "%d" % r[1]),
+                    report("case_timeout_gear_c_residual_khz", "%.1f" % r[0]), failures_of("timeout", r[2])]),
         ("recentre", lambda: case_recentre(params, params_file, args.dir),
-         lambda r: report("case.recentre_error_ps", "%.2f" % r[0], r[1])),
+         lambda r: [report("case_recentre_error_ps", "%.2f" % r[0]), failures_of("recentre", r[1])]),
         ("threshold", lambda: case_threshold(params, params_file, args.dir),
-         lambda r: report("case.threshold_codes", " ".join(str(c) for c in r[0]), r[1])),
+         lambda r: [report("case_threshold_codes", " ".join(str(c) for c in r[0])),
+                    failures_of("threshold", r[1])]),
     ]
     for name, measure, show in steps:
         if not wanted(name):
@@ -587,11 +589,12 @@ def main(argv=None):
         try:
             show(measure())
         except ModelError as error:
-            failed.append("%s: %s" % (name, error))
-            print("model.%s FAIL %s" % (name, error), flush=True)
+            unmeasured.append(name)
+            print("%s%s FAIL not measured: %s" % (args.prefix, name, error), flush=True)
 
-    print("model: %d failures" % len(failed))
-    return 1 if failed else 0
+    print("model: %d case runs failed, %d figures not measured%s"
+          % (len(failed_runs), len(unmeasured), (" (%s)" % ", ".join(unmeasured)) if unmeasured else ""))
+    return 1 if unmeasured else 0
 
 
 if __name__ == "__main__":

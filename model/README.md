@@ -27,7 +27,7 @@ make model
 make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 ```
 
-`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `--only lock_time,bb_bw` runs a subset (the names are lock_time, acquisition, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner exits with 1 if anything failed or could not be measured, and keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `model/sv/run.py` takes the same arguments, builds the binary first and prints the figure names without the `model.` prefix (`--prefix` sets it), so that a bench's `name = number` parser reads them. `--only lock_time,bb_bw` runs a subset (the names are lock_time, acquisition, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
 
 | Line | Meaning |
 |---|---|
@@ -39,13 +39,13 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 | `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
 | `model.sij_pp_ps` | the three paths added without regard to phase, the figure for the specification's supply-jitter row (ps peak-to-peak) |
 | `model.step_response_ps` | a fast relock held in gear B and stepped by 15 ps of DCO phase: the stepped run minus an unstepped one with the same seed, for 20 cycles from the step (ps); `trisco.model_run.step_response` gives the same from any start |
-| `model.case.capture_slip_cycles` | handover at the 16-zero bound at the corner's TDC step, both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5) |
-| `model.case.gear_entry_overshoot_ps` | gears B, C and tracking entered at the largest phase error each inherits: the largest overshoot past the lock point; each run must settle at its nearest crossing |
-| `model.case.timeout_seen`, `model.case.timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
-| `model.case.recentre_error_ps` | drift over four acquisition LSB in 500 us, both signs, ratio 10 % high and low: the largest phase error; lock must hold |
-| `model.case.threshold_codes` | divider edge on the +1/2 step TDC threshold in lock, with the ripple: the codes seen; lock must rise and hold with the word still |
+| `model.case_capture_slip_cycles` | handover at the 16-zero bound at the corner's TDC step, both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5) |
+| `model.case_gear_entry_overshoot_ps` | gears B, C and tracking entered at the largest phase error each inherits: the largest overshoot past the lock point; each run must settle at its nearest crossing |
+| `model.case_timeout_seen`, `model.case_timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
+| `model.case_recentre_error_ps` | drift over four acquisition LSB in 500 us, both signs, ratio 10 % high and low: the largest phase error; lock must hold |
+| `model.case_threshold_codes` | divider edge on the +1/2 step TDC threshold in lock, with the ripple: the codes seen; lock must rise and hold with the word still |
 
-A failure prints `model.NAME FAIL` with its reason. The bang-bang bandwidth and the supply jitter depend on `sampler_noise`, which is an estimate until the noise budget gives it, and the runner says so. Supply jitter counts only the component at the ripple frequency.
+A case run that misses its criterion prints `model.case_NAME FAIL` with its reason, and each case prints its count of failed runs as `model.case_NAME_failures`. A figure that cannot be measured (no lock, a run that stops on an assertion, a gain that never crosses -3 dB) prints `model.NAME FAIL not measured`, and the runner then exits with 1. The bang-bang bandwidth and the supply jitter depend on `sampler_noise`, which is an estimate until the noise budget gives it, and the runner says so. Supply jitter counts only the component at the ripple frequency.
 
 ## Parameter file
 
