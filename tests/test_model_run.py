@@ -259,3 +259,9 @@ def test_loop_margins_follow_the_gain():
     assert wide[0] < narrow[0]
     with pytest.raises(ModelError):
         model_run.loop_margins(1e-9, 0.0, 1e-9, 100e6)
+
+
+def test_runner_refuses_a_missing_binary(tmp_path):
+    print("checking that the runner fails without a model binary")
+    with pytest.raises(ModelError):
+        model_run.main(["--params", EXACT, "--dir", str(tmp_path), "--binary", str(tmp_path / "none")])
