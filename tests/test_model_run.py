@@ -261,7 +261,9 @@ def test_loop_margins_follow_the_gain():
         model_run.loop_margins(1e-9, 0.0, 1e-9, 100e6)
 
 
-def test_runner_refuses_a_missing_binary(tmp_path):
+def test_runner_refuses_a_missing_binary(tmp_path, monkeypatch):
     print("checking that the runner fails without a model binary")
+    monkeypatch.setattr(model_run, "BINARY", model_run.BINARY)
+    monkeypatch.setattr(model_run, "KEEP_TRACES", model_run.KEEP_TRACES)
     with pytest.raises(ModelError):
         model_run.main(["--params", EXACT, "--dir", str(tmp_path), "--binary", str(tmp_path / "none")])
