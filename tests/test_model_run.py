@@ -195,6 +195,7 @@ def test_swapped_early_sign_diverges(tmp_path):
     data = relock(build(str(copy)), tmp_path)
     crossing, spread = model_run.settled_crossing(data["phase"])
     assert crossing != 2 or spread > 0.1
+    assert data["lock"][-1] == 0
 
 
 def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
