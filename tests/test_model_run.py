@@ -191,7 +191,7 @@ def test_swapped_early_sign_diverges(tmp_path):
         shutil.copytree(os.path.join(ROOT, folder), copy / folder)
     shutil.copy(os.path.join(ROOT, "Makefile"), copy / "Makefile")
     patch = os.path.join(ROOT, "tests", "faults", "model_early_sign.patch")
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", patch], check=True, capture_output=True)
+    subprocess.run(["git", "apply", "-p1", patch], cwd=str(copy), check=True, capture_output=True)
     data = relock(build(str(copy)), tmp_path)
     crossing, spread = model_run.settled_crossing(data["phase"])
     assert crossing != 2 or spread > 0.1
