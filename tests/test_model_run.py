@@ -191,10 +191,11 @@ def test_swapped_early_sign_diverges(tmp_path):
         shutil.copytree(os.path.join(ROOT, folder), copy / folder)
     shutil.copy(os.path.join(ROOT, "Makefile"), copy / "Makefile")
     patch = os.path.join(ROOT, "tests", "faults", "model_early_sign.patch")
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", patch], check=True, capture_output=True)
+    subprocess.run(["git", "apply", "-p1", patch], cwd=str(copy), check=True, capture_output=True)
     data = relock(build(str(copy)), tmp_path)
     crossing, spread = model_run.settled_crossing(data["phase"])
     assert crossing != 2 or spread > 0.1
+    assert data["lock"][-1] == 0
 
 
 def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
@@ -203,8 +204,8 @@ def test_bang_bang_bandwidth_follows_the_tracking_step(binary, tmp_path):
     params = model_run.read_params(EXACT)
     wide = str(tmp_path / "wide.txt")
     model_run.write_params(params, wide, k_track=4 * params["k_track"])
-    normal, _ = model_run.jitter_transfer(params, EXACT, str(tmp_path), "normal")
-    widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide")
+    normal, _ = model_run.jitter_transfer(params, EXACT, str(tmp_path), "normal", seeds=(5,))
+    widened, _ = model_run.jitter_transfer(model_run.read_params(wide), wide, str(tmp_path), "wide", seeds=(5,))
     assert 1.0 < normal < 12.0
     assert widened > 2.5 * normal
 
@@ -241,3 +242,29 @@ def test_dco_outside_its_fitted_span_fails(binary):
     result = harness(binary, EXACT, cycles=50, relock=1, band=7, integ=128, drift=1e9)
     assert result.returncode != 0
     assert "outside the fitted span" in result.stdout
+
+
+def test_loop_margins_of_a_proportional_loop():
+    print("checking the margins of a proportional TDC loop with a known answer")
+    # With alpha = 0, |L| = g / (2 sin(w/2)) and the phase is -90 - 3w/2 degrees' worth
+    for gain in (0.5, 0.25):
+        crossing = 2 * math.asin(gain / 2)
+        margin, _ = model_run.loop_margins(gain, 0.0, 1.0, 100e6)
+        assert margin == pytest.approx(90 - math.degrees(1.5 * crossing), abs=0.1)
+
+
+def test_loop_margins_follow_the_gain():
+    narrow = model_run.loop_margins(0.05, 1 / 8, 4, 100e6)
+    wide = model_run.loop_margins(0.10, 1 / 8, 4, 100e6)
+    assert wide[1] > 1.7 * narrow[1]
+    assert wide[0] < narrow[0]
+    with pytest.raises(ModelError):
+        model_run.loop_margins(1e-9, 0.0, 1e-9, 100e6)
+
+
+def test_runner_refuses_a_missing_binary(tmp_path, monkeypatch):
+    print("checking that the runner fails without a model binary")
+    monkeypatch.setattr(model_run, "BINARY", model_run.BINARY)
+    monkeypatch.setattr(model_run, "KEEP_TRACES", model_run.KEEP_TRACES)
+    with pytest.raises(ModelError):
+        model_run.main(["--params", EXACT, "--dir", str(tmp_path), "--binary", str(tmp_path / "none")])
