@@ -512,6 +512,39 @@ module trisco_logic_tb;
       check(value == 32'h3, "BAND written once the loop is disabled");
       end_case("settings_and_errors");
 
+      begin_case("settings_reach_core");
+      restart();
+      write_reg(CTRL, CTRL_BIAS | 32'h18);
+      write_reg(BAND, 32'h9);
+      write_reg(ACQ_COEF, 32'h0029_1225);
+      write_reg(BB_COEF, 32'h5A47_6BA1);
+      write_reg(GEARS, 32'h0033_2211);
+      write_reg(REVERSALS, 32'h0066_5544);
+      write_reg(LOCK_CFG, 32'h0051_2A77);
+      wait_status(ST_PENDING, 32'd0, 5, met);
+      check(met, "settings delivered");
+      check(!dut.enable_cfg && !dut.search_en && dut.relock && dut.recentre_en, "CTRL fields");
+      check(dut.band_cfg == 4'h9, "BAND");
+      check(dut.acq_cfg == 6'h25 && dut.acq_alpha_shift == 3'd2 && dut.acq_beta_shift == 2'd1
+            && dut.ratio_cfg == 6'h29, "ACQ_COEF fields");
+      check(dut.alpha_shifts == 16'h6BA1 && dut.units == 4'h7 && dut.step_a == 3'd4 && dut.integ_cfg == 8'h5A,
+            "BB_COEF fields");
+      check(dut.dwells == 24'h33_2211 && dut.reversals_ref == 24'h66_5544, "GEARS and REVERSALS");
+      check(dut.lock_hold == 8'h77 && dut.lock_run == 6'h2A && dut.loss_run == 7'h51, "LOCK_CFG fields");
+      end_case("settings_reach_core");
+
+      begin_case("configured_band");
+      restart();
+      write_reg(CTRL, CTRL_BIAS);
+      write_reg(BAND, 32'h7);
+      write_reg(IRQ_EN, 32'h1F);
+      write_reg(CTRL, CTRL_BIAS | CTRL_ENABLE);
+      wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock from the configured band without a search");
+      read_reg(CODES, codes);
+      check(codes[3:0] == 4'h7, "band 7 kept");
+      end_case("configured_band");
+
       begin_case("warm_up_after_bias");
       restart();
       write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);

@@ -191,6 +191,8 @@ The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 | `gear_timeout` | an 8 K_gearB offset from gear B on: GEAR_TIMEOUT in gear B and its interrupt |
 | `bias_off_in_lock` | lock falls at once with the bias, and returns with it |
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
+| `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
+| `configured_band` | lock from BAND with the search off |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
 
 The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed, power-up without a reference and a DCO that stops in lock.
@@ -198,7 +200,7 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 | Figure | Value | Limit |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
-| `logic.cases` | 14 | at least 6 |
+| `logic.cases` | 16 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 0 | 0 |
 
