@@ -83,8 +83,8 @@ module apb_regs #(
   assign access = psel && penable;
 
   always_comb begin
-    mapped    = 1'b1;
-    read_only = 1'b0;
+    mapped     = 1'b1;
+    read_only  = 1'b0;
     config_reg = 1'b0;
     case (paddr)
       A_ID, A_STATUS, A_CODES, A_INTEG: read_only = 1'b1;
@@ -95,8 +95,8 @@ module apb_regs #(
   end
 
   // Refuse loop settings while the loop runs
-  // The core reads its configuration without a handshake of its own, so a
-  // change under a running loop would reach it one bit at a time.
+  // The core takes its settings as constants once enabled, so a change under
+  // a running loop would move it in the middle of a sequence.
   always_comb begin
     refused = 1'b0;
     if (pwrite && ctrl[ENABLE]) begin
