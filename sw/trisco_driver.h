@@ -14,8 +14,8 @@
 #define TRISCO_ERR_STALE       -6
 
 /* Register access, supplied by the platform
- * read and write return 0, or non-zero on a slave error or a bus that
- * never answered. pause waits one poll interval. */
+ * read and write return non-zero on a slave error or a bus that never
+ * answered. pause waits one poll interval. */
 struct trisco_bus {
     int (*read)(void *context, uint32_t offset, uint32_t *value);
     int (*write)(void *context, uint32_t offset, uint32_t value);
@@ -24,7 +24,7 @@ struct trisco_bus {
 };
 
 struct trisco_config {
-    int search;              /* 1: binary band search; 0: use band */
+    int search;              /* band search, or band when 0 */
     uint32_t band;
     uint32_t acq_coef;       /* ACQ_COEF word */
     uint32_t bb_coef;        /* BB_COEF word */
