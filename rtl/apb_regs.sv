@@ -1,7 +1,14 @@
 // APB register block
 
 module apb_regs #(
-  parameter logic [31:0] ID = 32'h5452_0001
+  parameter logic [31:0] ID              = 32'h5452_0001,
+  parameter logic [4:0]  CTRL_RESET      = 5'b00100,
+  parameter logic [3:0]  BAND_RESET      = 4'd8,
+  parameter logic [21:0] ACQ_COEF_RESET  = 22'h2B_2320,
+  parameter logic [31:0] BB_COEF_RESET   = 32'h6B38_9853,
+  parameter logic [23:0] GEARS_RESET     = 24'hC8_C8C8,
+  parameter logic [23:0] REVERSALS_RESET = 24'h10_1010,
+  parameter logic [22:0] LOCK_CFG_RESET  = 23'h40_2080
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -123,16 +130,16 @@ module apb_regs #(
       started <= 1'b0;
   end
 
-  // Configuration registers, reset to the loop's defaults
+  // Configuration registers
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl      <= 5'b00100;
-      band      <= 4'd8;
-      acq_coef  <= {6'd43, 2'd0, 2'd2, 1'b0, 3'd3, 2'd0, 6'd32};
-      bb_coef   <= {8'h6B, 1'b0, 3'd3, 4'd8, 4'd9, 4'd8, 4'd5, 4'd3};
-      gears     <= {8'd200, 8'd200, 8'd200};
-      reversals <= {8'd16, 8'd16, 8'd16};
-      lock_cfg  <= {7'd64, 2'd0, 6'd32, 8'd128};
+      ctrl      <= CTRL_RESET;
+      band      <= BAND_RESET;
+      acq_coef  <= ACQ_COEF_RESET;
+      bb_coef   <= BB_COEF_RESET;
+      gears     <= GEARS_RESET;
+      reversals <= REVERSALS_RESET;
+      lock_cfg  <= LOCK_CFG_RESET;
       irq_en    <= '0;
     end else if (write) begin
       case (paddr)

@@ -34,6 +34,35 @@ module trisco_logic (
   localparam int CONFIG_BITS = 4 + 4 + 17 + 31 + 24 + 24 + 21;
   localparam int WARM_CYCLES = 16;
 
+  // Reset values of the loop settings, the core's defaults
+  // ACQ_COEF: word 32, alpha shift 3, beta shift 2, ratio 43. BB_COEF: shifts
+  // 3, 5, 8 and 9, 8 tracking units, gear A step 3, integrator preset 0x6B.
+  localparam logic [4:0]  CTRL_RESET      = 5'b00100;
+  localparam logic [3:0]  BAND_RESET      = 4'd8;
+  localparam logic [21:0] ACQ_COEF_RESET  = 22'h2B_2320;
+  localparam logic [31:0] BB_COEF_RESET   = 32'h6B38_9853;
+  localparam logic [23:0] GEARS_RESET     = 24'hC8_C8C8;
+  localparam logic [23:0] REVERSALS_RESET = 24'h10_1010;
+  localparam logic [22:0] LOCK_CFG_RESET  = 23'h40_2080;
+
+  // Pack the settings that the core uses, leaving reserved bits out
+  function automatic logic [CONFIG_BITS-1:0] pack(
+      input logic [4:0] ctrl_word, input logic [3:0] band_word, input logic [21:0] acq_word,
+      input logic [31:0] bb_word, input logic [23:0] gears_word, input logic [23:0] reversals_word,
+      input logic [22:0] lock_word);
+    logic unused_bits;
+    unused_bits = &{1'b0, ctrl_word[1], acq_word[15:14], acq_word[11], acq_word[7:6], bb_word[23],
+                    lock_word[15:14]};
+    return {ctrl_word[4:2], ctrl_word[0], band_word, acq_word[21:16], acq_word[13:12], acq_word[10:8],
+            acq_word[5:0], bb_word[31:24], bb_word[22:0], gears_word, reversals_word, lock_word[22:16],
+            lock_word[13:0]};
+  endfunction
+
+  // The reference domain starts from the same values, so the banks sit at the
+  // configured codes from reset, before the first word has crossed
+  localparam logic [CONFIG_BITS-1:0] CONFIG_RESET = pack(CTRL_RESET, BAND_RESET, ACQ_COEF_RESET, BB_COEF_RESET,
+                                                         GEARS_RESET, REVERSALS_RESET, LOCK_CFG_RESET);
+
   logic                   rst_pclk;
   logic                   rst_ref;
   logic                   rst_warm;
@@ -116,7 +145,15 @@ module trisco_logic (
   assign rst_ref_n  = !rst_ref;
   assign rst_warm_n = !rst_warm;
 
-  apb_regs u_regs (
+  apb_regs #(
+    .CTRL_RESET      (CTRL_RESET),
+    .BAND_RESET      (BAND_RESET),
+    .ACQ_COEF_RESET  (ACQ_COEF_RESET),
+    .BB_COEF_RESET   (BB_COEF_RESET),
+    .GEARS_RESET     (GEARS_RESET),
+    .REVERSALS_RESET (REVERSALS_RESET),
+    .LOCK_CFG_RESET  (LOCK_CFG_RESET)
+  ) u_regs (
     .pclk           (pclk),
     .rst_n          (rst_pclk_n),
     .psel           (psel),
@@ -155,11 +192,9 @@ module trisco_logic (
   );
 
   // Post the configuration to the reference domain
-  assign config_pclk = {ctrl[4:2], ctrl[0], band_reg, acq_coef[21:16], acq_coef[13:12], acq_coef[10:8],
-                        acq_coef[5:0], bb_coef[31:24], bb_coef[22:0], gears, reversals, lock_cfg[22:16],
-                        lock_cfg[13:0]};
+  assign config_pclk = pack(ctrl, band_reg, acq_coef, bb_coef, gears, reversals, lock_cfg);
 
-  toggle_sync #(.WIDTH(CONFIG_BITS)) u_config (
+  toggle_sync #(.WIDTH(CONFIG_BITS), .RESET(CONFIG_RESET)) u_config (
     .src_clk    (pclk),
     .src_rst_n  (rst_pclk_n),
     .send       (config_send),
@@ -280,9 +315,8 @@ module trisco_logic (
       timeout_toggle_q <= status_pclk[11];
   end
 
-  // Leave reserved register bits and spare core flags unconnected
-  assign unused = &{1'b0, ctrl[1], acq_coef[15:14], acq_coef[11], acq_coef[7:6], bb_coef[23], lock_cfg[15:14],
-                    lock_rise, lock_fall, integ_rail, dsm_clamped};
+  // Leave the spare core flags unconnected
+  assign unused = &{1'b0, lock_rise, lock_fall, integ_rail, dsm_clamped};
 
   // Snapshot the codes for CODES and INTEG
   // Count the trim bank's thermometer units

@@ -146,6 +146,8 @@ static void driver_main(void)
     printf("driver: band %u, acq %u, dac %u, state %u\n", codes.band, codes.acq, codes.dac, codes.state);
     check(wait_irq(), "irq on lock");
     expect(trisco_service_irq(&device, &events), TRISCO_OK, "IRQ read");
+    if (events != TRISCO_IRQ_LOCK_CHANGE)
+        printf("driver: IRQ %02x\n", (unsigned)events);
     check(events == TRISCO_IRQ_LOCK_CHANGE, "lock change alone pending");
     check(!sim_irq(), "irq falls once serviced");
 
@@ -169,11 +171,11 @@ static void driver_main(void)
 
     printf("driver: band search that cannot succeed\n");
     restart();
-    sim_drift(300.0e6);
+    sim_drift(sim_band_fail_drift());
     expect(trisco_open(&device, &bus), TRISCO_OK, "ID");
     result = trisco_power_up(&device, &config);
-    expect(result, TRISCO_ERR_BAND_FAIL, "power up with every band too fast");
-    check(device.fail_cause == TRISCO_CAUSE_LOW_END, "cause is the low range end");
+    expect(result, TRISCO_ERR_BAND_FAIL, "power up with every band out of reach");
+    check(device.fail_cause == (unsigned)sim_band_fail_cause(), "cause is the range end on the side of the offset");
     check(trisco_locked(&device) == 0, "no lock");
     check((device.ctrl & TRISCO_CTRL_ENABLE) == 0 && (device.ctrl & TRISCO_CTRL_BIAS_EN), "loop left disabled, bias on");
 

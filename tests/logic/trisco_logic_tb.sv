@@ -233,6 +233,27 @@ module trisco_logic_tb;
     return int'(lock);
   endfunction
 
+  // Offset every band beyond the acquisition reach of 32 f_ref
+  // The search starts at band 8, so the side is chosen that keeps band 8
+  // within the span the DCO model was fitted over: every band too fast
+  // fails at the low end of the bands, every band too slow at the high end.
+  localparam real BEYOND_REACH = 80e6;
+
+  export "DPI-C" function sim_band_fail_drift;
+  export "DPI-C" function sim_band_fail_cause;
+
+  function real sim_band_fail_drift();
+    real too_fast;
+    too_fast = ratio * f_ref - f_band[0] + BEYOND_REACH;
+    if (f_band[8] + too_fast <= f_band[15] + 31.0 * k_acq)
+      return too_fast;
+    return ratio * f_ref - f_band[15] - BEYOND_REACH;
+  endfunction
+
+  function int sim_band_fail_cause();
+    return sim_band_fail_drift() > 0.0 ? 2 : 3;
+  endfunction
+
   // Record one check
   task automatic check(input bit ok, input string name);
     if (!ok) begin
@@ -397,12 +418,13 @@ module trisco_logic_tb;
 
       begin_case("band_search_fails");
       restart();
-      drift = 300.0e6;
+      drift = sim_band_fail_drift();
+      $display("  every band offset by %0.1f MHz", drift * 1e-6);
       power_up(met);
-      check(!met, "no lock with every band too fast");
+      check(!met, "no lock with every band out of reach");
       read_reg(STATUS, value);
       check((value & ST_BAND_FAIL) != 0, "BAND_FAIL set");
-      check(value[10:8] == 3'd2, "fail cause is the low range end");
+      check(int'(value[10:8]) == sim_band_fail_cause(), "fail cause is the range end on the side of the offset");
       read_reg(IRQ, value);
       check((value & IRQ_BAND_FAIL) != 0, "IRQ shows the band failure");
       check(irq, "irq on the band failure");
@@ -474,6 +496,7 @@ module trisco_logic_tb;
 
       begin_case("settings_and_errors");
       restart();
+      check(band == 4'd8 && acq == 6'd32 && dac == 4'd6, "banks at the reset settings before any write");
       read_reg(STATUS, value);
       check(value == ST_PENDING, "STATUS after reset shows the posted reset values pending");
       read_reg(ACQ_COEF, value);
