@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARAMS = "tests/cases/model_params_typ.txt"
+PARAMS = {corner: f"tests/cases/model_params_{corner}.txt" for corner in ("typ", "slow", "fast")}
 RESET_TB = "tests/logic/trisco_reset_tb.sv"
 CROSSINGS_TB = "tests/logic/crossings_tb.sv"
 LOGIC_TB = "tests/logic/trisco_logic_tb.sv"
@@ -113,21 +113,24 @@ def main():
 
         print("logic: testbench around the loop model", flush=True)
         binary = verilator(folder)
-        params = f"+params={ROOT / PARAMS}"
-        bench = run([str(binary), params], folder / "bench.log")
-
         figures["cases"] = 0
         figures["failures"] = 0
-        for text in (crossings, bench):
+        figures["driver_failures"] = 0
+        logs = [("crossings", crossings)]
+        for corner, path in PARAMS.items():
+            print(f"logic: testbench with the {corner} model parameters", flush=True)
+            params = f"+params={ROOT / path}"
+            logs.append((corner, run([str(binary), params], folder / f"bench-{corner}.log")))
+            print(f"logic: C driver through Verilator DPI, {corner} model parameters", flush=True)
+            driver = run([str(binary), params, "+driver"], folder / f"driver-{corner}.log")
+            figures["driver_failures"] += summary(driver, ["driver_failures"])["driver_failures"]
+
+        for name, text in logs:
             counts = summary(text, ["logic_cases", "logic_failures"])
             figures["cases"] += counts["logic_cases"]
             figures["failures"] += counts["logic_failures"]
             for case in failed_cases(text):
-                print(f"logic: case {case} failed")
-
-        print("logic: C driver through Verilator DPI", flush=True)
-        driver = run([str(binary), params, "+driver"], folder / "driver.log")
-        figures["driver_failures"] = summary(driver, ["driver_failures"])["driver_failures"]
+                print(f"logic: case {case} failed ({name})")
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -254,6 +254,23 @@ module trisco_logic_tb;
     return sim_band_fail_drift() > 0.0 ? 2 : 3;
   endfunction
 
+  // Count reference edges with lock high and the phase off the decision point
+  // A quarter DCO cycle is the model's own bound for a locked loop.
+  localparam real LOCK_BOUND = 0.25;
+
+  int lock_violations = 0;
+
+  always @(posedge ref_clk) begin
+    real phase;
+    phase = u_dco.phase_at(now_seconds()) - ratio * ref_count;
+    phase = phase - $floor(phase + 0.5);
+    if (lock && (phase > LOCK_BOUND || phase < -LOCK_BOUND)) begin
+      lock_violations++;
+      if (lock_violations <= 5)
+        $display("  lock high at reference edge %0d with the phase %.3f DCO cycles off", ref_count, phase);
+    end
+  end
+
   // Record one check
   task automatic check(input bit ok, input string name);
     if (!ok) begin
@@ -579,6 +596,10 @@ module trisco_logic_tb;
       read_reg(STATUS, value);
       check((value & ST_RUNNING) != 0, "RUNNING set after the warm-up");
       end_case("warm_up_after_bias");
+
+      begin_case("lock_within_bound");
+      check(lock_violations == 0, $sformatf("%0d reference edges in lock off the decision point", lock_violations));
+      end_case("lock_within_bound");
 
       if (failed_cases == "") failed_cases = " none";
       $display("failed cases:%s", failed_cases);

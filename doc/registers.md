@@ -174,8 +174,10 @@ The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 
 - a reset test in Icarus Verilog, which counts output bits (and `prdata` of every address) that are unknown in reset without clocks, after release with every clock running, and after release with `pclk` alone,
 - a crossing testbench in Icarus Verilog of the toggle and snapshot handshakes alone,
-- a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` with the typical hand-written parameter file of `tests/cases`, built with Verilator,
-- the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge.
+- a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
+- the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
+
+The five crossing cases run once and the twelve model cases three times, so the bench counts 41 cases.
 
 | Case | What it checks |
 |---|---|
@@ -185,7 +187,7 @@ The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 | `snapshot_late_answer` | a first request that times out and is answered late, over 16 clock periods: the next request never takes that answer |
 | `power_up_lock` | reset values, lock from reset with the band search, lock interrupt, CODES and INTEG |
 | `reference_lost_in_lock` | lock falls, REF_LOST and its interrupt, W1C clears only the bits written, CODES times out with STALE, relock when the reference returns |
-| `band_search_fails` | every band 300 MHz too fast: BAND_FAIL at the low end of the bands, interrupt, no lock |
+| `band_search_fails` | every band offset 80 MHz beyond the acquisition reach, on the side that keeps the search within the model's fitted span: BAND_FAIL at that end of the bands, interrupt, no lock |
 | `dco_dead_in_lock` | divider and latch frozen in lock: DCO_DEAD and its interrupt, lock low |
 | `ctrl_write_without_reference` | CTRL written with the reference stopped: bus answers, PENDING held, loop starts and locks once the reference returns |
 | `gear_timeout` | an 8 K_gearB offset from gear B on: GEAR_TIMEOUT in gear B and its interrupt |
@@ -194,13 +196,14 @@ The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
+| `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
 
 The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed, power-up without a reference and a DCO that stops in lock.
 
 | Figure | Value | Limit |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
-| `logic.cases` | 16 | at least 6 |
+| `logic.cases` | 41 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 0 | 0 |
 
