@@ -278,10 +278,12 @@ module trisco_logic (
     .recentring      (recentring)
   );
 
-  // Drop lock as soon as the bias goes off
-  // The reference and the DCO stop together then, so the core's own watchdog,
-  // clocked by the divided DCO, cannot see the reference go.
-  assign lock = core_lock && warm;
+  // Drop lock as soon as the loop is disabled or the bias goes off
+  // With the bias off the reference and the DCO stop together, so the core's
+  // own watchdog, clocked by the divided DCO, cannot see the reference go.
+  // On a disable the core puts its start codes on the banks one edge before
+  // its own flag falls.
+  assign lock = core_lock && enable;
 
   // Turn each gear time-out into a toggle, so that a one-cycle pulse crosses
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin

@@ -267,7 +267,8 @@ module trisco_logic_tb;
     if (lock && (phase > LOCK_BOUND || phase < -LOCK_BOUND)) begin
       lock_violations++;
       if (lock_violations <= 5)
-        $display("  lock high at reference edge %0d with the phase %.3f DCO cycles off", ref_count, phase);
+        $display("  lock high at reference edge %0d with the phase %.3f DCO cycles off, state %0d, enable %0d",
+                 ref_count, phase, dut.state, dut.enable);
     end
   end
 
@@ -372,6 +373,7 @@ module trisco_logic_tb;
   bit          met;
   bit          error;
   bit          hung;
+  int          lock_polls;
 
   initial begin
     #1;
@@ -584,6 +586,29 @@ module trisco_logic_tb;
       read_reg(CODES, codes);
       check(codes[3:0] == 4'h7, "band 7 kept");
       end_case("configured_band");
+
+      begin_case("fast_relock");
+      restart();
+      power_up(met);
+      check(met, "lock before the relock");
+      read_reg(CODES, codes);
+      read_reg(INTEG, value);
+      write_reg(CTRL, CTRL_BIAS);
+      write_reg(BAND, {28'd0, codes[3:0]});
+      write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
+      write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+      write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
+      lock_polls = 0;
+      met = 1'b0;
+      while (!met && lock_polls < LOCK_POLLS) begin
+        wait_status(ST_LOCK, ST_LOCK, 1, met);
+        lock_polls++;
+      end
+      check(met, "lock again from the stored codes in gear B");
+      check(lock_polls <= 3, $sformatf("relock within 3 polls (12 us), took %0d", lock_polls));
+      read_reg(CODES, codes);
+      check(codes[3:0] == dut.band_cfg, "band kept without a search");
+      end_case("fast_relock");
 
       begin_case("warm_up_after_bias");
       restart();
