@@ -142,7 +142,7 @@ A refused write changes nothing. The core reads its settings without a handshake
 
 ## Start-up
 
-The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls as soon as BIAS_EN is cleared, because the reference and the DCO stop together then and the core's own watchdog cannot run.
+The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls as soon as ENABLE or BIAS_EN is cleared. With the bias off the reference and the DCO stop together, and the core's own watchdog could not see it.
 
 Bring the loop up in this order, as the driver in `sw/` does:
 
@@ -177,7 +177,7 @@ The `logic` bench (`python3 -m trisco.logic`) runs four parts:
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
 
-The five crossing cases run once and the twelve model cases three times, so the bench counts 41 cases.
+The five crossing cases run once and the thirteen model cases three times, so the bench counts 44 cases.
 
 | Case | What it checks |
 |---|---|
@@ -195,6 +195,7 @@ The five crossing cases run once and the twelve model cases three times, so the 
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
+| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within three polls (12 us) without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
 
@@ -203,7 +204,7 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 | Figure | Value | Limit |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
-| `logic.cases` | 41 | at least 6 |
+| `logic.cases` | 44 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 0 | 0 |
 
