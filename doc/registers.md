@@ -142,7 +142,7 @@ A refused write changes nothing. The core reads its settings without a handshake
 
 ## Start-up
 
-The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls as soon as ENABLE or BIAS_EN is cleared. With the bias off the reference and the DCO stop together, and the core's own watchdog could not see it.
+The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls at once when BIAS_EN is cleared, and on the first reference edge after a cleared ENABLE has crossed. With the bias off the reference and the DCO stop together, and the core's own watchdog could not see it.
 
 Bring the loop up in this order, as the driver in `sw/` does:
 
