@@ -6,7 +6,7 @@ The loop is configured and watched through an APB register block on `pclk`. The 
 
 | Port | Direction | Function |
 |---|---|---|
-| `pclk`, `presetn` | in | APB clock and reset, active low; the reset also resets the reference and divided-clock domains |
+| `pclk`, `presetn` | in | APB clock and active-low reset, which also resets the reference and divided-clock domains |
 | `psel` `penable` `pwrite` `paddr[7:0]` `pwdata[31:0]` | in | APB request |
 | `prdata[31:0]` `pready` `pslverr` | out | APB response |
 | `ref_clk` | in | reference from `ref_buf` |
@@ -45,9 +45,9 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 
 | Bits | Field | Function |
 |---|---|---|
-| 0 | ENABLE | runs the loop; 0 holds the core in Start with the configured codes on the banks |
-| 1 | BIAS_EN | bias and reference buffer on; independent of ENABLE |
-| 2 | SEARCH_EN | binary band search at start; 0 uses BAND |
+| 0 | ENABLE | runs the loop, and 0 holds the core in Start with the configured codes on the banks |
+| 1 | BIAS_EN | bias and reference buffer on, independent of ENABLE |
+| 2 | SEARCH_EN | binary band search at start, or BAND when 0 |
 | 3 | RELOCK | fast relock from the configured band, word and integrator, starting in gear B |
 | 4 | RECENTRE_EN | re-centring of the acquisition word in lock |
 
@@ -57,7 +57,7 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 |---|---|---|
 | 0 | LOCK | lock flag |
 | 1 | REF_LOST | no reference edge for eight divided-clock cycles |
-| 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation; see FAIL_CAUSE |
+| 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
 | 3 | DCO_DEAD | no divided-clock edges at start or in operation |
 | 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A |
 | 5 | PENDING | a posted write has not reached the reference domain yet |
@@ -133,9 +133,9 @@ A refused write changes nothing. The core reads its settings without a handshake
 
 | Path | From | To | Scheme |
 |---|---|---|---|
-| CTRL (except BIAS_EN) and the loop settings | `pclk` | `ref_clk` | toggle handshake with a held word; STATUS.PENDING while outstanding |
+| CTRL (except BIAS_EN) and the loop settings | `pclk` | `ref_clk` | toggle handshake with a held word, STATUS.PENDING while outstanding |
 | LOCK, REF_LOST, BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT, RUNNING, RECENTRING | `ref_clk`, `div_clk` | `pclk` | two-flop synchronisers |
-| FAIL_CAUSE, TIMEOUT_GEAR | `ref_clk` | `pclk` | two-flop synchronisers; set with their flag and then held |
+| FAIL_CAUSE, TIMEOUT_GEAR | `ref_clk` | `pclk` | two-flop synchronisers, stable because they are set with their flag and then held |
 | gear time-out event | `ref_clk` | `pclk` | toggle through a two-flop synchroniser |
 | CODES, INTEG | `ref_clk` | `pclk` | request and acknowledge toggles with a 64-cycle time-out |
 | `presetn` | | each domain | asserted asynchronously, released on the second edge of the domain's clock |
@@ -149,10 +149,10 @@ Bring the loop up in this order, as the driver in `sw/` does:
 1. Set CTRL.BIAS_EN alone.
 2. Write the loop settings, clear IRQ and set IRQ_EN.
 3. Set CTRL.ENABLE with SEARCH_EN and BIAS_EN.
-4. Poll STATUS until PENDING clears. If it stays set, the reference is absent; the loop starts by itself once it arrives.
+4. Poll STATUS until PENDING clears. If it stays set, the reference is absent, and the loop will start by itself once it arrives.
 5. Poll STATUS until LOCK or BAND_FAIL is set, within a bounded number of polls.
 
-When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. A failed band search leaves BAND_FAIL with its cause; clear ENABLE before you change the settings and try again.
+When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE before you change the settings and try again.
 
 ## C driver
 
@@ -161,9 +161,9 @@ When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are s
 | Function | Action |
 |---|---|
 | `trisco_open` | checks ID |
-| `trisco_power_up` | the start-up sequence above; returns `TRISCO_OK`, `TRISCO_ERR_NO_REF`, `TRISCO_ERR_BAND_FAIL` (cause in `fail_cause`, loop left disabled with the bias on) or `TRISCO_ERR_NO_LOCK` |
+| `trisco_power_up` | the start-up sequence above, returning `TRISCO_OK`, `TRISCO_ERR_NO_REF`, `TRISCO_ERR_BAND_FAIL` (cause in `fail_cause`, loop left disabled with the bias on) or `TRISCO_ERR_NO_LOCK` |
 | `trisco_locked` | reads STATUS.LOCK |
-| `trisco_read_codes` | reads CODES and INTEG; `TRISCO_ERR_STALE` after a snapshot time-out |
+| `trisco_read_codes` | reads CODES and INTEG, and returns `TRISCO_ERR_STALE` after a snapshot time-out |
 | `trisco_service_irq` | reads IRQ, clears the bits it read and returns them |
 | `trisco_recover` | waits for the reference and for lock, then powers up once more if lock does not return |
 | `trisco_disable` | clears ENABLE and keeps the bias on |
