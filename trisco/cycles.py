@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from trisco import lockmeas, loop, loop_post
+from trisco import lockmeas, loop, loop_post, spice
 from trisco.spice import figures
 from trisco.waves import WaveError, read_wrdata
 
@@ -72,4 +72,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from trisco import lockmeas, loop_post
+from trisco import lockmeas, loop_post, spice
 from trisco.waves import WaveError, crossings, read_wrdata
 
 DECK = "benches/loop.sp"
@@ -215,4 +215,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from trisco import fit, lockmeas, loop, loop_post
+from trisco import fit, lockmeas, loop, loop_post, spice
 from trisco.waves import WaveError, crossings, read_wrdata
 
 DECK = "benches/settle.sp"
@@ -192,4 +192,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))

@@ -2,7 +2,9 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -21,6 +23,22 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    return sum(getattr(resource.getrusage(who), field)
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+def timed(main):
+    """Run a bench's main and print its wall time and the CPU time of it and its runs."""
+    start, cpu = time.monotonic(), cpu_seconds()
+    status = main()
+    print(f"bench_wall_min = {(time.monotonic() - start) / 60:.3g}")
+    print(f"bench_cpu_min = {(cpu_seconds() - cpu) / 60:.3g}")
+    return status
 
 
 def corner_header(corner, seed=1, vdd=None, temp=None):
