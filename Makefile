@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUN := build/run/make
 
 .PHONY: all deps netlists test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
-        bias-bench dac-bench clean
+        bias-bench dac-bench crossings clean
 all: netlists cosim
 
 # Python packages the benches import
@@ -88,6 +88,25 @@ bias-bench: netlists
 	$(PYTHON) -m trisco.bench benches/bias.sp --corner $(CORNER) --dir $(RUN)/bias-$(CORNER)
 dac-bench: netlists
 	$(PYTHON) -m trisco.bench benches/dac.sp --post dacmeas --corner $(CORNER) --dir $(RUN)/dac-$(CORNER)
+
+# Shortest block benches once at the crossings of the ranges (slow and cold,
+# fast and hot at low supply, passives against transistors); a failed run is
+# kept in the table, not stopped on
+CROSS_CORNERS := slow_cold fast_hot slow_bcs fast_wcs
+CROSS_BENCHES := dco div:div_measure tdc sampler bias dac:dacmeas out_path:delaymeas ref_path
+CROSS := $(RUN)/crossings
+define cross_run
+$(CROSS)/$(firstword $(subst :, ,$(1)))-$(2).log: $(NETLISTS) benches/$(firstword $(subst :, ,$(1))).sp
+	@mkdir -p $(CROSS)
+	-$(PYTHON) -m trisco.bench benches/$(firstword $(subst :, ,$(1))).sp --corner $(2) \
+	  $(if $(word 2,$(subst :, ,$(1))),--post $(word 2,$(subst :, ,$(1)))) \
+	  --dir $(CROSS)/$(firstword $(subst :, ,$(1)))-$(2) >$$@ 2>&1; echo "exit $$$$?" >>$$@
+endef
+$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(eval $(call cross_run,$(b),$(c)))))
+CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS)/$(firstword $(subst :, ,$(b)))-$(c).log))
+crossings: netlists $(CROSS_LOGS)
+	@for log in $(CROSS_LOGS); do echo "== $$(basename $$log .log): $$(tail -1 $$log)"; \
+	  grep -E '^[a-z_0-9]+ = ' $$log | grep -v '^bench_' | tr '\n' ' '; echo; done | tee $(CROSS)/summary.txt
 
 clean:
 	rm -rf build

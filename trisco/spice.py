@@ -18,6 +18,14 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings of the ranges, run once outside CI by make crossings
+CROSSINGS = {
+    "slow_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "slow_bcs": dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -43,9 +51,9 @@ def timed(main):
 
 def corner_header(corner, seed=1, vdd=None, temp=None):
     """Model libraries and conditions of one corner, as a deck fragment."""
-    if corner not in CORNERS:
+    c = CORNERS.get(corner) or CROSSINGS.get(corner)
+    if c is None:
         raise SimulationError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
     vdd = c["vdd"] if vdd is None else vdd
     temp = c["temp"] if temp is None else temp
     return "\n".join([
