@@ -2,7 +2,9 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -16,6 +18,14 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings of the ranges, run once outside CI by make crossings
+CROSSINGS = {
+    "slow_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "slow_bcs": dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -23,11 +33,27 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    return sum(getattr(resource.getrusage(who), field)
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+def timed(main):
+    """Run a bench's main and print its wall time and the CPU time of it and its runs."""
+    start, cpu = time.monotonic(), cpu_seconds()
+    status = main()
+    print(f"bench_wall_min = {(time.monotonic() - start) / 60:.3g}")
+    print(f"bench_cpu_min = {(cpu_seconds() - cpu) / 60:.3g}")
+    return status
+
+
 def corner_header(corner, seed=1, vdd=None, temp=None):
     """Model libraries and conditions of one corner, as a deck fragment."""
-    if corner not in CORNERS:
+    c = CORNERS.get(corner) or CROSSINGS.get(corner)
+    if c is None:
         raise SimulationError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
     vdd = c["vdd"] if vdd is None else vdd
     temp = c["temp"] if temp is None else temp
     return "\n".join([
