@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+from trisco import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARAMS = {corner: f"tests/cases/model_params_{corner}.txt" for corner in ("typ", "slow", "fast")}
 RESET_TB = "tests/logic/trisco_reset_tb.sv"
@@ -141,4 +143,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))
