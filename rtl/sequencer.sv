@@ -7,6 +7,7 @@ module sequencer (
   input  logic              relock,
   input  logic              search_en,
   input  logic signed [2:0] code,
+  input  logic              code_both,
   input  logic              decision_valid,
   input  logic              decision_early,
   input  logic [7:0]        reversals_a,
@@ -61,6 +62,7 @@ module sequencer (
 
   logic [2:0]        state_next;
   logic [3:0]        zeros;
+  logic              centred;
   logic [4:0]        waited;
   logic [1:0]        seen;
   logic [7:0]        elapsed;
@@ -120,7 +122,7 @@ module sequencer (
           if (search_done)
             state_next = search_fail ? FAIL : ACQUIRE;
         ACQUIRE:
-          if (code == 0 && zeros == 4'(ZEROS - 1))
+          if (code == 0 && !code_both && zeros == 4'(ZEROS - 1))
             state_next = GEAR_A;
         GEAR_A:
           if (advance)
@@ -208,13 +210,28 @@ module sequencer (
   end
 
   // Count consecutive zero codes in acquisition
+  // The TDC reads zero for most of the reference period, wherever the divided
+  // edge lies more than its range behind the reference, and both lines claim
+  // an edge far ahead of it. A run of zeros counts only after a code of +-1,
+  // because an edge that comes into the centre passes through +-1, while one
+  // that leaves the range last reads +-3.
   always_ff @(posedge clk or posedge rst) begin
-    if (rst)
-      zeros <= '0;
-    else if (state != ACQUIRE || code != 0)
-      zeros <= '0;
-    else if (zeros != 4'(ZEROS - 1))
-      zeros <= zeros + 4'd1;
+    if (rst) begin
+      zeros   <= '0;
+      centred <= 1'b0;
+    end else if (state != ACQUIRE) begin
+      zeros   <= '0;
+      centred <= 1'b0;
+    end else begin
+      if (code == 3'sd1 || code == -3'sd1)
+        centred <= 1'b1;
+      else if (code != 0 || code_both)
+        centred <= 1'b0;
+      if (code != 0 || code_both || !centred)
+        zeros <= '0;
+      else if (zeros != 4'(ZEROS - 1))
+        zeros <= zeros + 4'd1;
+    end
   end
 
   // Measure runs of equal decisions

@@ -3,7 +3,8 @@
 module tdc_decode (
   input  logic [2:0]        lead,
   input  logic [2:0]        lag,
-  output logic signed [2:0] code
+  output logic signed [2:0] code,
+  output logic              both
 );
 
   logic [1:0] lead_count;
@@ -16,6 +17,8 @@ module tdc_decode (
   // Pick the side that claims the edge
   // A lagging divider means a slow DCO, which must read positive. When both
   // lines claim the edge the reading is ambiguous and taken as zero.
+  assign both = lead_count != 0 && lag_count != 0;
+
   always_comb begin
     if (lag_count != 0 && lead_count == 0)
       code = $signed({1'b0, lag_count});

@@ -74,6 +74,7 @@ module trisco_core (
   logic               div_moved;
   logic               div_dead;
   logic signed [2:0]  code;
+  logic               code_both;
   logic               load;
   logic               preset;
   logic               entry;
@@ -164,7 +165,8 @@ module trisco_core (
   tdc_decode u_decode (
     .lead (lead),
     .lag  (lag),
-    .code (code)
+    .code (code),
+    .both (code_both)
   );
 
   sequencer u_sequencer (
@@ -174,6 +176,7 @@ module trisco_core (
     .relock         (relock),
     .search_en      (search_en),
     .code           (code),
+    .code_both      (code_both),
     .decision_valid (decision_valid),
     .decision_early (decision_early),
     .reversals_a    (reversals_a),

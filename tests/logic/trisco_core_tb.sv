@@ -205,6 +205,16 @@ module trisco_core_tb;
     end
   endtask
 
+  // Bring the edge into the centre through a code of 1, then hand over
+  task automatic reach_gear_a();
+    int waited;
+    wait_state(ACQUIRE, 40, waited);
+    tdc(1);
+    cycles(1);
+    tdc(0);
+    wait_state(GEAR_A, 40, waited);
+  endtask
+
   // Alternate the decisions until lock, at most limit cycles
   task automatic lock_up(input int limit, output int waited);
     waited = 0;
@@ -376,6 +386,40 @@ module trisco_core_tb;
     check(dut.u_acq.fraction == 8'd32 && dut.u_bb.integ == 18'd115072,
           "integrator preset from the acquisition fraction");
 
+    // Zeros read with the edge out of the TDC's range do not hand over
+    $display("handover from out of range");
+    defaults();
+    restart();
+    wait_state(ACQUIRE, 40, waited);
+    count = 0;
+    repeat (20) begin
+      cycles(1);
+      if (state != ACQUIRE) count++;
+    end
+    check(count == 0, "zeros from the start of acquisition do not hand over");
+    tdc(3);
+    cycles(1);
+    tdc(0);
+    repeat (20) begin
+      cycles(1);
+      if (state != ACQUIRE) count++;
+    end
+    check(count == 0, "zeros after a code of 3 do not hand over");
+    tdc(-1);
+    cycles(1);
+    lead = 3'b111;
+    lag  = 3'b111;
+    repeat (20) begin
+      cycles(1);
+      if (state != ACQUIRE) count++;
+    end
+    check(count == 0, "both lines full read zero but do not hand over");
+    tdc(-1);
+    cycles(1);
+    tdc(0);
+    wait_state(GEAR_A, 40, waited);
+    check(state == GEAR_A && waited == 16, "zeros after a code of -1 hand over after sixteen cycles");
+
     // Gear A signs, with the integral held until the first reversal
     $display("gear A");
     held = acq;
@@ -408,9 +452,7 @@ module trisco_core_tb;
       defaults();
       step_a = 3'(setting);
       restart();
-      wait_state(ACQUIRE, 40, waited);
-      tdc(0);
-      wait_state(GEAR_A, 40, waited);
+      reach_gear_a();
       held = acq;
       decide(1, 0);
       cycles(2);
@@ -427,7 +469,7 @@ module trisco_core_tb;
     reversals_b = 8'd5;
     reversals_c = 8'd6;
     restart();
-    wait_state(GEAR_A, 60, waited);
+    reach_gear_a();
     check(state == GEAR_A, "normal start reaches gear A");
     begin
       int in_a, in_b, in_c, on_b, on_c;
@@ -466,7 +508,7 @@ module trisco_core_tb;
     defaults();
     reversals_a = 8'd8;
     restart();
-    wait_state(GEAR_A, 60, waited);
+    reach_gear_a();
     for (int k = 0; k < 60; k++) begin
       decide(k % 2 == 0, k % 2 == 1);
       tdc((k / 3) % 3 - 1);
