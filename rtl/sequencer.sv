@@ -73,7 +73,6 @@ module sequencer (
   logic              gear;
   logic              advance;
   logic              expired;
-  logic              retry;
   logic              running;
   logic              early_q;
   logic              reversal;
@@ -98,7 +97,6 @@ module sequencer (
   // A count of zero advances at once, and a dwell of zero never times out.
   assign advance = gear && reversals >= needed;
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
-  assign retry   = expired;
 
   // Pick the next state
   always_comb begin
@@ -157,7 +155,7 @@ module sequencer (
       entry <= 1'b0;
     end else begin
       state <= state_next;
-      entry <= state_next != state || retry;
+      entry <= state_next != state || expired;
     end
   end
 
@@ -260,7 +258,7 @@ module sequencer (
       reversals <= '0;
       code_low  <= '0;
       code_high <= '0;
-    end else if (state_next != state || retry || !gear) begin
+    end else if (state_next != state || expired || !gear) begin
       elapsed   <= '0;
       reversals <= '0;
       code_low  <= code;
