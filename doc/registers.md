@@ -152,7 +152,7 @@ Bring the loop up in this order, as the driver in `sw/` does:
 4. Poll STATUS until PENDING clears. If it stays set, the reference is absent, and the loop will start by itself once it arrives.
 5. Poll STATUS until LOCK or BAND_FAIL is set, within a bounded number of polls.
 
-When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE before you change the settings and try again.
+When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. If lock has not returned within your poll bound, clear ENABLE and set it again, as `trisco_recover` does, so that the loop starts over with a band search. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE before you change the settings and try again.
 
 ## C driver
 
@@ -203,9 +203,9 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 
 | Figure | Value | Limit |
 |---|---|---|
-| `logic.failures` | 0 | 0 |
+| `logic.failures` | 1 | 0 |
 | `logic.cases` | 44 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 0 | 0 |
 
-The figures are from `signoff sim signoff/trisco.toml logic --corner typ` (the bench has no corners). They are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
+The figures are from `signoff sim signoff/trisco.toml logic --corner typ` (the bench has no corners). The one failure is `reference_lost_in_lock` with the slow model parameters: after the reference returned, acquisition read zero on every cycle with the divided edge outside the TDC's range and never handed over, so lock did not return within the case's 400 us. They are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
