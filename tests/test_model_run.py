@@ -165,6 +165,9 @@ def test_tdc_is_mid_tread(binary, tmp_path):
     assert tdc_code(binary, tmp_path, -1.501) == -2
     assert tdc_code(binary, tmp_path, 0.3) == 0
     assert tdc_code(binary, tmp_path, 4.0) == 3
+    assert tdc_code(binary, tmp_path, -4.0) == -3
+    # Levels are sampled, so an edge 4.9 ns ahead sets both lines, which decode to 0
+    assert tdc_code(binary, tmp_path, -9.8) == 0
 
 
 def relock(binary, tmp_path):

@@ -366,38 +366,83 @@ def step_response(params, params_file, folder, step_ps=15.0, settle=200, cycles=
 
 # Cases
 
+def handover_residual(params):
+    """Largest frequency error that still hands over to gear A, Hz.
+
+    Sixteen zeros count only after a code of +-1, which kicks the word by beta
+    for a cycle and steps the integral by alpha, so the edge crosses the zero
+    bin somewhat faster than at the 16-zero bound itself.
+    """
+    alpha = 2.0 ** -CORE["acq_alpha_shift"]
+    beta = 2.0 ** CORE["acq_beta_shift"]
+    return handover_bound(params) - (alpha + beta / 16) * params["k_acq"]
+
+
+def capture_settings(params, params_file, folder, sign, extra, seed):
+    """Settings that put the divider edge in the +-1 bin on the last cycle before acquisition.
+
+    The DAC shows only the preset's whole code in Start, and the cycle at
+    which the core enters acquisition depends a little on the divider's phase,
+    so the placement is corrected from short runs of the same settings, at
+    most four.
+    """
+    f0, period = params["f0"], 1 / params["f_ref"]
+    residual = sign * 0.95 * handover_residual(params)
+    shift = abs(residual) * period / f0
+    target = (params["div_delay"] + extra - sign * (0.5 * params["tdc_step"] + 0.5 * shift)) * f0
+    settings = base_settings(params)
+    settings.update({"relock": 0, "drift": residual, "div_delay_extra": extra, "seed": seed,
+                     "initial_phase": target - 20 * residual * period})
+    for attempt in range(4):
+        probe = run(params_file, folder, "capture_entry", dict(settings, cycles=60))
+        found = first_index(probe["state"] == 1)
+        if found is None or found == 0:
+            raise ModelError("the core never entered acquisition")
+        error = target - probe["phase"][found - 1]
+        if abs(error) < 0.1 * shift * f0:
+            return settings
+        settings["initial_phase"] += error
+    raise ModelError("the divider edge could not be placed before acquisition")
+
+
 def case_capture(params, params_file, folder, phases=8):
-    """Handover at the 16-zero bound, both signs, any start phase."""
-    bound = handover_bound(params)
+    """Handover near the 16-zero bound, both signs, any start phase.
+
+    The divider edge is placed in the +-1 bin on the cycle before acquisition
+    and the DCO is offset so that it crosses the zero bin in sixteen cycles.
+    The start phase is swept by moving the divider delay by eighths of a DCO
+    cycle, which moves the sampler's phase and leaves the TDC's alone.
+    """
     step_a = step_a_for(params)
     worst = 0.0
+    largest = 0.0
     failures = []
     if step_a > STEP_A_MAX:
         failures.append("gear A needs %d LSB for %.1f MHz, the core gives at most %d"
-                        % (step_a, bound * 1e-6, STEP_A_MAX))
+                        % (step_a, handover_bound(params) * 1e-6, STEP_A_MAX))
     for sign in (1, -1):
         for k in range(phases):
-            extra = k / phases / params["f0"]
-            settings = base_settings(params)
-            start = params["div_delay"] + extra - sign * 0.49 * params["tdc_step"]
-            # A 16th cycle of margin keeps exactly 16 zero codes within the bin
-            settings.update({"relock": 0, "drift": sign * bound * 0.97, "drift_state": 1,
-                             "div_delay_extra": extra, "initial_phase": start * params["f0"],
-                             "cycles": 2500, "seed": 20 + k})
+            settings = capture_settings(params, params_file, folder, sign, k / phases / params["f0"], 20 + k)
+            settings["cycles"] = 2500
             name = "capture_%s%d" % ("p" if sign > 0 else "m", k)
             data = run(params_file, folder, name, settings)
             handover = first_index(data["state"] == GEAR_A)
-            if handover is None:
+            if handover is None or handover < 9:
                 failures.append("%s: never reached gear A" % name)
                 continue
-            crossing, spread = settled_crossing(data["phase"])
-            slip = abs(crossing - data["phase"][handover])
+            phase = data["phase"]
+            handed = (phase[handover] - phase[handover - 8]) / (data["time"][handover] - data["time"][handover - 8])
+            largest = max(largest, abs(handed))
+            crossing, spread = settled_crossing(phase)
+            slip = abs(crossing - phase[handover])
             worst = max(worst, slip)
+            print("capture: %s handed over at cycle %d with %.2f MHz, slip %.2f cycles"
+                  % (name, data["cycle"][handover], handed * 1e-6, slip))
             if slip > 0.5 or spread > 0.25 or data["lock"][-1] == 0 or data["violations"]:
                 failures.append("%s: slip %.2f cycles, end spread %.2f, lock %d%s"
                                 % (name, slip, spread, data["lock"][-1],
                                    "".join("; " + m for m in data["messages"][:1])))
-    return worst, failures
+    return worst, largest, failures
 
 
 def inherited_errors(params):
@@ -570,7 +615,8 @@ def main(argv=None):
         ("step", lambda: step_response(params, params_file, args.dir),
          lambda r: report("step_response_ps", " ".join("%.2f" % v for v in r))),
         ("capture", lambda: case_capture(params, params_file, args.dir),
-         lambda r: [report("case_capture_slip_cycles", "%.3f" % r[0]), failures_of("capture", r[1])]),
+         lambda r: [report("case_capture_slip_cycles", "%.3f" % r[0]),
+                    report("case_capture_residual_mhz", "%.2f" % (r[1] * 1e-6)), failures_of("capture", r[2])]),
         ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),
          lambda r: [report("case_gear_entry_overshoot_ps", "%.2f" % max(r[0].values())),
                     failures_of("gear_entry", r[1])]),

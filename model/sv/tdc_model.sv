@@ -2,10 +2,15 @@
 
 `timescale 1ns / 1fs
 
-// code = sign(dt) * min(3, floor(|dt| / tdc_step + 1/2)), where dt is the time
-// from a reference edge to the nearest divider edge (positive when the divider
-// lags). The code is thermometer-coded on lag for positive and lead for
-// negative values, and updated half a reference period after the edge.
+// Two delay lines of flip-flops that sample levels, with thresholds at
+// (k - 1/2) tdc_step for k = 1 to 3:
+//   lead[k] = div, delayed by (k - 1/2) tdc_step, is high at the reference edge
+//   lag[k]  = div is still low at the reference edge delayed by (k - 1/2) tdc_step
+// With a divider edge dt after the reference this gives the mid-tread code
+// sign(dt) min(3, floor(|dt| / tdc_step + 1/2)). Because levels are sampled,
+// a divider edge more than half a period minus a threshold ahead sets both
+// lines, as the circuit does. The outputs change once the last tap has
+// sampled and hold until the next reference cycle.
 module tdc_model (
   input  logic       ref_clk,
   input  logic       div_clk,
@@ -16,19 +21,33 @@ module tdc_model (
 
   import model_params::*;
 
-  real div_edges[$];
-  real ref_edge;
+  real edge_times[$];
+  bit  edge_levels[$];
 
-  function automatic int quantise(real dt);
-    int magnitude;
-    magnitude = int'($floor(((dt < 0.0) ? -dt : dt) / tdc_step + 0.5));
-    if (magnitude > 3)
-      magnitude = 3;
-    return (dt < 0.0) ? -magnitude : magnitude;
+  function automatic real threshold(int k);
+    return (real'(k) + 0.5) * tdc_step;
   endfunction
 
-  function automatic logic [2:0] thermometer(int steps);
-    return 3'((1 << steps) - 1);
+  // Level of div at a past instant
+  function automatic bit level_at(real t);
+    bit level;
+    level = 1'b0;
+    foreach (edge_times[i])
+      if (edge_times[i] <= t)
+        level = edge_levels[i];
+    return level;
+  endfunction
+
+  function automatic int decode(logic [2:0] lead_bits, logic [2:0] lag_bits);
+    int lead_count;
+    int lag_count;
+    lead_count = $countones(lead_bits);
+    lag_count = $countones(lag_bits);
+    if (lag_count != 0 && lead_count == 0)
+      return lag_count;
+    if (lead_count != 0 && lag_count == 0)
+      return -lead_count;
+    return 0;
   endfunction
 
   initial begin
@@ -37,31 +56,31 @@ module tdc_model (
     code = 0;
   end
 
-  always @(posedge div_clk)
-    div_edges.push_back(now_seconds());
+  always @(div_clk) begin
+    edge_times.push_back(now_seconds());
+    edge_levels.push_back(div_clk);
+  end
 
-  // Pair the edge with the nearest divider edge within half a period
-  // With no divider edge in the window the divider is late by more than the
-  // range, so the code saturates on the lag side.
+  // Sample both lines once the last reference tap has passed
   always @(posedge ref_clk) begin
-    real nearest;
-    bit found;
-    ref_edge = now_seconds();
-    #(0.5e9 / f_ref);
-    found = 0;
-    nearest = 0.0;
-    while (div_edges.size() > 0) begin
-      real edge_time;
-      edge_time = div_edges.pop_front();
-      if (edge_time > ref_edge - 0.5 / f_ref)
-        if (!found || ((edge_time - ref_edge) ** 2 < (nearest - ref_edge) ** 2)) begin
-          nearest = edge_time;
-          found = 1;
-        end
+    real reference;
+    logic [2:0] lead_next;
+    logic [2:0] lag_next;
+    reference = now_seconds();
+    #((threshold(2) + tdc_step) * 1e9);
+    for (int k = 0; k < 3; k++) begin
+      lead_next[k] = level_at(reference - threshold(k));
+      lag_next[k] = !level_at(reference + threshold(k));
     end
-    code = found ? quantise(nearest - ref_edge) : 3;
-    lead = (code < 0) ? thermometer(-code) : 3'b000;
-    lag = (code > 0) ? thermometer(code) : 3'b000;
+    lead = lead_next;
+    lag = lag_next;
+    code = decode(lead_next, lag_next);
+
+    // Keep the transitions that the next sampling can still need
+    while (edge_times.size() > 2 && edge_times[1] < reference + 0.5 / f_ref - 4.0 * tdc_step) begin
+      void'(edge_times.pop_front());
+      void'(edge_levels.pop_front());
+    end
   end
 
 endmodule

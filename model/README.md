@@ -39,7 +39,7 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 | `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
 | `model.sij_pp_ps` | the three paths added without regard to phase, the figure for the specification's supply-jitter row (ps peak-to-peak) |
 | `model.step_response_ps` | a fast relock held in gear B and stepped by 15 ps of DCO phase: the stepped run minus an unstepped one with the same seed, for 20 cycles from the step (ps); `trisco.model_run.step_response` gives the same from any start |
-| `model.case_capture_slip_cycles` | handover at the 16-zero bound at the corner's TDC step, both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5) |
+| `model.case_capture_slip_cycles`, `model.case_capture_residual_mhz` | handover with the largest frequency error that the 16-zero rule lets through at the corner's TDC step (the bound less the kick of the +-1 code that starts the count), both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5), and the largest error handed over (MHz) |
 | `model.case_gear_entry_overshoot_ps` | gears B, C and tracking entered at the largest phase error each inherits: the largest overshoot past the lock point; each run must settle at its nearest crossing |
 | `model.case_timeout_seen`, `model.case_timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
 | `model.case_recentre_error_ps` | drift over four acquisition LSB in 500 us, both signs, ratio 10 % high and low: the largest phase error; lock must hold |
