@@ -2,7 +2,7 @@
 
 The loop model runs the logic core (`rtl/`) unchanged inside real-number SystemVerilog models of the analog blocks, one model a file under `model/sv/`. Every model reads its figures from a parameter file of the corner, so the same build serves every corner. Verilator compiles it into one binary, and `trisco/model_run.py` runs that binary once for each figure and case and prints the results.
 
-The analog world is event-driven. The DCO's phase, in cycles, is integrated in closed form from one event to the next (a reference edge, a decision, a code step), so no DCO edge is simulated. The divider wakes every fourth DCO cycle and the TDC and sampler once a reference cycle. A run of 100 us takes about 0.1 s of CPU, and the whole runner about 10 s at one corner.
+The analog world is event-driven. The DCO's phase, in cycles, is integrated in closed form from one event to the next (a reference edge, a decision, a code step), so no DCO edge is simulated. The divider wakes every fourth DCO cycle and the TDC and sampler once a reference cycle. A run of 100 us takes about 0.1 s of CPU, and the whole runner about 15 s at one corner.
 
 | Model | File | Behaviour |
 |---|---|---|
