@@ -74,7 +74,6 @@ module trisco_logic_tb;
   // Analog side
   string       params_file;
   real         drift = 0.0;
-  real         drift_in_gear_b = 0.0;
   bit          ref_on = 1'b1;
   bit          dco_on = 1'b1;
   real         no_modulation = 0.0;
@@ -168,11 +167,6 @@ module trisco_logic_tb;
       early     = early_model;
       late      = late_model;
     end
-
-  // Offset the DCO once gear B starts, for the time-out case
-  always @(posedge ref_clk)
-    if (drift_in_gear_b != 0.0 && dut.state == 3'd3)
-      drift = drift_in_gear_b;
 
   always #10 pclk = !pclk;
 
@@ -353,7 +347,6 @@ module trisco_logic_tb;
     ref_on          = 1'b1;
     dco_on          = 1'b1;
     drift           = 0.0;
-    drift_in_gear_b = 0.0;
     presetn = 1'b0;
     repeat (4) @(posedge pclk);
     presetn = 1'b1;
@@ -373,7 +366,8 @@ module trisco_logic_tb;
   bit          met;
   bit          error;
   bit          hung;
-  int          lock_polls;
+  real         relock_start;
+  real         relock_us;
 
   initial begin
     #1;
@@ -479,18 +473,30 @@ module trisco_logic_tb;
       check(met, "lock after the posted write lands");
       end_case("ctrl_write_without_reference");
 
+      // Relock in gear B from stored codes with an offset that gear B cannot
+      // hold, so that the first time-out falls in gear B
       begin_case("gear_timeout");
       restart();
+      power_up(met);
+      check(met, "lock before the relock");
+      read_reg(CODES, codes);
+      read_reg(INTEG, value);
       write_reg(CTRL, CTRL_BIAS);
+      write_reg(BAND, {28'd0, codes[3:0]});
+      write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
+      write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+      write_reg(GEARS, 32'h00C8_20C8);
+      write_reg(IRQ, 32'h1F);
       write_reg(IRQ_EN, IRQ_TIMEOUT);
-      write_reg(REVERSALS, 32'h0010_1010);
-      write_reg(GEARS, 32'h0040_2060);
-      drift_in_gear_b = 8.0 * k_gear_b;
-      write_reg(CTRL, CTRL_BIAS | CTRL_SEARCH | CTRL_ENABLE);
+      drift = 8.0 * k_gear_b;
+      write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
+      wait_status(ST_PENDING, 32'd0, 5, met);
+      check(met, "relock delivered");
+      repeat (10) @(posedge pclk);
       wait_status(ST_TIMEOUT, ST_TIMEOUT, LOCK_POLLS, met);
       check(met, "time-out with gear B unable to hold");
       read_reg(STATUS, value);
-      check(value[13:12] == 2'd1, "time-out recorded in gear B");
+      check(value[13:12] == 2'd1, $sformatf("time-out recorded in gear B, gear %0d read", value[13:12]));
       read_reg(IRQ, value);
       check((value & IRQ_TIMEOUT) != 0, "IRQ shows the time-out");
       check(irq, "irq on the time-out");
@@ -598,14 +604,17 @@ module trisco_logic_tb;
       write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
       write_reg(BB_COEF, {value[17:10], 24'h38_9853});
       write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
-      lock_polls = 0;
+      relock_start = $realtime;
       met = 1'b0;
-      while (!met && lock_polls < LOCK_POLLS) begin
-        wait_status(ST_LOCK, ST_LOCK, 1, met);
-        lock_polls++;
+      for (int i = 0; i < 500 && !met; i++) begin
+        read_reg(STATUS, value);
+        met = (value & ST_LOCK) != 0;
+        if (!met) repeat (20) @(posedge pclk);
       end
+      relock_us = ($realtime - relock_start) * 1e-3;
+      $display("  relock in %0.2f us", relock_us);
       check(met, "lock again from the stored codes in gear B");
-      check(lock_polls <= 3, $sformatf("relock within 3 polls (12 us), took %0d", lock_polls));
+      check(relock_us < 15.0, $sformatf("relock within 15 us, took %0.2f us", relock_us));
       read_reg(CODES, codes);
       check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end_case("fast_relock");

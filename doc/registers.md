@@ -190,12 +190,12 @@ The five crossing cases run once and the thirteen model cases three times, so th
 | `band_search_fails` | every band offset 80 MHz beyond the acquisition reach, on the side that keeps the search within the model's fitted span: BAND_FAIL at that end of the bands, interrupt, no lock |
 | `dco_dead_in_lock` | divider and latch frozen in lock: DCO_DEAD and its interrupt, lock low |
 | `ctrl_write_without_reference` | CTRL written with the reference stopped: bus answers, PENDING held, loop starts and locks once the reference returns |
-| `gear_timeout` | an 8 K_gearB offset from gear B on: GEAR_TIMEOUT in gear B and its interrupt |
+| `gear_timeout` | a relock in gear B from stored codes with an offset of eight gear B steps: GEAR_TIMEOUT in gear B and its interrupt |
 | `bias_off_in_lock` | lock falls at once with the bias, and returns with it |
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
-| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within three polls (12 us) without a search |
+| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
 
