@@ -39,14 +39,47 @@ bu0 beta0 0 v=v(vdd)*(mode_gain*(1 - up(12.6n)) + (1-mode_gain)*u0)
 bvf vfs 0 v=mode_gain*(0.6 - 0.3*up(19n) + 0.6*up(22.7n)) + (1-mode_gain)*vf
 rvf vfs vfine 1k
 
-* oscillator with the sampler, cml2cmos and cml_buf inputs as 20 fF a side
+* oscillator
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vddc 0 dco
-cloadp outp 0 20f
-cloadn outn 0 20f
 
 * start-up kick
 ikick 0 outp pulse(0 2m 0 20p 20p 60p)
+
+* Next stages on the tank, as placed in pll_analog. They run from vdd, not
+* through vidd, so idd_ma stays the core's own current.
+
+* sampler, clocked at 100 MHz through 100 ohm with 30 ps edges as ref_buf's last
+* inverter drives it; TDC, logic and wire load on the clock as in the sampler bench
+vsclk sclksrc 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)
+rsclk sclksrc sclk 100
+csclk sclk 0 25f
+xsampler outp outn sclk sam_early sam_late vdd 0 sampler
+csearly sam_early 0 15f
+cslate sam_late 0 5f
+
+* cml2cmos and both TSPC stages of the divider with the wire loads of div32, on
+* their own rail ramped from 0 V because the chain has no dependable DC state with
+* its clock at mid-rail. div8 stands as its five flip-flop clock pins (2.8 fF
+* each in the kit's Liberty) plus wire: in a run at typical it moved neither the
+* tank's frequency nor its swing, and cost a fifth of the run.
+vdiv vddiv 0 pwl(0 0 0.5n {vdd})
+xcml2cmos outp outn clk1 clk1b vddiv 0 cml2cmos
+xhalf clk1 clk2 clk2b vddiv 0 tspc_div2
+xquarter clk2 clk4 clk4b vddiv 0 tspc_div2
+cclk1 clk1 0 3f
+cclk1b clk1b 0 3f
+cclk2 clk2 0 2f
+cclk2b clk2b 0 1f
+cclk4 clk4 0 18f
+cclk4b clk4b 0 1f
+
+* output path into 150 fF a side, tails from a bias unit of the bias block
+ibiasout vdd vbn 100u
+xbiasout vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+xout outp outn clk_out_p clk_out_n vbn vdd 0 out_path
+cclkp clk_out_p 0 150f
+cclkn clk_out_n 0 150f
 
 .options method=trap
 .control
@@ -265,7 +298,10 @@ foreach hold 1 0
   let f_vlow = 7/(t7 - t6)
   let f_vhigh = 7/(t9 - t8)
   if $hold = 1
-    meas tran swing max vd from=4n to=12n
+    * swing as half the peak-to-peak once the amplitude has settled
+    meas tran vdtop max vd from=8n to=12n
+    meas tran vdbottom min vd from=8n to=12n
+    let swing = (vdtop - vdbottom)/2
     meas tran idd avg vidd#branch from=4n to=12n
     let f_3g2 = f_units/1e9
     let idd_ma = 1000*idd
