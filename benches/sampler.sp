@@ -1,8 +1,8 @@
 * sampler: static phase error, sampling delay, kickback and power
 
 * tank drive
-* The dco bench gives 0.887 V peak differential at slow; 0.85 V allows for the tank's
-* heavier load in the loop
+* trisco.sampler sets swing from a run of the loaded DCO at the same corner; 0.85 V
+* serves runs of this deck by hand
 .param fdco=3.2e9
 .param swing=0.85
 .param rtank=150
