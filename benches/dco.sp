@@ -49,8 +49,8 @@ ikick 0 outp pulse(0 2m 0 20p 20p 60p)
 * Next stages on the tank, as placed in pll_analog. They run from vdd, not
 * through vidd, so idd_ma stays the core's own current.
 
-* sampler, clocked at 100 MHz through 100 ohm with 30 ps edges as ref_buf's last
-* inverter drives it; TDC, logic and wire load on the clock as in the sampler bench
+* sampler, clocked at 100 MHz through 100 ohm with 30 ps edges, about as ref_buf's
+* last inverter drives it; TDC, logic and wire load on the clock as in the sampler bench
 vsclk sclksrc 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)
 rsclk sclksrc sclk 100
 csclk sclk 0 25f
@@ -61,8 +61,8 @@ cslate sam_late 0 5f
 * cml2cmos and both TSPC stages of the divider with the wire loads of div32, on
 * their own rail ramped from 0 V because the chain has no dependable DC state with
 * its clock at mid-rail. div8 stands as its five flip-flop clock pins (2.8 fF
-* each in the kit's Liberty) plus wire: in a run at typical it moved neither the
-* tank's frequency nor its swing, and cost a fifth of the run.
+* each in the kit's Liberty) plus wire: in a 12 ns run at typical the whole div8
+* moved neither the tank's frequency nor its swing, and only slowed the run.
 vdiv vddiv 0 pwl(0 0 0.5n {vdd})
 xcml2cmos outp outn clk1 clk1b vddiv 0 cml2cmos
 xhalf clk1 clk2 clk2b vddiv 0 tspc_div2
