@@ -39,7 +39,7 @@ T {2 pF to vdd holds the tail Vsg} 2040 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=C2 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l17 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {9.6 pF, holds ct against the coupled coil; pushing fell as it grew} 40 395 0 0 0.2 0.2 {}
+T {9.6 pF, keeps pushing low with the coupled coil} 40 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 350 0 0 {name=C3 model=cap_cmim w=11u l=11u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 500 380 0 0 {name=l20 sig_type=std_logic lab=outn}
