@@ -187,6 +187,7 @@ while n lt 10
 end
 let tfall = (low + high) / 2 + bufdelay
 echo "sampler: clock edge at flips $&trise s rising, $&tfall s falling"
+let source = ((trise + tfall) / 2 - bufdelay) * 1e12
 
 * Refer the flips to the gate crossings for the static phase error: a start-up step of the
 * re-bias network moves rising and falling gate crossings apart, and the flips with them.
@@ -229,6 +230,7 @@ let qfc = qdiff * 1e15
 
 echo "static_phase_error_ps = $&spe"
 echo "delay_ps = $&sdelay"
+echo "decision_source_ps = $&source"
 echo "kickback_ps = $&kick"
 echo "kickback_fc = $&qfc"
 echo "power_uw = $&power"

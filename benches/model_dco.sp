@@ -1,0 +1,123 @@
+DCO operating point for the loop model
+* The DCO's leaf cells with the real bias block, the DAC on vfine and the real
+* next-stage inputs on the tank. The core, bias and DAC sit on vddc, and the fine
+* bank's drivers and every code level on vddd, so that pushing splits into the
+* two. trisco.model passes the step times s1 to s12 and reads dco_waves.txt.
+.param mode=0 band=8 dvcore=0 dvdrv=0 tstop=61.2n
+.param s1=5.5n s2=7.7n s3=9.9n s4=12.6n s5=15.3n s6=18n s7=20.7n s8=23.4n
+.param s9=26.1n s10=29.8n s11=33.5n s12=37.2n
+
+* supplies: loads, core with bias and DAC, drivers and code levels
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd+dvcore}
+vddd vddd 0 {vdd+dvdrv}
+
+* bias block, enabled through the logic's output resistance
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+xbias en vbp vbn vrefh vrefl vctl ready vddc 0 bias
+
+* codes at the logic level of vddd, each through 200 ohm
+* Steps are tanh-shaped over 20 ps, as in the dco bench.
+.func up(t0) {0.5 + 0.5*tanh((time - t0 - 10p)/5p)}
+.func bit(n, k) {floor(n/pow(2, k)) - 2*floor(n/pow(2, k + 1))}
+.func sweep(k) {bit(5, k)*(up(s1) - up(s2) + up(s3)) + bit(10, k)*(up(s2) - up(s3))
++ + bit(15, k)*up(s3)}
+bb3 bandd3 0 v=v(vddd)*(mode == 1 ? sweep(3) : bit(band, 3))
+bb2 bandd2 0 v=v(vddd)*(mode == 1 ? sweep(2) : bit(band, 2))
+bb1 bandd1 0 v=v(vddd)*(mode == 1 ? sweep(1) : bit(band, 1))
+bb0 bandd0 0 v=v(vddd)*(mode == 1 ? sweep(0) : bit(band, 0))
+* acquisition word 32, then 33, 31 and 32 again
+ba5 acqd5 0 v=v(vddd)*(mode == 0 ? 1 - up(s2) + up(s3) : 1)
+ba4 acqd4 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
+ba3 acqd3 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
+ba2 acqd2 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
+ba1 acqd1 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
+ba0 acqd0 0 v=v(vddd)*(mode == 0 ? up(s1) - up(s3) : 0)
+* gear B, gear C, then every tracking unit, each with early low, high and low
+bg0 geard0 0 v=v(vddd)*(mode == 0 ? up(s3) - up(s6) : 0)
+bg1 geard1 0 v=v(vddd)*(mode == 0 ? up(s6) - up(s9) : 0)
+bu beta 0 v=v(vddd)*(mode == 0 ? up(s9) - up(s12) : 0)
+be earlyd 0 v=v(vddd)*(mode == 0 ? up(s4) - up(s5) + up(s7) - up(s8) + up(s10) - up(s11) : 0)
+* DAC code 8, then 12
+bd3 dacd3 0 v=v(vddd)
+bd2 dacd2 0 v=v(vddd)*(mode == 0 ? up(s12) : 0)
+bd1 dacd1 0 v=0
+bd0 dacd0 0 v=0
+rband3 bandd3 band3 200
+rband2 bandd2 band2 200
+rband1 bandd1 band1 200
+rband0 bandd0 band0 200
+racq5 acqd5 acq5 200
+racq4 acqd4 acq4 200
+racq3 acqd3 acq3 200
+racq2 acqd2 acq2 200
+racq1 acqd1 acq1 200
+racq0 acqd0 acq0 200
+rgear1 geard1 gear1 200
+rgear0 geard0 gear0 200
+rbeta3 beta beta3 200
+rbeta2 beta beta2 200
+rbeta1 beta beta1 200
+rbeta0 beta beta0 200
+rearly earlyd early 200
+rdac3 dacd3 dac3 200
+rdac2 dacd2 dac2 200
+rdac1 dacd1 dac1 200
+rdac0 dacd0 dac0 200
+
+* oscillator as in the dco level, with the fine bank's drivers on vddd
+xcore outp outn ct vbp vddc 0 dco_core
+xcoarse outp outn band3 band2 band1 band0 vctl 0 dco_bank_coarse
+xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl 0 dco_bank_acq
+xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vddd 0 dco_bank_fine
+xcoil outp outn ct coil
+cwp outp 0 12f
+cwn outn 0 12f
+cwct ct 0 5f
+cwctl vctl 0 10f
+
+* integral path: DAC into the fine bank's analog varactor
+xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vddc 0 dac4
+cw_vfine vfine 0 5f
+
+* next stages on the tank: sampler clocked at 100 MHz, divider, output path
+vref refsrc 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+xrefdrv ref_clk refsrc vdd 0 sg13g2_buf_4
+cw_ref_clk ref_clk 0 20f
+xsampler outp outn ref_clk searly slate vdd 0 sampler
+csearly searly 0 15f
+cslate slate 0 5f
+vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rstsrc rstb 1k
+xdiv outp outn rstb div state3 state2 state1 state0 vdd 0 div32
+xtdcin tdcin div vdd 0 sg13g2_inv_2
+cw_div div 0 10f
+cstate3 state3 0 5f
+cstate2 state2 0 5f
+cstate1 state1 0 5f
+cstate0 state0 0 5f
+xout outp outn clk_out_p clk_out_n vbn vdd 0 out_path
+cload_p clk_out_p 0 150f
+cload_n clk_out_n 0 150f
+
+* start-up kick
+ikick 0 outp pulse(0 2m 0 20p 20p 60p)
+
+.options method=trap
+.save v(outp) v(outn) v(vfine) v(xdiv.clk1) v(xdiv.clk2) v(xdiv.clk4) v(div)
+.tran 6p {tstop} 0 6p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let tank = v(outp) - v(outn)
+let vfine = v(vfine)
+let clk1 = v(xdiv.clk1)
+let clk2 = v(xdiv.clk2)
+let clk4 = v(xdiv.clk4)
+let div = v(div)
+wrdata dco_waves.txt tank vfine clk1 clk2 clk4 div
+.endc
+.end

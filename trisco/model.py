@@ -1,0 +1,242 @@
+"""Loop model from this corner's block runs: parameters, acquisition loop, agreement."""
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from trisco import bench, blocks, linear, loop
+from trisco.spice import figures as log_figures
+from trisco.waves import WaveError
+
+F_REF = 100e6
+RATIO = 32
+F_DCO = F_REF * RATIO
+PARALLEL = 2
+
+# Rms timing noise at the sampler. No bench measures it yet, so the model
+# takes the reference-path and sampler share of the random-jitter budget, an
+# estimate that is not simulated.
+SAMPLER_NOISE = 0.3e-12
+
+# Supply step of the second sampler run above the corner's vdd
+SAMPLER_STEP = 0.02
+
+# Runner of the SystemVerilog model, where the tree has one
+SV_RUNNER = pathlib.Path(__file__).resolve().parent.parent / "model" / "sv" / "run.py"
+
+PARAMETERS = ["corner", "f_ref", "ratio"] + [f"f_band_{code}" for code in range(16)] + [
+    "k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
+    "tau_dac", "push_core", "push_drivers", "tdc_step", "div_delay", "sampler_offset",
+    "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def command(deck, folder, corner, params=(), post=None):
+    words = [sys.executable, "-m", "trisco.bench", deck, "--dir", str(folder)]
+    if "SIGNOFF_HEADER" not in os.environ:
+        words += ["--corner", corner]
+    for name, value in dict(params).items():
+        words += ["--param", f"{name}={value}"]
+    if post:
+        words += ["--post", post]
+    return folder, words
+
+
+def run_jobs(jobs):
+    """Run the block benches in the order given, at most PARALLEL side by side."""
+    waiting = list(jobs)
+    running = []
+    failed = []
+    while waiting or running:
+        while waiting and len(running) < PARALLEL:
+            folder, words = waiting.pop(0)
+            folder.mkdir(parents=True, exist_ok=True)
+            log = open(folder / "bench.log", "w")
+            print(f"model: {folder.name} started", flush=True)
+            running.append((folder, subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT),
+                            log))
+        pid, status = os.wait()
+        index = next(k for k, (_, proc, _) in enumerate(running) if proc.pid == pid)
+        folder, proc, log = running.pop(index)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        print(f"model: {folder.name} ended with {proc.returncode}", flush=True)
+        if proc.returncode != 0:
+            failed.append(folder.name)
+    if failed:
+        raise ModelError(f"runs failed: {', '.join(failed)} (see bench.log there)")
+
+
+def vdd_of(folder):
+    return float((folder / "vdd.txt").read_text().split()[-1])
+
+
+def bench_figures(folder, names):
+    values = log_figures((folder / "bench.log").read_text())
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{folder.name}: no figure {', '.join(missing)}")
+    return values
+
+
+def block_jobs(base, corner):
+    """Every block run that the model's parameters need."""
+    band = bench.cosim_settings(loop.DECK, corner)["band"]
+    steps = blocks.step_params()
+    dco = "benches/model_dco.sp"
+    jobs = [
+        command(dco, base / "dco", corner, {**steps, "band": band, "tstop": f"{blocks.DCO_STOP:g}n"}),
+        command(dco, base / "sweep", corner, {**steps, "mode": 1, "tstop": f"{blocks.SWEEP_STOP:g}n"}),
+        command(dco, base / "push_core", corner, {**steps, "band": band, "dvcore": blocks.PUSH_STEP,
+                                                  "tstop": f"{blocks.PUSH_STOP:g}n"}),
+        command(dco, base / "push_drivers", corner, {**steps, "band": band,
+                                                     "dvdrv": blocks.PUSH_STEP,
+                                                     "tstop": f"{blocks.PUSH_STOP:g}n"}),
+        command("benches/tdc.sp", base / "tdc", corner),
+        command("benches/out_path.sp", base / "out_path", corner, post="delaymeas"),
+        command("benches/sampler.sp", base / "sampler", corner),
+    ]
+    return band, jobs
+
+
+def sampler_job(base, corner, vdd):
+    return command("benches/sampler.sp", base / "sampler_high", corner,
+                   {"vdd": f"{vdd + SAMPLER_STEP:.4f}"})
+
+
+def parameters(base, corner, band):
+    """The model's parameters from the block runs' files."""
+    time, wave = blocks.read_dco(base / "dco")
+    values = blocks.dco_figures(time, wave)
+    div_delay = blocks.divider_delay(time, wave)
+
+    # Coarse codes from the sweep and the operating band, 1/f^2 straight in the code
+    sweep_time, sweep_wave = blocks.read_dco(base / "sweep")
+    points = blocks.sweep_frequencies(sweep_time, sweep_wave)
+    points[band] = values["f_base"]
+    table, misfit = blocks.band_table(points)
+
+    # Pushing against the operating run's first window, same start-up
+    push = {}
+    for name in ("core", "drivers"):
+        t, w = blocks.read_dco(base / f"push_{name}")
+        push[name] = blocks.supply_sensitivity(values["f_base"], blocks.base_frequency(t, w),
+                                               blocks.PUSH_STEP)
+
+    tdc = bench_figures(base / "tdc", ["step_ns"])
+    out = bench_figures(base / "out_path", ["out_path_ps_per_mv_signed"])
+    sampler = bench_figures(base / "sampler", ["static_phase_error_ps", "delay_ps",
+                                                 "decision_source_ps"])
+    high = bench_figures(base / "sampler_high", ["decision_source_ps"])
+    ref_path = blocks.supply_sensitivity(sampler["decision_source_ps"],
+                                         high["decision_source_ps"], SAMPLER_STEP) * 1e-12
+
+    params = {"corner": corner, "f_ref": F_REF, "ratio": RATIO}
+    params.update({f"f_band_{code}": table[code] for code in range(16)})
+    params.update({
+        "k_acq": values["k_acq"], "k_gear_b": values["k_gear_b"], "k_gear_c": values["k_gear_c"],
+        "k_track": values["k_track"], "k_trim": 0.0, "k_vfine": values["k_vfine"],
+        "dac_lsb": values["dac_lsb"], "dac_mid": values["dac_mid"], "tau_dac": values["tau_dac"],
+        "push_core": push["core"], "push_drivers": push["drivers"],
+        "tdc_step": tdc["step_ns"] * 1e-9, "div_delay": div_delay,
+        "sampler_offset": sampler["static_phase_error_ps"] * 1e-12,
+        "sampler_delay": sampler["delay_ps"] * 1e-12, "sampler_noise": SAMPLER_NOISE,
+        "ref_path_sens": ref_path, "out_path_sens": out["out_path_ps_per_mv_signed"] * 1e-9,
+    })
+    extra = {"band": band, "band_misfit_mhz": misfit / 1e6}
+    return params, extra
+
+
+def write_parameters(path, params, corner):
+    """The parameter file that the SystemVerilog model reads."""
+    missing = [name for name in PARAMETERS if name not in params]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"# Loop model parameters at {corner}, generated by trisco.model from this corner's "
+             "block runs (transistors)",
+             "# sampler_noise is an estimate, not simulated; k_trim is 0 (no re-centring bank)",
+             "# f_band_N: codes 0, 5, 10, 15 and the operating band measured, the rest from "
+             "1/f^2 fitted in the code"]
+    for name in PARAMETERS:
+        value = params[name]
+        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def acquisition(params):
+    shifts = bench.COSIM_DEFAULTS
+    alpha = 1 / (1 << shifts["acq_alpha_shift"])
+    beta = 1 << shifts["acq_beta_shift"]
+    return linear.acquisition_figures(params["k_acq"], params["tdc_step"], F_DCO, F_REF,
+                                      alpha, beta)
+
+
+def run_sv_model(base, path):
+    """Figures of the SystemVerilog model's runner; none where it is not built."""
+    if not SV_RUNNER.is_file():
+        print("model: the SystemVerilog model runner is not in this tree; lock time, "
+              "bang-bang bandwidth and supply jitter are not computed", flush=True)
+        return {}
+    folder = base / "sv"
+    folder.mkdir(parents=True, exist_ok=True)
+    print("model: running the SystemVerilog model", flush=True)
+    result = subprocess.run([sys.executable, str(SV_RUNNER), "--params", str(path),
+                             "--dir", str(folder)], capture_output=True, text=True)
+    (folder / "runner.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the SystemVerilog model failed (see {folder / 'runner.log'})")
+    return log_figures(result.stdout)
+
+
+def model_main(base, corner):
+    band, jobs = block_jobs(base, corner)
+    run_jobs(jobs)
+    run_jobs([sampler_job(base, corner, vdd_of(base / "sampler"))])
+    params, extra = parameters(base, corner, band)
+    path = base / "model_params.txt"
+    write_parameters(path, params, corner)
+    print(f"model: wrote {path}", flush=True)
+    for name in PARAMETERS[3:]:
+        print(f"model: {name} {params[name]:.6g}", flush=True)
+
+    figures = acquisition(params)
+    figures.update({
+        "k_acq_mhz": params["k_acq"] / 1e6, "tdc_step_ns": params["tdc_step"] * 1e9,
+        "band_misfit_mhz": extra["band_misfit_mhz"],
+    })
+    figures.update(run_sv_model(base, path))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--dir", default="build/run/model")
+    parser.add_argument("--agree", action="store_true",
+                        help="compare a phase step on transistors with the model")
+    args = parser.parse_args(argv)
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
+    base.mkdir(parents=True, exist_ok=True)
+
+    try:
+        if args.agree:
+            from trisco import agree
+            figures = agree.agree_main(base, args.corner)
+        else:
+            figures = model_main(base, args.corner)
+    except (ModelError, blocks.BlockError, linear.LoopError, loop.PresetError, WaveError,
+            OSError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
