@@ -2,10 +2,12 @@ DCO operating point for the loop model
 * The DCO's leaf cells with the real bias block, the DAC on vfine and the real
 * next-stage inputs on the tank. The core, bias and DAC sit on vddc, and the fine
 * bank's drivers and every code level on vddd, so that pushing splits into the
-* two. trisco.model passes the step times s1 to s12 and reads dco_waves.txt.
-.param mode=0 band=8 dvcore=0 dvdrv=0 tstop=61.2n
-.param s1=5.5n s2=7.7n s3=9.9n s4=12.6n s5=15.3n s6=18n s7=20.7n s8=23.4n
-.param s9=26.1n s10=29.8n s11=33.5n s12=37.2n
+* two. Each run holds one setting from its operating point; trisco.blocks takes
+* every gain between runs in the same window after the same start-up, because
+* switching a bank in the run sags vctl and the bank bias nodes for longer than
+* a short run lasts.
+.param mode=0 band=8 acq=32 gear=0 units=0 early=0 dac=8 dvcore=0 dvdrv=0 tstop=5.5n
+.param d1=6n dh=12n
 
 * supplies: loads, core with bias and DAC, drivers and code levels
 vdd vdd 0 {vdd}
@@ -18,32 +20,31 @@ ren ensrc en 1k
 xbias en vbp vbn vrefh vrefl vctl ready vddc 0 bias
 
 * codes at the logic level of vddd, each through 200 ohm
-* Steps are tanh-shaped over 20 ps, as in the dco bench.
+* mode 2 steps the DAC code 8 to 12 at d1 and to 4 dh later, with tanh-shaped
+* steps of 20 ps as in the dco bench.
 .func up(t0) {0.5 + 0.5*tanh((time - t0 - 10p)/5p)}
 .func bit(n, k) {floor(n/pow(2, k)) - 2*floor(n/pow(2, k + 1))}
-.func sweep(k) {bit(5, k)*(up(s1) - up(s2) + up(s3)) + bit(10, k)*(up(s2) - up(s3))
-+ + bit(15, k)*up(s3)}
-bb3 bandd3 0 v=v(vddd)*(mode == 1 ? sweep(3) : bit(band, 3))
-bb2 bandd2 0 v=v(vddd)*(mode == 1 ? sweep(2) : bit(band, 2))
-bb1 bandd1 0 v=v(vddd)*(mode == 1 ? sweep(1) : bit(band, 1))
-bb0 bandd0 0 v=v(vddd)*(mode == 1 ? sweep(0) : bit(band, 0))
-* acquisition word 32, then 33, 31 and 32 again
-ba5 acqd5 0 v=v(vddd)*(mode == 0 ? 1 - up(s2) + up(s3) : 1)
-ba4 acqd4 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
-ba3 acqd3 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
-ba2 acqd2 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
-ba1 acqd1 0 v=v(vddd)*(mode == 0 ? up(s2) - up(s3) : 0)
-ba0 acqd0 0 v=v(vddd)*(mode == 0 ? up(s1) - up(s3) : 0)
-* gear B, gear C, then every tracking unit, each with early low, high and low
-bg0 geard0 0 v=v(vddd)*(mode == 0 ? up(s3) - up(s6) : 0)
-bg1 geard1 0 v=v(vddd)*(mode == 0 ? up(s6) - up(s9) : 0)
-bu beta 0 v=v(vddd)*(mode == 0 ? up(s9) - up(s12) : 0)
-be earlyd 0 v=v(vddd)*(mode == 0 ? up(s4) - up(s5) + up(s7) - up(s8) + up(s10) - up(s11) : 0)
-* DAC code 8, then 12
-bd3 dacd3 0 v=v(vddd)
-bd2 dacd2 0 v=v(vddd)*(mode == 0 ? up(s12) : 0)
-bd1 dacd1 0 v=0
-bd0 dacd0 0 v=0
+bb3 bandd3 0 v=v(vddd)*bit(band, 3)
+bb2 bandd2 0 v=v(vddd)*bit(band, 2)
+bb1 bandd1 0 v=v(vddd)*bit(band, 1)
+bb0 bandd0 0 v=v(vddd)*bit(band, 0)
+ba5 acqd5 0 v=v(vddd)*bit(acq, 5)
+ba4 acqd4 0 v=v(vddd)*bit(acq, 4)
+ba3 acqd3 0 v=v(vddd)*bit(acq, 3)
+ba2 acqd2 0 v=v(vddd)*bit(acq, 2)
+ba1 acqd1 0 v=v(vddd)*bit(acq, 1)
+ba0 acqd0 0 v=v(vddd)*bit(acq, 0)
+bg1 geard1 0 v=v(vddd)*bit(gear, 1)
+bg0 geard0 0 v=v(vddd)*bit(gear, 0)
+bu3 betad3 0 v=v(vddd)*bit(units, 3)
+bu2 betad2 0 v=v(vddd)*bit(units, 2)
+bu1 betad1 0 v=v(vddd)*bit(units, 1)
+bu0 betad0 0 v=v(vddd)*bit(units, 0)
+be earlyd 0 v=v(vddd)*early
+bd3 dacd3 0 v=v(vddd)*(mode == 2 ? 1 - up(d1 + dh) : bit(dac, 3))
+bd2 dacd2 0 v=v(vddd)*(mode == 2 ? up(d1) : bit(dac, 2))
+bd1 dacd1 0 v=v(vddd)*(mode == 2 ? 0 : bit(dac, 1))
+bd0 dacd0 0 v=v(vddd)*(mode == 2 ? 0 : bit(dac, 0))
 rband3 bandd3 band3 200
 rband2 bandd2 band2 200
 rband1 bandd1 band1 200
@@ -56,10 +57,10 @@ racq1 acqd1 acq1 200
 racq0 acqd0 acq0 200
 rgear1 geard1 gear1 200
 rgear0 geard0 gear0 200
-rbeta3 beta beta3 200
-rbeta2 beta beta2 200
-rbeta1 beta beta1 200
-rbeta0 beta beta0 200
+rbeta3 betad3 beta3 200
+rbeta2 betad2 beta2 200
+rbeta1 betad1 beta1 200
+rbeta0 betad0 beta0 200
 rearly earlyd early 200
 rdac3 dacd3 dac3 200
 rdac2 dacd2 dac2 200
@@ -81,9 +82,10 @@ cwctl vctl 0 10f
 xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vddc 0 dac4
 cw_vfine vfine 0 5f
 
-* next stages on the tank: sampler clocked at 100 MHz, divider, output path
-vref refsrc 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
-xrefdrv ref_clk refsrc vdd 0 sg13g2_buf_4
+* next stages on the tank: sampler, divider, output path
+* The sampler's clock is held low by its driver, so the StrongArm rests in
+* reset and loads the tank without kicking it at each reference edge.
+xrefdrv ref_clk 0 vdd 0 sg13g2_buf_4
 cw_ref_clk ref_clk 0 20f
 xsampler outp outn ref_clk searly slate vdd 0 sampler
 csearly searly 0 15f

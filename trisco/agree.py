@@ -169,13 +169,11 @@ def gains_from(values):
 def agree_main(base, corner):
     from trisco import model
 
-    # Preset and the DCO block run, then the two transistor runs
-    steps = blocks.step_params()
+    # DCO block runs that the gear-B model needs, then the two transistor runs
     band = bench.cosim_settings(loop.DECK, corner)["band"]
-    model.run_jobs([model.command("benches/model_dco.sp", base / "dco", corner,
-                                  {**steps, "band": band, "tstop": f"{blocks.DCO_STOP:g}n"})])
-    time, wave = blocks.read_dco(base / "dco")
-    gains = gains_from(blocks.dco_figures(time, wave))
+    names = ["base", "gear_b_late", "gear_b_early", "dac_high", "dac_step"]
+    model.run_jobs(model.dco_jobs(base, corner, band, names))
+    gains = gains_from(blocks.gear_b_figures(model.read_dco_runs(base, names)))
     print(f"agree: gear B {gains['k_gear_b'] / 1e6:.4f} MHz, integral {gains['integral_hz'] / 1e3:.2f} "
           f"kHz a decision, DAC pole {gains['pole']:.4f} a cycle", flush=True)
 

@@ -1,5 +1,4 @@
 """Block figures for the loop model from short transistor runs."""
-import math
 import pathlib
 
 import numpy as np
@@ -7,18 +6,36 @@ import numpy as np
 from trisco import div_measure
 from trisco.waves import WaveError, crossings, read_wrdata
 
-# Step times of the DCO run in ns, passed to the deck as s1 to s12
-STEPS = [5.5, 7.7, 9.9, 12.6, 15.3, 18.0, 20.7, 23.4, 26.1, 29.8, 33.5, 37.2]
-START = 4.0
-SETTLE = 0.7
-DAC_STEP = 4
-DAC_SAMPLES = (4.0, 12.0, 20.0)
-DAC_WINDOWS = ((2.0, 4.0), (20.0, 22.0))
-DCO_STOP = STEPS[-1] + 24.0
-SWEEP_CODES = (0, 5, 10, 15)
-SWEEP_STOP = STEPS[2] + 2.5
-PUSH_STOP = STEPS[0]
+# Runs of the DCO deck. Every static run holds its setting from its operating
+# point and is measured over the same window, so the start-up cancels between
+# runs. The DAC run steps the DAC code 8 to 12 at DAC_START and to 4 HALF later.
+START = 3.8
+STOP = 5.0
+BAND_CODES = (0, 15)
+DAC_START = 6.0
+HALF = 12.0
+DAC_STOP = DAC_START + 2 * HALF
 PUSH_STEP = 0.02
+ACQ_WORDS = (36, 28)
+UNITS = 15
+DAC_CODES = (8, 12, 4)
+TAU_GRID = np.geomspace(2e-9, 500e-9, 800)
+
+STATIC = {
+    "base": {},
+    "acq_high": {"acq": ACQ_WORDS[0]},
+    "acq_low": {"acq": ACQ_WORDS[1]},
+    "gear_b_late": {"gear": 1},
+    "gear_b_early": {"gear": 1, "early": 1},
+    "gear_c_late": {"gear": 2},
+    "gear_c_early": {"gear": 2, "early": 1},
+    "track_late": {"units": UNITS},
+    "track_early": {"units": UNITS, "early": 1},
+    "dac_high": {"dac": DAC_CODES[1]},
+    "push_core": {"dvcore": PUSH_STEP},
+    "push_drivers": {"dvdrv": PUSH_STEP},
+}
+BANDS = {f"band_{code}": {"band": code} for code in BAND_CODES}
 
 SIGNALS = ["tank", "vfine", "clk1", "clk2", "clk4", "div"]
 
@@ -27,32 +44,63 @@ class BlockError(ValueError):
     pass
 
 
-def step_params():
-    return {f"s{k + 1}": f"{value:g}n" for k, value in enumerate(STEPS)}
+def dco_runs(band):
+    """Deck parameters of every DCO run, by name."""
+    common = {"band": band, "d1": f"{DAC_START:g}n", "dh": f"{HALF:g}n"}
+    runs = {name: {**common, **setting, "tstop": f"{STOP:g}n"}
+            for name, setting in {**STATIC, **BANDS}.items()}
+    runs["dac_step"] = {**common, "mode": 2, "tstop": f"{DAC_STOP:g}n"}
+    return runs
 
 
-def dco_windows():
-    """Frequency windows of the DCO run in ns, named by their state."""
-    names = ["base", "acq_up", "acq_down", "gear_b_late", "gear_b_early", "gear_b_late2",
-             "gear_c_late", "gear_c_early", "gear_c_late2", "track_late", "track_early",
-             "track_late2"]
-    edges = [START - SETTLE] + STEPS
-    return {name: (edges[k] + SETTLE, edges[k + 1]) for k, name in enumerate(names)}
+def static_window():
+    return START * 1e-9, STOP * 1e-9
 
 
-def sweep_windows():
-    edges = [START - 1.0] + STEPS[:3] + [SWEEP_STOP]
-    return {code: (edges[k] + 1.0, edges[k + 1]) for k, code in enumerate(SWEEP_CODES)}
+def fine_crossings(time, value, rising=True):
+    """Zero crossings refined by a cubic through the two samples either side.
+
+    Linear interpolation on the simulator's uneven steps leaves errors of
+    about 0.01 ps, as large as a tracking unit's phase over a short window.
+    """
+    above = value >= 0
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    index = index[(index >= 1) & (index + 2 < len(time))]
+    found = []
+    for i in index:
+        t = time[i - 1:i + 3]
+        v = value[i - 1:i + 3]
+        origin, span = t[1], t[2] - t[1]
+        coefficients = np.polyfit((t - origin) / span, v, 3)
+        roots = np.roots(coefficients)
+        real = roots[np.abs(roots.imag) < 1e-9].real
+        inside = real[(real >= -1e-9) & (real <= 1 + 1e-9)]
+        if len(inside) != 1:
+            inside = [-v[1] / (v[2] - v[1])]
+        found.append(origin + inside[0] * span)
+    return np.array(found)
 
 
 def frequency(time, tank, start, stop):
-    """Mean frequency over a window from a straight-line fit to the rising zero crossings."""
-    edges = crossings(time, tank, 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 4:
-        raise BlockError(f"{len(edges)} tank crossings between {start * 1e9:.2f} and "
+    """Mean frequency over a window from the rising and falling zero crossings.
+
+    Each direction is a straight line in its cycle count, with one period for
+    both and an intercept each, so a window of four cycles is enough.
+    """
+    rows, times = [], []
+    for rising in (True, False):
+        inside = (time >= start - 20e-12) & (time <= stop + 20e-12)
+        edges = fine_crossings(time[inside], tank[inside], rising)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        rows += [(float(rising), float(not rising), k) for k in range(len(edges))]
+        times += list(edges)
+    if len(times) < 6:
+        raise BlockError(f"{len(times)} tank crossings between {start * 1e9:.2f} and "
                          f"{stop * 1e9:.2f} ns")
-    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    period = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0][2]
     if period <= 0:
         raise BlockError("the tank crossings do not advance")
     return 1 / period
@@ -65,53 +113,84 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def exponential(first, second, third, spacing):
-    """Time constant and final value of a first-order step from three equally spaced samples."""
-    rise, later = second - first, third - second
-    if rise == 0 or later / rise <= 0 or later / rise >= 1:
-        raise BlockError(f"samples {first:.5g}, {second:.5g}, {third:.5g} are not a "
-                         "first-order settling")
-    ratio = later / rise
-    tau = -spacing / math.log(ratio)
-    return tau, third + later * ratio / (1 - ratio)
+def dac_response(time, tau, start, half):
+    """vfine for code steps of +1 unit at start and -2 units half later, per unit."""
+    first = 1 - np.exp(-np.clip(time - start, 0, None) / tau)
+    second = 1 - np.exp(-np.clip(time - start - half, 0, None) / tau)
+    return first - 2 * second
 
 
-def step_between(late, early, late2):
-    """Frequency step from late to early, with a linear drift cancelled by the return."""
-    return 0.5 * (late + late2) - early
+def fit_dac(time, vfine, start, half, step):
+    """Time constant of the DAC's up-down response whose full step is known.
+
+    The static runs give the step, so only the time constant is searched; a
+    free amplitude trades against the time constant over so short a run.
+    """
+    before = (time > start - 2e-9) & (time <= start)
+    if np.count_nonzero(before) < 2:
+        raise BlockError("no vfine samples before the DAC step")
+    level = np.trapezoid(vfine[before], time[before]) / (time[before][-1] - time[before][0])
+    after = time > start
+    errors = [np.sum((level + step * dac_response(time[after], tau, start, half)
+                      - vfine[after]) ** 2) for tau in TAU_GRID]
+    best = int(np.argmin(errors))
+    if best in (0, len(TAU_GRID) - 1):
+        raise BlockError(f"the DAC's time constant is at the end of the search "
+                         f"({TAU_GRID[best] * 1e9:.1f} ns)")
+    return float(TAU_GRID[best])
 
 
-def dco_figures(time, wave):
-    """Bank gains, vfine gain, DAC step and pole, and the base frequency from one run."""
-    freq = {name: frequency(time, wave["tank"], a * 1e-9, b * 1e-9)
-            for name, (a, b) in dco_windows().items()}
+def static_frequencies(runs, names):
+    window = static_window()
+    return {name: frequency(runs[name][0], runs[name][1]["tank"], *window) for name in names}
+
+
+def integral_figures(runs, freq):
+    """DAC step, vfine gain and the DAC pole with the fine bank as load."""
+    window = static_window()
+    vfine = {name: window_mean(runs[name][0], runs[name][1]["vfine"], *window)
+             for name in ("base", "dac_high")}
+    if abs(vfine["dac_high"] - vfine["base"]) < 1e-3:
+        raise BlockError("vfine does not follow the DAC code")
+    figures = {
+        "dac_mid": vfine["base"],
+        "dac_lsb": (vfine["dac_high"] - vfine["base"]) / (DAC_CODES[1] - DAC_CODES[0]),
+        "k_vfine": (freq["dac_high"] - freq["base"]) / (vfine["dac_high"] - vfine["base"]),
+    }
+    if figures["dac_lsb"] <= 0:
+        raise BlockError("the DAC steps the wrong way")
+
+    # Code stepping up and down
+    time, wave = runs["dac_step"]
+    start, half = DAC_START * 1e-9, HALF * 1e-9
+    inside = time > start - 1e-9
+    step = figures["dac_lsb"] * (DAC_CODES[1] - DAC_CODES[0])
+    figures["tau_dac"] = fit_dac(time[inside], wave["vfine"][inside], start, half, step)
+    return figures
+
+
+def gear_b_figures(runs):
+    """What the gear-B model needs: gear B's step and the integral path."""
+    freq = static_frequencies(runs, ["base", "gear_b_late", "gear_b_early", "dac_high"])
+    return {"k_gear_b": freq["gear_b_late"] - freq["gear_b_early"],
+            **integral_figures(runs, freq)}
+
+
+def dco_figures(runs):
+    """Bank gains, pushing and the integral path from the runs' (time, wave) by name."""
+    freq = static_frequencies(runs, list(STATIC))
     figures = {
         "f_base": freq["base"],
-        "k_acq": 0.5 * (freq["acq_up"] - freq["acq_down"]),
-        "k_gear_b": step_between(freq["gear_b_late"], freq["gear_b_early"], freq["gear_b_late2"]),
-        "k_gear_c": step_between(freq["gear_c_late"], freq["gear_c_early"], freq["gear_c_late2"]),
-        "k_track": step_between(freq["track_late"], freq["track_early"], freq["track_late2"]) / 15,
+        "k_acq": (freq["acq_high"] - freq["acq_low"]) / (ACQ_WORDS[0] - ACQ_WORDS[1]),
+        "k_gear_b": freq["gear_b_late"] - freq["gear_b_early"],
+        "k_gear_c": freq["gear_c_late"] - freq["gear_c_early"],
+        "k_track": (freq["track_late"] - freq["track_early"]) / UNITS,
+        "push_core": (freq["push_core"] - freq["base"]) / PUSH_STEP,
+        "push_drivers": (freq["push_drivers"] - freq["base"]) / PUSH_STEP,
+        **integral_figures(runs, freq),
     }
-
-    # DAC step from code 8 to 12 into the fine bank
-    step = STEPS[-1]
-    samples = [window_mean(time, wave["vfine"], (step + t - 0.5) * 1e-9, (step + t + 0.5) * 1e-9)
-               for t in DAC_SAMPLES]
-    tau, final = exponential(*samples, (DAC_SAMPLES[1] - DAC_SAMPLES[0]) * 1e-9)
-    middle = window_mean(time, wave["vfine"], (step - 2.0) * 1e-9, step * 1e-9)
-    figures["tau_dac"] = tau
-    figures["dac_mid"] = middle
-    figures["dac_lsb"] = (final - middle) / DAC_STEP
-    points = []
-    for a, b in DAC_WINDOWS:
-        points.append((window_mean(time, wave["vfine"], (step + a) * 1e-9, (step + b) * 1e-9),
-                       frequency(time, wave["tank"], (step + a) * 1e-9, (step + b) * 1e-9)))
-    (v1, f1), (v2, f2) = points
-    if abs(v2 - v1) < 1e-3:
-        raise BlockError(f"vfine moved {abs(v2 - v1) * 1e3:.2f} mV between the windows")
-    figures["k_vfine"] = (f2 - f1) / (v2 - v1)
-    if figures["dac_lsb"] <= 0 or figures["k_acq"] <= 0:
-        raise BlockError("the DAC or the acquisition bank steps the wrong way")
+    if figures["k_acq"] <= 0:
+        raise BlockError("the acquisition bank steps the wrong way")
     return figures
 
 
@@ -135,7 +214,7 @@ def divider_delay(time, wave):
 def band_table(points):
     """Frequency of all 16 coarse codes from a few measured ones.
 
-    A binary capacitor bank adds capacitance in proportion to its code, so
+    A binary capacitor bank switches capacitance in proportion to its code, so
     1/f^2 is fitted as a straight line in the code. Returns the table and the
     largest misfit of a measured code in Hz.
     """
@@ -145,9 +224,9 @@ def band_table(points):
     freqs = np.array([points[int(code)] for code in codes])
     if np.any(freqs <= 0):
         raise BlockError("a coarse code has no frequency")
+    if not (np.all(np.diff(freqs) > 0) or np.all(np.diff(freqs) < 0)):
+        raise BlockError("the frequency is not monotonic in the coarse code")
     slope, offset = np.polyfit(codes, freqs ** -2, 1)
-    if slope <= 0:
-        raise BlockError("the frequency does not fall with the coarse code")
     table = (offset + slope * np.arange(16)) ** -0.5
     misfit = float(np.max(np.abs(table[codes.astype(int)] - freqs)))
     return table, misfit
@@ -157,14 +236,10 @@ def read_dco(folder):
     return read_wrdata(pathlib.Path(folder) / "dco_waves.txt", SIGNALS)
 
 
-def sweep_frequencies(time, wave):
-    return {code: frequency(time, wave["tank"], a * 1e-9, b * 1e-9)
-            for code, (a, b) in sweep_windows().items()}
-
-
-def base_frequency(time, wave):
-    a, b = dco_windows()["base"]
-    return frequency(time, wave["tank"], a * 1e-9, b * 1e-9)
+def band_frequencies(runs):
+    """Frequency of each coarse code that has its own run."""
+    return {setting["band"]: frequency(runs[name][0], runs[name][1]["tank"], *static_window())
+            for name, setting in BANDS.items()}
 
 
 def supply_sensitivity(low, high, step):
