@@ -44,5 +44,5 @@ def test_acquisition_uses_the_logic_shifts():
 def test_sv_figures():
     print("checking the model runner's figures, with others and garbage left out")
     text = "\n".join(["model: corner typ", "model.lock_time_us = 6.250", "model.case.capture = 1",
-                      "model.bb_bw_mhz = 4.5x", "model.sij_pp_ps = 1.75", "lock_time_us = 9"])
+                      "model.bb_bw_mhz = 4.5x", "acq_bw_mhz = 2.5", "sij_pp_ps = 1.75"])
     assert model.sv_figures(text) == {"lock_time_us": 6.25, "sij_pp_ps": 1.75}

@@ -1,6 +1,5 @@
 """Loop model from this corner's block runs: parameters, acquisition loop, agreement."""
 import argparse
-import importlib.util
 import os
 import pathlib
 import re
@@ -24,8 +23,8 @@ SAMPLER_NOISE = 0.3e-12
 # Supply step of the second sampler run above the corner's vdd
 SAMPLER_STEP = 0.02
 
-# Runner of the SystemVerilog model, where the tree has one
-SV_RUNNER = "trisco.model_run"
+# Runner of the SystemVerilog model, where the tree has one; it builds the model first
+SV_RUNNER = pathlib.Path(__file__).resolve().parent.parent / "model" / "sv" / "run.py"
 
 PARAMETERS = ["corner", "f_ref", "ratio"] + [f"f_band_{code}" for code in range(16)] + [
     "k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
@@ -171,30 +170,30 @@ def acquisition(params):
                                       alpha, beta)
 
 
-SV_FIGURE = re.compile(r"^model\.([a-z_0-9]+) = ([-+0-9.eE]+)\s*$")
+SV_FIGURE = re.compile(r"^(?:model\.)?([a-z_0-9]+) = ([-+0-9.eE]+)\s*$")
 SV_FIGURES = ("lock_time_us", "bb_bw_mhz", "sij_pp_ps")
 
 
 def sv_figures(text):
-    """The SystemVerilog model's plain figures, without their bench prefix."""
+    """The SystemVerilog model's figures that this bench reports, without a prefix."""
     found = {}
     for line in text.splitlines():
         match = SV_FIGURE.match(line)
-        if match:
+        if match and match.group(1) in SV_FIGURES:
             found[match.group(1)] = float(match.group(2))
     return found
 
 
 def run_sv_model(base, path):
     """Figures of the SystemVerilog model's runner; none where it is not built."""
-    if importlib.util.find_spec(SV_RUNNER) is None:
+    if not SV_RUNNER.is_file():
         print("model: the SystemVerilog model runner is not in this tree; lock time, "
               "bang-bang bandwidth and supply jitter are not computed", flush=True)
         return {}
     folder = base / "sv"
     folder.mkdir(parents=True, exist_ok=True)
     print("model: running the SystemVerilog model", flush=True)
-    result = subprocess.run([sys.executable, "-m", SV_RUNNER, "--params", str(path),
+    result = subprocess.run([sys.executable, str(SV_RUNNER), "--params", str(path),
                              "--dir", str(folder)], capture_output=True, text=True)
     (folder / "runner.log").write_text(result.stdout + result.stderr)
     for line in result.stdout.splitlines():
