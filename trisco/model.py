@@ -60,12 +60,13 @@ def run_jobs(jobs):
             print(f"model: {folder.name} started", flush=True)
             running.append((folder, subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT),
                             log))
-        pid, status = os.wait()
+        pid, status, usage = os.wait4(-1, 0)
         index = next(k for k, (_, proc, _) in enumerate(running) if proc.pid == pid)
         folder, proc, log = running.pop(index)
         proc.returncode = os.waitstatus_to_exitcode(status)
         log.close()
-        print(f"model: {folder.name} ended with {proc.returncode}", flush=True)
+        print(f"model: {folder.name} ended with {proc.returncode} after "
+              f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU", flush=True)
         if proc.returncode != 0:
             failed.append(folder.name)
     if failed:
