@@ -43,10 +43,11 @@ def test_integral_held_until_reversal():
 
 
 def test_drift_recovered():
-    print("checking the run's own drift is found from its steps")
-    table = synthetic(drift=0.4e-12)
+    print("checking the run's own drift is found cycle by cycle from its steps")
+    drift = np.array([11.7, 4.0, 1.9, 1.45, 1.05, 0.5, 0.57, 0.25, 0.67]) * 1e-12
+    table = synthetic(drift=drift)
     found = agree.fit_drift(table["unstepped"], table["early_unstepped"], GAINS)
-    assert found == pytest.approx(0.4e-12, rel=1e-6)
+    assert np.allclose(found, drift, rtol=0, atol=1e-18)
 
 
 def test_model_agrees_with_itself():
@@ -54,6 +55,17 @@ def test_model_agrees_with_itself():
     error, detail = agree.compare(synthetic(), GAINS)
     assert error < 1e-6
     assert 28e-12 < detail["point"] < 32e-12
+
+
+def test_model_agrees_under_a_start_up_drift():
+    print("checking runs that a decaying drift carries across the point")
+    drift = np.array([11.7, 4.0, 1.9, 1.45, 1.05, 0.5, 0.57, 0.25, 0.67]) * 1e-12
+    table = synthetic(point=-32.5e-12, drift=drift, start=-58e-12)
+    assert (table["early_unstepped"] != table["early_stepped"]).sum() >= 2
+    error, _ = agree.compare(table, GAINS)
+    assert error < 1e-6
+    half, _ = agree.compare(table, {**GAINS, "k_gear_b": 0.5 * GAINS["k_gear_b"]})
+    assert half > 20.0
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])

@@ -9,6 +9,15 @@ from trisco.waves import read_wrdata
 
 CYCLES = 10
 STEP = 15e-12
+
+# Start of the unstepped run against the aimed decision point. Over its first
+# three closed cycles the reference buffer's settling and the gear's enable
+# move both runs by about 16 ps towards early (typical), which carried a run
+# started at the point, and one 15 ps beyond it, to the same side for all ten
+# cycles, so that their difference never moved. Started this far on the late
+# side, the unstepped run reaches the point only after the stepped one has
+# crossed it, and the two decide apart for several cycles.
+UNSTEPPED_OFFSET = -30e-12
 F_REF = 100e6
 F_DCO = 3.2e9
 
@@ -37,12 +46,13 @@ def gear_b_model(start, point, drift, gain, integral_gain, pole, cycles, forced=
     early), in seconds. Each cycle the latch decides early when the phase is
     above the decision point, and the gear-B varactor moves the DCO by gain/2
     below or above its centre for the whole cycle, so the phase moves by
-    -+gain/2 * T_ref / f_dco plus the run's own drift. The integral, held until
-    the first reversal, steps by integral_gain (Hz) a decision through the
-    DAC's pole (the fraction of a step that settles in one cycle). forced
-    gives the decisions instead of the point, to replay a run.
-    Returns the phases and the decisions.
+    -+gain/2 * T_ref / f_dco plus the run's own drift of that cycle (a number
+    or one a cycle). The integral, held until the first reversal, steps by
+    integral_gain (Hz) a decision through the DAC's pole (the fraction of a
+    step that settles in one cycle). forced gives the decisions instead of the
+    point, to replay a run. Returns the phases and the decisions.
     """
+    drift = np.broadcast_to(np.asarray(drift, dtype=float), (max(cycles - 1, 1),))
     phase = np.empty(cycles)
     decisions = np.empty(cycles, dtype=bool)
     phase[0] = start
@@ -59,16 +69,21 @@ def gear_b_model(start, point, drift, gain, integral_gain, pole, cycles, forced=
         if armed:
             integral += -integral_gain if early else integral_gain
         offset = (-0.5 if early else 0.5) * gain + filtered
-        phase[k + 1] = phase[k] + drift + offset * SCALE
+        phase[k + 1] = phase[k] + drift[k] + offset * SCALE
         filtered += pole * (integral - filtered)
     return phase, decisions
 
 
 def fit_drift(phase, decisions, gains):
-    """Run's own phase drift a cycle: its steps less the model's steps for its own decisions."""
+    """Run's own phase drift in each cycle: its steps less the model's steps for its decisions.
+
+    The drift is what the loop does not cause (the reference buffer settling,
+    the gear's enable, the run's own frequency offset), and is common to both
+    runs of a step.
+    """
     replay, _ = gear_b_model(phase[0], 0.0, 0.0, gains["k_gear_b"], gains["integral_hz"],
                              gains["pole"], len(phase), forced=decisions)
-    return float(np.mean(np.diff(phase) - np.diff(replay)))
+    return np.diff(phase) - np.diff(replay)
 
 
 def step_error(stepped, unstepped, model_stepped, model_unstepped):
@@ -180,7 +195,7 @@ def agree_main(base, corner):
     preset = loop.find_preset(base, corner)
     jobs = []
     for name, shift in (("unstepped", 0.0), ("stepped", STEP)):
-        skew = preset["skew"] - loop.START_ERROR + shift
+        skew = preset["skew"] - loop.START_ERROR + UNSTEPPED_OFFSET + shift
         params = {"tstop": TSTOP, "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
                   "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
         cosim = {"integ": preset["integ"], "acq": preset["acq"]}
@@ -202,4 +217,4 @@ def agree_main(base, corner):
               f"{(detail['model_stepped'][k] - detail['model_unstepped'][k]) * 1e12:7.2f} ps",
               flush=True)
     return {"step_error_pct": error, "decision_point_ps": detail["point"] * 1e12,
-            "drift_ps": detail["drift"] * 1e12, "k_gear_b_mhz": gains["k_gear_b"] / 1e6}
+            "k_gear_b_mhz": gains["k_gear_b"] / 1e6}
