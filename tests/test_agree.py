@@ -129,3 +129,18 @@ def test_garbled_table_fails(tmp_path):
         f"{k} 1.0 2.0 1 1\n" for k in range(10)))
     with pytest.raises(agree.AgreeError):
         agree.read_table(path)
+
+
+def test_recorded_transistor_step_agrees():
+    print("checking the recorded typical transistor step against the model")
+    table, gains = agree.read_table(CASES / "agree_trajectory_typ.txt")
+    error, _ = agree.compare(table, gains)
+    assert error < 20.0
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.0, 2.0])
+def test_recorded_step_fails_a_wrong_loop_gain(scale):
+    print(f"checking that a model at {scale} times the loop gain fails the recorded step")
+    table, gains = agree.read_table(CASES / "agree_trajectory_typ.txt")
+    error, _ = agree.compare(table, {**gains, "k_gear_b": scale * gains["k_gear_b"]})
+    assert error > 20.0
