@@ -1,0 +1,605 @@
+"""Loop model runs and their figures."""
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
+KEEP_TRACES = False
+
+# Core settings shared by every run, as in the cosimulation wrapper; the gear A
+# step, the band and the ratio come from the corner
+CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8,
+        "alpha_t": 9, "units": 8, "reversals_a": 16, "reversals_b": 16, "reversals_c": 16,
+        "dwell_a": 200, "dwell_b": 200, "dwell_c": 200, "lock_hold": 128, "lock_run": 32, "loss_run": 64,
+        "recentre_en": 1}
+STEP_A_MAX = 5
+TRACK = 5
+GEAR_A = 2
+
+MODULATION_MHZ = [0.5, 1, 2, 3, 4, 5, 6, 8, 10, 13, 16, 20, 25, 32, 40]
+MODULATION_PS = 0.1
+BLOCK = 10500
+SETTLE = 500
+RIPPLE_V = 10e-3
+RIPPLE_HZ = 10e6
+
+
+class ModelError(Exception):
+    pass
+
+
+# Parameters
+
+NAMES = (["corner", "f_ref", "ratio"] + ["f_band_%d" % b for b in range(16)]
+         + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
+            "tau_dac", "push_core", "push_drivers", "tdc_step", "div_delay", "sampler_offset",
+            "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"])
+
+
+def read_params(path):
+    """Read the parameter file; the model's own reader checks it again."""
+    params = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ModelError("cannot read %s: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ModelError("%s:%d: expected 'name value'" % (path, number))
+        name, value = fields
+        if name not in NAMES:
+            raise ModelError("%s:%d: unknown name %s" % (path, number, name))
+        if name in params:
+            raise ModelError("%s:%d: %s given twice" % (path, number, name))
+        if name == "corner":
+            params[name] = value
+            continue
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise ModelError("%s:%d: value %r of %s is not a number" % (path, number, value, name))
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise ModelError("%s: missing %s" % (path, ", ".join(missing)))
+    params["f_band"] = [params["f_band_%d" % b] for b in range(16)]
+    params["f0"] = params["ratio"] * params["f_ref"]
+    return params
+
+
+def write_params(params, path, **changes):
+    """Write a copy of the parameters with some values changed."""
+    with open(path, "w") as out:
+        for name in NAMES:
+            value = changes.get(name, params[name])
+            out.write("%s %s\n" % (name, value if name == "corner" else repr(float(value))))
+
+
+# Operating point of a corner
+
+def handover_bound(params):
+    """Largest frequency error that 16 zero TDC codes allow, Hz."""
+    return params["tdc_step"] * params["f0"] / (16 / params["f_ref"])
+
+
+def step_a_for(params):
+    """Smallest gear A step above the handover bound, in acquisition LSB."""
+    return int(math.floor(handover_bound(params) / params["k_acq"])) + 1
+
+
+def nearest_band(params):
+    return min(range(16), key=lambda b: abs(params["f_band"][b] - params["f0"]))
+
+
+def preset_integ(params, band, acq=32):
+    """Integrator preset (DAC code times 16) that cancels the band's error."""
+    error = params["f0"] - params["f_band"][band] - params["k_acq"] * (acq - 32)
+    code = 8 + error / (params["k_vfine"] * params["dac_lsb"])
+    if not 1.5 <= code <= 13.5:
+        raise ModelError("band %d at acq %d leaves %.2f MHz, beyond the DAC" % (band, acq, error * 1e-6))
+    return int(round(code * 16))
+
+
+def lock_phase(params, extra=0.0, offset=0.0):
+    """DCO phase, in cycles, of the lock point nearest the divider's zero TDC code."""
+    return round((params["div_delay"] + extra) * params["f0"]) + offset
+
+
+# Runs
+
+COLUMNS = ["cycle", "time", "phase", "modulation", "ripple", "frequency", "state", "lock", "code",
+           "early", "band", "acq", "dac", "gear", "units", "modulation_frequency", "trim", "timeout",
+           "band_fail"]
+
+
+def run(params_file, folder, name, settings):
+    """Run the harness once and return its trace as a dict of arrays."""
+    trace = os.path.join(folder, name + ".csv")
+    args = [BINARY, "+params=" + params_file, "+trace=" + trace]
+    args += ["+%s=%s" % (key, value) for key, value in settings.items()]
+    result = subprocess.run(args, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        log.write(" ".join(args) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or "%Error" in result.stdout or "%Fatal" in result.stdout:
+        raise ModelError("run %s failed:\n%s%s" % (name, result.stdout[-2000:], result.stderr[-2000:]))
+    summary = [line for line in result.stdout.splitlines() if "assertion failures" in line]
+    if len(summary) != 1:
+        raise ModelError("run %s ended without its summary line" % name)
+    data = read_trace(trace)
+    if not KEEP_TRACES:
+        os.remove(trace)
+    data["violations"] = int(summary[0].split(",")[-1].split()[0])
+    data["messages"] = [line for line in result.stdout.splitlines() if line.startswith("ASSERTION")]
+    return data
+
+
+def read_trace(path):
+    try:
+        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError("cannot read trace %s: %s" % (path, error))
+    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
+        raise ModelError("trace %s has no usable rows" % path)
+    return {name: table[:, i] for i, name in enumerate(COLUMNS)}
+
+
+# Measurements
+
+def wrap(cycles):
+    return cycles - np.floor(cycles + 0.5)
+
+
+def output_delay(data, f0):
+    """DCO edge delay against an ideal reference, s (positive when late)."""
+    return data["modulation"] - data["phase"] / f0
+
+
+def lockin(values, time, frequency):
+    """Complex amplitude of one frequency over whole periods of a record."""
+    values = np.asarray(values, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if len(values) < 8 or len(values) != len(time):
+        raise ModelError("lock-in needs matching records of at least 8 samples")
+    periods = math.floor((time[-1] - time[0]) * frequency)
+    if periods < 1:
+        raise ModelError("record shorter than one period of %g Hz" % frequency)
+    keep = time - time[0] < periods / frequency
+    phase = 2 * np.pi * frequency * time[keep]
+    centred = values[keep] - values[keep].mean()
+    return 2 * np.mean(centred * np.exp(-1j * phase))
+
+
+def minus_3db(frequencies, gains):
+    """First frequency where the gain falls below 1/sqrt(2), interpolated in log frequency."""
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise ModelError("need a gain for every frequency")
+    level = 1 / math.sqrt(2)
+    if gains[0] < level:
+        raise ModelError("gain %.3f at the lowest frequency is already below -3 dB" % gains[0])
+    for i in range(1, len(gains)):
+        if gains[i] < level:
+            low, high = math.log(frequencies[i - 1]), math.log(frequencies[i])
+            fraction = (gains[i - 1] - level) / (gains[i - 1] - gains[i])
+            return math.exp(low + fraction * (high - low))
+    raise ModelError("gain stays above -3 dB up to %g Hz" % frequencies[-1])
+
+
+def first_index(mask):
+    index = np.flatnonzero(mask)
+    return int(index[0]) if len(index) else None
+
+
+def runs_of(values):
+    """Lengths of runs of equal values."""
+    values = np.asarray(values)
+    if len(values) == 0:
+        return np.array([], dtype=int)
+    edges = np.flatnonzero(np.diff(values) != 0)
+    bounds = np.concatenate(([0], edges + 1, [len(values)]))
+    return np.diff(bounds)
+
+
+def settled_crossing(phase, tail=200):
+    """Lock point that the run ends at, and how far its last cycles stay from it."""
+    end = np.asarray(phase[-tail:])
+    crossing = round(float(np.mean(end)))
+    return crossing, float(np.max(np.abs(end - crossing)))
+
+
+# Acquisition loop
+
+def loop_margins(gain, alpha, beta, f_ref, points=20000):
+    """Phase margin (degrees) and closed-loop -3 dB frequency (Hz) of the TDC loop.
+
+    L(z) = gain (alpha / (1 - z^-1) + beta) z^-1 * z^-1 / (1 - z^-1): H2 with
+    its cycle of delay, then the DCO, whose new frequency shows in the next
+    divider edge.
+    """
+    omega = np.logspace(-5, math.log10(math.pi), points)
+    delay = np.exp(-1j * omega)
+    loop = gain * (alpha / (1 - delay) + beta) * delay * delay / (1 - delay)
+    magnitude = np.abs(loop)
+    crossing = first_index(magnitude < 1)
+    if crossing is None or crossing == 0:
+        raise ModelError("loop gain %.3g never crosses unity" % gain)
+    angle = np.degrees(np.unwrap(np.angle(loop)))
+    margin = 180.0 + angle[crossing]
+    closed = np.abs(loop / (1 + loop))
+    peak = int(np.argmax(closed))
+    corner = first_index(closed[peak:] < 1 / math.sqrt(2))
+    if corner is None:
+        raise ModelError("closed loop stays above -3 dB up to half the reference")
+    return margin, omega[peak + corner] * f_ref / (2 * math.pi)
+
+
+def acquisition_loop(params):
+    """Acquisition loop with the corner's TDC step and bank gain, H2 as configured."""
+    alpha = 2.0 ** -CORE["acq_alpha_shift"]
+    beta = 2.0 ** CORE["acq_beta_shift"]
+    gain = params["k_acq"] / params["f_ref"] / (params["f0"] * params["tdc_step"])
+    return loop_margins(gain, alpha, beta, params["f_ref"])
+
+
+# Figures
+
+def ratio_code(params):
+    """K_acq / K_DAC with four fractional bits, as the core takes it."""
+    return int(round(16 * params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])))
+
+
+def base_settings(params):
+    """Band, word and integrator of a fast relock at 32 f_ref."""
+    band = nearest_band(params)
+    acq = 32 + int(round((params["f0"] - params["f_band"][band]) / params["k_acq"]))
+    settings = dict(CORE)
+    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq),
+                     "step_a": min(step_a_for(params), STEP_A_MAX), "ratio": ratio_code(params)})
+    return settings
+
+
+def lock_time(params, params_file, folder, starts=8):
+    """Reset to lock from several start phases; the worst one counts."""
+    worst = 0.0
+    for start in range(starts):
+        settings = base_settings(params)
+        settings.update({"relock": 0, "search_en": 1, "band": 0, "acq": 32, "integ": 128, "seed": 11 + start,
+                         "initial_phase": 0.37 + start / starts * 32, "cycles": 3000, "after_lock": 300})
+        data = run(params_file, folder, "lock_%d" % start, settings)
+        index = first_index(data["lock"] > 0)
+        if data["violations"]:
+            raise ModelError("start %d: %s" % (start, "; ".join(data["messages"][:3])))
+        if index is None:
+            raise ModelError("start %d: no lock in %d cycles" % (start, settings["cycles"]))
+        reset_end = 3 / params["f_ref"]
+        worst = max(worst, data["time"][index] - reset_end)
+        print("lock_time: start %d locked after %.2f us" % (start, (data["time"][index] - reset_end) * 1e6))
+    return worst * 1e6
+
+
+def relock_settings(params, offset=0.1):
+    settings = base_settings(params)
+    settings.update({"relock": 1, "initial_phase": lock_phase(params, offset=offset)})
+    return settings
+
+
+def jitter_transfer(params, params_file, folder, name="bb", seeds=(5, 6, 7, 8)):
+    """Gain from reference phase to DCO phase at each modulation frequency.
+
+    The gains of runs with different noise seeds are averaged, because one
+    run's gain scatters by about 10 % with the loop's own dither.
+    """
+    start = 1500
+    gains = np.zeros(len(MODULATION_MHZ))
+    for seed in seeds:
+        settings = relock_settings(params)
+        settings.update({"modulation": MODULATION_PS * 1e-12, "modulation_start": start,
+                         "modulation_cycles": BLOCK, "cycles": start + BLOCK * len(MODULATION_MHZ) + 2,
+                         "seed": seed})
+        for i, frequency in enumerate(MODULATION_MHZ):
+            settings["modulation_frequency%d" % i] = frequency * 1e6
+        label = "%s_%d" % (name, seed)
+        data = run(params_file, folder, label, settings)
+        if data["violations"]:
+            raise ModelError("%s: %s" % (label, "; ".join(data["messages"][:3])))
+        if not np.all(data["lock"][data["cycle"] >= start] > 0):
+            raise ModelError("%s: lock not held through the modulation" % label)
+        delay = output_delay(data, params["f0"])
+        for i, frequency in enumerate(MODULATION_MHZ):
+            first = start + i * BLOCK + SETTLE
+            window = (data["cycle"] >= first) & (data["cycle"] < start + (i + 1) * BLOCK)
+            reference = lockin(data["modulation"][window], data["time"][window], frequency * 1e6)
+            response = lockin(delay[window], data["time"][window], frequency * 1e6)
+            gains[i] += abs(response / reference) / len(seeds)
+    for frequency, gain in zip(MODULATION_MHZ, gains):
+        print("%s: %5.1f MHz gain %.3f" % (name, frequency, gain))
+    return minus_3db([f * 1e6 for f in MODULATION_MHZ], list(gains)) * 1e-6, list(gains)
+
+
+def supply_jitter(params, params_file, folder):
+    """Peak-to-peak output jitter at the ripple frequency, by path and all together."""
+    start = 1500
+    results = {}
+    for name, paths in (("pushing", 1), ("ref_path", 2), ("all", 3)):
+        settings = relock_settings(params)
+        settings.update({"ripple": RIPPLE_V, "ripple_frequency": RIPPLE_HZ, "ripple_paths": paths,
+                         "cycles": start + 4000, "seed": 7})
+        data = run(params_file, folder, "sij_" + name, settings)
+        if data["violations"]:
+            raise ModelError("sij_%s: %s" % (name, "; ".join(data["messages"][:3])))
+        window = data["cycle"] >= start
+        if not np.all(data["lock"][window] > 0):
+            raise ModelError("sij_%s: lock not held under ripple" % name)
+        delay = output_delay(data, params["f0"])
+        if name == "all":
+            delay = delay + params["out_path_sens"] * data["ripple"]
+        results[name] = 2 * abs(lockin(delay[window], data["time"][window], RIPPLE_HZ)) * 1e12
+        print("supply_jitter: %s %.3f ps pp" % (name, results[name]))
+    results["out_path"] = 2 * params["out_path_sens"] * RIPPLE_V * 1e12
+    results["sum"] = results["pushing"] + results["ref_path"] + results["out_path"]
+    return results
+
+
+def step_response(params, params_file, folder, step_ps=15.0, settle=200, cycles=20, settings=None):
+    """Phase response to a DCO phase step in gear B: stepped run minus unstepped, ps a cycle.
+
+    Both runs share every setting and the noise seed, so the loop's own offset
+    and dither cancel in the difference until the decisions part.
+    """
+    base = relock_settings(params, offset=0.0)
+    base.update({"dwell_b": 0, "reversals_b": 255, "cycles": settle + cycles + 2, "seed": 70})
+    base.update(settings or {})
+    step = step_ps * 1e-12 * params["f0"]
+    plain = run(params_file, folder, "step_plain", base)
+    stepped = run(params_file, folder, "step_moved", dict(base, phase_step=step, phase_step_cycle=settle))
+    keep = (plain["cycle"] > settle) & (plain["cycle"] <= settle + cycles)
+    if not np.array_equal(plain["cycle"], stepped["cycle"]) or keep.sum() != cycles:
+        raise ModelError("step runs do not line up")
+    return (stepped["phase"][keep] - plain["phase"][keep]) / params["f0"] * 1e12
+
+
+# Cases
+
+def case_capture(params, params_file, folder, phases=8):
+    """Handover at the 16-zero bound, both signs, any start phase."""
+    bound = handover_bound(params)
+    step_a = step_a_for(params)
+    worst = 0.0
+    failures = []
+    if step_a > STEP_A_MAX:
+        failures.append("gear A needs %d LSB for %.1f MHz, the core gives at most %d"
+                        % (step_a, bound * 1e-6, STEP_A_MAX))
+    for sign in (1, -1):
+        for k in range(phases):
+            extra = k / phases / params["f0"]
+            settings = base_settings(params)
+            start = params["div_delay"] + extra - sign * 0.49 * params["tdc_step"]
+            # A 16th cycle of margin keeps exactly 16 zero codes within the bin
+            settings.update({"relock": 0, "drift": sign * bound * 0.97, "drift_state": 1,
+                             "div_delay_extra": extra, "initial_phase": start * params["f0"],
+                             "cycles": 2500, "seed": 20 + k})
+            name = "capture_%s%d" % ("p" if sign > 0 else "m", k)
+            data = run(params_file, folder, name, settings)
+            handover = first_index(data["state"] == GEAR_A)
+            if handover is None:
+                failures.append("%s: never reached gear A" % name)
+                continue
+            crossing, spread = settled_crossing(data["phase"])
+            slip = abs(crossing - data["phase"][handover])
+            worst = max(worst, slip)
+            if slip > 0.5 or spread > 0.25 or data["lock"][-1] == 0 or data["violations"]:
+                failures.append("%s: slip %.2f cycles, end spread %.2f, lock %d%s"
+                                % (name, slip, spread, data["lock"][-1],
+                                   "".join("; " + m for m in data["messages"][:1])))
+    return worst, failures
+
+
+def inherited_errors(params):
+    """Largest phase error, in DCO cycles, that each bang-bang gear inherits.
+
+    A fast relock enters gear B anywhere within half a DCO cycle. Gear C and
+    tracking are entered only after reversals with short runs, so they inherit
+    two proportional steps of the gear before.
+    """
+    period = 1 / params["f_ref"]
+    return {"b": 0.45,
+            "c": 2 * 0.5 * params["k_gear_b"] * period,
+            "track": 2 * 0.5 * params["k_gear_c"] * period}
+
+
+def case_gear_entry(params, params_file, folder):
+    """Each bang-bang gear entered at the largest phase error it inherits."""
+    results = {}
+    failures = []
+    errors = inherited_errors(params)
+    for gear, skips in (("b", {}), ("c", {"reversals_b": 0}), ("track", {"reversals_b": 0, "reversals_c": 0})):
+        for sign in (1, -1):
+            settings = relock_settings(params, offset=sign * errors[gear])
+            settings.update(skips)
+            settings.update({"cycles": 4000, "seed": 30})
+            name = "entry_%s_%s" % (gear, "p" if sign > 0 else "m")
+            data = run(params_file, folder, name, settings)
+            target = lock_phase(params)
+            delay = (data["phase"] - target) / params["f0"]
+            crossed = first_index(np.sign(delay) != sign)
+            overshoot = 0.0 if crossed is None else float(np.max(-sign * delay[crossed:]))
+            crossing, spread = settled_crossing(data["phase"])
+            results[name] = overshoot * 1e12
+            print("gear_entry: %s from %.1f ps, overshoot %.2f ps, ends at crossing %+d"
+                  % (name, sign * errors[gear] / params["f0"] * 1e12, overshoot * 1e12, crossing - target))
+            if crossing != target or crossed is None or data["lock"][-1] == 0 or data["violations"]:
+                failures.append("%s: ends %+d cycles from its lock point, lock %d%s"
+                                % (name, crossing - target, data["lock"][-1],
+                                   "".join("; " + m for m in data["messages"][:1])))
+    return results, failures
+
+
+def case_timeout(params, params_file, folder):
+    """A residual that gear B cannot hold must not reach gear C.
+
+    The loop must either time out back to gear A or remove the residual
+    through H2 first, so that gear C starts within its own step.
+    """
+    settings = relock_settings(params)
+    settings.update({"drift": 8 * params["k_gear_b"], "cycles": 4000, "seed": 40})
+    data = run(params_file, folder, "timeout_b", settings)
+    timed_out = first_index(data["timeout"] > 0)
+    entered_c = first_index(data["state"] == 4)
+    locked = first_index(data["lock"] > 0)
+    failures = []
+    residual = float("nan")
+    if entered_c is None or entered_c < 32:
+        failures.append("gear C never entered")
+    else:
+        span = data["time"][entered_c] - data["time"][entered_c - 32]
+        residual = (data["phase"][entered_c] - data["phase"][entered_c - 32]) / span
+        if abs(residual) > params["k_gear_c"]:
+            failures.append("gear C entered with %.0f kHz left, over its %.0f kHz step"
+                            % (residual * 1e-3, params["k_gear_c"] * 1e-3))
+    if locked is None or data["violations"]:
+        failures.append("no lock" if locked is None else "; ".join(data["messages"][:2]))
+    print("timeout: time-out at cycle %s, gear C at %s with %.0f kHz left, lock at %s"
+          % (timed_out, entered_c, residual * 1e-3, locked))
+    return residual * 1e-3, timed_out is not None, failures
+
+
+def case_recentre(params, params_file, folder, cycles=50000):
+    """Drift over four acquisition LSB with the ratio 10 % off either way."""
+    ratio = params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])
+    worst = 0.0
+    failures = []
+    for error in (1.1, 0.9):
+        for sign in (1, -1):
+            name = "recentre_%s%d" % ("p" if sign > 0 else "m", round(error * 100))
+            settings = relock_settings(params)
+            settings.update({"ratio": min(63, int(round(ratio * 16 * error))), "ramp_start": 1500,
+                             "ramp_cycles": cycles, "ramp_rate": sign * 4 * params["k_acq"] * params["f_ref"] / cycles,
+                             "cycles": cycles + 2000, "seed": 50})
+            data = run(params_file, folder, name, settings)
+            after = data["cycle"] >= 1500
+            phase_error = wrap(data["phase"][after] - lock_phase(params))
+            peak = float(np.max(np.abs(phase_error))) / params["f0"] * 1e12
+            words = int(np.ptp(data["acq"][after]))
+            lost = bool(np.any(data["lock"][after] == 0))
+            worst = max(worst, peak)
+            print("recentre: %s peak phase error %.1f ps, word moved %d, lock %s"
+                  % (name, peak, words, "lost" if lost else "held"))
+            if lost or data["violations"] or words < 1:
+                failures.append("%s: lock %s, word moved %d, %d assertion failures%s"
+                                % (name, "lost" if lost else "held", words, data["violations"],
+                                   "".join("; " + m for m in data["messages"][:1])))
+    return worst, failures
+
+
+def case_threshold(params, params_file, folder):
+    """Divider edge on the +1/2 step TDC threshold in lock, with ripple."""
+    f0 = params["f0"]
+    crossing = round((params["div_delay"] - 0.5 * params["tdc_step"]) * f0)
+    extra = 0.5 * params["tdc_step"] + crossing / f0 - params["div_delay"]
+    settings = base_settings(params)
+    settings.update({"relock": 1, "div_delay_extra": extra, "initial_phase": crossing + 0.1,
+                     "ripple": RIPPLE_V, "ripple_frequency": RIPPLE_HZ, "cycles": 4000, "seed": 60})
+    data = run(params_file, folder, "threshold", settings)
+    locked = first_index(data["lock"] > 0)
+    codes = sorted(set(int(c) for c in data["code"][-2000:]))
+    failures = []
+    if locked is None or np.any(data["lock"][locked:] == 0) or data["violations"]:
+        failures.append("lock %s" % ("never rose" if locked is None else "fell after rising"))
+    if locked is not None and len(set(data["acq"][locked:])) != 1:
+        failures.append("acquisition word moved in lock")
+    print("threshold: codes %s in the last 2000 cycles, lock at %s" % (codes, locked))
+    return codes, failures
+
+
+# Report
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True, help="model parameter file")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--only", default="", help="comma-separated figures or cases to run")
+    parser.add_argument("--binary", default=None, help="model binary (make model)")
+    parser.add_argument("--keep", action="store_true", help="keep every run's trace")
+    parser.add_argument("--prefix", default="model.", help="prefix of the figure names")
+    args = parser.parse_args(argv)
+    global BINARY, KEEP_TRACES
+    BINARY = args.binary or BINARY
+    KEEP_TRACES = args.keep
+
+    os.makedirs(args.dir, exist_ok=True)
+    if not os.access(BINARY, os.X_OK):
+        raise ModelError("no model binary at %s (make model)" % BINARY)
+    params = read_params(args.params)
+    params_file = os.path.abspath(args.params)
+    only = set(filter(None, args.only.split(",")))
+    wanted = lambda name: not only or name in only
+    unmeasured = []
+    failed_runs = []
+
+    def report(name, value):
+        print("%s%s = %s" % (args.prefix, name, value), flush=True)
+
+    def failures_of(case, failures):
+        for failure in failures:
+            failed_runs.append(failure)
+            print("%scase_%s FAIL %s" % (args.prefix, case, failure), flush=True)
+        report("case_%s_failures" % case, len(failures))
+
+    print("model: corner %s, sampler noise %.3g ps (an estimate; bb_bw depends on it)"
+          % (params["corner"], params["sampler_noise"] * 1e12), flush=True)
+    print("model: handover bound %.2f MHz, gear A step %d LSB (%.2f MHz)"
+          % (handover_bound(params) * 1e-6, min(step_a_for(params), STEP_A_MAX),
+             min(step_a_for(params), STEP_A_MAX) * params["k_acq"] * 1e-6), flush=True)
+
+    steps = [
+        ("lock_time", lambda: lock_time(params, params_file, args.dir),
+         lambda r: report("lock_time_us", "%.3f" % r)),
+        ("acquisition", lambda: acquisition_loop(params),
+         lambda r: [report("acq_phase_margin_deg", "%.1f" % r[0]), report("acq_bw_mhz", "%.3f" % (r[1] * 1e-6))]),
+        ("bb_bw", lambda: jitter_transfer(params, params_file, args.dir),
+         lambda r: report("bb_bw_mhz", "%.3f" % r[0])),
+        ("sij", lambda: supply_jitter(params, params_file, args.dir),
+         lambda r: [report("sij_%s_pp_ps" % k, "%.3f" % r[k]) for k in ("pushing", "ref_path", "out_path", "all")]
+         + [report("sij_pp_ps", "%.3f" % r["sum"])]),
+        ("step", lambda: step_response(params, params_file, args.dir),
+         lambda r: report("step_response_ps", " ".join("%.2f" % v for v in r))),
+        ("capture", lambda: case_capture(params, params_file, args.dir),
+         lambda r: [report("case_capture_slip_cycles", "%.3f" % r[0]), failures_of("capture", r[1])]),
+        ("gear_entry", lambda: case_gear_entry(params, params_file, args.dir),
+         lambda r: [report("case_gear_entry_overshoot_ps", "%.2f" % max(r[0].values())),
+                    failures_of("gear_entry", r[1])]),
+        ("timeout", lambda: case_timeout(params, params_file, args.dir),
+         lambda r: [report("case_timeout_seen", "%d" % r[1]),
+                    report("case_timeout_gear_c_residual_khz", "%.1f" % r[0]), failures_of("timeout", r[2])]),
+        ("recentre", lambda: case_recentre(params, params_file, args.dir),
+         lambda r: [report("case_recentre_error_ps", "%.2f" % r[0]), failures_of("recentre", r[1])]),
+        ("threshold", lambda: case_threshold(params, params_file, args.dir),
+         lambda r: [report("case_threshold_codes", " ".join(str(c) for c in r[0])),
+                    failures_of("threshold", r[1])]),
+    ]
+    for name, measure, show in steps:
+        if not wanted(name):
+            continue
+        try:
+            show(measure())
+        except ModelError as error:
+            unmeasured.append(name)
+            print("%s%s FAIL not measured: %s" % (args.prefix, name, error), flush=True)
+
+    print("model: %d case runs failed, %d figures not measured%s"
+          % (len(failed_runs), len(unmeasured), (" (%s)" % ", ".join(unmeasured)) if unmeasured else ""))
+    return 1 if unmeasured else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        print("model: FAIL %s" % error)
+        sys.exit(1)
