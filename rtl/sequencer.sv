@@ -7,6 +7,7 @@ module sequencer (
   input  logic              relock,
   input  logic              search_en,
   input  logic signed [2:0] code,
+  input  logic              code_both,
   input  logic              decision_valid,
   input  logic              decision_early,
   input  logic [7:0]        reversals_a,
@@ -61,6 +62,7 @@ module sequencer (
 
   logic [2:0]        state_next;
   logic [3:0]        zeros;
+  logic              centred;
   logic [4:0]        waited;
   logic [1:0]        seen;
   logic [7:0]        elapsed;
@@ -71,7 +73,6 @@ module sequencer (
   logic              gear;
   logic              advance;
   logic              expired;
-  logic              retry;
   logic              running;
   logic              early_q;
   logic              reversal;
@@ -96,7 +97,6 @@ module sequencer (
   // A count of zero advances at once, and a dwell of zero never times out.
   assign advance = gear && reversals >= needed;
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
-  assign retry   = expired;
 
   // Pick the next state
   always_comb begin
@@ -120,7 +120,7 @@ module sequencer (
           if (search_done)
             state_next = search_fail ? FAIL : ACQUIRE;
         ACQUIRE:
-          if (code == 0 && zeros == 4'(ZEROS - 1))
+          if (code == 0 && !code_both && zeros == 4'(ZEROS - 1))
             state_next = GEAR_A;
         GEAR_A:
           if (advance)
@@ -155,7 +155,7 @@ module sequencer (
       entry <= 1'b0;
     end else begin
       state <= state_next;
-      entry <= state_next != state || retry;
+      entry <= state_next != state || expired;
     end
   end
 
@@ -208,13 +208,28 @@ module sequencer (
   end
 
   // Count consecutive zero codes in acquisition
+  // The TDC reads zero for most of the reference period, wherever the divided
+  // edge lies more than its range behind the reference, and both lines claim
+  // an edge far ahead of it. A run of zeros counts only after a code of +-1,
+  // because an edge that comes into the centre passes through +-1, while one
+  // that leaves the range last reads +-3.
   always_ff @(posedge clk or posedge rst) begin
-    if (rst)
-      zeros <= '0;
-    else if (state != ACQUIRE || code != 0)
-      zeros <= '0;
-    else if (zeros != 4'(ZEROS - 1))
-      zeros <= zeros + 4'd1;
+    if (rst) begin
+      zeros   <= '0;
+      centred <= 1'b0;
+    end else if (state != ACQUIRE) begin
+      zeros   <= '0;
+      centred <= 1'b0;
+    end else begin
+      if (code == 3'sd1 || code == -3'sd1)
+        centred <= 1'b1;
+      else if (code != 0 || code_both)
+        centred <= 1'b0;
+      if (code != 0 || code_both || !centred)
+        zeros <= '0;
+      else if (zeros != 4'(ZEROS - 1))
+        zeros <= zeros + 4'd1;
+    end
   end
 
   // Measure runs of equal decisions
@@ -243,7 +258,7 @@ module sequencer (
       reversals <= '0;
       code_low  <= '0;
       code_high <= '0;
-    end else if (state_next != state || retry || !gear) begin
+    end else if (state_next != state || expired || !gear) begin
       elapsed   <= '0;
       reversals <= '0;
       code_low  <= code;
