@@ -19,9 +19,11 @@ module recentre (
   // Units of the trim bank that make one acquisition word
   localparam int UNITS = 16;
 
-  // Reference cycles between steps, about three DAC time constants at slow
-  // (67 ns), so that H1 has followed one step before the next
-  localparam int SPACING = 16;
+  // Reference cycles between steps
+  // H1 must have removed one step's error before the next. At 16 cycles the
+  // model's re-centring case made runs of equal decisions over the loss bound
+  // of 64 at every corner; at 64 cycles it held lock with a 10 % ratio error.
+  localparam int SPACING = 64;
 
   logic [15:0] whole;
   logic [13:0] part;
@@ -29,7 +31,7 @@ module recentre (
   logic        low;
   logic        raise;
   logic [4:0]  left;
-  logic [4:0]  timer;
+  logic [6:0]  timer;
   logic        due;
 
   // One word is ratio DAC LSB (four fractional bits), one unit a sixteenth
@@ -57,10 +59,10 @@ module recentre (
         busy  <= 1'b1;
         raise <= high;
         left  <= 5'(UNITS);
-        timer <= 5'(SPACING - 1);
+        timer <= 7'(SPACING - 1);
       end
     end else if (timer != 0) begin
-      timer <= timer - 5'd1;
+      timer <= timer - 7'd1;
     end else begin
       // Move one unit, carrying into the word at either end of the bank
       if (raise)
@@ -68,7 +70,7 @@ module recentre (
       else
         units <= units == 5'd0 ? 5'(UNITS - 1) : units - 5'd1;
       left  <= left - 5'd1;
-      timer <= 5'(SPACING - 1);
+      timer <= 7'(SPACING - 1);
       if (left == 5'd1)
         busy <= 1'b0;
     end

@@ -831,13 +831,13 @@ module trisco_core_tb;
       integ_ok = 1'b1;
       steps = 0;
       last_step = 0;
-      for (int k = 0; k < 300; k++) begin
+      for (int k = 0; k < 1100; k++) begin
         integ_then = dut.u_bb.integ;
         trim_then = trim;
         cycles(1);
         if (trim != trim_then) begin
           steps++;
-          if (steps > 1 && k - last_step != 16) units_ok = 1'b0;
+          if (steps > 1 && k - last_step != 64) units_ok = 1'b0;
           last_step = k;
           if (dut.u_bb.integ - integ_then != 18'd43 << 6) integ_ok = 1'b0;
           if (steps == 1 && !(acq == word_before - 6'd1 && trim == 16'h7FFF)) units_ok = 1'b0;
@@ -849,7 +849,7 @@ module trisco_core_tb;
       if (side == 0)
         check(steps == 0 && trim == 16'd0 && acq == word_before, "no re-centring with recentre_en low");
       else begin
-        check(steps == 16 && units_ok, "sixteen unit steps 16 cycles apart, the first carrying the word down");
+        check(steps == 16 && units_ok, "sixteen unit steps 64 cycles apart, the first carrying the word down");
         check(integ_ok && integ_before + 18'd43 * 1024 == dut.u_bb.integ,
               "each step raises the integrator by a sixteenth of a word");
         check(lock && !recentring && trim == 16'h0000 && acq == word_before - 6'd1,
