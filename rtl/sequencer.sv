@@ -28,6 +28,7 @@ module sequencer (
   output logic              preset,
   output logic              entry,
   output logic              search_start,
+  output logic              sweep,
   output logic [6:0]        run,
   output logic              dco_dead,
   output logic              band_fail,
@@ -62,6 +63,7 @@ module sequencer (
 
   logic [2:0]        state_next;
   logic [3:0]        zeros;
+  logic [5:0]        idle;
   logic              centred;
   logic [4:0]        waited;
   logic [1:0]        seen;
@@ -231,6 +233,22 @@ module sequencer (
         zeros <= zeros + 4'd1;
     end
   end
+
+  // Sweep the word while the edge stays out of the TDC's range
+  // With no frequency error left, for example when the reference returns to a
+  // DCO still at frequency, an edge out of range never moves and the run of
+  // zeros never starts. One word up every 64 idle cycles drifts it into range
+  // within a few hundred cycles, and H2 then takes the offset out again.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      idle <= '0;
+    else if (state != ACQUIRE || centred || (code != 0 && !code_both))
+      idle <= '0;
+    else
+      idle <= idle + 6'd1;
+  end
+
+  assign sweep = state == ACQUIRE && idle == 6'd63;
 
   // Measure runs of equal decisions
   assign reversal = decision_valid && run != 0 && decision_early != early_q;

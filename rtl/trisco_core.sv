@@ -99,6 +99,7 @@ module trisco_core (
   logic               lock_q;
   logic [4:0]         trim_units;
   logic signed [1:0]  nudge;
+  logic               sweep;
   logic signed [13:0] adjust;
 
   // Assert reset at once, release it on the second reference edge
@@ -202,7 +203,8 @@ module trisco_core (
     .band_fail      (band_fail),
     .fail_cause     (fail_cause),
     .timeout        (timeout),
-    .timeout_gear   (timeout_gear)
+    .timeout_gear   (timeout_gear),
+    .sweep          (sweep)
   );
 
   band_search u_search (
@@ -227,7 +229,7 @@ module trisco_core (
     .gears       (state > ACQUIRE && state <= TRACK),
     .code        (code),
     .offset      (acq_step),
-    .nudge       (nudge),
+    .nudge       (sweep ? 2'sd1 : nudge),
     .alpha_shift (acq_alpha_shift),
     .beta_shift  (acq_beta_shift),
     .word        (acq_word),
