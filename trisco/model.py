@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from trisco import bench, blocks, linear, loop
+from trisco import bench, blocks, linear, loop, spice
 from trisco.spice import figures as log_figures
 from trisco.waves import WaveError
 
@@ -254,4 +254,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))

@@ -5,7 +5,7 @@ import pathlib
 import subprocess
 import sys
 
-from trisco import bench
+from trisco import bench, spice
 from trisco.spice import ROOT, figures
 
 SWING_DECK = "benches/dco_swing.sp"
@@ -89,4 +89,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed(main))
