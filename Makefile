@@ -81,7 +81,7 @@ timed: deps netlists cosim
 pushing: netlists
 	$(PYTHON) -m trisco.bench benches/dco_pushing.sp --corner $(CORNER) --dir $(RUN)/pushing-$(CORNER)
 ref-path: netlists
-	$(PYTHON) -m trisco.bench benches/ref_path.sp --corner $(CORNER) --dir $(RUN)/ref_path-$(CORNER)
+	$(PYTHON) -m trisco.ref_path --corner $(CORNER) --dir $(RUN)/ref_path-$(CORNER)
 out-path: netlists
 	$(PYTHON) -m trisco.bench benches/out_path.sp --post delaymeas --corner $(CORNER) --dir $(RUN)/out_path-$(CORNER)
 bias-bench: netlists
