@@ -31,32 +31,23 @@ ibias vdd vbn 100u
 xmbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1
 
 * External reference through 50 ohm, 100 ps edges, levels from the quiet nominal
-* supply. vmove cancels a measured pulse of vbase and puts it back dk later, both
-* edges, so every measured edge moves on its own and the duty cycle that the AC
-* couplings average stays. dk stays between 0.15 and 0.85 ns, because PWL times
-* must rise.
-vbase base 0 PULSE(0 {vdd} 9.45n 100p 100p 4.9n 10n)
-vmove src base PWL(
-+ {tsettle+0n-550p} 0 {tsettle+0n-450p} {-vdd} {tsettle+0n-550p+d0} {-vdd} {tsettle+0n-450p+d0} 0
-+ {tsettle+0n+4450p} 0 {tsettle+0n+4550p} {vdd} {tsettle+0n+4450p+d0} {vdd} {tsettle+0n+4550p+d0} 0
-+ {tsettle+10n-550p} 0 {tsettle+10n-450p} {-vdd} {tsettle+10n-550p+d1} {-vdd} {tsettle+10n-450p+d1} 0
-+ {tsettle+10n+4450p} 0 {tsettle+10n+4550p} {vdd} {tsettle+10n+4450p+d1} {vdd} {tsettle+10n+4550p+d1} 0
-+ {tsettle+20n-550p} 0 {tsettle+20n-450p} {-vdd} {tsettle+20n-550p+d2} {-vdd} {tsettle+20n-450p+d2} 0
-+ {tsettle+20n+4450p} 0 {tsettle+20n+4550p} {vdd} {tsettle+20n+4450p+d2} {vdd} {tsettle+20n+4550p+d2} 0
-+ {tsettle+30n-550p} 0 {tsettle+30n-450p} {-vdd} {tsettle+30n-550p+d3} {-vdd} {tsettle+30n-450p+d3} 0
-+ {tsettle+30n+4450p} 0 {tsettle+30n+4550p} {vdd} {tsettle+30n+4450p+d3} {vdd} {tsettle+30n+4550p+d3} 0
-+ {tsettle+40n-550p} 0 {tsettle+40n-450p} {-vdd} {tsettle+40n-550p+d4} {-vdd} {tsettle+40n-450p+d4} 0
-+ {tsettle+40n+4450p} 0 {tsettle+40n+4550p} {vdd} {tsettle+40n+4450p+d4} {vdd} {tsettle+40n+4550p+d4} 0
-+ {tsettle+50n-550p} 0 {tsettle+50n-450p} {-vdd} {tsettle+50n-550p+d5} {-vdd} {tsettle+50n-450p+d5} 0
-+ {tsettle+50n+4450p} 0 {tsettle+50n+4550p} {vdd} {tsettle+50n+4450p+d5} {vdd} {tsettle+50n+4550p+d5} 0
-+ {tsettle+60n-550p} 0 {tsettle+60n-450p} {-vdd} {tsettle+60n-550p+d6} {-vdd} {tsettle+60n-450p+d6} 0
-+ {tsettle+60n+4450p} 0 {tsettle+60n+4550p} {vdd} {tsettle+60n+4450p+d6} {vdd} {tsettle+60n+4550p+d6} 0
-+ {tsettle+70n-550p} 0 {tsettle+70n-450p} {-vdd} {tsettle+70n-550p+d7} {-vdd} {tsettle+70n-450p+d7} 0
-+ {tsettle+70n+4450p} 0 {tsettle+70n+4550p} {vdd} {tsettle+70n+4450p+d7} {vdd} {tsettle+70n+4550p+d7} 0
-+ {tsettle+80n-550p} 0 {tsettle+80n-450p} {-vdd} {tsettle+80n-550p+d8} {-vdd} {tsettle+80n-450p+d8} 0
-+ {tsettle+80n+4450p} 0 {tsettle+80n+4550p} {vdd} {tsettle+80n+4450p+d8} {vdd} {tsettle+80n+4550p+d8} 0
-+ {tsettle+90n-550p} 0 {tsettle+90n-450p} {-vdd} {tsettle+90n-550p+d9} {-vdd} {tsettle+90n-450p+d9} 0
-+ {tsettle+90n+4450p} 0 {tsettle+90n+4550p} {vdd} {tsettle+90n+4450p+d9} {vdd} {tsettle+90n+4550p+d9} 0)
+* supply. vbase gives the settling pulses, dnom after the grid, and stops before
+* the measured ones. vmeas gives measured pulse k dk after the grid, both edges,
+* so the duty cycle stays. The driver keeps dnom close to every dk, because a
+* step in the pulses' phase kicks the AC couplings of ref_buf.
+.param dnom=0.5n
+vbase base 0 PULSE(0 {vdd} {9.45n+dnom} 100p 100p 4.9n 10n {tsettle/10n-1})
+vmeas src base PWL(
++ {tsettle+0n-550p+d0} 0 {tsettle+0n-450p+d0} {vdd} {tsettle+0n+4450p+d0} {vdd} {tsettle+0n+4550p+d0} 0
++ {tsettle+10n-550p+d1} 0 {tsettle+10n-450p+d1} {vdd} {tsettle+10n+4450p+d1} {vdd} {tsettle+10n+4550p+d1} 0
++ {tsettle+20n-550p+d2} 0 {tsettle+20n-450p+d2} {vdd} {tsettle+20n+4450p+d2} {vdd} {tsettle+20n+4550p+d2} 0
++ {tsettle+30n-550p+d3} 0 {tsettle+30n-450p+d3} {vdd} {tsettle+30n+4450p+d3} {vdd} {tsettle+30n+4550p+d3} 0
++ {tsettle+40n-550p+d4} 0 {tsettle+40n-450p+d4} {vdd} {tsettle+40n+4450p+d4} {vdd} {tsettle+40n+4550p+d4} 0
++ {tsettle+50n-550p+d5} 0 {tsettle+50n-450p+d5} {vdd} {tsettle+50n+4450p+d5} {vdd} {tsettle+50n+4550p+d5} 0
++ {tsettle+60n-550p+d6} 0 {tsettle+60n-450p+d6} {vdd} {tsettle+60n+4450p+d6} {vdd} {tsettle+60n+4550p+d6} 0
++ {tsettle+70n-550p+d7} 0 {tsettle+70n-450p+d7} {vdd} {tsettle+70n+4450p+d7} {vdd} {tsettle+70n+4550p+d7} 0
++ {tsettle+80n-550p+d8} 0 {tsettle+80n-450p+d8} {vdd} {tsettle+80n+4450p+d8} {vdd} {tsettle+80n+4550p+d8} 0
++ {tsettle+90n-550p+d9} 0 {tsettle+90n-450p+d9} {vdd} {tsettle+90n+4450p+d9} {vdd} {tsettle+90n+4550p+d9} 0)
 rsrc src ref_in 50
 xref ref_in ref_clk vbn vddref 0 ref_buf
 
@@ -110,7 +101,7 @@ meas tran decision_9 find v(early) at=$&tread
 * the last measured cycle
 let tfrom = tsettle + 90e-9
 let tto = tsettle + 100e-9
-let tbefore = tsettle - 10e-9
+let tbefore = tsettle - 10.6e-9
 meas tran vtop avg v(vdd) from=$&tfrom to=$&tto
 let tlow = tsettle - 11.5e-9
 let thigh = tsettle - 8e-9

@@ -169,3 +169,13 @@ def test_drift_missing_or_failed_delay_fails():
         ref_path.drift({**figures, "buffer_delay_cycle_5": -1e12})
     with pytest.raises(RefPathError):
         ref_path.drift({f"buffer_delay_cycle_{n}": 300.0 for n in range(1, 6)})
+
+
+def test_fine_flip_known_bracket_and_bad_scans():
+    print("fine_flip: one clean flip, then early at the low end, a dip and no flip")
+    scan = np.linspace(300e-12, 340e-12, 10)
+    assert ref_path.fine_flip(scan, [0, 0, 0, 0, 1, 1, 1, 1, 1, 1]) == pytest.approx(
+        (scan[3], scan[4]))
+    for early in ([1] * 10, [0, 0, 1, 1, 0, 1, 1, 1, 1, 1], [0] * 10):
+        with pytest.raises(RefPathError):
+            ref_path.fine_flip(scan, early)

@@ -60,6 +60,15 @@ def rising_flip(delays, early):
     return delays[k] - step, delays[k]
 
 
+def fine_flip(delays, early):
+    """Bracket of the flip in a fine scan, which must go once from late to early."""
+    early = np.asarray(early, dtype=bool)
+    if early[0] or not early[-1] or np.any(np.diff(early.astype(int)) < 0):
+        raise RefPathError("the fine scan does not flip once from late to early")
+    k = int(np.argmax(early))
+    return delays[k - 1], delays[k]
+
+
 def drift(figures, marks=(20e-9, 50e-9, 80e-9)):
     """Buffer delay at each mark less that of the last cycle before the measured edges."""
     delays = {}
@@ -145,6 +154,7 @@ def deck_runner(base, corner, name, extra):
         folder = base / f"{name}{count[0]:02d}"
         count[0] += 1
         params = {f"d{k}": f"{d * 1e12:.4f}p" for k, d in enumerate(delays)}
+        params["dnom"] = f"{np.mean(delays) * 1e12:.4f}p"
         params.update(extra)
         command = loop.bench_command(folder, corner, params, {}, deck=DECK)
         return folder, command
@@ -196,10 +206,7 @@ def main(argv=None):
                 low, high = rising_flip(scan, early)
                 scan = np.linspace(low - args.margin, high + args.margin, EDGES)
             else:
-                if early[0] or not early[-1] or np.any(np.diff(early.astype(int)) < 0):
-                    raise RefPathError("the fine scan does not flip once from late to early")
-                k = int(np.argmax(early))
-                low, high = scan[k - 1], scan[k]
+                low, high = fine_flip(scan, early)
         print(f"ref_path: flip between {low * 1e12:.2f} and {high * 1e12:.2f} ps", flush=True)
         for name in ("ref_clk_rise_ps", "ref_buf_power_uw"):
             if name not in found:
