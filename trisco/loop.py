@@ -17,11 +17,13 @@ FNOM = 3.2e9
 CODES = (6, 10)
 
 # Clock-to-decision delay of the sampler in the loop, used only to aim the
-# starting phase error: the decision points that the closed loop showed at
-# each corner (the sampler bench gives 25, 40.8 and 16.2 ps). The start is
-# placed with the DCO early by 30 ps, so that a delay off by up to 10 ps still
-# leaves 20 ps.
-DECISION_DELAY = {"typ": 32.5e-12, "slow": 60.0e-12, "fast": 20.1e-12}
+# starting phase error. The closed loop on the earlier reference buffer showed
+# 32.5, 60.0 and 20.1 ps where the sampler bench gave 25.0, 40.8 and 16.2 ps.
+# With the present buffer the sampler bench (python3 -m trisco.bench
+# benches/sampler.sp at each corner) gives 7.5, 14.2 and 4.2 ps, and each value
+# below moves by that change. The start is placed with the DCO early by 30 ps,
+# so that a delay off by up to 10 ps still leaves 20 ps.
+DECISION_DELAY = {"typ": 15.0e-12, "slow": 33.4e-12, "fast": 8.1e-12}
 START_ERROR = 30e-12
 
 # The logic's reset is released at 2 ns unless asked otherwise, and the loop

@@ -28,10 +28,13 @@ SYNC_EDGES = 2
 
 # Starting phase error aimed for at that edge, beyond the decision point on
 # the side where the DCO is late. The decision point is the sampler's
-# clock-to-decision delay on the behavioural tank, as the runs at each corner
-# showed it (22.6 ps typical, 49.7 ps slow, 12.5 ps fast). The bench measures
-# the true start from the run's own decisions.
-DECISION_PS = {"typ": 22.6, "slow": 49.7, "fast": 12.5}
+# clock-to-decision delay on the behavioural tank. The runs on the earlier
+# reference buffer showed 22.6, 49.7 and 12.5 ps (typical, slow, fast); the
+# present buffer shortens the sampler bench's delay by 17.5, 26.6 and 12.0 ps
+# (python3 -m trisco.bench benches/sampler.sp at each corner), and the values
+# below move by as much. The bench measures the true start from the run's own
+# decisions.
+DECISION_PS = {"typ": 5.1, "slow": 23.1, "fast": 0.5}
 START_ERROR_PS = 30.0
 
 
