@@ -32,10 +32,18 @@ SYNC_EDGES = 2
 # reference buffer showed 22.6, 49.7 and 12.5 ps (typical, slow, fast); the
 # present buffer shortens the sampler bench's delay by 17.5, 26.6 and 12.0 ps
 # (python3 -m trisco.bench benches/sampler.sp at each corner), and the values
-# below move by as much. The bench measures the true start from the run's own
-# decisions.
+# below move by as much. The loop bench at typical (signoff sim
+# signoff/trisco.toml loop --corner typ) then found the point at 1.4 ps, well
+# within the 10 ps that the aim allows. The bench measures the true start from
+# the run's own decisions.
 DECISION_PS = {"typ": 5.1, "slow": 23.1, "fast": 0.5}
 START_ERROR_PS = 30.0
+
+# Closed run length. At 650 ns the run at typical had not yet reached the
+# decision point, slewing at under 1 ps a cycle, because the reference buffer's
+# edge moves about 5 ps against the loop after the release while its inverter
+# rail settles (0.4 us).
+TSTOP = "900n"
 
 
 def fit_runs(base, corner):
@@ -147,7 +155,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/settle")
-    parser.add_argument("--tstop", default="650n")
+    parser.add_argument("--tstop", default=TSTOP)
     parser.add_argument("--fit", nargs=2, metavar=("DCO_LOG", "DIV_LOG"),
                         help="fit to these bench logs instead of running the benches")
     args = parser.parse_args(argv)
