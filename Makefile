@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUN := build/run/make
 
 .PHONY: all deps netlists test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
-        bias-bench dac-bench clean
+        bias-bench dac-bench rail rail-fine clean
 all: netlists cosim
 
 # Python packages the benches import
@@ -88,6 +88,13 @@ bias-bench: netlists
 	$(PYTHON) -m trisco.bench benches/bias.sp --corner $(CORNER) --dir $(RUN)/bias-$(CORNER)
 dac-bench: netlists
 	$(PYTHON) -m trisco.bench benches/dac.sp --post dacmeas --corner $(CORNER) --dir $(RUN)/dac-$(CORNER)
+
+# Quiet rails with every gear switching, and with the fine bank alone for 640 ns
+rail: netlists
+	$(PYTHON) -m trisco.bench benches/rail.sp --post railmeas --corner $(CORNER) --dir $(RUN)/rail-$(CORNER)
+rail-fine: netlists
+	$(PYTHON) -m trisco.bench benches/rail.sp --post railmeas --corner $(CORNER) --dir $(RUN)/rail-fine-$(CORNER) \
+	  --param acqpat=0 --param cycles=64 --param tstop=800n
 
 clean:
 	rm -rf build

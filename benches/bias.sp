@@ -1,4 +1,4 @@
-Bias testbench: outputs, start-up, supply rejection of vctl
+Bias testbench: outputs, start-up, supply rejection of vctl and vdrv
 * supply, with an ammeter on the bias alone
 vsup vdd 0 dc {vdd} ac 1
 vmeas vdd vddb 0
@@ -8,7 +8,7 @@ ven enraw 0 dc {vdd} pwl(0 0 100n 0 100.2n {vdd})
 xbuf1 enb1 enraw vdd 0 sg13g2_inv_1
 xbuf2 en enb1 vdd 0 sg13g2_inv_1
 
-xbias en vbp_tail vbn vrefh vrefl vctl ready vddb 0 bias
+xbias en vbp_tail vbn vrefh vrefl vctl vdrv ready vddb 0 bias
 
 * DCO tail, 50 units held at the tank common mode
 xtail taild vbp_tail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=50
@@ -24,11 +24,11 @@ vcml vdd cmld dc 0.8
 xdac vdd 0 0 0 vrefh vrefl vfine vdd 0 dac4
 xvar vfine 0 cap_cmim w=5.7u l=5.7u m=1
 
-* bank drivers on vctl, leakage only
-xdrv1 d1 vdd vctl 0 sg13g2_inv_1
-xdrv2 d2 0 vctl 0 sg13g2_inv_1
-xdrv3 d3 vdd vctl 0 sg13g2_inv_1
-xdrv4 d4 0 vctl 0 sg13g2_inv_1
+* bank drivers on vdrv, leakage only
+xdrv1 d1 vdd vdrv 0 sg13g2_inv_1
+xdrv2 d2 0 vdrv 0 sg13g2_inv_1
+xdrv3 d3 vdd vdrv 0 sg13g2_inv_1
+xdrv4 d4 0 vdrv 0 sg13g2_inv_1
 
 .control
 set filetype=ascii
@@ -40,6 +40,7 @@ let unit = i(vunit) * 1e6
 let vh = v(vrefh)
 let vl = v(vrefl)
 let vc = v(vctl)
+let vdr = v(vdrv)
 let idd = i(vmeas) * 1e6
 let rdy = v(ready)
 echo "tail_ma = $&tail"
@@ -47,6 +48,7 @@ echo "vbn_ua = $&unit"
 echo "vrefh_v = $&vh"
 echo "vrefl_v = $&vl"
 echo "vctl_v = $&vc"
+echo "vdrv_v = $&vdr"
 echo "idd_ua = $&idd"
 echo "ready_v = $&rdy"
 
@@ -54,7 +56,9 @@ echo "ready_v = $&rdy"
 ac lin 1 10meg 10meg
 let rip = abs(v(vctl)) * 10
 let riph = abs(v(vrefh)) * 10
+let ripd = abs(v(vdrv)) * 10
 echo "vctl_ripple_mv = $&rip"
+echo "vdrv_ripple_mv = $&ripd"
 echo "vrefh_ripple_mv = $&riph"
 
 * start-up from en to ready, and the control rail to 1 %

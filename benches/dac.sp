@@ -2,7 +2,7 @@ DAC testbench: transfer over all codes and settling
 vsup vdd 0 dc {vdd}
 
 * references from the bias block, DCO tail and CML tail gates as its load
-xbias vdd vbp_tail vbn vrefh vrefl vctl ready vdd 0 bias
+xbias vdd vbp_tail vbn vrefh vrefl vctl vdrv ready vdd 0 bias
 xtail vdd vbp_tail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=50
 xcml vdd vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=45
 
@@ -23,8 +23,12 @@ xb3 c3 nb3 vdd 0 sg13g2_inv_1
 
 xdac c3 c2 c1 c0 vrefh vrefl vfine vdd 0 dac4
 
-* analog fine varactor, about 50 fF
-xvar vfine 0 cap_cmim w=5.7u l=5.7u m=1
+* the fine bank as the load, its tank pair held at the DCO's common mode
+* The tank swing is left out to keep the run short, so the varactor is seen at
+* the gate's mean level.
+vtank tank 0 dc 0.465
+xfine tank tank 0 0 0 0 0 0 0 vfine vctl vdrv vdd 0 dco_bank_fine
+cw_vfine vfine 0 5f
 
 .control
 set filetype=ascii

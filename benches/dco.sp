@@ -3,14 +3,11 @@ DCO tuning range, coarse band overlap and gains
 .param b3=0 b2=0 b1=0 b0=0 a5=0 a4=0 a3=0 a2=0 a1=0 a0=0
 .param e=0 g1=0 g0=0 u3=0 u2=0 u1=0 u0=0 vf=0.6
 
-* supply, quiet rail and tail bias
+* supply, and the bias block for the tail, vctl and vdrv with the CML tails on vbn
 vdd vdd 0 {vdd}
 vidd vdd vddc 0
-vctls vctls 0 0.95
-rctl vctls vctl 1k
-cctl vctl 0 10p
-ibias vbp 0 100u
-xbias vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+xbias vdd vbp vbn vrefh vrefl vctl vdrv ready vdd 0 bias
+xcml vdd vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=45
 
 * code inputs at the logic level of vdd
 * Steps are tanh-shaped over 20 ps. A clipped linear ramp made the fast corner
@@ -41,7 +38,7 @@ rvf vfs vfine 1k
 
 * oscillator with the sampler, cml2cmos and cml_buf inputs as 20 fF a side
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
-+ beta3 beta2 beta1 beta0 vfine vctl vbp vddc 0 dco
++ beta3 beta2 beta1 beta0 vfine vctl vdrv vbp vddc 0 dco
 cloadp outp 0 20f
 cloadn outn 0 20f
 

@@ -1,6 +1,8 @@
 DCO frequency pushing by vdd
-* vctl and the 100 uA reference come from the bias block and stay put, while
-* vdd moves by 20 mV either way on the core, the bias diode and the code levels.
+* vctl, vdrv and the 100 uA reference come from the bias block and stay put,
+* while vdd moves by 20 mV either way on the core, the bias diode and the code
+* levels. vdrv shares the vctl source here, and its own rejection is measured
+* by the rail bench.
 * Both runs of a pair start up the same way, so the slow settling of the bank
 * bias nodes cancels in the difference.
 .param dv=0 word=0
@@ -37,7 +39,7 @@ rvf vfs vfine 1k
 
 * oscillator with the sampler, cml2cmos and cml_buf inputs as 20 fF a side
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
-+ beta3 beta2 beta1 beta0 vfine vctl vbp vddc 0 dco
++ beta3 beta2 beta1 beta0 vfine vctl vctl vbp vddc 0 dco
 cloadp outp 0 20f
 cloadn outn 0 20f
 

@@ -5,7 +5,7 @@ vstep vdd vdd0 dc 0
 vmeas vdd vddo dc 0
 
 * bias on the same supply, DCO tail gates as its load
-xbias vdd vbp_tail vbn vrefh vrefl vctl ready vdd 0 bias
+xbias vdd vbp_tail vbn vrefh vrefl vctl vdrv ready vdd 0 bias
 xtail vdd vbp_tail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=50
 
 * tank-like source, 0.6 V peak differential at 0.6 V, 150 ohm a side, not stepped

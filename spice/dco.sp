@@ -1,10 +1,10 @@
 * Digitally controlled oscillator
 .subckt dco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0
-+ early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss
++ early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vdrv vbp vdd vss
 xcore outp outn ct vbp vdd vss dco_core
 xcoarse outp outn band3 band2 band1 band0 vctl vss dco_bank_coarse
-xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl vss dco_bank_acq
-xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vdd vss dco_bank_fine
+xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl vdrv vss dco_bank_acq
+xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vdrv vdd vss dco_bank_fine
 xcoil outp outn ct coil
 
 * estimated wire load
@@ -12,4 +12,5 @@ cwp outp vss 12f
 cwn outn vss 12f
 cwct ct vss 5f
 cwctl vctl vss 10f
+cwdrv vdrv vss 10f
 .ends dco

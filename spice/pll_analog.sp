@@ -6,11 +6,11 @@
 + state3 state2 state1 state0 vdd vss
 
 * bias and quiet rails
-xbias en vbp vbn vrefh vrefl vctl ready vdd vss bias
+xbias en vbp vbn vrefh vrefl vctl vdrv ready vdd vss bias
 
 * oscillator and its integral path
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
-+ beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss dco
++ beta3 beta2 beta1 beta0 vfine vctl vdrv vbp vdd vss dco
 xdac dac3 dac2 dac1 dac0 vrefh vrefl vfine vdd vss dac4
 
 * bang-bang path
@@ -31,4 +31,5 @@ cw_late late vss 5f
 cw_div div vss 10f
 cw_vfine vfine vss 5f
 cw_vctl vctl vss 10f
+cw_vdrv vdrv vss 10f
 .ends

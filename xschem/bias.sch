@@ -10,6 +10,7 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vbn}
 C {opin.sym} -300 120 0 0 {name=p4 lab=vrefh}
 C {opin.sym} -300 160 0 0 {name=p5 lab=vrefl}
 C {opin.sym} -300 200 0 0 {name=p6 lab=vctl}
+C {opin.sym} -300 220 0 0 {name=p10 lab=vdrv}
 C {opin.sym} -300 240 0 0 {name=p7 lab=ready}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
@@ -366,3 +367,53 @@ C {lab_pin.sym} 1260 2400 0 0 {name=l221 sig_type=std_logic lab=boostb}
 C {lab_pin.sym} 1300 2370 0 0 {name=l222 sig_type=std_logic lab=bsttap}
 C {lab_pin.sym} 1300 2400 0 0 {name=l223 sig_type=std_logic lab=vdd}
 T {boost switch PMOS} 1320 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MN23 l=1u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 0 {name=l301 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -20 2640 0 0 {name=l302 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 20 2670 0 0 {name=l303 sig_type=std_logic lab=drvgate}
+C {lab_pin.sym} 20 2640 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {level shift down from vctl, no load on vctl} 40 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 2640 0 0 {name=R10 w=0.5u l=83u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2610 0 0 {name=l305 sig_type=std_logic lab=drvgate}
+C {lab_pin.sym} 320 2670 0 0 {name=l306 sig_type=std_logic lab=vss}
+T {43 kohm, 12.5 uA from quiet nodes only} 360 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2640 0 0 {name=C7 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2610 0 0 {name=l307 sig_type=std_logic lab=drvgate}
+C {lab_pin.sym} 640 2670 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {4 pF, holds the follower gate} 680 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2640 0 0 {name=MP26 l=0.13u w=10u ng=4 m=320 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2670 0 0 {name=l309 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 2640 0 0 {name=l310 sig_type=std_logic lab=drvgate}
+C {lab_pin.sym} 980 2610 0 0 {name=l311 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} 980 2640 0 0 {name=l312 sig_type=std_logic lab=vdrv}
+T {follower, its 25 ohm sets the droop, bulk on source} 1000 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2640 0 0 {name=MN24 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2610 0 0 {name=l313 sig_type=std_logic lab=drvbias}
+C {lab_pin.sym} 1260 2640 0 0 {name=l314 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1300 2670 0 0 {name=l315 sig_type=std_logic lab=drvsrc}
+C {lab_pin.sym} 1300 2640 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {replica, long so that it stays saturated at slow} 1320 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2640 0 0 {name=R11 w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2610 0 0 {name=l317 sig_type=std_logic lab=drvsrc}
+C {lab_pin.sym} 1600 2670 0 0 {name=l318 sig_type=std_logic lab=vss}
+T {reference for the source, about 25 uA} 1640 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP27 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2910 0 0 {name=l319 sig_type=std_logic lab=drvbias}
+C {lab_pin.sym} -20 2880 0 0 {name=l320 sig_type=std_logic lab=drvbias}
+C {lab_pin.sym} 20 2850 0 0 {name=l321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2880 0 0 {name=l322 sig_type=std_logic lab=vdd}
+T {diode for the source} 40 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2880 0 0 {name=MP28 l=2u w=32u ng=4 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2910 0 0 {name=l323 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} 300 2880 0 0 {name=l324 sig_type=std_logic lab=drvbias}
+C {lab_pin.sym} 340 2850 0 0 {name=l325 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2880 0 0 {name=l326 sig_type=std_logic lab=vdd}
+T {x96 into vdrv, long for low gds} 360 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2880 0 0 {name=C8 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2850 0 0 {name=l327 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} 640 2910 0 0 {name=l328 sig_type=std_logic lab=vss}
+T {9.6 pF vdrv decoupling} 680 2925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 2880 0 0 {name=C9 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 2850 0 0 {name=l329 sig_type=std_logic lab=drvbias}
+C {lab_pin.sym} 960 2910 0 0 {name=l330 sig_type=std_logic lab=vdd}
+T {15 pF to vdd, so the gate follows the ripple} 1000 2925 0 0 0.2 0.2 {}

@@ -51,7 +51,7 @@ rstate0 state0 vss 1meg
 + band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 gear1 gear0 beta3 beta2 beta1 beta0
 + dac3 dac2 dac1 dac0 ref_clk early late lead2 lead1 lead0 lag2 lag1 lag0 div
 + state3 state2 state1 state0 vdd vss
-xbias en vbp vbn vrefh vrefl vctl ready vdd vss bias
+xbias en vbp vbn vrefh vrefl vctl vdrv ready vdd vss bias
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
 + beta3 beta2 beta1 beta0 vfine vctl vbp vdd vss cycles dco_behav
 + fat={fnom} band_at={band_at} acq_at={acq_at} vfine_at={vfine_at} kband={kband} kacq={kacq}
