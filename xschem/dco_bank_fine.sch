@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} 1440 -20 0 0 {name=l12 sig_type=std_logic lab=gear1}
 C {devices/lab_pin.sym} 1440 20 0 0 {name=l13 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 1560 0 0 0 {name=l14 sig_type=std_logic lab=sgc}
 T {NAND on vdrv, vdd stays off the varactors} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C7 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C7 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l16 sig_type=std_logic lab=yp}
-T {11 fF divider top, gear C} 2040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=C8 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+T {9.5 fF divider top, gear C} 2040 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=C8 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l18 sig_type=std_logic lab=yn}
-T {11 fF divider top, gear C} 2540 45 0 0 0.2 0.2 {}
+T {9.5 fF divider top, gear C} 2540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=C9 model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l19 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -64,13 +64,13 @@ C {sg13g2_pr/rppd.sym} 1500 350 0 0 {name=R6 w=0.5u l=38u model=rppd body=vss sp
 C {devices/lab_pin.sym} 1500 320 0 0 {name=l25 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=l26 sig_type=std_logic lab=vdrv}
 T {20 kohm bias from vdrv, 2 ns settling} 1540 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 350 0 0 {name=M3 l=0.5u w=3.6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 350 0 0 {name=M3 l=0.5u w=2.0u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 320 0 0 {name=l27 sig_type=std_logic lab=sgc}
 C {devices/lab_pin.sym} 1980 350 0 0 {name=l28 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 2020 380 0 0 {name=l29 sig_type=std_logic lab=sgc}
 C {devices/lab_pin.sym} 2020 350 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {gear C, 250 kHz through divider} 2040 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 350 0 0 {name=M4 l=0.5u w=3.6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 350 0 0 {name=M4 l=0.5u w=2.0u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 320 0 0 {name=l31 sig_type=std_logic lab=sgc}
 C {devices/lab_pin.sym} 2480 350 0 0 {name=l32 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 2520 380 0 0 {name=l33 sig_type=std_logic lab=sgc}
@@ -104,14 +104,14 @@ C {devices/lab_pin.sym} 2480 700 0 0 {name=l48 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2520 730 0 0 {name=l49 sig_type=std_logic lab=vfine}
 C {devices/lab_pin.sym} 2520 700 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {39 MHz/V over 0.3 to 0.9 V} 2540 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=C1 model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=C1 model=cap_cmim w=2.65u l=2.65u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l51 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l52 sig_type=std_logic lab=xp}
-T {13 fF divider top, 10 kHz unit} 40 1095 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=C2 model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
+T {11 fF divider top, 10 kHz unit} 40 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=C2 model=cap_cmim w=2.65u l=2.65u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1020 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l54 sig_type=std_logic lab=xn}
-T {13 fF divider top, 10 kHz unit} 540 1095 0 0 0.2 0.2 {}
+T {11 fF divider top, 10 kHz unit} 540 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1050 0 0 {name=C3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1020 0 0 {name=l55 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1000 1080 0 0 {name=l56 sig_type=std_logic lab=vss}
