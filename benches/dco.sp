@@ -3,14 +3,12 @@ DCO tuning range, coarse band overlap and gains
 .param b3=0 b2=0 b1=0 b0=0 a5=0 a4=0 a3=0 a2=0 a1=0 a0=0
 .param e=0 g1=0 g0=0 u3=0 u2=0 u1=0 u0=0 vf=0.6
 
-* supply, quiet rail and tail bias
+* supply, and the bias block for the tail, vctl, vdrv and the CML tails, with
+* ref_buf's tail as the rest of the load on vbn
 vdd vdd 0 {vdd}
 vidd vdd vddc 0
-vctls vctls 0 0.95
-rctl vctls vctl 1k
-cctl vctl 0 10p
-ibias vbp 0 100u
-xbias vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+xbias vdd vbp vbn vrefh vrefl vctl vdrv ready vdd 0 bias
+xrefbuf vdd vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=8
 
 * code inputs at the logic level of vdd
 * Steps are tanh-shaped over 20 ps. A clipped linear ramp made the fast corner
@@ -41,7 +39,7 @@ rvf vfs vfine 1k
 
 * oscillator
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 early gear1 gear0
-+ beta3 beta2 beta1 beta0 vfine vctl vbp vddc 0 dco
++ beta3 beta2 beta1 beta0 vfine vctl vdrv vbp vddc 0 dco
 
 * start-up kick
 ikick 0 outp pulse(0 2m 0 20p 20p 60p)
@@ -74,9 +72,7 @@ cclk2b clk2b 0 1f
 cclk4 clk4 0 18f
 cclk4b clk4b 0 1f
 
-* output path into 150 fF a side, tails from a bias unit of the bias block
-ibiasout vdd vbn 100u
-xbiasout vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+* output path into 150 fF a side, tails from the bias block
 xout outp outn clk_out_p clk_out_n vbn vdd 0 out_path
 cclkp clk_out_p 0 150f
 cclkn clk_out_n 0 150f

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 * bias, enabled from the logic's domain
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-xbias en vbp vbn vrefh vrefl vctl ready vdd 0 bias
+xbias en vbp vbn vrefh vrefl vctl vdrv ready vdd 0 bias
 
 * codes at the logic level of vdd
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
@@ -26,7 +26,7 @@ vacq1 acq1 0 {vdd*bit(word, 2)}
 vacq0 acq0 0 {vdd*bit(word, 1)}
 vhigh high 0 {vdd}
 xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 0 0 0 0 0 0 0
-+ vfine vctl vbp vdd 0 dco
++ vfine vctl vdrv vbp vdd 0 dco
 xdac high 0 0 0 vrefh vrefl vfine vdd 0 dac4
 
 * start-up kick
