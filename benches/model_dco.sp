@@ -1,8 +1,8 @@
 DCO operating point for the loop model
 * The DCO's leaf cells with the real bias block, the DAC on vfine and the real
-* next-stage inputs on the tank. The core, bias and DAC sit on vddc, and the fine
-* bank's drivers and every code level on vddd, so that pushing splits into the
-* two. Each run holds one setting from its operating point; trisco.blocks takes
+* next-stage inputs on the tank. The core, bias (with vdrv, the bank drivers'
+* rail) and DAC sit on vddc, and the fine bank's dividers and every code level
+* on vddd, so that pushing splits into the two. Each run holds one setting from its operating point; trisco.blocks takes
 * every gain between runs in the same window after the same start-up, because
 * switching a bank in the run sags vctl and the bank bias nodes for longer than
 * a short run lasts.
@@ -17,7 +17,7 @@ vddd vddd 0 {vdd+dvdrv}
 * bias block, enabled through the logic's output resistance
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-xbias en vbp vbn vrefh vrefl vctl ready vddc 0 bias
+xbias en vbp vbn vrefh vrefl vctl vdrv ready vddc 0 bias
 
 * codes at the logic level of vddd, each through 200 ohm
 * mode 2 steps the DAC code 8 to 12 at d1 and to 4 dh later, with tanh-shaped
@@ -67,11 +67,11 @@ rdac2 dacd2 dac2 200
 rdac1 dacd1 dac1 200
 rdac0 dacd0 dac0 200
 
-* oscillator as in the dco level, with the fine bank's drivers on vddd
+* oscillator as in the dco level, with the fine bank's vdd on vddd
 xcore outp outn ct vbp vddc 0 dco_core
 xcoarse outp outn band3 band2 band1 band0 vctl 0 dco_bank_coarse
-xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl 0 dco_bank_acq
-xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vddd 0 dco_bank_fine
+xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl vdrv 0 dco_bank_acq
+xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vdrv vddd 0 dco_bank_fine
 xcoil outp outn ct coil
 cwp outp 0 12f
 cwn outn 0 12f
