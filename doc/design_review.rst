@@ -19,12 +19,12 @@ First review
      - The 16-zero handover leaves up to 10 MHz (typical) and 15 MHz (slow) of frequency error, and a bang-bang step of 80 kHz captures nothing above about 0.5 MHz.
      - high
      - Gears: gear A steps the held acquisition word, gears B and C enable 1 MHz and 250 kHz varactors driven by the latch, then tracking. Each gear's integral step is about 1/16 of its proportional step, and the integrator starts from H2's fractional bits.
-     - Logic testbench (handover preset, gear order and signs). ``make settle`` (behavioural DCO and divider) runs acquisition, the handover and gears A, B and C into tracking at typical, and shows that gear A's residual can exceed what gears B and C hold (M2, M3). The ``loop`` bench and ``make loop`` settle in gear B. Capture from the 16-zero bound at every corner needs the model, which is not built.
+     - Logic testbench (handover preset, gear order and signs). ``make settle`` (behavioural DCO and divider) runs acquisition, the handover and gears A, B and C into tracking at typical, and shows that gear A's residual can exceed what gears B and C hold (M2, M3). The ``loop`` bench and ``make loop`` settle in gear B. The model's capture case from the 16-zero bound fails at typical and slow (listed).
    * - R2
      - A CMOS output chain and a CMOS reference buffer turn supply ripple into 5.5 ps and 2.4 ps of jitter at slow.
      - high
      - Output path CML from the tank to ``clk_out`` (``cml_buf``, ``out_drv``), reference path CML up to one CMOS stage at the sampler clock (``ref_buf``).
-     - ``make out-path`` and ``make ref-path`` (delay per millivolt). The model that adds them into ``supply_jitter`` is not built.
+     - ``make out-path`` and ``make ref-path`` (delay per millivolt). The ``model`` bench adds them into ``supply_jitter``, but gives no figure yet (listed).
    * - R3
      - Bank controls at a logic level carry vdd ripple into the tank, 70 to 105 MHz/V of pushing.
      - high
@@ -33,28 +33,28 @@ First review
    * - R4
      - Re-centring in lock by stepping the acquisition word alone slips tens of cycles.
      - high
-     - Not built. The second review found that the one-cycle swap planned in its place also drops lock (case S1).
-     - Nothing yet.
+     - Re-centring moves the acquisition LSB through sixteen trim units, 64 reference cycles apart, while H1 follows (see S1 and M5).
+     - Logic testbench; the model's re-centring case. The analog trim bank is not in the schematics yet.
    * - R5
      - A lock flag that watches only a TDC window rises while the loop slips.
      - high
-     - ``lock`` needs the TDC code held for 128 cycles and no run of equal decisions over 32. Loss of lock is not built.
-     - Logic testbench (runs of 30 lock, runs of 34 do not).
+     - ``lock`` needs the TDC code held within two adjacent values for 128 cycles and no run of equal decisions over 32. It falls on a run over 64, a code two steps from its value at lock, 256 cycles at a rail, or a lost reference, without waiting for a reference edge.
+     - Logic testbench (lock and each loss-of-lock cause); the ``logic`` bench; the model's assertion that the phase error is bounded whenever ``lock`` is high.
    * - R6
      - With beta = 8 the acquisition bandwidth reaches 12.5 MHz at fast, and alpha of 1 or more leaves under 45 degrees.
      - medium
      - alpha = 1/8 and beta = 4, programmable as shifts.
-     - Logic testbench (exact acquisition words). The ``tdc`` bench gives the step at typical. The phase-margin and bandwidth rows need the model, which is not built.
+     - The ``model`` bench: 64.8, 60.3 and 65.0 degrees and 2.52, 1.62 and 4.49 MHz at typical, slow and fast, from the corner's TDC step and acquisition gain.
    * - R7
      - Band search fails on a good DCO because one count is 25 MHz.
      - high
-     - Not built (band search is later work).
-     - Nothing yet.
+     - Binary search over the coarse bank, counting divided edges and the Johnson state over 64, then 128 reference cycles, with the neighbour compared and the closer band kept; a failure only at a range end with the error on the same side, or beyond the acquisition reach.
+     - Logic testbench (success, closer neighbour, tie, both range ends, beyond reach); the ``logic`` bench's failing band search; the model's lock time, band search included.
    * - R8
      - A lost reference freezes ``lock`` high, a dead DCO hangs band search, CTRL writes wait for an absent clock.
      - medium
-     - Not built (reference watchdog, APB and crossings are later work).
-     - Nothing yet.
+     - A watchdog on the divided clock sets ``ref_lost`` after eight cycles without a reference edge and drops ``lock`` at once. A DCO-dead watchdog ends a search or a lock. APB writes are posted, cross by a toggle handshake with a pending bit, and CODES reads time out.
+     - ``logic`` bench cases for a reference lost in lock, a dead DCO and a CTRL write without a reference, and the C driver's lost-reference path. The case of a reference that returns to a DCO still at frequency first stalled acquisition, which now sweeps the word.
    * - R9
      - A transistor settling run from a 1 ns error takes millions of time points.
      - medium
@@ -81,18 +81,18 @@ Second review
    * - S1
      - A one-cycle re-centring swap leaves 4 MHz uncancelled for the DAC filter's 53 ns, about 66 ps at the output, and the loop then runs over 64 equal decisions, which reads as lost lock.
      - high
-     - Not built. The rule for it: ramp the changing acquisition LSB slowly (about 200 us) so that H1 follows it in closed loop, and bound the phase excursion in a model case that re-centres in lock.
-     - Nothing yet.
+     - Re-centring ramps the acquisition LSB through sixteen trim units while H1 follows (M5).
+     - The model's re-centring case, with the DAC pole and a 10 % ratio error, held lock at typical with a peak error of 3.9 ps (hand-written parameters).
    * - S2
      - The reference buffer needs the bias, and the sequencer that starts the bias runs on the reference, so the IP never starts.
      - high
-     - Not built. The rule for it: ``bias`` enable comes from the ``pclk`` domain, and the bias and ``ref_buf`` stay on while the loop is disabled for configuration. In the model, ``ref_clk`` runs only once the bias is ready.
-     - Nothing yet. The transistor benches start with the bias enabled.
+     - The bias enable is CTRL.BIAS_EN in the ``pclk`` domain, and the bias and ``ref_buf`` stay on while the loop is disabled. The core waits 16 reference cycles after the bias comes on.
+     - ``logic`` bench cases ``warm_up_after_bias`` and ``bias_off_in_lock``; the C driver's power-up.
    * - S3
      - A locked divider edge within a few picoseconds of a TDC threshold toggles the code under supply ripple, so ``lock`` never rises.
      - medium
      - ``lock`` accepts a code that stays within two adjacent values for 128 cycles.
-     - Logic testbench (a code toggling between adjacent values locks, one toggling by two steps does not). The model case with ripple is not built.
+     - Logic testbench (a code toggling between adjacent values locks, one toggling by two steps does not); the model's threshold case with ripple.
    * - S4
      - The lock rows pass on a frozen loop, because the peak-to-peak phase of the last 16 cycles is small before any settling.
      - high
@@ -114,18 +114,18 @@ Review of the first closed loop
    * - L1
      - ``vctl`` (about 58 kOhm) also feeds the latch-driven gear and tracking drivers, and alternating decisions pull it from 0.943 V to 0.808 V within 0.6 us.
      - high
-     - Not built. The switching drivers move to a regulated rail ``vdrv``.
-     - Nothing yet.
+     - Every driver that switches in operation (acquisition bank, gear and tracking drivers, and the gear C and tracking divider biases) runs from ``vdrv``, a PMOS follower in ``bias`` referred to ``vctl``. ``vctl`` keeps the coarse bank and the vfine bias only.
+     - ``make rail`` (schematic): with every gear switching, ``vdrv`` moves 0.47 mV (typical) and 0.67 mV (slow) and recovers in 7 and 11 ns, and passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple. The review case on the former circuits took ``vctl`` from 0.942 V to 0.809 V in 0.63 us; with ``vdrv`` ``vctl`` moves 0.009 mV. The switching run stops at fast (listed).
    * - L2
      - The reference path's class-A CMOS stage moves the sampling instant by 0.195 ps/mV at typical and 0.425 ps/mV at slow.
      - high
-     - Not built. An AC-coupled self-biased inverter and tapered inverters on a filtered rail.
-     - ``make ref-path`` shows the miss.
+     - ``ref_buf`` is a CML stage on a filtered rail, then an AC-coupled self-biased inverter and four tapered inverters on a second filtered rail, with a 15 to 25 ps edge into the sampler.
+     - ``make ref-path`` (schematic): 0.0018, 0.0048 and 0.0042 ps/mV at typical, slow and fast; the former buffer gave 0.227 and 0.694 on the same bench.
    * - L3
      - The reference-path bench steps vdd at DC against a fixed threshold and misses the sampler's own reset devices.
      - medium
-     - Not built. Measure the decision instant under a 10 MHz ripple by the sampler bench's bisection.
-     - Nothing yet.
+     - The bench bisects the sampler's decision instant at ten phases of a 10 mV, 10 MHz ripple on the supply of ``ref_buf`` and the sampler, with a second pass of opposite ripple sign.
+     - ``make ref-path`` and its measurement tests.
    * - L4
      - Gear B's integral winds up over the equal decisions of the slew, about 1 MHz against a 0.5 MHz proportional step, so the phase runs through the decision point.
      - high
@@ -134,18 +134,18 @@ Review of the first closed loop
    * - L5
      - Tracking in the noiseless settling run runs in a limit cycle with runs of up to 45 equal decisions, so ``lock`` never rises.
      - medium
-     - The hold of L4 applies to tracking. The model with its noise sources is not built.
-     - Nothing yet.
+     - The hold of L4 applies to tracking. The model runs with an estimated sampler noise of 0.3 ps.
+     - The model's ``lock_time`` case locks from reset at every corner (``model`` bench). The noiseless settling run from a normal start still does not reach tracking (listed).
    * - L6
      - The DCO bench runs with an ideal tail reference, an ideal ``vctl`` and 20 fF loads, about 20 MHz above the loop at the same code.
      - medium
-     - Not built.
-     - Nothing yet. The loop benches find their own presets in the loop.
+     - The DCO bench runs with the real bias, ``vctl`` and ``vdrv``, and carries the sampler, ``cml2cmos`` with both TSPC stages and the output path on its tank. The sampler bench drives the sampler with the swing of a loaded DCO run with the real bias at its own corner.
+     - ``dco`` and ``sampler`` benches at every corner; the ``model`` bench takes its DCO figures from the same operating point.
    * - L7
      - The DAC bench loads ``vfine`` with 49 fF instead of the fine bank.
      - low
-     - Not built.
-     - Nothing yet.
+     - The DAC bench is loaded with the real fine bank.
+     - ``make dac-bench``: the filter pole falls from 2.94 MHz (49 fF) to 2.67 MHz at typical.
    * - L8
      - The transistor loop costs 6.3 s of CPU a simulated nanosecond, so one corner took about 35 minutes and CI about 45.
      - medium
@@ -154,8 +154,8 @@ Review of the first closed loop
    * - L9
      - The coil's two halves are uncoupled, so the centre tap's common-mode inductance is too high.
      - low
-     - Not built. A coupled pi model.
-     - Nothing yet.
+     - The coil's halves are coupled by k = 0.6 at 1.5 nH differential, which gives 0.094 nH common mode at the centre tap (0.15 nH would need k of about 0.43 at 1.5 nH). The coupled coil raised the pushing to 21 to 25 MHz/V, so the core's centre-tap capacitor grew to 9.6 pF.
+     - ``make pushing`` before and after at every corner: -12.3, -12.0 and -13.9 MHz/V (uncoupled), -4.6, -5.7 and -4.5 MHz/V now (all capacitance out, typical, slow, fast).
 
 Review of the amended plan
 --------------------------
@@ -172,25 +172,25 @@ Review of the amended plan
    * - M1
      - The acquisition bank still switches from ``vctl``, and gear A sags it by 41 to 122 mV.
      - high
-     - Not built (with L1).
-     - Nothing yet.
+     - With L1, the acquisition drivers run from ``vdrv``.
+     - ``make rail``, whose pattern steps the word between 30 and 31 to 34 every cycle as gear A and H2 do.
    * - M2
      - Gear A's largest step (10.8 MHz) is below the 15.8 MHz handover bound at slow.
      - high
-     - Not built. Gear A's step programmable to 5 LSB.
-     - Nothing yet.
+     - Gear A's step is programmable from 1 to 5 LSB (``step_a``).
+     - Logic testbench (step of 5). The model's capture case from the 16-zero bound fails at typical and slow, because gear A's residual goes into the DAC (listed).
    * - M3
      - A count of decision reversals advances a gear while the loop slips.
      - medium
-     - Not built. Reversals count only while the TDC code holds, with a time-out back to gear A.
-     - Nothing yet.
+     - Reversals count only while the TDC code holds within two adjacent values and no run exceeds the gear's bound; the dwell is a time-out back to gear A, with its cause in STATUS.
+     - Logic testbench and the ``logic`` bench's time-out case; the model's time-out case at every corner.
    * - M4
      - ``cycles`` started in tracking cannot show a correction against the run's own 0.9 MHz offset.
      - high
-     - ``cycles`` starts in gear B, about 1.5 ps a cycle for each run, with the two runs 30 ps either side of the decision point, so the difference of the two runs is the correction and the common offset cancels.
-     - ``cycles_correction`` at every corner. The ``agree`` bench is not built.
+     - ``cycles`` and ``agree`` start in gear B with the integral preset to cancel the run's own offset, and take the response as a stepped run minus an unstepped one.
+     - ``cycles_correction`` at every corner; ``agree`` at every corner, and a test in which a model at half the loop gain fails it.
    * - M5
      - Re-centring by a one-cycle swap drops lock.
      - high
-     - Not built. Re-centring ramps the acquisition LSB in sub-LSB steps.
-     - Nothing yet.
+     - Re-centring moves the acquisition LSB through sixteen trim units, 64 reference cycles apart, while H1 follows.
+     - Logic testbench (sixteen steps and the carry); the model's re-centring case with a 10 % ratio error holds lock with a peak error of 3.9 ps at typical. The analog trim bank is not drawn in the schematics yet (listed).

@@ -185,3 +185,14 @@ def test_close_edge_after_release():
     assert settle.close_edge(ref + 8e-9) == pytest.approx(ref[9] + 8e-9)
     with pytest.raises(WaveError, match="before the loop closes"):
         settle.close_edge(ref[:9])
+
+
+def test_preset_phase_across_the_wrap():
+    from trisco import loop
+    period = 1 / loop.FNOM
+    # runs 20 ps apart, either side of the wrap, in both orders
+    low, high = 0.5 * period - 10e-12, -0.5 * period + 10e-12
+    assert abs(loop.interpolate_phase(low, high, 0.5) - 0.5 * period) < 1e-15
+    assert abs(loop.interpolate_phase(high, low, 0.25) - (-0.5 * period + 5e-12)) < 1e-15
+    # no wrap
+    assert abs(loop.interpolate_phase(-30e-12, 10e-12, 0.25) - (-20e-12)) < 1e-15

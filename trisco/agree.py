@@ -10,14 +10,13 @@ from trisco.waves import read_wrdata
 CYCLES = 10
 STEP = 15e-12
 
-# Start of the unstepped run against the aimed decision point. Over its first
-# three closed cycles the reference buffer's settling and the gear's enable
-# move both runs by about 16 ps towards early (typical), which carried a run
-# started at the point, and one 15 ps beyond it, to the same side for all ten
-# cycles, so that their difference never moved. Started this far on the late
-# side, the unstepped run reaches the point only after the stepped one has
-# crossed it, and the two decide apart for several cycles.
-UNSTEPPED_OFFSET = -30e-12
+# Start of the unstepped run against the aimed decision point
+# The run must begin on the late side, because the gear's enable moves both
+# runs towards early in the first cycles, but close enough to cross within ten
+# cycles. With the former reference buffer the runs moved about 16 ps early in
+# three cycles and 30 ps served. The present buffer drifts far less, and from
+# 30 ps neither run crossed the point in ten cycles at typical and slow.
+UNSTEPPED_OFFSET = -12e-12
 F_REF = 100e6
 F_DCO = 3.2e9
 

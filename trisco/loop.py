@@ -151,9 +151,16 @@ def find_preset(base, corner, tries=2, release=RELEASE):
     else:
         raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
     share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])
-    phase = low["phase"] + share * (high["phase"] - low["phase"])
+    phase = interpolate_phase(low["phase"], high["phase"], share)
     preset = {"acq": word, "integ": integ, "vfine": vfine, "divider_unskewed": low["divider"]}
     return {**preset, **placement(preset, phase, corner)}
+
+
+def interpolate_phase(low, high, share):
+    """Phase a share of the way from low to high, across the wrap of one DCO period."""
+    period = 1 / FNOM
+    apart = (high - low + period / 2) % period - period / 2
+    return low + share * apart
 
 
 def placement(preset, phase, corner):

@@ -3,7 +3,7 @@
 Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory interface, on IHP SG13G2 at 1.2 V. It is a digital sub-sampling integer-N PLL: an LC DCO at 32 times a 100 MHz reference, tuned by two digital loops that share it. A coarse TDC loop acquires frequency through a divide-by-32. A StrongArm sampler, clocked by the reference, then samples the DCO tank directly and steers it through a bang-bang loop whose proportional path drives varactors with no logic in between. The supply is shared with thousands of switching I/O and logic cells, so every path that no loop corrects is current-mode or runs from a quiet rail.
 
 ```
- ref_in ─► ref_buf (CML, last stage CMOS) ─┬──────────► sampler (StrongArm, SR latch) ◄── DCO tank (AC-coupled)
+ ref_in ─► ref_buf (CML, AC-coupled CMOS) ─┬──────────► sampler (StrongArm, SR latch) ◄── DCO tank (AC-coupled)
                                            │                  │ early/late
                                            │                  ├─► dco_bank_fine: gear and tracking varactors
                                            ▼                  ▼
@@ -12,36 +12,58 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
                                            │                logic: sequencer ─► dco_bank_coarse (4 bit)
  DCO ─► cml2cmos ─► tspc_div2 ─► tspc_div2 ─► div8 (Johnson, retimed) ─┘
    │
-   └─► cml_buf ─► out_drv ─► clk_out_p/n          bias (beta multiplier) ─► tails, DAC references, vctl
+   └─► cml_buf ─► out_drv ─► clk_out_p/n          bias (beta multiplier) ─► tails, DAC refs, vctl, vdrv
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench, run by hand at the corner named or under `signoff run`.
+Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone, in which every bench ran at every corner it has. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| DCO range, all capacitance in / out | 2.844 / 3.603 GHz (typ), 2.753 / 3.520 (slow), 2.919 / 3.684 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, each corner | transistors |
-| Least overlap of adjacent coarse bands | 528 % (typ), 420 % (slow), 715 % (fast) | at least 20 % | bench `dco`, each corner | transistors |
-| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, each corner | transistors |
-| TDC step | 0.500 ns (typ); 0.789 (slow), 0.320 (fast) | 0.45 to 0.55 ns at typical | bench `tdc` | transistors |
-| Static phase error | 0.24 ps without mismatch; over 30 mismatch samples mean 0.31 ps, sigma 0.67 ps, mean +-3 sigma from -1.69 to 2.32 ps (slow) | mean +-3 sigma within +-5 ps over 30 samples at slow | bench `sampler`, slow, under `signoff run` | transistors |
-| Lock, settling run from a fast relock | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, each corner, `signoff run` in a CI run on a clean clone | behavioural DCO and divider fitted to benches `dco` and `div` at the corner; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
-| Lock, whole loop on transistors, logic released at 80 ns once the reference buffer has settled | began 29.6 / 31.6 / 23.7 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 2.84 / 3.20 / 4.42 ps with their mean 0.19 / 0.13 / 1.58 ps from it; no count error | same | `make loop`, each corner | transistors, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error | no count error, every correction against the error | bench `cycles`, each corner, `signoff run` in a CI run on a clean clone | transistors, logic RTL by d_cosim |
-| Analog power | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) | at most 36 mW with the logic | bench `cycles`, `signoff run` in a CI run on a clean clone | transistors |
-| DCO pushing with the bank drivers | -12.3 / +0.2 MHz/V (typ), -12.0 / +9.2 (slow), -13.9 / -3.0 (fast), all capacitance out / in | 15 MHz/V (budget) | `make pushing` | transistors |
-| Output path delay per volt | 0.0039 (typ), 0.0072 (slow) ps/mV | 0.02 ps/mV (budget) | `make out-path` | transistors |
-| Reference path delay per volt | 0.195 (typ), 0.425 (slow) ps/mV | 0.04 ps/mV (budget), missed | `make ref-path` | transistors |
-| Settling from reset (normal start, 23 MHz off) | gear A at 0.46 us, gear B at 1.42 us, tracking at 2.38 us, 38 kHz mean error over the last 200 ns; `lock` did not rise, because tracking ran in a limit cycle with runs of up to 44 equal decisions | none | `make settle`, typ | behavioural DCO and divider fitted to benches `dco` and `div`, other blocks transistors |
-| Time of the whole transistor loop | 39.6 min wall and 46 CPU-minutes at typ, 32 min wall at slow, 48 min wall at fast, for the preset runs, a placement run and 480 ns of closed loop; the closed runs' steps take 3.4 s of CPU a simulated nanosecond with `xtrtol=3`, 6.3 s before | over 30 minutes a corner, so the settling run stands in | `make loop`, each corner, with other runs sharing the cores | transistors |
-| CI | 21 min 23 s wall on 8 cores and 140 CPU-minutes; SIGNOFF OPEN. The longest bench was `loop` at fast (14.8 of its 40 minutes), then `cycles` at fast (13.2 minutes) | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| DCO range, all capacitance in / out | 2.800 / 3.575 GHz (typ), 2.707 / 3.495 (slow), 2.863 / 3.652 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, CI 784f3ee | transistors, with the real bias, rails and next stages |
+| Least overlap of adjacent coarse bands | 567 % (typ), 426 % (slow), 810 % (fast) | at least 20 % | bench `dco`, CI 784f3ee | transistors |
+| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI 784f3ee | transistors |
+| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI 784f3ee | transistors |
+| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.25 to 2.70 ps | within +-5 ps | bench `sampler`, CI 784f3ee | transistors, sampler driven with the swing of a loaded DCO run at the corner |
+| Lock, settling run from a fast relock | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 784f3ee | behavioural DCO and divider fitted to the corner's `dco` and `div` runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | no count error at any corner; every correction against the error at typ, but at slow and fast the first closed cycle showed no correction (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 at fast), so `cycles_correction` is missed there | no count error, every correction against the error | bench `cycles`, CI 784f3ee | transistors, logic RTL by d_cosim |
+| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 784f3ee | transistors |
+| Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 784f3ee | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
+| Bang-bang bandwidth | 4.49 MHz (typ), 4.85 (slow), 3.74 (fast), with an estimated 0.3 ps rms of sampler noise | 2 to 8 MHz | bench `model`, CI 784f3ee | model, jitter transfer of the noisy SystemVerilog model |
+| Lock time from reset, band search included | 10.4 us (typ), 11.9 us (fast); no figure at slow, where one of eight start phases drove the modulator out of range | at most 15 us | bench `model`, CI 784f3ee | model |
+| Supply-induced jitter | no figure: the model lost lock under the ripple with the pushing that the model bench measures from static steps | at most 4 ps peak-to-peak | bench `model`, CI 784f3ee | model |
+| Model against transistors, phase step | no figure at typ and slow (the two runs never crossed the point); before the reference buffer was redesigned 10.9 % (typ), 7.9 % (slow) and 22.0 % (fast) | at most 20 % | bench `agree`, CI 784f3ee; branch runs of `signoff sim` before it | model and transistors |
+| Logic bench | 44 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI 784f3ee | RTL with the real-number model (hand-written test parameters) |
+| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV; the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path` | transistors |
+| Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
+| DCO pushing, coupled coil | -4.6 / -2.2 MHz/V (typ), -5.7 / +2.0 (slow), -4.5 / -3.7 (fast), all capacitance out / in, core and bank drivers from ideal rails | 15 MHz/V (budget) | `make pushing` | transistors |
+| Output path delay per volt | 0.0037 (typ), 0.0069 (slow), 0.0019 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 784f3ee | transistors |
+| CI | 784f3ee: FAIL on `cycles_correction` (then listed); about 330 CPU-minutes of benches on 8 cores. The last run is below | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-The `loop` bench is the settling run that the specification allows in place of the whole transistor loop. Closed after the reference buffer has settled, the transistor loop takes over 30 minutes a corner, and three corners of it would take CI past its 200 CPU-minutes. The bench fits the behavioural DCO and divider to its own runs of the `dco` and `div` benches at the corner, finds the acquisition word and DAC word for 3.2 GHz from short runs of the transistor DAC (up to three of them with the modulator dithering, because the DAC's mean under dither differs from its static transfer), aligns the divider's edge with the reference's, and starts the DCO 30 ps late against the sampler's decision point at the edge where the loop closes in gear B. It releases the logic at 80 ns, once the reference buffer has settled. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
+Per bench, CI 784f3ee took these wall and CPU minutes at each corner (wall time with every bench sharing 8 cores):
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| `dco` | 9.7 / 7.2 | 8.8 / 6.7 | 10.0 / 7.4 |
+| `div` | 3.1 / 2.6 | 2.9 / 2.4 | 3.4 / 2.8 |
+| `tdc` | 1.7 / 1.3 | | |
+| `sampler` (30 samples at slow) | | about 1 / 0.75 a sample, 23 CPU-minutes in all | |
+| `loop` | 34.1 / 25.0 | 29.8 / 21.2 | 32.9 / 24.1 |
+| `cycles` | 23.9 / 24.7 | 19.5 / 20.1 | 22.7 / 24.1 |
+| `model` | 12.2 / 11.5 | 11.5 / 11.2 | 9.2 / 10.0 |
+| `agree` | 19.7 / 28.1 | 15.0 / 23.3 | 16.8 / 28.5 |
+| `logic` | 0.7 / 0.7 | | |
+
+The benches add up to about 330 CPU-minutes with the planted faults, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. Each bench's `minutes` is now at least twice its wall time above.
+
+The `loop` bench is the settling run that the specification allows in place of the whole transistor loop. Closed after the reference buffer has settled, the transistor loop takes over 30 minutes a corner. The bench fits the behavioural DCO and divider to its own runs of the `dco` and `div` benches at the corner, finds the acquisition word and DAC word for 3.2 GHz from short runs of the transistor DAC (up to three of them with the modulator dithering, because the DAC's mean under dither differs from its static transfer), aligns the divider's edge with the reference's, and starts the DCO 30 ps late against the sampler's decision point at the edge where the loop closes in gear B. It releases the logic at 80 ns and runs 900 ns, because the reference buffer's filtered rails settle over a few hundred nanoseconds. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 
 The `cycles` bench runs ten reference cycles of the whole transistor loop twice, from presets found by two runs with the logic in reset, in gear B, with the DCO 55 ps early against the decision point in one run and 55 ps late in the other. Their difference, cycle by cycle, is the correction, and the trapezoidal rule's frequency shift, the run's own offset and the reference buffer's start-up drift cancel in it.
 
-`make loop` runs the whole loop on transistors from a fast relock at one corner, as a make target: two preset runs and a placement run with the logic in reset, then the closed run, with the logic released at 80 ns. It writes the lock-transient plot at typical. `make relock` runs the `loop` bench's settling run by hand. The blocks were designed at the block level and then closed in the loop together; the loop was not built up by swapping behavioural blocks for transistors one at a time.
+The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). The `agree` bench steps the phase by 15 ps on transistors in gear B and compares the model's gear-B recurrence from the same state. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
+
+`make loop` runs the whole loop on transistors from a fast relock at one corner, as a make target: two preset runs and a placement run with the logic in reset, then the closed run, with the logic released at 80 ns. It writes the lock-transient plot at typical. `make relock` runs the `loop` bench's settling run by hand.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -49,7 +71,7 @@ The `cycles` bench runs ten reference cycles of the whole transistor loop twice,
 
 ![DCO tuning](doc/img/dco_tuning.png)
 
-Random jitter, phase noise, lock time, loop bandwidths and supply-induced jitter need the SystemVerilog model and the noise budget, which are not built yet. They are open items in `signoff/pending`.
+Random jitter and phase noise need the noise budget, which is not built. Supply-induced jitter, the lock time at slow, the model's agreement and the correction at slow and fast are open items in `signoff/pending`.
 
 ## Using the repository
 
@@ -67,7 +89,7 @@ Run the tests that CI runs (netlists, cosimulation library, measurement tests, l
 make test
 ```
 
-`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical.
+`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
 
 ## Layout of the repository
 
@@ -75,10 +97,12 @@ make test
 |---|---|
 | `xschem/` | Leaf cells, one block a schematic |
 | `spice/` | Levels above the leaves (`dco`, `div32`, `out_path`, `pll_analog`) and the coil model |
-| `rtl/`, `cosim/` | Loop logic in SystemVerilog, and its wrapper for `d_cosim` |
+| `rtl/`, `cosim/` | Loop logic and APB register block in SystemVerilog, and the core's wrapper for `d_cosim` |
+| `model/sv/` | Real-number SystemVerilog models of the analog blocks and the loop model's runner |
+| `sw/` | C register header and bring-up driver |
 | `benches/` | ngspice decks |
 | `trisco/` | Bench runner and measurements (Python) |
 | `model/spice/` | Behavioural DCO and divider for settling runs |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Datasheet, design review table, design notes |
-| `tests/` | Measurement tests, logic testbench, test cases and planted faults |
+| `tests/` | Measurement tests, logic testbenches, test cases and planted faults |

@@ -1,8 +1,10 @@
 # Trisco datasheet
 
-Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network outside every cell.
+Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network of two halves coupled by k = 0.6 (0.094 nH common mode at the centre tap), outside every cell.
 
-You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step); its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles, the bang-bang loop takes over: the sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word, gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB, gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+
+The supply is shared with switching I/O, so every bias that the loop does not correct is filtered. The bias block gives `vctl` for the static bank controls and `vdrv`, a regulated rail for every driver that switches in operation. The reference buffer runs its CML stage and its CMOS stages from two RC-filtered rails.
 
 ## Ports
 
@@ -11,10 +13,11 @@ You bring the loop up in two steps. The acquisition loop divides the DCO by 32 a
 | `ref_in` | in | 100 MHz reference, CMOS levels |
 | `clk_out_p`, `clk_out_n` | out | 3.2 GHz differential CML clock, 150 fF a side |
 | `lock` | out | lock flag (TDC code within two adjacent values for 128 cycles and no run of equal decisions over 32) |
-| `en` | in | bias enable |
+| `irq` | out | interrupt on a lock change, a lost reference, a failed band search, a gear time-out or a dead DCO |
+| `pclk` `presetn` `psel` `penable` `pwrite` `paddr[7:0]` `pwdata[31:0]` `prdata[31:0]` `pready` `pslverr` | APB | registers (see Registers) |
 | `vdd`, `vss` | supply | 1.2 V +-5 % |
 
-The APB register block, `irq` and the band search are not built yet; in this release the loop logic takes its configuration (band, word, integrator, coefficients, dwell counts) as inputs.
+The bias is enabled by CTRL.BIAS_EN from the `pclk` domain, so the bias and the reference buffer can run while the loop is disabled.
 
 ## Operating conditions
 
@@ -26,38 +29,35 @@ The APB register block, `irq` and the band search are not built yet; in this rel
 
 ## Block results
 
-Every figure in this section is from the schematic netlists with estimated wire loads, simulated with ngspice on the kit's models. No layout is drawn yet.
+Every figure in this section is from the schematic netlists with estimated wire loads, simulated with ngspice on the kit's models. No layout is drawn yet. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone.
 
 ### DCO
 
-From bench `dco` (`benches/dco.sp`) at each corner. The bench loads each tank node with 20 fF in place of the sampler, cml2cmos and cml_buf inputs; in the closed loop the same code runs about 20 MHz lower.
+From bench `dco` (`benches/dco.sp`), CI 784f3ee. The tank carries the cells that load it in the loop: the sampler clocked at 100 MHz, `cml2cmos` with both TSPC stages (`div8` as its clock-pin capacitance), and the output path into 150 fF a side. The tail, `vctl` and `vdrv` come from the real bias block.
 
-| Corner | fmin (GHz) | fmax (GHz) | Least band overlap (%) | K band (MHz) | K word (MHz) | K vfine (MHz/V) | Gear B (MHz) | Gear C (kHz) | Tracking unit (kHz) | Swing (V, differential peak) | Current (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2.844 | 3.603 | 528 | 31.2 | 3.79 | 39.3 | 0.968 | 250 | 10.7 | 0.891 | 4.99 |
-| slow | 2.753 | 3.520 | 420 | 32.9 | 3.61 | 37.8 | 0.957 | 280 | 12.1 | 0.887 | 4.91 |
-| fast | 2.919 | 3.684 | 715 | 30.0 | 4.03 | 41.6 | 0.966 | 235 | 10.2 | 0.887 | 5.05 |
-| slow, -40 C (by hand) | 2.784 | 3.518 | 397 | 32.6 | 3.21 | 33.6 | 0.839 | 280 | 12.0 | 0.974 | 4.97 |
-| fast, 105 C, 1.14 V (by hand) | 2.892 | 3.686 | 767 | 30.3 | 4.51 | 42.8 | 1.125 | 204 | 8.4 | 0.783 | 4.97 |
+| Corner | fmin (GHz) | fmax (GHz) | Least band overlap (%) | K band (MHz) | K word (MHz) | K vfine (MHz/V) | Gear B (MHz) | Gear C (kHz) | Tracking unit (kHz) | Swing (V, differential peak) | Current (mA) | 3.2 GHz code (band, word) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2.800 | 3.575 | 567 | 32.0 | 4.13 | 42.0 | 1.203 | 249 | 10.8 | 0.892 | 5.22 | 10, 31 |
+| slow | 2.707 | 3.495 | 426 | 33.6 | 3.90 | 39.9 | 1.107 | 236 | 10.8 | 0.790 | 4.40 | 12, 32 |
+| fast | 2.863 | 3.652 | 810 | 29.9 | 4.58 | 44.8 | 1.171 | 249 | 10.7 | 0.961 | 6.04 | 8, 31 |
 
-The acquisition bank spans about 240 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The bang-bang loop's whole reach stays below 50 MHz at typical: gear A's three words of 3.8 MHz, gears B and C, eight tracking units and the vfine varactor's 22 MHz over the DAC's 0.29 to 0.84 V add up to about 34 MHz.
+The acquisition bank spans about 250 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. Two crossings were run by hand with `signoff sim ... --at` before the driver rail was merged (ideal tail and `vctl`): slow at -40 C gave 2.742 to 3.490 GHz (385 %) and fast at 105 C and 1.14 V gave 2.852 to 3.664 GHz (831 %).
 
-Pushing, from `make pushing` (`benches/dco_pushing.sp`), with vdd moved by 20 mV on the core and on the bank drivers' inputs: -12.3 and +0.2 MHz/V at typical (all capacitance out, all in), -12.0 and +9.2 at slow, -13.9 and -3.0 at fast, against a budget of 15 MHz/V. The static bank controls are driven from `vctl`, so only the core's own pushing is left at the all-out word.
+Pushing, from `make pushing` with the coupled coil and a 9.6 pF centre-tap capacitor, is -4.6 and -2.2 MHz/V at typical (all capacitance out, all in), -5.7 and +2.0 at slow, and -4.5 and -3.7 at fast, against a budget of 15 MHz/V. That bench feeds the core and `vctl` from ideal sources. With the real bias block on the same supply, the model bench's static step gives -70, -44 and -88 MHz/V (typ, slow, fast), because the tail current and `vctl` follow a static supply step through their filters. Their share at 10 MHz has not been measured.
 
 ### Divider
 
-From bench `div` (`benches/div.sp`), driven by 0.5 V peak differential through 150 ohm a side and loaded with an inverter and 10 fF. The sweep stops at 4.4 GHz.
+From bench `div` (`benches/div.sp`), CI 784f3ee, driven by 0.5 V peak differential through 150 ohm a side and loaded with an inverter and 10 fF. The sweep stops at 4.4 GHz.
 
 | Corner | Highest frequency divided by 32 (GHz) | Delay, input to `div` (ps) | Current (mA) |
 |---|---|---|---|
 | typ | 4.4 or more | 538 | 0.85 |
 | slow | 4.4 or more | 737 | 0.73 |
-| fast | 4.4 or more | 390 | 0.99 |
-| slow, -40 C (by hand) | 4.0 | 751 | 0.67 |
+| fast | 4.4 or more | 389 | 0.99 |
 
 ### TDC
 
-From bench `tdc` (`benches/tdc.sp`).
+From bench `tdc` (`benches/tdc.sp`): typical in CI 784f3ee, slow and fast in the CI run of commit ada24db (the cell is unchanged).
 
 | Corner | Mean step (ns) | Thresholds (ns) | Current (uA) |
 |---|---|---|---|
@@ -65,39 +65,43 @@ From bench `tdc` (`benches/tdc.sp`).
 | slow | 0.789 | -1.948, -1.118, -0.356, 0.386, 1.167, 1.997 | 59 |
 | fast | 0.320 | -0.796, -0.464, -0.161, 0.181, 0.483, 0.806 | 64 |
 
-The step at slow is above the 0.75 ns that the plan assumed, so the handover residual bound there is about 15.8 MHz.
+The step at slow sets the handover residual bound there at about 15.8 MHz.
 
 ### Sampler and reference buffer
 
-From bench `sampler` (`benches/sampler.sp`), driven with 0.85 V peak differential at 3.2 GHz through 150 ohm a side and clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings.
+The sampler bench (`python3 -m trisco.sampler`) first runs the loaded DCO with the real bias at the corner's 3.2 GHz code, then drives the sampler with that swing through 150 ohm a side, clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings. Over 30 mismatch samples at slow (CI 784f3ee), mean +-3 sigma spans -2.25 to 2.70 ps. Single runs without mismatch, by hand:
 
-| Corner | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) | Power with ref_buf (uW) |
+| Corner | Drive (V, differential peak) | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) |
 |---|---|---|---|---|
-| typ | 0.28 | 25.0 | 0.021 | 1147 |
-| slow | 0.24 | 40.8 | 0.018 | 958 |
-| fast | 0.26 | 16.2 | 0.024 | 1358 |
+| typ | 0.890 | 0.01 | 7.5 | 0.021 |
+| slow | 0.793 | 0.12 | 14.2 | 0.018 |
+| fast | 0.959 | 0.03 | 4.2 | 0.024 |
 
-Over 30 mismatch samples at slow (the sampler bench under `signoff run` in a CI run on a clean clone, 0.85 V drive), the static phase error has a mean of 0.31 ps and a sigma of 0.67 ps, so mean +-3 sigma spans -1.69 to 2.32 ps. An earlier set of 30 seeds at slow with a 0.45 V drive gave a mean of 0.19 ps and a sigma of 0.92 ps.
+`ref_buf` takes the reference through a CML stage (200 uA from two bias units, 3 kOhm loads) on its own filtered rail (0.8 kOhm, 200 pF). An AC-coupled self-biased inverter and four tapered inverters follow on a second filtered rail (2.5 kOhm, 128 pF), so a 10 MHz ripple on vdd reaches the CMOS stages about twenty times smaller. `make ref-path` ripples the supply of `ref_buf` and the sampler together by 10 mV peak at 10 MHz and bisects the sampler's decision instant at ten phases of the ripple.
 
-The reference path misses its supply-sensitivity budget: `make ref-path` gives 0.195 ps/mV at typical and 0.425 ps/mV at slow against 0.04 ps/mV. Almost all of it is the last CMOS stage's slow edge.
-
-### Bias, DAC and output path
-
-From `make bias-bench`, `make dac-bench` and `make out-path`.
-
-| Corner | DCO tail into 50 units (mA) | vrefh / vrefl (V) | vctl (V) | vctl ripple for 10 mV at 10 MHz (mV) | ready after enable (ns) | Bias current (uA) |
-|---|---|---|---|---|---|---|
-| typ | 5.06 | 0.880 / 0.293 | 0.943 | 0.044 | 187 | 356 |
-| slow | 4.23 | 0.873 / 0.291 | 0.895 | 0.028 | 230 | 308 |
-| fast | 5.91 | 0.842 / 0.280 | 0.991 | 0.069 | 161 | 392 |
-
-The DAC at typical has a 36.7 mV step, DNL and INL of 0.011 LSB, and a 2.94 MHz filter pole (2.37 MHz at slow, 3.69 MHz at fast).
-
-| Corner | Output path delay per volt (ps/mV) | Output swing (V, single-ended peak-to-peak) | Current (mA) |
+| Corner | Decision-instant shift (ps/mV) | `ref_clk` edge, 20 to 80 % (ps) | `ref_buf` power (uW) |
 |---|---|---|---|
-| typ | 0.0039 | 0.434 | 3.63 |
-| slow | 0.0072 | 0.380 | 3.07 |
-| fast | 0.0020 | 0.450 | 4.01 |
+| typ | 0.0018 | 19.2 | 253 |
+| slow | 0.0048 | 24.6 | 199 |
+| fast | 0.0042 | 15.3 | 320 |
+
+The budget is 0.04 ps/mV. The former buffer gave 0.227 (typ) and 0.694 (slow) ps/mV on the same bench. Its rails settle over about 0.4 us after the reference starts, and the edge moves by 5 to 9 ps after an 80 ns release, so the loop should be enabled once the reference has run for about 1 us.
+
+### Bias, rails, DAC and output path
+
+`vdrv` is a wide PMOS follower in `bias`, referred to `vctl` through an NMOS level shift and fed with about 2.4 mA from a mirror held to vdd, which gives it 25 ohm at typical. It supplies every bank driver that switches in operation and the bias of the gear C and tracking dividers. `vctl` keeps the coarse bank and the vfine varactor's bias. `make rail` drives the banks on a tank pair at the DCO's swing with the acquisition word stepping by 1 to 4 LSB, gears B and C on, eight tracking units and `early` alternating every cycle.
+
+| Corner | vdrv (V) | vctl (V) | vdrv movement (mV) | Recovery (ns) | vctl movement (mV) | vdrv share of a 10 MHz vdd ripple | Bias current (mA) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.931 | 0.942 | 0.47 | 7.2 | 0.009 | 1/49 | 2.47 |
+| slow | 0.885 | 0.895 | 0.67 | 10.8 | 0.008 | 1/37 | 1.87 |
+| fast | 0.975 | 0.991 | not measured | not measured | not measured | 1/65 | 3.24 |
+
+At fast the switching run stopped with a time step too small, so only the ripple is given there. The typical and slow movement was run before the last resize of the gear C and tracking varactors. On the former circuits the same fine-bank pattern took `vctl` from 0.942 V to 0.809 V within 0.63 us.
+
+The DAC at typical has a 36.7 mV step and a 2.67 MHz filter pole with the real fine bank as its load (`make dac-bench`; 2.94 MHz with the former 49 fF load). The model bench gives a 54.8, 63.3 and 49.4 ns time constant at typ, slow and fast.
+
+The output path's delay per volt is 0.0037 (typ), 0.0069 (slow) and 0.0019 (fast) ps/mV (model bench, CI 784f3ee), against a budget of 0.02 ps/mV.
 
 ## Loop results
 
@@ -105,6 +109,9 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 
 | Run | Figure |
 |---|---|
+| `loop`, each corner, CI 784f3ee | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error |
+| `cycles`, each corner, CI 784f3ee | no count error; the correction opposed the error in every cycle at typ, and at slow and fast in every cycle but the first, in which neither run moved apart from the other (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast); at typ a placement fault put both runs 140 ps off, which is mended |
+| `cycles`, analog supply power over the ten cycles, CI 784f3ee | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) |
 | `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
 | `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error |
 | `cycles`, analog supply power over the ten cycles, `signoff run` in a CI run on a clean clone | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) |
@@ -116,8 +123,246 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 | `make settle`, typ, behavioural DCO and divider, normal start 23 MHz off, gear A dwell 96 cycles | gear A at 0.46 us, gear B at 1.42 us, gear C at 1.74 us, tracking at 2.38 us; mean frequency error over the last 200 ns 38 kHz; tracking ran in a limit cycle with runs of up to 44 equal decisions, so `lock` did not rise by 4 us |
 | `make settle`, same with gear A's former 32-cycle dwell | tracking at 1.74 us, but gear A's dwell ended with 1.9 MHz left, which gears B and C and tracking could not hold, so the loop slipped to the end of the run (1.29 MHz mean error over the last 200 ns) |
 
-The analog power budget at typical is 13.3 mW against 36 mW for the whole IP; the logic's power needs the routed flow.
+The analog power at typical is 15.4 mW against 36 mW for the whole IP. The driver rail adds about 2.5 mW of it. The logic's power needs the routed flow.
+
+## Loop model
+
+The loop model runs the logic RTL inside real-number SystemVerilog models of the DCO, DAC, dividers, TDC, sampler, supply ripple and reference, built with Verilator (`model/README.md`). The `model` bench takes every parameter from short transistor runs of its own at the corner. The DCO runs from the real bias block with its real next-stage loads, and every gain is the difference between two runs that each hold one setting. The sampler's random timing noise (0.3 ps rms) is an estimate from the random-jitter budget, not a simulation, and the bang-bang bandwidth depends on it.
+
+| Parameter (model bench, CI 784f3ee) | typ | slow | fast |
+|---|---|---|---|
+| Acquisition LSB (MHz) | 4.08 | 4.00 | 4.34 |
+| Gear B / gear C step (MHz) | 1.169 / 0.224 | 1.085 / 0.221 | 1.139 / 0.221 |
+| Tracking unit (kHz) | 10.5 | 10.5 | 10.2 |
+| vfine gain (MHz/V) | 41.0 | 37.8 | 46.0 |
+| DAC step (mV) and time constant (ns) | 35.6, 54.8 | 35.5, 63.3 | 35.1, 49.4 |
+| Pushing from a static step, core and bias / code levels (MHz/V) | -69.8 / -0.02 | -43.8 / +0.01 | -88.1 / -0.06 |
+| TDC step (ns), divider delay (ps) | 0.500, 519 | 0.789, 722 | 0.320, 373 |
+| Sampler offset / delay (ps) | 0.01 / 7.5 | 0.12 / 14.2 | 0.03 / 4.2 |
+| Reference path from a static step (ps/mV) | 0.26 | 0.38 | 0.19 |
+
+| Figure (model bench, CI 784f3ee) | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| Acquisition loop phase margin (deg) | 64.8 | 60.3 | 65.0 | at least 45 |
+| Acquisition loop bandwidth (MHz) | 2.52 | 1.62 | 4.49 | at most 10 |
+| Bang-bang bandwidth (MHz), estimated sampler noise | 4.49 | 4.85 | 3.74 | 2 to 8 |
+| Lock time from reset, band search included (us) | 10.4 | no figure | 11.9 | at most 15 |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | no figure | no figure | no figure | at most 4 |
+
+At slow one of the eight start phases of the lock-time case drove the modulator's input out of its stable range during capture, because gear A's residual goes into the fine DAC. Under the 10 mV ripple the model lost lock at every corner with the pushing and reference-path figures above. Both of those come from static supply steps, which pass the rails' RC filters whole, while the reference path measures 0.0018 to 0.0048 ps/mV under a 10 MHz ripple. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound fails at typical and slow.
+
+## Registers
+
+The loop is configured and watched through an APB register block on `pclk`. The core runs on the reference clock, and its edge counter and reference watchdog run on the divided DCO clock, so every path between the bus and the loop goes through a crossing. Writes are posted: the bus answers at once, and the configuration follows to the reference domain through a toggle handshake. The bias enable is the one control that acts from `pclk` directly, so you can start the bias, and with it the reference buffer, before the reference domain has a clock.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `pclk`, `presetn` | in | APB clock and active-low reset, which also resets the reference and divided-clock domains |
+| `psel` `penable` `pwrite` `paddr[7:0]` `pwdata[31:0]` | in | APB request |
+| `prdata[31:0]` `pready` `pslverr` | out | APB response |
+| `ref_clk` | in | reference from `ref_buf` |
+| `div_clk`, `div_state[3:0]` | in | divide-by-32 output and the Johnson state of the divide-by-8 |
+| `early`, `late` | in | sampler decision |
+| `lead[2:0]`, `lag[2:0]` | in | TDC thermometer codes |
+| `band[3:0]`, `acq[5:0]`, `trim[15:0]` | out | coarse, acquisition and re-centring banks |
+| `gear[1:0]`, `beta[3:0]`, `dac[3:0]` | out | gear varactors, tracking units, DAC code |
+| `bias_en` | out | bias enable, straight from CTRL.BIAS_EN |
+| `lock` | out | lock flag |
+| `irq` | out | interrupt, high while any enabled IRQ bit is set |
+
+### Register map
+
+Every register is 32 bits wide at a word address. Bits not listed read as zero and ignore writes.
+
+| Offset | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x5452_0001 | identification and version |
+| 0x04 | CTRL | RW | 0x0000_0004 | enables |
+| 0x08 | STATUS | RO | 0x0000_0020 | loop state, synchronised to `pclk` |
+| 0x0C | IRQ | W1C | 0x0000_0000 | interrupt events |
+| 0x10 | IRQ_EN | RW | 0x0000_0000 | interrupt enables, same bits as IRQ |
+| 0x14 | BAND | RW | 0x0000_0008 | coarse band when the search is off |
+| 0x18 | ACQ_COEF | RW | 0x002B_2320 | acquisition word and H2 shifts |
+| 0x1C | BB_COEF | RW | 0x6B38_9853 | H1 shifts, tracking units, gear A step, integrator preset |
+| 0x20 | GEARS | RW | 0x00C8_C8C8 | time-out of each gear |
+| 0x24 | REVERSALS | RW | 0x0010_1010 | decision reversals that advance each gear |
+| 0x28 | LOCK_CFG | RW | 0x0040_2080 | lock and loss-of-lock rules |
+| 0x2C | CODES | RO | 0x0000_0000 | snapshot of the loop's codes |
+| 0x30 | INTEG | RO | 0x0000_0000 | H1 integrator from the same snapshot |
+
+STATUS reads 0x0000_0020 after reset because the reset configuration is posted to the reference domain like any write, and stays pending until the reference runs.
+
+#### CTRL
+
+| Bits | Field | Function |
+|---|---|---|
+| 0 | ENABLE | runs the loop, and 0 holds the core in Start with the configured codes on the banks |
+| 1 | BIAS_EN | bias and reference buffer on, independent of ENABLE |
+| 2 | SEARCH_EN | binary band search at start, or BAND when 0 |
+| 3 | RELOCK | fast relock from the configured band, word and integrator, starting in gear B |
+| 4 | RECENTRE_EN | re-centring of the acquisition word in lock |
+
+#### STATUS
+
+| Bits | Field | Function |
+|---|---|---|
+| 0 | LOCK | lock flag |
+| 1 | REF_LOST | no reference edge for eight divided-clock cycles |
+| 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
+| 3 | DCO_DEAD | no divided-clock edges at start or in operation |
+| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A |
+| 5 | PENDING | a posted write has not reached the reference domain yet |
+| 6 | SNAP_TIMEOUT | the last CODES read timed out |
+| 7 | RUNNING | the core is enabled, which is ENABLE after the 16-cycle warm-up |
+| 10:8 | FAIL_CAUSE | 0 none, 1 no DCO clock, 2 low end of the bands, 3 high end, 4 beyond the acquisition reach |
+| 13:12 | TIMEOUT_GEAR | gear of the last time-out: 0 A, 1 B, 2 C |
+| 14 | RECENTRING | a re-centring ramp is moving the acquisition word |
+
+BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop starts again.
+
+#### IRQ and IRQ_EN
+
+| Bit | Event |
+|---|---|
+| 0 | LOCK_CHANGE: `lock` rose or fell |
+| 1 | REF_LOST rose |
+| 2 | BAND_FAIL rose |
+| 3 | GEAR_TIMEOUT rose |
+| 4 | DCO_DEAD rose |
+
+Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the same cycle as the write is kept. `irq` is high while `IRQ & IRQ_EN` is not zero.
+
+#### Loop settings
+
+| Register | Bits | Field | Reset | Function |
+|---|---|---|---|---|
+| BAND | 3:0 | BAND | 8 | coarse band with SEARCH_EN clear |
+| ACQ_COEF | 5:0 | WORD | 32 | acquisition word at start |
+| ACQ_COEF | 10:8 | ALPHA | 3 | H2 alpha = 2^-ALPHA |
+| ACQ_COEF | 13:12 | BETA | 2 | H2 beta = 2^BETA |
+| ACQ_COEF | 21:16 | RATIO | 43 | K_acq/K_DAC with four fractional bits (43 is 2.6875) |
+| BB_COEF | 3:0, 7:4, 11:8, 15:12 | ALPHA_A, ALPHA_B, ALPHA_C, ALPHA_T | 3, 5, 8, 9 | H1 integral shift in gears A, B, C and tracking |
+| BB_COEF | 19:16 | UNITS | 8 | tracking units, 1 to 8 |
+| BB_COEF | 22:20 | STEP_A | 3 | gear A step, 1 to 5 acquisition LSB |
+| BB_COEF | 31:24 | INTEG | 0x6B | integrator preset, four integer DAC bits and four fractional |
+| GEARS | 7:0, 15:8, 23:16 | A, B, C | 200 each | reference cycles a gear may take before its time-out |
+| REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear |
+| LOCK_CFG | 7:0 | HOLD | 128 | cycles the TDC code must hold for lock |
+| LOCK_CFG | 13:8 | RUN | 32 | longest run of equal decisions that still counts towards lock |
+| LOCK_CFG | 22:16 | LOSS | 64 | run of equal decisions that declares loss of lock |
+
+Gear A's step must exceed the handover residual at your corner. The model's runs use 3 at typical and up to 5 at slow.
+
+#### CODES and INTEG
+
+| Register | Bits | Field |
+|---|---|---|
+| CODES | 3:0 | band |
+| CODES | 9:4 | acquisition word |
+| CODES | 13:10 | DAC code |
+| CODES | 18:14 | re-centring units in use (0 to 16) |
+| CODES | 20:19 | gear enables |
+| CODES | 24:21 | tracking units |
+| CODES | 27:25 | core state (0 Start, 1 acquisition, 2 to 4 gears A to C, 5 tracking, 6 band search, 7 failed) |
+| CODES, INTEG | 31 | STALE: the snapshot timed out and the other bits are from the one before |
+| INTEG | 17:0 | H1 integrator |
+
+### Bus behaviour
+
+Every access completes without wait states except a read of CODES. That read requests a snapshot from the reference domain and holds `pready` low until the codes arrive, or for 64 `pclk` cycles at most. On a time-out the read returns the previous snapshot with STALE set, and STATUS.SNAP_TIMEOUT is set, so a missing reference never hangs the bus. INTEG returns the integrator of the last CODES snapshot without a new request, so read CODES first.
+
+`pslverr` is asserted for:
+
+- an address outside the map, or one that is not word aligned,
+- a write to ID, STATUS, CODES or INTEG,
+- a write to BAND, ACQ_COEF, BB_COEF, GEARS, REVERSALS or LOCK_CFG while CTRL.ENABLE is set,
+- a CTRL write that keeps ENABLE set and changes SEARCH_EN, RELOCK or RECENTRE_EN.
+
+A refused write changes nothing. The core reads its settings without a handshake of its own, so they may only change while the loop is disabled. Clearing ENABLE and then writing settings is safe even while the first write is still pending, because the handshake delivers whole configuration words in order.
+
+### Clock-domain crossings
+
+| Path | From | To | Scheme |
+|---|---|---|---|
+| CTRL (except BIAS_EN) and the loop settings | `pclk` | `ref_clk` | toggle handshake with a held word, STATUS.PENDING while outstanding |
+| LOCK, REF_LOST, BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT, RUNNING, RECENTRING | `ref_clk`, `div_clk` | `pclk` | two-flop synchronisers |
+| FAIL_CAUSE, TIMEOUT_GEAR | `ref_clk` | `pclk` | two-flop synchronisers, stable because they are set with their flag and then held |
+| gear time-out event | `ref_clk` | `pclk` | toggle through a two-flop synchroniser |
+| CODES, INTEG | `ref_clk` | `pclk` | request and acknowledge toggles with a 64-cycle time-out |
+| `presetn` | | each domain | asserted asynchronously, released on the second edge of the domain's clock |
+
+### Start-up
+
+The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls at once when BIAS_EN is cleared, and on the first reference edge after a cleared ENABLE has crossed. With the bias off the reference and the DCO stop together, and the core's own watchdog could not see it.
+
+Bring the loop up in this order, as the driver in `sw/` does:
+
+1. Set CTRL.BIAS_EN alone.
+2. Write the loop settings, clear IRQ and set IRQ_EN.
+3. Set CTRL.ENABLE with SEARCH_EN and BIAS_EN.
+4. Poll STATUS until PENDING clears. If it stays set, the reference is absent, and the loop will start by itself once it arrives.
+5. Poll STATUS until LOCK or BAND_FAIL is set, within a bounded number of polls.
+
+When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. If lock has not returned within your poll bound, clear ENABLE and set it again, as `trisco_recover` does, so that the loop starts over with a band search. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE before you change the settings and try again.
+
+### C driver
+
+`sw/trisco_regs.h` gives the offsets, fields and masks, and `sw/trisco_driver.c` the bring-up driver. The driver reaches the registers through a `struct trisco_bus` of read, write and pause functions that your platform supplies, and every wait is a bounded number of polls.
+
+| Function | Action |
+|---|---|
+| `trisco_open` | checks ID |
+| `trisco_power_up` | the start-up sequence above, returning `TRISCO_OK`, `TRISCO_ERR_NO_REF`, `TRISCO_ERR_BAND_FAIL` (cause in `fail_cause`, loop left disabled with the bias on) or `TRISCO_ERR_NO_LOCK` |
+| `trisco_locked` | reads STATUS.LOCK |
+| `trisco_read_codes` | reads CODES and INTEG, and returns `TRISCO_ERR_STALE` after a snapshot time-out |
+| `trisco_service_irq` | reads IRQ, clears the bits it read and returns them |
+| `trisco_recover` | waits for the reference and for lock, then powers up once more if lock does not return |
+| `trisco_disable` | clears ENABLE and keeps the bias on |
+
+### Verification
+
+The `logic` bench (`python3 -m trisco.logic`) runs four parts:
+
+- a reset test in Icarus Verilog, which counts output bits (and `prdata` of every address) that are unknown in reset without clocks, after release with every clock running, and after release with `pclk` alone,
+- a crossing testbench in Icarus Verilog of the toggle and snapshot handshakes alone,
+- a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
+- the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
+
+The five crossing cases run once and the thirteen model cases three times, so the bench counts 44 cases.
+
+| Case | What it checks |
+|---|---|
+| `words_to_faster_clock`, `words_to_slower_clock` | 40 configuration words posted at 50 and 137 MHz into 137 and 27 MHz: no word received that was never sent, and the last one lands |
+| `snapshot_fresh` | ten snapshots, each captured after its request |
+| `snapshot_without_source_clock` | a timeout with the reference-side clock stopped, then a fresh answer once it runs |
+| `snapshot_late_answer` | a first request that times out and is answered late, over 16 clock periods: the next request never takes that answer |
+| `power_up_lock` | reset values, lock from reset with the band search, lock interrupt, CODES and INTEG |
+| `reference_lost_in_lock` | lock falls, REF_LOST and its interrupt, W1C clears only the bits written, CODES times out with STALE, relock when the reference returns |
+| `band_search_fails` | every band offset 80 MHz beyond the acquisition reach, on the side that keeps the search within the model's fitted span: BAND_FAIL at that end of the bands, interrupt, no lock |
+| `dco_dead_in_lock` | divider and latch frozen in lock: DCO_DEAD and its interrupt, lock low |
+| `ctrl_write_without_reference` | CTRL written with the reference stopped: bus answers, PENDING held, loop starts and locks once the reference returns |
+| `gear_timeout` | a relock in gear B from stored codes with an offset of eight gear B steps: GEAR_TIMEOUT in gear B and its interrupt |
+| `bias_off_in_lock` | lock falls at once with the bias, and returns with it |
+| `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
+| `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
+| `configured_band` | lock from BAND with the search off |
+| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
+| `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
+| `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
+
+The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed, power-up without a reference and a DCO that stops in lock.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `logic.failures` | 1 | 0 |
+| `logic.cases` | 44 | at least 6 |
+| `logic.reset_unknown` | 0 | 0 |
+| `logic.driver_failures` | 0 | 0 |
+
+The figures are from `signoff sim signoff/trisco.toml logic --corner typ` (the bench has no corners). The one failure is `reference_lost_in_lock` with the slow model parameters: after the reference returned, acquisition read zero on every cycle with the divided edge outside the TDC's range and never handed over, so lock did not return within the case's 400 us. They are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
 
 ## What was not run
 
-Random jitter, phase noise, supply-induced jitter, lock time and the loop bandwidths need the SystemVerilog model and the noise budget, which are not built. No figure here is a random-jitter estimate. Mismatch was run for the sampler only. The corner crossings (slow and cold, fast and hot at low supply) were run once by hand for the DCO, divider, sampler, bias and output path; the TDC, DAC and the closed loop were not run there. The whole transistor loop runs only as `make loop`, by hand. Area is not given because nothing is drawn.
+Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` (the block benches at slow and cold, fast and hot at low supply, and passives against transistors) has not been run on the present circuits. The whole transistor loop runs only as `make loop`, by hand. Area is not given because nothing is drawn. The re-centring trim bank is in the logic and the model, not in the schematics.
