@@ -130,7 +130,7 @@ Review of the first closed loop
      - Gear B's integral winds up over the equal decisions of the slew, about 1 MHz against a 0.5 MHz proportional step, so the phase runs through the decision point.
      - high
      - Every gear and tracking hold the integral until the first change of decision, and again after a gear change.
-     - Logic testbench (hold in gears A, B, C and tracking, and on a gear change). The ``loop`` bench and ``make loop`` settle from about 30 ps at every corner.
+     - Logic testbench (hold in gears A, B, C and tracking, and on a gear change). The ``loop`` bench settles from 33 to 44 ps at every corner, and ``make loop`` from 21 ps at typical on the present circuits (30 ps at every corner on the former ones).
    * - L5
      - Tracking in the noiseless settling run runs in a limit cycle with runs of up to 45 equal decisions, so ``lock`` never rises.
      - medium

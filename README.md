@@ -27,6 +27,7 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI 784f3ee | transistors |
 | Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.25 to 2.70 ps | within +-5 ps | bench `sampler`, CI 784f3ee | transistors, sampler driven with the swing of a loaded DCO run at the corner |
 | Lock, settling run from a fast relock | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 784f3ee | behavioural DCO and divider fitted to the corner's `dco` and `div` runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
+| Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee | transistors, logic RTL by d_cosim |
 | Ten cycles in gear B, two runs 55 ps either side of the decision point | no count error at any corner; every correction against the error at typ, but at slow and fast the first closed cycle showed no correction (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 at fast), so `cycles_correction` is missed there | no count error, every correction against the error | bench `cycles`, CI 784f3ee | transistors, logic RTL by d_cosim |
 | Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 784f3ee | transistors |
 | Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 784f3ee | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |

@@ -110,17 +110,18 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 | Run | Figure |
 |---|---|
 | `loop`, each corner, CI 784f3ee | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error |
+| `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |
 | `cycles`, each corner, CI 784f3ee | no count error; the correction opposed the error in every cycle at typ, and at slow and fast in every cycle but the first, in which neither run moved apart from the other (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast); at typ a placement fault put both runs 140 ps off, which is mended |
 | `cycles`, analog supply power over the ten cycles, CI 784f3ee | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) |
 | `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
 | `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error |
 | `cycles`, analog supply power over the ten cycles, `signoff run` in a CI run on a clean clone | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) |
-| `make loop`, typ / slow / fast, whole loop on transistors in gear B, logic released at 80 ns, 480 ns | began 29.6 / 31.6 / 23.7 ps from the decision point (-32.6 / -60.3 / -20.3 ps), and the last 16 cycles spanned 2.84 / 3.20 / 4.42 ps with their mean 0.19 / 0.13 / 1.58 ps from it; 32 DCO cycles in every reference cycle; 39.6 / 32 / 48 min of wall time |
-| `make loop`, typ, whole loop on transistors in gear B, logic released at 2 ns, 400 ns, before `xtrtol=3` | began 25.7 ps from the decision point (-32.6 ps), slewed to it in about 21 cycles, and the last 16 cycles spanned 5.19 ps with their mean 0.42 ps from it; 32 DCO cycles in every reference cycle |
-| `make loop`, typ, same with `xtrtol=3` | began 17.1 ps from the decision point, less than the 20 ps that the figures need; it had settled (last cycles between -34.8 and -31.9 ps around a point of about -33 ps) |
-| `make loop`, slow, logic released at 2 ns, 400 ns, with `xtrtol=7` | began 44 ps from the decision point (about -60 ps); the reference buffer's start-up drift then moved the phase 26 ps further away in five cycles, and the run crossed the point only at 363 ns: not settled |
-| `make loop`, fast, logic released at 2 ns, 400 ns, with `xtrtol=3` | began 28.2 ps from the decision point (-20.1 ps), reached it in about 16 cycles, and the last 16 cycles spanned 4.64 ps with their mean 1.07 ps from it; 32 DCO cycles in every reference cycle |
-| `make settle`, typ, behavioural DCO and divider, normal start 23 MHz off, gear A dwell 96 cycles | gear A at 0.46 us, gear B at 1.42 us, gear C at 1.74 us, tracking at 2.38 us; mean frequency error over the last 200 ns 38 kHz; tracking ran in a limit cycle with runs of up to 44 equal decisions, so `lock` did not rise by 4 us |
+| `make loop`, typ / slow / fast, former circuits (before the driver rail, the coupled coil and the redesigned reference buffer), logic released at 80 ns, 480 ns | began 29.6 / 31.6 / 23.7 ps from the decision point (-32.6 / -60.3 / -20.3 ps), and the last 16 cycles spanned 2.84 / 3.20 / 4.42 ps with their mean 0.19 / 0.13 / 1.58 ps from it; 32 DCO cycles in every reference cycle; 39.6 / 32 / 48 min of wall time |
+| `make loop`, typ, former circuits, logic released at 2 ns, 400 ns, before `xtrtol=3` | began 25.7 ps from the decision point (-32.6 ps), slewed to it in about 21 cycles, and the last 16 cycles spanned 5.19 ps with their mean 0.42 ps from it; 32 DCO cycles in every reference cycle |
+| `make loop`, typ, former circuits, same with `xtrtol=3` | began 17.1 ps from the decision point, less than the 20 ps that the figures need; it had settled (last cycles between -34.8 and -31.9 ps around a point of about -33 ps) |
+| `make loop`, slow, former circuits, logic released at 2 ns, 400 ns, with `xtrtol=7` | began 44 ps from the decision point (about -60 ps); the reference buffer's start-up drift then moved the phase 26 ps further away in five cycles, and the run crossed the point only at 363 ns: not settled |
+| `make loop`, fast, former circuits, logic released at 2 ns, 400 ns, with `xtrtol=3` | began 28.2 ps from the decision point (-20.1 ps), reached it in about 16 cycles, and the last 16 cycles spanned 4.64 ps with their mean 1.07 ps from it; 32 DCO cycles in every reference cycle |
+| `make settle`, typ, former circuits and logic, behavioural DCO and divider, normal start 23 MHz off, gear A dwell 96 cycles | gear A at 0.46 us, gear B at 1.42 us, gear C at 1.74 us, tracking at 2.38 us; mean frequency error over the last 200 ns 38 kHz; tracking ran in a limit cycle with runs of up to 44 equal decisions, so `lock` did not rise by 4 us |
 | `make settle`, same with gear A's former 32-cycle dwell | tracking at 1.74 us, but gear A's dwell ended with 1.9 MHz left, which gears B and C and tracking could not hold, so the loop slipped to the end of the run (1.29 MHz mean error over the last 200 ns) |
 
 The analog power at typical is 15.4 mW against 36 mW for the whole IP. The driver rail adds about 2.5 mW of it. The logic's power needs the routed flow.
