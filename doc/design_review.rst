@@ -59,7 +59,7 @@ First review
      - A transistor settling run from a 1 ns error takes millions of time points.
      - medium
      - The loop starts in the bang-bang loop from preset codes with at least 20 ps of phase error. Where the whole transistor loop takes over 30 minutes a corner, the ``loop`` bench is the settling run with the behavioural DCO and divider and ``cycles`` the transistor part.
-     - ``make loop`` at each corner (39.6 minutes of wall time at typical with the logic released at 80 ns) and the CPU and wall time of CI in the README.
+     - ``make loop`` (69.6 minutes of wall time at typical with CI running beside it, the logic released at 80 ns) and the CPU and wall time of CI in the README.
    * - R10
      - Budget figures (bang-bang term, fine range, output driver power, process spread, sampler AC coupling) were low.
      - medium
