@@ -68,9 +68,15 @@ The `model` bench measures every block the model needs through short transistor 
 
 ![Lock transient](doc/img/lock_transient.png)
 
+The whole loop on transistors at typical (`make loop`, commit 784f3ee), from the edge where it closes in gear B.
+
 ![Settling run](doc/img/settling.png)
 
+The behavioural normal start at typical (`make settle`), run on the former circuits and logic, before the driver rail, the reference buffer and the new gear rules.
+
 ![DCO tuning](doc/img/dco_tuning.png)
+
+The DCO's 16 coarse bands against the acquisition word at typical (bench `dco` in the CI run of commit 4386eeb, schematic).
 
 Random jitter and phase noise need the noise budget, which is not built. Supply-induced jitter, the lock time at slow, the model's agreement and the correction at slow and fast are open items in `signoff/pending`.
 
