@@ -28,13 +28,13 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.25 to 2.70 ps | within +-5 ps | bench `sampler`, CI 784f3ee | transistors, sampler driven with the swing of a loaded DCO run at the corner |
 | Lock, settling run from a fast relock | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 784f3ee | behavioural DCO and divider fitted to the corner's `dco` and `div` runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
 | Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee | transistors, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | no count error at any corner; every correction against the error at typ, but at slow and fast the first closed cycle showed no correction (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 at fast), so `cycles_correction` is missed there | no count error, every correction against the error | bench `cycles`, CI 784f3ee | transistors, logic RTL by d_cosim |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | no count error at any corner; every correction against the error at typ (difference 109.7 to 79.4 ps), but at slow and fast the first closed cycle showed no correction (109.5 to 88.8 ps at slow, 111.0 to 82.1 at fast), so `cycles_correction` is missed there | no count error, every correction against the error | bench `cycles`, CI 4386eeb | transistors, logic RTL by d_cosim |
 | Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 784f3ee | transistors |
 | Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 784f3ee | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
 | Bang-bang bandwidth | 4.49 MHz (typ), 4.85 (slow), 3.74 (fast), with an estimated 0.3 ps rms of sampler noise | 2 to 8 MHz | bench `model`, CI 784f3ee | model, jitter transfer of the noisy SystemVerilog model |
 | Lock time from reset, band search included | 10.4 us (typ), 11.9 us (fast); no figure at slow, where one of eight start phases drove the modulator out of range | at most 15 us | bench `model`, CI 784f3ee | model |
 | Supply-induced jitter | no figure: the model lost lock under the ripple with the pushing that the model bench measures from static steps | at most 4 ps peak-to-peak | bench `model`, CI 784f3ee | model |
-| Model against transistors, phase step | no figure at typ and slow (the two runs never crossed the point); before the reference buffer was redesigned 10.9 % (typ), 7.9 % (slow) and 22.0 % (fast) | at most 20 % | bench `agree`, CI 784f3ee; branch runs of `signoff sim` before it | model and transistors |
+| Model against transistors, phase step | 25.8 % at fast; no figure at typ and slow, where the two runs never crossed the decision point; before the reference buffer was redesigned 10.9 % (typ), 7.9 % (slow) and 22.0 % (fast) | at most 20 % | bench `agree`, CI 4386eeb; `signoff sim` runs before the merge | model and transistors |
 | Logic bench | 44 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI 784f3ee | RTL with the real-number model (hand-written test parameters) |
 | Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV; the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path` | transistors |
 | Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
@@ -42,21 +42,21 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Output path delay per volt | 0.0037 (typ), 0.0069 (slow), 0.0019 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 784f3ee | transistors |
 | CI | 784f3ee: FAIL on `cycles_correction` (then listed); about 330 CPU-minutes of benches on 8 cores. The last run is below | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-Per bench, CI 784f3ee took these wall and CPU minutes at each corner (wall time with every bench sharing 8 cores):
+Per bench, the CI run of commit 4386eeb took these wall and CPU minutes at each corner (wall time with every bench sharing 8 cores):
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| `dco` | 9.7 / 7.2 | 8.8 / 6.7 | 10.0 / 7.4 |
-| `div` | 3.1 / 2.6 | 2.9 / 2.4 | 3.4 / 2.8 |
-| `tdc` | 1.7 / 1.3 | | |
-| `sampler` (30 samples at slow) | | about 1 / 0.75 a sample, 23 CPU-minutes in all | |
-| `loop` | 34.1 / 25.0 | 29.8 / 21.2 | 32.9 / 24.1 |
-| `cycles` | 23.9 / 24.7 | 19.5 / 20.1 | 22.7 / 24.1 |
-| `model` | 12.2 / 11.5 | 11.5 / 11.2 | 9.2 / 10.0 |
-| `agree` | 19.7 / 28.1 | 15.0 / 23.3 | 16.8 / 28.5 |
-| `logic` | 0.7 / 0.7 | | |
+| `dco` | 10.3 / 7.9 | 9.6 / 7.4 | 11.4 / 8.1 |
+| `div` | 4.2 / 3.1 | 4.1 / 3.0 | 4.9 / 3.5 |
+| `tdc` | 2.5 / 1.7 | | |
+| `sampler` (30 samples at slow) | | at most 1.3 / 0.8 a sample, 22.9 CPU-minutes in all | |
+| `loop` | 29.0 / 23.4 | 27.0 / 21.0 | 28.7 / 22.9 |
+| `cycles` | 21.5 / 25.6 | 18.7 / 21.1 | 21.6 / 25.7 |
+| `model` | 10.3 / 11.1 | 9.6 / 10.7 | 9.7 / 11.3 |
+| `agree` | 18.1 / 27.0 | 11.6 / 20.0 | 12.7 / 23.2 |
+| `logic` | 0.6 / 0.7 | | |
 
-The benches add up to about 330 CPU-minutes with the planted faults, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. Each bench's `minutes` is now at least twice its wall time above.
+The benches add up to 301 CPU-minutes, and about 335 with the planted faults, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. Each bench's `minutes` is at least twice its wall time above.
 
 The `loop` bench is the settling run that the specification allows in place of the whole transistor loop. Closed after the reference buffer has settled, the transistor loop takes over 30 minutes a corner. The bench fits the behavioural DCO and divider to its own runs of the `dco` and `div` benches at the corner, finds the acquisition word and DAC word for 3.2 GHz from short runs of the transistor DAC (up to three of them with the modulator dithering, because the DAC's mean under dither differs from its static transfer), aligns the divider's edge with the reference's, and starts the DCO 30 ps late against the sampler's decision point at the edge where the loop closes in gear B. It releases the logic at 80 ns and runs 900 ns, because the reference buffer's filtered rails settle over a few hundred nanoseconds. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 

@@ -111,7 +111,7 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 |---|---|
 | `loop`, each corner, CI 784f3ee | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error |
 | `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |
-| `cycles`, each corner, CI 784f3ee | no count error; the correction opposed the error in every cycle at typ, and at slow and fast in every cycle but the first, in which neither run moved apart from the other (difference 109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast); at typ a placement fault put both runs 140 ps off, which is mended |
+| `cycles`, each corner, CI 4386eeb | no count error; the correction opposed the error in every cycle at typ (difference 109.7 to 79.4 ps), and at slow and fast in every cycle but the first, in which the two runs moved together (109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast) |
 | `cycles`, analog supply power over the ten cycles, CI 784f3ee | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) |
 | `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
 | `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error |
@@ -149,6 +149,7 @@ The loop model runs the logic RTL inside real-number SystemVerilog models of the
 | Bang-bang bandwidth (MHz), estimated sampler noise | 4.49 | 4.85 | 3.74 | 2 to 8 |
 | Lock time from reset, band search included (us) | 10.4 | no figure | 11.9 | at most 15 |
 | Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | no figure | no figure | no figure | at most 4 |
+| Phase-step agreement with transistors (%), bench `agree`, CI 4386eeb | no figure | no figure | 25.8 | at most 20 |
 
 At slow one of the eight start phases of the lock-time case drove the modulator's input out of its stable range during capture, because gear A's residual goes into the fine DAC. Under the 10 mV ripple the model lost lock at every corner with the pushing and reference-path figures above. Both of those come from static supply steps, which pass the rails' RC filters whole, while the reference path measures 0.0018 to 0.0048 ps/mV under a 10 MHz ripple. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound fails at typical and slow.
 
