@@ -40,7 +40,7 @@ Every figure below is from the schematic netlists (no layout is drawn yet) and n
 | Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
 | DCO pushing, coupled coil | -4.6 / -2.2 MHz/V (typ), -5.7 / +2.0 (slow), -4.5 / -3.7 (fast), all capacitance out / in, core and bank drivers from ideal rails | 15 MHz/V (budget) | `make pushing` | transistors |
 | Output path delay per volt | 0.0037 (typ), 0.0069 (slow), 0.0019 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 784f3ee | transistors |
-| CI | 784f3ee: FAIL on `cycles_correction` (then listed); about 330 CPU-minutes of benches on 8 cores. The last run is below | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| CI | 4386eeb: `.ci/run` exited 0 with SIGNOFF OPEN in 54 min 11 s on 8 cores and 331 CPU-minutes; 19 of 29 rows met, the three planted faults caught. 784f3ee before it ended SIGNOFF FAIL on `cycles_correction` and an uncaught tracking fault | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
 Per bench, the CI run of commit 4386eeb took these wall and CPU minutes at each corner (wall time with every bench sharing 8 cores):
 
