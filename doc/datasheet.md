@@ -69,7 +69,7 @@ The step at slow sets the handover residual bound there at about 15.8 MHz.
 
 ### Sampler and reference buffer
 
-The sampler bench (`python3 -m trisco.sampler`) first runs the loaded DCO with the real bias at the corner's 3.2 GHz code, then drives the sampler with that swing through 150 ohm a side, clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings. Over 30 mismatch samples at slow (CI 784f3ee), mean +-3 sigma spans -2.25 to 2.70 ps. Single runs without mismatch, by hand:
+The sampler bench (`python3 -m trisco.sampler`) first runs the loaded DCO with the real bias at the corner's 3.2 GHz code, then drives the sampler with that swing through 150 ohm a side, clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings. Over 30 mismatch samples at slow (CI 784f3ee), mean +-3 sigma spans -2.25 to 2.70 ps. The single runs below, without mismatch, were made by hand from two sources: the drive is the swing that `python3 -m trisco.sampler` measured before the reference buffer was redesigned, and the other columns come from `python3 -m trisco.bench benches/sampler.sp` with the redesigned buffer and that deck's fixed 0.85 V drive. No single run has both yet.
 
 | Corner | Drive (V, differential peak) | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) |
 |---|---|---|---|---|
