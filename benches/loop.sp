@@ -3,13 +3,14 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * DAC voltage and the reference skew from two runs with the logic in reset.
 * Band and word for 3.2 GHz at each corner are the dco bench's, with the word
 * raised for the tank's real loads and for the trapezoidal shift of the 8 ps
-* step (preset runs at typical gave 3.189 and 3.196 GHz at word 34 and DAC
-* codes 6 and 10).
+* step. In the CI run of commit 4386eeb the preset runs at word 35 (typical)
+* and 36 (slow) gave 3.180 to 3.191 GHz, and the second tries at word 39 gave
+* 3.196 to 3.204 GHz, so 39 saves those two runs.
 *cosim relock 1
 *cosim band 9
-*cosim acq 35
+*cosim acq 39
 *cosim.slow band 11
-*cosim.slow acq 36
+*cosim.slow acq 39
 *cosim.fast band 6
 *cosim.fast acq 44
 *cosim integ 128

@@ -24,6 +24,7 @@ module sequencer (
   input  logic [2:0]        search_cause,
   input  logic              loss,
   output logic [2:0]        state,
+  output logic [2:0]        next_state,
   output logic              load,
   output logic              preset,
   output logic              entry,
@@ -147,6 +148,7 @@ module sequencer (
     end
   end
 
+  assign next_state   = state_next;
   assign load         = state == START;
   assign preset       = state == ACQUIRE && state_next == GEAR_A;
   assign search_start = state != SEARCH && state_next == SEARCH;

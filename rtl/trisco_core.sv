@@ -80,6 +80,7 @@ module trisco_core (
   logic               entry;
   logic               decision_valid;
   logic               decision_early;
+  logic [2:0]         next_state;
   logic signed [3:0]  acq_step;
   logic [7:0]         fraction;
   logic [17:0]        integ;
@@ -194,6 +195,7 @@ module trisco_core (
     .search_cause   (search_cause),
     .loss           (loss),
     .state          (state),
+    .next_state     (next_state),
     .load           (load),
     .preset         (preset),
     .entry          (entry),
@@ -343,13 +345,16 @@ module trisco_core (
   end
 
   // Enable the analog proportional paths by gear
+  // The enables follow the next state, so that a gear's latch-driven varactor
+  // acts in the gear's first cycle. Registered from the state, they lagged one
+  // reference cycle, and the first decision of every gear went unanswered.
   always_ff @(posedge ref_clk or posedge rst) begin
     if (rst) begin
       gear <= '0;
       beta <= '0;
     end else begin
-      gear <= {state == GEAR_C, state == GEAR_B};
-      beta <= (state == TRACK) ? units : 4'd0;
+      gear <= {next_state == GEAR_C, next_state == GEAR_B};
+      beta <= (next_state == TRACK) ? units : 4'd0;
     end
   end
 

@@ -230,14 +230,17 @@ def test_step_response_in_gear_b(binary, tmp_path):
     print("checking the gear B response to a 15 ps phase step")
     model_run.BINARY = binary
     params = model_run.read_params(EXACT)
-    # Gear B moves 1 MHz * 10 ns = 3.125 ps in each cycle where the two runs decide apart
+    # Gear B moves 1 MHz * 10 ns = 3.125 ps in each cycle where the two runs decide
+    # apart, and not at all where they agree
     gear_b = 1e6 / params["f_ref"] / params["f0"] * 1e12
     for step in (15.0, -15.0):
         response = model_run.step_response(params, EXACT, str(tmp_path), step_ps=step)
         sign = 1 if step > 0 else -1
         assert sign * response[0] == pytest.approx(15.0, abs=0.05)
-        assert np.all(np.diff(sign * response[:6]) <= 0.05)
-        assert sign * response[4] == pytest.approx(15.0 - 2 * gear_b, abs=0.1)
+        moves = -np.diff(sign * response[:6]) / gear_b
+        assert np.all(np.abs(moves - np.round(moves)) < 0.15)
+        assert set(np.round(moves)) <= {0.0, 1.0}
+        assert np.round(moves).sum() >= 2
 
 
 def test_dco_outside_its_fitted_span_fails(binary):

@@ -266,6 +266,16 @@ module trisco_logic_tb;
     end
   end
 
+  // Print state changes with +trace
+  bit trace;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge ref_clk)
+    if (trace && dut.state != dut.u_core.next_state)
+      $display("  edge %0d: state %0d to %0d, band %0d, word %0d, integ %0d, phase %.3f",
+               ref_count, dut.state, dut.u_core.next_state, dut.u_core.band, dut.u_core.acq,
+               dut.integ_word, u_dco.phase_at(now_seconds()) - ratio * ref_count);
+
   // Record one check
   task automatic check(input bit ok, input string name);
     if (!ok) begin
