@@ -14,11 +14,13 @@ module bb_filter (
   input  logic [5:0]        ratio,
   input  logic [7:0]        fraction,
   input  logic [2:0]        step_a,
+  input  logic [5:0]        word,
   input  logic [3:0]        alpha_shift_a,
   input  logic [3:0]        alpha_shift_b,
   input  logic [3:0]        alpha_shift_c,
   input  logic [3:0]        alpha_shift_t,
   output logic signed [3:0] acq_step,
+  output logic signed [1:0] carry,
   output logic              decision_valid,
   output logic              decision_early,
   output logic [17:0]       integ,
@@ -26,6 +28,7 @@ module bb_filter (
 );
 
   localparam int FRAC = 14;
+  localparam logic [17:0] MIDDLE = 18'h20000;
   localparam logic [2:0] GEAR_A = 3'd2;
   localparam logic [2:0] GEAR_B = 3'd3;
   localparam logic [2:0] GEAR_C = 3'd4;
@@ -49,6 +52,10 @@ module bb_filter (
   logic               hold;
   logic [2:0]         step_size;
   logic signed [19:0] adjusted;
+  logic [17:0]        word_share;
+  logic               carry_up;
+  logic               carry_down;
+  logic signed [19:0] carried_out;
 
   // Ignore a decision whose outputs agree
   assign decision_valid = early ^ late;
@@ -127,8 +134,21 @@ module bb_filter (
   assign carried    = fraction * ratio;
   assign preset_sum = {1'b0, integ_cfg, 10'd0} + {3'b000, carried, 2'b00};
 
+  // Carry whole acquisition words out of the integrator in gear A
+  // Gear A hands over up to its own step of residual, several DAC ranges at
+  // slow, so the integrator would run to its rail. A word's share of the
+  // integrator is ratio DAC codes, that is ratio << 10 here.
+  assign word_share = {2'b00, ratio, 10'd0};
+  assign carry_up   = state == GEAR_A && integ_next > MIDDLE + word_share
+                      && {1'b0, word} + 7'(step_size) < 7'd63;
+  assign carry_down = state == GEAR_A && integ_next < MIDDLE - word_share
+                      && word > 6'(step_size);
+  assign carry       = carry_up ? 2'sd1 : carry_down ? -2'sd1 : 2'sd0;
+  assign carried_out = carry_up ? -$signed({2'b00, word_share})
+                     : carry_down ? $signed({2'b00, word_share}) : 20'sd0;
+
   // Add the re-centring step to the integrator, with saturation
-  assign adjusted = $signed({2'b00, integ_next}) + 20'(adjust);
+  assign adjusted = $signed({2'b00, integ_next}) + 20'(adjust) + carried_out;
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin

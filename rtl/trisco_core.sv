@@ -59,6 +59,7 @@ module trisco_core (
 );
 
   localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] GEAR_A  = 3'd2;
   localparam logic [2:0] GEAR_B  = 3'd3;
   localparam logic [2:0] GEAR_C  = 3'd4;
   localparam logic [2:0] TRACK   = 3'd5;
@@ -100,6 +101,7 @@ module trisco_core (
   logic               lock_q;
   logic [4:0]         trim_units;
   logic signed [1:0]  nudge;
+  logic signed [1:0]  carry;
   logic               sweep;
   logic signed [13:0] adjust;
 
@@ -231,7 +233,7 @@ module trisco_core (
     .gears       (state > ACQUIRE && state <= TRACK),
     .code        (code),
     .offset      (acq_step),
-    .nudge       (sweep ? 2'sd1 : nudge),
+    .nudge       (sweep ? 2'sd1 : state == GEAR_A ? carry : nudge),
     .alpha_shift (acq_alpha_shift),
     .beta_shift  (acq_beta_shift),
     .word        (acq_word),
@@ -252,11 +254,13 @@ module trisco_core (
     .ratio          (ratio_cfg),
     .fraction       (fraction),
     .step_a         (step_a),
+    .word           (acq_word),
     .alpha_shift_a  (alpha_shift_a),
     .alpha_shift_b  (alpha_shift_b),
     .alpha_shift_c  (alpha_shift_c),
     .alpha_shift_t  (alpha_shift_t),
     .acq_step       (acq_step),
+    .carry          (carry),
     .decision_valid (decision_valid),
     .decision_early (decision_early),
     .integ          (integ),

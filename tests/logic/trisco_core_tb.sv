@@ -234,6 +234,7 @@ module trisco_core_tb;
   bit seen;
   logic [17:0] integ_before;
   logic [5:0]  held;
+  bit          carried;
   logic [2:0]  last_state;
   real mean;
 
@@ -461,6 +462,28 @@ module trisco_core_tb;
       cycles(2);
       check(acq == held + 6'd5, $sformatf("late raises the word by 5 with step_a = %0d", setting));
     end
+
+    // Whole words carried out of the integrator in gear A
+    $display("gear A carry");
+    defaults();
+    restart();
+    reach_gear_a();
+    held = acq;
+    decide(1, 0);
+    cycles(2);
+    decide(0, 1);
+    carried = 1'b0;
+    for (int i = 0; i < 60 && !carried; i++) begin
+      integ_before = dut.u_bb.integ;
+      cycles(1);
+      carried = dut.u_bb.integ < integ_before;
+    end
+    check(carried && acq == held + 6'd2, "late decisions carry a word out of the integrator");
+    check(integ_before + (18'd1 << 11) - dut.u_bb.integ == 18'd43 << 10,
+          "the carry takes ratio DAC codes off the integrator");
+    decide(1, 1);
+    cycles(2);
+    check(acq == held + 6'd1, "the carried word is held");
 
     // Gears advance on reversals while the code holds
     $display("gear advance");
