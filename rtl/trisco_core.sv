@@ -304,7 +304,9 @@ module trisco_core (
   );
 
   // Drop lock without waiting for a reference edge
-  assign lock = locked && !ref_hold;
+  // The state term drops lock at the edge where the core leaves tracking, when
+  // the codes change, rather than one edge later with the detector.
+  assign lock = locked && !ref_hold && state == TRACK;
 
   always_ff @(posedge ref_clk or posedge rst) begin
     if (rst)

@@ -235,6 +235,7 @@ module trisco_core_tb;
   logic [17:0] integ_before;
   logic [5:0]  held;
   bit          carried;
+  int          outside;
   logic [2:0]  last_state;
   real mean;
 
@@ -719,8 +720,8 @@ module trisco_core_tb;
     reversals_c = 8'd0;
     restart();
     wait_state(TRACK, 10, waited);
-    cycles(20);
-    check(state == TRACK && !dco_dead, "tracking with the DCO running");
+    lock_up(200, waited);
+    check(state == TRACK && lock && !dco_dead, "lock with the DCO running");
     dco_on = 1'b0;
     count = 0;
     while (state != FAIL && count < 60) begin
@@ -728,6 +729,7 @@ module trisco_core_tb;
       count++;
     end
     $display("DCO stopped in tracking: fail after %0d cycles", count);
+    check(!lock, "lock is low at the edge that leaves tracking for a dead DCO");
     check(state == FAIL && dco_dead && fail_cause == 3'd1 && count >= 32 && count <= 36,
           "DCO stopping in tracking fails with cause 1 after 32 cycles");
 
@@ -778,13 +780,17 @@ module trisco_core_tb;
       wait_state(TRACK, 10, waited);
       lock_up(200, waited);
       count = 0;
+      outside = 0;
       while (lock && count < run) begin
         decide(1, 0);
         cycles(1);
         count++;
+        if (lock && state != TRACK)
+          outside++;
       end
       decide(0, 1);
       cycles(2);
+      check(outside == 0, "lock is low in every cycle outside tracking");
       $display("run of %0d early decisions: lock %0d after %0d, state %0d", run, lock, count, state);
       if (run < 64)
         check(lock && state == TRACK, "a run of 60 keeps lock");
