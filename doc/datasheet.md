@@ -2,7 +2,7 @@
 
 Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network of two halves coupled by k = 0.6 (0.094 nH common mode at the centre tap), outside every cell.
 
-You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB, gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB and carries every whole word that the H1 integrator gathers into the held word, so the DAC stays near mid-scale. Gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear's varactor is enabled at the edge where the loop enters the gear, so it answers that edge's decision. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
 
 The supply is shared with switching I/O, so every bias that the loop does not correct is filtered. The bias block gives `vctl` for the static bank controls and `vdrv`, a regulated rail for every driver that switches in operation. The reference buffer runs its CML stage and its CMOS stages from two RC-filtered rails.
 
