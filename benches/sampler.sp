@@ -18,8 +18,9 @@
 .param icn={0.6+swing/2*0.0523}
 .ic v(outp)={icp} v(outn)={icn}
 
-* reference edge time, moved by the search
+* reference edge time of the first run, then moved by altering vsrc
 .param tclk=0.1n
+.csparam supply={vdd}
 
 * supplies, one sense source a block
 vsup vdd 0 {vdd}
@@ -59,19 +60,26 @@ clate late 0 5f
 
 .control
 set num_threads=1
-* Keep every search variable in the const plot: each run's plot is destroyed after its
-* figures are copied out, because a vector made in a run's plot is lost at the next reset.
+* Keep every search variable in the const plot, because each run's plot is destroyed
+* once its figures are copied out. Move the clock edge by altering the source's pulse,
+* because alterparam and reset would read the whole deck again for every run. Each
+* operating point then starts from the last run's end, which gave the same figures as
+* a reset over four mismatch samples at slow.
 setplot const
 * One clock edge a run is enough: the StrongArm rests in reset at the operating point and
 * resets fully every cycle, and the SR latch is read 0.5 ns after the latest edge.
+* Steps of at most 8 ps and nine bisection steps (0.15 ps) moved the static phase error by
+* at most 0.05 ps and the decision instant by 0.5 ps against 1 ps steps and ten bisection
+* steps, over four mismatch samples at slow.
 let period = 312.5e-12
 let tstart = 0.1e-9
 let tstop = 1.1e-9
 
 * tank crossings with the clock held off
-alterparam tclk = 5n
-reset
-tran 1p $&tstop 0 1p
+let edge = 5e-9 - 50e-12
+compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+alter @vsrc[pulse] = clock
+tran 8p $&tstop 0 8p
 let vd = v(outp) - v(outn)
 let vg = v(xsam.gp) - v(xsam.gn)
 meas tran vnow find v(vdd) at=0.05n
@@ -104,9 +112,10 @@ let k = 0
 while k lt 5
   if k lt 4
     let delay = tstart + k * period / 4
-    alterparam tclk = $&delay
-    reset
-    tran 1p $&tstop 0 1p
+    let edge = delay - 50e-12
+    compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+    alter @vsrc[pulse] = clock
+    tran 8p $&tstop 0 8p
     meas tran decision find v(early) at=1.09n
     meas tran tedge when v(ref_clk)=$&vmid rise=1
     set text = ( $&decision $&tedge )
@@ -147,11 +156,12 @@ end
 let low = rlow
 let high = rlow + period / 4
 let n = 0
-while n lt 10
+while n lt 9
   let middle = (low + high) / 2
-  alterparam tclk = $&middle
-  reset
-  tran 1p $&tstop 0 1p
+  let edge = middle - 50e-12
+  compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+  alter @vsrc[pulse] = clock
+  tran 8p $&tstop 0 8p
   meas tran decision find v(early) at=1.09n
   set text = ( $&decision )
   destroy $curplot
@@ -169,11 +179,12 @@ let trise = (low + high) / 2 + bufdelay
 let low = flow
 let high = flow + period / 4
 let n = 0
-while n lt 10
+while n lt 9
   let middle = (low + high) / 2
-  alterparam tclk = $&middle
-  reset
-  tran 1p $&tstop 0 1p
+  let edge = middle - 50e-12
+  compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+  alter @vsrc[pulse] = clock
+  tran 8p $&tstop 0 8p
   meas tran decision find v(early) at=1.09n
   set text = ( $&decision )
   destroy $curplot
@@ -200,9 +211,10 @@ let sdelay = ((crise + nrise * period - trise) + (cfall + nfall * period - tfall
 * Kickback: the differential charge into the tank with the clock 2 ps after the rising flip,
 * less that of the clock-off run, so the sine's own current through the coupling drops out.
 let kickclk = trise - bufdelay + 2e-12
-alterparam tclk = $&kickclk
-reset
-tran 1p $&tstop 0 1p
+let edge = kickclk - 50e-12
+compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+alter @vsrc[pulse] = clock
+tran 8p $&tstop 0 8p
 let qd = integ(i(vkp) - i(vkn)) / 2
 let qoff = interpolate({$refplot}.qd)
 let qkick = qd - qoff
@@ -216,9 +228,10 @@ let slope = 2 * 3.14159265 * 3.2e9 * vpeak
 let kick = qdiff / 1.65e-12 / slope * 1e12
 
 * power over one reference period
-alterparam tclk = 0.1n
-reset
-tran 10p 10.2n 0 10p
+let edge = 0.1e-9 - 50e-12
+compose clock values 0 $&supply $&edge 100e-12 100e-12 4.9e-9 10e-9
+alter @vsrc[pulse] = clock
+tran 20p 10.2n 0 20p
 meas tran iref avg i(vsref) from=0.1n to=10.1n
 meas tran isam avg i(vssam) from=0.1n to=10.1n
 set text = ( $&iref $&isam )
