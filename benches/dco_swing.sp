@@ -1,8 +1,8 @@
 DCO swing near 3.2 GHz with the real bias and loads
-* Short run for the sampler bench at DAC code 8, with the tank loaded as in the
-* dco bench. trisco.sampler sets the band and word for 3.2 GHz at the corner, and
-* trisco.swing measures the swing from 5 to 8 ns.
-.param band=8 word=32
+* Tank loaded as in the dco bench, DAC at code 8. With probe=1 a short run at
+* band 4 follows the swing run.
+.param band=8 word=32 probe=0
+.csparam probing={probe}
 
 * supply
 vdd vdd 0 {vdd}
@@ -30,10 +30,15 @@ xdco outp outn band3 band2 band1 band0 acq5 acq4 acq3 acq2 acq1 acq0 0 0 0 0 0 0
 xdac high 0 0 0 vrefh vrefl vfine vdd 0 dac4
 
 * start-up kick
-ikick 0 outp pulse(0 2m 0 20p 20p 60p)
+* Push both sides for 80 ps, so that the tank starts near its full swing and the
+* runs can be short.
+ikickp 0 outp pulse(0 10m 0 20p 20p 80p)
+ikickn outn 0 pulse(0 10m 0 20p 20p 80p)
 
-* sampler, clocked at 100 MHz through 100 ohm with 30 ps edges
-vsclk sclksrc 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)
+* sampler with its clock held low through 100 ohm
+* The latch rests in reset and loads the tank with its input only, because a
+* clock edge would kick the tank inside the short window.
+vsclk sclksrc 0 0
 rsclk sclksrc sclk 100
 csclk sclk 0 25f
 xsampler outp outn sclk sam_early sam_late vdd 0 sampler
@@ -57,12 +62,27 @@ xout outp outn clk_out_p clk_out_n vbn vdd 0 out_path
 cclkp clk_out_p 0 150f
 cclkn clk_out_n 0 150f
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 6p 8n 0 6p
+
+* Steps of 10 ps (31 a cycle) read the frequency about 0.3 % low and the swing as
+* 6 ps steps do. KLU took about a tenth off the run time.
+
+* swing run at band, measured from 2.4 ns to the end by trisco.swing
+tran 10p 4.1n 0 10p
 wrdata swing_waves.txt v(outp) v(outn)
+
+* short run at band 4 for the band search
+* Set the band by alterparam and reset. Altered sources after a run gave an
+* operating point with a dead oscillator.
+if probing
+  alterparam band = 4
+  reset
+  tran 10p 1.3n 0 10p
+  wrdata probe_low.txt v(outp) v(outn)
+end
 .endc
 .end

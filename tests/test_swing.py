@@ -30,9 +30,9 @@ def test_known_swing_and_frequency():
 
 
 def test_other_frequency():
-    print("checking 2.9 GHz")
-    _, frequency = swing.measure(*tank(0.8, frequency=2.9e9))
-    assert frequency == pytest.approx(2.9e9, rel=0.002)
+    print("checking 3.12 GHz, the lowest that the drive accepts")
+    _, frequency = swing.measure(*tank(0.8, frequency=3.12e9))
+    assert frequency == pytest.approx(3.12e9, rel=0.002)
 
 
 def test_common_mode_offset_and_swapped_sides():
@@ -59,7 +59,7 @@ def test_too_few_cycles_fail():
     with pytest.raises(WaveError):
         swing.measure(*tank(0.8), start=5e-9, stop=5.9e-9)
     with pytest.raises(WaveError):
-        swing.measure(*tank(0.8, length=4e-9))
+        swing.measure(*tank(0.8, length=3.5e-9))
 
 
 def test_not_a_number_fails():
@@ -86,6 +86,85 @@ def test_main_missing_or_garbled_file_fails(tmp_path):
     assert swing.main(tmp_path) == 1
     (tmp_path / swing.WAVES).write_text(" time v(outp)\n 1e-9 0.6\n")
     assert swing.main(tmp_path) == 1
+
+
+def test_cycle_frequency_known_answers():
+    print("checking the probe frequency at 2.9 and 3.3 GHz")
+    for frequency in (2.9e9, 3.3e9):
+        found = swing.cycle_frequency(*tank(0.7, step=10e-12, length=1.3e-9, frequency=frequency))
+        assert found == pytest.approx(frequency, rel=0.002)
+
+
+def test_cycle_frequency_short_or_broken_wave_fails():
+    print("checking a probe window without a whole cycle, and a NaN")
+    with pytest.raises(WaveError):
+        swing.cycle_frequency(*tank(0.7, step=10e-12, length=1.3e-9), start=0.55e-9, stop=0.8e-9)
+    time, outp, outn = tank(0.7, step=10e-12, length=1.3e-9)
+    outn[80] = np.nan
+    with pytest.raises(WaveError):
+        swing.cycle_frequency(time, outp, outn)
+
+
+def band_frequency(band, base=2.7e9, unit=0.02):
+    """A tank whose capacitance falls by unit of its total with every band step."""
+    return base / np.sqrt(1 - unit * band)
+
+
+def test_pick_band_known_answers():
+    print("checking the band picked from two probe frequencies")
+    for base, expected in ((2.8e9, 12), (2.9e9, 9), (3.05e9, 5)):
+        target = [abs(band_frequency(band, base) - swing.TARGET) for band in range(16)]
+        assert int(np.argmin(target)) == expected
+        probes = {band: band_frequency(band, base) for band in swing.PROBES}
+        assert swing.pick_band(probes) == expected
+
+
+def test_pick_band_either_order():
+    print("checking that the order of the probes does not matter")
+    low, high = sorted(swing.PROBES)
+    forward = {low: band_frequency(low), high: band_frequency(high)}
+    backward = {high: band_frequency(high), low: band_frequency(low)}
+    assert swing.pick_band(forward) == swing.pick_band(backward) == 14
+
+
+def test_pick_band_held_within_the_bank():
+    print("checking targets beyond both ends of the bank")
+    low, high = sorted(swing.PROBES)
+    slow_tank = {band: band_frequency(band, 2.2e9) for band in (low, high)}
+    fast_tank = {band: band_frequency(band, 3.6e9) for band in (low, high)}
+    assert swing.pick_band(slow_tank) == 15
+    assert swing.pick_band(fast_tank) == 0
+
+
+def test_pick_band_swapped_or_garbled_fails():
+    print("checking swapped, equal, missing and unusable probe frequencies")
+    low, high = sorted(swing.PROBES)
+    for probes in ({low: 3.3e9, high: 3.0e9}, {low: 3.1e9, high: 3.1e9}, {low: 3.1e9},
+                   {low: float("nan"), high: 3.3e9}, {low: 0.0, high: 3.3e9},
+                   {low: -3.0e9, high: 3.3e9}):
+        with pytest.raises(WaveError):
+            swing.pick_band(probes)
+
+
+def test_probe_reads_both_runs(tmp_path):
+    print("checking the probe files of a run folder")
+    low, high = sorted(swing.PROBES)
+    write(tmp_path / swing.PROBES[low], *tank(0.7, step=10e-12, length=1.3e-9, frequency=2.95e9))
+    write(tmp_path / swing.PROBES[high], *tank(0.8, step=10e-12, length=1.3e-9, frequency=3.25e9))
+    found = swing.probe(tmp_path)
+    assert found[low] == pytest.approx(2.95e9, rel=0.002)
+    assert found[high] == pytest.approx(3.25e9, rel=0.002)
+
+
+def test_probe_missing_or_garbled_file_fails(tmp_path):
+    print("checking a missing and a garbled probe file")
+    low, high = sorted(swing.PROBES)
+    write(tmp_path / swing.PROBES[low], *tank(0.7, step=10e-12, length=1.3e-9))
+    with pytest.raises(WaveError):
+        swing.probe(tmp_path)
+    (tmp_path / swing.PROBES[high]).write_text(" time v(outp) v(outn)\n 1e-10 0.6 x\n")
+    with pytest.raises(WaveError):
+        swing.probe(tmp_path)
 
 
 def test_drive_swing_from_log():

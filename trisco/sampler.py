@@ -1,19 +1,20 @@
 """Sampler bench driven with the DCO's own swing at its corner."""
 import argparse
+import contextlib
 import os
 import pathlib
-import subprocess
 import sys
 
-from trisco import bench, spice
+from trisco import bench, spice, swing as tank
 from trisco.spice import ROOT, figures
+from trisco.waves import WaveError
 
-SWING_DECK = "benches/dco_swing.sp"
-SAMPLER_DECK = "benches/sampler.sp"
+SWING_DECK = ROOT / "benches/dco_swing.sp"
+SAMPLER_DECK = ROOT / "benches/sampler.sp"
 
-# Band and word for 3.2 GHz at each corner, from the dco bench with the tank's
-# real loads (band_3g2 and acq_3g2)
-CODES = {"typ": (10, 30), "slow": (12, 33), "fast": (7, 34)}
+# Acquisition word of every run. The band's rounding leaves at most half a band
+# step from 3.2 GHz, so the word stays at mid-scale.
+WORD = 32
 
 # Bounds of a swing that the tank can give at 1.2 V, to refuse a garbled figure
 LEAST_SWING = 0.1
@@ -42,6 +43,24 @@ def drive_swing(log_text):
     return swing, frequency
 
 
+def run_swing_deck(folder, params, where, post=None):
+    """Run the swing deck in folder; the text it printed, or None if it failed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    argv = [str(SWING_DECK), "--dir", str(folder)] + where
+    argv += [f"--param={name}={value}" for name, value in params.items()]
+    if post:
+        argv += ["--post", post]
+
+    # Keep the run's figures out of the bench's own output
+    with open(folder / "bench.log", "w") as log:
+        with contextlib.redirect_stdout(log), contextlib.redirect_stderr(log):
+            status = bench.main(argv)
+    if status != 0:
+        print(f"sampler: the run in {folder} failed (see {folder / 'bench.log'})", file=sys.stderr)
+        return None
+    return (folder / "bench.log").read_text()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ", help="corner for runs outside signoff")
@@ -56,24 +75,35 @@ def main(argv=None):
         base = pathlib.Path(args.dir or ROOT / "build/run" / f"sampler-{args.corner}")
         where = ["--corner", args.corner]
     base = base.resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if corner not in CODES:
-        print(f"sampler: no band and word for corner {corner}", file=sys.stderr)
-        return 1
-    band, word = CODES[corner]
 
-    # Measure the tank swing at this corner
+    # Run the swing deck at the upper probe band, with a short run at the lower one.
+    # A pick that lands on the upper band then needs no second swing run.
+    first = max(tank.PROBES)
     folder = base / "swing"
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"sampler: DCO swing run in {folder}", flush=True)
-    command = [sys.executable, "-m", "trisco.bench", SWING_DECK, "--post", "swing",
-               "--param", f"band={band}", "--param", f"word={word}", "--dir", str(folder)] + where
-    with open(folder / "bench.log", "w") as log:
-        proc = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "bench.log").read_text()
-    if proc.returncode != 0:
-        print(f"sampler: the swing run failed (see {folder / 'bench.log'})", file=sys.stderr)
+    print(f"sampler: DCO swing run at band {first} and probe run in {folder}", flush=True)
+    text = run_swing_deck(folder, {"band": first, "word": WORD, "probe": 1}, where, post="swing")
+    if text is None:
         return 1
+
+    # Pick the band for 3.2 GHz from both runs' frequencies
+    try:
+        frequencies = tank.probe(folder)
+        band = tank.pick_band(frequencies)
+    except WaveError as error:
+        print(f"sampler: {error}", file=sys.stderr)
+        return 1
+    for code, frequency in sorted(frequencies.items()):
+        print(f"probe_band{code}_ghz = {frequency / 1e9:.5f}")
+    print(f"drive_band = {band}")
+    print(f"drive_word = {WORD}")
+
+    # Run the swing deck again at that band, unless it was the first
+    if band != first:
+        folder = base / f"swing_band{band}"
+        print(f"sampler: DCO swing run at band {band} in {folder}", flush=True)
+        text = run_swing_deck(folder, {"band": band, "word": WORD}, where, post="swing")
+        if text is None:
+            return 1
     try:
         swing, frequency = drive_swing(text)
     except DriveError as error:
@@ -84,7 +114,7 @@ def main(argv=None):
 
     # Run the sampler bench with that drive
     print(f"sampler: sampler bench driven with {swing:.4f} V", flush=True)
-    return bench.main([SAMPLER_DECK, "--param", f"swing={swing:.5f}",
+    return bench.main([str(SAMPLER_DECK), "--param", f"swing={swing:.5f}",
                        "--dir", str(base / "sampler")] + where)
 
 
