@@ -68,8 +68,8 @@ set wr_singlescale
 set wr_vecnames
 save outp outn
 
-* Steps of 10 ps (31 a cycle) read the frequency about 0.3 % low and the swing as
-* 6 ps steps do. KLU took about a tenth off the run time.
+* Steps of 10 ps (31 a cycle) read the frequency 0.17 % below 6 ps steps and the
+* same swing. KLU took about a tenth off the run time.
 
 * swing run at band, measured from 2.4 ns to the end by trisco.swing
 tran 10p 4.1n 0 10p
