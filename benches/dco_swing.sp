@@ -62,14 +62,15 @@ xout outp outn clk_out_p clk_out_n vbn vdd 0 out_path
 cclkp clk_out_p 0 150f
 cclkn clk_out_n 0 150f
 
-.options method=trap klu
+.options method=trap klu reltol=2e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn
 
 * Steps of 10 ps (31 a cycle) read the frequency 0.17 % below 6 ps steps and the
-* same swing. KLU took about a tenth off the run time.
+* same swing. KLU took about a tenth off the run time, and reltol of 2e-3 an eighth
+* of the iterations, while it moved the swing by 0.06 % and the frequency by 2 MHz.
 
 * swing run at band, measured from 2.4 ns to the end by trisco.swing
 tran 10p 4.1n 0 10p
