@@ -20,6 +20,7 @@ PROBES = {4: "probe_low.txt", 12: WAVES}
 PROBE_START = 0.55e-9
 PROBE_STOP = 1.3e-9
 
+# Coarse bank and carrier
 BANDS = 16
 TARGET = 3.2e9
 

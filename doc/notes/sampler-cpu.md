@@ -5,11 +5,11 @@ In the CI run of commit 4386eeb the sampler bench took 22.9 CPU-minutes for its 
 The bench now runs as follows:
 
 - Both tank nodes are kicked with 10 mA for 80 ps, so the tank swings fully from its first cycle. The sampler's clock is held low, so no clock edge kicks the tank inside the window.
-- The swing run lasts 4.1 ns with steps of at most 10 ps and KLU, and the swing is read from 2.4 ns to the end.
+- The swing run lasts 4.1 ns with steps of at most 10 ps, KLU and a reltol of 2e-3, and the swing is read from 2.4 ns to the end.
 - The sampler deck moves the reference edge by altering the source's pulse instead of by `reset`, runs with steps of at most 8 ps, and bisects each flip in nine steps (0.15 ps) instead of ten. Over four mismatch samples at slow the static phase error moved by at most 0.05 ps against the former settings, and each figure was the same with `alter` as with `reset`.
 - The band search (note "Sampler bench ran its DCO at typed-in codes") shares its first run with the swing run where the pick is band 12, which it is at slow.
 
-In three pairs of `signoff sim signoff/trisco.toml sampler --corner slow --samples 0`, run one after the other on a loaded machine, the bench took 0.17 to 0.25 CPU-minutes against 0.52 to 0.70 for the former version, a ratio of about 0.35. The 30 samples of `signoff sim signoff/trisco.toml sampler --corner slow -j 2` took 7.2 CPU-minutes (0.18 to 0.33 a sample) and gave a mean +-3 sigma of -2.24 to 2.69 ps, against -2.25 to 2.70 ps in the CI run of commit 4386eeb (schematic, transistors).
+In three pairs of `signoff sim signoff/trisco.toml sampler --corner slow --samples 0`, run one after the other on a loaded machine, the bench took 0.18 to 0.24 CPU-minutes against 0.70 to 0.91 for the bench at commit 5464e89, a ratio of about 0.26. The 30 samples of `signoff sim signoff/trisco.toml sampler --corner slow -j 2`, with a load average of about 13 on the 8 cores, took 7.6 CPU-minutes (at most 0.41 a sample, and at most 0.48 minutes of wall time) and gave a mean +-3 sigma of -2.24 to 2.69 ps, against -2.25 to 2.70 ps in the CI run of commit 4386eeb (schematic, transistors).
 
 ## Swing window
 
