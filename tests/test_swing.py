@@ -189,3 +189,52 @@ def test_drive_run_far_from_carrier_fails():
     for tail in ("f_ghz = 3.0\n", "f_ghz = 3.4\n", ""):
         with pytest.raises(sampler.DriveError):
             sampler.drive_swing("swing_v = 0.75\n" + tail)
+
+
+def fake_tank(base, calls):
+    """A stand-in for the swing deck whose tank follows band_frequency."""
+    def run(folder, params, where, post=None):
+        calls.append(dict(params))
+        folder.mkdir(parents=True, exist_ok=True)
+        frequency = band_frequency(params["band"], base)
+        write(folder / swing.WAVES, *tank(0.8, step=10e-12, length=4.1e-9, frequency=frequency))
+        if params.get("probe"):
+            low = min(swing.PROBES)
+            write(folder / swing.PROBES[low],
+                  *tank(0.7, step=10e-12, length=1.3e-9, frequency=band_frequency(low, base)))
+        return f"swing_v = 0.8\nf_ghz = {frequency / 1e9:.5f}\n"
+    return run
+
+
+def run_bench(monkeypatch, tmp_path, base):
+    calls, decks = [], []
+    monkeypatch.setattr(sampler, "run_swing_deck", fake_tank(base, calls))
+    monkeypatch.setattr(sampler.bench, "main", lambda argv: decks.append(argv) or 0)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    status = sampler.main(["--corner", "slow", "--dir", str(tmp_path)])
+    return status, calls, decks
+
+
+def test_bench_reuses_the_first_run(monkeypatch, tmp_path, capsys):
+    print("checking a tank whose band is the first swing run's")
+    status, calls, decks = run_bench(monkeypatch, tmp_path, 2.8e9)
+    found = figures(capsys.readouterr().out)
+    assert status == 0 and len(calls) == 1 and len(decks) == 1
+    assert found["drive_band"] == 12 and found["drive_word"] == sampler.WORD
+    assert "swing=0.80000" in decks[0]
+
+
+def test_bench_runs_again_at_the_picked_band(monkeypatch, tmp_path, capsys):
+    print("checking a tank whose band is 9")
+    status, calls, decks = run_bench(monkeypatch, tmp_path, 2.9e9)
+    found = figures(capsys.readouterr().out)
+    assert status == 0 and [call["band"] for call in calls] == [12, 9]
+    assert found["drive_band"] == 9
+    assert found["drive_f_ghz"] == pytest.approx(band_frequency(9, 2.9e9) / 1e9, abs=1e-4)
+    assert len(decks) == 1
+
+
+def test_bench_refuses_a_band_beyond_reach(monkeypatch, tmp_path):
+    print("checking a tank that cannot reach 3.2 GHz")
+    status, calls, decks = run_bench(monkeypatch, tmp_path, 2.2e9)
+    assert status == 1 and calls[-1]["band"] == 15 and not decks
