@@ -103,6 +103,19 @@ The DAC at typical has a 36.7 mV step and a 2.67 MHz filter pole with the real f
 
 The output path's delay per volt is 0.0037 (typ), 0.0069 (slow) and 0.0019 (fast) ps/mV (model bench, CI 784f3ee), against a budget of 0.02 ps/mV.
 
+### Crossings
+
+`make crossings` runs each block's shortest bench once where the ranges cross: slow transistors at -40 C, fast transistors at 105 C and 1.14 V, and slow transistors against fast passives (and the reverse). The run below was made at commit b104925, whose circuits and block benches are those of the CI run of commit 4386eeb, before the sampler bench's swing deck was shortened. Every run ended without an error, and no block left a row's limit where that row applies at every corner.
+
+| Crossing | DCO range (GHz) | Band overlap (%) | Band and word for 3.2 GHz | Swing (V) | Divider fmax (GHz) | TDC step (ns) | Sampler delay (ps) | DAC pole (MHz) | Output path (ps/mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C, passives wcs | 2.732 to 3.499 | 428 | 11, 34 | 0.80 | 4.0 | 0.77 | 13.3 | 1.82 | 0.0086 |
+| ff, 1.14 V, 105 C, passives bcs | 2.851 to 3.657 | 666 | 8, 33 | 0.82 | 4.4 | 0.40 | 6.5 | 3.15 | 0.0036 |
+| ss, 1.14 V, 105 C, passives bcs | 2.916 to 3.704 | 512 | 6, 34 | 0.86 | 4.4 | 0.69 | 16.6 | 3.14 | 0.0060 |
+| ff, 1.26 V, -40 C, passives wcs | 2.688 to 3.458 | 631 | 13, 32 | 0.87 | 4.4 | 0.37 | 1.6 | 2.22 | 0.0024 |
+
+The TDC step, which the specification holds only at typical, spans 0.37 to 0.77 ns here, so the 16-zero handover bound reaches 15.4 MHz at the slow and cold crossing, within gear A's 5-LSB step. The sampler's static phase error stayed within 0.07 ps without mismatch, and the bias was ready within 243 ns at every crossing. The reference path's ripple sensitivity needs `make ref-path`, which was not run at the crossings.
+
 ## Loop results
 
 The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to its own runs of the `dco` and `div` benches at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors.
