@@ -1,18 +1,22 @@
 DCO operating point for the loop model
 * The DCO's leaf cells with the real bias block, the DAC on vfine and the real
 * next-stage inputs on the tank. The core, bias (with vdrv, the bank drivers'
-* rail) and DAC sit on vddc, and the fine bank's dividers and every code level
-* on vddd, so that pushing splits into the two. Each run holds one setting from its operating point; trisco.blocks takes
+* rail) and DAC sit on vddc, and the fine bank and every code level on vddd.
+* Each run holds one setting from its operating point; trisco.blocks takes
 * every gain between runs in the same window after the same start-up, because
 * switching a bank in the run sags vctl and the bank bias nodes for longer than
 * a short run lasts.
-.param mode=0 band=8 acq=32 gear=0 units=0 early=0 dac=8 dvcore=0 dvdrv=0 tstop=5.5n
+.param mode=0 band=8 acq=32 gear=0 units=0 early=0 dac=8 tstop=5.5n
 .param d1=6n dh=12n
 
+* Ripple on every supply from tdripple on, its sign flipped between the two
+* runs of a pair
+.param ripple=0 fripple=10e6 rsign=1 tdripple=0 tstep=6p
+
 * supplies: loads, core with bias and DAC, drivers and code levels
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd+dvcore}
-vddd vddd 0 {vdd+dvdrv}
+vdd vdd 0 SIN({vdd} {rsign*ripple} {fripple} {tdripple} 0 0)
+vddc vddc 0 SIN({vdd} {rsign*ripple} {fripple} {tdripple} 0 0)
+vddd vddd 0 SIN({vdd} {rsign*ripple} {fripple} {tdripple} 0 0)
 
 * bias block, enabled through the logic's output resistance
 ven ensrc 0 {vdd}
@@ -108,7 +112,7 @@ ikick 0 outp pulse(0 2m 0 20p 20p 60p)
 
 .options method=trap
 .save v(outp) v(outn) v(vfine) v(xdiv.clk1) v(xdiv.clk2) v(xdiv.clk4) v(div)
-.tran 6p {tstop} 0 6p
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 run

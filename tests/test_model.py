@@ -1,7 +1,8 @@
 """Parameter file and SystemVerilog model figures of the model bench."""
+import numpy as np
 import pytest
 
-from trisco import model
+from trisco import model, ref_path
 
 
 def full_parameters():
@@ -28,7 +29,7 @@ def test_parameter_file_has_every_name_once(tmp_path):
 def test_parameter_file_refuses_a_gap(tmp_path):
     print("checking that a missing parameter fails")
     params = full_parameters()
-    del params["push_core"]
+    del params["push_ripple"]
     with pytest.raises(model.ModelError):
         model.write_parameters(tmp_path / "params.txt", params, "typ")
 
@@ -46,3 +47,47 @@ def test_sv_figures():
     text = "\n".join(["model: corner typ", "model.lock_time_us = 6.250", "model.case.capture = 1",
                       "model.bb_bw_mhz = 4.5x", "acq_bw_mhz = 2.5", "sij_pp_ps = 1.75"])
     assert model.sv_figures(text) == {"lock_time_us": 6.25, "sij_pp_ps": 1.75}
+
+
+def fake_decisions(amplitude, phase, flip=0.5e-9, drift=0.3e-12):
+    """Decisions of a sampler whose decision instant leads the deck's cosine ripple by phase."""
+    def decide(jobs):
+        rows = []
+        for _, words in jobs:
+            params = dict(words[k + 1].split("=") for k, word in enumerate(words) if word == "--param")
+            sign = float(params["rsign"])
+            row = []
+            for k in range(model.REF_PATH_EDGES):
+                delay = float(params[f"d{k}"].rstrip("p")) * 1e-12
+                time = model.REF_PATH_TSETTLE + k / model.F_REF + model.REF_PATH_LEAD + delay
+                shift = sign * amplitude * np.sin(2 * np.pi * 10e6 * time + np.radians(phase + 90.0))
+                edge = flip + k * drift - shift
+                row.append((delay - edge) % model.DCO_PERIOD < model.DCO_PERIOD / 2)
+            rows.append(row)
+        return np.array(rows)
+    return decide
+
+
+@pytest.mark.parametrize("amplitude, phase", [(0.05e-12, 30.0), (0.03e-12, -120.0)])
+def test_ref_path_response_known_answer(monkeypatch, tmp_path, amplitude, phase):
+    print(f"checking the reference path's shift of {amplitude * 1e12} ps at {phase} degrees")
+    monkeypatch.setattr(model, "ref_path_decisions", fake_decisions(amplitude, phase))
+    sens, found = model.ref_path_response(tmp_path, "typ")
+    assert sens == pytest.approx(amplitude / 0.01, rel=0.2)
+    assert found == pytest.approx(phase, abs=15.0)
+
+
+def test_ref_path_response_swapped_passes(monkeypatch, tmp_path):
+    print("checking that a ripple of the other sign turns the phase by 180 degrees")
+    monkeypatch.setattr(model, "ref_path_decisions", fake_decisions(-0.05e-12, 30.0))
+    sens, found = model.ref_path_response(tmp_path, "typ")
+    assert sens == pytest.approx(5e-12, rel=0.2)
+    assert abs(found - 30.0 - 180.0) < 15.0 or abs(found - 30.0 + 180.0) < 15.0
+
+
+def test_ref_path_response_without_a_flip_fails(monkeypatch, tmp_path):
+    print("checking that a sampler that never flips fails")
+    monkeypatch.setattr(model, "ref_path_decisions",
+                        lambda jobs: np.zeros((len(jobs), model.REF_PATH_EDGES), dtype=bool))
+    with pytest.raises(ref_path.RefPathError):
+        model.ref_path_response(tmp_path, "typ")

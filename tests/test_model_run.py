@@ -274,3 +274,26 @@ def test_runner_refuses_a_missing_binary(tmp_path, monkeypatch):
     monkeypatch.setattr(model_run, "KEEP_TRACES", model_run.KEEP_TRACES)
     with pytest.raises(ModelError):
         model_run.main(["--params", EXACT, "--dir", str(tmp_path), "--binary", str(tmp_path / "none")])
+
+
+@pytest.mark.parametrize("phase", [0.0, 90.0, -135.0])
+def test_open_loop_ripple_phase(binary, tmp_path, phase):
+    print("checking the DCO's ripple term with a %g degree lead" % phase)
+    params = model_run.read_params(EXACT)
+    path = str(tmp_path / "params.txt")
+    model_run.write_params(params, path, push_ripple=20e6, push_phase=phase)
+    trace = tmp_path / "ripple.csv"
+    result = harness(binary, path, trace=trace, cycles=300, reset_cycles=5000, band=7, acq=32,
+                     integ=128, noisy=0, ripple=0.01, ripple_paths=1)
+    assert result.returncode == 0, result.stdout
+    data = model_run.read_trace(str(trace))
+    expected = 3.2e9 + 20e6 * 0.01 * np.sin(2 * np.pi * 10e6 * data["time"] + np.radians(phase))
+    assert np.max(np.abs(data["frequency"][50:] - expected[50:])) < 1e3
+
+
+def test_supply_jitter_output_path_follows_its_phase():
+    print("checking the output path's ripple term and its phase")
+    time = np.linspace(0, 1e-7, 101)
+    assert model_run.ripple_at(time, 90.0)[0] == pytest.approx(0.01)
+    assert model_run.ripple_at(time, 0.0)[25] == pytest.approx(0.01)
+    assert model_run.ripple_at(time, -90.0)[0] == pytest.approx(-0.01)

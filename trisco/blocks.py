@@ -9,17 +9,22 @@ from trisco.waves import WaveError, crossings, read_wrdata
 # Runs of the DCO deck. Every static run holds its setting from its operating
 # point and is measured over the same window, so the start-up cancels between
 # runs. The DAC run steps the DAC code 8 to 12 at DAC_START and to 4 HALF later.
+# The ripple pair does the same DAC steps under a 10 MHz ripple of either sign
+# that starts at RIPPLE_START, after the static window.
 START = 3.8
 STOP = 5.0
 BAND_CODES = (0, 15)
 DAC_START = 6.0
 HALF = 12.0
 DAC_STOP = DAC_START + 2 * HALF
-PUSH_STEP = 0.02
 ACQ_WORDS = (36, 28)
+ACQ_BASE = 32
 UNITS = 15
 DAC_CODES = (8, 12, 4)
 TAU_GRID = np.geomspace(2e-9, 500e-9, 800)
+RIPPLE = 10e-3
+RIPPLE_HZ = 10e6
+RIPPLE_START = STOP
 
 STATIC = {
     "base": {},
@@ -32,10 +37,14 @@ STATIC = {
     "track_late": {"units": UNITS},
     "track_early": {"units": UNITS, "early": 1},
     "dac_high": {"dac": DAC_CODES[1]},
-    "push_core": {"dvcore": PUSH_STEP},
-    "push_drivers": {"dvdrv": PUSH_STEP},
 }
 BANDS = {f"band_{code}": {"band": code} for code in BAND_CODES}
+
+# A late decision leaves every proportional varactor as with its gear off (the
+# drivers are NAND gates of enable and early), so the model bench takes the
+# late runs and the DAC step from the ripple pair and leaves those runs out.
+MODEL_STATIC = ["acq_high", "gear_b_early", "gear_c_early", "track_early", "dac_high"]
+PAIR = {"ripple_plus": 1, "ripple_minus": -1}
 
 SIGNALS = ["tank", "vfine", "clk1", "clk2", "clk4", "div"]
 
@@ -50,6 +59,9 @@ def dco_runs(band):
     runs = {name: {**common, **setting, "tstop": f"{STOP:g}n"}
             for name, setting in {**STATIC, **BANDS}.items()}
     runs["dac_step"] = {**common, "mode": 2, "tstop": f"{DAC_STOP:g}n"}
+    for name, sign in PAIR.items():
+        runs[name] = {**runs["dac_step"], "ripple": RIPPLE, "fripple": RIPPLE_HZ, "rsign": sign,
+                      "tdripple": f"{RIPPLE_START:g}n"}
     return runs
 
 
@@ -176,18 +188,26 @@ def gear_b_figures(runs):
             **integral_figures(runs, freq)}
 
 
-def dco_figures(runs):
-    """Bank gains, pushing and the integral path from the runs' (time, wave) by name."""
-    freq = static_frequencies(runs, list(STATIC))
+def model_dco_figures(runs):
+    """Gains, the integral path and the ripple's modulation from the model bench's DCO runs.
+
+    The plus run of the ripple pair serves as the base run, because its ripple
+    starts after the static window, and the late runs equal the base run.
+    """
+    missing = [name for name in list(PAIR) + MODEL_STATIC if name not in runs]
+    if missing:
+        raise BlockError(f"no DCO run {', '.join(missing)}")
+    view = {**runs, "base": runs[next(iter(PAIR))], "dac_step": pair_dac_step(runs)}
+    freq = static_frequencies(view, ["base"] + MODEL_STATIC)
+    amplitude, phase, misfit = ripple_response(*pair_edges(runs), RIPPLE_START * 1e-9)
     figures = {
         "f_base": freq["base"],
-        "k_acq": (freq["acq_high"] - freq["acq_low"]) / (ACQ_WORDS[0] - ACQ_WORDS[1]),
-        "k_gear_b": freq["gear_b_late"] - freq["gear_b_early"],
-        "k_gear_c": freq["gear_c_late"] - freq["gear_c_early"],
-        "k_track": (freq["track_late"] - freq["track_early"]) / UNITS,
-        "push_core": (freq["push_core"] - freq["base"]) / PUSH_STEP,
-        "push_drivers": (freq["push_drivers"] - freq["base"]) / PUSH_STEP,
-        **integral_figures(runs, freq),
+        "k_acq": (freq["acq_high"] - freq["base"]) / (ACQ_WORDS[0] - ACQ_BASE),
+        "k_gear_b": freq["base"] - freq["gear_b_early"],
+        "k_gear_c": freq["base"] - freq["gear_c_early"],
+        "k_track": (freq["base"] - freq["track_early"]) / UNITS,
+        "push_ripple": amplitude, "push_phase": phase, "push_misfit": misfit,
+        **integral_figures(view, freq),
     }
     if figures["k_acq"] <= 0:
         raise BlockError("the acquisition bank steps the wrong way")
@@ -242,8 +262,96 @@ def band_frequencies(runs):
             for name, setting in BANDS.items()}
 
 
-def supply_sensitivity(low, high, step):
-    """Change per volt between two supply values step apart."""
-    if not step > 0:
-        raise BlockError("the supply step must be positive")
-    return (high - low) / step
+def sine_fit(time, values, frequency, degree=0):
+    """Amplitude and phase (degrees) of values = amplitude sin(2 pi f t + phase) + polynomial."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < degree + 4:
+        raise BlockError(f"{values.size} samples are too few for a sine fit")
+    if not np.all(np.isfinite(values)):
+        raise BlockError("a sample of the sine fit is not a number")
+    span = time[-1] - time[0]
+    if span * frequency < 0.25:
+        raise BlockError(f"the record spans {span * frequency:.2f} of a ripple period, under a quarter")
+    omega = 2 * np.pi * frequency
+    scaled = (time - time[0]) / span
+    columns = [scaled ** k for k in range(degree + 1)] + [np.sin(omega * time), np.cos(omega * time)]
+    solution = np.linalg.lstsq(np.array(columns).T, values, rcond=None)[0]
+    sine, cosine = solution[-2:]
+    return float(np.hypot(sine, cosine)), float(np.degrees(np.arctan2(cosine, sine)))
+
+
+def ripple_response(plus, minus, start, frequency=RIPPLE_HZ, ripple=RIPPLE):
+    """Frequency modulation per volt of ripple from the pair's tank edges.
+
+    plus and minus are the rising tank crossings of two runs that differ only
+    in the sign of a ripple ripple sin(2 pi f (t - start)) from start on. Their
+    difference is twice the odd response. The DCO is taken to follow the
+    ripple through h0 + h1/s: h0 for what passes the ripple at once and h1 for
+    rails filtered well below the ripple, which integrate it over a short run.
+    Returns the amplitude (Hz/V) and phase (degrees) of h0 + h1/(j omega), and
+    the rms misfit of the edges (s).
+    """
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    count = min(plus.size, minus.size)
+    if count < 20 or abs(plus.size - minus.size) > 1:
+        raise BlockError(f"the ripple pair has {plus.size} and {minus.size} tank edges")
+    plus, minus = plus[:count], minus[:count]
+    period = float(np.median(np.diff(plus)))
+    shift = plus - minus
+    before = plus < start
+    if not np.any(before) or np.max(np.abs(shift[before])) > 1e-14:
+        raise BlockError("the ripple pair differs before the ripple starts")
+    if np.max(np.abs(shift)) > period / 4:
+        raise BlockError("the ripple pair slips a quarter cycle apart")
+
+    # Edges after the start against the once- and twice-integrated ripple
+    after = ~before
+    if np.count_nonzero(after) < 20:
+        raise BlockError("fewer than 20 tank edges under the ripple")
+    t = plus[after] - start
+    omega = 2 * np.pi * frequency
+    once = ripple * (1 - np.cos(omega * t)) / omega
+    twice = ripple * (t - np.sin(omega * t) / omega) / omega
+    columns = np.array([once, twice]).T * (-2 * period)
+    scale = np.max(np.abs(columns), axis=0)
+    solution, *_ = np.linalg.lstsq(columns / scale, shift[after], rcond=None)
+    h0, h1 = solution / scale
+    misfit = float(np.std(shift[after] - columns @ (solution / scale)))
+    gain = h0 + h1 / (1j * omega)
+    return float(abs(gain)), float(np.degrees(np.angle(gain))), misfit
+
+
+def pair_edges(runs):
+    """Rising tank crossings of the ripple pair, plus first."""
+    return [fine_crossings(runs[name][0], runs[name][1]["tank"]) for name in PAIR]
+
+
+def pair_dac_step(runs):
+    """The DAC step run as the mean of the pair, in which the ripple cancels."""
+    (time, plus), (other, minus) = (runs[name] for name in PAIR)
+    vfine = (plus["vfine"] + np.interp(time, other, minus["vfine"])) / 2
+    return time, {**plus, "vfine": vfine}
+
+
+def delay_ripple(time, vin, vout, settle, frequency=RIPPLE_HZ, ripple=RIPPLE):
+    """Output delay per volt of ripple, amplitude (s/V) and phase (degrees).
+
+    Each rising input crossing after settle is paired with the next rising
+    output crossing, and the delays are fitted with a constant and the ripple's
+    sine. The ripple is ripple sin(2 pi f t) from time zero.
+    """
+    inputs = crossings(time, vin, 0.0)
+    outputs = crossings(time, vout, 0.0)
+    inputs = inputs[inputs >= settle]
+    found = np.searchsorted(outputs, inputs, side="right")
+    keep = found < outputs.size
+    if np.count_nonzero(keep) < 20:
+        raise BlockError(f"only {np.count_nonzero(keep)} output edges after {settle * 1e9:.1f} ns")
+    delays = outputs[found[keep]] - inputs[keep]
+    period = float(np.median(np.diff(inputs)))
+    if np.ptp(delays) > 0.05 * period:
+        raise BlockError("the output delay spreads over 5 % of a period")
+    amplitude, phase = sine_fit(inputs[keep], delays, frequency)
+    return amplitude / ripple, phase

@@ -6,9 +6,11 @@ import re
 import subprocess
 import sys
 
-from trisco import bench, blocks, linear, loop, spice
+import numpy as np
+
+from trisco import bench, blocks, linear, loop, ref_path, spice
 from trisco.spice import figures as log_figures
-from trisco.waves import WaveError
+from trisco.waves import WaveError, read_wrdata
 
 F_REF = 100e6
 RATIO = 32
@@ -20,16 +22,17 @@ PARALLEL = 2
 # estimate that is not simulated.
 SAMPLER_NOISE = 0.3e-12
 
-# Supply step of the second sampler run above the corner's vdd
-SAMPLER_STEP = 0.02
-
 # Runner of the SystemVerilog model, where the tree has one; it builds the model first
 SV_RUNNER = pathlib.Path(__file__).resolve().parent.parent / "model" / "sv" / "run.py"
 
 PARAMETERS = ["corner", "f_ref", "ratio"] + [f"f_band_{code}" for code in range(16)] + [
     "k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
-    "tau_dac", "push_core", "push_drivers", "tdc_step", "div_delay", "sampler_offset",
-    "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"]
+    "tau_dac", "push_ripple", "push_phase", "tdc_step", "div_delay", "sampler_offset",
+    "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase", "out_path_sens",
+    "out_path_phase"]
+
+# Output path run: its ripple response is read after the bias has settled
+OUT_PATH_SETTLE = 20e-9
 
 
 class ModelError(RuntimeError):
@@ -88,7 +91,7 @@ def bench_figures(folder, names):
 def dco_jobs(base, corner, band, names=None):
     """Runs of the DCO deck, longest first."""
     runs = blocks.dco_runs(band)
-    order = ["dac_step"] + list(blocks.STATIC) + list(blocks.BANDS)
+    order = list(blocks.PAIR) + ["dac_step"] + list(blocks.STATIC) + list(blocks.BANDS)
     return [command("benches/model_dco.sp", base / f"dco_{name}", corner, runs[name])
             for name in order if names is None or name in names]
 
@@ -97,26 +100,103 @@ def read_dco_runs(base, names):
     return {name: blocks.read_dco(base / f"dco_{name}") for name in names}
 
 
+DCO_RUNS = list(blocks.PAIR) + blocks.MODEL_STATIC + list(blocks.BANDS)
+
+
 def block_jobs(base, corner):
-    """Every block run that the model's parameters need."""
+    """Every block run that the model's parameters need, longest first."""
     band = bench.cosim_settings(loop.DECK, corner)["band"]
-    jobs = dco_jobs(base, corner, band)
-    jobs[1:1] = [command("benches/tdc.sp", base / "tdc", corner),
-                 command("benches/out_path.sp", base / "out_path", corner, post="delaymeas"),
+    jobs = dco_jobs(base, corner, band, DCO_RUNS)
+    jobs[2:2] = [command("benches/model_out_path.sp", base / "out_path", corner,
+                         {"tstop": "60n"}),
+                 command("benches/model_tdc.sp", base / "tdc", corner),
                  command("benches/sampler.sp", base / "sampler", corner)]
     return band, jobs
 
 
-def sampler_job(base, corner, vdd):
-    return command("benches/sampler.sp", base / "sampler_high", corner,
-                   {"vdd": f"{vdd + SAMPLER_STEP:.4f}"})
+# Reference path runs: five edges a run, a scan over a DCO period, two finer
+# scans and a bisection of every edge at both ripple signs
+REF_PATH_DECK = "benches/model_ref_path.sp"
+REF_PATH_EDGES = 5
+REF_PATH_TSETTLE = 40e-9
+REF_PATH_LEAD = -0.5e-9
+REF_PATH_RIPPLE_PHASE = 90.0
+REF_PATH_MARGIN = 3e-12
+REF_PATH_HALVINGS = 9
+DCO_PERIOD = 1 / F_DCO
 
 
-def parameters(base, corner, band):
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def ref_path_jobs(folder, corner, name, delays, ripple_sign):
+    """One run of the reference-path deck for each row of edge delays."""
+    jobs = []
+    for row, values in enumerate(np.atleast_2d(delays)):
+        params = {f"d{k}": f"{value * 1e12:.4f}p" for k, value in enumerate(values)}
+        params["dnom"] = f"{np.mean(values) * 1e12:.4f}p"
+        params["rsign"] = ripple_sign[row] if np.ndim(ripple_sign) else ripple_sign
+        jobs.append(command(REF_PATH_DECK, folder / f"{name}_{row}", corner, params))
+    return jobs
+
+
+def ref_path_decisions(jobs):
+    run_jobs(jobs)
+    early = []
+    for job_folder, _ in jobs:
+        figures = log_figures((job_folder / "bench.log").read_text())
+        early.append(ref_path.decisions(figures, vdd_of(job_folder), REF_PATH_EDGES))
+    return np.array(early)
+
+
+def ref_path_response(folder, corner):
+    """Decision-instant shift per volt of ripple, amplitude (s/V) and phase (degrees)."""
+    scan = ref_path.SCAN_START + np.arange(REF_PATH_EDGES) * DCO_PERIOD / REF_PATH_EDGES
+    early = ref_path_decisions(ref_path_jobs(folder, corner, "scan", scan, 0))[0]
+    low, high = ref_path.rising_flip(scan, early)
+
+    # Narrow the bracket with two finer scans
+    for name in ("fine", "finer"):
+        fine = np.linspace(low - REF_PATH_MARGIN, high + REF_PATH_MARGIN, REF_PATH_EDGES)
+        early = ref_path_decisions(ref_path_jobs(folder, corner, name, fine, 0))[0]
+        low, high = ref_path.fine_flip(fine, early)
+    print(f"model: reference path flips between {low * 1e12:.2f} and {high * 1e12:.2f} ps",
+          flush=True)
+
+    # Bisect every edge with the ripple and against it
+    count = [0]
+
+    def probe(middle):
+        count[0] += 1
+        jobs = ref_path_jobs(folder, corner, f"halving{count[0]}", middle, [1, -1])
+        return ref_path_decisions(jobs)
+
+    # Offset each bracket by a different share of the final step, so that the
+    # two passes and the five edges do not round to one grid
+    width = high - low + 2 * REF_PATH_MARGIN
+    share = np.arange(2)[:, None] / 2 + np.arange(REF_PATH_EDGES)[None, :] / (2 * REF_PATH_EDGES)
+    start = low - REF_PATH_MARGIN + share * width / 2 ** REF_PATH_HALVINGS
+    flips = ref_path.bisect(probe, start, start + width, REF_PATH_HALVINGS)
+    shift = -(flips[0] - flips[1]) / 2
+    times = (REF_PATH_TSETTLE + np.arange(REF_PATH_EDGES) / F_REF + REF_PATH_LEAD
+             + flips.mean(axis=0))
+    for k in range(REF_PATH_EDGES):
+        print(f"model: reference edge {k} shifted {shift[k] * 1e12:+.4f} ps", flush=True)
+    amplitude, phase = blocks.sine_fit(times, shift, blocks.RIPPLE_HZ)
+    return amplitude / blocks.RIPPLE, wrap_degrees(phase - REF_PATH_RIPPLE_PHASE)
+
+
+def out_path_response(folder):
+    time, waves = read_wrdata(folder / "out_path_waves.txt", ["vin", "vout", "vsupply"])
+    return blocks.delay_ripple(time, waves["vin"], waves["vout"], OUT_PATH_SETTLE)
+
+
+def parameters(base, corner, band, ref_path):
     """The model's parameters from the block runs' files."""
-    runs = read_dco_runs(base, list(blocks.STATIC) + list(blocks.BANDS) + ["dac_step"])
-    values = blocks.dco_figures(runs)
-    div_delay = blocks.divider_delay(*runs["dac_step"])
+    runs = read_dco_runs(base, DCO_RUNS)
+    values = blocks.model_dco_figures(runs)
+    div_delay = blocks.divider_delay(*runs[next(iter(blocks.PAIR))])
 
     # Coarse codes from their runs and the operating band, 1/f^2 straight in the code
     points = blocks.band_frequencies(runs)
@@ -124,12 +204,8 @@ def parameters(base, corner, band):
     table, misfit = blocks.band_table(points)
 
     tdc = bench_figures(base / "tdc", ["step_ns"])
-    out = bench_figures(base / "out_path", ["out_path_ps_per_mv_signed"])
-    sampler = bench_figures(base / "sampler", ["static_phase_error_ps", "delay_ps",
-                                                 "decision_source_ps"])
-    high = bench_figures(base / "sampler_high", ["decision_source_ps"])
-    ref_path = blocks.supply_sensitivity(sampler["decision_source_ps"],
-                                         high["decision_source_ps"], SAMPLER_STEP) * 1e-12
+    out_sens, out_phase = out_path_response(base / "out_path")
+    sampler = bench_figures(base / "sampler", ["static_phase_error_ps", "delay_ps"])
 
     params = {"corner": corner, "f_ref": F_REF, "ratio": RATIO}
     params.update({f"f_band_{code}": table[code] for code in range(16)})
@@ -137,13 +213,15 @@ def parameters(base, corner, band):
         "k_acq": values["k_acq"], "k_gear_b": values["k_gear_b"], "k_gear_c": values["k_gear_c"],
         "k_track": values["k_track"], "k_trim": 0.0, "k_vfine": values["k_vfine"],
         "dac_lsb": values["dac_lsb"], "dac_mid": values["dac_mid"], "tau_dac": values["tau_dac"],
-        "push_core": values["push_core"], "push_drivers": values["push_drivers"],
+        "push_ripple": values["push_ripple"], "push_phase": values["push_phase"],
         "tdc_step": tdc["step_ns"] * 1e-9, "div_delay": div_delay,
         "sampler_offset": sampler["static_phase_error_ps"] * 1e-12,
         "sampler_delay": sampler["delay_ps"] * 1e-12, "sampler_noise": SAMPLER_NOISE,
-        "ref_path_sens": ref_path, "out_path_sens": out["out_path_ps_per_mv_signed"] * 1e-9,
+        "ref_path_sens": ref_path[0], "ref_path_phase": ref_path[1],
+        "out_path_sens": out_sens, "out_path_phase": out_phase,
     })
-    extra = {"band": band, "band_misfit_mhz": misfit / 1e6}
+    extra = {"band": band, "band_misfit_mhz": misfit / 1e6,
+             "push_misfit_ps": values["push_misfit"] * 1e12}
     return params, extra
 
 
@@ -155,6 +233,8 @@ def write_parameters(path, params, corner):
     lines = [f"# Loop model parameters at {corner}, generated by trisco.model from this corner's "
              "block runs (transistors)",
              "# sampler_noise is an estimate, not simulated; k_trim is 0 (no re-centring bank)",
+             "# push_*, ref_path_* and out_path_* hold at a 10 MHz ripple on vdd; each phase (degrees) "
+             "is the path's lead on the ripple",
              "# f_band_N: codes 0 and 15 and the operating band measured, the rest from "
              "1/f^2 fitted as a straight line in the code"]
     for name in PARAMETERS:
@@ -211,8 +291,8 @@ def run_sv_model(base, path):
 def model_main(base, corner):
     band, jobs = block_jobs(base, corner)
     run_jobs(jobs)
-    run_jobs([sampler_job(base, corner, vdd_of(base / "dco_dac_step"))])
-    params, extra = parameters(base, corner, band)
+    ref_path = ref_path_response(base / "ref_path", corner)
+    params, extra = parameters(base, corner, band, ref_path)
     path = base / "model_params.txt"
     write_parameters(path, params, corner)
     print(f"model: wrote {path}", flush=True)
@@ -222,7 +302,10 @@ def model_main(base, corner):
     figures = acquisition(params)
     figures.update({
         "k_acq_mhz": params["k_acq"] / 1e6, "tdc_step_ns": params["tdc_step"] * 1e9,
-        "band_misfit_mhz": extra["band_misfit_mhz"],
+        "band_misfit_mhz": extra["band_misfit_mhz"], "push_misfit_ps": extra["push_misfit_ps"],
+        "push_ripple_mhz_per_v": params["push_ripple"] / 1e6, "push_phase_deg": params["push_phase"],
+        "ref_path_ps_per_mv": params["ref_path_sens"] * 1e9, "ref_path_phase_deg": params["ref_path_phase"],
+        "out_path_ps_per_mv": params["out_path_sens"] * 1e9, "out_path_phase_deg": params["out_path_phase"],
     })
     figures.update(run_sv_model(base, path))
     return figures
@@ -245,6 +328,7 @@ def main(argv=None):
         else:
             figures = model_main(base, args.corner)
     except (ModelError, blocks.BlockError, linear.LoopError, loop.PresetError, WaveError,
+            ref_path.RefPathError,
             OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -37,8 +37,9 @@ class ModelError(Exception):
 
 NAMES = (["corner", "f_ref", "ratio"] + ["f_band_%d" % b for b in range(16)]
          + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
-            "tau_dac", "push_core", "push_drivers", "tdc_step", "div_delay", "sampler_offset",
-            "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"])
+            "tau_dac", "push_ripple", "push_phase", "tdc_step", "div_delay", "sampler_offset",
+            "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase", "out_path_sens",
+            "out_path_phase"])
 
 
 def read_params(path):
@@ -322,6 +323,11 @@ def jitter_transfer(params, params_file, folder, name="bb", seeds=(5, 6, 7, 8)):
     return minus_3db([f * 1e6 for f in MODULATION_MHZ], list(gains)) * 1e-6, list(gains)
 
 
+def ripple_at(time, phase):
+    """The harness's ripple advanced by phase degrees, V."""
+    return RIPPLE_V * np.sin(2 * np.pi * RIPPLE_HZ * np.asarray(time) + np.radians(phase))
+
+
 def supply_jitter(params, params_file, folder):
     """Peak-to-peak output jitter at the ripple frequency, by path and all together."""
     start = 1500
@@ -338,10 +344,10 @@ def supply_jitter(params, params_file, folder):
             raise ModelError("sij_%s: lock not held under ripple" % name)
         delay = output_delay(data, params["f0"])
         if name == "all":
-            delay = delay + params["out_path_sens"] * data["ripple"]
+            delay = delay + params["out_path_sens"] * ripple_at(data["time"], params["out_path_phase"])
         results[name] = 2 * abs(lockin(delay[window], data["time"][window], RIPPLE_HZ)) * 1e12
         print("supply_jitter: %s %.3f ps pp" % (name, results[name]))
-    results["out_path"] = 2 * params["out_path_sens"] * RIPPLE_V * 1e12
+    results["out_path"] = 2 * abs(params["out_path_sens"]) * RIPPLE_V * 1e12
     results["sum"] = results["pushing"] + results["ref_path"] + results["out_path"]
     return results
 

@@ -4,7 +4,7 @@
 
 // f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift
 //     -/+ (k_gear_b gear_b + k_gear_c gear_c + k_track units) / 2   (early / late)
-//     + k_vfine (vfine - dac_mid) + (push_core + push_drivers) ripple
+//     + k_vfine (vfine - dac_mid) + push_ripple ripple(push_phase)
 // The phase in DCO cycles is integrated in closed form from one event to the
 // next: a reference edge, a decision or a code change. initial_phase is the
 // phase at time 0 against the ideal 32 f_ref. The DAC (u_dac) and the
@@ -40,7 +40,7 @@ module dco_model (
 
   function automatic real frequency_at(real t);
     return static_frequency + k_vfine * (u_dac.value(t) - dac_mid)
-         + (push_core + push_drivers) * u_ripple.value(t);
+         + push_ripple * u_ripple.value(t, push_phase);
   endfunction
 
   function automatic real phase_at(real t);
@@ -48,7 +48,7 @@ module dco_model (
     span = t - last_time;
     return phase + static_frequency * span
          + k_vfine * (u_dac.integral(last_time, t) - dac_mid * span)
-         + (push_core + push_drivers) * u_ripple.integral(last_time, t);
+         + push_ripple * u_ripple.integral(last_time, t, push_phase);
   endfunction
 
   // Integrate up to now, then take the new codes

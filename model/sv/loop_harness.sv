@@ -163,10 +163,8 @@ module loop_harness;
     div_delay = div_delay + div_delay_extra;
 
     // Keep only the ripple paths asked for: 1 the DCO's pushing, 2 the reference path
-    if ((ripple_paths & 1) == 0) begin
-      push_core = 0.0;
-      push_drivers = 0.0;
-    end
+    if ((ripple_paths & 1) == 0)
+      push_ripple = 0.0;
     if ((ripple_paths & 2) == 0)
       ref_path_sens = 0.0;
     ripple_on_amplitude = ripple_amplitude;
@@ -322,7 +320,7 @@ module loop_harness;
 
     if (trace != 0)
       $fwrite(trace, "%0d,%.15e,%.9f,%.6e,%.6e,%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.6e,%0d,%0d,%0d\n",
-              n, now, phase, now - n / f_ref, u_ripple.value(now), u_dco.frequency_at(now),
+              n, now, phase, now - n / f_ref, u_ripple.value(now, 0.0), u_dco.frequency_at(now),
               state, lock, tdc_code, early, band, acq, dac, gear, units, modulation_frequency,
               $countones(trim), timeout, band_fail);
 

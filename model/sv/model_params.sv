@@ -17,20 +17,23 @@ package model_params;
   real dac_lsb;
   real dac_mid;
   real tau_dac;
-  real push_core;
-  real push_drivers;
+  real push_ripple;
+  real push_phase;
   real tdc_step;
   real div_delay;
   real sampler_offset;
   real sampler_delay;
   real sampler_noise;
   real ref_path_sens;
+  real ref_path_phase;
   real out_path_sens;
+  real out_path_phase;
 
-  localparam int NAMES = 37;
-  localparam string REAL_NAMES [20] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
-    "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_core", "push_drivers", "tdc_step",
-    "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "out_path_sens"};
+  localparam int NAMES = 39;
+  localparam string REAL_NAMES [22] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
+    "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
+    "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase",
+    "out_path_sens", "out_path_phase"};
 
   // Check that a token is a plain decimal number
   // $sscanf reads "1.5x" as 1.5, so every character is checked first.
@@ -133,15 +136,17 @@ package model_params;
         "dac_lsb":        dac_lsb = value;
         "dac_mid":        dac_mid = value;
         "tau_dac":        tau_dac = value;
-        "push_core":      push_core = value;
-        "push_drivers":   push_drivers = value;
+        "push_ripple":    push_ripple = value;
+        "push_phase":     push_phase = value;
         "tdc_step":       tdc_step = value;
         "div_delay":      div_delay = value;
         "sampler_offset": sampler_offset = value;
         "sampler_delay":  sampler_delay = value;
         "sampler_noise":  sampler_noise = value;
         "ref_path_sens":  ref_path_sens = value;
+        "ref_path_phase": ref_path_phase = value;
         "out_path_sens":  out_path_sens = value;
+        "out_path_phase": out_path_phase = value;
         default: $fatal(1, "%s:%0d: unknown name %s", path, line_number, name);
       endcase
     end

@@ -3,7 +3,7 @@
 `timescale 1ns / 1fs
 
 // The reference edge samples the tank at
-//   t + ref_path_sens * ripple(t) + sampler_offset + sampler_noise * n,
+//   t + ref_path_sens * ripple(t, ref_path_phase) + sampler_offset + sampler_noise * n,
 // with n a unit Gaussian from a fixed seed, and decides early when the DCO has
 // passed its rising zero crossing by less than half a cycle. The SR latch
 // shows the decision sampler_delay after the edge and holds it. The DCO
@@ -50,7 +50,7 @@ module sampler_model (
     real shift;
     bit decision;
     now = now_seconds();
-    shift = ref_path_sens * u_ripple.value(now) + sampler_offset;
+    shift = ref_path_sens * u_ripple.value(now, ref_path_phase) + sampler_offset;
     if (noisy)
       shift += sampler_noise * gaussian();
     decision = decide(u_dco.phase_at(now) + u_dco.frequency_at(now) * shift);

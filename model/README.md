@@ -6,12 +6,12 @@ The analog world is event-driven. The DCO's phase, in cycles, is integrated in c
 
 | Model | File | Behaviour |
 |---|---|---|
-| DCO | `dco_model.sv` | f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift -/+ (k_gear_b gear B + k_gear_c gear C + k_track units)/2 (early/late) + k_vfine (vfine - dac_mid) + (push_core + push_drivers) ripple |
+| DCO | `dco_model.sv` | f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift -/+ (k_gear_b gear B + k_gear_c gear C + k_track units)/2 (early/late) + k_vfine (vfine - dac_mid) + push_ripple ripple(push_phase) |
 | DAC | `dac_model.sv` | each code step starts an exponential towards dac_mid + dac_lsb (code - 8) with tau_dac |
 | Divider | `divider_model.sv` | Johnson state steps every fourth DCO cycle, div_delay late; its top bit is the divide-by-32 output |
 | TDC | `tdc_model.sv` | mid-tread, code = sign(dt) min(3, floor(abs(dt)/tdc_step + 1/2)), dt from the reference edge to the nearest divider edge |
-| Sampler | `sampler_model.sv` | decides early when the DCO has passed its rising zero crossing at the edge + ref_path_sens ripple + sampler_offset + sampler_noise n; shows it sampler_delay later |
-| Ripple | `ripple_model.sv` | amplitude sin(2 pi f t) on vdd |
+| Sampler | `sampler_model.sv` | decides early when the DCO has passed its rising zero crossing at the edge + ref_path_sens ripple(ref_path_phase) + sampler_offset + sampler_noise n; shows it sampler_delay later |
+| Ripple | `ripple_model.sv` | amplitude sin(2 pi f t) on vdd; ripple(phase) is the same wave advanced by phase degrees |
 | Reference | `reference_model.sv` | edge n at n/f_ref + a sin(2 pi f_m n/f_ref); can stop for a number of edges |
 | Parameters | `model_params.sv` | reads the parameter file; a missing, repeated or unknown name or a value that is not a number is fatal |
 | Harness | `loop_harness.sv` | the core and the models, its settings from plusargs, a trace line a reference cycle |
@@ -36,7 +36,7 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 | `model.bb_bw_mhz` | -3 dB point of the jitter transfer from 0.1 ps of sinusoidal reference phase modulation at 0.5 to 40 MHz, with the sampler's noise on, the gain averaged over four noise seeds (MHz) |
 | `model.sij_pushing_pp_ps`, `model.sij_ref_path_pp_ps` | output jitter at 10 MHz from a 10 mV peak ripple through the DCO's pushing, and through the reference path, each in the closed loop (ps peak-to-peak) |
 | `model.sij_out_path_pp_ps` | 2 out_path_sens 10 mV (ps peak-to-peak) |
-| `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added (ps peak-to-peak) |
+| `model.sij_all_pp_ps` | the same ripple on both paths at once, with the output path added at its own phase (ps peak-to-peak) |
 | `model.sij_pp_ps` | the three paths added without regard to phase, the figure for the specification's supply-jitter row (ps peak-to-peak) |
 | `model.step_response_ps` | a fast relock held in gear B and stepped by 15 ps of DCO phase: the stepped run minus an unstepped one with the same seed, for 20 cycles from the step (ps); `trisco.model_run.step_response` gives the same from any start |
 | `model.case_capture_slip_cycles`, `model.case_capture_residual_mhz` | handover with the largest frequency error that the 16-zero rule lets through at the corner's TDC step (the bound less the kick of the +-1 code that starts the count), both signs, eight start phases: the largest distance from the handover phase to the crossing the loop settles at (DCO cycles, at most 0.5), and the largest error handed over (MHz) |
@@ -49,7 +49,7 @@ A case run that misses its criterion prints `model.case_NAME FAIL` with its reas
 
 ## Parameter file
 
-One `name value` pair a line, in SI units, with `#` starting a comment. Every name must be given once.
+One `name value` pair a line, in SI units, with `#` starting a comment. Every name must be given once. The ripple figures hold at the ripple frequency they were measured at, 10 MHz in the model bench, so a run at another `ripple_frequency` needs figures of its own.
 
 | Name | Meaning |
 |---|---|
@@ -59,10 +59,11 @@ One `name value` pair a line, in SI units, with `#` starting a comment. Every na
 | `k_acq`, `k_trim` | acquisition LSB and re-centring unit (Hz) |
 | `k_gear_b`, `k_gear_c`, `k_track` | frequency between early and late of gear B, gear C and one tracking unit (Hz) |
 | `k_vfine`, `dac_lsb`, `dac_mid`, `tau_dac` | fine varactor (Hz/V), DAC step and output at code 8 (V), filter time constant with the fine bank as load (s) |
-| `push_core`, `push_drivers` | pushing through the core and through the bank drivers (Hz/V) |
+| `push_ripple`, `push_phase` | DCO frequency modulation per volt of ripple on every supply, core and bank drivers together (Hz/V), and its lead on the ripple (degrees) |
 | `tdc_step`, `div_delay` | TDC step and DCO-to-divider delay (s) |
 | `sampler_offset`, `sampler_delay`, `sampler_noise` | static phase offset (positive decides early too often), clock-to-decision delay and rms timing noise (s) |
-| `ref_path_sens`, `out_path_sens` | decision-instant shift and output delay per volt of ripple (s/V) |
+| `ref_path_sens`, `ref_path_phase` | shift of the decision instant (positive when later) per volt of ripple (s/V), and its lead (degrees) |
+| `out_path_sens`, `out_path_phase` | output delay per volt of ripple (s/V), and its lead (degrees) |
 
 The files under `tests/cases/` are hand-written test inputs taken from the datasheet's block results; no figure of the `model` bench comes from them.
 
