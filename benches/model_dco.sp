@@ -7,7 +7,7 @@ DCO operating point for the loop model
 * switching a bank in the run sags vctl and the bank bias nodes for longer than
 * a short run lasts.
 .param mode=0 band=8 acq=32 gear=0 units=0 early=0 dac=8 tstop=5.5n
-.param d1=6n dh=12n
+.param d1=6n dh=9n
 
 * Ripple on every supply from tdripple on, its sign flipped between the two
 * runs of a pair

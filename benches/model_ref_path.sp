@@ -7,18 +7,16 @@ Sampler decision instant under supply ripple for the loop model
 .param ctank=0.8p
 .param asrc={swing/2*sqrt(1+pwr(6.2831853*fdco*rtank*(ctank+40f),2))}
 
-* Ripple on the supply of ref_buf and the sampler, sign flipped between passes.
-* It starts as a cosine, which the RC-filtered rails follow from their
-* operating point without a lasting offset, so vstart holds the supply at vdd
-* for the operating point and steps it onto the cosine in the first 20 ps.
+* ripple on the supply of ref_buf and the sampler, sign flipped between passes
 .param ripple=10m
 .param fripple=10e6
 .param rsign=1
 
 * Five measured reference edges, one a reference cycle, sample the ripple 36
-* degrees apart. They start after tsettle, when the AC couplings have nearly settled.
-* The slow start-up of the local rails is the same in both ripple passes and
-* cancels in their difference.
+* degrees apart, from tsettle on. The start-up of the local rails is the same
+* in both passes and cancels in their difference, and the offset that the
+* ripple's first half-period leaves on those rails changes little over the
+* five edges, so the fit of the ripple's frequency takes it out as a constant.
 .param tsettle=40n
 .param tstep=10p
 .csparam tsettle={tsettle}
@@ -26,8 +24,7 @@ Sampler decision instant under supply ripple for the loop model
 .csparam tstop={tsettle+50n}
 .param d0=0.5n d1=0.5n d2=0.5n d3=0.5n d4=0.5n
 
-vsup vdd0 0 SIN({vdd} {rsign*ripple} {fripple} 0 0 90)
-vstart vdd vdd0 PWL(0 {-rsign*ripple} 20p 0)
+vsup vdd 0 SIN({vdd} {rsign*ripple} {fripple} 0 0 0)
 vsref vdd vddref 0
 vssam vdd vddsam 0
 

@@ -118,7 +118,7 @@ def pair_cycles(time, h0, h1, sign, start=5e-9, f0=BASE, ripple=0.01, frequency=
     return f0 * time + sign * (h0 * once + h1 * twice)
 
 
-def pair_edges(h0, h1, sign, stop=30e-9):
+def pair_edges(h0, h1, sign, stop=blocks.DAC_STOP * 1e-9):
     """Rising edges of that DCO, where its phase passes a whole cycle."""
     time = np.arange(0, stop, 0.2e-12)
     cycles = pair_cycles(time, h0, h1, sign)
@@ -138,8 +138,9 @@ def synthetic_runs(step=150e3, h0=-14e6, h1=-1e15):
         volts = 0.6 + (0.12 if name == "dac_high" else 0.0)
         runs[name] = (time, {"tank": np.sin(2 * np.pi * freq * time),
                              "vfine": np.full_like(time, volts)})
-    step_time = np.arange(0, 30e-9, 2e-12)
-    vfine = 0.6 + 0.12 * blocks.dac_response(step_time, 40e-9, 6e-9, 12e-9)
+    step_time = np.arange(0, blocks.DAC_STOP * 1e-9, 2e-12)
+    vfine = 0.6 + 0.12 * blocks.dac_response(step_time, 40e-9, blocks.DAC_START * 1e-9,
+                                             blocks.HALF * 1e-9)
     runs["dac_step"] = (step_time, {"tank": np.sin(2 * np.pi * BASE * step_time), "vfine": vfine})
     for name, sign in blocks.PAIR.items():
         tank = np.sin(2 * np.pi * pair_cycles(step_time, h0, h1, sign))

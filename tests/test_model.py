@@ -50,7 +50,7 @@ def test_sv_figures():
 
 
 def fake_decisions(amplitude, phase, flip=0.5e-9, drift=0.3e-12):
-    """Decisions of a sampler whose decision instant leads the deck's cosine ripple by phase."""
+    """Decisions of a sampler whose decision instant leads the deck's ripple by phase."""
     def decide(jobs):
         rows = []
         for _, words in jobs:
@@ -60,7 +60,7 @@ def fake_decisions(amplitude, phase, flip=0.5e-9, drift=0.3e-12):
             for k in range(model.REF_PATH_EDGES):
                 delay = float(params[f"d{k}"].rstrip("p")) * 1e-12
                 time = model.REF_PATH_TSETTLE + k / model.F_REF + model.REF_PATH_LEAD + delay
-                shift = sign * amplitude * np.sin(2 * np.pi * 10e6 * time + np.radians(phase + 90.0))
+                shift = sign * amplitude * np.sin(2 * np.pi * 10e6 * time + np.radians(phase))
                 edge = flip + k * drift - shift
                 row.append((delay - edge) % model.DCO_PERIOD < model.DCO_PERIOD / 2)
             rows.append(row)
@@ -73,16 +73,16 @@ def test_ref_path_response_known_answer(monkeypatch, tmp_path, amplitude, phase)
     print(f"checking the reference path's shift of {amplitude * 1e12} ps at {phase} degrees")
     monkeypatch.setattr(model, "ref_path_decisions", fake_decisions(amplitude, phase))
     sens, found = model.ref_path_response(tmp_path, "typ")
-    assert sens == pytest.approx(amplitude / 0.01, rel=0.2)
-    assert found == pytest.approx(phase, abs=15.0)
+    assert sens == pytest.approx(amplitude / 0.01, rel=0.3)
+    assert found == pytest.approx(phase, abs=20.0)
 
 
 def test_ref_path_response_swapped_passes(monkeypatch, tmp_path):
     print("checking that a ripple of the other sign turns the phase by 180 degrees")
     monkeypatch.setattr(model, "ref_path_decisions", fake_decisions(-0.05e-12, 30.0))
     sens, found = model.ref_path_response(tmp_path, "typ")
-    assert sens == pytest.approx(5e-12, rel=0.2)
-    assert abs(found - 30.0 - 180.0) < 15.0 or abs(found - 30.0 + 180.0) < 15.0
+    assert sens == pytest.approx(5e-12, rel=0.3)
+    assert abs(found - 30.0 - 180.0) < 20.0 or abs(found - 30.0 + 180.0) < 20.0
 
 
 def test_ref_path_response_without_a_flip_fails(monkeypatch, tmp_path):

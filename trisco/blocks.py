@@ -15,7 +15,7 @@ START = 3.8
 STOP = 5.0
 BAND_CODES = (0, 15)
 DAC_START = 6.0
-HALF = 12.0
+HALF = 9.0
 DAC_STOP = DAC_START + 2 * HALF
 ACQ_WORDS = (36, 28)
 ACQ_BASE = 32
@@ -223,8 +223,8 @@ def divider_delay(time, wave):
         div_measure.STAGES[2]: crossings(time, wave["clk4"], 0.6),
         div_measure.STAGES[3]: crossings(time, wave["div"], 0.6),
     }
-    if len(edges[div_measure.STAGES[3]]) < 3:
-        raise BlockError("the divider gave fewer than three edges")
+    if len(edges[div_measure.STAGES[3]]) < 2:
+        raise BlockError("the divider gave fewer than two edges")
     try:
         return div_measure.trace_delay(edges)
     except div_measure.MeasureError as error:

@@ -120,14 +120,9 @@ REF_PATH_DECK = "benches/model_ref_path.sp"
 REF_PATH_EDGES = 5
 REF_PATH_TSETTLE = 40e-9
 REF_PATH_LEAD = -0.5e-9
-REF_PATH_RIPPLE_PHASE = 90.0
 REF_PATH_MARGIN = 3e-12
 REF_PATH_HALVINGS = 9
 DCO_PERIOD = 1 / F_DCO
-
-
-def wrap_degrees(angle):
-    return (angle + 180.0) % 360.0 - 180.0
 
 
 def ref_path_jobs(folder, corner, name, delays, ripple_sign):
@@ -184,7 +179,7 @@ def ref_path_response(folder, corner):
     for k in range(REF_PATH_EDGES):
         print(f"model: reference edge {k} shifted {shift[k] * 1e12:+.4f} ps", flush=True)
     amplitude, phase = blocks.sine_fit(times, shift, blocks.RIPPLE_HZ)
-    return amplitude / blocks.RIPPLE, wrap_degrees(phase - REF_PATH_RIPPLE_PHASE)
+    return amplitude / blocks.RIPPLE, phase
 
 
 def out_path_response(folder):
