@@ -49,7 +49,7 @@ def test_sv_figures():
     assert model.sv_figures(text) == {"lock_time_us": 6.25, "sij_pp_ps": 1.75}
 
 
-def fake_decisions(amplitude, phase, flip=0.5e-9, drift=0.3e-12):
+def fake_decisions(amplitude, phase, flip=0.5e-9, drift=-0.9e-12):
     """Decisions of a sampler whose decision instant leads the deck's ripple by phase."""
     def decide(jobs):
         rows = []

@@ -115,13 +115,16 @@ def block_jobs(base, corner):
 
 
 # Reference path runs: five edges a run, a scan over a DCO period, two finer
-# scans and a bisection of every edge at both ripple signs
+# scans and a bisection of every edge at both ripple signs. The bisection
+# starts REF_PATH_SPAN either side of the scans' bracket, because the flips
+# still drift by a few picoseconds from edge to edge (3.5 ps at slow).
 REF_PATH_DECK = "benches/model_ref_path.sp"
 REF_PATH_EDGES = 5
 REF_PATH_TSETTLE = 40e-9
 REF_PATH_LEAD = -0.5e-9
 REF_PATH_MARGIN = 3e-12
-REF_PATH_HALVINGS = 9
+REF_PATH_SPAN = 8e-12
+REF_PATH_HALVINGS = 10
 DCO_PERIOD = 1 / F_DCO
 
 
@@ -169,9 +172,9 @@ def ref_path_response(folder, corner):
 
     # Offset each bracket by a different share of the final step, so that the
     # two passes and the five edges do not round to one grid
-    width = high - low + 2 * REF_PATH_MARGIN
+    width = high - low + 2 * REF_PATH_SPAN
     share = np.arange(2)[:, None] / 2 + np.arange(REF_PATH_EDGES)[None, :] / (2 * REF_PATH_EDGES)
-    start = low - REF_PATH_MARGIN + share * width / 2 ** REF_PATH_HALVINGS
+    start = low - REF_PATH_SPAN + share * width / 2 ** REF_PATH_HALVINGS
     flips = ref_path.bisect(probe, start, start + width, REF_PATH_HALVINGS)
     shift = -(flips[0] - flips[1]) / 2
     times = (REF_PATH_TSETTLE + np.arange(REF_PATH_EDGES) / F_REF + REF_PATH_LEAD
