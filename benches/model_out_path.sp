@@ -1,6 +1,7 @@
 Output path delay under supply ripple for the loop model
-* The tank-like input is quiet and the supply of the bias and the output path
-* carries the ripple, so the delay of each output edge follows the ripple.
+
+* The input is quiet and the supply of the bias and the output path carries
+* the ripple, so the delay of each output edge follows the ripple.
 .param ripple=10m fripple=10e6 tstop=60n tstep=3.125p
 .csparam tstop={tstop}
 .csparam tstep={tstep}

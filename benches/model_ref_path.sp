@@ -7,24 +7,25 @@ Sampler decision instant under supply ripple for the loop model
 .param ctank=0.8p
 .param asrc={swing/2*sqrt(1+pwr(6.2831853*fdco*rtank*(ctank+40f),2))}
 
-* ripple on the supply of ref_buf and the sampler, sign flipped between passes
+* Ripple on the supply of ref_buf and the sampler, sign flipped between passes.
+* Its first half-period has half the amplitude, so that its integral has no
+* mean from then on and the RC-filtered rails carry no offset from the start.
 .param ripple=10m
 .param fripple=10e6
 .param rsign=1
 
 * Five measured reference edges, one a reference cycle, sample the ripple 36
 * degrees apart, from tsettle on. The start-up of the local rails is the same
-* in both passes and cancels in their difference, and the offset that the
-* ripple's first half-period leaves on those rails changes little over the
-* five edges, so the fit of the ripple's frequency takes it out as a constant.
-.param tsettle=40n
+* in both passes and cancels in their difference.
+.param tsettle=60n
 .param tstep=10p
 .csparam tsettle={tsettle}
 .csparam tstep={tstep}
 .csparam tstop={tsettle+50n}
 .param d0=0.5n d1=0.5n d2=0.5n d3=0.5n d4=0.5n
 
-vsup vdd 0 SIN({vdd} {rsign*ripple} {fripple} 0 0 0)
+vsup vdd0 0 SIN({vdd} {rsign*ripple/2} {fripple} 0 0 0)
+vfull vdd vdd0 SIN(0 {rsign*ripple/2} {fripple} {0.5/fripple} 0 180)
 vsref vdd vddref 0
 vssam vdd vddsam 0
 

@@ -1,7 +1,6 @@
 TDC step for the loop model
-* The model needs the step alone, so only the two outer thresholds are
-* bisected, one 8 ns run a probe. Both drivers are kit buffers with equal
-* loads, so their skew cancels in the step.
+
+* drivers and TDC on their own supplies
 vdrv vdrv 0 {vdd}
 vtdc vddt 0 {vdd}
 
@@ -31,6 +30,8 @@ let half = vhalf
 let tol = 20e-12
 
 * Bisect the third threshold on each side, in div offset magnitude
+* The step needs only these two thresholds, one 8 ns run a probe, and the
+* skew of the two equal drivers cancels between them.
 let lo = vector(2)*0
 let hi = vector(2)*0 + 2.5e-9
 let runs = 0

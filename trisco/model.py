@@ -120,7 +120,7 @@ def block_jobs(base, corner):
 # still drift by a few picoseconds from edge to edge (3.5 ps at slow).
 REF_PATH_DECK = "benches/model_ref_path.sp"
 REF_PATH_EDGES = 5
-REF_PATH_TSETTLE = 40e-9
+REF_PATH_TSETTLE = 60e-9
 REF_PATH_LEAD = -0.5e-9
 REF_PATH_MARGIN = 3e-12
 REF_PATH_SPAN = 8e-12
@@ -135,6 +135,7 @@ def ref_path_jobs(folder, corner, name, delays, ripple_sign):
         params = {f"d{k}": f"{value * 1e12:.4f}p" for k, value in enumerate(values)}
         params["dnom"] = f"{np.mean(values) * 1e12:.4f}p"
         params["rsign"] = ripple_sign[row] if np.ndim(ripple_sign) else ripple_sign
+        params["tsettle"] = f"{REF_PATH_TSETTLE * 1e9:g}n"
         jobs.append(command(REF_PATH_DECK, folder / f"{name}_{row}", corner, params))
     return jobs
 
@@ -194,7 +195,7 @@ def parameters(base, corner, band, ref_path):
     """The model's parameters from the block runs' files."""
     runs = read_dco_runs(base, DCO_RUNS)
     values = blocks.model_dco_figures(runs)
-    div_delay = blocks.divider_delay(*runs[next(iter(blocks.PAIR))])
+    div_delay = sum(blocks.divider_delay(*runs[name]) for name in blocks.PAIR) / len(blocks.PAIR)
 
     # Coarse codes from their runs and the operating band, 1/f^2 straight in the code
     points = blocks.band_frequencies(runs)
