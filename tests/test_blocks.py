@@ -105,7 +105,7 @@ def test_run_plan():
 
 
 BASE = 3.2e9
-STEPS = {"acq_high": 16e6, "gear_b_early": -1e6, "gear_c_early": -0.25e6,
+STEPS = {"acq_high": 16e6, "acq_low": -16e6, "gear_b_early": -1e6, "gear_c_early": -0.25e6,
          "track_early": -150e3, "dac_high": 5e6}
 
 

@@ -18,7 +18,6 @@ DAC_START = 6.0
 HALF = 9.0
 DAC_STOP = DAC_START + 2 * HALF
 ACQ_WORDS = (36, 28)
-ACQ_BASE = 32
 UNITS = 15
 DAC_CODES = (8, 12, 4)
 TAU_GRID = np.geomspace(2e-9, 500e-9, 800)
@@ -43,7 +42,7 @@ BANDS = {f"band_{code}": {"band": code} for code in BAND_CODES}
 # A late decision leaves every proportional varactor as with its gear off (the
 # drivers are NAND gates of enable and early), so the model bench takes the
 # late runs and the DAC step from the ripple pair and leaves those runs out.
-MODEL_STATIC = ["acq_high", "gear_b_early", "gear_c_early", "track_early", "dac_high"]
+MODEL_STATIC = ["acq_high", "acq_low", "gear_b_early", "gear_c_early", "track_early", "dac_high"]
 PAIR = {"ripple_plus": 1, "ripple_minus": -1}
 
 SIGNALS = ["tank", "vfine", "clk1", "clk2", "clk4", "div"]
@@ -202,7 +201,7 @@ def model_dco_figures(runs):
     amplitude, phase, misfit = ripple_response(*pair_edges(runs), RIPPLE_START * 1e-9)
     figures = {
         "f_base": freq["base"],
-        "k_acq": (freq["acq_high"] - freq["base"]) / (ACQ_WORDS[0] - ACQ_BASE),
+        "k_acq": (freq["acq_high"] - freq["acq_low"]) / (ACQ_WORDS[0] - ACQ_WORDS[1]),
         "k_gear_b": freq["base"] - freq["gear_b_early"],
         "k_gear_c": freq["base"] - freq["gear_c_early"],
         "k_track": (freq["base"] - freq["track_early"]) / UNITS,
