@@ -196,3 +196,111 @@ def test_preset_phase_across_the_wrap():
     assert abs(loop.interpolate_phase(high, low, 0.25) - (-0.5 * period + 5e-12)) < 1e-15
     # no wrap
     assert abs(loop.interpolate_phase(-30e-12, 10e-12, 0.25) - (-20e-12)) < 1e-15
+
+
+def test_edge_phases_known_answer():
+    print("checking phases at the reference edges, DCO early and late, run cut after the tenth edge")
+    shape = lambda i: (30.0 - 2.0 * i) * 1e-12
+    for sign in (1, -1):
+        time, tank, ref, early = synth(lambda i: sign * shape(i))
+        ref_edges = crossings(time, ref, VDD / 2)
+        dco_edges = crossings(time, tank, 0.0)
+        kept = dco_edges[dco_edges < ref_edges[9] + 0.4e-9]
+        edges, phase = lockmeas.edge_phases(ref_edges, kept)
+        assert len(edges) == 10
+        assert phase == pytest.approx([sign * shape(i) for i in range(10)], abs=0.2e-12)
+        cut = time < ref_edges[9] + 0.4e-9
+        rows = lockmeas.edge_table(ref_edges, kept, time[cut], early[cut], VDD)[0]
+        assert len(rows) == 9
+
+
+def test_edge_phases_bad_input():
+    with pytest.raises(lockmeas.LockError, match="DCO edges"):
+        lockmeas.edge_phases(np.array([5e-9]), np.array([1e-9]))
+    with pytest.raises(lockmeas.LockError, match="no reference edge"):
+        lockmeas.edge_phases(np.array([50e-9]), np.arange(0, 40e-9, 1 / F_DCO))
+
+
+def write_preset_run(folder, frequency, stop, lead=0.0, later=None):
+    """Wave files of a preset run, its DCO edge line before 15 ns and its DCO edges.
+
+    The DCO's edges precede 2.5 ns plus whole periods by lead, and its frequency
+    changes to later at 15 ns. The divider rises at 0.7 ns plus whole reference periods.
+    """
+    folder.mkdir()
+    (folder / "vdd.txt").write_text(f"{VDD}\n")
+    later = later or frequency
+    time = np.arange(0, stop, 2e-12)
+    cycles = np.where(time < 15e-9, frequency * (time - 2.5e-9 + lead),
+                      frequency * (15e-9 - 2.5e-9 + lead) + later * (time - 15e-9))
+    tank = 0.4 * np.sin(2 * np.pi * cycles)
+    ref = VDD * np.clip(((time - 2.5e-9) % T_REF) / 50e-12 - 0.5, 0.0, 1.0)
+    div = VDD * (((time - 0.7e-9) % T_REF) < T_REF / 2)
+    np.savetxt(folder / "loop_waves.txt", np.column_stack([time, tank, ref]),
+               header="time tank ref_clk", comments="")
+    words = np.column_stack([time, np.full_like(time, 0.55), div, ref])
+    np.savetxt(folder / "loop_words.txt", words,
+               header="time v(xpll.vfine) v(div) v(ref_clk)", comments="")
+    line = 2.5e-9 - lead + np.arange(-8, 200) / frequency
+    switch = frequency * (15e-9 - 2.5e-9 + lead)
+    late = 15e-9 + (np.arange(np.ceil(switch), switch + later * stop) - switch) / later
+    return line, np.concatenate([line[line < 15e-9], late])
+
+
+def nearest_phase(reference, edges):
+    return reference - edges[np.argmin(np.abs(edges - reference))]
+
+
+def test_preset_phase_carried_to_the_closing_edge(tmp_path):
+    from trisco import loop
+    print("checking the short preset run's phase carried on to 22.5 ns, DCO 20 ps early and late")
+    for frequency, lead in ((3.205e9, 20e-12), (3.195e9, -20e-12)):
+        folder = tmp_path / f"run{frequency:.0f}"
+        line, edges = write_preset_run(folder, frequency, 15e-9, lead)
+        result = loop.preset_run(folder, 22.5e-9, reference=22.5e-9)
+        assert result["frequency"] == pytest.approx(frequency, rel=1e-5)
+        assert result["phase"] == pytest.approx(nearest_phase(22.5e-9, line), abs=0.3e-12)
+        assert abs(result["phase"]) > 40e-12
+        assert result["vfine"] == pytest.approx(0.55)
+
+
+def test_long_preset_run_early_and_late(tmp_path):
+    from trisco import loop
+    print("checking the long preset run: 3.192 GHz to 15 ns, then 3.1915 GHz, and the reverse")
+    for first, later in ((3.192e9, 3.1915e9), (3.1915e9, 3.192e9)):
+        folder = tmp_path / f"run{first:.0f}"
+        line, edges = write_preset_run(folder, first, 25e-9, 30e-12, later)
+        result = loop.preset_run(folder, 22.5e-9)
+        reference = 22.55e-9
+        assert result["reference"] == pytest.approx(reference, abs=0.1e-12)
+        assert result["early_frequency"] == pytest.approx(first, rel=1e-6)
+        assert result["frequency"] == pytest.approx(later, rel=1e-6)
+        assert result["phase"] == pytest.approx(nearest_phase(reference, edges), abs=0.3e-12)
+        assert result["early_phase"] == pytest.approx(nearest_phase(reference, line), abs=0.3e-12)
+        assert result["divider"] == pytest.approx(10.7e-9 - 12.55e-9, abs=2e-12)
+
+
+def test_short_run_follows_the_long_run():
+    from trisco import loop
+    print("checking the short run moved by the long run's change, across the wrap")
+    short = {"frequency": 3.199e9, "phase": 150e-12, "vfine": 0.6}
+    long = {"frequency": 3.192e9, "early_frequency": 3.1924e9, "phase": -150e-12,
+            "early_phase": 140e-12}
+    moved = loop.follow_long_run(short, long)
+    assert moved["frequency"] == pytest.approx(3.1986e9)
+    assert moved["phase"] == pytest.approx(172.5e-12 - 1 / loop.FNOM, abs=1e-15)
+    assert moved["vfine"] == 0.6
+    long_reversed = {**long, "phase": 140e-12, "early_phase": -150e-12}
+    assert loop.follow_long_run(short, long_reversed)["phase"] == pytest.approx(127.5e-12, abs=1e-15)
+
+
+def test_preset_run_bad_input(tmp_path):
+    from trisco import loop
+    write_preset_run(tmp_path / "short", 3.2e9, 4e-9)
+    with pytest.raises(loop.PresetError, match="did not oscillate"):
+        loop.preset_run(tmp_path / "short", 22.5e-9, reference=22.5e-9)
+    with pytest.raises(WaveError):
+        loop.preset_run(tmp_path / "none", 22.5e-9, reference=22.5e-9)
+    write_preset_run(tmp_path / "early", 3.2e9, 20e-9)
+    with pytest.raises(loop.PresetError, match="no reference edge"):
+        loop.preset_run(tmp_path / "early", 22.5e-9)

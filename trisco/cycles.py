@@ -8,7 +8,7 @@ import numpy as np
 
 from trisco import lockmeas, loop, loop_post, spice
 from trisco.spice import figures
-from trisco.waves import WaveError, read_wrdata
+from trisco.waves import WaveError, crossings, read_wrdata
 
 SIGNALS = ["tank", "ref_clk", "early"]
 
@@ -20,15 +20,27 @@ SIGNALS = ["tank", "ref_clk", "early"]
 ERROR = 55e-12
 
 
+# The run ends just after the tenth closed reference edge (near 113 ns), so the
+# last cycle gives a phase but no count
+STOP = "115n"
+
+
 def run_table(folder):
     time, wave = read_wrdata(folder / "loop_waves.txt", SIGNALS)
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
-    edges, phase, count, decision = lockmeas.cycle_table(
-        time, wave["tank"], wave["ref_clk"], wave["early"], vdd)
+    ref_edges = crossings(time, wave["ref_clk"], vdd / 2, rising=True)
+    dco_edges = crossings(time, wave["tank"], 0.0, rising=True)
+    edges, phase = lockmeas.edge_phases(ref_edges, dco_edges)
     closed = edges > loop_post.CLOSED_AFTER
     if np.count_nonzero(closed) < 10:
         raise lockmeas.LockError(f"{folder.name}: {np.count_nonzero(closed)} cycles after the loop closed")
-    return phase[closed][:10], count[closed][:10]
+
+    # Count the DCO cycles of the closed cycles that end inside the run
+    table_edges, _, count, _ = lockmeas.edge_table(ref_edges, dco_edges, time, wave["early"], vdd)
+    count = count[table_edges > loop_post.CLOSED_AFTER]
+    if len(count) < 9:
+        raise lockmeas.LockError(f"{folder.name}: {len(count)} whole cycles after the loop closed")
+    return phase[closed][:10], count[:9]
 
 
 def main(argv=None):
@@ -43,7 +55,7 @@ def main(argv=None):
         jobs = []
         for sign, name in ((+1, "plus"), (-1, "minus")):
             skew = preset["skew"] - loop.START_ERROR + sign * ERROR
-            params = {"tstop": "127n", "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
+            params = {"tstop": STOP, "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
                       "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
             cosim = {"integ": preset["integ"], "acq": preset["acq"]}
             conditions = {"xpll.vfine": f"{preset['vfine']:.5f}"}
@@ -63,8 +75,9 @@ def main(argv=None):
     with open(base / "cycles.txt", "w") as table:
         table.write("cycle phase_plus_ps phase_minus_ps count_plus count_minus\n")
         for k in range(len(phase_plus)):
-            table.write(f"{k} {phase_plus[k] * 1e12:.3f} {phase_minus[k] * 1e12:.3f} "
-                        f"{count_plus[k]} {count_minus[k]}\n")
+            counts = (f"{count_plus[k]} {count_minus[k]}" if k < len(count_plus)
+                      else "- -")
+            table.write(f"{k} {phase_plus[k] * 1e12:.3f} {phase_minus[k] * 1e12:.3f} {counts}\n")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"power_mw = {max(power):.5g}")

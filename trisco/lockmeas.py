@@ -21,6 +21,21 @@ def cycle_table(time, tank, ref_clk, early, vdd, settle_s=1e-9):
     return edge_table(ref_edges, dco_edges, time, early, vdd, settle_s)
 
 
+def edge_phases(ref_edges, dco_edges):
+    """Edge times and phases at the reference edges that have DCO edges on both sides.
+
+    The phase is the reference edge minus the nearest DCO edge, as in cycle_table,
+    and needs no following reference edge, so the run can end just after the last.
+    """
+    if len(dco_edges) < 2:
+        raise LockError(f"only {len(dco_edges)} DCO edges")
+    inside = ref_edges[(ref_edges > dco_edges[0]) & (ref_edges < dco_edges[-1])]
+    if inside.size == 0:
+        raise LockError("no reference edge falls inside the DCO's run")
+    nearest = dco_edges[np.argmin(np.abs(dco_edges[None, :] - inside[:, None]), axis=1)]
+    return inside, inside - nearest
+
+
 def count_edges(time, count):
     """DCO rising edges of a behavioural oscillator: where its cycle count passes a whole number."""
     if len(time) < 2 or len(count) != len(time):

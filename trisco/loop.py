@@ -16,6 +16,13 @@ FNOM = 3.2e9
 # DAC codes of the two preset runs
 CODES = (6, 10)
 
+# The second preset run stops at 15 ns to save CPU, because the DCO has settled
+# by 4 ns. Its frequency and its edges carried on to the closing edge are then
+# moved by as much as the first run's own moved between the same window and its
+# end. Between those windows the DCO still drifts by 0.1 to 0.4 MHz, and the
+# reference buffer's edge by 14 ps (slow).
+SHORT_STOP = 15e-9
+
 # Clock-to-decision delay of the sampler in the loop, used only to aim the
 # starting phase error. The closed loop on the earlier reference buffer showed
 # 32.5, 60.0 and 20.1 ps where the sampler bench gave 25.0, 40.8 and 16.2 ps.
@@ -78,22 +85,64 @@ def close_time(release):
     return 2.5e-9 + 10e-9 * np.ceil((release - 2.5e-9) / 10e-9) + 20e-9
 
 
-def preset_run(folder, close):
-    """Frequency, start phase and DAC references of a run with the logic in reset."""
+def window_mean(time, value, start, stop):
+    """Time average of a waveform between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise PresetError("no samples to average")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def dco_line(edges, stop, folder):
+    """Frequency and edge line (period, first edge) of the DCO over the 10 ns before stop."""
+    window = edges[(edges > stop - 10e-9) & (edges <= stop)]
+    if len(window) < 20:
+        raise PresetError(f"{folder.name}: the DCO did not oscillate")
+    frequency = (len(window) - 1) / (window[-1] - window[0])
+    period, first = np.polyfit(np.arange(len(window)), window, 1)
+    return frequency, period, first
+
+
+def carried_phase(reference, period, first):
+    """Reference edge minus the nearest edge of a DCO edge line."""
+    return reference - (first + np.round((reference - first) / period) * period)
+
+
+def wrap(phase):
+    """Phase folded into one DCO period about zero."""
+    period = 1 / FNOM
+    return (phase + period / 2) % period - period / 2
+
+
+def preset_run(folder, close, reference=None):
+    """Frequency, start phase and DAC references of a run with the logic in reset.
+
+    Frequency and vfine are taken over the run's last 10 ns, and vfine is averaged
+    because it carries a ripple of up to 11 mV (fast). With reference given, the
+    run has ended before the loop closes, and the phase at that reference edge
+    comes from the DCO edge line of those 10 ns.
+    """
     time, wave = read_wrdata(folder / "loop_waves.txt", ["tank", "ref_clk"])
     wtime, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)", "v(div)", "v(ref_clk)"])
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges = crossings(time, wave["tank"], 0.0)
-    late = edges[edges > time[-1] - 10e-9]
-    if len(late) < 20:
-        raise PresetError(f"{folder.name}: the DCO did not oscillate")
-    frequency = (len(late) - 1) / (late[-1] - late[0])
+    frequency, period, first = dco_line(edges, time[-1], folder)
+    vfine = window_mean(wtime, words["v(xpll.vfine)"], time[-1] - 10e-9, time[-1])
+    result = {"frequency": frequency, "vfine": vfine}
+    if reference is not None:
+        return {**result, "phase": carried_phase(reference, period, first)}
+
     ref = crossings(time, wave["ref_clk"], vdd / 2)
     ref = ref[ref > close - 2e-9]
     if len(ref) < 1:
         raise PresetError(f"{folder.name}: no reference edge where the loop closes")
-    first = ref[0]
-    phase = first - edges[np.argmin(np.abs(edges - first))]
+    reference = ref[0]
+    phase = reference - edges[np.argmin(np.abs(edges - reference))]
+
+    # Measure the short run's window as well
+    early_frequency, period, first = dco_line(edges, SHORT_STOP, folder)
+    early_phase = carried_phase(reference, period, first)
 
     # Divider edge against the reference edge, over the last edges
     div = crossings(wtime, words["v(div)"], vdd / 2)
@@ -102,12 +151,15 @@ def preset_run(folder, close):
         raise PresetError(f"{folder.name}: the divider gave no edge")
     ref_words = crossings(wtime, words["v(ref_clk)"], vdd / 2)
     offsets = [(d - ref_words[np.argmin(np.abs(ref_words - d))]) for d in div]
-    return {
-        "frequency": frequency,
-        "phase": phase,
-        "vfine": words["v(xpll.vfine)"][-1],
-        "divider": float(np.mean(offsets)),
-    }
+    return {**result, "phase": phase, "reference": reference, "divider": float(np.mean(offsets)),
+            "early_frequency": early_frequency, "early_phase": early_phase}
+
+
+def follow_long_run(short, long):
+    """Short run's frequency and phase moved as the long run's moved after the short run's end."""
+    return {**short,
+            "frequency": short["frequency"] + long["frequency"] - long["early_frequency"],
+            "phase": wrap(short["phase"] + wrap(long["phase"] - long["early_phase"]))}
 
 
 def deck_word(corner):
@@ -120,22 +172,25 @@ def find_preset(base, corner, tries=2, release=RELEASE):
     """Word, integrator, DAC voltage and reference skew for 3.2 GHz and the aimed start.
 
     Two runs with the logic in reset, at DAC codes 6 and 10, give the frequency
-    against vfine. Where 3.2 GHz lies outside the DAC's range, the acquisition
+    against vfine. The first runs to the closing edge, the second to SHORT_STOP. Where 3.2 GHz lies outside the DAC's range, the acquisition
     word moves by the dco bench's gain and the runs are made again, once.
     """
     word = deck_word(corner)
+    stops = (close_time(release) + 2.5e-9, SHORT_STOP)
     for attempt in range(tries):
         jobs = []
-        for code in CODES:
-            params = {"trst": "1u", "tstop": f"{(close_time(release) + 2.5e-9) * 1e9:g}n",
-                      "tdrst": "0.5n"}
+        for code, stop in zip(CODES, stops):
+            params = {"trst": "1u", "tstop": f"{stop * 1e9:g}n", "tdrst": "0.5n"}
             folder = base / f"preset{attempt}_{code}"
             jobs.append((folder, bench_command(folder, corner, params,
                                                {"integ": 16 * code, "acq": word})))
         print(f"loop: preset runs at word {word}, DAC codes {CODES}", flush=True)
         run_parallel(jobs)
-        low, high = (preset_run(base / f"preset{attempt}_{code}", close_time(release))
-                     for code in CODES)
+
+        # Read the long run, then move the short run's figures by its drift
+        low = preset_run(base / f"preset{attempt}_{CODES[0]}", close_time(release))
+        high = follow_long_run(preset_run(base / f"preset{attempt}_{CODES[1]}", close_time(release),
+                                          reference=low["reference"]), low)
         print(f"loop: {low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz "
               f"at vfine {low['vfine']:.4f} and {high['vfine']:.4f} V", flush=True)
         slope = (high["frequency"] - low["frequency"]) / (high["vfine"] - low["vfine"])
