@@ -304,3 +304,26 @@ def test_preset_run_bad_input(tmp_path):
     write_preset_run(tmp_path / "early", 3.2e9, 20e-9)
     with pytest.raises(loop.PresetError, match="no reference edge"):
         loop.preset_run(tmp_path / "early", 22.5e-9)
+
+
+def write_closed_run(folder, shape, stop):
+    """Wave files of a closed run whose DCO leads the reference by shape(cycle)."""
+    folder.mkdir()
+    (folder / "vdd.txt").write_text(f"{VDD}\n")
+    time, tank, ref, early = synth(shape, cycles=12)
+    kept = time < stop
+    np.savetxt(folder / "loop_waves.txt", np.column_stack([time, tank, ref, early])[kept],
+               header="time tank ref_clk early", comments="")
+
+
+def test_cycles_table_of_a_run_cut_after_the_tenth_edge(tmp_path):
+    from trisco import cycles
+    print("checking ten closed phases and nine counts from a run that ends 0.4 ns after its edge")
+    shape = lambda i: (40.0 - 3.0 * i) * 1e-12
+    write_closed_run(tmp_path / "run", shape, 115.4e-9)
+    phase, count = cycles.run_table(tmp_path / "run")
+    assert phase == pytest.approx([shape(i) for i in range(2, 12)], abs=0.2e-12)
+    assert list(count) == [32] * 9
+    write_closed_run(tmp_path / "short", shape, 105.4e-9)
+    with pytest.raises(lockmeas.LockError, match="9 cycles"):
+        cycles.run_table(tmp_path / "short")

@@ -19,7 +19,6 @@ SIGNALS = ["tank", "ref_clk", "early"]
 # cycles while the aim is within 10 ps, so the difference moves every cycle.
 ERROR = 55e-12
 
-
 # The run ends just after the tenth closed reference edge (near 113 ns), so the
 # last cycle gives a phase but no count
 STOP = "115n"
