@@ -97,12 +97,13 @@ rband0 bandd0 band0 200
 .save v(acq5) v(acq4) v(acq3) v(acq2) v(acq1) v(acq0) v(dacd3) v(dacd2) v(dacd1) v(dacd0)
 .save v(xpll.vfine) v(xpll.vrefh) v(xpll.vrefl) v(div) v(vdd) i(vdd)
 * XSPICE drops the truncation tolerance to 1 when a code model is present,
-* which held the steps near 3 ps. At 5 they sit near the 8 ps limit, with 18 %
-* (typical) and 22 % (fast) fewer points than at 3 on a 15 ns preset run, and
-* the trapezoidal shift this gives (about 5 MHz down, 1.9 MHz more than at 3
-* at fast) is common to the preset and closed runs. At 7 the fast corner
-* stopped at start-up with too small a step.
-.options method=trap klu reltol=2e-3 xtrtol=5
+* which held the steps near 3 ps. At 3 they sit near the 8 ps limit, and the
+* trapezoidal shift this gives (about 5 MHz down) is common to the preset and
+* closed runs. At 7 the fast corner stopped at start-up with too small a step.
+* At 5 the runs take a fifth fewer points at typical and fast, but gear B's
+* step between two closed runs came out 0.84 MHz at typical against 1.21 MHz
+* with a 4 ps limit, so 3 is kept.
+.options method=trap klu reltol=2e-3 xtrtol=3
 .tran 1p {tstop} 0 8p
 
 .control

@@ -14,36 +14,35 @@ Commit 5464e89 registers the enables from the next state, so that a gear's varac
 
 ## Results
 
-Each row is one run of `signoff sim signoff/trisco.toml cycles --corner C` on this branch (schematic, transistors, logic RTL by `d_cosim`). The difference is that of the two runs started 55 ps either side of the aimed decision point, and the first step is its change over the first closed cycle. The first three rows come from the bench of commit 5464e89, or from the shorter bench described below with the deck still at `xtrtol=3`. The last three rows come from the bench as committed.
+Each row is one run of `signoff sim signoff/trisco.toml cycles --corner C` (schematic, transistors, logic RTL by `d_cosim`). The first row used the bench of commit 5464e89, and the others the bench as committed on this branch. The difference is that of the two runs started 55 ps either side of the aimed decision point, and the first step is its change over the first closed cycle.
 
 | Corner | Bench | Difference, first to tenth cycle | First step | Later steps | Power | CPU |
 |---|---|---|---|---|---|---|
 | slow | 5464e89 | 109.49 to 86.13 ps | -2.44 ps | -2.5 to -2.7 ps | 12.13 mW | 16.8 min |
-| typ | short runs, `xtrtol=3` | 109.89 to 76.02 ps | -3.75 ps | -3.5 to -4.5 ps | 15.44 mW | 20.4 min |
-| fast | short runs, `xtrtol=3` | 110.59 to 74.63 ps | -4.75 ps | -3.5 to -4.4 ps | 19.04 mW | 21.9 min |
-| typ | committed | 109.38 to 86.01 ps | -2.63 ps | -2.5 to -2.7 ps | 15.44 mW | 16.9 min |
-| fast | committed | 110.75 to 88.53 ps | -2.44 ps | -2.4 to -2.8 ps | 19.05 mW | 14.8 min |
-| slow | committed | 109.46 to 78.57 ps | -3.31 ps | -3.4 to -3.5 ps | 12.14 mW | 16.1 min |
+| typ | committed | 109.16 to 75.70 ps | -3.66 ps | -3.3 to -4.0 ps | 15.45 mW | 18.3 min |
+| slow | committed | 109.49 to 86.05 ps | -2.49 ps | -2.5 to -2.7 ps | 12.14 mW | 18.3 min |
+| fast | committed | 110.43 to 75.80 ps | -4.78 ps | -3.4 to -4.3 ps | 19.04 mW | 21.1 min |
 
-Every cycle now corrects against the error at every corner, and no run shows a count error. The CPU times were taken while other simulations kept the 8 cores busy (load average 9 to 14), so they are higher than on an idle machine.
+Every cycle now corrects against the error at every corner, and no run shows a count error. The CPU times were taken while other simulations kept the 8 cores busy (load average 4 to 14), so they are higher than on an idle machine.
 
 ## CPU time
 
 The bench's CPU time is set by its two closed runs, which run side by side. They now stop at 115 ns, just after the tenth reference edge of the closed loop, because the last cycle needs its phase but not its DCO count. The second preset run (DAC code 10) stops at 15 ns, and the DCO edges of its last 10 ns are carried on to the closing edge of the first run. Its frequency and phase are then moved by the first run's own change between the same window and the end of that run, because the DCO still drifts by 0.1 to 0.4 MHz there. On the slow run of commit 5464e89, cut at 15 ns, this gave the code-10 run's frequency within 0.15 MHz and its phase at the closing edge within 0.25 ps of the full 25 ns run.
 
-The loop deck now sets `xtrtol=5`. On a 15 ns preset run this gave 18 % fewer time points at typical, 22 % at fast and 3 % at slow than `xtrtol=3`, because the 8 ps limit then sets most steps.
+Because the CPU time of a run moved by up to a fifth with the load on the machine, the time points (the `No. of Data Rows` of each run log) compare the benches better. The bench of commit 5464e89 took 39,200 points over its four runs at slow. At typical and fast it would take about 45,600 and 49,200, counting its 25 ns code-10 run as its code-6 run and scaling the committed closed runs to 127 ns. The committed bench took 34,900 (slow), 40,600 (typical) and 43,800 (fast), which is 11 % fewer at every corner. The fast corner takes the most points because the truncation error sets more of its steps (6.0 to 6.5 ps on average against 7.8 ps at slow).
 
-## Step size and the gear B step
+## Time step and the gear B step
 
-The trapezoidal rule lowers the tank frequency by about (2 pi f h)^2/12 of itself, which is 6.8 MHz at an 8 ps step (h) and falls by 1.7 MHz for each picosecond less. Where the truncation error rather than the 8 ps limit sets some of the steps, the two runs take slightly different steps, and their frequencies move apart by a few tenths of a megahertz for that reason alone. The table gives the frequency difference of the two runs between 30 and 110 ns, and the same difference less the two runs' trapezoidal shifts, which were computed from each run's steps (h taken as the square root of the mean of h cubed over the mean of h).
+The trapezoidal rule lowers the tank frequency by about (2 pi f h)^2/12 of itself at a step h, which is 6.8 MHz at 8 ps and falls by 1.7 MHz for each picosecond less. Where the truncation error rather than the 8 ps limit sets some of the steps, the two runs take different steps, and gear B's step in the closed loop (the frequency difference of the two runs) moves with them. With `xtrtol=5` the runs took a fifth fewer points at typical and fast, but gear B's step came out about 30 % smaller than with a 4 ps limit, so the deck keeps `xtrtol=3`.
 
-| Run | Steps, plus / minus | Difference | Less the shifts |
-|---|---|---|---|
-| slow, 5464e89 (`xtrtol=3`) | 7.86 / 7.98 ps | 0.83 MHz | 1.04 MHz |
-| typ, `xtrtol=3` | 7.48 / 7.28 ps | 1.22 MHz | 0.91 MHz |
-| fast, `xtrtol=3` | 6.84 / 6.55 ps | 1.21 MHz | 0.79 MHz |
-| slow, committed | 7.98 / 7.99 ps | 1.10 MHz | 1.10 MHz |
-| typ, committed | 7.84 / 7.96 ps | 0.84 MHz | 1.04 MHz |
-| fast, committed | 7.73 / 7.90 ps | 0.77 MHz | 1.04 MHz |
+| Run (`cycles`, closed runs) | Limit, `xtrtol` | Mean step, plus / minus | Gear B step (30 to 110 ns) | Correction a cycle |
+|---|---|---|---|---|
+| typ, committed | 8 ps, 3 | 7.22 / 6.52 ps | 1.21 MHz | 3.3 to 4.0 ps |
+| typ, deck at `xtrtol=5` | 8 ps, 5 | 7.70 / 7.86 ps | 0.84 MHz | 2.5 to 2.7 ps |
+| typ, deck copy with a 4 ps limit | 4 ps, 5 | 3.98 / 3.98 ps | 1.21 MHz | 3.6 to 3.8 ps |
+| slow, 5464e89 | 8 ps, 3 | 7.75 / 7.90 ps | 0.83 MHz | 2.4 to 2.7 ps |
+| slow, deck at `xtrtol=5` | 8 ps, 5 | 7.91 / 7.79 ps | 1.10 MHz | 3.3 to 3.5 ps |
+| fast, committed | 8 ps, 3 | 6.48 / 6.04 ps | 1.17 MHz | 3.4 to 4.8 ps |
+| fast, deck at `xtrtol=5` | 8 ps, 5 | 7.52 / 7.75 ps | 0.77 MHz | 2.4 to 2.8 ps |
 
-The per-cycle correction of these runs (2.4 to 4.5 ps) therefore carries an error of up to about 1.3 ps a cycle from the step sizes, with a sign that depends on which run takes the smaller steps. The figure of the bench needs only the sign of each step, so it is not at risk, but any bench that measures the size of gear B's step on this deck inherits the same error. The fast run with `xtrtol=3` shows the gear B difference 1.5 times its corrected value.
+The step is smaller whenever the slowed run (plus) takes the smaller steps, as the trapezoidal shift predicts. The figure of the bench needs only the sign of each step, so it holds in every row, but any bench that measures the size of gear B's step on this deck inherits an error of up to about 30 % from the time step.
