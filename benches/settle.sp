@@ -7,7 +7,7 @@ Trisco settling run: behavioural DCO and divider, transistor TDC, sampler, DAC a
 *cosim acq 35
 *cosim integ 128
 .include $ROOT/model/spice/behavioural.sp
-* parameters fitted to the dco and div benches, written into the run folder
+* parameters fitted to transistor runs at the corner, written into the run folder
 .include settle_fit.sp
 .param tstop=4u tref=2.5n trst=2n div_offset=0
 
@@ -84,5 +84,6 @@ let dac = 8*v(dac3) + 4*v(dac2) + 2*v(dac1) + v(dac0)
 let freq = v(xpll.xdco.freq)
 let vdd_now = v(vdd)[0]
 wrdata settle_waves.txt freq state acq dac v(lock) v(early) v(ref_clk) v(xpll.cycles) v(xpll.vfine)
+wrdata ref_waves.txt v(xpll.xref.vddf) v(xpll.xref.vddc) v(xpll.xref.vb1) v(xpll.xref.g1p) v(xpll.xref.g1n) v(xpll.xref.sbi)
 .endc
 .end

@@ -181,10 +181,11 @@ def test_close_edge_after_release():
     from trisco import settle
     print("checking the edge where the loop closes: two edges after the release")
     ref = 2.7e-9 + 10e-9 * np.arange(20)
-    assert settle.close_edge(ref) == pytest.approx(ref[10])
-    assert settle.close_edge(ref + 8e-9) == pytest.approx(ref[9] + 8e-9)
+    first = int(np.ceil((settle.RELEASE - 2.7e-9) / 10e-9))
+    assert settle.close_edge(ref) == pytest.approx(ref[first + 2])
+    assert settle.close_edge(ref + 8e-9) == pytest.approx(ref[first + 1] + 8e-9)
     with pytest.raises(WaveError, match="before the loop closes"):
-        settle.close_edge(ref[:9])
+        settle.close_edge(ref[:first + 1])
 
 
 def test_preset_phase_across_the_wrap():
