@@ -163,9 +163,11 @@ def test_gear_b_held():
 def test_edge_drift():
     print("checking the drift of reference edges that move 6 ps after the release")
     ref = 2.5e-9 + 10e-9 * np.arange(60) + np.linspace(0, 6e-12, 60)
-    assert settle.edge_drift(ref) == pytest.approx(6e-12 * 51 / 59, rel=0.05)
+    first = int(np.count_nonzero(ref <= settle.RELEASE))
+    assert settle.edge_drift(ref) == pytest.approx(6e-12 * (59 - first) / 59, rel=0.01, abs=0)
+    assert settle.edge_drift(2.5e-9 + 10e-9 * np.arange(60)) < 1e-15
     with pytest.raises(WaveError):
-        settle.edge_drift(ref[:5])
+        settle.edge_drift(ref[:2])
 
 
 def test_sample_nodes_reads_either_deck(tmp_path):
@@ -211,7 +213,7 @@ def test_dither_offset():
     print("checking the dithered mean against the target, both signs")
     time = np.arange(0, 200e-9, 0.1e-9)
     vfine = 0.62 - 0.007 * (1 - np.exp(-time / 55e-9)) + 0.003 * np.sin(2 * np.pi * 1e8 * time)
-    assert settle.dither_offset(time, vfine, 0.62) == pytest.approx(-0.0063, abs=3e-4)
-    assert settle.dither_offset(time, 1.24 - vfine, 0.62) == pytest.approx(0.0063, abs=3e-4)
+    assert settle.dither_offset(time, vfine, 0.62) == pytest.approx(-0.0067, abs=2e-4)
+    assert settle.dither_offset(time, 1.24 - vfine, 0.62) == pytest.approx(0.0067, abs=2e-4)
     with pytest.raises(WaveError, match="too short"):
         settle.dither_offset(time[:500], vfine[:500], 0.62)

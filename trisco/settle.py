@@ -30,16 +30,18 @@ REF_WAVES = "ref_waves.txt"
 REF_STOP = "80n"
 
 # Run that measures the DAC under dither. vfine starts at its static value and
-# is averaged once 120 ns (over two of the DAC filter's time constants) have
+# is averaged once 100 ns (about two of the DAC filter's time constants) have
 # passed.
-DITHER = 200e-9
-DITHER_MEAN = 80e-9
+DITHER = 160e-9
+DITHER_MEAN = 60e-9
 
-# The logic's reset is released once the reference buffer's edge has settled.
-# From the running values its edge still moves about 2.5 ps over the first
-# 40 ns. The loop closes two reference edges later, once the release has
-# crossed the logic's synchroniser.
-RELEASE = 40e-9
+# The logic's reset is released once the reference buffer's edge has nearly
+# settled. From the running values its edge still moves about 4 ps over the
+# first 70 ns at typical, 2 ps of it before the release. The loop closes two
+# reference edges after the release, once it has crossed the logic's
+# synchroniser, and the aim run ends 25 ns after the release, so the release
+# must fall just before a reference edge.
+RELEASE = 30e-9
 SYNC_EDGES = 2
 
 # Starting phase error aimed for at that edge, beyond the decision point on
@@ -230,7 +232,7 @@ def preset(base, corner, params):
 def dither_offset(time, vfine, target):
     """Mean of vfine over the dither run's last DITHER_MEAN, less the target."""
     late = time > time[-1] - DITHER_MEAN
-    if np.count_nonzero(late) < 2 or time[-1] < DITHER_MEAN + 100e-9:
+    if np.count_nonzero(late) < 2 or time[-1] < DITHER_MEAN + 90e-9:
         raise WaveError("the dither run is too short for its mean")
     return float(np.trapezoid(vfine[late], time[late]) / (time[late][-1] - time[late][0]) - target)
 
