@@ -181,11 +181,13 @@ def test_close_edge_after_release():
     from trisco import settle
     print("checking the edge where the loop closes: two edges after the release")
     ref = 2.7e-9 + 10e-9 * np.arange(20)
-    first = int(np.ceil((settle.RELEASE - 2.7e-9) / 10e-9))
-    assert settle.close_edge(ref) == pytest.approx(ref[first + 2])
-    assert settle.close_edge(ref + 8e-9) == pytest.approx(ref[first + 1] + 8e-9)
+    for shift in (0.0, 8e-9):
+        edges = ref + shift
+        first = int(np.count_nonzero(edges < settle.RELEASE))
+        assert settle.close_edge(edges) == pytest.approx(edges[first + 2])
+    first = int(np.count_nonzero(ref < settle.RELEASE))
     with pytest.raises(WaveError, match="before the loop closes"):
-        settle.close_edge(ref[:first + 1])
+        settle.close_edge(ref[:first + 2])
 
 
 def test_preset_phase_across_the_wrap():

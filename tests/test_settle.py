@@ -167,7 +167,7 @@ def test_edge_drift():
     assert settle.edge_drift(ref) == pytest.approx(6e-12 * (59 - first) / 59, rel=0.01, abs=0)
     assert settle.edge_drift(2.5e-9 + 10e-9 * np.arange(60)) < 1e-15
     with pytest.raises(WaveError):
-        settle.edge_drift(ref[:2])
+        settle.edge_drift(ref[:1])
 
 
 def test_sample_nodes_reads_either_deck(tmp_path):

@@ -35,13 +35,11 @@ REF_STOP = "80n"
 DITHER = 160e-9
 DITHER_MEAN = 60e-9
 
-# The logic's reset is released once the reference buffer's edge has nearly
-# settled. From the running values its edge still moves about 4 ps over the
-# first 70 ns at typical, 2 ps of it before the release. The loop closes two
-# reference edges after the release, once it has crossed the logic's
-# synchroniser, and the aim run ends 25 ns after the release, so the release
-# must fall just before a reference edge.
-RELEASE = 30e-9
+# The logic's reset is released at 2 ns, and the loop closes two reference
+# edges later, once the release has crossed the logic's synchroniser. From
+# its running values the reference buffer's edge still moves about 4 ps over
+# the first 70 ns at typical, which the loop follows.
+RELEASE = 2e-9
 SYNC_EDGES = 2
 
 # Starting phase error aimed for at that edge, beyond the decision point on
@@ -54,10 +52,10 @@ SYNC_EDGES = 2
 DECISION_PS = {"typ": 1.3, "slow": 9.0, "fast": -2.5}
 START_ERROR_PS = 30.0
 
-# Closed run length. With the reference buffer started at its running values
-# the runs reached the decision point 20 (typical) and 19 (fast) cycles after
-# the loop closed, and the figures need 16 more.
-TSTOP = "520n"
+# Closed run length. With the reference buffer and vfine started at their
+# running values the runs at typical and slow reached the decision point 16
+# cycles after the loop closed, and the figures need 16 more.
+TSTOP = "420n"
 
 
 def fit_runs(base, corner):
@@ -224,8 +222,9 @@ def preset(base, corner, params):
     if not 40 <= integ <= 200:
         raise loop.PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
 
-    # In reset the DAC holds the word's integer part
-    vfine = low + (integ // 16 - CODES[0]) * lsb
+    # Start vfine at the dithered mean, not at the integer part that the DAC
+    # holds in reset, because at slow the 0.75 LSB between them held the
+    # phase still for the first five cycles while the DAC's filter followed.
     return {"band": band, "acq": word, "integ": integ, "vfine": vfine}
 
 
