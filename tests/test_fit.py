@@ -26,7 +26,7 @@ def test_scales(tmp_path):
     assert params["fnom"] == pytest.approx(3.2044e9)
     assert params["kacq"] == pytest.approx(3.79e6)
     assert params["kgearc"] == pytest.approx(249.8e3)
-    assert params["div_delay"] == pytest.approx(537.5e-12)
+    assert params["div_delay"] == pytest.approx(537.5e-12, rel=1e-3, abs=0)
 
 
 def test_missing_figure_fails(tmp_path):

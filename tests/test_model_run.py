@@ -22,8 +22,8 @@ def test_lockin_amplitude_and_sign():
     time = np.arange(4000) * 10e-9
     sine = 0.3e-12 * np.sin(2 * np.pi * 5e6 * time) + 1e-12
     value = model_run.lockin(sine, time, 5e6)
-    assert abs(value) == pytest.approx(0.3e-12, rel=1e-3)
-    assert value.imag == pytest.approx(-0.3e-12, rel=1e-3)
+    assert abs(value) == pytest.approx(0.3e-12, rel=1e-3, abs=0)
+    assert value.imag == pytest.approx(-0.3e-12, rel=1e-3, abs=0)
     assert abs(model_run.lockin(-sine, time, 5e6) + value) < 1e-18
 
 
@@ -65,9 +65,9 @@ def test_minus_3db_undecided_fails():
 def test_output_delay_sign():
     print("checking that a DCO behind the reference reads as a late edge")
     data = {"phase": np.array([-0.032]), "modulation": np.array([0.0])}
-    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(10e-12)
+    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(10e-12, rel=1e-3, abs=0)
     data = {"phase": np.array([0.0]), "modulation": np.array([4e-12])}
-    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(4e-12)
+    assert model_run.output_delay(data, 3.2e9)[0] == pytest.approx(4e-12, rel=1e-3, abs=0)
 
 
 def test_runs_and_wrap():

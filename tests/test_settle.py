@@ -52,7 +52,7 @@ def test_from_runs_gains():
     assert params["vfine_at"] == pytest.approx(0.59)
     assert params["acq_at"] == 32 and params["band_at"] == 9
     assert params["kgearc"] == 0 and params["kunit"] == 0
-    assert params["div_delay"] == pytest.approx(537e-12)
+    assert params["div_delay"] == pytest.approx(537e-12, rel=1e-3, abs=0)
 
 
 def test_from_runs_swapped_or_missing():
