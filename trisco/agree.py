@@ -9,14 +9,6 @@ from trisco.waves import read_wrdata
 
 CYCLES = 10
 STEP = 15e-12
-
-# Start of the unstepped run against the aimed decision point
-# The run must begin on the late side, because the gear's enable moves both
-# runs towards early in the first cycles, but close enough to cross within ten
-# cycles. With the former reference buffer the runs moved about 16 ps early in
-# three cycles and 30 ps served. The present buffer drifts far less, and from
-# 30 ps neither run crossed the point in ten cycles at typical and slow.
-UNSTEPPED_OFFSET = -12e-12
 F_REF = 100e6
 F_DCO = 3.2e9
 
@@ -25,51 +17,130 @@ SCALE = 1 / (F_REF * F_DCO)
 TSTOP = "125n"
 SIGNALS = ["tank", "ref_clk", "early"]
 
-# Integral step of gear B in DAC codes a decision: the bang-bang filter's
-# integrator has 14 fractional bits below the DAC code
+# Clock-to-decision delay of the sampler bench (python3 -m trisco.bench
+# benches/sampler.sp at each corner), which places the decision point
+SAMPLER_DELAY = {"typ": 7.5e-12, "slow": 14.2e-12, "fast": 4.2e-12}
+
+# Start of the unstepped run against the aimed decision point
+# The two runs straddle the point, so that they decide apart from the first
+# cycle whichever way the run's own drift carries them. A late decision leaves
+# gear B's varactor as it was in the preset runs, so a run on the late side
+# moves only by that drift, about +13 ps over the first cycles at slow.
+UNSTEPPED_OFFSET = -STEP / 2
+
+# Bang-bang integrator and modulator of the logic: the integrator has 14
+# fractional bits below the DAC code, the modulator takes 10 of them, and the
+# preset code has 4
 FRACTION_BITS = 14
+MODULATOR_BITS = 10
+PRESET_BITS = 4
+DAC_CODES = (1, 14)
+
+# DCO block runs at the preset's codes: gear B late and early, each with a DAC
+# step after the frequency window (up 4 codes when late, down 4 when early)
+STEP_AT = 5.1e-9
+STEP_STOP = "10n"
+STEP_CODES = 8
+GAINS = ("k_gear_b", "dac_lsb_hz", "pole", "integ", "alpha_shift")
 
 
 class AgreeError(ValueError):
     pass
 
 
-def integral_step(shift):
-    return 2.0 ** -shift if shift <= FRACTION_BITS else 0.0
+def modulator(value, state):
+    """One clock of the logic's MASH 1-1 modulator: the DAC code and the next state."""
+    mask = (1 << MODULATOR_BITS) - 1
+    limited = min(max(value, DAC_CODES[0] << FRACTION_BITS), (DAC_CODES[1] << FRACTION_BITS) - 1)
+    whole = limited >> FRACTION_BITS
+    part = (limited >> (FRACTION_BITS - MODULATOR_BITS)) & mask
+    first, second, carry = state
+    sum1 = first + part
+    sum2 = second + (sum1 & mask)
+    code = whole + (sum1 >> MODULATOR_BITS) + (sum2 >> MODULATOR_BITS) - carry
+    return code, (sum1 & mask, sum2 & mask, sum2 >> MODULATOR_BITS)
 
 
-def gear_b_model(start, point, drift, gain, integral_gain, pole, cycles, forced=None):
+def settled_share(pole):
+    """Mean over one cycle of an exponential step that settles pole of the way in that cycle."""
+    if pole >= 1:
+        return 0.0
+    if pole <= 0:
+        return 1.0
+    return pole / -math.log(1 - pole)
+
+
+class IntegralPath:
+    """The logic's gear-B integrator and modulator, clocked once a reference edge.
+
+    The logic sees each decision at the next reference edge, holds the integral
+    until the first reversal and then steps it by 2^-alpha_shift of a DAC code.
+    The modulator takes the integral of the edge before, and the DAC holds the
+    preset code in the first cycle.
+    """
+
+    def __init__(self, gains):
+        shift = int(gains["alpha_shift"])
+        self.alpha = 1 << (FRACTION_BITS - shift) if shift <= FRACTION_BITS else 0
+        preset = int(gains["integ"])
+        self.integral = preset << (FRACTION_BITS - PRESET_BITS)
+        self.code = preset >> PRESET_BITS
+        self.state = (0, 0, 0)
+        self.armed = False
+        self.last = None
+
+    def clock(self, early):
+        """Next edge, given the decision of the cycle that it ends."""
+        self.code, self.state = modulator(self.integral, self.state)
+        if self.last is not None:
+            reversal = early != self.last
+            if self.armed or reversal:
+                self.integral += -self.alpha if early else self.alpha
+            self.armed = self.armed or reversal
+        self.last = early
+        return self.code
+
+
+def dac_codes(decisions, gains):
+    """DAC code in each cycle of a run with these decisions."""
+    path = IntegralPath(gains)
+    return [path.code] + [path.clock(bool(early)) for early in decisions[:-1]]
+
+
+def gear_b_model(start, point, drift, gains, cycles, forced=None):
     """Phase a reference cycle of the loop in gear B, from its start phase.
 
     Phase is the reference edge minus the DCO edge (positive when the DCO is
     early), in seconds. Each cycle the latch decides early when the phase is
-    above the decision point, and the gear-B varactor moves the DCO by gain/2
-    below or above its centre for the whole cycle, so the phase moves by
-    -+gain/2 * T_ref / f_dco plus the run's own drift of that cycle (a number
-    or one a cycle). The integral, held until the first reversal, steps by
-    integral_gain (Hz) a decision through the DAC's pole (the fraction of a
-    step that settles in one cycle). forced gives the decisions instead of the
-    point, to replay a run. Returns the phases and the decisions.
+    above the decision point, and the gear-B varactor moves the DCO by
+    k_gear_b/2 below or above its centre for the whole cycle. The DAC code of
+    IntegralPath reaches the DCO through the DAC's pole, dac_lsb_hz a code
+    from the preset. drift is the run's own phase move in each cycle (a number
+    or one a cycle); forced gives the decisions instead of the point, to
+    replay a run. Returns the phases and the decisions.
     """
     drift = np.broadcast_to(np.asarray(drift, dtype=float), (max(cycles - 1, 1),))
+    path = IntegralPath(gains)
+    centre = gains["integ"] / (1 << PRESET_BITS)
+    level = centre
+    share = settled_share(gains["pole"])
+
     phase = np.empty(cycles)
     decisions = np.empty(cycles, dtype=bool)
     phase[0] = start
-    integral = 0.0
-    filtered = 0.0
-    armed = False
     for k in range(cycles):
         early = bool(forced[k]) if forced is not None else phase[k] > point
         decisions[k] = early
-        if k > 0 and early != decisions[k - 1]:
-            armed = True
         if k + 1 == cycles:
             break
-        if armed:
-            integral += -integral_gain if early else integral_gain
-        offset = (-0.5 if early else 0.5) * gain + filtered
+
+        # DCO over this cycle
+        code = path.code
+        mean = code + (level - code) * share
+        level = code + (level - code) * (1 - gains["pole"])
+        offset = (-0.5 if early else 0.5) * gains["k_gear_b"] + (mean - centre) * gains["dac_lsb_hz"]
         phase[k + 1] = phase[k] + drift[k] + offset * SCALE
-        filtered += pole * (integral - filtered)
+        path.clock(early)
     return phase, decisions
 
 
@@ -77,11 +148,10 @@ def fit_drift(phase, decisions, gains):
     """Run's own phase drift in each cycle: its steps less the model's steps for its decisions.
 
     The drift is what the loop does not cause (the reference buffer settling,
-    the gear's enable, the run's own frequency offset), and is common to both
-    runs of a step.
+    the DAC voltage settling from its preset, the run's own frequency offset),
+    and is common to both runs of a step.
     """
-    replay, _ = gear_b_model(phase[0], 0.0, 0.0, gains["k_gear_b"], gains["integral_hz"],
-                             gains["pole"], len(phase), forced=decisions)
+    replay, _ = gear_b_model(phase[0], 0.0, 0.0, gains, len(phase), forced=decisions)
     return np.diff(phase) - np.diff(replay)
 
 
@@ -102,7 +172,8 @@ def compare(table, gains):
     """Agreement of the model with a recorded pair of transistor runs.
 
     table has the phases and decisions of both runs, cycle by cycle; gains has
-    k_gear_b (Hz), the integral's Hz a decision and the DAC pole's share a cycle.
+    k_gear_b (Hz), the DAC code's step in Hz, the DAC pole's share a cycle,
+    the preset integrator code and the gear's integral shift.
     """
     for name in ("unstepped", "stepped", "early_unstepped", "early_stepped"):
         if name not in table or len(table[name]) < CYCLES:
@@ -111,14 +182,17 @@ def compare(table, gains):
     stepped = np.asarray(table["stepped"][:CYCLES], dtype=float)
     early_u = np.asarray(table["early_unstepped"][:CYCLES], dtype=bool)
     early_s = np.asarray(table["early_stepped"][:CYCLES], dtype=bool)
+    apart = int(np.count_nonzero(early_u != early_s))
+    if apart == 0:
+        raise AgreeError("the two runs never decided apart, so the step shows no loop gain")
     point = lockmeas.decision_point(np.concatenate([unstepped, stepped]),
                                     np.concatenate([early_u, early_s]))
     drift = fit_drift(unstepped, early_u, gains)
-    runs = [gear_b_model(start, point, drift, gains["k_gear_b"], gains["integral_hz"],
-                         gains["pole"], CYCLES)[0] for start in (stepped[0], unstepped[0])]
+    runs = [gear_b_model(start, point, drift, gains, CYCLES)[0]
+            for start in (stepped[0], unstepped[0])]
     error = step_error(stepped, unstepped, *runs)
-    return error, {"point": point, "drift": drift, "model_stepped": runs[0],
-                   "model_unstepped": runs[1]}
+    return error, {"point": point, "drift": drift, "apart": apart,
+                   "model_stepped": runs[0], "model_unstepped": runs[1]}
 
 
 def read_table(path):
@@ -129,7 +203,7 @@ def read_table(path):
         if not words:
             continue
         if words[0] == "#":
-            if len(words) == 3 and words[1] in ("k_gear_b", "integral_hz", "pole"):
+            if len(words) == 3 and words[1] in GAINS:
                 gains[words[1]] = float(words[2])
             continue
         if words[0] == "cycle":
@@ -137,7 +211,7 @@ def read_table(path):
         if len(words) != 5:
             raise AgreeError(f"{path}: unreadable row: {line}")
         rows.append([float(w) for w in words])
-    missing = {"k_gear_b", "integral_hz", "pole"} - set(gains)
+    missing = set(GAINS) - set(gains)
     if missing or len(rows) < CYCLES:
         raise AgreeError(f"{path}: missing {', '.join(sorted(missing)) or 'cycles'}")
     data = np.array(rows)
@@ -148,7 +222,7 @@ def read_table(path):
 
 def write_table(path, table, gains, source):
     lines = [f"# {source}"]
-    lines += [f"# {name} {gains[name]:.6g}" for name in ("k_gear_b", "integral_hz", "pole")]
+    lines += [f"# {name} {gains[name]:.6g}" for name in GAINS]
     lines.append("cycle unstepped_ps stepped_ps early_unstepped early_stepped")
     for k in range(len(table["unstepped"])):
         lines.append(f"{k} {table['unstepped'][k] * 1e12:.3f} {table['stepped'][k] * 1e12:.3f} "
@@ -170,31 +244,82 @@ def run_cycles(folder):
     return phase[closed][:CYCLES], decision[closed][:CYCLES]
 
 
-def gains_from(values):
-    """Gear-B gains of the model from the DCO block run's figures."""
-    shift = bench.COSIM_DEFAULTS["alpha_b"]
+def gear_runs(band, acq):
+    """DCO deck settings of the two gear-B runs at the loop's band and word."""
+    common = {"band": band, "acq": acq, "gear": 1, "mode": 2, "d1": f"{STEP_AT * 1e9:g}n",
+              "tstop": STEP_STOP}
+    return {"late": {**common, "early": 0, "dh": "1u"},
+            "early": {**common, "early": 1, "dh": "0n"}}
+
+
+def dac_volts(folder, window=10e-9):
+    """Mean DAC voltage over the last window of a preset run."""
+    time, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)"])
+    return blocks.window_mean(time, words["v(xpll.vfine)"], time[-1] - window, time[-1])
+
+
+def dac_pole(late, early, step):
+    """DAC pole's share a cycle from the gap between the two gear-B runs' vfine.
+
+    Both runs start alike, so their gap removes vfine's own drift as the
+    tank's swing builds up; after STEP_AT the gap opens by step.
+    """
+    time, wave = late
+    other = np.interp(time, early[0], early[1]["vfine"])
+    gap = wave["vfine"] - other
+    inside = time > STEP_AT - 2.5e-9
+    tau = blocks.fit_dac(time[inside], gap[inside], STEP_AT + 10e-12, 1.0, step)
+    return 1 - math.exp(-1 / (F_REF * tau))
+
+
+def gains_from(late, early, low, high, preset, code_gap):
+    """Gear-B model from the gear runs (time, wave) and the two preset runs.
+
+    low and high hold each preset run's frequency and mean vfine, code_gap
+    DAC codes apart. The DAC's step is taken between them, because they run
+    at the loop's own word and DAC voltage.
+    """
+    window = blocks.static_window()
+    f_late = blocks.frequency(late[0], late[1]["tank"], *window)
+    f_early = blocks.frequency(early[0], early[1]["tank"], *window)
+    volts = (high["vfine"] - low["vfine"]) / code_gap
+    if volts <= 0 or high["frequency"] <= low["frequency"]:
+        raise AgreeError("the preset runs do not rise with the DAC code")
     return {
-        "k_gear_b": values["k_gear_b"],
-        "integral_hz": integral_step(shift) * values["dac_lsb"] * values["k_vfine"],
-        "pole": 1 - math.exp(-1 / (F_REF * values["tau_dac"])),
+        "k_gear_b": f_late - f_early,
+        "dac_lsb_hz": (high["frequency"] - low["frequency"]) / code_gap,
+        "pole": dac_pole(late, early, STEP_CODES * volts),
+        "integ": preset["integ"],
+        "alpha_shift": bench.COSIM_DEFAULTS["alpha_b"],
     }
 
 
 def agree_main(base, corner):
     from trisco import model
 
-    # DCO block runs that the gear-B model needs, then the two transistor runs
-    band = bench.cosim_settings(loop.DECK, corner)["band"]
-    names = ["base", "gear_b_late", "gear_b_early", "dac_high", "dac_step"]
-    model.run_jobs(model.dco_jobs(base, corner, band, names))
-    gains = gains_from(blocks.gear_b_figures(model.read_dco_runs(base, names)))
-    print(f"agree: gear B {gains['k_gear_b'] / 1e6:.4f} MHz, integral {gains['integral_hz'] / 1e3:.2f} "
-          f"kHz a decision, DAC pole {gains['pole']:.4f} a cycle", flush=True)
-
+    # Preset, then the DCO block runs at its codes
     preset = loop.find_preset(base, corner)
+    close = loop.close_time(loop.RELEASE)
+    runs = {}
+    for code in loop.CODES:
+        folder = base / f"preset0_{code}"
+        runs[code] = {**loop.preset_run(folder, close), "vfine": dac_volts(folder)}
+    band = bench.cosim_settings(loop.DECK, corner)["band"]
+    settings = gear_runs(band, preset["acq"])
+    model.run_jobs([model.command("benches/model_dco.sp", base / f"dco_gear_b_{name}", corner,
+                                  params) for name, params in settings.items()])
+    late, early = (blocks.read_dco(base / f"dco_gear_b_{name}") for name in settings)
+    gains = gains_from(late, early, runs[loop.CODES[0]], runs[loop.CODES[1]], preset,
+                       loop.CODES[1] - loop.CODES[0])
+    print(f"agree: gear B {gains['k_gear_b'] / 1e6:.4f} MHz, DAC {gains['dac_lsb_hz'] / 1e6:.4f} "
+          f"MHz a code, DAC pole {gains['pole']:.4f} a cycle, preset code "
+          f"{gains['integ'] / 16:.4f}", flush=True)
+
+    # Both runs straddle the point; the preset aimed at loop.START_ERROR past it
+    aimed = -loop.DECISION_DELAY[corner] + loop.START_ERROR
     jobs = []
     for name, shift in (("unstepped", 0.0), ("stepped", STEP)):
-        skew = preset["skew"] - loop.START_ERROR + UNSTEPPED_OFFSET + shift
+        skew = preset["skew"] - aimed - SAMPLER_DELAY[corner] + UNSTEPPED_OFFSET + shift
         params = {"tstop": TSTOP, "trst": "0.5n", "skew": f"{skew * 1e12:.2f}p",
                   "tdrst": f"{preset['tdrst'] * 1e12:.1f}p"}
         cosim = {"integ": preset["integ"], "acq": preset["acq"]}
@@ -209,6 +334,9 @@ def agree_main(base, corner):
              "early_stepped": early_s}
     write_table(base / "trajectory.txt", table, gains,
                 f"agree bench at {corner}: transistor runs, gear B, {STEP * 1e12:g} ps step")
+    for k in range(CYCLES):
+        print(f"agree: cycle {k} unstepped {unstepped[k] * 1e12:7.2f} ps {'EL'[not early_u[k]]}, "
+              f"stepped {stepped[k] * 1e12:7.2f} ps {'EL'[not early_s[k]]}", flush=True)
 
     error, detail = compare(table, gains)
     for k in range(CYCLES):
@@ -216,4 +344,4 @@ def agree_main(base, corner):
               f"{(detail['model_stepped'][k] - detail['model_unstepped'][k]) * 1e12:7.2f} ps",
               flush=True)
     return {"step_error_pct": error, "decision_point_ps": detail["point"] * 1e12,
-            "k_gear_b_mhz": gains["k_gear_b"] / 1e6}
+            "apart_cycles": detail["apart"], "k_gear_b_mhz": gains["k_gear_b"] / 1e6}
