@@ -271,24 +271,43 @@ def test_gains_missing_tank_fails():
                          PRESET_HIGH, {"integ": 131}, 4)
 
 
-def test_recorded_dac_codes_replayed():
-    print("checking the logic's DAC codes against both recorded typical runs")
-    # Codes of the DAC in each cycle of the two typical transistor runs
-    table, gains = agree.read_table(CASES / "agree_trajectory_typ.txt")
-    assert agree.dac_codes(table["early_unstepped"], gains) == [7, 7, 9, 7, 9, 7, 8, 7, 9, 7]
-    assert agree.dac_codes(table["early_stepped"], gains) == [7, 7, 9, 7, 9, 7, 8, 8, 7, 9]
+RECORDED_CODES = {
+    "typ": ([7, 7, 9, 7, 9, 7, 8, 7, 9, 7], [7, 7, 9, 7, 9, 7, 8, 8, 7, 9]),
+    "slow": ([8, 8, 8, 9, 7, 9, 8, 8, 8, 9], [8, 8, 8, 9, 7, 9, 8, 9, 7, 9]),
+    "fast": ([10, 10, 10, 11, 10, 10, 11, 10, 10, 10], [10, 10, 10, 11, 10, 10, 11, 10, 11, 10]),
+}
 
 
-def test_recorded_transistor_step_agrees():
-    print("checking the recorded typical transistor step against the model")
-    table, gains = agree.read_table(CASES / "agree_trajectory_typ.txt")
+@pytest.mark.parametrize("corner", sorted(RECORDED_CODES))
+def test_recorded_dac_codes_replayed(corner):
+    print(f"checking the logic's DAC codes against both recorded {corner} runs")
+    # Codes of the DAC in each cycle, read from the runs' waveforms
+    table, gains = agree.read_table(CASES / f"agree_trajectory_{corner}.txt")
+    unstepped, stepped = RECORDED_CODES[corner]
+    assert agree.dac_codes(table["early_unstepped"], gains) == unstepped
+    assert agree.dac_codes(table["early_stepped"], gains) == stepped
+
+
+@pytest.mark.parametrize("corner", ["typ", "fast"])
+def test_recorded_transistor_step_agrees(corner):
+    print(f"checking the recorded {corner} transistor step against the model")
+    table, gains = agree.read_table(CASES / f"agree_trajectory_{corner}.txt")
     error, _ = agree.compare(table, gains)
     assert error < 20.0
 
 
+def test_recorded_slow_step_is_a_listed_miss():
+    print("checking that the recorded slow step still misses, as listed")
+    # The 8 ps steps of the loop deck shrink gear B by a quarter at slow
+    table, gains = agree.read_table(CASES / "agree_trajectory_slow.txt")
+    error, _ = agree.compare(table, gains)
+    assert 20.0 < error < 30.0
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 @pytest.mark.parametrize("scale", [0.5, 0.0, 2.0])
-def test_recorded_step_fails_a_wrong_loop_gain(scale):
-    print(f"checking that a model at {scale} times the loop gain fails the recorded step")
-    table, gains = agree.read_table(CASES / "agree_trajectory_typ.txt")
+def test_recorded_step_fails_a_wrong_loop_gain(corner, scale):
+    print(f"checking that a model at {scale} times the loop gain fails the recorded {corner} step")
+    table, gains = agree.read_table(CASES / f"agree_trajectory_{corner}.txt")
     error, _ = agree.compare(table, {**gains, "k_gear_b": scale * gains["k_gear_b"]})
-    assert error > 20.0
+    assert error > 25.0
