@@ -30,11 +30,11 @@ UNSTEPPED_OFFSET = -STEP / 2
 
 # Bang-bang integrator and modulator of the logic: the integrator has 14
 # fractional bits below the DAC code, the modulator takes 10 of them, and the
-# preset code has 4
+# preset code has 4. The modulator's input is clamped to codes 1 to 14.
 FRACTION_BITS = 14
 MODULATOR_BITS = 10
 PRESET_BITS = 4
-DAC_CODES = (1, 14)
+CLAMP_CODES = (1, 14)
 
 # DCO block runs at the preset's codes: gear B late and early, each with a DAC
 # step after the frequency window (up 4 codes when late, down 4 when early)
@@ -51,7 +51,7 @@ class AgreeError(ValueError):
 def modulator(value, state):
     """One clock of the logic's MASH 1-1 modulator: the DAC code and the next state."""
     mask = (1 << MODULATOR_BITS) - 1
-    limited = min(max(value, DAC_CODES[0] << FRACTION_BITS), (DAC_CODES[1] << FRACTION_BITS) - 1)
+    limited = min(max(value, CLAMP_CODES[0] << FRACTION_BITS), (CLAMP_CODES[1] << FRACTION_BITS) - 1)
     whole = limited >> FRACTION_BITS
     part = (limited >> (FRACTION_BITS - MODULATOR_BITS)) & mask
     first, second, carry = state
