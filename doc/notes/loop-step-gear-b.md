@@ -6,4 +6,6 @@ The loop deck runs the trapezoidal rule with an 8 ps maximum step and `xtrtol=3`
 
 The first three closed cycles of both slow and typical runs were rerun from the same decks with a 4 ps maximum step and the reference skew moved by 32 and 26 ps to keep the start. Gear B then gave 1.104 MHz at slow and 1.201 MHz at typical, within 1.2 % of the block runs, whose 6 ps steps are the same in both runs. The error is therefore numerical and lies in the transistor runs, not in the block gains. The closed-form trapezoidal error of each run's own steps does not predict it (it gives 0.19 MHz at slow but 0.3 MHz the wrong way at typical), so the bench cannot correct for it.
 
-The fix is a 4 ps maximum step in the loop deck for the runs that measure the loop's response, `cycles` and `agree`, including their preset runs, because the preset's frequency moves by about 4 MHz with the step. It doubles the CPU time of those runs.
+The whole bench was then run once a corner with a copy of the loop deck whose maximum step was 4 ps, preset runs included (`trisco.agree.agree_main` with that deck, outside `signoff`). The largest gap came out at 2.3 % at slow, 0.56 % at typical and 10.0 % at fast, against 23.5, 11.8 and 5.6 % with the 8 ps deck. At fast the two runs decided apart in one cycle only, in which the transistors moved 4.30 ps against the model's 3.66 ps. These runs took 32, 27 and 39 minutes of CPU on the shared machine, against 19 to 23 with the 8 ps deck.
+
+The fix is a 4 ps maximum step in the loop deck for the runs that measure the loop's response, `cycles` and `agree`, including their preset runs, because the preset's frequency moves by about 4 MHz with the step. It doubles the time points of those runs.
