@@ -252,12 +252,6 @@ def gear_runs(band, acq):
             "early": {**common, "early": 1, "dh": "0n"}}
 
 
-def dac_volts(folder, window=10e-9):
-    """Mean DAC voltage over the last window of a preset run."""
-    time, words = read_wrdata(folder / "loop_words.txt", ["v(xpll.vfine)"])
-    return blocks.window_mean(time, words["v(xpll.vfine)"], time[-1] - window, time[-1])
-
-
 def dac_pole(late, early, step):
     """DAC pole's share a cycle from the gap between the two gear-B runs' vfine.
 
@@ -299,11 +293,7 @@ def agree_main(base, corner):
 
     # Preset, then the DCO block runs at its codes
     preset = loop.find_preset(base, corner)
-    close = loop.close_time(loop.RELEASE)
-    runs = {}
-    for code in loop.CODES:
-        folder = base / f"preset0_{code}"
-        runs[code] = {**loop.preset_run(folder, close), "vfine": dac_volts(folder)}
+    runs = dict(zip(loop.CODES, preset["runs"]))
     band = bench.cosim_settings(loop.DECK, corner)["band"]
     settings = gear_runs(band, preset["acq"])
     model.run_jobs([model.command("benches/model_dco.sp", base / f"dco_gear_b_{name}", corner,

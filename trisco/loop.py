@@ -207,7 +207,8 @@ def find_preset(base, corner, tries=2, release=RELEASE):
         raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
     share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])
     phase = interpolate_phase(low["phase"], high["phase"], share)
-    preset = {"acq": word, "integ": integ, "vfine": vfine, "divider_unskewed": low["divider"]}
+    preset = {"acq": word, "integ": integ, "vfine": vfine, "divider_unskewed": low["divider"],
+              "runs": (low, high)}
     return {**preset, **placement(preset, phase, corner)}
 
 
