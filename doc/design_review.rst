@@ -178,7 +178,7 @@ Review of the amended plan
      - Gear A's largest step (10.8 MHz) is below the 15.8 MHz handover bound at slow.
      - high
      - Gear A's step is programmable from 1 to 5 LSB (``step_a``).
-     - Logic testbench (step of 5). The model's capture case from the 16-zero bound fails at typical and slow, because gear A's residual goes into the DAC (listed).
+     - Logic testbench (step of 5, and the carry of whole words out of the H1 integrator in gear A). With the carry the model locks from reset at every corner, 12.0 us at slow where it had given no figure. The capture case from the 16-zero bound still slips by more than half a cycle at typical and slow (listed).
    * - M3
      - A count of decision reversals advances a gear while the loop slips.
      - medium
@@ -188,7 +188,7 @@ Review of the amended plan
      - ``cycles`` started in tracking cannot show a correction against the run's own 0.9 MHz offset.
      - high
      - ``cycles`` and ``agree`` start in gear B with the integral preset to cancel the run's own offset, and take the response as a stepped run minus an unstepped one.
-     - ``cycles_correction`` at every corner; ``agree`` at every corner, and a test in which a model at half the loop gain fails it.
+     - ``cycles_correction`` at every corner, the first closed cycle included once the gear enables followed the next state (they had lagged one reference edge); ``agree`` at every corner, and a test in which a model at half the loop gain fails it. ``agree`` misses at slow, where the loop deck's 8 ps step limit shrinks gear B's step by a quarter (listed).
    * - M5
      - Re-centring by a one-cycle swap drops lock.
      - high
