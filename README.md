@@ -58,11 +58,11 @@ Per bench, the CI run of commit 4386eeb took these wall and CPU minutes at each 
 
 The benches add up to 301 CPU-minutes, and about 335 with the planted faults, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. Each bench's `minutes` is at least twice its wall time above.
 
-The `loop` bench is the settling run that the specification allows in place of the whole transistor loop. Closed after the reference buffer has settled, the transistor loop takes over 30 minutes a corner. The bench fits the behavioural DCO and divider to its own runs of the `dco` and `div` benches at the corner, finds the acquisition word and DAC word for 3.2 GHz from short runs of the transistor DAC (up to three of them with the modulator dithering, because the DAC's mean under dither differs from its static transfer), aligns the divider's edge with the reference's, and starts the DCO 30 ps late against the sampler's decision point at the edge where the loop closes in gear B. It releases the logic at 80 ns and runs 900 ns, because the reference buffer's filtered rails settle over a few hundred nanoseconds. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
+The `loop` bench is the settling run that the specification allows in place of the whole transistor loop, which takes over 30 minutes a corner. It fits the behavioural DCO to seven 5 ns runs of `benches/model_dco.sp` at the corner. The coarse bank's two end codes pick the band nearest 3.2 GHz, and the base setting, a lower acquisition word, gear B late and early and a higher DAC code are then run in that band. One 22 ns run of the divider at 3.2 GHz gives its delay. Gear C and tracking are not fitted, so the bench fails if the run leaves gear B. Two short runs of the transistor DAC give the acquisition word and DAC word for 3.2 GHz, and one 160 ns run with the modulator dithering corrects the DAC word, because the DAC's mean under dither differs from its static transfer. The reference buffer's slow nodes start at their running values, found from that dither run and an 80 ns run of the buffer alone, and vfine starts at the DAC's mean under dither. The bench aligns the divider's edge with the reference's, releases the logic at 2 ns, starts the DCO 30 ps late against the sampler's decision point and runs 420 ns. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 
-The `cycles` bench runs ten reference cycles of the whole transistor loop twice, from presets found by two runs with the logic in reset, in gear B, with the DCO 55 ps early against the decision point in one run and 55 ps late in the other. Their difference, cycle by cycle, is the correction, and the trapezoidal rule's frequency shift, the run's own offset and the reference buffer's start-up drift cancel in it.
+The `cycles` bench runs ten reference cycles of the whole transistor loop twice, from presets found by two runs with the logic in reset (25 ns at DAC code 6, and 15 ns at code 10 moved by the first run's drift after 15 ns), in gear B, with the DCO 55 ps early against the decision point in one run and 55 ps late in the other. Their difference, cycle by cycle, is the correction, and the trapezoidal rule's frequency shift, the run's own offset and the reference buffer's start-up drift cancel in it.
 
-The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). The `agree` bench steps the phase by 15 ps on transistors in gear B and compares the model's gear-B recurrence from the same state. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
+The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). Pushing, the reference path and the output path are measured under the specification's 10 mV, 10 MHz ripple on vdd, as amplitude and phase, because every rail is RC-filtered and a static step passes the filters whole. The `agree` bench steps the phase by 15 ps on transistors in gear B, with the two runs placed either side of the sampler's decision point, and compares a gear-B model that replays the logic's integrator and modulator exactly, with gains from block runs at the loop's band and word and from the preset runs. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
 
 `make loop` runs the whole loop on transistors from a fast relock at one corner, as a make target: two preset runs and a placement run with the logic in reset, then the closed run, with the logic released at 80 ns. It writes the lock-transient plot at typical. `make relock` runs the `loop` bench's settling run by hand.
 
