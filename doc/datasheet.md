@@ -69,13 +69,15 @@ The step at slow sets the handover residual bound there at about 15.8 MHz.
 
 ### Sampler and reference buffer
 
-The sampler bench (`python3 -m trisco.sampler`) first runs the loaded DCO with the real bias at the corner's 3.2 GHz code, then drives the sampler with that swing through 150 ohm a side, clocked by `ref_buf`. The static phase error is the offset-induced shift of the decision point, half the difference of the decision points at the rising and falling zero crossings. Over 30 mismatch samples at slow (CI 784f3ee), mean +-3 sigma spans -2.25 to 2.70 ps. The single runs below, without mismatch, were made by hand from two sources: the drive is the swing that `python3 -m trisco.sampler` measured before the reference buffer was redesigned, and the other columns come from `python3 -m trisco.bench benches/sampler.sp` with the redesigned buffer and that deck's fixed 0.85 V drive. No single run has both yet.
+The sampler bench (`python3 -m trisco.sampler`) first finds the DCO band for 3.2 GHz at its corner. It runs the loaded DCO, with the real bias, rails and next-stage inputs, at band 12 and briefly at band 4, and places the band on a straight line of 1/f² against the band code at word 32. It reads the tank's swing at that band from 2.4 to 4.1 ns after a start-up kick, and drives the sampler with it through 150 ohm a side, clocked by `ref_buf`. The static phase error is half the difference of the decision points at the rising and falling zero crossings. Over 30 mismatch samples at slow, mean +-3 sigma spans -2.24 to 2.69 ps (CI 280c75d). The swing is read before the rails settle, about 3.5 % above a 400 ns run at slow, so this figure reads about 3.5 % small.
 
-| Corner | Drive (V, differential peak) | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) |
-|---|---|---|---|---|
-| typ | 0.890 | 0.01 | 7.5 | 0.021 |
-| slow | 0.793 | 0.12 | 14.2 | 0.018 |
-| fast | 0.959 | 0.03 | 4.2 | 0.024 |
+| Corner | Band 4 / band 12 (GHz) | Band picked | Swing run (GHz) | Drive (V, differential peak) | Static phase error (ps) | Clock to decision (ps) | Kickback (ps a cycle) |
+|---|---|---|---|---|---|---|---|
+| typ | 3.012 / 3.268 | 10 | 3.200 | 0.899 | -0.02 | 7.4 | 0.022 |
+| slow | 2.928 / 3.201 | 12 | 3.206 | 0.803 | 0.17 | 14.2 | 0.018 |
+| fast | 3.084 / 3.324 | 8 | 3.196 | 0.962 | -0.01 | 4.0 | 0.024 |
+
+The table comes from single runs without mismatch of the bench's commit ca3d865 (`python3 -m trisco.sampler --corner typ` and `fast`, and `signoff sim` at slow with no samples).
 
 `ref_buf` takes the reference through a CML stage (200 uA from two bias units, 3 kOhm loads) on its own filtered rail (0.8 kOhm, 200 pF). An AC-coupled self-biased inverter and four tapered inverters follow on a second filtered rail (2.5 kOhm, 128 pF), so a 10 MHz ripple on vdd reaches the CMOS stages about twenty times smaller. `make ref-path` ripples the supply of `ref_buf` and the sampler together by 10 mV peak at 10 MHz and bisects the sampler's decision instant at ten phases of the ripple.
 
@@ -101,7 +103,7 @@ At fast the switching run stopped with a time step too small, so only the ripple
 
 The DAC at typical has a 36.7 mV step and a 2.67 MHz filter pole with the real fine bank as its load (`make dac-bench`; 2.94 MHz with the former 49 fF load). The model bench gives a 54.8, 63.3 and 49.4 ns time constant at typ, slow and fast.
 
-The output path's delay per volt is 0.0037 (typ), 0.0069 (slow) and 0.0019 (fast) ps/mV (model bench, CI 784f3ee), against a budget of 0.02 ps/mV.
+The output path's delay moves by 0.0029 (typ), 0.0051 (slow) and 0.0015 (fast) ps/mV under a 10 MHz ripple (model bench, CI 280c75d), against a budget of 0.02 ps/mV. Static supply steps gave 0.0037, 0.0069 and 0.0019 ps/mV (model bench, CI 784f3ee).
 
 ### Crossings
 
@@ -118,14 +120,15 @@ The TDC step, which the specification holds only at typical, spans 0.37 to 0.77 
 
 ## Loop results
 
-The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to its own runs of the `dco` and `div` benches at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors.
+The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to seven 5 ns DCO runs and one 22 ns divider run of its own at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors.
 
 | Run | Figure |
 |---|---|
-| `loop`, each corner, CI 784f3ee | began 34.2 / 44.0 / 32.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.59 / 3.29 / 4.47 ps with their mean 0.29 / 0.33 / 0.03 ps from it; no count error |
-| `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |
-| `cycles`, each corner, CI 4386eeb | no count error; the correction opposed the error in every cycle at typ (difference 109.7 to 79.4 ps), and at slow and fast in every cycle but the first, in which the two runs moved together (109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast) |
-| `cycles`, analog supply power over the ten cycles, CI 784f3ee | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) |
+| `loop`, each corner, CI 280c75d | began 30.2 / 29.3 / 29.6 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.37 / 4.08 / 3.43 ps with their mean 0.23 / 0.16 / 0.57 ps from it; no count error |
+| `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee (gear enables one edge late) | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |
+| `cycles`, each corner, CI 280c75d | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.2 to 75.7 ps (typ), 109.5 to 86.0 (slow) and 110.4 to 75.8 (fast); no count error |
+| `cycles`, analog supply power over the ten cycles, CI 280c75d | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) |
+| `cycles`, each corner, CI 4386eeb, gear enables one edge late | no count error; the correction opposed the error in every cycle at typ (difference 109.7 to 79.4 ps), and at slow and fast in every cycle but the first, in which the two runs moved together (109.5 to 88.8 ps at slow, 111.0 to 82.1 ps at fast) |
 | `loop`, each corner, `signoff run` in a CI run on a clean clone | began 28.0 / 29.7 / 30.0 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.50 / 3.78 / 4.89 ps with their mean 0.60 / 0.28 / 0.02 ps from it; no count error |
 | `cycles`, each corner, `signoff run` in a CI run on a clean clone | every correction against the error at typ, slow and fast: the two runs' difference fell from 109.2 to 77.2 ps (typ), 110.2 to 87.5 (slow) and 106.7 to 64.0 (fast); no count error |
 | `cycles`, analog supply power over the ten cycles, `signoff run` in a CI run on a clean clone | 13.3 mW (typ), 10.7 (slow), 15.9 (fast) |
@@ -143,28 +146,30 @@ The analog power at typical is 15.4 mW against 36 mW for the whole IP. The drive
 
 The loop model runs the logic RTL inside real-number SystemVerilog models of the DCO, DAC, dividers, TDC, sampler, supply ripple and reference, built with Verilator (`model/README.md`). The `model` bench takes every parameter from short transistor runs of its own at the corner. The DCO runs from the real bias block with its real next-stage loads, and every gain is the difference between two runs that each hold one setting. The sampler's random timing noise (0.3 ps rms) is an estimate from the random-jitter budget, not a simulation, and the bang-bang bandwidth depends on it.
 
-| Parameter (model bench, CI 784f3ee) | typ | slow | fast |
+Pushing, the reference path and the output path are measured under the specification's 10 mV peak, 10 MHz ripple on vdd, as an amplitude and a phase, because every rail is RC-filtered and a static supply step passes the filters whole. The DCO's pushing comes from two 24 ns runs with the supply rippled at opposite signs, fitted as a term that follows the supply at once and one that integrates it, so it is an estimate. The reference path is bisected at five reference edges under the ripple and is good to about 30 %.
+
+| Parameter (model bench, CI 280c75d) | typ | slow | fast |
 |---|---|---|---|
 | Acquisition LSB (MHz) | 4.08 | 4.00 | 4.34 |
-| Gear B / gear C step (MHz) | 1.169 / 0.224 | 1.085 / 0.221 | 1.139 / 0.221 |
-| Tracking unit (kHz) | 10.5 | 10.5 | 10.2 |
-| vfine gain (MHz/V) | 41.0 | 37.8 | 46.0 |
-| DAC step (mV) and time constant (ns) | 35.6, 54.8 | 35.5, 63.3 | 35.1, 49.4 |
-| Pushing from a static step, core and bias / code levels (MHz/V) | -69.8 / -0.02 | -43.8 / +0.01 | -88.1 / -0.06 |
-| TDC step (ns), divider delay (ps) | 0.500, 519 | 0.789, 722 | 0.320, 373 |
-| Sampler offset / delay (ps) | 0.01 / 7.5 | 0.12 / 14.2 | 0.03 / 4.2 |
-| Reference path from a static step (ps/mV) | 0.26 | 0.38 | 0.19 |
+| TDC step (ns) | 0.500 | 0.789 | 0.320 |
+| DCO pushing at 10 MHz (MHz/V, phase) | 23.4 at 129 deg | 16.8 at 137 deg | 29.2 at 125 deg |
+| Reference path at 10 MHz (ps/mV, phase) | 0.0029 at 73 deg | 0.0056 at 125 deg | 0.0059 at 41 deg |
+| Output path at 10 MHz (ps/mV, phase) | 0.0029 at 177 deg | 0.0051 at 168 deg | 0.0015 at -174 deg |
 
-| Figure (model bench, CI 784f3ee) | typ | slow | fast | Limit |
+| Figure (model bench, CI 280c75d) | typ | slow | fast | Limit |
 |---|---|---|---|---|
 | Acquisition loop phase margin (deg) | 64.8 | 60.3 | 65.0 | at least 45 |
 | Acquisition loop bandwidth (MHz) | 2.52 | 1.62 | 4.49 | at most 10 |
-| Bang-bang bandwidth (MHz), estimated sampler noise | 4.49 | 4.85 | 3.74 | 2 to 8 |
-| Lock time from reset, band search included (us) | 10.4 | no figure | 11.9 | at most 15 |
-| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | no figure | no figure | no figure | at most 4 |
-| Phase-step agreement with transistors (%), bench `agree`, CI 4386eeb | no figure | no figure | 25.8 | at most 20 |
+| Bang-bang bandwidth (MHz), estimated sampler noise | 4.65 | 5.11 | 4.03 | 2 to 8 |
+| Lock time from reset, band search included (us) | 10.45 | 11.99 | 12.15 | at most 15 |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.50 | 1.88 | 3.12 | at most 4 (stretch 2) |
+| Phase-step agreement with transistors (%), bench `agree` | 8.8 | 24.8 | 4.8 | at most 20 |
 
-At slow one of the eight start phases of the lock-time case drove the modulator's input out of its stable range during capture, because gear A's residual goes into the fine DAC. Under the 10 mV ripple the model lost lock at every corner with the pushing and reference-path figures above. Both of those come from static supply steps, which pass the rails' RC filters whole, while the reference path measures 0.0018 to 0.0048 ps/mV under a 10 MHz ripple. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound fails at typical and slow.
+Supply-induced jitter adds the three paths without regard to phase. The DCO's pushing through the closed loop gives 1.7 to 3.0 ps of it, the reference path through the jitter transfer 0.05 to 0.08 ps and the output path directly 0.03 to 0.10 ps (branch runs before the merge, `signoff sim` at each corner).
+
+The lock time at slow has a figure since gear A carries whole acquisition words out of the H1 integrator, which keeps the DAC near mid-scale during capture. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound locks from every start phase but still slips by up to 1.8 cycles at typical and 2.1 at slow, against half a cycle.
+
+The `agree` bench steps the phase of the whole transistor loop by 15 ps in gear B and compares the difference of a stepped and an unstepped run with a gear-B model started from the same phases, which replays the logic's integrator and modulator exactly. Gear B's step and the DAC pole come from DCO block runs at the loop's band and word, and the DAC's step from the preset runs. At slow the loop deck's 8 ps step limit shrinks gear B's step in the transistor runs to about 0.83 MHz against 1.10 MHz from the block runs. A copy of the deck with a 4 ps limit gave 0.56, 2.3 and 10.0 % at typ, slow and fast outside CI, at about twice the CPU time.
 
 ## Registers
 
