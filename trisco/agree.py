@@ -18,7 +18,8 @@ TSTOP = "125n"
 SIGNALS = ["tank", "ref_clk", "early"]
 
 # Clock-to-decision delay of the sampler bench (python3 -m trisco.bench
-# benches/sampler.sp at each corner), which places the decision point
+# benches/sampler.sp at each corner), used only to aim the two runs' start.
+# The decision point that the comparison uses comes from the runs' own decisions.
 SAMPLER_DELAY = {"typ": 7.5e-12, "slow": 14.2e-12, "fast": 4.2e-12}
 
 # Start of the unstepped run against the aimed decision point

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from trisco import lockmeas, loop_post, spice
+from trisco import blocks, lockmeas, loop_post, spice
 from trisco.waves import WaveError, crossings, read_wrdata
 
 DECK = "benches/loop.sp"
@@ -85,15 +85,6 @@ def close_time(release):
     return 2.5e-9 + 10e-9 * np.ceil((release - 2.5e-9) / 10e-9) + 20e-9
 
 
-def window_mean(time, value, start, stop):
-    """Time average of a waveform between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], value[inside]
-    if len(t) < 2:
-        raise PresetError("no samples to average")
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
-
-
 def dco_line(edges, stop, folder):
     """Frequency and edge line (period, first edge) of the DCO over the 10 ns before stop."""
     window = edges[(edges > stop - 10e-9) & (edges <= stop)]
@@ -128,7 +119,10 @@ def preset_run(folder, close, reference=None):
     vdd = float((folder / "vdd.txt").read_text().split()[-1])
     edges = crossings(time, wave["tank"], 0.0)
     frequency, period, first = dco_line(edges, time[-1], folder)
-    vfine = window_mean(wtime, words["v(xpll.vfine)"], time[-1] - 10e-9, time[-1])
+    try:
+        vfine = blocks.window_mean(wtime, words["v(xpll.vfine)"], time[-1] - 10e-9, time[-1])
+    except blocks.BlockError as error:
+        raise PresetError(f"{folder.name}: {error}") from error
     result = {"frequency": frequency, "vfine": vfine}
     if reference is not None:
         return {**result, "phase": carried_phase(reference, period, first)}
