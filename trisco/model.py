@@ -26,10 +26,10 @@ SAMPLER_NOISE = 0.3e-12
 SV_RUNNER = pathlib.Path(__file__).resolve().parent.parent / "model" / "sv" / "run.py"
 
 PARAMETERS = ["corner", "f_ref", "ratio"] + [f"f_band_{code}" for code in range(16)] + [
-    "k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
-    "tau_dac", "push_ripple", "push_phase", "tdc_step", "div_delay", "sampler_offset",
-    "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase", "out_path_sens",
-    "out_path_phase"]
+    "k_acq", "k_gear_b", "k_gear_c", "k_track", "centre_gear_b", "centre_gear_c", "centre_track",
+    "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
+    "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase",
+    "out_path_sens", "out_path_phase"]
 
 # Output path run: its ripple response is read after the bias has settled
 OUT_PATH_SETTLE = 20e-9
@@ -100,7 +100,39 @@ def read_dco_runs(base, names):
     return {name: blocks.read_dco(base / f"dco_{name}") for name in names}
 
 
-DCO_RUNS = list(blocks.PAIR) + blocks.MODEL_STATIC + list(blocks.BANDS)
+# Early and late runs of each gear, and the varactors each one switches
+GEAR_RUNS = {"gear_b": ("gear_b_early", "gear_b_late", 1),
+             "gear_c": ("gear_c_early", "gear_c_late", 1),
+             "track": ("track_early", "track_late", blocks.UNITS)}
+LATE_RUNS = [late for _, late, _ in GEAR_RUNS.values() if late not in blocks.MODEL_STATIC]
+
+DCO_RUNS = list(blocks.PAIR) + blocks.MODEL_STATIC + LATE_RUNS + list(blocks.BANDS)
+
+
+def gear_steps(runs):
+    """Each gear's step from early to late and its centre, per varactor or unit (Hz).
+
+    The centre is the middle of the early and late frequencies less the
+    gear-off frequency of the base run, which is the band's frequency in the
+    model. It is near 0 when the varactors rest at half capacitance while off,
+    and -k/2 when they move on early decisions only.
+    """
+    missing = [name for early, late, _ in GEAR_RUNS.values() for name in (early, late)
+               if name not in runs]
+    if missing:
+        raise ModelError(f"no DCO run {', '.join(missing)}")
+    view = {**runs, "base": runs[next(iter(blocks.PAIR))]}
+    names = ["base"] + [name for early, late, _ in GEAR_RUNS.values() for name in (early, late)]
+    freq = blocks.static_frequencies(view, names)
+    steps = {}
+    for gear, (early, late, count) in GEAR_RUNS.items():
+        step = (freq[late] - freq[early]) / count
+        if step <= 0:
+            raise ModelError(f"{gear} steps the wrong way: late {freq[late]:.6g} Hz, "
+                             f"early {freq[early]:.6g} Hz")
+        steps[f"k_{gear}"] = step
+        steps[f"centre_{gear}"] = ((freq[late] + freq[early]) / 2 - freq["base"]) / count
+    return steps
 
 
 def block_jobs(base, corner):
@@ -195,6 +227,7 @@ def parameters(base, corner, band, ref_path):
     """The model's parameters from the block runs' files."""
     runs = read_dco_runs(base, DCO_RUNS)
     values = blocks.model_dco_figures(runs)
+    values.update(gear_steps(runs))
     div_delay = sum(blocks.divider_delay(*runs[name]) for name in blocks.PAIR) / len(blocks.PAIR)
 
     # Coarse codes from their runs and the operating band, 1/f^2 straight in the code
@@ -210,7 +243,9 @@ def parameters(base, corner, band, ref_path):
     params.update({f"f_band_{code}": table[code] for code in range(16)})
     params.update({
         "k_acq": values["k_acq"], "k_gear_b": values["k_gear_b"], "k_gear_c": values["k_gear_c"],
-        "k_track": values["k_track"], "k_trim": 0.0, "k_vfine": values["k_vfine"],
+        "k_track": values["k_track"], "centre_gear_b": values["centre_gear_b"],
+        "centre_gear_c": values["centre_gear_c"], "centre_track": values["centre_track"],
+        "k_trim": 0.0, "k_vfine": values["k_vfine"],
         "dac_lsb": values["dac_lsb"], "dac_mid": values["dac_mid"], "tau_dac": values["tau_dac"],
         "push_ripple": values["push_ripple"], "push_phase": values["push_phase"],
         "tdc_step": tdc["step_ns"] * 1e-9, "div_delay": div_delay,
@@ -221,6 +256,8 @@ def parameters(base, corner, band, ref_path):
     })
     extra = {"band": band, "band_misfit_mhz": misfit / 1e6,
              "push_misfit_ps": values["push_misfit"] * 1e12}
+    for gear in GEAR_RUNS:
+        extra[f"{gear}_centre_pct"] = 100 * values[f"centre_{gear}"] / values[f"k_{gear}"]
     return params, extra
 
 
@@ -235,7 +272,9 @@ def write_parameters(path, params, corner):
              "# push_*, ref_path_* and out_path_* hold at a 10 MHz ripple on vdd; each phase (degrees) "
              "is the path's lead on the ripple",
              "# f_band_N: codes 0 and 15 and the operating band measured, the rest from "
-             "1/f^2 fitted as a straight line in the code"]
+             "1/f^2 fitted as a straight line in the code",
+             "# k_* run from early to late and centre_* is their middle less the gear-off frequency, "
+             "per varactor or tracking unit"]
     for name in PARAMETERS:
         value = params[name]
         lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.9g}")
@@ -302,6 +341,7 @@ def model_main(base, corner):
     figures.update({
         "k_acq_mhz": params["k_acq"] / 1e6, "tdc_step_ns": params["tdc_step"] * 1e9,
         "band_misfit_mhz": extra["band_misfit_mhz"], "push_misfit_ps": extra["push_misfit_ps"],
+        **{f"{gear}_centre_pct": extra[f"{gear}_centre_pct"] for gear in GEAR_RUNS},
         "push_ripple_mhz_per_v": params["push_ripple"] / 1e6, "push_phase_deg": params["push_phase"],
         "ref_path_ps_per_mv": params["ref_path_sens"] * 1e9, "ref_path_phase_deg": params["ref_path_phase"],
         "out_path_ps_per_mv": params["out_path_sens"] * 1e9, "out_path_phase_deg": params["out_path_phase"],

@@ -36,10 +36,10 @@ class ModelError(Exception):
 # Parameters
 
 NAMES = (["corner", "f_ref", "ratio"] + ["f_band_%d" % b for b in range(16)]
-         + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid",
-            "tau_dac", "push_ripple", "push_phase", "tdc_step", "div_delay", "sampler_offset",
-            "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase", "out_path_sens",
-            "out_path_phase"])
+         + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "centre_gear_b", "centre_gear_c", "centre_track",
+            "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
+            "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens",
+            "ref_path_phase", "out_path_sens", "out_path_phase"])
 
 
 def read_params(path):
@@ -568,6 +568,215 @@ def case_threshold(params, params_file, folder):
     return codes, failures
 
 
+RELOCK_OFFSETS = (13e6, 2e6)
+STATES = {"gear_a": 2, "gear_b": 3, "gear_c": 4, "track": 5}
+
+
+def locked_excursion(phase, lock, tail=200):
+    """Largest distance, in DCO cycles, from the phase the run settles at while lock is high."""
+    phase = np.asarray(phase, dtype=float)
+    on = np.asarray(lock) > 0
+    if len(phase) < tail or len(phase) != len(on):
+        raise ModelError("run too short to judge its lock")
+    if not np.any(on):
+        return None
+    settled = float(np.mean(phase[-tail:]))
+    return float(np.max(np.abs(phase[on] - settled)))
+
+
+def case_relock(params, params_file, folder, bound=0.5):
+    """Relock from stored codes off frequency; lock must mean the phase is held.
+
+    Each offset is applied from the start, which is a relock from codes stored
+    at another frequency, and again only once the loop enters tracking, which
+    is where such a relock ends if the gears pass the offset on. While lock is
+    high the phase must stay within half a DCO cycle of where the run settles,
+    because a sampler that slips a whole cycle reads the same decisions again.
+    """
+    worst = 0.0
+    slowest = 0.0
+    failures = []
+    for offset in RELOCK_OFFSETS:
+        for sign in (1, -1):
+            for start, state in (("codes", 0), ("track", STATES["track"])):
+                settings = relock_settings(params)
+                settings.update({"drift": sign * offset, "drift_state": state, "cycles": 6000,
+                                 "seed": 80 + int(offset / 1e6)})
+                name = "relock_%s%d_%s" % ("p" if sign > 0 else "m", round(offset / 1e6), start)
+                data = run(params_file, folder, name, settings)
+                excursion = locked_excursion(data["phase"], data["lock"])
+                rises = int(np.sum(np.diff(data["lock"]) > 0)) + int(data["lock"][0] > 0)
+                locked = first_index(data["lock"] > 0)
+                ended = data["lock"][-1] > 0
+                if excursion is not None:
+                    worst = max(worst, excursion)
+                if locked is not None:
+                    slowest = max(slowest, data["time"][locked])
+                print("relock: %s lock rose %d times, first at cycle %s, largest phase error in lock %s"
+                      % (name, rises, locked,
+                         "-" if excursion is None else "%.1f ps" % (excursion / params["f0"] * 1e12)))
+                if excursion is None or not ended:
+                    failures.append("%s: %s" % (name, "no lock" if excursion is None else "lock lost at the end"))
+                elif excursion > bound or data["violations"]:
+                    failures.append("%s: lock high %.2f DCO cycles from the settled phase%s"
+                                    % (name, excursion, "".join("; " + m for m in data["messages"][:1])))
+    return worst / params["f0"] * 1e12, slowest * 1e6, failures
+
+
+def placement(params, delay):
+    """Lock crossing and added divider delay that put the divided edge delay after the reference.
+
+    At the lock point the sampler sees the DCO's crossing through its own
+    offset, so the divided edge lies div_delay - crossing / f0 + sampler_offset
+    after the reference edge.
+    """
+    f0 = params["f0"]
+    crossing = round((params["div_delay"] - delay + params["sampler_offset"]) * f0)
+    extra = crossing / f0 + delay - params["sampler_offset"] - params["div_delay"]
+    if not 0 <= params["div_delay"] + extra < 4 / f0:
+        raise ModelError("a divider delay of %.0f ps is outside the model's range"
+                         % ((params["div_delay"] + extra) * 1e12))
+    return crossing, extra
+
+
+def edge_delay(data, params, extra):
+    """Divided edge after the reference edge on every cycle (s)."""
+    return params["div_delay"] + extra - data["phase"] / params["f0"]
+
+
+def gear_a_settings(params, delay):
+    """A start through acquisition that hands over to gear A near a placed divided edge.
+
+    The codes cancel the band's error and the edge starts in the +1 bin, so
+    that H2 moves it into the zero bin and hands over next to the crossing.
+    """
+    crossing, extra = placement(params, delay)
+    settings = base_settings(params)
+    settings.update({"relock": 0, "search_en": 0, "div_delay_extra": extra,
+                     "initial_phase": crossing - (0.75 * params["tdc_step"]) * params["f0"]})
+    return settings, crossing, extra
+
+
+def case_edge(params, params_file, folder):
+    """Divided edge held on a TDC threshold or on a Johnson step, in gear A and in tracking.
+
+    Gear A is entered through gear B's time-out, so that it starts on the
+    placed crossing; gear B then keeps its reversal count raised until the
+    loop has spent 50 cycles in it again. The 10 mV ripple at 10 MHz moves
+    the edge across its mark while the loop holds it. Each run must leave
+    gear A, lock and hold lock, and the edge must be seen on both sides of
+    its mark in the state that the run is about.
+    """
+    marks = {"threshold": 0.5 * params["tdc_step"], "johnson": 0.0}
+    dwell = CORE["dwell_b"]
+    slowest = 0.0
+    failures = []
+    runs = [(gear, mark) for gear in ("gear_a", "track") for mark in marks]
+    for index, (gear, mark) in enumerate(runs):
+        name = "edge_%s_%s" % (gear, mark)
+        delay = marks[mark]
+        crossing, extra = placement(params, delay)
+        settings = base_settings(params)
+        settings.update({"relock": 1, "div_delay_extra": extra, "initial_phase": crossing + 0.1,
+                         "ripple": RIPPLE_V, "ripple_frequency": RIPPLE_HZ, "cycles": 4000,
+                         "seed": 90 + index})
+        if gear == "gear_a":
+            settings.update({"hold_state": STATES["gear_b"], "hold_cycles": dwell + 50})
+        data = run(params_file, folder, name, settings)
+        inside = data["state"] == STATES[gear]
+        edge = edge_delay(data, params, extra)[inside] - delay
+        locked = first_index(data["lock"] > 0)
+        if locked is not None:
+            slowest = max(slowest, data["time"][locked])
+        print("edge: %s edge %s ps about its mark over %d cycles in %s, lock at %s"
+              % (name, "%.1f to %+.1f" % (np.min(edge) * 1e12, np.max(edge) * 1e12) if len(edge) else "-",
+                 int(inside.sum()), gear, locked))
+        if not len(edge) or np.min(edge) > 0 or np.max(edge) < 0:
+            failures.append("%s: the edge never crossed its mark in %s" % (name, gear))
+        if locked is None or np.any(data["lock"][locked:] == 0) or data["violations"]:
+            failures.append("%s: lock %s%s" % (name, "never rose" if locked is None else "fell after rising",
+                                               "".join("; " + m for m in data["messages"][:1])))
+    return slowest * 1e6, failures
+
+
+def entry_step(data, params, entry, before=64, after=32):
+    """Mean frequency change at a gear entry (Hz) from the phase's slope either side of it."""
+    if entry is None or entry < before or entry + after >= len(data["phase"]):
+        raise ModelError("the gear entry leaves no window either side")
+    phase, time = data["phase"], data["time"]
+    slope_before = (phase[entry] - phase[entry - before]) / (time[entry] - time[entry - before])
+    slope_after = (phase[entry + after] - phase[entry]) / (time[entry + after] - time[entry])
+    return slope_after - slope_before
+
+
+def entry_excursion(data, entry, before=64, span=200):
+    """Largest phase distance after a gear entry from the mean of the gear before (DCO cycles)."""
+    phase = np.asarray(data["phase"])
+    held = float(np.mean(phase[entry - before:entry]))
+    return float(np.max(np.abs(phase[entry:entry + span] - held))), held
+
+
+def proportional_steps(params):
+    """Early-to-late step of each bang-bang gear, Hz."""
+    return {"gear_b": params["k_gear_b"], "gear_c": params["k_gear_c"],
+            "track": CORE["units"] * params["k_track"]}
+
+
+def case_gear_step(params, params_file, folder, hold=300, excursion_steps=4):
+    """Each gear entered from the settled state of the gear before.
+
+    The gear before is held for its first cycles and then allowed its
+    reversals. The mean frequency must not move by more than half the new
+    gear's step, which is all the new gear's proportional path can take out,
+    and the phase must stay within a few steps of the gear before.
+    """
+    steps = proportional_steps(params)
+    steps["gear_a"] = 2 * base_settings(params)["step_a"] * params["k_acq"]
+    period = 1 / params["f_ref"]
+    results = {}
+    failures = []
+    transitions = (("gear_a", "gear_b"), ("gear_b", "gear_c"), ("gear_c", "track"))
+    for before, after in transitions:
+        for seed in (100, 101):
+            name = "step_%s_%s_%d" % (before, after, seed)
+            if before == "gear_a":
+                settings, _, _ = gear_a_settings(params, 0.0)
+            else:
+                settings = relock_settings(params)
+            settings.update({"hold_state": STATES[before], "hold_cycles": hold,
+                             "dwell_%s" % before[-1]: 0, "cycles": 3000, "seed": seed})
+            data = run(params_file, folder, name, settings)
+            state = data["state"]
+            entry = first_index((state == STATES[after]) & (np.roll(state, 1) == STATES[before]))
+            try:
+                step = entry_step(data, params, entry)
+            except ModelError as error:
+                failures.append("%s: %s" % (name, error))
+                continue
+            excursion, held = entry_excursion(data, entry)
+            crossing, _ = settled_crossing(data["phase"])
+            limit = excursion_steps * 0.5 * steps[before] * period
+            worst_step, worst_phase = results.get(after, (0.0, 0.0))
+            if abs(step) > abs(worst_step):
+                worst_step = step
+            results[after] = (worst_step, max(worst_phase, excursion / params["f0"]))
+            print("gear_step: %s entered at cycle %d, mean frequency %+.1f kHz, phase %.2f ps at most from "
+                  "the gear before's, ends at crossing %+d"
+                  % (name, data["cycle"][entry], step * 1e-3, excursion / params["f0"] * 1e12,
+                     crossing - round(held)))
+            if abs(step) > 0.5 * steps[after]:
+                failures.append("%s: mean frequency stepped %+.1f kHz, over half of %s's %.1f kHz"
+                                % (name, step * 1e-3, after, steps[after] * 1e-3))
+            if excursion > limit or crossing != round(held):
+                failures.append("%s: phase %.2f ps from the gear before's, limit %.2f ps, ends %+d cycles away"
+                                % (name, excursion / params["f0"] * 1e12, limit / params["f0"] * 1e12,
+                                   crossing - round(held)))
+            if data["lock"][-1] == 0 or data["violations"]:
+                failures.append("%s: lock %d at the end%s" % (name, data["lock"][-1],
+                                                              "".join("; " + m for m in data["messages"][:1])))
+    return results, failures
+
+
 # Report
 
 def main(argv=None):
@@ -634,6 +843,15 @@ def main(argv=None):
         ("threshold", lambda: case_threshold(params, params_file, args.dir),
          lambda r: [report("case_threshold_codes", " ".join(str(c) for c in r[0])),
                     failures_of("threshold", r[1])]),
+        ("relock", lambda: case_relock(params, params_file, args.dir),
+         lambda r: [report("case_relock_phase_ps", "%.2f" % r[0]), report("case_relock_lock_us", "%.2f" % r[1]),
+                    failures_of("relock", r[2])]),
+        ("edge", lambda: case_edge(params, params_file, args.dir),
+         lambda r: [report("case_edge_lock_us", "%.2f" % r[0]), failures_of("edge", r[1])]),
+        ("gear_step", lambda: case_gear_step(params, params_file, args.dir),
+         lambda r: [[report("case_gear_step_%s_khz" % gear, "%.1f" % (step * 1e-3)),
+                     report("case_gear_step_%s_ps" % gear, "%.2f" % (phase * 1e12))]
+                    for gear, (step, phase) in r[0].items()] + [failures_of("gear_step", r[1])]),
     ]
     for name, measure, show in steps:
         if not wanted(name):

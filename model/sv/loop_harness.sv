@@ -32,6 +32,8 @@ module loop_harness;
   real    div_delay_extra = 0.0;
   real    lock_bound = 0.25;
   int     ripple_paths = 3;
+  int     hold_state = 0;
+  int     hold_cycles = 0;
 
   // Core configuration
   int enable = 1;
@@ -99,6 +101,11 @@ module loop_harness;
   real        modulation_on = 0.0;
   real        modulation_frequency = 0.0;
   logic       ref_stopped = 1'b0;
+  int         held_cycles = 0;
+  logic       holding;
+  logic [7:0] reversals_a_in;
+  logic [7:0] reversals_b_in;
+  logic [7:0] reversals_c_in;
 
   // Read the plusargs and parameters before any model starts
   initial begin
@@ -130,6 +137,8 @@ module loop_harness;
     void'($value$plusargs("div_delay_extra=%f", div_delay_extra));
     void'($value$plusargs("lock_bound=%f", lock_bound));
     void'($value$plusargs("ripple_paths=%d", ripple_paths));
+    void'($value$plusargs("hold_state=%d", hold_state));
+    void'($value$plusargs("hold_cycles=%d", hold_cycles));
 
     void'($value$plusargs("enable=%d", enable));
     void'($value$plusargs("search_en=%d", search_en));
@@ -170,6 +179,15 @@ module loop_harness;
     ripple_on_amplitude = ripple_amplitude;
     if (drift_state == 0)
       drift = drift_offset;
+  end
+
+  // Hold a gear for its first cycles by asking the most reversals the count can reach
+  assign holding = hold_state != 0 && held_cycles < hold_cycles;
+
+  always_comb begin
+    reversals_a_in = (holding && hold_state == 2) ? 8'd255 : 8'(reversals_a);
+    reversals_b_in = (holding && hold_state == 3) ? 8'd255 : 8'(reversals_b);
+    reversals_c_in = (holding && hold_state == 4) ? 8'd255 : 8'(reversals_c);
   end
 
   reference_model u_ref (
@@ -249,9 +267,9 @@ module loop_harness;
     .alpha_shift_c   (4'(alpha_c)),
     .alpha_shift_t   (4'(alpha_t)),
     .units           (4'(units_cfg)),
-    .reversals_a     (8'(reversals_a)),
-    .reversals_b     (8'(reversals_b)),
-    .reversals_c     (8'(reversals_c)),
+    .reversals_a     (reversals_a_in),
+    .reversals_b     (reversals_b_in),
+    .reversals_c     (reversals_c_in),
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
@@ -353,6 +371,10 @@ module loop_harness;
       drift_started = 1;
       drift = drift_offset;
     end
+
+    // Count the cycles spent in the held gear
+    if (holding && int'(state) == hold_state)
+      held_cycles++;
 
     // Ramp the drift
     if (ramp_rate != 0.0 && n >= ramp_start && n < ramp_start + ramp_cycles)

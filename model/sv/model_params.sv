@@ -12,6 +12,9 @@ package model_params;
   real k_gear_b;
   real k_gear_c;
   real k_track;
+  real centre_gear_b;
+  real centre_gear_c;
+  real centre_track;
   real k_trim;
   real k_vfine;
   real dac_lsb;
@@ -29,9 +32,9 @@ package model_params;
   real out_path_sens;
   real out_path_phase;
 
-  localparam int NAMES = 39;
-  localparam string REAL_NAMES [22] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
-    "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
+  localparam int NAMES = 42;
+  localparam string REAL_NAMES [25] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
+    "centre_gear_b", "centre_gear_c", "centre_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
     "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase",
     "out_path_sens", "out_path_phase"};
 
@@ -72,6 +75,10 @@ package model_params;
     if (!is_number(token) || $sscanf(token, "%f", value) != 1)
       $fatal(1, "%s:%0d: value '%s' of %s is not a number", path, line_number, token, name);
     return value;
+  endfunction
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
   endfunction
 
   // Read one "name value" pair a line
@@ -131,6 +138,9 @@ package model_params;
         "k_gear_b":       k_gear_b = value;
         "k_gear_c":       k_gear_c = value;
         "k_track":        k_track = value;
+        "centre_gear_b":  centre_gear_b = value;
+        "centre_gear_c":  centre_gear_c = value;
+        "centre_track":   centre_track = value;
         "k_trim":         k_trim = value;
         "k_vfine":        k_vfine = value;
         "dac_lsb":        dac_lsb = value;
@@ -167,6 +177,14 @@ package model_params;
       $fatal(1, "%s: tdc_step, tau_dac, dac_lsb, k_acq and k_vfine must be positive", path);
     if (sampler_noise < 0 || div_delay < 0 || sampler_delay < 0)
       $fatal(1, "%s: sampler_noise, div_delay and sampler_delay must not be negative", path);
+    // Refuse a centre that no varactor resting between its two states can give
+    // Half a step is the limit in principle; the whole step leaves room for
+    // the error of the short runs that measure it.
+    if (k_gear_b <= 0 || k_gear_c <= 0 || k_track <= 0)
+      $fatal(1, "%s: k_gear_b, k_gear_c and k_track must be positive", path);
+    if (magnitude(centre_gear_b) > k_gear_b || magnitude(centre_gear_c) > k_gear_c
+        || magnitude(centre_track) > k_track)
+      $fatal(1, "%s: a gear's centre lies more than its step from the gear-off frequency", path);
     for (int b = 1; b < 16; b++)
       if (f_band[b] <= f_band[b - 1])
         $fatal(1, "%s: f_band_%0d is not above f_band_%0d", path, b, b - 1);
