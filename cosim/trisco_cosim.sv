@@ -29,7 +29,7 @@ module trisco_cosim (
   int reversals_a = 16;
   int reversals_b = 16;
   int reversals_c = 16;
-  int lock_hold = 128;
+  int lock_hold = 336;
   int lock_run = 32;
   int loss_run = 64;
   int dwell_a = 200;
@@ -94,6 +94,7 @@ module trisco_cosim (
   logic [2:0]  fail_cause;
   logic        timeout;
   logic [1:0]  timeout_gear;
+  logic [1:0]  timeouts;
   logic        recentring;
   logic        unused;
 
@@ -130,7 +131,7 @@ module trisco_cosim (
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
-    .lock_hold       (8'(lock_hold)),
+    .lock_hold       (9'(lock_hold)),
     .lock_run        (6'(lock_run)),
     .loss_run        (7'(loss_run)),
     .band            (band),
@@ -152,11 +153,12 @@ module trisco_cosim (
     .fail_cause      (fail_cause),
     .timeout         (timeout),
     .timeout_gear    (timeout_gear),
+    .timeouts        (timeouts),
     .recentring      (recentring)
   );
 
   assign unused = &{1'b0, trim, lock_rise, lock_fall, integ_rail, dsm_clamped, integ_word, ref_lost,
-                     dco_dead, band_fail, fail_cause, timeout, timeout_gear, recentring};
+                     dco_dead, band_fail, fail_cause, timeout, timeout_gear, timeouts, recentring};
 
   assign dout = {state, lock, dac, beta, gear, acq, band};
 

@@ -13,6 +13,7 @@ module acq_filter (
   input  logic [2:0]        alpha_shift,
   input  logic [1:0]        beta_shift,
   output logic [5:0]        word,
+  output logic [5:0]        held,
   output logic [7:0]        fraction
 );
 
@@ -57,6 +58,7 @@ module acq_filter (
     end
   end
 
+  assign held     = integral[13:FRAC];
   assign fraction = integral[FRAC-1:0];
 
 endmodule

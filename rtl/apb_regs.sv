@@ -8,7 +8,7 @@ module apb_regs #(
   parameter logic [31:0] BB_COEF_RESET   = 32'h6B38_9853,
   parameter logic [23:0] GEARS_RESET     = 24'hC8_C8C8,
   parameter logic [23:0] REVERSALS_RESET = 24'h10_1010,
-  parameter logic [22:0] LOCK_CFG_RESET  = 23'h40_2080
+  parameter logic [30:0] LOCK_CFG_RESET  = 31'h4020_0150
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -27,9 +27,10 @@ module apb_regs #(
   output logic [31:0] bb_coef,
   output logic [23:0] gears,
   output logic [23:0] reversals,
-  output logic [22:0] lock_cfg,
+  output logic [30:0] lock_cfg,
   output logic        config_send,
   input  logic        config_busy,
+  input  logic        config_pending,
 
   input  logic        lock,
   input  logic        ref_lost,
@@ -150,7 +151,7 @@ module apb_regs #(
         A_BB_COEF:   bb_coef   <= pwdata & 32'hFF7F_FFFF;
         A_GEARS:     gears     <= pwdata[23:0];
         A_REVERSALS: reversals <= pwdata[23:0];
-        A_LOCK_CFG:  lock_cfg  <= pwdata[22:0] & 23'h7F_3FFF;
+        A_LOCK_CFG:  lock_cfg  <= pwdata[30:0] & 31'h7F3F_01FF;
         default: ;
       endcase
     end
@@ -206,7 +207,7 @@ module apb_regs #(
 
   // Read back
   assign status = {16'd0, 1'b0, recentring, timeout_gear, 1'b0, fail_cause,
-                   running, snap_timed_out, dirty || config_busy, timeout, dco_dead, band_fail,
+                   running, snap_timed_out, dirty || config_busy || config_pending, timeout, dco_dead, band_fail,
                    ref_lost, lock};
 
   always_comb begin
@@ -221,7 +222,7 @@ module apb_regs #(
       A_BB_COEF:   prdata = bb_coef;
       A_GEARS:     prdata = {8'd0, gears};
       A_REVERSALS: prdata = {8'd0, reversals};
-      A_LOCK_CFG:  prdata = {9'd0, lock_cfg};
+      A_LOCK_CFG:  prdata = {1'b0, lock_cfg};
       A_CODES:     prdata = {snap_timed_out, snap_data[30:0]};
       A_INTEG:     prdata = {snap_timed_out, 13'd0, snap_data[48:31]};
       default:     prdata = '0;

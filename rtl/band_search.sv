@@ -7,7 +7,6 @@ module band_search (
   input  logic       abort,
   input  logic [4:0] step,
   output logic [3:0] band,
-  output logic       busy,
   output logic       done,
   output logic       fail,
   output logic [2:0] cause
@@ -159,7 +158,5 @@ module band_search (
       endcase
     end
   end
-
-  assign busy = phase != IDLE;
 
 endmodule

@@ -14,7 +14,7 @@ module bb_filter (
   input  logic [5:0]        ratio,
   input  logic [7:0]        fraction,
   input  logic [2:0]        step_a,
-  input  logic [5:0]        word,
+  input  logic [5:0]        held,
   input  logic [3:0]        alpha_shift_a,
   input  logic [3:0]        alpha_shift_b,
   input  logic [3:0]        alpha_shift_c,
@@ -29,6 +29,11 @@ module bb_filter (
 
   localparam int FRAC = 14;
   localparam logic [17:0] MIDDLE = 18'h20000;
+  localparam logic [17:0] LSB    = 18'd1 << FRAC;
+
+  // Range of the modulator's input, as dsm2 clamps it
+  localparam logic [17:0] LOW  = 18'd1 << FRAC;
+  localparam logic [17:0] HIGH = (18'd14 << FRAC) - 18'd1;
   localparam logic [2:0] GEAR_A = 3'd2;
   localparam logic [2:0] GEAR_B = 3'd3;
   localparam logic [2:0] GEAR_C = 3'd4;
@@ -42,7 +47,10 @@ module bb_filter (
   logic [18:0]        up;
   logic [18:0]        down;
   logic [17:0]        integ_next;
+  logic               clamp_low;
+  logic               clamp_high;
   logic               saturated;
+  logic               railed;
   logic [13:0]        carried;
   logic [18:0]        preset_sum;
   logic               seen;
@@ -123,11 +131,23 @@ module bb_filter (
 
   assign lower = active && !hold && decision_valid && early;
   assign raise = active && !hold && decision_valid && !early;
-  assign saturated = (lower && down[18]) || (raise && up[18]);
 
-  assign integ_next = lower ? (down[18] ? '0 : down[17:0])
-                    : raise ? (up[18] ? '1 : up[17:0])
+  // Keep every step within the modulator's range
+  // Past it the DAC no longer follows, and the integral wound up 2 LSB beyond
+  // the DAC in gears B and C. A preset outside the range is left as loaded,
+  // and steps only move it back towards the range.
+  assign clamp_low  = lower && (down[18] || down[17:0] < LOW);
+  assign clamp_high = raise && (up[18] || up[17:0] > HIGH);
+  assign saturated  = clamp_low || clamp_high;
+
+  assign integ_next = clamp_low ? (integ < LOW ? integ : LOW)
+                    : clamp_high ? (integ > HIGH ? integ : HIGH)
+                    : lower ? down[17:0]
+                    : raise ? up[17:0]
                     : integ;
+
+  // Flag the rail from a clamped step until the integral is over a DAC LSB inside
+  assign railed = saturated || (rail && (integ_next <= LOW + LSB || integ_next >= HIGH - LSB));
 
   // Carry the acquisition fraction over in DAC LSBs
   // ratio holds K_acq/K_DAC with four fractional bits (43 gives 2.6875).
@@ -139,10 +159,13 @@ module bb_filter (
   // slow, so the integrator would run to its rail. A word's share of the
   // integrator is ratio DAC codes, that is ratio << 10 here.
   assign word_share = {2'b00, ratio, 10'd0};
+
+  // The guard reads the held word, without this cycle's step, so that a full
+  // step stays open on both sides of the carried word.
   assign carry_up   = state == GEAR_A && integ_next > MIDDLE + word_share
-                      && {1'b0, word} + 7'(step_size) < 7'd63;
+                      && {1'b0, held} + 7'(step_size) < 7'd63;
   assign carry_down = state == GEAR_A && integ_next < MIDDLE - word_share
-                      && word > 6'(step_size);
+                      && held > 6'(step_size);
   assign carry       = carry_up ? 2'sd1 : carry_down ? -2'sd1 : 2'sd0;
   assign carried_out = carry_up ? -$signed({2'b00, word_share})
                      : carry_down ? $signed({2'b00, word_share}) : 20'sd0;
@@ -162,7 +185,7 @@ module bb_filter (
       rail  <= preset_sum[18];
     end else begin
       integ <= adjusted < 0 ? '0 : adjusted > 20'sh3FFFF ? '1 : adjusted[17:0];
-      rail  <= saturated;
+      rail  <= railed;
     end
   end
 

@@ -6,6 +6,7 @@ module div_sampler (
   input  logic [3:0] gray,
   input  logic [3:0] johnson,
   output logic [4:0] step,
+  output logic [2:0] index,
   output logic       moved,
   output logic       dead
 );
@@ -19,7 +20,6 @@ module div_sampler (
   logic [3:0] edges;
   logic [3:0] edges_q;
   logic [2:0] ones;
-  logic [2:0] index;
   logic [6:0] position;
   logic [6:0] position_q;
   logic [6:0] diff;

@@ -6,9 +6,10 @@ module lock_detect (
   input  logic              tracking,
   input  logic              ref_hold,
   input  logic signed [2:0] code,
+  input  logic              in_range,
   input  logic [6:0]        run,
   input  logic              rail,
-  input  logic [7:0]        lock_hold,
+  input  logic [8:0]        lock_hold,
   input  logic [5:0]        lock_run,
   input  logic [6:0]        loss_run,
   output logic              locked,
@@ -17,17 +18,26 @@ module lock_detect (
 
   logic signed [2:0] code_low;
   logic signed [2:0] code_high;
+  logic signed [2:0] code_max;
+  logic signed [2:0] code_min;
   logic              spread;
-  logic [7:0]        held;
+  logic              slipping;
+  logic [8:0]        held;
   logic signed [2:0] lock_code;
   logic signed [3:0] drift;
   logic [7:0]        railed;
   logic              lost;
 
-  // Qualify over a window of held codes
+  // Qualify over a window of held codes in range
   // A locked edge can sit on a TDC threshold, where supply ripple toggles the
-  // code, so two adjacent codes count as held.
-  assign spread = (code > code_high ? code : code_high) - (code < code_low ? code : code_low) > 3'sd1;
+  // code, so two adjacent codes count as held. The spread is taken in four
+  // bits, because a 3-bit difference of +3 and -1 wraps negative. A window
+  // that spans two TDC steps at slow sees every slip whose runs stay within
+  // lock_run, so no frequency check is needed.
+  assign code_max = code > code_high ? code : code_high;
+  assign code_min = code < code_low ? code : code_low;
+  assign spread   = $signed({code_max[2], code_max}) - $signed({code_min[2], code_min}) > 4'sd1;
+  assign slipping = spread || !in_range || run > 7'(lock_run);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -35,17 +45,17 @@ module lock_detect (
       code_high <= '0;
       held      <= '0;
     end else begin
-      if (!tracking || locked || held == 0 || spread || run > 7'(lock_run)) begin
+      if (!tracking || locked || held == 0 || slipping) begin
         code_low  <= code;
         code_high <= code;
       end else begin
         if (code < code_low) code_low <= code;
         if (code > code_high) code_high <= code;
       end
-      if (!tracking || locked || spread || run > 7'(lock_run))
+      if (!tracking || locked || slipping)
         held <= '0;
       else if (held != lock_hold)
-        held <= held + 8'd1;
+        held <= held + 9'd1;
     end
   end
 

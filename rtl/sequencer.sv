@@ -8,6 +8,8 @@ module sequencer (
   input  logic              search_en,
   input  logic signed [2:0] code,
   input  logic              code_both,
+  input  logic              in_range,
+  input  logic [2:0]        div_index,
   input  logic              decision_valid,
   input  logic              decision_early,
   input  logic [7:0]        reversals_a,
@@ -35,7 +37,8 @@ module sequencer (
   output logic              band_fail,
   output logic [2:0]        fail_cause,
   output logic              timeout,
-  output logic [1:0]        timeout_gear
+  output logic [1:0]        timeout_gear,
+  output logic [1:0]        timeouts
 );
 
   localparam logic [2:0] START   = 3'd0;
@@ -49,11 +52,20 @@ module sequencer (
 
   localparam logic [2:0] NO_DCO_CLOCK = 3'd1;
 
+  localparam logic [1:0] CAUSE_ACQUIRE = 2'd3;
+
   localparam int ZEROS = 16;
 
   // Reference cycles in Start: about 100 ns for the reference buffer's AC
   // coupling to settle, and long enough to see several divided edges
   localparam int START_CYCLES = 16;
+
+  // Reference cycles in acquisition before a time-out, four times the
+  // longest acquisition the lock-time budget allows
+  localparam int ACQUIRE_CYCLES = 1024;
+
+  // Fewest reversals a gear counts before it advances
+  localparam logic [7:0] FEWEST = 8'd8;
 
   // Longest run of equal decisions over which reversals still count, for
   // gears A, B and C. A gear left with a residual near its own step makes
@@ -61,6 +73,14 @@ module sequencer (
   localparam logic [6:0] BOUND_A = 7'd4;
   localparam logic [6:0] BOUND_B = 7'd4;
   localparam logic [6:0] BOUND_C = 7'd6;
+
+  // Shortest qualifying window of each gear, 12 times its run bound
+  // A slip that makes runs of b decisions moves the edge 156 ps / b a cycle,
+  // and the window must carry it over two TDC steps at slow (1.58 ns), which
+  // takes 10.1 b cycles, so that the two-adjacent-codes rule sees it.
+  localparam logic [6:0] WINDOW_A = 7'd48;
+  localparam logic [6:0] WINDOW_B = 7'd48;
+  localparam logic [6:0] WINDOW_C = 7'd72;
 
   logic [2:0]        state_next;
   logic [3:0]        zeros;
@@ -73,6 +93,10 @@ module sequencer (
   logic [7:0]        needed;
   logic [7:0]        dwell;
   logic [6:0]        bound;
+  logic [6:0]        window;
+  logic [6:0]        steady;
+  logic [9:0]        acquiring;
+  logic              acquire_expired;
   logic              gear;
   logic              advance;
   logic              expired;
@@ -81,24 +105,37 @@ module sequencer (
   logic              reversal;
   logic signed [2:0] code_low;
   logic signed [2:0] code_high;
+  logic signed [2:0] code_max;
+  logic signed [2:0] code_min;
   logic              spread;
+  logic [2:0]        anchor;
+  logic [2:0]        offset;
+  logic signed [1:0] place;
+  logic signed [1:0] place_low;
+  logic signed [1:0] place_high;
+  logic signed [1:0] place_max;
+  logic signed [1:0] place_min;
+  logic              moved;
   logic              slipping;
 
   assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
 
   // Pick the gear's settings
+  // A count under eight is taken as eight.
   always_comb begin
     case (state)
-      GEAR_A:  begin needed = reversals_a; dwell = dwell_a; bound = BOUND_A; end
-      GEAR_B:  begin needed = reversals_b; dwell = dwell_b; bound = BOUND_B; end
-      default: begin needed = reversals_c; dwell = dwell_c; bound = BOUND_C; end
+      GEAR_A:  begin needed = reversals_a; dwell = dwell_a; bound = BOUND_A; window = WINDOW_A; end
+      GEAR_B:  begin needed = reversals_b; dwell = dwell_b; bound = BOUND_B; window = WINDOW_B; end
+      default: begin needed = reversals_c; dwell = dwell_c; bound = BOUND_C; window = WINDOW_C; end
     endcase
+    if (needed < FEWEST)
+      needed = FEWEST;
   end
 
   // Advance on reversals, return to gear A on the dwell time-out
-  // A count of zero advances at once, and a dwell of zero never times out.
-  assign advance = gear && reversals >= needed;
+  // A dwell of zero never times out.
+  assign advance = gear && reversals >= needed && steady >= window;
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
 
   // Pick the next state
@@ -163,6 +200,18 @@ module sequencer (
     end
   end
 
+  // Time acquisition
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      acquiring <= '0;
+    else if (state != ACQUIRE || state_next != ACQUIRE)
+      acquiring <= '0;
+    else
+      acquiring <= acquiring + 10'd1;
+  end
+
+  assign acquire_expired = state == ACQUIRE && state_next == ACQUIRE && acquiring == 10'(ACQUIRE_CYCLES - 1);
+
   // Watch for divided edges in Start
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -180,6 +229,7 @@ module sequencer (
   end
 
   // Record failures and time-outs until the next start
+  // timeouts counts every time-out, so that each one raises an interrupt.
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       dco_dead     <= 1'b0;
@@ -187,6 +237,7 @@ module sequencer (
       fail_cause   <= '0;
       timeout      <= 1'b0;
       timeout_gear <= '0;
+      timeouts     <= '0;
     end else begin
       if (state == START && enable && waited == 0) begin
         dco_dead     <= 1'b0;
@@ -204,9 +255,10 @@ module sequencer (
           dco_dead   <= 1'b1;
         end
       end
-      if (expired) begin
+      if (expired || acquire_expired) begin
         timeout      <= 1'b1;
-        timeout_gear <= state == GEAR_A ? 2'd0 : state == GEAR_B ? 2'd1 : 2'd2;
+        timeout_gear <= state == ACQUIRE ? CAUSE_ACQUIRE : state == GEAR_A ? 2'd0 : state == GEAR_B ? 2'd1 : 2'd2;
+        timeouts     <= timeouts + 2'd1;
       end
     end
   end
@@ -268,34 +320,57 @@ module sequencer (
     end
   end
 
-  // Count reversals while the TDC code holds and the runs stay short
-  assign spread   = (code > code_high ? code : code_high) - (code < code_low ? code : code_low) > 3'sd1;
-  assign slipping = spread || run > bound;
+  // Count reversals while the edge holds its place and the runs stay short
+  // The spread of the codes is taken in four bits, because a 3-bit difference
+  // of +3 and -1 wraps negative. The divided edge must read in range, and its
+  // Johnson state may take two adjacent values, since a held edge can sit on a
+  // state change.
+  assign code_max = code > code_high ? code : code_high;
+  assign code_min = code < code_low ? code : code_low;
+  assign spread   = $signed({code_max[2], code_max}) - $signed({code_min[2], code_min}) > 4'sd1;
+
+  assign offset    = div_index - anchor;
+  assign place     = offset == 3'd1 ? 2'sd1 : offset == 3'd7 ? -2'sd1 : 2'sd0;
+  assign place_max = place > place_high ? place : place_high;
+  assign place_min = place < place_low ? place : place_low;
+  assign moved     = (offset != 3'd0 && offset != 3'd1 && offset != 3'd7)
+                   || $signed({place_max[1], place_max}) - $signed({place_min[1], place_min}) > 3'sd1;
+
+  assign slipping = spread || moved || !in_range || run > bound;
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      elapsed   <= '0;
-      reversals <= '0;
-      code_low  <= '0;
-      code_high <= '0;
-    end else if (state_next != state || expired || !gear) begin
-      elapsed   <= '0;
-      reversals <= '0;
-      code_low  <= code;
-      code_high <= code;
+      elapsed    <= '0;
+      reversals  <= '0;
+      steady     <= '0;
+      code_low   <= '0;
+      code_high  <= '0;
+      anchor     <= '0;
+      place_low  <= '0;
+      place_high <= '0;
+    end else if (state_next != state || expired || !gear || slipping) begin
+      if (state_next != state || expired || !gear)
+        elapsed <= '0;
+      else if (elapsed != '1)
+        elapsed <= elapsed + 8'd1;
+      reversals  <= '0;
+      steady     <= '0;
+      code_low   <= code;
+      code_high  <= code;
+      anchor     <= div_index;
+      place_low  <= '0;
+      place_high <= '0;
     end else begin
       if (elapsed != '1)
         elapsed <= elapsed + 8'd1;
-      if (slipping) begin
-        reversals <= '0;
-        code_low  <= code;
-        code_high <= code;
-      end else begin
-        if (reversal && reversals != '1)
-          reversals <= reversals + 8'd1;
-        if (code < code_low) code_low <= code;
-        if (code > code_high) code_high <= code;
-      end
+      if (reversal && reversals != '1)
+        reversals <= reversals + 8'd1;
+      if (steady != '1)
+        steady <= steady + 7'd1;
+      if (code < code_low) code_low <= code;
+      if (code > code_high) code_high <= code;
+      if (place < place_low) place_low <= place;
+      if (place > place_high) place_high <= place;
     end
   end
 

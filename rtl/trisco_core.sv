@@ -32,7 +32,7 @@ module trisco_core (
   input  logic [7:0]  dwell_a,
   input  logic [7:0]  dwell_b,
   input  logic [7:0]  dwell_c,
-  input  logic [7:0]  lock_hold,
+  input  logic [8:0]  lock_hold,
   input  logic [5:0]  lock_run,
   input  logic [6:0]  loss_run,
 
@@ -55,6 +55,7 @@ module trisco_core (
   output logic [2:0]  fail_cause,
   output logic        timeout,
   output logic [1:0]  timeout_gear,
+  output logic [1:0]  timeouts,
   output logic        recentring
 );
 
@@ -72,10 +73,12 @@ module trisco_core (
   logic [2:0]         ref_gray;
   logic [3:0]         div_gray;
   logic [4:0]         div_step;
+  logic [2:0]         div_index;
   logic               div_moved;
   logic               div_dead;
   logic signed [2:0]  code;
   logic               code_both;
+  logic               in_range;
   logic               load;
   logic               preset;
   logic               entry;
@@ -86,12 +89,12 @@ module trisco_core (
   logic [7:0]         fraction;
   logic [17:0]        integ;
   logic [5:0]         acq_word;
+  logic [5:0]         acq_held;
   logic [3:0]         dac_code;
   logic               dac_wait;
   logic [3:0]         band_q;
   logic               search_start;
   logic [3:0]         search_band;
-  logic               search_busy;
   logic               search_done;
   logic               search_fail;
   logic [2:0]         search_cause;
@@ -158,6 +161,7 @@ module trisco_core (
     .gray    (div_gray),
     .johnson (div_state),
     .step    (div_step),
+    .index   (div_index),
     .moved   (div_moved),
     .dead    (div_dead)
   );
@@ -173,6 +177,16 @@ module trisco_core (
     .both (code_both)
   );
 
+  tdc_range u_range (
+    .clk      (ref_clk),
+    .rst      (rst),
+    .clear    (load),
+    .code     (code),
+    .both     (code_both),
+    .index    (div_index),
+    .in_range (in_range)
+  );
+
   sequencer u_sequencer (
     .clk            (ref_clk),
     .rst            (rst),
@@ -181,6 +195,8 @@ module trisco_core (
     .search_en      (search_en),
     .code           (code),
     .code_both      (code_both),
+    .in_range       (in_range),
+    .div_index      (div_index),
     .decision_valid (decision_valid),
     .decision_early (decision_early),
     .reversals_a    (reversals_a),
@@ -208,6 +224,7 @@ module trisco_core (
     .fail_cause     (fail_cause),
     .timeout        (timeout),
     .timeout_gear   (timeout_gear),
+    .timeouts       (timeouts),
     .sweep          (sweep)
   );
 
@@ -218,7 +235,6 @@ module trisco_core (
     .abort (state != SEARCH),
     .step  (div_step),
     .band  (search_band),
-    .busy  (search_busy),
     .done  (search_done),
     .fail  (search_fail),
     .cause (search_cause)
@@ -237,6 +253,7 @@ module trisco_core (
     .alpha_shift (acq_alpha_shift),
     .beta_shift  (acq_beta_shift),
     .word        (acq_word),
+    .held        (acq_held),
     .fraction    (fraction)
   );
 
@@ -254,7 +271,7 @@ module trisco_core (
     .ratio          (ratio_cfg),
     .fraction       (fraction),
     .step_a         (step_a),
-    .word           (acq_word),
+    .held           (acq_held),
     .alpha_shift_a  (alpha_shift_a),
     .alpha_shift_b  (alpha_shift_b),
     .alpha_shift_c  (alpha_shift_c),
@@ -281,6 +298,7 @@ module trisco_core (
     .tracking  (state == TRACK),
     .ref_hold  (ref_hold),
     .code      (code),
+    .in_range  (in_range),
     .run       (run),
     .rail      (integ_rail || dsm_clamped),
     .lock_hold (lock_hold),
@@ -330,8 +348,10 @@ module trisco_core (
 
   // Hold the DCO at the configured codes while the loop is in Start
   // The oscillator keeps running through a reset, so a fast relock starts
-  // from settled bank and DAC voltages rather than from code zero.
-  assign band = load ? band_cfg : (state == SEARCH && search_busy) ? search_band : band_q;
+  // from settled bank and DAC voltages rather than from code zero. The search
+  // drives the bank for as long as the state is SEARCH, the cycle that ends it
+  // included, because band_q takes its result only at the next edge.
+  assign band = load ? band_cfg : state == SEARCH ? search_band : band_q;
   assign acq  = load ? acq_cfg : acq_word;
   assign dac  = (load || dac_wait) ? integ_cfg[7:4] : dac_code;
 

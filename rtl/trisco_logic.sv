@@ -31,37 +31,41 @@ module trisco_logic (
   output logic        irq
 );
 
-  localparam int CONFIG_BITS = 4 + 4 + 17 + 31 + 24 + 24 + 21;
+  localparam int CONFIG_BITS = 4 + 4 + 17 + 31 + 24 + 24 + 22;
+  localparam int EVENT_BITS  = 11;
   localparam int WARM_CYCLES = 16;
 
   // Reset values of the loop settings, the core's defaults
   // ACQ_COEF: word 32, alpha shift 3, beta shift 2, ratio 43. BB_COEF: shifts
   // 3, 5, 8 and 9, 8 tracking units, gear A step 3, integrator preset 0x6B.
+  // LOCK_CFG: 336 cycles, runs of 32, loss on a run over 64.
   localparam logic [4:0]  CTRL_RESET      = 5'b00100;
   localparam logic [3:0]  BAND_RESET      = 4'd8;
   localparam logic [21:0] ACQ_COEF_RESET  = 22'h2B_2320;
   localparam logic [31:0] BB_COEF_RESET   = 32'h6B38_9853;
   localparam logic [23:0] GEARS_RESET     = 24'hC8_C8C8;
   localparam logic [23:0] REVERSALS_RESET = 24'h10_1010;
-  localparam logic [22:0] LOCK_CFG_RESET  = 23'h40_2080;
+  localparam logic [30:0] LOCK_CFG_RESET  = 31'h4020_0150;
 
   // Pack the settings that the core uses, leaving reserved bits out
   function automatic logic [CONFIG_BITS-1:0] pack(
       input logic [4:0] ctrl_word, input logic [3:0] band_word, input logic [21:0] acq_word,
       input logic [31:0] bb_word, input logic [23:0] gears_word, input logic [23:0] reversals_word,
-      input logic [22:0] lock_word);
+      input logic [30:0] lock_word);
     logic unused_bits;
     unused_bits = &{1'b0, ctrl_word[1], acq_word[15:14], acq_word[11], acq_word[7:6], bb_word[23],
-                    lock_word[15:14]};
+                    lock_word[23:22], lock_word[15:9]};
     return {ctrl_word[4:2], ctrl_word[0], band_word, acq_word[21:16], acq_word[13:12], acq_word[10:8],
-            acq_word[5:0], bb_word[31:24], bb_word[22:0], gears_word, reversals_word, lock_word[22:16],
-            lock_word[13:0]};
+            acq_word[5:0], bb_word[31:24], bb_word[22:0], gears_word, reversals_word, lock_word[30:24],
+            lock_word[21:16], lock_word[8:0]};
   endfunction
 
   // The reference domain starts from the same values, so the banks sit at the
-  // configured codes from reset, before the first word has crossed
-  localparam logic [CONFIG_BITS-1:0] CONFIG_RESET = pack(CTRL_RESET, BAND_RESET, ACQ_COEF_RESET, BB_COEF_RESET,
-                                                         GEARS_RESET, REVERSALS_RESET, LOCK_CFG_RESET);
+  // configured codes from reset, before the first word has crossed. The top
+  // bit numbers the words, so that the core can report which one it acts on.
+  localparam logic [CONFIG_BITS:0] CONFIG_RESET = {1'b0, pack(CTRL_RESET, BAND_RESET, ACQ_COEF_RESET,
+                                                              BB_COEF_RESET, GEARS_RESET, REVERSALS_RESET,
+                                                              LOCK_CFG_RESET)};
 
   logic                   rst_pclk;
   logic                   rst_ref;
@@ -76,11 +80,16 @@ module trisco_logic (
   logic [31:0]            bb_coef;
   logic [23:0]            gears;
   logic [23:0]            reversals;
-  logic [22:0]            lock_cfg;
+  logic [30:0]            lock_cfg;
   logic                   config_send;
   logic                   config_busy;
-  logic [CONFIG_BITS-1:0] config_pclk;
-  logic [CONFIG_BITS-1:0] config_ref;
+  logic                   config_taken;
+  logic                   config_number;
+  logic [CONFIG_BITS:0]   config_pclk;
+  logic [CONFIG_BITS:0]   config_ref;
+  logic                   number_ref;
+  logic                   number_seen;
+  logic                   number_acted;
 
   logic                   enable_cfg;
   logic                   search_en;
@@ -97,7 +106,7 @@ module trisco_logic (
   logic [7:0]             integ_cfg;
   logic [23:0]            dwells;
   logic [23:0]            reversals_ref;
-  logic [7:0]             lock_hold;
+  logic [8:0]             lock_hold;
   logic [5:0]             lock_run;
   logic [6:0]             loss_run;
 
@@ -111,6 +120,7 @@ module trisco_logic (
   logic [2:0]             fail_cause;
   logic                   timeout;
   logic [1:0]             timeout_gear;
+  logic [1:0]             timeouts;
   logic [17:0]            integ_word;
   logic [2:0]             state;
   logic                   recentring;
@@ -121,12 +131,19 @@ module trisco_logic (
   logic                   dsm_clamped;
   logic                   unused;
   logic [4:0]             trim_units;
-  logic                   timeout_q;
-  logic                   timeout_toggle;
+  logic                   status_clear;
+  logic                   lock_ref;
+  logic                   enable_ref;
 
-  logic [12:0]            status_ref;
-  logic [12:0]            status_pclk;
-  logic                   timeout_toggle_q;
+  logic [3:0]             status_ref;
+  logic [3:0]             status_pclk;
+  logic [EVENT_BITS-1:0]  events_ref;
+  logic [EVENT_BITS-1:0]  events_sent;
+  logic                   events_send;
+  logic                   events_busy;
+  logic [EVENT_BITS-1:0]  events_pclk;
+  logic [1:0]             timeouts_q;
+  logic                   config_pending;
 
   logic [48:0]            codes_ref;
   logic [48:0]            codes_pclk;
@@ -173,16 +190,17 @@ module trisco_logic (
     .lock_cfg       (lock_cfg),
     .config_send    (config_send),
     .config_busy    (config_busy),
+    .config_pending (config_pending),
     .lock           (status_pclk[0]),
     .ref_lost       (status_pclk[1]),
-    .band_fail      (status_pclk[2]),
-    .dco_dead       (status_pclk[3]),
-    .timeout        (status_pclk[4]),
-    .fail_cause     (status_pclk[7:5]),
-    .timeout_gear   (status_pclk[9:8]),
-    .running        (status_pclk[10]),
-    .timeout_event  (status_pclk[11] != timeout_toggle_q),
-    .recentring     (status_pclk[12]),
+    .running        (status_pclk[2]),
+    .recentring     (status_pclk[3]),
+    .band_fail      (events_pclk[9]),
+    .fail_cause     (events_pclk[8:6]),
+    .dco_dead       (events_pclk[5]),
+    .timeout        (events_pclk[4]),
+    .timeout_gear   (events_pclk[3:2]),
+    .timeout_event  (events_pclk[1:0] != timeouts_q),
     .snap_start     (snap_start),
     .snap_done      (snap_done),
     .snap_timed_out (snap_timed_out),
@@ -192,9 +210,19 @@ module trisco_logic (
   );
 
   // Post the configuration to the reference domain
-  assign config_pclk = pack(ctrl, band_reg, acq_coef, bb_coef, gears, reversals, lock_cfg);
+  // Each word carries the number it will have once taken, alternately 0 and 1.
+  assign config_taken = config_send && !config_busy;
+  assign config_pclk  = {config_number ^ config_taken, pack(ctrl, band_reg, acq_coef, bb_coef, gears, reversals,
+                                                              lock_cfg)};
 
-  toggle_sync #(.WIDTH(CONFIG_BITS), .RESET(CONFIG_RESET)) u_config (
+  always_ff @(posedge pclk or negedge rst_pclk_n) begin
+    if (!rst_pclk_n)
+      config_number <= 1'b0;
+    else if (config_taken)
+      config_number <= !config_number;
+  end
+
+  toggle_sync #(.WIDTH(CONFIG_BITS + 1), .RESET(CONFIG_RESET)) u_config (
     .src_clk    (pclk),
     .src_rst_n  (rst_pclk_n),
     .send       (config_send),
@@ -205,9 +233,9 @@ module trisco_logic (
     .dst_data   (config_ref)
   );
 
-  assign {recentre_en, relock, search_en, enable_cfg, band_cfg, ratio_cfg, acq_beta_shift, acq_alpha_shift,
-          acq_cfg, integ_cfg, step_a, units, alpha_shifts, dwells, reversals_ref, loss_run, lock_run,
-          lock_hold} = config_ref;
+  assign {number_ref, recentre_en, relock, search_en, enable_cfg, band_cfg, ratio_cfg, acq_beta_shift,
+          acq_alpha_shift, acq_cfg, integ_cfg, step_a, units, alpha_shifts, dwells, reversals_ref, loss_run,
+          lock_run, lock_hold} = config_ref;
 
   // Wait for the reference buffer to settle
   // Its AC coupling moves the edge for about 100 ns after the reference
@@ -275,6 +303,7 @@ module trisco_logic (
     .fail_cause      (fail_cause),
     .timeout         (timeout),
     .timeout_gear    (timeout_gear),
+    .timeouts        (timeouts),
     .recentring      (recentring)
   );
 
@@ -285,37 +314,85 @@ module trisco_logic (
   // its own flag falls.
   assign lock = core_lock && enable;
 
-  // Turn each gear time-out into a toggle, so that a one-cycle pulse crosses
-  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-    if (!rst_ref_n) begin
-      timeout_q      <= 1'b0;
-      timeout_toggle <= 1'b0;
-    end else begin
-      timeout_q <= timeout;
-      if (timeout && !timeout_q)
-        timeout_toggle <= !timeout_toggle;
-    end
+  // Register lock and enable before their synchronisers
+  // Both are gates of several flops, which can glitch. Without a reference
+  // or bias there is no edge to drop lock, so its clear acts at once. The
+  // clear releases with lock already low, because the core holds the loop for
+  // two reference edges after ref_lost falls.
+  assign status_clear = rst_warm || ref_lost;
+
+  always_ff @(posedge ref_clk or posedge status_clear) begin
+    if (status_clear)
+      lock_ref <= 1'b0;
+    else
+      lock_ref <= lock;
   end
 
-  // Synchronise status bits to pclk
-  // fail_cause and timeout_gear are set with their flags and then held, so
-  // they are stable by the time the flag has crossed.
-  assign status_ref = {recentring, timeout_toggle, enable, timeout_gear, fail_cause, timeout, dco_dead,
-                       band_fail, ref_lost, lock};
+  always_ff @(posedge ref_clk or posedge rst_warm) begin
+    if (rst_warm)
+      enable_ref <= 1'b0;
+    else
+      enable_ref <= enable;
+  end
 
-  sync2 #(.WIDTH(13)) u_status (
+  // Synchronise the status bits to pclk
+  assign status_ref = {recentring, enable_ref, ref_lost, lock_ref};
+
+  sync2 #(.WIDTH(4)) u_status (
     .clk   (pclk),
     .rst_n (rst_pclk_n),
     .d     (status_ref),
     .q     (status_pclk)
   );
 
+  // Report the word that the core has acted on
+  // The sequencer clears the last run's flags one edge after enable reaches
+  // it, and no earlier than the warm-up allows, so the number is passed on
+  // two edges after the word lands.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      number_seen  <= 1'b0;
+      number_acted <= 1'b0;
+    end else begin
+      number_seen <= number_ref;
+      if (!enable_cfg || warm)
+        number_acted <= number_seen;
+    end
+  end
+
+  // Send the failures and time-outs with their causes as one word
+  // A handshake keeps each cause with its flag. timeouts counts every
+  // time-out, so that one after another still raises an interrupt.
+  assign events_ref  = {number_acted, band_fail, fail_cause, dco_dead, timeout, timeout_gear, timeouts};
+  assign events_send = events_ref != events_sent;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      events_sent <= '0;
+    else if (events_send && !events_busy)
+      events_sent <= events_ref;
+  end
+
+  toggle_sync #(.WIDTH(EVENT_BITS)) u_events (
+    .src_clk   (ref_clk),
+    .src_rst_n (rst_ref_n),
+    .send      (events_send),
+    .src_data  (events_ref),
+    .busy      (events_busy),
+    .dst_clk   (pclk),
+    .dst_rst_n (rst_pclk_n),
+    .dst_data  (events_pclk)
+  );
+
   always_ff @(posedge pclk or negedge rst_pclk_n) begin
     if (!rst_pclk_n)
-      timeout_toggle_q <= 1'b0;
+      timeouts_q <= '0;
     else
-      timeout_toggle_q <= status_pclk[11];
+      timeouts_q <= events_pclk[1:0];
   end
+
+  // Keep PENDING until the core reports the last word taken
+  assign config_pending = events_pclk[10] != config_number;
 
   // Leave the spare core flags unconnected
   assign unused = &{1'b0, lock_rise, lock_fall, integ_rail, dsm_clamped};

@@ -9,6 +9,7 @@ module div_sampler_tb;
   logic [3:0] gray = '0;
   logic [3:0] johnson = '0;
   logic [4:0] step;
+  logic [2:0] index;
   logic       moved;
   logic       dead;
 

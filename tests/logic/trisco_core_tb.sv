@@ -1,6 +1,6 @@
 // Trisco core testbench
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module trisco_core_tb;
 
@@ -35,7 +35,7 @@ module trisco_core_tb;
   logic [7:0]  dwell_a;
   logic [7:0]  dwell_b;
   logic [7:0]  dwell_c;
-  logic [7:0]  lock_hold;
+  logic [8:0]  lock_hold;
   logic [5:0]  lock_run;
   logic [6:0]  loss_run;
 
@@ -58,6 +58,7 @@ module trisco_core_tb;
   logic [2:0]  fail_cause;
   logic        timeout;
   logic [1:0]  timeout_gear;
+  logic [1:0]  timeouts;
   logic        recentring;
 
   localparam logic [2:0] START   = 3'd0;
@@ -79,25 +80,79 @@ module trisco_core_tb;
 
   always #5 if (ref_on) ref_clk = !ref_clk;
 
-  // DCO divided by four into a Johnson counter, with the retimed divide-by-32
+  // DCO divided by four into a Johnson counter, whose top bit is the
+  // divide-by-32 output
   // The frequency follows the band, with a step per band and an offset per
-  // test; dco_table overrides it for a band range with a gap.
+  // test; dco_gap overrides it for a band range with a gap. By default band 8
+  // runs at exactly 32 times the reference.
   bit  dco_on = 1'b1;
-  real dco_base = 2.9e9;
+  real dco_base = 3.2e9 - 8 * 31.2e6;
   real dco_band_step = 31.2e6;
+  real dco_offset = 0.0;
   bit  dco_gap = 1'b0;
   real dco_freq;
 
-  always begin
-    dco_freq = dco_base + dco_band_step * band;
+  always begin : dco
+    dco_freq = dco_base + dco_band_step * band + dco_offset;
     if (dco_gap)
       dco_freq = band < 8 ? 3.0e9 + 10e6 * band : 3.3e9 + 10e6 * (band - 8);
     if (dco_on) begin
       #(4.0e9 / dco_freq);
-      div_clk   = div_state[3];
       div_state = {div_state[2:0], !div_state[3]};
+      div_clk   = div_state[3];
     end else
       #1;
+  end
+
+  // Johnson state of step index 0 to 7
+  function automatic logic [3:0] johnson_of(input int index);
+    logic [3:0] value;
+    value = '0;
+    for (int i = 0; i < index; i++)
+      value = {value[2:0], !value[3]};
+    return value;
+  endfunction
+
+  // Place the divided edge dt_ns after the next reference edge, within a step
+  task automatic align(input real dt_ns);
+    real wait_ns;
+    int steps;
+    @(negedge ref_clk);
+    wait_ns = dt_ns - 1.25 * $floor(dt_ns / 1.25);
+    #(wait_ns);
+    steps = int'((5.0 + dt_ns - wait_ns) / 1.25);
+    div_state = johnson_of(((4 - steps) % 8 + 8) % 8);
+    div_clk   = div_state[3];
+    disable dco;
+  endtask
+
+  // TDC on the divided edge, read before the next reference edge
+  // A mid-tread code of step tdc_step_ns, and zero with no line beyond 3.5
+  // steps, where the circuit's lines read no edge at all.
+  bit  tdc_auto = 1'b0;
+  real tdc_step_ns = 0.5;
+  real div_rise = -100.0;
+  real div_offset;
+  int  tdc_read;
+
+  always @(posedge div_clk) div_rise = $realtime;
+
+  always @(posedge ref_clk) begin
+    real reference;
+    reference = $realtime;
+    #4.9;
+    div_offset = div_rise - reference;
+    if (div_offset > 5.0) div_offset -= 10.0;
+    if (div_offset < -5.0) div_offset += 10.0;
+    if (div_offset > 3.5 * tdc_step_ns || div_offset < -3.5 * tdc_step_ns)
+      tdc_read = 0;
+    else if (div_offset >= 0)
+      tdc_read = int'($floor(div_offset / tdc_step_ns + 0.5));
+    else
+      tdc_read = -int'($floor(-div_offset / tdc_step_ns + 0.5));
+    if (tdc_read > 3) tdc_read = 3;
+    if (tdc_read < -3) tdc_read = -3;
+    if (tdc_auto) tdc(tdc_read);
   end
 
   // Record one check
@@ -134,14 +189,17 @@ module trisco_core_tb;
     dwell_a         = 8'd0;
     dwell_b         = 8'd0;
     dwell_c         = 8'd0;
-    lock_hold       = 8'd128;
+    lock_hold       = 9'd336;
     lock_run        = 6'd32;
     loss_run        = 7'd64;
     ref_on          = 1'b1;
     dco_on          = 1'b1;
-    dco_base        = 2.9e9;
+    dco_base        = 3.2e9 - 8 * 31.2e6;
     dco_band_step   = 31.2e6;
+    dco_offset      = 0.0;
     dco_gap         = 1'b0;
+    tdc_auto        = 1'b0;
+    tdc_step_ns     = 0.5;
   endtask
 
   // Drive inputs away from the active edge
@@ -181,8 +239,11 @@ module trisco_core_tb;
   endfunction
 
   // Reset, then wait for the sequencer to leave Start
+  // The divided edge is put 0.1 ns after the reference edge, the Johnson
+  // state reading 3 there.
   task automatic restart();
     int count;
+    align(0.1);
     @(negedge ref_clk);
     rst_n = 1'b0;
     tdc(0);
@@ -215,6 +276,16 @@ module trisco_core_tb;
     wait_state(GEAR_A, 40, waited);
   endtask
 
+  // Alternate the decisions from a relock until tracking
+  task automatic reach_tracking(output int waited);
+    waited = 0;
+    while (state != TRACK && waited < 400) begin
+      decide(waited % 2 == 0, waited % 2 == 1);
+      cycles(1);
+      waited++;
+    end
+  endtask
+
   // Alternate the decisions until lock, at most limit cycles
   task automatic lock_up(input int limit, output int waited);
     waited = 0;
@@ -238,6 +309,8 @@ module trisco_core_tb;
   int          outside;
   logic [2:0]  last_state;
   real mean;
+  logic [3:0]  band_history [0:1023];
+  int          band_changes;
 
   // Run a band search on the DCO model and report the result
   task automatic search_case(input real base, input real band_step, input bit gap,
@@ -250,9 +323,18 @@ module trisco_core_tb;
     restart();
     cycles_taken = 0;
     while ((state == SEARCH || state == START) && cycles_taken < 800) begin
+      band_history[cycles_taken] = band;
       cycles(1);
       cycles_taken++;
     end
+    // Count band changes from within the last measurement to four cycles after
+    for (int k = 0; k < 5; k++) begin
+      band_history[cycles_taken + k] = band;
+      cycles(1);
+    end
+    band_changes = 0;
+    for (int k = cycles_taken - 10; k < cycles_taken + 4; k++)
+      if (band_history[k + 1] != band_history[k]) band_changes++;
     $display("search from %0.3f GHz, %0.1f MHz a band%s: band %0d, state %0d, fail %0d, cause %0d after %0d cycles",
              base / 1e9, band_step / 1e6, gap ? ", with a gap" : "", band, state, band_fail,
              fail_cause, cycles_taken);
@@ -486,19 +568,20 @@ module trisco_core_tb;
     cycles(2);
     check(acq == held + 6'd1, "the carried word is held");
 
-    // Gears advance on reversals while the code holds
+    // Gears advance on reversals while the code and the edge hold
     $display("gear advance");
     defaults();
-    reversals_a = 8'd4;
-    reversals_b = 8'd5;
-    reversals_c = 8'd6;
+    reversals_a = 8'd3;
+    reversals_b = 8'd8;
+    reversals_c = 8'd8;
     restart();
     reach_gear_a();
     check(state == GEAR_A, "normal start reaches gear A");
+    check(dut.u_sequencer.needed == 8'd8, "a count of 3 reversals is taken as 8");
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
-      for (int k = 0; k < 40; k++) begin
+      for (int k = 0; k < 200; k++) begin
         if (state == TRACK)
           decide(0, 0);
         else
@@ -511,9 +594,9 @@ module trisco_core_tb;
         if (gear == 2'b10) on_c++;
       end
       $display("cycles in A %0d B %0d C %0d, gear B on %0d, gear C on %0d", in_a, in_b, in_c, on_b, on_c);
-      // Gear A's first decision follows invalid ones, so it is no reversal
-      check(in_a == 6 && in_b == 6 && in_c == 7, "gears A, B and C each leave after their reversal count");
-      check(on_b == 6 && on_c == 7, "gear enables follow the state");
+      // Alternating decisions meet the count long before each gear's window
+      check(in_a == 49 && in_b == 49 && in_c == 73, "gears A, B and C each leave after their window of 48, 48 and 72");
+      check(on_b == 49 && on_c == 73, "gear enables follow the state");
       check(state == TRACK && beta == 4'd8, "tracking with eight units");
     end
     decide(1, 0);
@@ -545,7 +628,7 @@ module trisco_core_tb;
       cycles(1);
     end
     check(state == GEAR_A, "reversals do not count between runs over the gear's bound");
-    for (int k = 0; k < 10; k++) begin
+    for (int k = 0; k < 60; k++) begin
       decide(k % 2 == 0, k % 2 == 1);
       cycles(1);
     end
@@ -556,6 +639,7 @@ module trisco_core_tb;
     defaults();
     relock  = 1'b1;
     reversals_b = 8'd4;
+    dwell_a = 8'd30;
     dwell_b = 8'd20;
     restart();
     check(state == GEAR_B && !timeout, "relock starts in gear B without a time-out");
@@ -568,7 +652,16 @@ module trisco_core_tb;
     end
     $display("gear B timed out after %0d cycles, state %0d, cause gear %0d", count, state, timeout_gear);
     check(count == 20 && state == GEAR_A, "gear B times out after its dwell into gear A");
-    check(timeout && timeout_gear == 2'd1, "time-out recorded with gear B as its cause");
+    check(timeout && timeout_gear == 2'd1 && timeouts == 2'd1, "time-out recorded with gear B as its cause");
+    count = 0;
+    while (state == GEAR_A && timeouts == 2'd1 && count < 40) begin
+      decide(count % 2 == 0, count % 2 == 1);
+      tdc((count / 2) % 3 - 1);
+      cycles(1);
+      count++;
+    end
+    check(timeouts == 2'd2 && timeout_gear == 2'd0 && state == GEAR_A && count == 30,
+          "a second time-out, in gear A, is counted and recorded");
     tdc(0);
     decide(0, 0);
     restart();
@@ -578,7 +671,6 @@ module trisco_core_tb;
     $display("integral hold on gear entry");
     defaults();
     relock  = 1'b1;
-    reversals_b = 8'd3;
     reversals_c = 8'd40;
     restart();
     wait_state(GEAR_B, 10, waited);
@@ -589,13 +681,17 @@ module trisco_core_tb;
     decide(1, 0);
     cycles(1);
     check(integ_before - dut.u_bb.integ == 18'd1 << 9, "gear B integrates from its first reversal");
-    decide(0, 1);
-    cycles(1);
+    count = 0;
+    while (state == GEAR_B && count < 100) begin
+      decide(count % 2 == 1, count % 2 == 0);
+      cycles(1);
+      count++;
+    end
+    check(state == GEAR_C, "gear B advances to gear C");
+    decide(1, 1);
+    cycles(2);
     decide(1, 0);
     cycles(1);
-    check(state == GEAR_B, "gear B holds after two reversals");
-    cycles(1);
-    check(state == GEAR_C, "gear B advances after three reversals");
     integ_before = dut.u_bb.integ;
     cycles(8);
     check(state == GEAR_C && dut.u_bb.integ == integ_before, "gear C holds again after the gear change");
@@ -657,10 +753,11 @@ module trisco_core_tb;
     cycles(1);
     decide(1, 0);
     cycles(8);
-    check(dut.u_bb.integ == 18'd0 && integ_rail, "integrator saturates at the low rail");
+    check(dut.u_bb.integ == 18'd1 << 14 && integ_rail, "integrator stops at the modulator's low end");
     decide(0, 1);
     cycles(20);
-    check(dut.u_bb.integ == '1 && integ_rail, "integrator saturates at the high rail");
+    check(dut.u_bb.integ == (18'd14 << 14) - 18'd1 && integ_rail, "integrator stops at the modulator's high end");
+    check(!dsm_clamped, "the modulator never clamps a stepped integral");
 
     // DSM mean and clamp
     $display("dsm");
@@ -676,10 +773,12 @@ module trisco_core_tb;
     search_case(2.9e9, 31.2e6, 1'b0, count);
     // 3.2 GHz lies between band 9 (3.181 GHz) and band 10 (3.212 GHz)
     check(state == ACQUIRE && band == 4'd10 && !band_fail, "search keeps band 10, the closer neighbour");
+    check(band_changes == 0, $sformatf("band held from the last measurement into acquisition, %0d changes", band_changes));
     check(count >= 530 && count <= 545, "search takes 536 cycles from Start");
     search_case(2.9e9 + 0.4 * 31.2e6, 31.2e6, 1'b0, count);
     // Band 9 now gives 3.193 GHz and band 10 3.225 GHz
     check(state == ACQUIRE && band == 4'd9 && !band_fail, "search keeps band 9 when it is closer");
+    check(band_changes == 1, $sformatf("band changes exactly once at the end of search, %0d changes", band_changes));
     search_case(3.2e9 - 9.5 * 31.2e6, 31.2e6, 1'b0, count);
     // A tie between bands 9 and 10 may end in either, never in a failure
     check(state == ACQUIRE && (band == 4'd9 || band == 4'd10) && !band_fail, "a tie keeps band 9 or 10");
@@ -716,11 +815,9 @@ module trisco_core_tb;
     check(state == FAIL && band_fail && fail_cause == 3'd1 && dco_dead, "no DCO clock at enable fails with cause 1");
     defaults();
     relock = 1'b1;
-    reversals_b = 8'd0;
-    reversals_c = 8'd0;
     restart();
-    wait_state(TRACK, 10, waited);
-    lock_up(200, waited);
+    reach_tracking(waited);
+    lock_up(400, waited);
     check(state == TRACK && lock && !dco_dead, "lock with the DCO running");
     dco_on = 1'b0;
     count = 0;
@@ -737,11 +834,9 @@ module trisco_core_tb;
     $display("reference lost");
     defaults();
     relock = 1'b1;
-    reversals_b = 8'd0;
-    reversals_c = 8'd0;
     restart();
-    wait_state(TRACK, 10, waited);
-    lock_up(200, waited);
+    reach_tracking(waited);
+    lock_up(400, waited);
     check(lock && !ref_lost, "locked with the reference running");
     cycles(5);
     ref_on = 1'b0;
@@ -774,11 +869,9 @@ module trisco_core_tb;
     for (int run = 60; run <= 70; run += 10) begin
       defaults();
       relock = 1'b1;
-      reversals_b = 8'd0;
-      reversals_c = 8'd0;
       restart();
-      wait_state(TRACK, 10, waited);
-      lock_up(200, waited);
+      reach_tracking(waited);
+      lock_up(400, waited);
       count = 0;
       outside = 0;
       while (lock && count < run) begin
@@ -801,11 +894,9 @@ module trisco_core_tb;
     for (int step = 1; step <= 2; step++) begin
       defaults();
       relock = 1'b1;
-      reversals_b = 8'd0;
-      reversals_c = 8'd0;
       restart();
-      wait_state(TRACK, 10, waited);
-      lock_up(200, waited);
+      reach_tracking(waited);
+      lock_up(400, waited);
       tdc(step);
       cycles(3);
       if (step == 1)
@@ -818,22 +909,22 @@ module trisco_core_tb;
     // Loss of lock with the integrator held beyond the DAC's range
     defaults();
     relock = 1'b1;
-    reversals_b = 8'd0;
-    reversals_c = 8'd0;
     alpha_shift_t = 4'd0;
     restart();
-    wait_state(TRACK, 10, waited);
-    lock_up(200, waited);
+    reach_tracking(waited);
+    lock_up(400, waited);
     count = 0;
     peak = 0;
     while (lock && count < 400) begin
       decide(count % 3 == 2, count % 3 != 2);
       cycles(1);
-      if (dsm_clamped) peak++;
+      if (integ_rail) peak++;
       count++;
     end
-    $display("integrator rising two steps in three: lock fell after %0d cycles, %0d of them clamped", count, peak);
-    check(!lock && peak >= 256 && peak <= 260, "256 cycles beyond the DAC's range drop lock");
+    $display("integrator rising two steps in three: lock fell after %0d cycles, %0d of them at the rail", count, peak);
+    check(!lock && peak >= 256 && peak <= 260, "256 cycles at the modulator's rail drop lock");
+    check(dut.u_bb.integ >= (18'd13 << 14) - 18'd1 && dut.u_bb.integ <= (18'd14 << 14) - 18'd1,
+          "the integral stays within a DAC LSB of the high end");
 
     // Re-centring steps in lock
     $display("re-centring");
@@ -846,14 +937,12 @@ module trisco_core_tb;
       defaults();
       relock      = 1'b1;
       recentre_en = side == 0 ? 1'b0 : 1'b1;
-      reversals_b = 8'd0;
-      reversals_c = 8'd0;
       // 4.5 DAC LSB is below the centre by more than one word (2.6875 LSB)
       integ_cfg   = 8'h48;
       restart();
-      wait_state(TRACK, 10, waited);
+      reach_tracking(waited);
       word_before = acq;
-      lock_up(200, waited);
+      lock_up(400, waited);
       decide(1, 1);
       integ_before = dut.u_bb.integ;
       units_ok = 1'b1;
@@ -891,19 +980,17 @@ module trisco_core_tb;
     for (int run = 30; run <= 34; run += 4) begin
       defaults();
       relock  = 1'b1;
-      reversals_b = 8'd0;
-      reversals_c = 8'd0;
       restart();
-      wait_state(3'd5, 20, waited);
+      reach_tracking(waited);
       count = 0;
-      while (!lock && count < 400) begin
+      while (!lock && count < 700) begin
         decide((count / run) % 2 == 0, (count / run) % 2 == 1);
         cycles(1);
         count++;
       end
       $display("runs of %0d: lock after %0d cycles", run, count);
       if (run <= 32)
-        check(lock && count >= 128 && count <= 140, "lock after 128 cycles with runs of 30");
+        check(lock && count >= 336 && count <= 348, "lock after 336 cycles with runs of 30");
       else
         check(!lock, "no lock with runs of 34");
     end
@@ -912,12 +999,10 @@ module trisco_core_tb;
     for (int spread = 1; spread <= 2; spread++) begin
       defaults();
       relock  = 1'b1;
-      reversals_b = 8'd0;
-      reversals_c = 8'd0;
       restart();
-      wait_state(3'd5, 20, waited);
+      reach_tracking(waited);
       count = 0;
-      while (!lock && count < 400) begin
+      while (!lock && count < 700) begin
         decide(count % 2 == 0, count % 2 == 1);
         tdc((count % 3 == 0) ? spread : 0);
         cycles(1);
@@ -925,10 +1010,186 @@ module trisco_core_tb;
       end
       $display("code toggling by %0d: lock after %0d cycles", spread, count);
       if (spread == 1)
-        check(lock && count <= 140, "lock with the code toggling between adjacent values");
+        check(lock && count <= 348, "lock with the code toggling between adjacent values");
       else
         check(!lock, "no lock with the code toggling two steps");
     end
+    tdc(0);
+
+
+    // Carry guard from the held word
+    $display("gear A carry guard");
+    defaults();
+    acq_cfg = 6'd61;
+    restart();
+    reach_gear_a();
+    held = dut.u_acq.held;
+    $display("held word %0d in gear A", held);
+    check(held == 6'd61, "gear A holds word 61");
+    decide(1, 0);
+    cycles(2);
+    decide(0, 1);
+    carried = 1'b0;
+    for (int i = 0; i < 60 && !carried; i++) begin
+      cycles(1);
+      carried = dut.u_acq.held != held;
+    end
+    check(carried && dut.u_acq.held == 6'd62 && acq == 6'd63, "a word is carried to 62 with a full step above it");
+    carried = 1'b0;
+    for (int i = 0; i < 100; i++) begin
+      cycles(1);
+      if (dut.u_acq.held != 6'd62) carried = 1'b1;
+    end
+    check(!carried && acq == 6'd63, "no carry past 62, which would cut the step");
+    decide(1, 1);
+
+    // Acquisition time-out
+    $display("acquisition time-out");
+    defaults();
+    restart();
+    wait_state(ACQUIRE, 40, waited);
+    count = 0;
+    while (!timeout && count < 1100) begin
+      cycles(1);
+      count++;
+    end
+    $display("acquisition timed out after %0d cycles, cause %0d", count, timeout_gear);
+    check(timeout && timeout_gear == 2'd3 && timeouts == 2'd1 && count >= 1023 && count <= 1026,
+          "acquisition times out after 1024 cycles with its own cause");
+    check(state == ACQUIRE, "acquisition goes on after its time-out");
+    count = 0;
+    while (timeouts == 2'd1 && count < 1100) begin
+      cycles(1);
+      count++;
+    end
+    check(timeouts == 2'd2 && count == 1024, "a second acquisition time-out is counted");
+
+    // Code spread taken in four bits
+    $display("code spread");
+    defaults();
+    relock = 1'b1;
+    restart();
+    reach_tracking(waited);
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(-(k % 2));
+      cycles(1);
+    end
+    tdc(3);
+    #1;
+    check(dut.u_lock.spread, "lock detector: a window of -1 to 0 followed by +3 reads as spread");
+    tdc(0);
+    cycles(1);
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(-1 - (k % 2));
+      cycles(1);
+    end
+    check(dut.u_lock.held >= 9'd8, "a window of -2 to -1 counts");
+    tdc(2);
+    cycles(1);
+    check(dut.u_lock.held == 9'd0, "a code of +2 after -2 to -1 restarts the lock count");
+    tdc(0);
+    defaults();
+    relock = 1'b1;
+    restart();
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(-(k % 2));
+      cycles(1);
+    end
+    tdc(3);
+    #1;
+    check(state == GEAR_B && dut.u_sequencer.spread, "sequencer: a window of -1 to 0 followed by +3 reads as spread");
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(-1 - (k % 2));
+      cycles(1);
+    end
+    check(dut.u_sequencer.reversals >= 8'd8, "gear B counts over -2 to -1");
+    tdc(2);
+    cycles(1);
+    check(dut.u_sequencer.reversals == 8'd0, "a code of +2 after -2 to -1 restarts the reversal count");
+    tdc(0);
+
+    // Held loops lock, slipping loops do not
+    $display("lock and gears against frequency");
+    defaults();
+    relock   = 1'b1;
+    tdc_auto = 1'b1;
+    restart();
+    reach_tracking(waited);
+    check(state == TRACK && waited < 150, $sformatf("held edge at code 0 advances through gears B and C, %0d cycles", waited));
+    lock_up(400, waited);
+    check(lock, $sformatf("held edge at code 0 locks without a code of +-1 first, %0d cycles", waited));
+    defaults();
+    relock   = 1'b1;
+    tdc_auto = 1'b1;
+    restart();
+    align(4.0);
+    count = 0;
+    for (int k = 0; k < 400; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      cycles(1);
+      if (state != GEAR_B) count++;
+    end
+    check(count == 0 && tdc_read == 0, "an edge held 4 ns out, at code 0, does not advance gear B");
+    tdc_auto = 1'b0;
+    align(0.1);
+    reach_tracking(waited);
+    tdc_auto = 1'b1;
+    align(4.0);
+    seen = 1'b0;
+    for (int k = 0; k < 700; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      cycles(1);
+      seen |= lock;
+    end
+    check(state == TRACK && !seen, "an edge held 4 ns out, at code 0, does not lock");
+
+    for (int corner = 0; corner < 2; corner++) begin
+      real offset;
+      int run_length;
+      int out_of_range;
+      offset     = corner == 0 ? 13e6 : 2e6;
+      run_length = corner == 0 ? 4 : 25;
+      defaults();
+      relock      = 1'b1;
+      tdc_step_ns = corner == 0 ? 0.5 : 0.79;
+      restart();
+      tdc_auto   = 1'b1;
+      dco_offset = offset;
+      count = 0;
+      for (int k = 0; k < 2000; k++) begin
+        decide((k / run_length) % 2 == 0, (k / run_length) % 2 == 1);
+        cycles(1);
+        if (state != GEAR_B) count++;
+      end
+      check(count == 0, $sformatf("gear B does not advance %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
+                                  offset / 1e6, run_length, tdc_step_ns));
+      tdc_auto   = 1'b0;
+      dco_offset = 0.0;
+      tdc(0);
+      align(0.1);
+      reach_tracking(waited);
+      tdc_auto   = 1'b1;
+      dco_offset = offset;
+      seen = 1'b0;
+      peak = 0;
+      out_of_range = 0;
+      for (int k = 0; k < 2000; k++) begin
+        decide((k / run_length) % 2 == 0, (k / run_length) % 2 == 1);
+        cycles(1);
+        seen |= lock;
+        if (dut.u_lock.held > peak) peak = dut.u_lock.held;
+        if (div_offset > 3.5 * tdc_step_ns || div_offset < -3.5 * tdc_step_ns) out_of_range++;
+      end
+      $display("%0.0f MHz off: %0d of 2000 cycles out of range at code 0, longest lock count %0d",
+               offset / 1e6, out_of_range, peak);
+      check(state == TRACK && !seen, $sformatf("no lock %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
+                                               offset / 1e6, run_length, tdc_step_ns));
+    end
+    tdc_auto = 1'b0;
     tdc(0);
 
     $display("%0d passed, %0d failed", passed, failed);
