@@ -91,3 +91,55 @@ def test_ref_path_response_without_a_flip_fails(monkeypatch, tmp_path):
                         lambda jobs: np.zeros((len(jobs), model.REF_PATH_EDGES), dtype=bool))
     with pytest.raises(ref_path.RefPathError):
         model.ref_path_response(tmp_path, "typ")
+
+
+def gear_runs(offsets, base=3.2e9):
+    """Static DCO runs, each a sine at the base frequency plus its offset."""
+    time = np.arange(0, 6e-9, 1e-12)
+    runs = {"ripple_plus": (time, {"tank": np.sin(2 * np.pi * base * time + 0.3)})}
+    for name, offset in offsets.items():
+        runs[name] = (time, {"tank": np.sin(2 * np.pi * (base + offset) * time + 0.3)})
+    return runs
+
+
+CENTRED = {"gear_b_early": -0.5e6, "gear_b_late": 0.5e6, "gear_c_early": -125e3, "gear_c_late": 125e3,
+           "track_early": -75e3, "track_late": 75e3}
+
+
+def test_gear_steps_of_centred_varactors():
+    print("checking gear steps and centres from runs either side of the gear-off frequency")
+    steps = model.gear_steps(gear_runs(CENTRED))
+    assert steps["k_gear_b"] == pytest.approx(1e6, rel=1e-3)
+    assert steps["k_gear_c"] == pytest.approx(250e3, rel=1e-3)
+    assert steps["k_track"] == pytest.approx(10e3, rel=1e-3)
+    for name in ("centre_gear_b", "centre_gear_c", "centre_track"):
+        assert abs(steps[name]) < 1e3
+
+
+def test_gear_steps_of_one_sided_varactors():
+    print("checking that a varactor moving on early decisions only reads a centre of -k/2, and on late +k/2")
+    early_only = {name: (0.0 if "late" in name else 2 * offset) for name, offset in CENTRED.items()}
+    steps = model.gear_steps(gear_runs(early_only))
+    assert steps["k_gear_b"] == pytest.approx(1e6, rel=1e-3)
+    assert steps["centre_gear_b"] == pytest.approx(-0.5e6, rel=1e-3)
+    assert steps["centre_gear_c"] == pytest.approx(-125e3, rel=1e-3)
+    assert steps["centre_track"] == pytest.approx(-5e3, rel=1e-2)
+    late_only = {name: (0.0 if "early" in name else 2 * offset) for name, offset in CENTRED.items()}
+    assert model.gear_steps(gear_runs(late_only))["centre_gear_b"] == pytest.approx(0.5e6, rel=1e-3)
+
+
+def test_gear_steps_refuse_missing_or_swapped_runs():
+    print("checking that a missing run or a gear stepping the wrong way fails")
+    partial = dict(CENTRED)
+    del partial["track_late"]
+    with pytest.raises(model.ModelError):
+        model.gear_steps(gear_runs(partial))
+    swapped = dict(CENTRED, gear_c_early=125e3, gear_c_late=-125e3)
+    with pytest.raises(model.ModelError):
+        model.gear_steps(gear_runs(swapped))
+
+
+def test_model_bench_runs_the_late_runs():
+    print("checking that the model bench runs every gear's early and late runs")
+    for early, late, _ in model.GEAR_RUNS.values():
+        assert early in model.DCO_RUNS and late in model.DCO_RUNS

@@ -297,3 +297,118 @@ def test_supply_jitter_output_path_follows_its_phase():
     assert model_run.ripple_at(time, 90.0)[0] == pytest.approx(0.01)
     assert model_run.ripple_at(time, 0.0)[25] == pytest.approx(0.01)
     assert model_run.ripple_at(time, -90.0)[0] == pytest.approx(-0.01)
+
+
+# Relock, edge and gear-step cases
+
+ONE_SIDED = os.path.join(CASES, "model_params_onesided.txt")
+
+
+def test_locked_excursion_known_answers():
+    print("checking the phase error while lock is high against the settled phase")
+    settled = np.full(400, 2.0)
+    slipping = np.concatenate((np.linspace(-1.0, 2.0, 200), settled[:200]))
+    late_lock = (np.arange(400) >= 300).astype(int)
+    early_lock = (np.arange(400) >= 50).astype(int)
+    assert model_run.locked_excursion(slipping, late_lock) == pytest.approx(0.0)
+    assert model_run.locked_excursion(slipping, early_lock) == pytest.approx(2.25, abs=0.02)
+    assert model_run.locked_excursion(-slipping, early_lock) == pytest.approx(2.25, abs=0.02)
+    assert model_run.locked_excursion(slipping, np.zeros(400)) is None
+    with pytest.raises(ModelError):
+        model_run.locked_excursion(slipping[:300], late_lock)
+    with pytest.raises(ModelError):
+        model_run.locked_excursion(slipping[:100], late_lock[:100])
+
+
+def entry_trace(before_hz, after_hz, entry=300, length=400, k=1e6, gear_after=1):
+    """Trace of a gear entry: the phase moves at one offset, then at another plus -/+ k/2."""
+    time = np.arange(length) * 10e-9
+    early = (np.arange(length) // 2) % 2
+    gear = np.where(np.arange(length) > entry, gear_after, 0)
+    half = np.where(early > 0, -0.5, 0.5) * k * (gear & 1)
+    offset = np.where(np.arange(length) > entry, after_hz, before_hz) + half
+    phase = np.cumsum(offset * 10e-9)
+    return {"time": time, "phase": phase, "early": early, "gear": gear, "units": np.zeros(length)}
+
+
+def test_entry_step_known_answers():
+    print("checking the mean frequency step at a gear entry, both ways")
+    params = {"k_gear_b": 1e6, "k_gear_c": 250e3, "k_track": 10e3}
+    up = model_run.entry_step(entry_trace(0.0, 300e3), params, 300)
+    assert up == pytest.approx(300e3, rel=0.02)
+    down = model_run.entry_step(entry_trace(300e3, 0.0), params, 300)
+    assert down == pytest.approx(-300e3, rel=0.02)
+    # Half the proportional step left in would read as a step of its own
+    assert abs(model_run.entry_step(entry_trace(0.0, 0.0), params, 300)) < 10e3
+    with pytest.raises(ModelError):
+        model_run.entry_step(entry_trace(0.0, 0.0), params, None)
+    with pytest.raises(ModelError):
+        model_run.entry_step(entry_trace(0.0, 0.0), params, 390)
+
+
+@pytest.mark.parametrize("delay", [0.0, 250e-12, -250e-12])
+def test_placement_puts_the_edge_on_its_mark(delay):
+    print("checking the divided edge at %.0f ps after the reference at the lock point" % (delay * 1e12))
+    params = model_run.read_params(os.path.join(CASES, "model_params_typ.txt"))
+    crossing, extra = model_run.placement(params, delay)
+    phase = crossing - params["sampler_offset"] * params["f0"]
+    edge = model_run.edge_delay({"phase": np.array([phase])}, params, extra)[0]
+    assert edge == pytest.approx(delay, abs=0.01e-12)
+    with pytest.raises(ModelError):
+        model_run.placement(dict(params, div_delay=5.0 / params["f0"]), delay)
+
+
+def test_gear_step_case_sees_a_one_sided_step(binary, tmp_path):
+    print("checking gear entries with centred steps, and with steps on early or late decisions only")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    results, failures = model_run.case_gear_step(params, EXACT, str(tmp_path))
+    assert failures == []
+    assert abs(results["gear_c"][0]) < 125e3 and abs(results["track"][0]) < 40e3
+
+    # Early only: gear B starts 500 kHz below where gear A held, and gear C
+    # (1000 - 250) / 2 kHz above where gear B held
+    results, failures = model_run.case_gear_step(model_run.read_params(ONE_SIDED), ONE_SIDED, str(tmp_path))
+    assert any(failure.startswith("step_gear_b_gear_c") for failure in failures)
+    assert any(failure.startswith("step_gear_c_track") for failure in failures)
+    assert -700e3 < results["gear_b"][0] < -400e3
+    assert 200e3 < results["gear_c"][0] < 450e3
+
+    # Late only: gear B starts above instead
+    late = str(tmp_path / "late.txt")
+    model_run.write_params(params, late, centre_gear_b=500e3, centre_gear_c=125e3, centre_track=5e3)
+    results, failures = model_run.case_gear_step(model_run.read_params(late), late, str(tmp_path))
+    assert any(failure.startswith("step_gear_a_gear_b") for failure in failures)
+    assert 400e3 < results["gear_b"][0] < 700e3
+
+
+def test_relock_case_catches_a_short_lock_window(binary, tmp_path):
+    print("checking relocks 13 and 2 MHz off, and a lock window short enough to rise while slipping")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    phase, _, failures = model_run.case_relock(params, EXACT, str(tmp_path))
+    assert not [failure for failure in failures if "_codes" in failure]
+    assert phase < 5.0
+    phase, _, failures = model_run.case_relock(params, EXACT, str(tmp_path), changes={"lock_hold": 32})
+    assert any("DCO cycles from the settled phase" in failure for failure in failures)
+    assert phase > 0.5 / params["f0"] * 1e12
+
+
+def test_edge_case_locks_and_fails_when_cut_short(binary, tmp_path):
+    print("checking the divided edge on a TDC threshold and a Johnson step, in gear A and tracking")
+    model_run.BINARY = binary
+    params = model_run.read_params(EXACT)
+    _, failures = model_run.case_edge(params, EXACT, str(tmp_path))
+    assert failures == []
+    _, failures = model_run.case_edge(params, EXACT, str(tmp_path), changes={"cycles": 200})
+    assert len([failure for failure in failures if "never rose" in failure]) == 4
+
+
+def test_model_refuses_a_centre_beyond_its_step(binary, tmp_path):
+    print("checking that a gear centre beyond its whole step is refused")
+    params = model_run.read_params(EXACT)
+    path = str(tmp_path / "centre.txt")
+    model_run.write_params(params, path, centre_gear_c=-300e3)
+    result = harness(binary, path, cycles=5)
+    assert result.returncode != 0
+    assert "centre" in result.stdout

@@ -15,7 +15,7 @@ KEEP_TRACES = False
 # step, the band and the ratio come from the corner
 CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8,
         "alpha_t": 9, "units": 8, "reversals_a": 16, "reversals_b": 16, "reversals_c": 16,
-        "dwell_a": 200, "dwell_b": 200, "dwell_c": 200, "lock_hold": 128, "lock_run": 32, "loss_run": 64,
+        "dwell_a": 200, "dwell_b": 200, "dwell_c": 200, "lock_hold": 336, "lock_run": 32, "loss_run": 64,
         "recentre_en": 1}
 STEP_A_MAX = 5
 TRACK = 5
@@ -584,7 +584,7 @@ def locked_excursion(phase, lock, tail=200):
     return float(np.max(np.abs(phase[on] - settled)))
 
 
-def case_relock(params, params_file, folder, bound=0.5):
+def case_relock(params, params_file, folder, bound=0.5, changes=None):
     """Relock from stored codes off frequency; lock must mean the phase is held.
 
     Each offset is applied from the start, which is a relock from codes stored
@@ -602,6 +602,7 @@ def case_relock(params, params_file, folder, bound=0.5):
                 settings = relock_settings(params)
                 settings.update({"drift": sign * offset, "drift_state": state, "cycles": 6000,
                                  "seed": 80 + int(offset / 1e6)})
+                settings.update(changes or {})
                 name = "relock_%s%d_%s" % ("p" if sign > 0 else "m", round(offset / 1e6), start)
                 data = run(params_file, folder, name, settings)
                 excursion = locked_excursion(data["phase"], data["lock"])
@@ -657,7 +658,7 @@ def gear_a_settings(params, delay):
     return settings, crossing, extra
 
 
-def case_edge(params, params_file, folder):
+def case_edge(params, params_file, folder, changes=None):
     """Divided edge held on a TDC threshold or on a Johnson step, in gear A and in tracking.
 
     Gear A is entered through gear B's time-out, so that it starts on the
@@ -682,6 +683,7 @@ def case_edge(params, params_file, folder):
                          "seed": 90 + index})
         if gear == "gear_a":
             settings.update({"hold_state": STATES["gear_b"], "hold_cycles": dwell + 50})
+        settings.update(changes or {})
         data = run(params_file, folder, name, settings)
         inside = data["state"] == STATES[gear]
         edge = edge_delay(data, params, extra)[inside] - delay
@@ -699,14 +701,40 @@ def case_edge(params, params_file, folder):
     return slowest * 1e6, failures
 
 
-def entry_step(data, params, entry, before=64, after=32):
-    """Mean frequency change at a gear entry (Hz) from the phase's slope either side of it."""
+def slope(time, phase):
+    """Least-squares slope of the phase over a window, Hz."""
+    time = np.asarray(time, dtype=float)
+    return float(np.polyfit(time - time[0], np.asarray(phase, dtype=float), 1)[0])
+
+
+def proportional_phase(data, params):
+    """Phase that the gear B, gear C and tracking varactors add, stepping -/+ k/2, in DCO cycles.
+
+    Each trace row holds the decision and gear that acted over the cycle before it.
+    """
+    gear = np.asarray(data["gear"]).astype(int)
+    step = (params["k_gear_b"] * (gear & 1) + params["k_gear_c"] * ((gear >> 1) & 1)
+            + params["k_track"] * np.asarray(data["units"]))
+    half = np.where(np.asarray(data["early"]) > 0, -0.5, 0.5)
+    span = np.diff(np.asarray(data["time"]), prepend=data["time"][0])
+    return np.cumsum(half * step * span)
+
+
+def entry_step(data, params, entry, before=200, after=32):
+    """Mean frequency change at a gear entry, Hz.
+
+    Before the entry the whole phase counts, so that the gear before's
+    proportional part is in its mean; after it the new gear's steps of -/+ k/2
+    are taken out, leaving what that gear must pull in.
+    """
     if entry is None or entry < before or entry + after >= len(data["phase"]):
         raise ModelError("the gear entry leaves no window either side")
-    phase, time = data["phase"], data["time"]
-    slope_before = (phase[entry] - phase[entry - before]) / (time[entry] - time[entry - before])
-    slope_after = (phase[entry + after] - phase[entry]) / (time[entry + after] - time[entry])
-    return slope_after - slope_before
+    time = np.asarray(data["time"])
+    phase = np.asarray(data["phase"])
+    held = slice(entry - before, entry + 1)
+    moved = slice(entry, entry + after + 1)
+    static = phase - proportional_phase(data, params)
+    return slope(time[moved], static[moved]) - slope(time[held], phase[held])
 
 
 def entry_excursion(data, entry, before=64, span=200):
@@ -722,11 +750,11 @@ def proportional_steps(params):
             "track": CORE["units"] * params["k_track"]}
 
 
-def case_gear_step(params, params_file, folder, hold=300, excursion_steps=4):
+def case_gear_step(params, params_file, folder, hold=300, excursion_steps=4, changes=None):
     """Each gear entered from the settled state of the gear before.
 
-    The gear before is held for its first cycles and then allowed its
-    reversals. The mean frequency must not move by more than half the new
+    The gear before is held for its first 300 or 333 cycles and then allowed
+    its reversals. The mean frequency must not move by more than half the new
     gear's step, which is all the new gear's proportional path can take out,
     and the phase must stay within a few steps of the gear before.
     """
@@ -737,14 +765,15 @@ def case_gear_step(params, params_file, folder, hold=300, excursion_steps=4):
     failures = []
     transitions = (("gear_a", "gear_b"), ("gear_b", "gear_c"), ("gear_c", "track"))
     for before, after in transitions:
-        for seed in (100, 101):
+        for seed, cycles in ((100, hold), (101, hold + 33)):
             name = "step_%s_%s_%d" % (before, after, seed)
             if before == "gear_a":
                 settings, _, _ = gear_a_settings(params, 0.0)
             else:
                 settings = relock_settings(params)
-            settings.update({"hold_state": STATES[before], "hold_cycles": hold,
+            settings.update({"hold_state": STATES[before], "hold_cycles": cycles,
                              "dwell_%s" % before[-1]: 0, "cycles": 3000, "seed": seed})
+            settings.update(changes or {})
             data = run(params_file, folder, name, settings)
             state = data["state"]
             entry = first_index((state == STATES[after]) & (np.roll(state, 1) == STATES[before]))

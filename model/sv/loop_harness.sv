@@ -58,7 +58,7 @@ module loop_harness;
   int dwell_a = 200;
   int dwell_b = 200;
   int dwell_c = 200;
-  int lock_hold = 128;
+  int lock_hold = 336;
   int lock_run = 32;
   int loss_run = 64;
   int ref_stop = -1;
@@ -92,6 +92,7 @@ module loop_harness;
   logic [2:0] fail_cause;
   logic       timeout;
   logic [1:0] timeout_gear;
+  logic [1:0] timeouts;
   logic       recentring;
   int         tdc_code;
   real        ref_edge;
@@ -273,7 +274,7 @@ module loop_harness;
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
-    .lock_hold       (8'(lock_hold)),
+    .lock_hold       (9'(lock_hold)),
     .lock_run        (6'(lock_run)),
     .loss_run        (7'(loss_run)),
     .band            (band),
@@ -295,6 +296,7 @@ module loop_harness;
     .fail_cause      (fail_cause),
     .timeout         (timeout),
     .timeout_gear    (timeout_gear),
+    .timeouts        (timeouts),
     .recentring      (recentring)
   );
 

@@ -2,11 +2,11 @@
 
 The loop model runs the logic core (`rtl/`) unchanged inside real-number SystemVerilog models of the analog blocks, one model a file under `model/sv/`. Every model reads its figures from a parameter file of the corner, so the same build serves every corner. Verilator compiles it into one binary, and `trisco/model_run.py` runs that binary once for each figure and case and prints the results.
 
-The analog world is event-driven. The DCO's phase, in cycles, is integrated in closed form from one event to the next (a reference edge, a decision, a code step), so no DCO edge is simulated. The divider wakes every fourth DCO cycle and the TDC and sampler once a reference cycle. A run of 100 us takes about 0.1 s of CPU, and the whole runner about 15 s at one corner.
+The analog world is event-driven. The DCO's phase, in cycles, is integrated in closed form from one event to the next (a reference edge, a decision, a code step), so no DCO edge is simulated. The divider wakes every fourth DCO cycle and the TDC and sampler once a reference cycle. A run of 100 us takes about 0.1 s of CPU, and the whole runner about 45 s at one corner.
 
 | Model | File | Behaviour |
 |---|---|---|
-| DCO | `dco_model.sv` | f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift -/+ (k_gear_b gear B + k_gear_c gear C + k_track units)/2 (early/late) + k_vfine (vfine - dac_mid) + push_ripple ripple(push_phase) |
+| DCO | `dco_model.sv` | f = f_band[band] + k_acq (acq - 32) + k_trim trim + drift + (centre_gear_b -/+ k_gear_b/2) gear B + (centre_gear_c -/+ k_gear_c/2) gear C + (centre_track -/+ k_track/2) units (early/late) + k_vfine (vfine - dac_mid) + push_ripple ripple(push_phase) |
 | DAC | `dac_model.sv` | each code step starts an exponential towards dac_mid + dac_lsb (code - 8) with tau_dac |
 | Divider | `divider_model.sv` | Johnson state steps every fourth DCO cycle, div_delay late; its top bit is the divide-by-32 output |
 | TDC | `tdc_model.sv` | mid-tread, code = sign(dt) min(3, floor(abs(dt)/tdc_step + 1/2)), dt from the reference edge to the nearest divider edge |
@@ -15,6 +15,8 @@ The analog world is event-driven. The DCO's phase, in cycles, is integrated in c
 | Reference | `reference_model.sv` | edge n at n/f_ref + a sin(2 pi f_m n/f_ref); can stop for a number of edges |
 | Parameters | `model_params.sv` | reads the parameter file; a missing, repeated or unknown name or a value that is not a number is fatal |
 | Harness | `loop_harness.sv` | the core and the models, its settings from plusargs, a trace line a reference cycle |
+
+Each gear and tracking varactor rests at half its capacitance while its gear is off, so f_band is the gear-off frequency and an enabled gear steps -/+ k/2 about the frequency that the loop held before it. The centre terms carry whatever the circuit's runs measure of the middle of early and late less the gear-off frequency (about 0 with the half-capacitance rest, -k/2 for a varactor that moves on early decisions only), so the model steps as the measured circuit does.
 
 The models state their assumptions as assertions: the DCO stays within the span its figures were fitted over (the coarse bands with the whole acquisition bank either side), at most 8 tracking units and a trim code within its bank, the divider delay under four DCO cycles, the modulation shallower than a reference period, and the DAC history long enough for the DCO's integral. The harness also fails a run when `lock` is high with the phase more than a quarter of a DCO cycle from the decision point, or when the modulator's input leaves its stable range in the gears or tracking.
 
@@ -27,7 +29,7 @@ make model
 make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 ```
 
-`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `model/sv/run.py` takes the same arguments, builds the binary first and prints the figure names without the `model.` prefix (`--prefix` sets it), so that a bench's `name = number` parser reads them. `--only lock_time,bb_bw` runs a subset (the names are lock_time, acquisition, bb_bw, sij, step, capture, gear_entry, timeout, recentre and threshold) and `--binary PATH` runs another build. The runner keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
+`make model-run` calls `python3 -m trisco.model_run --params FILE --dir DIR`, which you can also run yourself. `model/sv/run.py` takes the same arguments, builds the binary first and prints the figure names without the `model.` prefix (`--prefix` sets it), so that a bench's `name = number` parser reads them. `--only lock_time,bb_bw` runs a subset (the names are lock_time, acquisition, bb_bw, sij, step, capture, gear_entry, timeout, recentre, threshold, relock, edge and gear_step) and `--binary PATH` runs another build. The runner keeps each run's command and log in the run folder, and its trace (CSV) too with `--keep`.
 
 | Line | Meaning |
 |---|---|
@@ -44,6 +46,9 @@ make model-run PARAMS=tests/cases/model_params_typ.txt OUT=build/model/run-typ
 | `model.case_timeout_seen`, `model.case_timeout_gear_c_residual_khz` | gear B left with 8 k_gear_b: whether it timed out, and the residual with which gear C started (at most k_gear_c) |
 | `model.case_recentre_error_ps` | drift over four acquisition LSB in 500 us, both signs, ratio 10 % high and low: the largest phase error; lock must hold |
 | `model.case_threshold_codes` | divider edge on the +1/2 step TDC threshold in lock, with the ripple: the codes seen; lock must rise and hold with the word still |
+| `model.case_relock_phase_ps`, `model.case_relock_lock_us` | relock from stored codes 13 MHz and 2 MHz off, both signs, with the offset present from the start and again appearing only at tracking entry: the largest phase error while `lock` is high, from the phase the run settles at (ps), and the latest first lock (us); each run must end locked with that error within half a DCO cycle |
+| `model.case_edge_lock_us` | divided edge held on the +1/2 step TDC threshold and on the Johnson step that makes the divided edge, in gear A (entered through gear B's time-out) and in tracking, with the 10 mV ripple at 10 MHz: the latest lock (us); the edge must cross its mark in that state, and each run must leave gear A, lock and hold lock |
+| `model.case_gear_step_NAME_khz`, `model.case_gear_step_NAME_ps` | gear B, gear C and tracking (NAME gear_b, gear_c, track) entered from the settled gear before, held 300 and 333 cycles: the largest mean-frequency step at entry (kHz) and the largest phase distance from the gear before's mean in the 200 cycles after (ps); the step must stay within half the new gear's step, the phase within four half steps of the gear before, and the run must end locked at the same crossing |
 
 A case run that misses its criterion prints `model.case_NAME FAIL` with its reason, and each case prints its count of failed runs as `model.case_NAME_failures`. A figure that cannot be measured (no lock, a run that stops on an assertion, a gain that never crosses -3 dB) prints `model.NAME FAIL not measured`, and the runner then exits with 1. The bang-bang bandwidth and the supply jitter depend on `sampler_noise`, which is an estimate until the noise budget gives it, and the runner says so. Supply jitter counts only the component at the ripple frequency.
 
@@ -57,7 +62,8 @@ One `name value` pair a line, in SI units, with `#` starting a comment. Every na
 | `f_ref`, `ratio` | reference frequency (Hz) and 32 |
 | `f_band_0` to `f_band_15` | DCO frequency at each coarse code with acq 32, DAC code 8 and the gears off (Hz) |
 | `k_acq`, `k_trim` | acquisition LSB and re-centring unit (Hz) |
-| `k_gear_b`, `k_gear_c`, `k_track` | frequency between early and late of gear B, gear C and one tracking unit (Hz) |
+| `k_gear_b`, `k_gear_c`, `k_track` | frequency from early to late of gear B, gear C and one tracking unit (Hz) |
+| `centre_gear_b`, `centre_gear_c`, `centre_track` | middle of early and late less the gear-off frequency, for gear B, gear C and one tracking unit (Hz); at most its own k in size |
 | `k_vfine`, `dac_lsb`, `dac_mid`, `tau_dac` | fine varactor (Hz/V), DAC step and output at code 8 (V), filter time constant with the fine bank as load (s) |
 | `push_ripple`, `push_phase` | DCO frequency modulation per volt of ripple on every supply, core and bank drivers together (Hz/V), and its lead on the ripple (degrees) |
 | `tdc_step`, `div_delay` | TDC step and DCO-to-divider delay (s) |
@@ -86,6 +92,7 @@ Each setting is a plusarg of the binary (`+name=value`); the runner sets them.
 | `div_delay_extra` | 0 | added to div_delay, to place the divider edge |
 | `ref_stop`, `ref_stop_cycles` | off | reference edges left out |
 | `lock_bound` | 0.25 | phase error allowed while `lock` is high (DCO cycles) |
-| core inputs | as the cosimulation wrapper | `enable search_en recentre_en relock band acq integ ratio acq_alpha_shift acq_beta_shift step_a alpha_a alpha_b alpha_c alpha_t units reversals_a reversals_b reversals_c dwell_a dwell_b dwell_c lock_hold lock_run loss_run` |
+| `hold_state`, `hold_cycles` | 0, 0 | core state of a gear (2 A, 3 B, 4 C) whose reversal count is raised to 255 for its first cycles, which must stay under about 500 because the count saturates at 255 |
+| core inputs | as the cosimulation wrapper | `enable search_en recentre_en relock band acq integ ratio acq_alpha_shift acq_beta_shift step_a alpha_a alpha_b alpha_c alpha_t units reversals_a reversals_b reversals_c dwell_a dwell_b dwell_c lock_hold lock_run loss_run` (lock_hold defaults to 336 cycles, as the register does) |
 
 The trace has one line a reference cycle with the time, the DCO phase against 32 f_ref (cycles), the reference modulation, the ripple, the DCO frequency, and the core's state, lock, TDC code, decision, codes, trim units and flags as they stood before the edge.
