@@ -45,7 +45,7 @@ void trisco_default_config(struct trisco_config *config)
                     TRISCO_PUT(200, TRISCO_GEAR_C);
     config->reversals = TRISCO_PUT(16, TRISCO_GEAR_A) | TRISCO_PUT(16, TRISCO_GEAR_B) |
                         TRISCO_PUT(16, TRISCO_GEAR_C);
-    config->lock_cfg = TRISCO_PUT(128, TRISCO_LOCK_HOLD) | TRISCO_PUT(32, TRISCO_LOCK_RUN) |
+    config->lock_cfg = TRISCO_PUT(336, TRISCO_LOCK_HOLD) | TRISCO_PUT(32, TRISCO_LOCK_RUN) |
                        TRISCO_PUT(64, TRISCO_LOSS_RUN);
     config->pending_polls = 20;
     config->lock_polls = 400;
@@ -64,10 +64,20 @@ int trisco_open(struct trisco *device, const struct trisco_bus *bus)
     return id == TRISCO_ID_VALUE ? TRISCO_OK : TRISCO_ERR_ID;
 }
 
+/* Disable the loop and wait for the core to act on it
+ * A loop left in a failed state restarts only if it sees the disable before
+ * the next enable, which a later write would otherwise overtake. Without a
+ * reference the wait runs out and the disable stays posted. */
 int trisco_disable(struct trisco *device)
 {
+    uint32_t status;
+    int error;
+
     device->ctrl &= ~TRISCO_CTRL_ENABLE;
-    return reg_write(device, TRISCO_CTRL, device->ctrl);
+    if ((error = reg_write(device, TRISCO_CTRL, device->ctrl)))
+        return error;
+    error = wait_status(device, TRISCO_STATUS_PENDING, 0, device->config.pending_polls, &status);
+    return error == POLLS_USED ? TRISCO_OK : error;
 }
 
 int trisco_power_up(struct trisco *device, const struct trisco_config *config)
@@ -99,9 +109,11 @@ int trisco_power_up(struct trisco *device, const struct trisco_config *config)
     if ((error = reg_write(device, TRISCO_CTRL, device->ctrl)))
         return error;
 
-    /* Wait for the posted write to reach the loop
-     * It stays pending while the reference is absent; the loop then starts
-     * by itself once the reference returns. */
+    /* Wait for the loop to act on the posted write
+     * PENDING stays set until the core has taken the word and cleared the
+     * flags of the last run, so BAND_FAIL read after it is fresh. It stays
+     * pending while the reference is absent; the loop then starts by itself
+     * once the reference returns. */
     error = wait_status(device, TRISCO_STATUS_PENDING, 0, config->pending_polls, &status);
     if (error == POLLS_USED)
         return TRISCO_ERR_NO_REF;

@@ -45,6 +45,12 @@
 #define TRISCO_STATUS_TIMEOUT_GEAR_MASK  0x3u
 #define TRISCO_STATUS_RECENTRING   (1u << 14)
 
+/* Time-out causes */
+#define TRISCO_TIMEOUT_GEAR_A   0u
+#define TRISCO_TIMEOUT_GEAR_B   1u
+#define TRISCO_TIMEOUT_GEAR_C   2u
+#define TRISCO_TIMEOUT_ACQUIRE  3u
+
 /* Band search failure causes */
 #define TRISCO_CAUSE_NONE       0u
 #define TRISCO_CAUSE_NO_DCO     1u
@@ -90,7 +96,7 @@
 #define TRISCO_BB_INTEG_SHIFT   24
 #define TRISCO_BB_INTEG_MASK    0xFFu
 
-/* GEARS and REVERSALS, one byte a gear */
+/* GEARS and REVERSALS, one byte a gear; a reversal count under 8 acts as 8 */
 #define TRISCO_GEAR_A_SHIFT 0
 #define TRISCO_GEAR_A_MASK  0xFFu
 #define TRISCO_GEAR_B_SHIFT 8
@@ -100,10 +106,10 @@
 
 /* LOCK_CFG */
 #define TRISCO_LOCK_HOLD_SHIFT 0
-#define TRISCO_LOCK_HOLD_MASK  0xFFu
-#define TRISCO_LOCK_RUN_SHIFT  8
+#define TRISCO_LOCK_HOLD_MASK  0x1FFu
+#define TRISCO_LOCK_RUN_SHIFT  16
 #define TRISCO_LOCK_RUN_MASK   0x3Fu
-#define TRISCO_LOSS_RUN_SHIFT  16
+#define TRISCO_LOSS_RUN_SHIFT  24
 #define TRISCO_LOSS_RUN_MASK   0x7Fu
 
 /* CODES and INTEG */

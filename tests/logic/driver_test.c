@@ -131,6 +131,7 @@ static void driver_main(void)
 {
     struct trisco device;
     struct trisco_config config;
+    struct trisco_config retry;
     struct trisco_codes codes;
     uint32_t events;
     int result;
@@ -178,6 +179,16 @@ static void driver_main(void)
     check(device.fail_cause == (unsigned)sim_band_fail_cause(), "cause is the range end on the side of the offset");
     check(trisco_locked(&device) == 0, "no lock");
     check((device.ctrl & TRISCO_CTRL_ENABLE) == 0 && (device.ctrl & TRISCO_CTRL_BIAS_EN), "loop left disabled, bias on");
+
+    printf("driver: retry with a fixed band after the failed search\n");
+    sim_drift(0.0);
+    retry = config;
+    retry.search = 0;
+    retry.band = 7;
+    expect(trisco_power_up(&device, &retry), TRISCO_OK, "power up at band 7 after the failed search");
+    check(trisco_locked(&device) == 1, "locked at the fixed band");
+    expect(trisco_read_codes(&device, &codes), TRISCO_OK, "codes fresh after the retry");
+    check(codes.band == 7, "band 7 kept");
 
     printf("driver: power up without a reference\n");
     restart();

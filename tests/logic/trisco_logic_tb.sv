@@ -266,6 +266,22 @@ module trisco_logic_tb;
     end
   end
 
+  // Watch lock and running on their way to the synchronisers
+  // Both must change only at a reference edge, or fall with their clear.
+  int  status_glitches = 0;
+  real last_ref_edge = -1.0;
+
+  always @(posedge ref_clk) last_ref_edge = $realtime;
+
+  always @(dut.status_ref[0] or dut.status_ref[2]) begin
+    #0;
+    if ($realtime != last_ref_edge && !(dut.rst_warm || (dut.ref_lost && !dut.status_ref[0]))) begin
+      status_glitches++;
+      if (status_glitches <= 5)
+        $display("  status bit changed at %0.3f ns, away from the reference edge", $realtime);
+    end
+  end
+
   // Print state changes with +trace
   bit trace;
   initial trace = $test$plusargs("trace");
@@ -510,6 +526,18 @@ module trisco_logic_tb;
       read_reg(IRQ, value);
       check((value & IRQ_TIMEOUT) != 0, "IRQ shows the time-out");
       check(irq, "irq on the time-out");
+      write_reg(IRQ, IRQ_TIMEOUT);
+      repeat (4) @(posedge pclk);
+      check(!irq, "irq falls once the time-out is cleared");
+      met = 1'b0;
+      for (int i = 0; i < LOCK_POLLS && !met; i++) begin
+        read_reg(IRQ, value);
+        met = (value & IRQ_TIMEOUT) != 0;
+        if (!met) repeat (POLL_PAUSE * 10) @(posedge pclk);
+      end
+      read_reg(STATUS, value);
+      $display("  second time-out in gear %0d, time-out count %0d modulo 4", value[13:12], dut.timeouts);
+      check(met && irq, "irq again on the next time-out");
       end_case("gear_timeout");
 
       begin_case("bias_off_in_lock");
@@ -543,7 +571,10 @@ module trisco_logic_tb;
       read_reg(REVERSALS, value);
       check(value == 32'h0010_1010, "REVERSALS resets to 16 a gear");
       read_reg(LOCK_CFG, value);
-      check(value == 32'h0040_2080, "LOCK_CFG resets to 128, 32 and 64");
+      check(value == 32'h4020_0150, "LOCK_CFG resets to 336, 32 and 64");
+      write_reg(LOCK_CFG, 32'hFFFF_FFFF);
+      read_reg(LOCK_CFG, value);
+      check(value == 32'h7F3F_01FF, "LOCK_CFG keeps its 9, 6 and 7 bits");
       write_reg(BAND, 32'hFFFF_FFF5);
       read_reg(BAND, value);
       check(value == 32'h5, "BAND keeps its four bits");
@@ -578,7 +609,7 @@ module trisco_logic_tb;
       write_reg(BB_COEF, 32'h5A47_6BA1);
       write_reg(GEARS, 32'h0033_2211);
       write_reg(REVERSALS, 32'h0066_5544);
-      write_reg(LOCK_CFG, 32'h0051_2A77);
+      write_reg(LOCK_CFG, 32'h512A_0177);
       wait_status(ST_PENDING, 32'd0, 5, met);
       check(met, "settings delivered");
       check(!dut.enable_cfg && !dut.search_en && dut.relock && dut.recentre_en, "CTRL fields");
@@ -588,7 +619,7 @@ module trisco_logic_tb;
       check(dut.alpha_shifts == 16'h6BA1 && dut.units == 4'h7 && dut.step_a == 3'd4 && dut.integ_cfg == 8'h5A,
             "BB_COEF fields");
       check(dut.dwells == 24'h33_2211 && dut.reversals_ref == 24'h66_5544, "GEARS and REVERSALS");
-      check(dut.lock_hold == 8'h77 && dut.lock_run == 6'h2A && dut.loss_run == 7'h51, "LOCK_CFG fields");
+      check(dut.lock_hold == 9'h177 && dut.lock_run == 6'h2A && dut.loss_run == 7'h51, "LOCK_CFG fields");
       end_case("settings_reach_core");
 
       begin_case("configured_band");
@@ -640,6 +671,10 @@ module trisco_logic_tb;
       read_reg(STATUS, value);
       check((value & ST_RUNNING) != 0, "RUNNING set after the warm-up");
       end_case("warm_up_after_bias");
+
+      begin_case("status_from_flops");
+      check(status_glitches == 0, $sformatf("%0d changes of lock or running between reference edges", status_glitches));
+      end_case("status_from_flops");
 
       begin_case("lock_within_bound");
       check(lock_violations == 0, $sformatf("%0d reference edges in lock off the decision point", lock_violations));
