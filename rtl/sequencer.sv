@@ -60,7 +60,7 @@ module sequencer (
   // coupling to settle, and long enough to see several divided edges
   localparam int START_CYCLES = 16;
 
-  // Reference cycles in acquisition before a time-out, four times the
+  // Reference cycles in acquisition before a time-out, about four times the
   // longest acquisition the lock-time budget allows
   localparam int ACQUIRE_CYCLES = 1024;
 

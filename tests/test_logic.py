@@ -66,3 +66,34 @@ def test_model_order():
     assert files[0] == "model/sv/model_params.sv"
     assert "model/sv/loop_harness.sv" not in files
     assert "model/sv/dco_model.sv" in files
+
+
+def test_core_checks_and_names():
+    print("a core log with 149 checks passed and 2 failed")
+    text = (CASES / "logic_core_failed.log").read_text()
+    assert logic.checks(text) == (149, 2)
+    assert logic.failed_checks(text) == ["held edge at code 0 locks without a code of +-1 first",
+                                         "no lock 2 MHz off, runs of 25, TDC step 0.79 ns"]
+
+
+def test_core_counts_kept_apart():
+    print("failed larger than passed")
+    assert logic.checks("3 passed, 40 failed\n") == (3, 40)
+
+
+def test_core_summary_missing_fails():
+    print("a core log cut before its summary")
+    with pytest.raises(logic.LogicError, match="no 'N passed"):
+        logic.checks("reset\nPASS unknown outputs are detected before reset\n")
+
+
+def test_core_summary_garbled_fails():
+    print("a core summary that is not a count")
+    with pytest.raises(logic.LogicError, match="no 'N passed"):
+        logic.checks("15O passed, 0 failed\n")
+
+
+def test_core_summary_twice_fails():
+    print("two core summaries")
+    with pytest.raises(logic.LogicError, match="more than one"):
+        logic.checks("10 passed, 0 failed\n10 passed, 1 failed\n")

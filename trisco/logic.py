@@ -1,4 +1,4 @@
-"""Logic bench: reset and crossing tests in Icarus, testbench and C driver around the loop model in Verilator."""
+"""Logic bench: reset, crossing and core tests in Icarus, testbench and C driver around the loop model in Verilator."""
 import argparse
 import os
 import pathlib
@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARAMS = {corner: f"tests/cases/model_params_{corner}.txt" for corner in ("typ", "slow", "fast")}
 RESET_TB = "tests/logic/trisco_reset_tb.sv"
 CROSSINGS_TB = "tests/logic/crossings_tb.sv"
+CORE_TB = "tests/logic/trisco_core_tb.sv"
 LOGIC_TB = "tests/logic/trisco_logic_tb.sv"
 DRIVER_C = ["tests/logic/driver_test.c", "sw/trisco_driver.c"]
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector"]
@@ -20,6 +21,7 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale-override", "1
                    "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
 
 LINE = re.compile(r"^(\w+) (-?\d+)$")
+CHECKS = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
 class LogicError(Exception):
@@ -39,6 +41,20 @@ def summary(text, names):
     if missing:
         raise LogicError(f"no {', '.join(missing)} in the log")
     return found
+
+
+def checks(text):
+    """Passed and failed counts of the core testbench, from its one summary line."""
+    found = [CHECKS.match(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise LogicError(f"{'no' if not found else 'more than one'} 'N passed, M failed' line in the core log")
+    return int(found[0].group(1)), int(found[0].group(2))
+
+
+def failed_checks(text):
+    """Names of the checks that the core testbench failed."""
+    return [line[5:].strip() for line in text.splitlines() if line.startswith("FAIL ")]
 
 
 def failed_cases(text):
@@ -113,11 +129,19 @@ def main():
         print("logic: crossing tests", flush=True)
         crossings = icarus(folder, CROSSINGS_TB, "crossings")
 
+        print("logic: core testbench", flush=True)
+        core = icarus(folder, CORE_TB, "core")
+        core_passed, core_failed = checks(core)
+        if core_passed + core_failed == 0:
+            raise LogicError("the core testbench made no check")
+
         print("logic: testbench around the loop model", flush=True)
         binary = verilator(folder)
-        figures["cases"] = 0
-        figures["failures"] = 0
+        figures["cases"] = 1
+        figures["failures"] = core_failed
         figures["driver_failures"] = 0
+        for name in failed_checks(core):
+            print(f"logic: core check failed: {name}")
         logs = [("crossings", crossings)]
         for corner, path in PARAMS.items():
             print(f"logic: testbench with the {corner} model parameters", flush=True)

@@ -12,7 +12,7 @@ The supply is shared with switching I/O, so every bias that the loop does not co
 |---|---|---|
 | `ref_in` | in | 100 MHz reference, CMOS levels |
 | `clk_out_p`, `clk_out_n` | out | 3.2 GHz differential CML clock, 150 fF a side |
-| `lock` | out | lock flag (TDC code within two adjacent values for 128 cycles and no run of equal decisions over 32) |
+| `lock` | out | lock flag (divided edge in the TDC's range and its code within two adjacent values for 336 cycles, and no run of equal decisions over 32) |
 | `irq` | out | interrupt on a lock change, a lost reference, a failed band search, a gear time-out or a dead DCO |
 | `pclk` `presetn` `psel` `penable` `pwrite` `paddr[7:0]` `pwdata[31:0]` `prdata[31:0]` `pready` `pslverr` | APB | registers (see Registers) |
 | `vdd`, `vss` | supply | 1.2 V +-5 % |
@@ -208,7 +208,7 @@ Every register is 32 bits wide at a word address. Bits not listed read as zero a
 | 0x1C | BB_COEF | RW | 0x6B38_9853 | H1 shifts, tracking units, gear A step, integrator preset |
 | 0x20 | GEARS | RW | 0x00C8_C8C8 | time-out of each gear |
 | 0x24 | REVERSALS | RW | 0x0010_1010 | decision reversals that advance each gear |
-| 0x28 | LOCK_CFG | RW | 0x0040_2080 | lock and loss-of-lock rules |
+| 0x28 | LOCK_CFG | RW | 0x4020_0150 | lock and loss-of-lock rules |
 | 0x2C | CODES | RO | 0x0000_0000 | snapshot of the loop's codes |
 | 0x30 | INTEG | RO | 0x0000_0000 | H1 integrator from the same snapshot |
 
@@ -232,15 +232,15 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 | 1 | REF_LOST | no reference edge for eight divided-clock cycles |
 | 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
 | 3 | DCO_DEAD | no divided-clock edges at start or in operation |
-| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A |
-| 5 | PENDING | a posted write has not reached the reference domain yet |
+| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A, or acquisition ran 1024 reference cycles without a handover |
+| 5 | PENDING | the core has not yet acted on a posted write (taken it and, on an enable, cleared the flags of the last run) |
 | 6 | SNAP_TIMEOUT | the last CODES read timed out |
 | 7 | RUNNING | the core is enabled, which is ENABLE after the 16-cycle warm-up |
 | 10:8 | FAIL_CAUSE | 0 none, 1 no DCO clock, 2 low end of the bands, 3 high end, 4 beyond the acquisition reach |
-| 13:12 | TIMEOUT_GEAR | gear of the last time-out: 0 A, 1 B, 2 C |
+| 13:12 | TIMEOUT_GEAR | cause of the last time-out: 0 gear A, 1 gear B, 2 gear C, 3 acquisition |
 | 14 | RECENTRING | a re-centring ramp is moving the acquisition word |
 
-BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop starts again.
+BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop starts again. Acquisition goes on after its time-out, and the time-out repeats every 1024 cycles while no handover comes.
 
 #### IRQ and IRQ_EN
 
@@ -249,7 +249,7 @@ BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop start
 | 0 | LOCK_CHANGE: `lock` rose or fell |
 | 1 | REF_LOST rose |
 | 2 | BAND_FAIL rose |
-| 3 | GEAR_TIMEOUT rose |
+| 3 | GEAR_TIMEOUT: a gear or acquisition timed out, set again on every time-out |
 | 4 | DCO_DEAD rose |
 
 Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the same cycle as the write is kept. `irq` is high while `IRQ & IRQ_EN` is not zero.
@@ -268,12 +268,14 @@ Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the 
 | BB_COEF | 22:20 | STEP_A | 3 | gear A step, 1 to 5 acquisition LSB |
 | BB_COEF | 31:24 | INTEG | 0x6B | integrator preset, four integer DAC bits and four fractional |
 | GEARS | 7:0, 15:8, 23:16 | A, B, C | 200 each | reference cycles a gear may take before its time-out |
-| REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear |
-| LOCK_CFG | 7:0 | HOLD | 128 | cycles the TDC code must hold for lock |
-| LOCK_CFG | 13:8 | RUN | 32 | longest run of equal decisions that still counts towards lock |
-| LOCK_CFG | 22:16 | LOSS | 64 | run of equal decisions that declares loss of lock |
+| REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear; a count under 8 acts as 8 and reads back as written |
+| LOCK_CFG | 8:0 | HOLD | 336 | reference cycles that the divided edge must stay in the TDC's range, with its code within two adjacent values, for lock |
+| LOCK_CFG | 21:16 | RUN | 32 | longest run of equal decisions that still counts towards lock |
+| LOCK_CFG | 30:24 | LOSS | 64 | run of equal decisions that declares loss of lock |
 
 Gear A's step must exceed the handover residual at your corner. The model's runs use 3 at typical and up to 5 at slow.
+
+A gear counts reversals only while the divided edge reads in the TDC's range, its code stays within two adjacent values, its Johnson state stays within two adjacent values, and no run of equal decisions exceeds the gear's bound (4 in gears A and B, 6 in gear C). It advances once it has its count and this has held for 48 reference cycles in gears A and B and 72 in gear C. A code of +-3 is out of range, and so is a zero unless the edge came in through +-1 or the Johnson state read at the reference edge lies next to the divided edge. Keep HOLD at 336 or more. A slip whose runs stay within RUN moves the edge by at least 4.9 ps a cycle, which crosses two TDC steps at slow (1.58 ns) within 324 cycles, so a shorter window can lock on a slipping loop.
 
 #### CODES and INTEG
 
@@ -306,10 +308,10 @@ A refused write changes nothing. The core reads its settings without a handshake
 
 | Path | From | To | Scheme |
 |---|---|---|---|
-| CTRL (except BIAS_EN) and the loop settings | `pclk` | `ref_clk` | toggle handshake with a held word, STATUS.PENDING while outstanding |
-| LOCK, REF_LOST, BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT, RUNNING, RECENTRING | `ref_clk`, `div_clk` | `pclk` | two-flop synchronisers |
-| FAIL_CAUSE, TIMEOUT_GEAR | `ref_clk` | `pclk` | two-flop synchronisers, stable because they are set with their flag and then held |
-| gear time-out event | `ref_clk` | `pclk` | toggle through a two-flop synchroniser |
+| CTRL (except BIAS_EN) and the loop settings | `pclk` | `ref_clk` | toggle handshake with a held word, numbered 0 and 1 in turn |
+| LOCK, RUNNING | `ref_clk` | `pclk` | registered in the reference domain, then two-flop synchronisers; LOCK clears at once with REF_LOST or the bias off |
+| REF_LOST, RECENTRING | `div_clk`, `ref_clk` | `pclk` | two-flop synchronisers |
+| BAND_FAIL, FAIL_CAUSE, DCO_DEAD, GEAR_TIMEOUT, TIMEOUT_GEAR, a count of time-outs, the number of the last word acted on | `ref_clk` | `pclk` | one word through a toggle handshake, sent whenever it changes; STATUS.PENDING until the number matches the last word posted |
 | CODES, INTEG | `ref_clk` | `pclk` | request and acknowledge toggles with a 64-cycle time-out |
 | `presetn` | | each domain | asserted asynchronously, released on the second edge of the domain's clock |
 
@@ -322,10 +324,10 @@ Bring the loop up in this order, as the driver in `sw/` does:
 1. Set CTRL.BIAS_EN alone.
 2. Write the loop settings, clear IRQ and set IRQ_EN.
 3. Set CTRL.ENABLE with SEARCH_EN and BIAS_EN.
-4. Poll STATUS until PENDING clears. If it stays set, the reference is absent, and the loop will start by itself once it arrives.
+4. Poll STATUS until PENDING clears. The core has then acted on the word, so the flags you read next are from this run. If PENDING stays set, the reference is absent, and the loop will start by itself once it arrives.
 5. Poll STATUS until LOCK or BAND_FAIL is set, within a bounded number of polls.
 
-When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. If lock has not returned within your poll bound, clear ENABLE and set it again, as `trisco_recover` does, so that the loop starts over with a band search. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE before you change the settings and try again.
+When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are set in IRQ, and the loop restarts from acquisition by itself once the reference is back. If lock has not returned within your poll bound, clear ENABLE and set it again, as `trisco_recover` does, so that the loop starts over with a band search. A failed band search leaves BAND_FAIL with its cause. Clear ENABLE and wait for PENDING to clear before you change the settings and try again, for example with SEARCH_EN clear and a stored band, as the driver test does. A loop in the failed state restarts only if it sees ENABLE low.
 
 ### C driver
 
@@ -343,14 +345,27 @@ When the reference is lost in lock, `lock` falls, REF_LOST and LOCK_CHANGE are s
 
 ### Verification
 
-The `logic` bench (`python3 -m trisco.logic`) runs four parts:
+The `logic` bench (`python3 -m trisco.logic`) runs five parts:
 
 - a reset test in Icarus Verilog, which counts output bits (and `prdata` of every address) that are unknown in reset without clocks, after release with every clock running, and after release with `pclk` alone,
 - a crossing testbench in Icarus Verilog of the toggle and snapshot handshakes alone,
+- the core testbench in Icarus Verilog (`tests/logic/trisco_core_tb.sv`, also `make logic-test`), counted as one case whose failed checks add to `logic.failures`,
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
 
-The five crossing cases run once and the thirteen model cases three times, so the bench counts 44 cases.
+The five crossing cases and the core testbench run once and the fourteen model cases three times, so the bench counts 48 cases.
+
+The core testbench drives the core alone with forced TDC codes and decisions, or with a TDC read from its own divided clock (a mid-tread code that reads zero with no line beyond 3.5 steps). Its checks on lock and gear qualification are:
+
+| Check | Result |
+|---|---|
+| tracking 13 MHz off, runs of 4, TDC step 0.5 ns, 2000 cycles | no lock, longest lock count 25; gear B does not advance |
+| tracking 2 MHz off, runs of 25, TDC step 0.79 ns, 2000 cycles | no lock, longest lock count 253; gear B does not advance |
+| divided edge held 0.1 ns after the reference, code 0 from the start | gears B and C advance and lock rises, with no code of +-1 before |
+| divided edge held 4 ns out, code 0 with no line | gear B does not advance and lock does not rise |
+| alternating decisions, edge held | gears A, B and C leave after 49, 49 and 73 cycles |
+| a window of -1 to 0 followed by +3, and -2 to -1 followed by +2 | read as spread in the lock detector and the sequencer |
+| band search ending on another band than BAND | the bank changes once from the last measurement into acquisition |
 
 | Case | What it checks |
 |---|---|
@@ -363,25 +378,26 @@ The five crossing cases run once and the thirteen model cases three times, so th
 | `band_search_fails` | every band offset 80 MHz beyond the acquisition reach, on the side that keeps the search within the model's fitted span: BAND_FAIL at that end of the bands, interrupt, no lock |
 | `dco_dead_in_lock` | divider and latch frozen in lock: DCO_DEAD and its interrupt, lock low |
 | `ctrl_write_without_reference` | CTRL written with the reference stopped: bus answers, PENDING held, loop starts and locks once the reference returns |
-| `gear_timeout` | a relock in gear B from stored codes with an offset of eight gear B steps: GEAR_TIMEOUT in gear B and its interrupt |
+| `gear_timeout` | a relock in gear B from stored codes with an offset of eight gear B steps: GEAR_TIMEOUT in gear B and its interrupt, and the interrupt again on the next time-out |
 | `bias_off_in_lock` | lock falls at once with the bias, and returns with it |
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
 | `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
+| `status_from_flops` | over the whole run, LOCK and RUNNING change on their way to the synchronisers only at a reference edge, or fall with their clear |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
 
-The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed, power-up without a reference and a DCO that stops in lock.
+The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed followed by a retry at band 7 with the search off that must lock, power-up without a reference and a DCO that stops in lock.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `logic.failures` | 1 | 0 |
-| `logic.cases` | 44 | at least 6 |
+| `logic.failures` | 0 | 0 |
+| `logic.cases` | 48 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
-| `logic.driver_failures` | 0 | 0 |
+| `logic.driver_failures` | 1 | 0 |
 
-The figures are from `signoff sim signoff/trisco.toml logic --corner typ` (the bench has no corners). The one failure is `reference_lost_in_lock` with the slow model parameters: after the reference returned, acquisition read zero on every cycle with the divided edge outside the TDC's range and never handed over, so lock did not return within the case's 400 us. They are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
+The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
 
 ## What was not run
 
