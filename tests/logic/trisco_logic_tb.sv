@@ -469,6 +469,23 @@ module trisco_logic_tb;
       check(irq, "irq on the band failure");
       end_case("band_search_fails");
 
+      // Retry at a fixed band, reading STATUS back to back once PENDING clears
+      begin_case("retry_after_band_fail");
+      write_reg(CTRL, CTRL_BIAS);
+      wait_status(ST_PENDING, 32'd0, 5, met);
+      check(met, "disable delivered");
+      drift = 0.0;
+      write_reg(BAND, 32'h7);
+      write_reg(CTRL, CTRL_BIAS | CTRL_ENABLE);
+      value = ST_PENDING;
+      for (int i = 0; i < 200 && (value & ST_PENDING) != 0; i++)
+        read_reg(STATUS, value);
+      check((value & ST_PENDING) == 0, "PENDING clears after the enable");
+      check((value & ST_BAND_FAIL) == 0, "the first STATUS without PENDING has BAND_FAIL clear");
+      wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock at band 7");
+      end_case("retry_after_band_fail");
+
       begin_case("dco_dead_in_lock");
       restart();
       power_up(met);

@@ -353,7 +353,7 @@ The `logic` bench (`python3 -m trisco.logic`) runs five parts:
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
 
-The five crossing cases and the core testbench run once and the fourteen model cases three times, so the bench counts 48 cases.
+The five crossing cases and the core testbench run once and the fifteen model cases three times, so the bench counts 51 cases.
 
 The core testbench drives the core alone with forced TDC codes and decisions, or with a TDC read from its own divided clock (a mid-tread code that reads zero with no line beyond 3.5 steps). Its checks on lock and gear qualification are:
 
@@ -376,6 +376,7 @@ The core testbench drives the core alone with forced TDC codes and decisions, or
 | `power_up_lock` | reset values, lock from reset with the band search, lock interrupt, CODES and INTEG |
 | `reference_lost_in_lock` | lock falls, REF_LOST and its interrupt, W1C clears only the bits written, CODES times out with STALE, relock when the reference returns |
 | `band_search_fails` | every band offset 80 MHz beyond the acquisition reach, on the side that keeps the search within the model's fitted span: BAND_FAIL at that end of the bands, interrupt, no lock |
+| `retry_after_band_fail` | after the failed search, a disable, BAND 7 and an enable with the search off: the first STATUS read without PENDING has BAND_FAIL clear, and the loop locks |
 | `dco_dead_in_lock` | divider and latch frozen in lock: DCO_DEAD and its interrupt, lock low |
 | `ctrl_write_without_reference` | CTRL written with the reference stopped: bus answers, PENDING held, loop starts and locks once the reference returns |
 | `gear_timeout` | a relock in gear B from stored codes with an offset of eight gear B steps: GEAR_TIMEOUT in gear B and its interrupt, and the interrupt again on the next time-out |
@@ -393,7 +394,7 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 | Figure | Value | Limit |
 |---|---|---|
 | `logic.failures` | 0 | 0 |
-| `logic.cases` | 48 | at least 6 |
+| `logic.cases` | 51 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 1 | 0 |
 
