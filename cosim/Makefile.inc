@@ -5,7 +5,7 @@ RTL_SOURCES   := $(wildcard rtl/*.sv)
 COSIM_LINT    := -Wall --top-module trisco_cosim
 
 
-.PHONY: cosim logic-test
+.PHONY: cosim logic-test logic-lint
 cosim: build/cosim/trisco_cosim.so
 
 # vlnggen names its output after the first source ending in .v, so the
@@ -24,7 +24,14 @@ endef
 build/cosim/trisco_cosim.so: $(COSIM_SOURCES) cosim/Makefile.inc
 	$(call cosim_build,build/cosim/default)
 
-logic-test: $(RTL_SOURCES) tests/logic/trisco_core_tb.sv tests/logic/div_sampler_tb.sv
+# No latch and no combinational loop in the logic. read_slang turns an
+# incomplete always_comb into a loop rather than a latch cell, so check looks
+# for both.
+logic-lint: $(RTL_SOURCES)
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p 'read_slang $(RTL_SOURCES) --top trisco_logic; proc; opt_clean; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr; check -assert'
+
+logic-test: logic-lint $(RTL_SOURCES) tests/logic/trisco_core_tb.sv tests/logic/div_sampler_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/div_sampler_tb.vvp tests/logic/div_sampler_tb.sv rtl/div_sampler.sv
 	set -o pipefail; vvp -n build/logic/div_sampler_tb.vvp | tee build/logic/div_sampler_tb.log
