@@ -131,6 +131,12 @@ module apb_regs #(
       started <= 1'b0;
   end
 
+  // Raise a reversal count under 8 to 8
+  // Every window that a gear judges must last eight runs at its bound.
+  function automatic logic [7:0] at_least_eight(input logic [7:0] count);
+    return count < 8'd8 ? 8'd8 : count;
+  endfunction
+
   // Configuration registers
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -150,7 +156,8 @@ module apb_regs #(
         A_ACQ_COEF:  acq_coef  <= pwdata[21:0] & 22'h3F_373F;
         A_BB_COEF:   bb_coef   <= pwdata & 32'hFF7F_FFFF;
         A_GEARS:     gears     <= pwdata[23:0];
-        A_REVERSALS: reversals <= pwdata[23:0];
+        A_REVERSALS: reversals <= {at_least_eight(pwdata[23:16]), at_least_eight(pwdata[15:8]),
+                                   at_least_eight(pwdata[7:0])};
         A_LOCK_CFG:  lock_cfg  <= pwdata[30:0] & 31'h7F3F_01FF;
         default: ;
       endcase

@@ -64,9 +64,6 @@ module sequencer (
   // longest acquisition the lock-time budget allows
   localparam int ACQUIRE_CYCLES = 1024;
 
-  // Fewest reversals a gear counts before it advances
-  localparam logic [7:0] FEWEST = 8'd8;
-
   // Longest run of equal decisions over which reversals still count, for
   // gears A, B and C. A gear left with a residual near its own step makes
   // runs of (s + r)/(s - r) decisions, and the loop's cycle of delay adds one.
@@ -122,20 +119,19 @@ module sequencer (
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
 
   // Pick the gear's settings
-  // A count under eight is taken as eight.
   always_comb begin
     case (state)
       GEAR_A:  begin needed = reversals_a; dwell = dwell_a; bound = BOUND_A; window = WINDOW_A; end
       GEAR_B:  begin needed = reversals_b; dwell = dwell_b; bound = BOUND_B; window = WINDOW_B; end
       default: begin needed = reversals_c; dwell = dwell_c; bound = BOUND_C; window = WINDOW_C; end
     endcase
-    if (needed < FEWEST)
-      needed = FEWEST;
   end
 
   // Advance on reversals, return to gear A on the dwell time-out
-  // A dwell of zero never times out.
-  assign advance = gear && reversals >= needed && steady >= window;
+  // A dwell of zero never times out. A count of zero advances at once; the
+  // register block writes no count under 8, and only the loop bench's run with
+  // every filter frozen uses it through the cosimulation wrapper.
+  assign advance = gear && (needed == 0 || (reversals >= needed && steady >= window));
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
 
   // Pick the next state

@@ -96,7 +96,7 @@
 #define TRISCO_BB_INTEG_SHIFT   24
 #define TRISCO_BB_INTEG_MASK    0xFFu
 
-/* GEARS and REVERSALS, one byte a gear; a reversal count under 8 acts as 8 */
+/* GEARS and REVERSALS, one byte a gear; a reversal count written under 8 is stored as 8 */
 #define TRISCO_GEAR_A_SHIFT 0
 #define TRISCO_GEAR_A_MASK  0xFFu
 #define TRISCO_GEAR_B_SHIFT 8

@@ -571,13 +571,12 @@ module trisco_core_tb;
     // Gears advance on reversals while the code and the edge hold
     $display("gear advance");
     defaults();
-    reversals_a = 8'd3;
+    reversals_a = 8'd8;
     reversals_b = 8'd8;
     reversals_c = 8'd8;
     restart();
     reach_gear_a();
     check(state == GEAR_A, "normal start reaches gear A");
-    check(dut.u_sequencer.needed == 8'd8, "a count of 3 reversals is taken as 8");
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
@@ -633,6 +632,15 @@ module trisco_core_tb;
       cycles(1);
     end
     check(state == GEAR_B, "gear A advances once the code holds and the runs are short");
+
+    // A count of zero, which only the testbench wrappers pass, advances at once
+    defaults();
+    relock      = 1'b1;
+    reversals_b = 8'd0;
+    reversals_c = 8'd0;
+    restart();
+    wait_state(TRACK, 10, waited);
+    check(state == TRACK && waited <= 3, "counts of zero pass gears B and C at once");
 
     // Time-out back to gear A with its cause
     $display("gear time-out");

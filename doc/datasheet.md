@@ -268,7 +268,7 @@ Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the 
 | BB_COEF | 22:20 | STEP_A | 3 | gear A step, 1 to 5 acquisition LSB |
 | BB_COEF | 31:24 | INTEG | 0x6B | integrator preset, four integer DAC bits and four fractional |
 | GEARS | 7:0, 15:8, 23:16 | A, B, C | 200 each | reference cycles a gear may take before its time-out |
-| REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear; a count under 8 acts as 8 and reads back as written |
+| REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear; a count written under 8 is stored as 8 |
 | LOCK_CFG | 8:0 | HOLD | 336 | reference cycles that the divided edge must stay in the TDC's range, with its code within two adjacent values, for lock |
 | LOCK_CFG | 21:16 | RUN | 32 | longest run of equal decisions that still counts towards lock |
 | LOCK_CFG | 30:24 | LOSS | 64 | run of equal decisions that declares loss of lock |

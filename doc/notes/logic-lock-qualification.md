@@ -8,7 +8,7 @@ This is the first of the two ways in the design review, and it was chosen becaus
 
 A code counts as in range when it is +-1 or +-2, or zero with one of two conditions. The first is that the edge came into the centre through +-1, with no code of +-2, +-3 or both lines since, because a slipping edge cannot skip +-2. The second is that the Johnson state read at the reference edge lies on either side of the divided edge (states 3 and 4, within 1.25 ns), which covers the TDC's zero at every corner and lets a relock that starts in the centre lock without ever reading +-1. A code of +-3 is open-ended and never counts.
 
-The gears count reversals under the same range and code rules, while the Johnson state stays within two adjacent values and no run exceeds the gear's bound (4, 4 and 6). A slip at the bound b moves the edge 156 / b ps a cycle and needs 10.1 b cycles to cross two TDC steps at slow, so a gear advances only when its count has held for 12 b cycles (48, 48 and 72). A reversal count under 8 acts as 8.
+The gears count reversals under the same range and code rules, while the Johnson state stays within two adjacent values and no run exceeds the gear's bound (4, 4 and 6). A slip at the bound b moves the edge 156 / b ps a cycle and needs 10.1 b cycles to cross two TDC steps at slow, so a gear advances only when its count has held for 12 b cycles (48, 48 and 72). The REVERSALS register stores a count written under 8 as 8, so that every window lasts at least eight runs at the bound.
 
 The core testbench (`make logic-test`, 151 checks passed) shows the rules on a TDC read from the testbench's own divided clock:
 
