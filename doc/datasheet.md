@@ -393,12 +393,12 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 
 | Figure | Value | Limit |
 |---|---|---|
-| `logic.failures` | 0 | 0 |
+| `logic.failures` | 1 | 0 |
 | `logic.cases` | 51 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 1 | 0 |
 
-The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
+The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The failure is `fast_relock` with the slow model parameters, which relocked in 15.70 us: the relock started on a TDC code of -2, H2 moved the word, and gear B timed out before it held. Its time depends on where in the divider cycle the relock starts. The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
 
 ## What was not run
 
