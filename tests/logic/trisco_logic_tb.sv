@@ -267,20 +267,28 @@ module trisco_logic_tb;
   end
 
   // Watch lock and running on their way to the synchronisers
-  // Both must change only at a reference edge, or fall with their clear.
-  int  status_glitches = 0;
-  real last_ref_edge = -1.0;
+  // Each must follow its source one reference edge late, as a flop does,
+  // except where its clear has acted since that edge.
+  int status_glitches = 0;
+  bit lock_before;
+  bit enable_before;
+  bit cleared;
 
-  always @(posedge ref_clk) last_ref_edge = $realtime;
+  always @(posedge ref_clk) begin
+    lock_before   = dut.lock;
+    enable_before = dut.enable;
+    cleared       = dut.status_clear;
+  end
 
-  always @(dut.status_ref[0] or dut.status_ref[2]) begin
-    #0;
-    if ($realtime != last_ref_edge && !(dut.rst_warm || (dut.ref_lost && !dut.status_ref[0]))) begin
+  always @(posedge dut.status_clear) cleared = 1'b1;
+
+  always @(negedge ref_clk)
+    if (!cleared && (dut.status_ref[0] !== lock_before || dut.status_ref[2] !== enable_before)) begin
       status_glitches++;
       if (status_glitches <= 5)
-        $display("  status bit changed at %0.3f ns, away from the reference edge", $realtime);
+        $display("  status lock %b running %b after the edge, sources %b %b before it", dut.status_ref[0],
+                 dut.status_ref[2], lock_before, enable_before);
     end
-  end
 
   // Print state changes with +trace
   bit trace;
@@ -693,7 +701,8 @@ module trisco_logic_tb;
       end_case("warm_up_after_bias");
 
       begin_case("status_from_flops");
-      check(status_glitches == 0, $sformatf("%0d changes of lock or running between reference edges", status_glitches));
+      check(status_glitches == 0, $sformatf("%0d reference cycles with lock or running not one edge behind its source",
+                                            status_glitches));
       end_case("status_from_flops");
 
       begin_case("lock_within_bound");

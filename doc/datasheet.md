@@ -386,7 +386,7 @@ The core testbench drives the core alone with forced TDC codes and decisions, or
 | `configured_band` | lock from BAND with the search off |
 | `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
-| `status_from_flops` | over the whole run, LOCK and RUNNING change on their way to the synchronisers only at a reference edge, or fall with their clear |
+| `status_from_flops` | over the whole run, LOCK and RUNNING reach their synchronisers one reference edge after their sources, as from flops, except where their clear acted (a combinational path fails it in 30 cycles) |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
 
 The driver's run covers power-up and lock, a lost reference with recovery, a reference that does not return, a band search that cannot succeed followed by a retry at band 7 with the search off that must lock, power-up without a reference and a DCO that stops in lock.
