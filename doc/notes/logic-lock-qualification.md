@@ -19,4 +19,6 @@ The core testbench (`make logic-test`, 151 checks passed) shows the rules on a T
 | edge held 0.1 ns late, code 0 from the start | 336 | gears advance, lock |
 | edge held 4 ns out, code 0 with no line | 0 | gear B holds, no lock |
 
+On a copy with the range rule, the Johnson place and the gear windows taken out, the 13 MHz case reached a lock count of 159, more than the old window of 128, the 2 MHz case locked after 336 cycles, gear B advanced 13 MHz off, and an edge held 4 ns out locked and advanced gear B.
+
 The longer windows cost lock time, and gear B now times out where gear A hands over more than it can hold (see the note on gear B time-outs).
