@@ -6,7 +6,7 @@ Lock now needs 336 reference cycles in which the divided edge reads in range, it
 
 This is the first of the two ways in the design review, and it was chosen because it needs no frequency check of the Johnson state. The second way reads the Johnson state again about 0.6 ns after the reference edge, which needs a delay of kit cells inside the logic that the OpenROAD flow must keep and constrain, and the flow script is not built yet. The cost is 80 cycles (0.8 us) of lock time over a 256-cycle window.
 
-A code counts as in range when it is +-1 or +-2, or zero with one of two conditions. The first is that the edge came into the centre through +-1, with no code of +-2, +-3 or both lines since, because a slipping edge cannot skip +-2. The second is that the Johnson state read at the reference edge lies on either side of the divided edge (states 3 and 4, within 1.25 ns), which covers the TDC's zero at every corner and lets a relock that starts in the centre lock without ever reading +-1. A code of +-3 is open-ended and never counts.
+A code counts as in range when it is +-1 or +-2, or zero with one of two conditions. The first is that the edge came into the centre through +-1, with no code of +-2, +-3 or both lines since, because a slipping edge cannot skip +-2. The second is that the Johnson state read at the reference edge lies on either side of the divided edge (states 3 and 4, within 1.25 ns), which covers the TDC's zero at every corner and lets a relock that starts in the centre lock without ever reading +-1. This rests on `div_clk` being the top bit of the Johnson state, so that the divided edge is the step from state 3 to 4, as in the divider model. A divider whose output is retimed by a further Johnson step would need the two states moved with it. A code of +-3 is open-ended and never counts.
 
 The gears count reversals under the same range and code rules, while the Johnson state stays within two adjacent values and no run exceeds the gear's bound (4, 4 and 6). A slip at the bound b moves the edge 156 / b ps a cycle and needs 10.1 b cycles to cross two TDC steps at slow, so a gear advances only when its count has held for 12 b cycles (48, 48 and 72). The REVERSALS register stores a count written under 8 as 8, so that every window lasts at least eight runs at the bound.
 
