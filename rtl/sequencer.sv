@@ -83,6 +83,7 @@ module sequencer (
   logic signed [2:0] code_high;
   logic              spread;
   logic              slipping;
+  logic              balanced;
 
   assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
@@ -96,10 +97,26 @@ module sequencer (
     endcase
   end
 
+  // Ask gear A for as many early as late decisions too
+  // Gear A's runs are 3 to 4 decisions long whatever its residual, because of
+  // the loop's two cycles of delay, so reversals alone hand over residuals that
+  // gear B cannot hold. A residual r against the step s shows as a balance r/s.
+  gear_balance u_balance (
+    .clk      (clk),
+    .rst      (rst),
+    .clear    (state != GEAR_A || state_next != state || expired),
+    .count    (decision_valid),
+    .early    (decision_early),
+    .balanced (balanced)
+  );
+
   // Advance on reversals, return to gear A on the dwell time-out
   // A count of zero advances at once, and a dwell of zero never times out.
-  assign advance = gear && reversals >= needed;
-  assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
+  // Gear A that has its reversals holds the phase and waits only for its
+  // integral to settle, so it does not time out then.
+  assign advance = gear && reversals >= needed && (state != GEAR_A || balanced);
+  assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1
+                   && !(state == GEAR_A && reversals >= needed);
 
   // Pick the next state
   always_comb begin

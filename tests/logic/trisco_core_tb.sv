@@ -215,6 +215,32 @@ module trisco_core_tb;
     wait_state(GEAR_A, 40, waited);
   endtask
 
+  // Decision k of runs of three, with runs of four and two in the first
+  // extra periods of every 66 decisions, and late first when mirrored
+  function automatic bit run_early(input int extra, input bit mirrored, input int k);
+    int place;
+    place = k % 66;
+    return (place < 6 * extra ? place % 6 < 4 : place % 6 < 3) ^ mirrored;
+  endfunction
+
+  // Drive gear A with those runs until it leaves, at most 300 cycles
+  task automatic balance_case(input int extra, input bit mirrored, input int dwell, output int stayed);
+    bit is_early;
+    defaults();
+    reversals_a = 8'd8;
+    dwell_a = 8'(dwell);
+    restart();
+    reach_gear_a();
+    stayed = 0;
+    while (state == GEAR_A && stayed < 300) begin
+      is_early = run_early(extra, mirrored, stayed);
+      decide(is_early, !is_early);
+      cycles(1);
+      stayed++;
+    end
+    decide(0, 0);
+  endtask
+
   // Alternate the decisions until lock, at most limit cycles
   task automatic lock_up(input int limit, output int waited);
     waited = 0;
@@ -498,7 +524,7 @@ module trisco_core_tb;
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
-      for (int k = 0; k < 40; k++) begin
+      for (int k = 0; k < 100; k++) begin
         if (state == TRACK)
           decide(0, 0);
         else
@@ -511,8 +537,11 @@ module trisco_core_tb;
         if (gear == 2'b10) on_c++;
       end
       $display("cycles in A %0d B %0d C %0d, gear B on %0d, gear C on %0d", in_a, in_b, in_c, on_b, on_c);
-      // Gear A's first decision follows invalid ones, so it is no reversal
-      check(in_a == 6 && in_b == 6 && in_c == 7, "gears A, B and C each leave after their reversal count");
+      // Gear A's first decision follows invalid ones, so it is no reversal.
+      // Its second one, late, opens a balance window, which the reversal to
+      // late after 64 decisions closes with a sum of zero.
+      check(in_a == 67 && in_b == 6 && in_c == 7,
+            "gears A, B and C each leave after their reversal count, gear A on a balanced window");
       check(on_b == 6 && on_c == 7, "gear enables follow the state");
       check(state == TRACK && beta == 4'd8, "tracking with eight units");
     end
@@ -549,7 +578,47 @@ module trisco_core_tb;
       decide(k % 2 == 0, k % 2 == 1);
       cycles(1);
     end
-    check(state == GEAR_B, "gear A advances once the code holds and the runs are short");
+    check(state == GEAR_A, "gear A waits for a balance window after the runs shorten");
+    count = 0;
+    while (state == GEAR_A && count < 100) begin
+      decide(count % 2 == 0, count % 2 == 1);
+      cycles(1);
+      count++;
+    end
+    check(state == GEAR_B && count <= 68, "gear A advances once the code holds, the runs are short and a window balances");
+
+    // Gear A advances only on a balanced window
+    $display("gear A balance");
+    balance_case(0, 1'b0, 0, count);
+    $display("runs of three: gear A left after %0d cycles", count);
+    check(count == 71 && state == GEAR_B, "runs of three balance after 66 decisions and advance on the next reversal");
+    balance_case(1, 1'b0, 0, count);
+    $display("two more early decisions every 66: gear A left after %0d cycles", count);
+    check(count == 72 && state == GEAR_B, "two more early decisions in 66 advance");
+    balance_case(1, 1'b1, 0, count);
+    $display("two more late decisions every 66: gear A left after %0d cycles", count);
+    // Late first, the first reversal to late comes two decisions later
+    check(count == 74 && state == GEAR_B, "two more late decisions in 66 advance");
+    balance_case(2, 1'b0, 0, count);
+    $display("four more early decisions every 66: state %0d after %0d cycles", state, count);
+    check(count == 300 && state == GEAR_A, "four more early decisions in 66 hold gear A");
+    balance_case(2, 1'b1, 0, count);
+    $display("four more late decisions every 66: state %0d after %0d cycles", state, count);
+    check(count == 300 && state == GEAR_A, "four more late decisions in 66 hold gear A");
+    balance_case(2, 1'b0, 100, count);
+    check(count == 300 && state == GEAR_A && !timeout, "gear A with its reversals waits for the balance without a time-out");
+    defaults();
+    reversals_a = 8'd8;
+    dwell_a = 8'd100;
+    restart();
+    reach_gear_a();
+    for (int k = 0; k < 120; k++) begin
+      decide((k / 5) % 2 == 0, (k / 5) % 2 == 1);
+      cycles(1);
+    end
+    decide(0, 0);
+    $display("runs of five: state %0d, time-out %0d in gear %0d", state, timeout, timeout_gear);
+    check(state == GEAR_A && timeout && timeout_gear == 2'd0, "gear A without its reversals still times out");
 
     // Time-out back to gear A with its cause
     $display("gear time-out");
