@@ -41,11 +41,12 @@ def lock(run, png, corner="typ"):
 
 def settle(run, png):
     """Tuning words and state of the behavioural settling run."""
-    table = read_table(pathlib.Path(run) / "settle_words.txt")
+    run = pathlib.Path(run)
+    table = read_table(run / "settle_words.txt")
     fig, axes = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
     t = table["time_us"]
     axes[0].plot(t, table["freq_mhz"], lw=0.7)
-    axes[0].set_ylabel("DCO - 3200 (MHz)")
+    axes[0].set_ylabel("DCO - 3200 (MHz)\ncycle mean", fontsize=8)
     axes[1].step(t, table["acq"], where="post", lw=0.8, label="acquisition word")
     axes[1].step(t, table["dac"], where="post", lw=0.8, label="DAC code")
     axes[1].legend(fontsize=7)
@@ -53,8 +54,15 @@ def settle(run, png):
     axes[2].set_yticks(range(6))
     axes[2].set_yticklabels(["reset", "acq", "gear A", "gear B", "gear C", "track"], fontsize=7)
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Behavioural settling run (DCO and divider fitted to their benches)",
-                      fontsize=9)
+
+    # Mark the rise of lock
+    locked = np.nonzero(table["lock"] > 0)[0]
+    if locked.size:
+        for ax in axes:
+            ax.axvline(t[locked[0]], color="0.4", ls="--", lw=0.8)
+        axes[2].text(t[locked[0]], 0.3, " lock", fontsize=7)
+    axes[0].set_title(f"Behavioural normal start, typical ({run.name}): DCO and divider fitted\n"
+                      "to their benches, transistor sampler, TDC and DAC, RTL by d_cosim", fontsize=9)
     for ax in axes:
         ax.grid(alpha=0.3)
     fig.tight_layout()
