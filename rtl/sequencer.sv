@@ -114,6 +114,7 @@ module sequencer (
   logic signed [1:0] place_min;
   logic              moved;
   logic              slipping;
+  logic              balanced;
 
   assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
@@ -127,12 +128,29 @@ module sequencer (
     endcase
   end
 
+  // Ask gear A for as many early as late decisions too
+  // Gear A's runs are 3 to 4 decisions long whatever its residual, because of
+  // the loop's two cycles of delay, so reversals alone hand over residuals that
+  // gear B cannot hold. A residual r against the step s shows as a balance r/s.
+  gear_balance u_balance (
+    .clk      (clk),
+    .rst      (rst),
+    .clear    (state != GEAR_A || state_next != state || expired),
+    .count    (decision_valid),
+    .early    (decision_early),
+    .balanced (balanced)
+  );
+
   // Advance on reversals, return to gear A on the dwell time-out
   // A dwell of zero never times out. A count of zero advances at once; the
   // register block writes no count under 8, and only the loop bench's run with
   // every filter frozen uses it through the cosimulation wrapper.
-  assign advance = gear && (needed == 0 || (reversals >= needed && steady >= window));
-  assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1;
+  // Gear A that has qualified holds the phase and waits only for its
+  // integral to settle, so it does not time out then.
+  assign advance = gear && (needed == 0 || (reversals >= needed && steady >= window
+                                            && (state != GEAR_A || balanced)));
+  assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1
+                   && !(state == GEAR_A && reversals >= needed && steady >= window);
 
   // Pick the next state
   always_comb begin

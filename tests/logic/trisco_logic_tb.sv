@@ -398,6 +398,7 @@ module trisco_logic_tb;
   logic [31:0] value;
   logic [31:0] codes;
   bit          met;
+  int          count;
   bit          error;
   bit          hung;
   real         relock_start;
@@ -551,6 +552,16 @@ module trisco_logic_tb;
       read_reg(IRQ, value);
       check((value & IRQ_TIMEOUT) != 0, "IRQ shows the time-out");
       check(irq, "irq on the time-out");
+      // Clear again just after the next time-out lands, because gear B times
+      // out every 80 to 100 reference cycles here and one landing during the
+      // clear keeps irq high. The one after it is a gear A and a gear B dwell away.
+      write_reg(IRQ, IRQ_TIMEOUT);
+      count = 0;
+      while (!irq && count < 40000) begin
+        @(posedge pclk);
+        count++;
+      end
+      check(irq, "irq on a later time-out");
       write_reg(IRQ, IRQ_TIMEOUT);
       repeat (4) @(posedge pclk);
       check(!irq, "irq falls once the time-out is cleared");
