@@ -366,20 +366,20 @@ def test_gear_step_case_sees_a_one_sided_step(binary, tmp_path):
     assert failures == []
     assert abs(results["gear_c"][0]) < 125e3 and abs(results["track"][0]) < 40e3
 
-    # Early only: gear B starts 500 kHz below where gear A held, and gear C
-    # (1000 - 250) / 2 kHz above where gear B held
+    # Early only: gear C starts (1000 - 250) / 2 kHz and tracking (250 - 80) / 2 kHz
+    # above where the gear before held
     results, failures = model_run.case_gear_step(model_run.read_params(ONE_SIDED), ONE_SIDED, str(tmp_path))
     assert any(failure.startswith("step_gear_b_gear_c") for failure in failures)
     assert any(failure.startswith("step_gear_c_track") for failure in failures)
-    assert -700e3 < results["gear_b"][0] < -400e3
     assert 200e3 < results["gear_c"][0] < 450e3
+    assert 40e3 < results["track"][0] < 120e3
 
-    # Late only: gear B starts above instead
+    # Late only: the same steps the other way
     late = str(tmp_path / "late.txt")
     model_run.write_params(params, late, centre_gear_b=500e3, centre_gear_c=125e3, centre_track=5e3)
     results, failures = model_run.case_gear_step(model_run.read_params(late), late, str(tmp_path))
-    assert any(failure.startswith("step_gear_a_gear_b") for failure in failures)
-    assert 400e3 < results["gear_b"][0] < 700e3
+    assert any(failure.startswith("step_gear_c_track") for failure in failures)
+    assert -120e3 < results["track"][0] < -40e3
 
 
 def test_relock_case_catches_a_short_lock_window(binary, tmp_path):
