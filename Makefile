@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUN := build/run/make
 
 .PHONY: all deps netlists test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
-        bias-bench dac-bench rail rail-fine crossings clean
+        bias-bench dac-bench rail rail-fine gear-steps crossings clean
 all: netlists cosim
 
 # Python packages the benches import
@@ -96,6 +96,14 @@ rail: netlists
 rail-fine: netlists
 	$(PYTHON) -m trisco.bench benches/rail.sp --post railmeas --corner $(CORNER) --dir $(RUN)/rail-fine-$(CORNER) \
 	  --param acqpat=0 --param cycles=64 --param tstop=800n
+
+# Gear and tracking steps against the frequency held before each gear, at the
+# loop deck's band and word for the corner
+GEAR_CODES = $(shell $(PYTHON) -c "from trisco.bench import cosim_settings; \
+  codes = cosim_settings('benches/loop.sp', '$(CORNER)'); print(codes['band'], codes['acq'])")
+gear-steps: netlists
+	$(PYTHON) -m trisco.bench benches/gear_steps.sp --post gearmeas --corner $(CORNER) \
+	  --param band=$(word 1,$(GEAR_CODES)) --param acq=$(word 2,$(GEAR_CODES)) --dir $(RUN)/gear_steps-$(CORNER)
 
 # Shortest block benches once at the crossings of the ranges (slow and cold,
 # fast and hot at low supply, passives against transistors); a failed run is
