@@ -105,8 +105,10 @@ def test_run_plan():
 
 
 BASE = 3.2e9
-STEPS = {"acq_high": 16e6, "acq_low": -16e6, "gear_b_early": -1e6, "gear_c_early": -0.25e6,
-         "track_early": -150e3, "dac_high": 5e6}
+# Gears step half their step either side of the base run: 1 MHz, 250 kHz and 150 kHz
+STEPS = {"acq_high": 16e6, "acq_low": -16e6, "gear_b_early": -0.5e6, "gear_b_late": 0.5e6,
+         "gear_c_early": -0.125e6, "gear_c_late": 0.125e6, "track_early": -75e3,
+         "track_late": 75e3, "dac_high": 5e6}
 
 
 def pair_cycles(time, h0, h1, sign, start=5e-9, f0=BASE, ripple=0.01, frequency=10e6):
@@ -127,14 +129,12 @@ def pair_edges(h0, h1, sign, stop=blocks.DAC_STOP * 1e-9):
     return time[index] + fraction * 0.2e-12
 
 
-def synthetic_runs(step=150e3, h0=-14e6, h1=-1e15):
+def synthetic_runs(h0=-14e6, h1=-1e15):
     """Runs of a tank whose frequency follows each setting exactly, and a ripple pair."""
     time = np.arange(0, 5.5e-9, 3e-12)
     runs = {}
     for name in list(blocks.STATIC):
         freq = BASE + STEPS.get(name, 0.0)
-        if name == "track_early":
-            freq = BASE - step
         volts = 0.6 + (0.12 if name == "dac_high" else 0.0)
         runs[name] = (time, {"tank": np.sin(2 * np.pi * freq * time),
                              "vfine": np.full_like(time, volts)})

@@ -23,7 +23,8 @@ def test_scales(tmp_path):
     dco.write_text(DCO_LOG)
     div.write_text("delay_ps = 537.5\n")
     params = fit.fit(dco, div)
-    assert params["fnom"] == pytest.approx(3.2044e9)
+    # f_3g2 is read with 15 tracking units late, 7.5 units above gear off
+    assert params["fnom"] == pytest.approx(3.2044e9 - 7.5 * 10.66e3, abs=1.0)
     assert params["kacq"] == pytest.approx(3.79e6)
     assert params["kgearc"] == pytest.approx(249.8e3)
     assert params["div_delay"] == pytest.approx(537.5e-12, rel=1e-3, abs=0)

@@ -39,9 +39,11 @@ STATIC = {
 }
 BANDS = {f"band_{code}": {"band": code} for code in BAND_CODES}
 
-# A late decision leaves every proportional varactor as with its gear off (the
-# drivers are NAND gates of enable and early), so the model bench takes the
-# late runs and the DAC step from the ripple pair and leaves those runs out.
+# Every proportional varactor rests at half its capacitance with its gear off
+# and steps by the same amount either way (two equal halves, one held on), so
+# the model bench takes each step as twice the early run's offset from the
+# gear-off run and leaves the late runs out. The gear_steps bench measures both
+# sides against the gear-off frequency. The DAC step comes from the ripple pair.
 MODEL_STATIC = ["acq_high", "acq_low", "gear_b_early", "gear_c_early", "track_early", "dac_high"]
 PAIR = {"ripple_plus": 1, "ripple_minus": -1}
 
@@ -190,8 +192,8 @@ def gear_b_figures(runs):
 def model_dco_figures(runs):
     """Gains, the integral path and the ripple's modulation from the model bench's DCO runs.
 
-    The plus run of the ripple pair serves as the base run, because its ripple
-    starts after the static window, and the late runs equal the base run.
+    The plus run of the ripple pair serves as the base run, the gear-off
+    frequency, because its ripple starts after the static window.
     """
     missing = [name for name in list(PAIR) + MODEL_STATIC if name not in runs]
     if missing:
@@ -202,9 +204,9 @@ def model_dco_figures(runs):
     figures = {
         "f_base": freq["base"],
         "k_acq": (freq["acq_high"] - freq["acq_low"]) / (ACQ_WORDS[0] - ACQ_WORDS[1]),
-        "k_gear_b": freq["base"] - freq["gear_b_early"],
-        "k_gear_c": freq["base"] - freq["gear_c_early"],
-        "k_track": (freq["base"] - freq["track_early"]) / UNITS,
+        "k_gear_b": 2 * (freq["base"] - freq["gear_b_early"]),
+        "k_gear_c": 2 * (freq["base"] - freq["gear_c_early"]),
+        "k_track": 2 * (freq["base"] - freq["track_early"]) / UNITS,
         "push_ripple": amplitude, "push_phase": phase, "push_misfit": misfit,
         **integral_figures(view, freq),
     }

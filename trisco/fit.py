@@ -25,6 +25,10 @@ DCO = {
 }
 DIV = {"div_delay": ("delay_ps", 1e-12)}
 
+# The dco bench takes f_3g2 with all 15 tracking units enabled and late, and
+# each unit then sits half its step above its resting, gear-off capacitance
+DCO_BENCH_UNITS = 15
+
 
 def fit(dco_log, div_log):
     found = {}
@@ -34,6 +38,9 @@ def fit(dco_log, div_log):
             if figure not in values:
                 raise ValueError(f"{log}: no figure {figure}")
             found[name] = values[figure] * scale
+    # Centre the steps on the gear-off frequency
+    found["fnom"] -= DCO_BENCH_UNITS * found["kunit"] / 2
+
     # The dco bench's preset is measured at vfine = 0.6 V
     found["vfine_at"] = 0.6
     return found

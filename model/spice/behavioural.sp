@@ -13,7 +13,8 @@ bacq acq vss v = 32*u(v(acq5)-vth) + 16*u(v(acq4)-vth) + 8*u(v(acq3)-vth) + 4*u(
 bunits units vss v = 8*u(v(beta3)-vth) + 4*u(v(beta2)-vth) + 2*u(v(beta1)-vth) + u(v(beta0)-vth)
 bstep step vss v = kgearb*u(v(gear0)-vth) + kgearc*u(v(gear1)-vth) + kunit*v(units)
 
-* frequency, with early lowering it by half the proportional step and late raising it
+* frequency about the gear-off value fat, with early lowering it by half the
+* proportional step and late raising it, as the half-capacitance rest does
 bfreq freq vss v = fat + kband*(v(band)-band_at) + kacq*(v(acq)-acq_at) + kvfine*(v(vfine)-vfine_at)
 + + v(step)*(0.5 - u(v(early)-vth))
 
