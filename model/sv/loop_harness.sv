@@ -255,7 +255,7 @@ module loop_harness;
     .dwell_a         (8'(dwell_a)),
     .dwell_b         (8'(dwell_b)),
     .dwell_c         (8'(dwell_c)),
-    .lock_hold       (8'(lock_hold)),
+    .lock_hold       (9'(lock_hold)),
     .lock_run        (6'(lock_run)),
     .loss_run        (7'(loss_run)),
     .band            (band),
