@@ -25,6 +25,8 @@ module sequencer (
   input  logic              search_fail,
   input  logic [2:0]        search_cause,
   input  logic              loss,
+  input  logic              locked,
+  input  logic [8:0]        lock_hold,
   output logic [2:0]        state,
   output logic [2:0]        next_state,
   output logic              load,
@@ -94,6 +96,8 @@ module sequencer (
   logic [6:0]        steady;
   logic [9:0]        acquiring;
   logic              acquire_expired;
+  logic [9:0]        tracked;
+  logic              track_expired;
   logic              gear;
   logic              advance;
   logic              expired;
@@ -176,6 +180,8 @@ module sequencer (
         TRACK:
           if (loss)
             state_next = ACQUIRE;
+          else if (track_expired)
+            state_next = GEAR_A;
         default: ;
       endcase
     end
@@ -207,6 +213,21 @@ module sequencer (
   end
 
   assign acquire_expired = state == ACQUIRE && state_next == ACQUIRE && acquiring == 10'(ACQUIRE_CYCLES - 1);
+
+  // Time tracking until lock
+  // A loop that slips in tracking never locks, and loss of lock needs a lock
+  // first, so tracking returns to gear A when lock has not come within twice
+  // its window. The time-out is recorded as gear C's, whose handover failed.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      tracked <= '0;
+    else if (state != TRACK || state_next != TRACK || locked)
+      tracked <= '0;
+    else
+      tracked <= tracked + 10'd1;
+  end
+
+  assign track_expired = state == TRACK && !locked && lock_hold != 0 && tracked == {lock_hold, 1'b0} - 10'd1;
 
   // Watch for divided edges in Start
   always_ff @(posedge clk or posedge rst) begin
@@ -251,7 +272,7 @@ module sequencer (
           dco_dead   <= 1'b1;
         end
       end
-      if (expired || acquire_expired) begin
+      if (expired || acquire_expired || track_expired) begin
         timeout      <= 1'b1;
         timeout_gear <= state == ACQUIRE ? CAUSE_ACQUIRE : state == GEAR_A ? 2'd0 : state == GEAR_B ? 2'd1 : 2'd2;
         timeouts     <= timeouts + 2'd1;

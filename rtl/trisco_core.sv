@@ -212,6 +212,8 @@ module trisco_core (
     .search_fail    (search_fail),
     .search_cause   (search_cause),
     .loss           (loss),
+    .locked         (locked),
+    .lock_hold      (lock_hold),
     .state          (state),
     .next_state     (next_state),
     .load           (load),

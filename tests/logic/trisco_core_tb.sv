@@ -1148,12 +1148,16 @@ module trisco_core_tb;
     tdc_auto = 1'b1;
     align(4.0);
     seen = 1'b0;
-    for (int k = 0; k < 700; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
+    count = 0;
+    while (state == TRACK && count < 1000) begin
+      decide(count % 2 == 0, count % 2 == 1);
       cycles(1);
       seen |= lock;
+      count++;
     end
-    check(state == TRACK && !seen, "an edge held 4 ns out, at code 0, does not lock");
+    check(!seen, "an edge held 4 ns out, at code 0, does not lock");
+    check(state == GEAR_A && count >= 671 && count <= 673 && timeout && timeout_gear == 2'd2,
+          $sformatf("tracking without lock returns to gear A after 672 cycles, %0d", count));
 
     for (int corner = 0; corner < 2; corner++) begin
       real offset;
@@ -1185,17 +1189,21 @@ module trisco_core_tb;
       seen = 1'b0;
       peak = 0;
       out_of_range = 0;
-      for (int k = 0; k < 2000; k++) begin
-        decide((k / run_length) % 2 == 0, (k / run_length) % 2 == 1);
+      count = 0;
+      while (state == TRACK && count < 2000) begin
+        decide((count / run_length) % 2 == 0, (count / run_length) % 2 == 1);
         cycles(1);
         seen |= lock;
         if (dut.u_lock.held > peak) peak = dut.u_lock.held;
         if (div_offset > 3.5 * tdc_step_ns || div_offset < -3.5 * tdc_step_ns) out_of_range++;
+        count++;
       end
-      $display("%0.0f MHz off: %0d of 2000 cycles out of range at code 0, longest lock count %0d",
-               offset / 1e6, out_of_range, peak);
-      check(state == TRACK && !seen, $sformatf("no lock %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
-                                               offset / 1e6, run_length, tdc_step_ns));
+      $display("%0.0f MHz off: %0d of %0d cycles in tracking out of range at code 0, longest lock count %0d",
+               offset / 1e6, out_of_range, count, peak);
+      check(!seen, $sformatf("no lock %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
+                             offset / 1e6, run_length, tdc_step_ns));
+      check(state == GEAR_A && count >= 671 && count <= 673 && timeout_gear == 2'd2,
+            $sformatf("tracking %0.0f MHz off returns to gear A after 672 cycles, %0d", offset / 1e6, count));
     end
     tdc_auto = 1'b0;
     tdc(0);

@@ -232,12 +232,12 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 | 1 | REF_LOST | no reference edge for eight divided-clock cycles |
 | 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
 | 3 | DCO_DEAD | no divided-clock edges at start or in operation |
-| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A, or acquisition ran 1024 reference cycles without a handover |
+| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time, or tracking went twice LOCK_CFG.HOLD cycles without lock, and the loop went back to gear A; or acquisition ran 1024 reference cycles without a handover |
 | 5 | PENDING | the core has not yet acted on a posted write (taken it and, on an enable, cleared the flags of the last run) |
 | 6 | SNAP_TIMEOUT | the last CODES read timed out |
 | 7 | RUNNING | the core is enabled, which is ENABLE after the 16-cycle warm-up |
 | 10:8 | FAIL_CAUSE | 0 none, 1 no DCO clock, 2 low end of the bands, 3 high end, 4 beyond the acquisition reach |
-| 13:12 | TIMEOUT_GEAR | cause of the last time-out: 0 gear A, 1 gear B, 2 gear C, 3 acquisition |
+| 13:12 | TIMEOUT_GEAR | cause of the last time-out: 0 gear A, 1 gear B, 2 gear C or tracking without lock after it, 3 acquisition |
 | 14 | RECENTRING | a re-centring ramp is moving the acquisition word |
 
 BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop starts again. Acquisition goes on after its time-out, and the time-out repeats every 1024 cycles while no handover comes.
@@ -359,10 +359,10 @@ The core testbench drives the core alone with forced TDC codes and decisions, or
 
 | Check | Result |
 |---|---|
-| tracking 13 MHz off, runs of 4, TDC step 0.5 ns, 2000 cycles | no lock, longest lock count 25; gear B does not advance |
-| tracking 2 MHz off, runs of 25, TDC step 0.79 ns, 2000 cycles | no lock, longest lock count 253; gear B does not advance |
+| tracking 13 MHz off, runs of 4, TDC step 0.5 ns | no lock, longest lock count 25, back to gear A after 672 cycles; gear B does not advance in 2000 cycles |
+| tracking 2 MHz off, runs of 25, TDC step 0.79 ns | no lock, longest lock count 207, back to gear A after 672 cycles; gear B does not advance in 2000 cycles |
 | divided edge held 0.1 ns after the reference, code 0 from the start | gears B and C advance and lock rises, with no code of +-1 before |
-| divided edge held 4 ns out, code 0 with no line | gear B does not advance and lock does not rise |
+| divided edge held 4 ns out, code 0 with no line | gear B does not advance, and in tracking lock does not rise |
 | alternating decisions, edge held | gears A, B and C leave after 49, 49 and 73 cycles |
 | a window of -1 to 0 followed by +3, and -2 to -1 followed by +2 | read as spread in the lock detector and the sequencer |
 | band search ending on another band than BAND | the bank changes once from the last measurement into acquisition |

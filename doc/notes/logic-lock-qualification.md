@@ -10,14 +10,16 @@ A code counts as in range when it is +-1 or +-2, or zero with one of two conditi
 
 The gears count reversals under the same range and code rules, while the Johnson state stays within two adjacent values and no run exceeds the gear's bound (4, 4 and 6). A slip at the bound b moves the edge 156 / b ps a cycle and needs 10.1 b cycles to cross two TDC steps at slow, so a gear advances only when its count has held for 12 b cycles (48, 48 and 72). The REVERSALS register stores a count written under 8 as 8, so that every window lasts at least eight runs at the bound.
 
-The core testbench (`make logic-test`, 151 checks passed) shows the rules on a TDC read from the testbench's own divided clock:
+A loop that slips in tracking never locks, and loss of lock needs a lock first, so tracking returns to gear A, with a time-out recorded as gear C's, when lock has not come within twice the lock window (672 cycles).
+
+The core testbench (`make logic-test`, 154 checks passed) shows the rules on a TDC read from the testbench's own divided clock:
 
 | Case | Longest lock count | Result |
 |---|---|---|
-| tracking 13 MHz off, runs of 4, step 0.5 ns | 25 | no lock, gear B holds |
-| tracking 2 MHz off, runs of 25, step 0.79 ns | 253 | no lock, gear B holds |
+| tracking 13 MHz off, runs of 4, step 0.5 ns | 25 | no lock, back to gear A after 672 cycles; gear B holds |
+| tracking 2 MHz off, runs of 25, step 0.79 ns | 207 | no lock, back to gear A after 672 cycles; gear B holds |
 | edge held 0.1 ns late, code 0 from the start | 336 | gears advance, lock |
-| edge held 4 ns out, code 0 with no line | 0 | gear B holds, no lock |
+| edge held 4 ns out, code 0 with no line | 0 | gear B holds, no lock, back to gear A |
 
 On a copy with the range rule, the Johnson place and the gear windows taken out, the 13 MHz case reached a lock count of 159, more than the old window of 128, the 2 MHz case locked after 336 cycles, gear B advanced 13 MHz off, and an edge held 4 ns out locked and advanced gear B.
 
