@@ -353,7 +353,7 @@ The `logic` bench (`python3 -m trisco.logic`) runs five parts:
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
 
-The five crossing cases and the core testbench run once and the fifteen model cases three times, so the bench counts 51 cases.
+`make logic-lint`, which `make logic-test` runs first, reads the RTL into Yosys and fails on any latch or combinational loop. The five crossing cases and the core testbench run once and the fifteen model cases three times, so the bench counts 51 cases.
 
 The core testbench drives the core alone with forced TDC codes and decisions, or with a TDC read from its own divided clock (a mid-tread code that reads zero with no line beyond 3.5 steps). Its checks on lock and gear qualification are:
 
