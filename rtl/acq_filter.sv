@@ -7,6 +7,7 @@ module acq_filter (
   input  logic [5:0]        load_word,
   input  logic              run,
   input  logic              gears,
+  input  logic              fine,
   input  logic signed [2:0] code,
   input  logic signed [3:0] offset,
   input  logic signed [1:0] nudge,
@@ -33,7 +34,12 @@ module acq_filter (
   assign act = run && (!gears || code >= 3'sd2 || code <= -3'sd2);
 
   // Integrate alpha times the code with saturation
-  assign step = act ? (16'(code) <<< (4'(FRAC) - {1'b0, alpha_shift})) : '0;
+  // From gear B on, a large code moves the edge back with the proportional
+  // term alone. Its integral moved the word by a whole step of 3.8 MHz, which
+  // gears B and C cannot hold, so a relock that began on a code of 2 slipped
+  // until gear B timed out. A lasting error still returns the loop to gear A,
+  // where the integral acts.
+  assign step = (act && !fine) ? (16'(code) <<< (4'(FRAC) - {1'b0, alpha_shift})) : '0;
   assign sum  = $signed({2'b00, integral}) + step + (16'(nudge) <<< FRAC);
 
   assign integral_next = (sum < 0) ? '0 : (sum > TOP) ? TOP[13:0] : sum[13:0];

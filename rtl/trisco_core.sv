@@ -249,6 +249,7 @@ module trisco_core (
     .load_word   (acq_cfg),
     .run         (state >= ACQUIRE && state <= TRACK),
     .gears       (state > ACQUIRE && state <= TRACK),
+    .fine        (state > GEAR_A && state <= TRACK),
     .code        (code),
     .offset      (acq_step),
     .nudge       (sweep ? 2'sd1 : state == GEAR_A ? carry : nudge),

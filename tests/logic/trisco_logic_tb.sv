@@ -40,6 +40,7 @@ module trisco_logic_tb;
   localparam logic [31:0] IRQ_DCO_DEAD  = 32'h10;
 
   localparam int LOCK_POLLS = 100;
+  localparam int RELOCK_DELAYS [5] = '{0, 7, 19, 41, 83};
   localparam int POLL_PAUSE = 20;
 
   // Bus and logic
@@ -662,30 +663,37 @@ module trisco_logic_tb;
       check(codes[3:0] == 4'h7, "band 7 kept");
       end_case("configured_band");
 
+      // Relock from stored codes, each time after a longer stay in Start, in
+      // which the DCO drifts on the integer part of the stored integrator and
+      // the relock begins at another place in the divider cycle
       begin_case("fast_relock");
       restart();
       power_up(met);
       check(met, "lock before the relock");
-      read_reg(CODES, codes);
-      read_reg(INTEG, value);
-      write_reg(CTRL, CTRL_BIAS);
-      write_reg(BAND, {28'd0, codes[3:0]});
-      write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
-      write_reg(BB_COEF, {value[17:10], 24'h38_9853});
-      write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
-      relock_start = $realtime;
-      met = 1'b0;
-      for (int i = 0; i < 500 && !met; i++) begin
-        read_reg(STATUS, value);
-        met = (value & ST_LOCK) != 0;
-        if (!met) repeat (20) @(posedge pclk);
+      foreach (RELOCK_DELAYS[k]) begin
+        read_reg(CODES, codes);
+        read_reg(INTEG, value);
+        write_reg(CTRL, CTRL_BIAS);
+        write_reg(BAND, {28'd0, codes[3:0]});
+        write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
+        write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+        repeat (RELOCK_DELAYS[k]) @(posedge pclk);
+        write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
+        relock_start = $realtime;
+        met = 1'b0;
+        for (int i = 0; i < 500 && !met; i++) begin
+          read_reg(STATUS, value);
+          met = (value & ST_LOCK) != 0;
+          if (!met) repeat (20) @(posedge pclk);
+        end
+        relock_us = ($realtime - relock_start) * 1e-3;
+        $display("  relock after %0d extra pclk cycles in Start: %0.2f us", RELOCK_DELAYS[k], relock_us);
+        check(met, $sformatf("lock again from the stored codes, %0d extra cycles", RELOCK_DELAYS[k]));
+        check(relock_us < 15.0, $sformatf("relock within 15 us, took %0.2f us after %0d extra cycles", relock_us,
+                                          RELOCK_DELAYS[k]));
+        read_reg(CODES, codes);
+        check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end
-      relock_us = ($realtime - relock_start) * 1e-3;
-      $display("  relock in %0.2f us", relock_us);
-      check(met, "lock again from the stored codes in gear B");
-      check(relock_us < 15.0, $sformatf("relock within 15 us, took %0.2f us", relock_us));
-      read_reg(CODES, codes);
-      check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end_case("fast_relock");
 
       begin_case("warm_up_after_bias");

@@ -384,7 +384,7 @@ The core testbench drives the core alone with forced TDC codes and decisions, or
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
-| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
+| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK after 0, 7, 19, 41 and 83 extra `pclk` cycles in Start: lock again each time within the specification's 15 us without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
 | `status_from_flops` | over the whole run, LOCK and RUNNING reach their synchronisers one reference edge after their sources, as from flops, except where their clear acted (a combinational path fails it in 30 cycles) |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
@@ -393,12 +393,12 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 
 | Figure | Value | Limit |
 |---|---|---|
-| `logic.failures` | 1 | 0 |
+| `logic.failures` | 0 | 0 |
 | `logic.cases` | 51 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 1 | 0 |
 
-The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The failure is `fast_relock` with the slow model parameters, which relocked in 15.70 us: the relock started on a TDC code of -2, H2 moved the word, and gear B timed out before it held. Its time depends on where in the divider cycle the relock starts. The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
+The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The slowest of the fifteen relocks took 11.10 us, with the fast model parameters. The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
 
 ## What was not run
 
