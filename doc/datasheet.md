@@ -232,12 +232,12 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 | 1 | REF_LOST | no reference edge for eight divided-clock cycles |
 | 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
 | 3 | DCO_DEAD | no divided-clock edges at start or in operation |
-| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time and the loop went back to gear A, or acquisition ran 1024 reference cycles without a handover |
+| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time, or tracking went twice LOCK_CFG.HOLD cycles without lock, and the loop went back to gear A; or acquisition ran 1024 reference cycles without a handover |
 | 5 | PENDING | the core has not yet acted on a posted write (taken it and, on an enable, cleared the flags of the last run) |
 | 6 | SNAP_TIMEOUT | the last CODES read timed out |
 | 7 | RUNNING | the core is enabled, which is ENABLE after the 16-cycle warm-up |
 | 10:8 | FAIL_CAUSE | 0 none, 1 no DCO clock, 2 low end of the bands, 3 high end, 4 beyond the acquisition reach |
-| 13:12 | TIMEOUT_GEAR | cause of the last time-out: 0 gear A, 1 gear B, 2 gear C, 3 acquisition |
+| 13:12 | TIMEOUT_GEAR | cause of the last time-out: 0 gear A, 1 gear B, 2 gear C or tracking without lock after it, 3 acquisition |
 | 14 | RECENTRING | a re-centring ramp is moving the acquisition word |
 
 BAND_FAIL, DCO_DEAD, GEAR_TIMEOUT and their causes are held until the loop starts again. Acquisition goes on after its time-out, and the time-out repeats every 1024 cycles while no handover comes.
@@ -353,16 +353,16 @@ The `logic` bench (`python3 -m trisco.logic`) runs five parts:
 - a self-checking testbench of the whole logic, RTL core included, closed around the real-number loop model of `model/sv` and built with Verilator, run once with each of the hand-written typical, slow and fast model parameter files of `tests/cases`,
 - the C driver, linked into the same build and driving the bus through a DPI function called on every `pclk` edge, run with the same three files.
 
-The five crossing cases and the core testbench run once and the fifteen model cases three times, so the bench counts 51 cases.
+`make logic-lint`, which `make logic-test` runs first, reads the RTL into Yosys and fails on any latch or combinational loop. The five crossing cases and the core testbench run once and the fifteen model cases three times, so the bench counts 51 cases.
 
 The core testbench drives the core alone with forced TDC codes and decisions, or with a TDC read from its own divided clock (a mid-tread code that reads zero with no line beyond 3.5 steps). Its checks on lock and gear qualification are:
 
 | Check | Result |
 |---|---|
-| tracking 13 MHz off, runs of 4, TDC step 0.5 ns, 2000 cycles | no lock, longest lock count 25; gear B does not advance |
-| tracking 2 MHz off, runs of 25, TDC step 0.79 ns, 2000 cycles | no lock, longest lock count 253; gear B does not advance |
+| tracking 13 MHz off, runs of 4, TDC step 0.5 ns | no lock, longest lock count 25, back to gear A after 672 cycles; gear B does not advance in 2000 cycles |
+| tracking 2 MHz off, runs of 25, TDC step 0.79 ns | no lock, longest lock count 207, back to gear A after 672 cycles; gear B does not advance in 2000 cycles |
 | divided edge held 0.1 ns after the reference, code 0 from the start | gears B and C advance and lock rises, with no code of +-1 before |
-| divided edge held 4 ns out, code 0 with no line | gear B does not advance and lock does not rise |
+| divided edge held 4 ns out, code 0 with no line | gear B does not advance, and in tracking lock does not rise |
 | alternating decisions, edge held | gears A, B and C leave after 49, 49 and 73 cycles |
 | a window of -1 to 0 followed by +3, and -2 to -1 followed by +2 | read as spread in the lock detector and the sequencer |
 | band search ending on another band than BAND | the bank changes once from the last measurement into acquisition |
@@ -384,7 +384,7 @@ The core testbench drives the core alone with forced TDC codes and decisions, or
 | `settings_and_errors` | reset values, field widths, `pslverr` on unmapped, misaligned and read-only addresses, and on settings written while the loop runs |
 | `settings_reach_core` | every loop setting written over APB arrives at the core's inputs in its own field |
 | `configured_band` | lock from BAND with the search off |
-| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK: lock again within the specification's 15 us without a search |
+| `fast_relock` | CODES and INTEG read in lock, written back as BAND, the acquisition word and the integrator preset, then RELOCK after 0, 7, 19, 41 and 83 extra `pclk` cycles in Start: lock again each time within the specification's 15 us without a search |
 | `warm_up_after_bias` | the loop is held for 16 reference cycles after the bias comes on |
 | `status_from_flops` | over the whole run, LOCK and RUNNING reach their synchronisers one reference edge after their sources, as from flops, except where their clear acted (a combinational path fails it in 30 cycles) |
 | `lock_within_bound` | over the whole run, `lock` is never high with the DCO phase more than a quarter cycle from the decision point |
@@ -393,12 +393,12 @@ The driver's run covers power-up and lock, a lost reference with recovery, a ref
 
 | Figure | Value | Limit |
 |---|---|---|
-| `logic.failures` | 1 | 0 |
+| `logic.failures` | 0 | 0 |
 | `logic.cases` | 51 | at least 6 |
 | `logic.reset_unknown` | 0 | 0 |
 | `logic.driver_failures` | 1 | 0 |
 
-The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The failure is `fast_relock` with the slow model parameters, which relocked in 15.70 us: the relock started on a TDC code of -2, H2 moved the word, and gear B timed out before it held. Its time depends on where in the divider cycle the relock starts. The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
+The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no corners). The slowest of the fifteen relocks took 11.10 us, with the fast model parameters. The driver failure is at the typical model parameters: in the first power-up gear B timed out once before lock, so GEAR_TIMEOUT was pending beside the lock change, which the driver's check does not allow. The loop then locked. The cause is the residual that gear A hands over, which gear B cannot always hold. The figures are from the RTL and the loop model, not from transistors. The planted fault `irq_clear_all` makes a write to IRQ clear every bit, and the testbench catches it.
 
 ## What was not run
 
