@@ -12,3 +12,5 @@ In both runs gear A advanced while its runs were 3 and 4 decisions long and the 
 A decision reaches the DCO a cycle after the edge that makes it and shows at the sampler a cycle later, so gear A runs 3 and 4 decisions long even with no residual. Its run lengths therefore cannot show a residual below about a third of its step (3.8 MHz at step_a 3), and gear A's integral, which passes the modulator and the DAC's pole, moves by about a DAC LSB (1.4 MHz) within that limit cycle. Counting reversals does not show that the residual is below gear B's step.
 
 This is not mended. The candidates are an advance that also asks for a balance of early and late decisions over a window (a residual r gives a balance of r/s), or a last gear A phase at one word. Either changes the plan's gear rule and needs the model (capture from the 16-zero bound at every corner) to size it. The loop and cycles benches start in gear B from presets and are not affected.
+
+The first candidate is now built, and gear A advances only on a balanced window of its decisions (see the note on gear A's balance).

@@ -11,3 +11,5 @@ With the gears and lock qualified by the TDC's range (see the note on lock and g
 Each figure is the slowest of the eight starts, and the slowest start at every corner lost 2 us or more to gear B time-outs. At slow, start 7 entered gear B 174 cycles after gear A and slipped 1.77 DCO cycles over gear B's 200-cycle dwell, about 2.8 MHz against gear B's step of 0.5 MHz, so gear B made runs far over its bound, counted nothing, and timed out into gear A three times (128-cycle window, trace in `build/run/trace-slow7`). Starts 2 and 4 at typical and 6 at fast timed out once each with the 336-cycle window (`build/run/trace-typ2`, `trace-typ4`, `trace-fast6`). The logic bench shows the same at typical: in the driver's power-up, gear B timed out once before lock, and the check that the lock change is the only interrupt pending fails (`logic.driver_failures` 1).
 
 The cause is the residual that gear A hands over, described in the note on gear A's residual, which depends on where gear A's limit cycle stands when it advances. The same slow start under the old rules left acquisition at another cycle, advanced from gear A after 58 cycles, and gear B held (`build/run/trace-old-slow7`), while under the new rules gear A took 174 cycles and handed over about 2.8 MHz. This is not mended here. The gear A balance rule planned in the sequencer targets that residual, and a shorter gear B dwell would lower the cost of each failed attempt. Until then the lock-time row misses at typical and slow with a 336-cycle window in these runs.
+
+With the balance rule merged (commit 925a35f), no start times out in gear B after gear A, and the same `lock_time` runs give 15.51, 15.44 and 13.64 us at typical, slow and fast with the model's 128-cycle setting (see the note on gear A's balance).
