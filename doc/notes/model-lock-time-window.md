@@ -1,6 +1,6 @@
 # Lock time at the 15 us row with the 336-cycle lock window
 
-The model's lock-time figure is the worst of eight starts from reset, band search included. With the logic of branch logic13 alone (commit f22c7a9, lock window 336 cycles), the hand-written test parameters gave 16.26 us at typical, 21.01 us at slow and 14.47 us at fast, against the 15 us row. With a 128-cycle window, typical had given 13.36 us. Once gear A's balance rule of branch start13 was merged as well, the same runs gave 15.03 us at typical, 14.96 us at slow and 13.16 us at fast (runner runs in `build/run/model-sv-typ`, `-slow` and `-fast`, SystemVerilog model). Typical still misses by 0.03 us. The model bench at typical, with its own block runs and the half-capacitance gear circuit of branch gear13, gave 14.47 us (`build/run/model-bench-typ`).
+The model's lock-time figure is the worst of eight starts from reset, band search included. With the logic of branch logic13 alone (commit f22c7a9, lock window 336 cycles), the hand-written test parameters gave 16.26 us at typical, 21.01 us at slow and 14.47 us at fast, against the 15 us row. With a 128-cycle window, typical had given 13.36 us. Once gear A's balance rule of branch start13 was merged as well (and again with logic13 at dda95aa), the same runs gave 15.03 us at typical, 14.96 us at slow and 13.16 us at fast (runner runs in `build/run/model-sv-typ`, `-slow` and `-fast`, SystemVerilog model). Typical still misses by 0.03 us. The model bench at typical, with its own block runs and the half-capacitance gear circuit of branch gear13, gave 14.47 us (`build/run/model-bench-typ`).
 
 The time of each worst start was split by core state, in reference cycles:
 
