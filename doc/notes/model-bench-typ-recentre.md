@@ -6,4 +6,6 @@ The re-centring case lost lock in all four runs, with a phase error of up to 156
 
 The gear-entry case entered gear B 0.45 DCO cycles late (entry_b_m) and settled one crossing away, with a 41 ps overshoot. The bench's gear B step is 1.16 MHz, against 0.97 MHz in the hand-written file, on which the case passes.
 
+The SystemVerilog model was run again on the same parameter file after logic13's commit dda95aa was merged (`build/run/model-sv-benchtyp`): the figures above stand, and the time-out and relock cases fail as the note on relocks off frequency describes.
+
 Both failures repeat with the logic before the merges (commit f6b820b's RTL built with the same model, `build/run/model-oldlogic-benchtyp`), so neither comes from the new logic or from the gear circuit.

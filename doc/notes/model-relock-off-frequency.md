@@ -10,4 +10,6 @@ The model's relock case starts from stored codes 13 MHz and 2 MHz off, both sign
 
 The first row is the review's case of a TDC zero read outside its range. In the second, the sequencer left tracking only on loss of lock, which needs a lock first; logic13 then added a time-out from tracking. In the third, H2 acts with its proportional term alone from gear B on, so a 13 MHz offset that the DAC cannot hold is never taken out. At typical the loop reaches tracking at cycle 131 with the word at 32, and H2's kick on codes of -2 moves the word between 32 and 24 in a relaxation cycle that is still running at cycle 6000. The codes stay at -1 and -2, which count as two adjacent codes, so `lock` rises at cycle 467 with the phase swinging by about 0.4 cycles (runner runs in `build/run/model-sv-typ`, `-slow` and `-fast`).
 
+The same cause fails the older time-out case on the parameter file that the model bench wrote at typical (`build/run/model-sv-benchtyp`): a relock 9.3 MHz off no longer times out from gear B, gear C is entered with 475 kHz left against its 236 kHz step, and `lock` rises with the phase 0.27 cycles from the decision point. Before dda95aa that case passed on the same file.
+
 The fix belongs in the logic: the offset must be taken out before tracking (an integral path in the gears) or the lock rules must see a word that moves. The relock case fails until then.
