@@ -25,6 +25,8 @@ module sequencer (
   input  logic              search_fail,
   input  logic [2:0]        search_cause,
   input  logic              loss,
+  input  logic              locked,
+  input  logic [8:0]        lock_hold,
   output logic [2:0]        state,
   output logic [2:0]        next_state,
   output logic              load,
@@ -64,9 +66,6 @@ module sequencer (
   // longest acquisition the lock-time budget allows
   localparam int ACQUIRE_CYCLES = 1024;
 
-  // Fewest reversals a gear counts before it advances
-  localparam logic [7:0] FEWEST = 8'd8;
-
   // Longest run of equal decisions over which reversals still count, for
   // gears A, B and C. A gear left with a residual near its own step makes
   // runs of (s + r)/(s - r) decisions, and the loop's cycle of delay adds one.
@@ -97,6 +96,8 @@ module sequencer (
   logic [6:0]        steady;
   logic [9:0]        acquiring;
   logic              acquire_expired;
+  logic [9:0]        tracked;
+  logic              track_expired;
   logic              gear;
   logic              advance;
   logic              expired;
@@ -123,15 +124,12 @@ module sequencer (
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
 
   // Pick the gear's settings
-  // A count under eight is taken as eight.
   always_comb begin
     case (state)
       GEAR_A:  begin needed = reversals_a; dwell = dwell_a; bound = BOUND_A; window = WINDOW_A; end
       GEAR_B:  begin needed = reversals_b; dwell = dwell_b; bound = BOUND_B; window = WINDOW_B; end
       default: begin needed = reversals_c; dwell = dwell_c; bound = BOUND_C; window = WINDOW_C; end
     endcase
-    if (needed < FEWEST)
-      needed = FEWEST;
   end
 
   // Ask gear A for as many early as late decisions too
@@ -148,10 +146,13 @@ module sequencer (
   );
 
   // Advance on reversals, return to gear A on the dwell time-out
-  // A dwell of zero never times out.
+  // A dwell of zero never times out. A count of zero advances at once; the
+  // register block writes no count under 8, and only the loop bench's run with
+  // every filter frozen uses it through the cosimulation wrapper.
   // Gear A that has qualified holds the phase and waits only for its
   // integral to settle, so it does not time out then.
-  assign advance = gear && reversals >= needed && steady >= window && (state != GEAR_A || balanced);
+  assign advance = gear && (needed == 0 || (reversals >= needed && steady >= window
+                                             && (state != GEAR_A || balanced)));
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1
                    && !(state == GEAR_A && reversals >= needed && steady >= window);
 
@@ -197,6 +198,8 @@ module sequencer (
         TRACK:
           if (loss)
             state_next = ACQUIRE;
+          else if (track_expired)
+            state_next = GEAR_A;
         default: ;
       endcase
     end
@@ -228,6 +231,21 @@ module sequencer (
   end
 
   assign acquire_expired = state == ACQUIRE && state_next == ACQUIRE && acquiring == 10'(ACQUIRE_CYCLES - 1);
+
+  // Time tracking until lock
+  // A loop that slips in tracking never locks, and loss of lock needs a lock
+  // first, so tracking returns to gear A when lock has not come within twice
+  // its window. The time-out is recorded as gear C's, whose handover failed.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      tracked <= '0;
+    else if (state != TRACK || state_next != TRACK || locked)
+      tracked <= '0;
+    else
+      tracked <= tracked + 10'd1;
+  end
+
+  assign track_expired = state == TRACK && !locked && lock_hold != 0 && tracked == {lock_hold, 1'b0} - 10'd1;
 
   // Watch for divided edges in Start
   always_ff @(posedge clk or posedge rst) begin
@@ -272,7 +290,7 @@ module sequencer (
           dco_dead   <= 1'b1;
         end
       end
-      if (expired || acquire_expired) begin
+      if (expired || acquire_expired || track_expired) begin
         timeout      <= 1'b1;
         timeout_gear <= state == ACQUIRE ? CAUSE_ACQUIRE : state == GEAR_A ? 2'd0 : state == GEAR_B ? 2'd1 : 2'd2;
         timeouts     <= timeouts + 2'd1;

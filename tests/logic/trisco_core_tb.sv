@@ -597,13 +597,12 @@ module trisco_core_tb;
     // Gears advance on reversals while the code and the edge hold
     $display("gear advance");
     defaults();
-    reversals_a = 8'd3;
+    reversals_a = 8'd8;
     reversals_b = 8'd8;
     reversals_c = 8'd8;
     restart();
     reach_gear_a();
     check(state == GEAR_A, "normal start reaches gear A");
-    check(dut.u_sequencer.needed == 8'd8, "a count of 3 reversals is taken as 8");
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
@@ -703,6 +702,15 @@ module trisco_core_tb;
     decide(0, 0);
     $display("runs of five: state %0d, time-out %0d in gear %0d", state, timeout, timeout_gear);
     check(state == GEAR_A && timeout && timeout_gear == 2'd0, "gear A without its reversals still times out");
+
+    // A count of zero, which only the testbench wrappers pass, advances at once
+    defaults();
+    relock      = 1'b1;
+    reversals_b = 8'd0;
+    reversals_c = 8'd0;
+    restart();
+    wait_state(TRACK, 10, waited);
+    check(state == TRACK && waited <= 3, "counts of zero pass gears B and C at once");
 
     // Time-out back to gear A with its cause
     $display("gear time-out");
@@ -1210,12 +1218,16 @@ module trisco_core_tb;
     tdc_auto = 1'b1;
     align(4.0);
     seen = 1'b0;
-    for (int k = 0; k < 700; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
+    count = 0;
+    while (state == TRACK && count < 1000) begin
+      decide(count % 2 == 0, count % 2 == 1);
       cycles(1);
       seen |= lock;
+      count++;
     end
-    check(state == TRACK && !seen, "an edge held 4 ns out, at code 0, does not lock");
+    check(!seen, "an edge held 4 ns out, at code 0, does not lock");
+    check(state == GEAR_A && count >= 671 && count <= 673 && timeout && timeout_gear == 2'd2,
+          $sformatf("tracking without lock returns to gear A after 672 cycles, %0d", count));
 
     for (int corner = 0; corner < 2; corner++) begin
       real offset;
@@ -1247,17 +1259,21 @@ module trisco_core_tb;
       seen = 1'b0;
       peak = 0;
       out_of_range = 0;
-      for (int k = 0; k < 2000; k++) begin
-        decide((k / run_length) % 2 == 0, (k / run_length) % 2 == 1);
+      count = 0;
+      while (state == TRACK && count < 2000) begin
+        decide((count / run_length) % 2 == 0, (count / run_length) % 2 == 1);
         cycles(1);
         seen |= lock;
         if (dut.u_lock.held > peak) peak = dut.u_lock.held;
         if (div_offset > 3.5 * tdc_step_ns || div_offset < -3.5 * tdc_step_ns) out_of_range++;
+        count++;
       end
-      $display("%0.0f MHz off: %0d of 2000 cycles out of range at code 0, longest lock count %0d",
-               offset / 1e6, out_of_range, peak);
-      check(state == TRACK && !seen, $sformatf("no lock %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
-                                               offset / 1e6, run_length, tdc_step_ns));
+      $display("%0.0f MHz off: %0d of %0d cycles in tracking out of range at code 0, longest lock count %0d",
+               offset / 1e6, out_of_range, count, peak);
+      check(!seen, $sformatf("no lock %0.0f MHz off, runs of %0d, TDC step %0.2f ns",
+                             offset / 1e6, run_length, tdc_step_ns));
+      check(state == GEAR_A && count >= 671 && count <= 673 && timeout_gear == 2'd2,
+            $sformatf("tracking %0.0f MHz off returns to gear A after 672 cycles, %0d", offset / 1e6, count));
     end
     tdc_auto = 1'b0;
     tdc(0);
