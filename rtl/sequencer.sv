@@ -152,7 +152,7 @@ module sequencer (
   // Gear A that has qualified holds the phase and waits only for its
   // integral to settle, so it does not time out then.
   assign advance = gear && (needed == 0 || (reversals >= needed && steady >= window
-                                            && (state != GEAR_A || balanced)));
+                                             && (state != GEAR_A || balanced)));
   assign expired = gear && !advance && dwell != 0 && elapsed >= dwell - 8'd1
                    && !(state == GEAR_A && reversals >= needed && steady >= window);
 
