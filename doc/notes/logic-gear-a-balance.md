@@ -30,12 +30,12 @@ Lock time from reset (`python3 -m trisco.model_run --only lock_time,capture`, ei
 |---|---|---|---|---|---|
 | f6b820b, before | 13.36 | 11.79 | 12.10 | 7, 15, 2 | `build/run/model-base-*` |
 | 11bd431, balance rule | 12.44 | 11.75 | 10.52 | 0, 12, 0 | `build/run/model-balance-*` |
-| 4af2f23, logic13 alone | 16.74 | 21.49 | 14.95 | 10, 16, 3 | `build/run/model-logic13-*` |
-| 925a35f, logic13 with the balance rule | 15.51 | 15.44 | 13.64 | 0, 12, 0 | `build/run/model-merged-*` |
+| dda95aa, logic13 alone | 14.18 | 18.93 | 12.39 | 11, 15, 2 | `build/run/model-logic13tip-*` |
+| 1192bdb, logic13 with the balance rule | 12.95 | 12.88 | 11.08 | 0, 12, 0 | `build/run/model-merged2-*` |
 
-The balance rule removes the gear B time-outs after gear A at every corner, and the capture case (handover near the 16-zero bound) passes at typical and fast. The slow capture failures and the slow threshold case fail before and after the change.
+The logic13 rows use that branch's harness, which passes `lock_hold` to the core's 9-bit port as 9 bits. The balance rule removes the gear B time-outs after gear A at every corner, and the capture case (handover near the 16-zero bound) passes at typical and fast. The slow capture failures and the slow threshold case fail before and after the change. The `gear_entry` case that skips gears B and C to tracking fails at slow and fast with logic13 alone (2 and 1 runs) and with the balance rule (2 and 2 runs), because tracking cannot slew out the phase that gear A leaves, times out into gear A after twice its lock window and repeats.
 
-With the stricter range, Johnson and window qualification of logic13, the lock time still misses 15 us at typical and slow. In the worst typical start (`build/run/model-merged-typ-trace`, traces kept) the band search takes 5.4 us, acquisition 2.7 us, gear A 2.1 us, gears B and C 1.3 us and tracking 3.85 us before lock. Gear A's integral settles with a time constant of s/α, about 63 decisions at typical and 105 at slow, so gear A lasts 1.4 to 2.1 us at typical against 0.5 to 1 us under reversals alone. This is not mended here.
+Gear A's integral settles with a time constant of s/α, about 63 decisions at typical and 105 at slow, so gear A lasts 1.39 to 2.14 us in the eight typical starts of `build/run/model-merged2-typ-trace` (traces kept, no time-out), against 0.5 to 1 us under reversals alone. The worst of them spends 5.4 us in the band search, 2.7 us in acquisition, 2.1 us in gear A, 1.3 us in gears B and C and 1.3 us in tracking before lock. The time saved in gear B more than pays for gear A's at every corner in these runs.
 
 ## Behavioural normal start
 

@@ -12,4 +12,4 @@ The slowest start at every corner lost 2 us or more to gear B time-outs, and the
 
 The cause is the residual that gear A hands over, described in the note on gear A's residual, which depends on where gear A's limit cycle stands when it advances. The same slow start under the old rules left acquisition at another cycle, advanced from gear A after 58 cycles, and gear B held (`build/run/trace-old-slow7`), while under the new rules gear A took 174 cycles and handed over about 2.8 MHz. This is not mended here. The gear A balance rule planned in the sequencer targets that residual, and a shorter gear B dwell would lower the cost of each failed attempt. Until then the lock-time row misses at typical and slow with a 336-cycle window in these runs.
 
-With the balance rule merged (commit 925a35f), no start times out in gear B after gear A, and the same `lock_time` runs give 15.51, 15.44 and 13.64 us at typical, slow and fast with the model runner's settings (see the note on gear A's balance).
+With the balance rule merged (commit 1192bdb), the same `lock_time` runs give 12.95, 12.88 and 11.08 us at typical, slow and fast (`build/run/model-merged2-*`, see the note on gear A's balance).
