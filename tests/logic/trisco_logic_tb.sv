@@ -40,6 +40,7 @@ module trisco_logic_tb;
   localparam logic [31:0] IRQ_DCO_DEAD  = 32'h10;
 
   localparam int LOCK_POLLS = 100;
+  localparam int RELOCK_DELAYS [5] = '{0, 7, 19, 41, 83};
   localparam int POLL_PAUSE = 20;
 
   // Bus and logic
@@ -266,6 +267,30 @@ module trisco_logic_tb;
     end
   end
 
+  // Watch lock and running on their way to the synchronisers
+  // Each must follow its source one reference edge late, as a flop does,
+  // except where its clear has acted since that edge.
+  int status_glitches = 0;
+  bit lock_before;
+  bit enable_before;
+  bit cleared;
+
+  always @(posedge ref_clk) begin
+    lock_before   = dut.lock;
+    enable_before = dut.enable;
+    cleared       = dut.status_clear;
+  end
+
+  always @(posedge dut.status_clear) cleared = 1'b1;
+
+  always @(negedge ref_clk)
+    if (!cleared && (dut.status_ref[0] !== lock_before || dut.status_ref[2] !== enable_before)) begin
+      status_glitches++;
+      if (status_glitches <= 5)
+        $display("  status lock %b running %b after the edge, sources %b %b before it", dut.status_ref[0],
+                 dut.status_ref[2], lock_before, enable_before);
+    end
+
   // Print state changes with +trace
   bit trace;
   initial trace = $test$plusargs("trace");
@@ -374,6 +399,7 @@ module trisco_logic_tb;
   logic [31:0] value;
   logic [31:0] codes;
   bit          met;
+  int          count;
   bit          error;
   bit          hung;
   real         relock_start;
@@ -453,6 +479,23 @@ module trisco_logic_tb;
       check(irq, "irq on the band failure");
       end_case("band_search_fails");
 
+      // Retry at a fixed band, reading STATUS back to back once PENDING clears
+      begin_case("retry_after_band_fail");
+      write_reg(CTRL, CTRL_BIAS);
+      wait_status(ST_PENDING, 32'd0, 5, met);
+      check(met, "disable delivered");
+      drift = 0.0;
+      write_reg(BAND, 32'h7);
+      write_reg(CTRL, CTRL_BIAS | CTRL_ENABLE);
+      value = ST_PENDING;
+      for (int i = 0; i < 200 && (value & ST_PENDING) != 0; i++)
+        read_reg(STATUS, value);
+      check((value & ST_PENDING) == 0, "PENDING clears after the enable");
+      check((value & ST_BAND_FAIL) == 0, "the first STATUS without PENDING has BAND_FAIL clear");
+      wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, met);
+      check(met, "lock at band 7");
+      end_case("retry_after_band_fail");
+
       begin_case("dco_dead_in_lock");
       restart();
       power_up(met);
@@ -510,6 +553,28 @@ module trisco_logic_tb;
       read_reg(IRQ, value);
       check((value & IRQ_TIMEOUT) != 0, "IRQ shows the time-out");
       check(irq, "irq on the time-out");
+      // Clear again just after the next time-out lands, because gear B times
+      // out every 80 to 100 reference cycles here and one landing during the
+      // clear keeps irq high. The one after it is a gear A and a gear B dwell away.
+      write_reg(IRQ, IRQ_TIMEOUT);
+      count = 0;
+      while (!irq && count < 40000) begin
+        @(posedge pclk);
+        count++;
+      end
+      check(irq, "irq on a later time-out");
+      write_reg(IRQ, IRQ_TIMEOUT);
+      repeat (4) @(posedge pclk);
+      check(!irq, "irq falls once the time-out is cleared");
+      met = 1'b0;
+      for (int i = 0; i < LOCK_POLLS && !met; i++) begin
+        read_reg(IRQ, value);
+        met = (value & IRQ_TIMEOUT) != 0;
+        if (!met) repeat (POLL_PAUSE * 10) @(posedge pclk);
+      end
+      read_reg(STATUS, value);
+      $display("  second time-out in gear %0d, time-out count %0d modulo 4", value[13:12], dut.timeouts);
+      check(met && irq, "irq again on the next time-out");
       end_case("gear_timeout");
 
       begin_case("bias_off_in_lock");
@@ -543,13 +608,19 @@ module trisco_logic_tb;
       read_reg(REVERSALS, value);
       check(value == 32'h0010_1010, "REVERSALS resets to 16 a gear");
       read_reg(LOCK_CFG, value);
-      check(value == 32'h0040_2080, "LOCK_CFG resets to 128, 32 and 64");
+      check(value == 32'h4020_0150, "LOCK_CFG resets to 336, 32 and 64");
+      write_reg(LOCK_CFG, 32'hFFFF_FFFF);
+      read_reg(LOCK_CFG, value);
+      check(value == 32'h7F3F_01FF, "LOCK_CFG keeps its 9, 6 and 7 bits");
       write_reg(BAND, 32'hFFFF_FFF5);
       read_reg(BAND, value);
       check(value == 32'h5, "BAND keeps its four bits");
       write_reg(GEARS, 32'h0040_2060);
       read_reg(GEARS, value);
       check(value == 32'h0040_2060, "GEARS reads back");
+      write_reg(REVERSALS, 32'h0003_0710);
+      read_reg(REVERSALS, value);
+      check(value == 32'h0008_0810, "REVERSALS raises counts under 8 to 8");
       apb(1'b0, 8'h40, 32'd0, value, error, hung);
       check(error && !hung, "unmapped read answers with pslverr");
       apb(1'b1, 8'h06, 32'd1, value, error, hung);
@@ -578,7 +649,7 @@ module trisco_logic_tb;
       write_reg(BB_COEF, 32'h5A47_6BA1);
       write_reg(GEARS, 32'h0033_2211);
       write_reg(REVERSALS, 32'h0066_5544);
-      write_reg(LOCK_CFG, 32'h0051_2A77);
+      write_reg(LOCK_CFG, 32'h512A_0177);
       wait_status(ST_PENDING, 32'd0, 5, met);
       check(met, "settings delivered");
       check(!dut.enable_cfg && !dut.search_en && dut.relock && dut.recentre_en, "CTRL fields");
@@ -588,7 +659,7 @@ module trisco_logic_tb;
       check(dut.alpha_shifts == 16'h6BA1 && dut.units == 4'h7 && dut.step_a == 3'd4 && dut.integ_cfg == 8'h5A,
             "BB_COEF fields");
       check(dut.dwells == 24'h33_2211 && dut.reversals_ref == 24'h66_5544, "GEARS and REVERSALS");
-      check(dut.lock_hold == 8'h77 && dut.lock_run == 6'h2A && dut.loss_run == 7'h51, "LOCK_CFG fields");
+      check(dut.lock_hold == 9'h177 && dut.lock_run == 6'h2A && dut.loss_run == 7'h51, "LOCK_CFG fields");
       end_case("settings_reach_core");
 
       begin_case("configured_band");
@@ -603,30 +674,37 @@ module trisco_logic_tb;
       check(codes[3:0] == 4'h7, "band 7 kept");
       end_case("configured_band");
 
+      // Relock from stored codes, each time after a longer stay in Start, in
+      // which the DCO drifts on the integer part of the stored integrator and
+      // the relock begins at another place in the divider cycle
       begin_case("fast_relock");
       restart();
       power_up(met);
       check(met, "lock before the relock");
-      read_reg(CODES, codes);
-      read_reg(INTEG, value);
-      write_reg(CTRL, CTRL_BIAS);
-      write_reg(BAND, {28'd0, codes[3:0]});
-      write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
-      write_reg(BB_COEF, {value[17:10], 24'h38_9853});
-      write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
-      relock_start = $realtime;
-      met = 1'b0;
-      for (int i = 0; i < 500 && !met; i++) begin
-        read_reg(STATUS, value);
-        met = (value & ST_LOCK) != 0;
-        if (!met) repeat (20) @(posedge pclk);
+      foreach (RELOCK_DELAYS[k]) begin
+        read_reg(CODES, codes);
+        read_reg(INTEG, value);
+        write_reg(CTRL, CTRL_BIAS);
+        write_reg(BAND, {28'd0, codes[3:0]});
+        write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
+        write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+        repeat (RELOCK_DELAYS[k]) @(posedge pclk);
+        write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
+        relock_start = $realtime;
+        met = 1'b0;
+        for (int i = 0; i < 500 && !met; i++) begin
+          read_reg(STATUS, value);
+          met = (value & ST_LOCK) != 0;
+          if (!met) repeat (20) @(posedge pclk);
+        end
+        relock_us = ($realtime - relock_start) * 1e-3;
+        $display("  relock after %0d extra pclk cycles in Start: %0.2f us", RELOCK_DELAYS[k], relock_us);
+        check(met, $sformatf("lock again from the stored codes, %0d extra cycles", RELOCK_DELAYS[k]));
+        check(relock_us < 15.0, $sformatf("relock within 15 us, took %0.2f us after %0d extra cycles", relock_us,
+                                          RELOCK_DELAYS[k]));
+        read_reg(CODES, codes);
+        check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end
-      relock_us = ($realtime - relock_start) * 1e-3;
-      $display("  relock in %0.2f us", relock_us);
-      check(met, "lock again from the stored codes in gear B");
-      check(relock_us < 15.0, $sformatf("relock within 15 us, took %0.2f us", relock_us));
-      read_reg(CODES, codes);
-      check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end_case("fast_relock");
 
       begin_case("warm_up_after_bias");
@@ -640,6 +718,11 @@ module trisco_logic_tb;
       read_reg(STATUS, value);
       check((value & ST_RUNNING) != 0, "RUNNING set after the warm-up");
       end_case("warm_up_after_bias");
+
+      begin_case("status_from_flops");
+      check(status_glitches == 0, $sformatf("%0d reference cycles with lock or running not one edge behind its source",
+                                            status_glitches));
+      end_case("status_from_flops");
 
       begin_case("lock_within_bound");
       check(lock_violations == 0, $sformatf("%0d reference edges in lock off the decision point", lock_violations));
