@@ -198,11 +198,14 @@ C {devices/lab_pin.sym} 2520 1750 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {8 x half tracking unit, off when unused} 2540 1795 0 0 0.2 0.2 {}
 T {vdd is not used. The gear C and tracking dividers take their bias from vdrv, because their switching kicks would move vctl by several mV a cycle. Only the vfine varactor stays biased from vctl.} -400 -160 0 0 0.3 0.3 {}
 T {Every gear varactor and tracking unit is split in two halves. While its enable is low one half is held on and the other off, so it rests at half its capacitance. Once enabled both halves follow early, so each decision steps the DCO by half the full step either side of the frequency held before the gear.} -400 -100 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 2100 0 0 {name=x7 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 2100 0 0 {name=xi7 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -240 2100 0 0 {name=l200 sig_type=std_logic lab=gear0}
+C {devices/lab_pin.sym} -160 2100 0 0 {name=l201 sig_type=std_logic lab=gear0_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2100 0 0 {name=x7 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -60 2080 0 0 {name=l107 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} -60 2120 0 0 {name=l108 sig_type=std_logic lab=gear0}
+C {devices/lab_pin.sym} -60 2120 0 0 {name=l108 sig_type=std_logic lab=gear0_n}
 C {devices/lab_pin.sym} 60 2100 0 0 {name=l109 sig_type=std_logic lab=sgbh}
-T {NOR on vdrv, low while gear0 is low} 40 2145 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while gear0 is low; nor2b in its place stalled the dco bench's trapezoidal run} 40 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 2100 0 0 {name=M15 l=0.3u w=0.2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 2070 0 0 {name=l110 sig_type=std_logic lab=sgbh}
 C {devices/lab_pin.sym} 480 2100 0 0 {name=l111 sig_type=std_logic lab=outp}
@@ -215,11 +218,14 @@ C {devices/lab_pin.sym} 980 2100 0 0 {name=l115 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1020 2130 0 0 {name=l116 sig_type=std_logic lab=sgbh}
 C {devices/lab_pin.sym} 1020 2100 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {gear B half, held on with the gear off, so each decision steps +-k/2} 1040 2145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1500 2100 0 0 {name=x8 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 2100 0 0 {name=xi8 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 1260 2100 0 0 {name=l202 sig_type=std_logic lab=gear1}
+C {devices/lab_pin.sym} 1340 2100 0 0 {name=l203 sig_type=std_logic lab=gear1_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1500 2100 0 0 {name=x8 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 1440 2080 0 0 {name=l118 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 1440 2120 0 0 {name=l119 sig_type=std_logic lab=gear1}
+C {devices/lab_pin.sym} 1440 2120 0 0 {name=l119 sig_type=std_logic lab=gear1_n}
 C {devices/lab_pin.sym} 1560 2100 0 0 {name=l120 sig_type=std_logic lab=sgch}
-T {NOR on vdrv, low while gear1 is low} 1540 2145 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while gear1 is low; nor2b in its place stalled the dco bench's trapezoidal run} 1540 2145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 2100 0 0 {name=M17 l=0.5u w=0.7u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2070 0 0 {name=l121 sig_type=std_logic lab=sgch}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l122 sig_type=std_logic lab=yp}
@@ -232,11 +238,14 @@ C {devices/lab_pin.sym} 2480 2100 0 0 {name=l126 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 2520 2130 0 0 {name=l127 sig_type=std_logic lab=sgch}
 C {devices/lab_pin.sym} 2520 2100 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {gear C half, held on with the gear off; narrower, because the divider passes a fall in capacitance more strongly than a rise} 2540 2145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 2450 0 0 {name=x9 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 2450 0 0 {name=xi9 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -240 2450 0 0 {name=l204 sig_type=std_logic lab=beta0}
+C {devices/lab_pin.sym} -160 2450 0 0 {name=l205 sig_type=std_logic lab=beta0_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2450 0 0 {name=x9 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -60 2430 0 0 {name=l129 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} -60 2470 0 0 {name=l130 sig_type=std_logic lab=beta0}
+C {devices/lab_pin.sym} -60 2470 0 0 {name=l130 sig_type=std_logic lab=beta0_n}
 C {devices/lab_pin.sym} 60 2450 0 0 {name=l131 sig_type=std_logic lab=sh0}
-T {NOR on vdrv, low while beta0 is low} 40 2495 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while beta0 is low; nor2b in its place stalled the dco bench's trapezoidal run} 40 2495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 2450 0 0 {name=M19 l=0.25u w=0.15u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 2420 0 0 {name=l132 sig_type=std_logic lab=sh0}
 C {devices/lab_pin.sym} 480 2450 0 0 {name=l133 sig_type=std_logic lab=xp}
@@ -249,11 +258,14 @@ C {devices/lab_pin.sym} 980 2450 0 0 {name=l137 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1020 2480 0 0 {name=l138 sig_type=std_logic lab=sh0}
 C {devices/lab_pin.sym} 1020 2450 0 0 {name=l139 sig_type=std_logic lab=vss}
 T {1 x half tracking unit, held on when unused} 1040 2495 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1500 2450 0 0 {name=x10 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 2450 0 0 {name=xi10 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 1260 2450 0 0 {name=l206 sig_type=std_logic lab=beta1}
+C {devices/lab_pin.sym} 1340 2450 0 0 {name=l207 sig_type=std_logic lab=beta1_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1500 2450 0 0 {name=x10 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 1440 2430 0 0 {name=l140 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 1440 2470 0 0 {name=l141 sig_type=std_logic lab=beta1}
+C {devices/lab_pin.sym} 1440 2470 0 0 {name=l141 sig_type=std_logic lab=beta1_n}
 C {devices/lab_pin.sym} 1560 2450 0 0 {name=l142 sig_type=std_logic lab=sh1}
-T {NOR on vdrv, low while beta1 is low} 1540 2495 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while beta1 is low; nor2b in its place stalled the dco bench's trapezoidal run} 1540 2495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 2450 0 0 {name=M21 l=0.25u w=0.15u ng=1 m=2 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2420 0 0 {name=l143 sig_type=std_logic lab=sh1}
 C {devices/lab_pin.sym} 1980 2450 0 0 {name=l144 sig_type=std_logic lab=xp}
@@ -266,11 +278,14 @@ C {devices/lab_pin.sym} 2480 2450 0 0 {name=l148 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 2520 2480 0 0 {name=l149 sig_type=std_logic lab=sh1}
 C {devices/lab_pin.sym} 2520 2450 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {2 x half tracking unit, held on when unused} 2540 2495 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 2800 0 0 {name=x11 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 2800 0 0 {name=xi11 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -240 2800 0 0 {name=l208 sig_type=std_logic lab=beta2}
+C {devices/lab_pin.sym} -160 2800 0 0 {name=l209 sig_type=std_logic lab=beta2_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2800 0 0 {name=x11 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -60 2780 0 0 {name=l151 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} -60 2820 0 0 {name=l152 sig_type=std_logic lab=beta2}
+C {devices/lab_pin.sym} -60 2820 0 0 {name=l152 sig_type=std_logic lab=beta2_n}
 C {devices/lab_pin.sym} 60 2800 0 0 {name=l153 sig_type=std_logic lab=sh2}
-T {NOR on vdrv, low while beta2 is low} 40 2845 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while beta2 is low; nor2b in its place stalled the dco bench's trapezoidal run} 40 2845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 2800 0 0 {name=M23 l=0.25u w=0.15u ng=1 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 2770 0 0 {name=l154 sig_type=std_logic lab=sh2}
 C {devices/lab_pin.sym} 480 2800 0 0 {name=l155 sig_type=std_logic lab=xp}
@@ -283,11 +298,14 @@ C {devices/lab_pin.sym} 980 2800 0 0 {name=l159 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1020 2830 0 0 {name=l160 sig_type=std_logic lab=sh2}
 C {devices/lab_pin.sym} 1020 2800 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {4 x half tracking unit, held on when unused} 1040 2845 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1500 2800 0 0 {name=x12 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 2800 0 0 {name=xi12 VDD=vdrv VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 1260 2800 0 0 {name=l210 sig_type=std_logic lab=beta3}
+C {devices/lab_pin.sym} 1340 2800 0 0 {name=l211 sig_type=std_logic lab=beta3_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1500 2800 0 0 {name=x12 VDD=vdrv VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 1440 2780 0 0 {name=l162 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 1440 2820 0 0 {name=l163 sig_type=std_logic lab=beta3}
+C {devices/lab_pin.sym} 1440 2820 0 0 {name=l163 sig_type=std_logic lab=beta3_n}
 C {devices/lab_pin.sym} 1560 2800 0 0 {name=l164 sig_type=std_logic lab=sh3}
-T {NOR on vdrv, low while beta3 is low} 1540 2845 0 0 0.2 0.2 {}
+T {NOR on vdrv, low while beta3 is low; nor2b in its place stalled the dco bench's trapezoidal run} 1540 2845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2000 2800 0 0 {name=M25 l=0.25u w=0.15u ng=1 m=8 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2770 0 0 {name=l165 sig_type=std_logic lab=sh3}
 C {devices/lab_pin.sym} 1980 2800 0 0 {name=l166 sig_type=std_logic lab=xp}
