@@ -78,9 +78,12 @@ def gear_figures(held, geared, schedule):
         raise GearError(f"{count} decisions a gear, an even number of at least two is needed")
     if period <= 0:
         raise GearError(f"decision period {period * 1e9:g} ns")
+
+    # Compare every decision period with the held run
     bounds = start + period * np.arange(len(GEARS) * count + 1)
     difference = period_frequencies(*geared, bounds) - period_frequencies(*held, bounds)
 
+    # Split each gear into its early and late decisions
     result = {}
     for index, name in enumerate(GEARS):
         inside = difference[index * count:(index + 1) * count]
@@ -122,19 +125,21 @@ def main(run):
               f"{int(schedule['tracking_units'])} tracking units, in {run}", flush=True)
         result = gear_figures(read_tank(run / "gear_steps_held.txt"),
                               read_tank(run / "gear_steps_geared.txt"), schedule)
-        last = worst(result)
+        worst_gear = worst(result)
     except GearError as error:
         print(f"gearmeas: {error}", file=sys.stderr)
         return 1
+
+    # Print each gear, then the worst against the limit
     scales = {"gear_b": (1e6, "mhz"), "gear_c": (1e3, "khz"), "track": (1e3, "khz")}
     for name, value in result.items():
         scale, unit = scales[name]
         print(f"{name}_step_{unit} = {value['step'] / scale:.6g}")
         print(f"{name}_offset_{unit} = {value['offset'] / scale:.6g}")
         print(f"{name}_offset_pct = {100 * value['share']:.4g}")
-    print(f"worst_offset_pct = {100 * result[last]['share']:.4g}")
-    if abs(result[last]["share"]) > LIMIT:
-        print(f"gearmeas: {last} sits {100 * result[last]['share']:+.1f} % of its step from the "
+    print(f"worst_offset_pct = {100 * result[worst_gear]['share']:.4g}")
+    if abs(result[worst_gear]["share"]) > LIMIT:
+        print(f"gearmeas: {worst_gear} sits {100 * result[worst_gear]['share']:+.1f} % of its step from the "
               f"frequency before it, over the {100 * LIMIT:g} % allowed", file=sys.stderr)
         return 1
     return 0
