@@ -24,9 +24,19 @@ def waves(stop=4e-6, lock_at=3.1005e-6, tail_khz=40.0, schedule=SCHEDULE):
     return time, code * VDD, lock, freq
 
 
-def write_run(folder, columns=("freq", "state", "acq", "dac", "v(lock)"), **options):
+def decisions(time, pattern):
+    """Reference clock at 100 MHz and a latch that shows decision k 50 ps after edge k."""
+    ref_clk = np.where((time % 10e-9) < 5e-9, VDD, 0.0)
+    index = np.clip(np.floor((time - 50e-12) / 10e-9).astype(int), 0, None)
+    early = np.array([pattern(k) for k in range(index.max() + 1)])[index] * VDD
+    return early, ref_clk
+
+
+def write_run(folder, columns=("freq", "state", "acq", "dac", "v(lock)", "v(early)", "v(ref_clk)"), **options):
     time, state, lock, freq = waves(**options)
-    data = {"freq": freq, "state": state, "acq": 32 * VDD + 0 * time, "dac": 7 * VDD + 0 * time, "v(lock)": lock}
+    early, ref_clk = decisions(time, lambda k: (k // 3) % 2)
+    data = {"freq": freq, "state": state, "acq": 32 * VDD + 0 * time, "dac": 7 * VDD + 0 * time, "v(lock)": lock,
+            "v(early)": early, "v(ref_clk)": ref_clk}
     table = np.column_stack([time] + [data[name] for name in columns])
     np.savetxt(folder / "settle_waves.txt", table, header="time " + " ".join(columns), comments="")
     (folder / "vdd.txt").write_text(f"{VDD}\n")
@@ -89,7 +99,7 @@ def test_main_fails_without_lock_or_a_column(tmp_path):
     write_run(tmp_path, lock_at=None)
     assert settle_post.main(tmp_path) == 1
     assert "lock never rose" in (tmp_path / "settle_milestones.txt").read_text()
-    write_run(tmp_path, columns=("freq", "state", "acq", "dac"))
+    write_run(tmp_path, columns=("freq", "state", "acq", "dac", "v(early)", "v(ref_clk)"))
     assert settle_post.main(tmp_path) == 1
 
 
@@ -101,3 +111,27 @@ def test_cycle_means_of_a_step():
     assert means == pytest.approx([0.0, 0.5e6, 1e6], abs=0.01e6)
     with pytest.raises(WaveError):
         settle_post.cycle_means(time, value, np.array([35e-9]))
+
+
+def test_longest_runs_in_each_stay():
+    print("checking the longest runs: 7 early in gear B, 9 late in gear C, runs of 3 elsewhere")
+    schedule = [(0.0, 0), (0.2e-6, 1), (0.5e-6, 2), (1.0e-6, 3), (1.5e-6, 4), (2.0e-6, 5)]
+    time, state, _, _ = waves(stop=2.5e-6, schedule=schedule)
+
+    def pattern(k):
+        if 121 <= k < 128:
+            return 1
+        if 174 <= k < 183:
+            return 0
+        return (k // 3) % 2
+
+    early, ref_clk = decisions(time, pattern)
+    stays = settle_post.visits(time, state, early, ref_clk, VDD)
+    longest = {name: run for name, _, _, _, run in stays}
+    assert longest["gear_a"] == 3 and longest["gear_b"] == 7 and longest["gear_c"] == 9
+    assert [cycles for name, _, _, cycles, _ in stays if name == "gear_b"] == [50]
+    early, ref_clk = decisions(time, lambda k: 1 - pattern(k))
+    longest = {name: run for name, _, _, _, run in settle_post.visits(time, state, early, ref_clk, VDD)}
+    assert longest["gear_b"] == 7 and longest["gear_c"] == 9
+    with pytest.raises(WaveError, match="edges"):
+        settle_post.visits(time, state, early, 0 * ref_clk, VDD)

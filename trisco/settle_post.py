@@ -4,14 +4,15 @@ import sys
 
 import numpy as np
 
-from trisco.waves import WaveError, read_wrdata
+from trisco.waves import WaveError, crossings, read_wrdata
 
-SIGNALS = ["freq", "state", "acq", "dac", "v(lock)"]
+SIGNALS = ["freq", "state", "acq", "dac", "v(lock)", "v(early)", "v(ref_clk)"]
 STATES = {"acquisition": 1, "gear_a": 2, "gear_b": 3, "gear_c": 4, "tracking": 5}
 NAMES = {0: "start", 6: "search", 7: "fail", **{value: name for name, value in STATES.items()}}
 FNOM = 3.2e9
 TAIL = 200e-9
 CYCLE = 10e-9
+READ = 5e-9
 
 
 def codes(state, vdd):
@@ -61,6 +62,27 @@ def final_error(time, freq, span=TAIL):
     return np.trapezoid(freq[tail] - FNOM, time[tail]) / (time[tail][-1] - time[tail][0])
 
 
+def visits(time, state, early, ref_clk, vdd):
+    """Each stay in a state as (name, first edge, last edge, cycles, longest run of equal decisions).
+
+    The decision is read half a reference cycle after each rising edge,
+    long after the latch has settled, and the state just after the edge.
+    """
+    edges = crossings(time, ref_clk, vdd / 2)
+    edges = edges[edges + READ < time[-1]]
+    if len(edges) < 2:
+        raise WaveError("fewer than two reference edges")
+    decided = np.interp(edges + READ, time, early) > vdd / 2
+    code = codes(np.interp(edges + 1e-9, time, state), vdd)
+    bounds = np.concatenate(([0], np.nonzero(np.diff(code))[0] + 1, [len(code)]))
+    found = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        flips = np.nonzero(np.diff(decided[first:last]))[0]
+        runs = np.diff(np.concatenate(([0], flips + 1, [last - first])))
+        found.append((NAMES[code[first]], edges[first], edges[last - 1], last - first, int(runs.max())))
+    return found
+
+
 def cycle_means(time, value, starts, cycle=None):
     """Mean of value over each cycle from the given start times, weighted by time."""
     cycle = CYCLE if cycle is None else cycle
@@ -80,12 +102,15 @@ def main(run):
         changes = entries(time, wave["state"], vdd)
         error = final_error(time, wave["freq"])
         locked = lock_rise(time, wave["v(lock)"], vdd)
+        stays = visits(time, wave["state"], wave["v(early)"], wave["v(ref_clk)"], vdd)
     except (WaveError, OSError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
     # Print and keep the milestones
     lines = [f"entry {name} at {at * 1e6:.4f} us" for at, name in changes]
+    lines += [f"stay {name} {first * 1e6:.3f} to {last * 1e6:.3f} us, {cycles} cycles, longest run {run}"
+              for name, first, last, cycles, run in stays]
     lines.append(f"final_freq_error_khz = {error / 1e3:.4g}")
     lines.append(f"t_lock_us = {locked * 1e6:.4g}" if locked is not None else "lock never rose")
     try:

@@ -45,4 +45,4 @@ Gear A's integral settles with a time constant of s/α, about 63 decisions at ty
 |---|---|---|---|---|
 | `build/run/settle-premerge` | 11bd431, lock window 128, 4 us | acquisition 0.17, gear A 1.39, gear B 2.75, gear C 3.39, tracking 3.80 | not by the end at 4 us | 10.1 kHz |
 
-In `build/run/settle-premerge` gear B held: its longest run was 21 decisions, on entry, against 56 to 63 before, and it advanced after 64 cycles. The longest runs were 5 in gear A, 9 in gear C and 10 in tracking. Tracking came 0.2 us before the end, so the 128-cycle lock window could not close (figure `build/run/settle-premerge/settling.png`, behavioural run). Acquisition took 1.2 us of the run, with the word still moving between 37 and 40 after 0.4 us.
+In `build/run/settle-premerge` (`settle_milestones.txt`) gear B held: its longest run was 21 decisions, on entry, against 56 to 63 before, and it advanced after 64 cycles. The longest runs were 5 in gear A, 9 in gear C and 10 in tracking. Tracking came 0.2 us before the end, so the 128-cycle lock window could not close (figure `build/run/settle-premerge/settling.png`, behavioural run). Acquisition took 1.2 us of the run, with the word still moving between 37 and 40 after 0.4 us.
