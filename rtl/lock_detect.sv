@@ -7,6 +7,7 @@ module lock_detect (
   input  logic              ref_hold,
   input  logic signed [2:0] code,
   input  logic              in_range,
+  input  logic              word_moved,
   input  logic [6:0]        run,
   input  logic              rail,
   input  logic [8:0]        lock_hold,
@@ -33,11 +34,13 @@ module lock_detect (
   // code, so two adjacent codes count as held. The spread is taken in four
   // bits, because a 3-bit difference of +3 and -1 wraps negative. A window
   // that spans two TDC steps at slow sees every slip whose runs stay within
-  // lock_run, so no frequency check is needed.
+  // lock_run, so no frequency check is needed. A move of the acquisition word
+  // restarts the window too: H2 kicking the word back and forth holds the codes
+  // within two adjacent values while the phase swings by a third of a cycle.
   assign code_max = code > code_high ? code : code_high;
   assign code_min = code < code_low ? code : code_low;
   assign spread   = $signed({code_max[2], code_max}) - $signed({code_min[2], code_min}) > 4'sd1;
-  assign slipping = spread || !in_range || run > 7'(lock_run);
+  assign slipping = spread || !in_range || word_moved || run > 7'(lock_run);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin

@@ -79,6 +79,8 @@ module trisco_core (
   logic signed [2:0]  code;
   logic               code_both;
   logic               in_range;
+  logic [5:0]         word_q;
+  logic               word_moved;
   logic               load;
   logic               preset;
   logic               entry;
@@ -295,20 +297,31 @@ module trisco_core (
     .clamped (dsm_clamped)
   );
 
+  // Watch the acquisition word for the lock window
+  always_ff @(posedge ref_clk or posedge rst) begin
+    if (rst)
+      word_q <= '0;
+    else
+      word_q <= acq_word;
+  end
+
+  assign word_moved = acq_word != word_q;
+
   lock_detect u_lock (
-    .clk       (ref_clk),
-    .rst       (rst),
-    .tracking  (state == TRACK),
-    .ref_hold  (ref_hold),
-    .code      (code),
-    .in_range  (in_range),
-    .run       (run),
-    .rail      (integ_rail || dsm_clamped),
-    .lock_hold (lock_hold),
-    .lock_run  (lock_run),
-    .loss_run  (loss_run),
-    .locked    (locked),
-    .loss      (loss)
+    .clk        (ref_clk),
+    .rst        (rst),
+    .tracking   (state == TRACK),
+    .ref_hold   (ref_hold),
+    .code       (code),
+    .in_range   (in_range),
+    .word_moved (word_moved),
+    .run        (run),
+    .rail       (integ_rail || dsm_clamped),
+    .lock_hold  (lock_hold),
+    .lock_run   (lock_run),
+    .loss_run   (loss_run),
+    .locked     (locked),
+    .loss       (loss)
   );
 
   recentre u_recentre (

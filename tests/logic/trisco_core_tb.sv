@@ -1163,10 +1163,16 @@ module trisco_core_tb;
       tdc(-1 - (k % 2));
       cycles(1);
     end
-    check(dut.u_lock.held >= 9'd8, "a window of -2 to -1 counts");
+    check(dut.u_lock.held < 9'd2, "a window of -2 to -1, in which H2 moves the word, does not count");
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(-(k % 2));
+      cycles(1);
+    end
+    check(dut.u_lock.held >= 9'd8, "a window of -1 to 0 counts");
     tdc(2);
     cycles(1);
-    check(dut.u_lock.held == 9'd0, "a code of +2 after -2 to -1 restarts the lock count");
+    check(dut.u_lock.held == 9'd0, "a code of +2 after -1 to 0 restarts the lock count");
     tdc(0);
     defaults();
     relock = 1'b1;
