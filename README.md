@@ -72,7 +72,7 @@ The whole loop on transistors at typical (`make loop`, commit 784f3ee), from the
 
 ![Settling run](doc/img/settling.png)
 
-The behavioural normal start at typical (`make settle`), run on the former circuits and logic, before the driver rail, the reference buffer and the new gear rules.
+The behavioural normal start at typical (`make settle`, run folder `build/run/make/settle`, logic of commit 925a35f), with the DCO and divider fitted to their benches. Gears A and B hand over, but gear C times out once and does not reach tracking within 8 us (see the note on gear A's balance).
 
 ![DCO tuning](doc/img/dco_tuning.png)
 

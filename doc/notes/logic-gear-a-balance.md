@@ -44,5 +44,8 @@ Gear A's integral settles with a time constant of s/α, about 63 decisions at ty
 | Run folder | Logic | Gear entries (us) | Lock | Error over the last 200 ns |
 |---|---|---|---|---|
 | `build/run/settle-premerge` | 11bd431, lock window 128, 4 us | acquisition 0.17, gear A 1.39, gear B 2.75, gear C 3.39, tracking 3.80 | not by the end at 4 us | 10.1 kHz |
+| `build/run/make/settle` | 925a35f (logic13 merged once), lock window 336, 8 us | acquisition 0.17, gear A 1.39, gear B 2.75, gear C 3.64, gear A 5.64 (gear C time-out), gear B 6.37, gear C 6.93 | no tracking, no lock | 7.8 kHz |
 
 In `build/run/settle-premerge` (`settle_milestones.txt`) gear B held: its longest run was 21 decisions, on entry, against 56 to 63 before, and it advanced after 64 cycles. The longest runs were 5 in gear A, 9 in gear C and 10 in tracking. Tracking came 0.2 us before the end, so the 128-cycle lock window could not close (figure `build/run/settle-premerge/settling.png`, behavioural run). Acquisition took 1.2 us of the run, with the word still moving between 37 and 40 after 0.4 us.
+
+The 8 us run on the merged logic (`build/run/make/settle`, figure `doc/img/settling.png`, behavioural run, 111 CPU minutes) fails. Gear A and gear B work as in the 4 us run: gear A's longest run was 5 and gear B's 21 on entry, then 5 on its second visit. Gear C, which now needs 72 cycles with no run over 6, made runs of up to 40 decisions, timed out after its 200-cycle dwell, and on its second visit ran 107 equal decisions to the end of the run. Its cycle-mean frequency stayed within 43 kHz of 3.2 GHz over both visits, against its step of ±125 kHz, so this is not a frequency residual of the kind gear A handed over. The cause is not found, and the run was not repeated on commit 1192bdb, whose logic13 changes (H2 from gear B on, tracking time-out) came after this run started. The state code read from four bridged bits shows one sample of gear B between gear C and gear A at 5.64 us, which is the bits changing at slightly different times, not a state.
