@@ -14,7 +14,7 @@ COSIM_DEFAULTS = {
     "relock": 0, "band": 8, "acq": 32, "integ": 107, "ratio": 43, "acq_alpha_shift": 3,
     "acq_beta_shift": 2, "step_a": 3, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8, "alpha_t": 9,
     "units": 8, "enable": 1, "search_en": 0, "recentre_en": 0, "reversals_a": 16,
-    "reversals_b": 16, "reversals_c": 16, "lock_hold": 128, "lock_run": 32, "loss_run": 64,
+    "reversals_b": 16, "reversals_c": 16, "lock_hold": 336, "lock_run": 32, "loss_run": 64,
     "dwell_a": 200, "dwell_b": 200, "dwell_c": 200,
 }
 
