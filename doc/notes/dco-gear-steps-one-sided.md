@@ -32,4 +32,6 @@ The first version inverted the enable inside the kit's `sg13g2_nor2b_1`. With it
 
 The held halves add only leakage to `vdrv`, and in gear both halves switch the charge that one full device switched before. The rail bench at typical (`make rail`, run folder `build/run/make/rail-typ`, with the `nor2b` gates) gave a `vdrv` movement of -0.46 mV with gears B and C and eight tracking units alternating, recovery within 8.6 ns, and 1/49 of a 10 MHz vdd ripple, against 1 mV, 50 ns and 1/30.
 
+The cycles bench at typical (`signoff sim signoff/trisco.toml cycles --corner typ`) gave no count error, every correction against the error (difference from 109.4 to 75.9 ps over the ten cycles) and 15.44 mW of analog power. Its presets come from runs with the logic in reset, which now measure the frequency at the centre of the gear's steps, so the preset code needed no change.
+
 All figures are from transistor-level runs of the schematic netlists at typical.
