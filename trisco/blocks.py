@@ -40,10 +40,11 @@ STATIC = {
 BANDS = {f"band_{code}": {"band": code} for code in BAND_CODES}
 
 # Every proportional varactor rests at half its capacitance with its gear off
-# and steps by the same amount either way (two equal halves, one held on), so
-# the model bench takes each step as twice the early run's offset from the
-# gear-off run and leaves the late runs out. The gear_steps bench measures both
-# sides against the gear-off frequency. The DAC step comes from the ripple pair.
+# and steps about as far either way (two halves, one held on), so the figures
+# here take each step as twice the early run's offset from the gear-off run.
+# The model bench runs the late side as well and replaces these with late minus
+# early and a measured centre, because the tracking halves are not equal. The
+# DAC step comes from the ripple pair.
 MODEL_STATIC = ["acq_high", "acq_low", "gear_b_early", "gear_c_early", "track_early", "dac_high"]
 PAIR = {"ripple_plus": 1, "ripple_minus": -1}
 
