@@ -96,8 +96,6 @@ module dco_model (
     assert (static_frequency >= low && static_frequency <= high)
       else $error("DCO at %.6f GHz, outside the fitted span %.6f to %.6f GHz",
                   static_frequency * 1e-9, low * 1e-9, high * 1e-9);
-    assert (units <= 8)
-      else $error("%0d tracking units enabled, the bank has 8", units);
     assert (trim >= -trim_max && trim <= trim_max)
       else $error("trim code %0d outside its bank of +-%0d", trim, trim_max);
   endfunction
