@@ -194,3 +194,119 @@ Review of the amended plan
      - high
      - Re-centring moves the acquisition LSB through sixteen trim units, 64 reference cycles apart, while H1 follows.
      - Logic testbench (sixteen steps and the carry); the model's re-centring case with a 10 % ratio error holds lock with a peak error of 3.9 ps at typical. The analog trim bank is not drawn in the schematics yet (listed).
+
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The lock detector and the gears take a TDC code of zero as a held phase, but the TDC also reads zero with the divided edge far out of its range. A relock 13 MHz off makes runs of about 4, counts its reversals on the out-of-range zeros and raises ``lock``.
+     - high
+     - Lock and each gear's count need the divided edge in range (a code of 1 or 2 either way, or a zero entered through 1 or with the Johnson state next to the divided edge). Lock qualifies over 336 cycles, the gears over 12 runs at their bound with the Johnson state within two adjacent values. The window also restarts when H2 moves the acquisition word. Tracking returns to gear A when lock has not come within twice the window.
+     - Core testbench: tracking 13 MHz off with runs of 4 and 2 MHz off with the slow TDC step, in which ``lock`` stays low and no gear advances, and an edge held 4 ns out. The model's ``relock`` case at every corner, which fails once at slow (listed).
+   * - N2
+     - Each gear varactor steps one way only, so a gear's mean frequency sits half its step from the gear-off frequency, and every gear change leaves a frequency error (0.48 MHz from gear B to gear C at typical).
+     - high
+     - Each gear varactor and tracking unit is two halves, one held on from ``vdrv`` while the gear is off, both following the latch in gear. The DCO model steps about the measured gear-off frequency plus a measured centre.
+     - ``make gear-steps`` at typical: the mean sits +0.12 %, +1.5 % and +4.6 % of the step from the gear-off frequency for gear B, gear C and eight tracking units, against -50.7 %, -53.3 % and -51.5 % before. The model's ``gear_step`` case at every corner. ``make settle`` still does not reach tracking (listed).
+   * - N3
+     - The agreement compares the transistors with a separate Python replay of gear B, not with the SystemVerilog model whose figures are signed off.
+     - high
+     - ``cycles`` compares its pair of runs with the SystemVerilog loop model.
+     - Not covered yet. The ``agree`` bench is no longer run, and ``model_agreement`` is listed until ``cycles`` prints it.
+   * - N4
+     - The transistor loop decks run at 39 steps a DCO cycle, and the integration error of the tank frequency is larger than gear B's step.
+     - high
+     - Every deck that measures a loop figure or a gain runs at 50 steps a DCO cycle or more, with a recorded run at half the step.
+     - Not covered yet (listed).
+   * - N5
+     - The bang-bang bandwidth rests on a typed-in sampler noise and the model has no DCO noise.
+     - high
+     - The model bench measures the sampler's, the reference buffer's and the DCO's noise, and the DCO model accumulates its noise.
+     - Not covered yet (listed).
+   * - N6
+     - The code-window spread is taken in 3 bits, so a window of -1 to 0 followed by +3 wraps and reads as held.
+     - medium
+     - The spread is taken in 4 bits in the lock detector and the sequencer.
+     - Core testbench case from -1 and 0 to +3.
+   * - N7
+     - At the end of band search the coarse bank returns to ``band_cfg`` for one cycle.
+     - medium
+     - The bank is driven from the search result through the cycle in which the search ends.
+     - Core testbench check that the band output changes once.
+   * - N8
+     - The band-search cause and the timed-out gear cross to ``pclk`` bit by bit, and ``PENDING`` clears before the core has acted, so a retry reads the old failure.
+     - medium
+     - Failures, causes and time-outs cross to ``pclk`` as one word through a handshake, and ``PENDING`` stays set until the core has acted on the last word.
+     - C-driver case through Verilator DPI: a band search fails, the driver retries with a fixed band and locks. Logic testbench retry that reads STATUS back to back.
+   * - N9
+     - The DCO bench drives ``vfine`` from an ideal source and the bank codes from zero-impedance sources.
+     - medium
+     - The DCO bench drives ``vfine`` from ``dac4`` at codes 0 and 15.
+     - Not covered yet (listed).
+   * - N10
+     - The sampler bench uses an ideal bias source, and the model bench runs the sampler at a typed-in swing.
+     - medium
+     - The real bias block feeds the sampler, and the model bench passes the corner's settled swing.
+     - Not covered yet (listed).
+   * - N11
+     - No test pins the supply-jitter or lock-time code.
+     - medium
+     - Known-answer tests for each model figure that a row reads.
+     - Not covered yet (listed).
+   * - N12
+     - The behavioural DCO of the settling run leaves ``vfine``, ``vctl`` and ``vdrv`` nearly unloaded.
+     - medium
+     - The behavioural DCO carries the fine bank's loads.
+     - Not covered yet (listed).
+
+Review of the second amendment
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 128-cycle window with the Johnson check misses a 2 MHz slip at slow, whose runs are about 25 long.
+     - high
+     - Lock qualifies over 336 cycles, in which two TDC steps at slow are crossed by every slip whose runs stay within 32. A reversal count written under 8 is stored as 8.
+     - Core testbench: tracking 2 MHz off with the slow TDC step, and the register clamp. The model's lock time stays within 15 us at every corner (``model`` bench).
+   * - P2
+     - A held loop can sit with its reference edge on a Johnson state change, so a check on one reading never settles.
+     - high
+     - Lock takes the first way of the review and reads no Johnson state. The gears accept two adjacent Johnson states.
+     - The model's ``edge`` case at every corner, in gear A and in tracking under the 10 mV ripple. It never locks at slow on the hand-written parameters (listed).
+   * - P3
+     - At 6.25 ps with a half-step comparison inside CI, ``cycles`` and ``agree`` alone would exceed CI's processor time.
+     - high
+     - One pair of transistor runs serves the ten cycles and the agreement, and the half-step run is a recorded make target.
+     - The ``agree`` bench is no longer run. The rest is not covered yet (listed).
+   * - P4
+     - A stepped and an unstepped run decide apart on different cycles, so one misplaced decision is 23 % of the step.
+     - high
+     - Two runs 15 ps either side of the decision point, with half their difference as the response.
+     - Not covered yet (listed under ``model_agreement``).
+   * - P5
+     - Moving the H1 integral at a gear entry reaches the DCO only through the DAC's pole.
+     - medium
+     - The half-capacitance rest for every gear and tracking unit, and no integral move.
+     - ``make gear-steps`` at typical and the model's ``gear_step`` case, as for N2.
+   * - P6
+     - Pushing at 10 MHz is 23.4, 16.8 and 29.2 MHz/V against the 15 MHz/V budget.
+     - medium
+     - Split the pushing by path at fast and bring it under 15 MHz/V.
+     - Not covered yet (listed).
