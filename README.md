@@ -62,7 +62,7 @@ The `loop` bench is the settling run that the specification allows in place of t
 
 The `cycles` bench runs ten reference cycles of the whole transistor loop twice, from presets found by two runs with the logic in reset (25 ns at DAC code 6, and 15 ns at code 10 moved by the first run's drift after 15 ns), in gear B, with the DCO 55 ps early against the decision point in one run and 55 ps late in the other. Their difference, cycle by cycle, is the correction, and the trapezoidal rule's frequency shift, the run's own offset and the reference buffer's start-up drift cancel in it.
 
-The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). Pushing, the reference path and the output path are measured under the specification's 10 mV, 10 MHz ripple on vdd, as amplitude and phase, because every rail is RC-filtered and a static step passes the filters whole. The `agree` bench steps the phase by 15 ps on transistors in gear B, with the two runs placed either side of the sampler's decision point, and compares a gear-B model that replays the logic's integrator and modulator exactly, with gains from block runs at the loop's band and word and from the preset runs. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
+The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). Pushing, the reference path and the output path are measured under the specification's 10 mV, 10 MHz ripple on vdd, as amplitude and phase, because every rail is RC-filtered and a static step passes the filters whole. Each gear's step is taken from an early and a late run against the gear-off run, with the middle of the two as a measured centre, because the tracking units' halves are not equal. The bench then runs the model's own cases at the corner: capture from the handover bound, each gear entered from the state that the gear before leaves, relock from stored codes 13 MHz and 2 MHz off with the phase checked whenever `lock` is high, a divided edge held on a TDC threshold or a Johnson step under ripple, a time-out, and re-centring. The `agree` bench, which compared a Python replay of gear B with the transistors, is no longer run, because the model's agreement now comes from the `cycles` bench, which does not print it yet. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
 
 `make loop` runs the whole loop on transistors from a fast relock at one corner, as a make target: two preset runs and a placement run with the logic in reset, then the closed run, with the logic released at 80 ns. It writes the lock-transient plot at typical. `make relock` runs the `loop` bench's settling run by hand.
 
@@ -90,13 +90,13 @@ Run the whole closed loop on transistors at typical (about 40 minutes), with its
 make loop
 ```
 
-Run the tests that CI runs (netlists, cosimulation library, measurement tests, logic testbench, then `signoff run signoff/trisco.toml`):
+Run the tests that CI runs (netlists, cosimulation library, measurement tests, a Yosys check for latches and combinational loops, the logic testbench, then `signoff run signoff/trisco.toml`):
 
 ```
 make test
 ```
 
-`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
+`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make gear-steps` (the DCO with each gear's decisions alternating, against a run with every gear off), `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
 
 ## Layout of the repository
 
