@@ -17,46 +17,46 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI 280c75d" is `signoff run` in the CI run of commit 280c75d on a clean clone, in which every bench ran at every corner it has. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
+Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI 4c93345" is `signoff run` in a clean-clone run of `.ci/run` on commit 4c93345, in which every bench ran at every corner it has. Commits after it changed only the DCO bench's time-out, the README, the datasheet, the design review table and `signoff/pending`. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| DCO range, all capacitance in / out | 2.800 / 3.575 GHz (typ), 2.707 / 3.495 (slow), 2.863 / 3.652 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, CI 280c75d | transistors, with the real bias, rails and next stages |
-| Least overlap of adjacent coarse bands | 567 % (typ), 426 % (slow), 810 % (fast) | at least 20 % | bench `dco`, CI 280c75d | transistors |
-| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI 280c75d | transistors |
-| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI 280c75d | transistors |
-| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.24 to 2.69 ps | within +-5 ps | bench `sampler`, CI 280c75d | transistors, sampler driven with the swing of a loaded DCO run at the band that the bench finds at its corner |
-| Lock, settling run from a fast relock | began 30.2 / 29.3 / 29.6 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.37 / 4.08 / 3.43 ps with their mean 0.23 / 0.16 / 0.57 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 280c75d | behavioural DCO and divider fitted to the corner's short DCO and divider runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
+| DCO range, all capacitance in / out | 2.800 / 3.574 GHz (typ), 2.707 / 3.494 (slow), 2.863 / 3.650 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, CI 4c93345 (typ, slow); at fast the bench stopped there, and the figure is its deck run alone with the softer code edges of the commit after it | transistors, with the real bias, rails and next stages |
+| Least overlap of adjacent coarse bands | 567 % (typ), 426 % (slow), 788 % (fast) | at least 20 % | bench `dco`, CI 4c93345 (typ, slow); fast as above | transistors |
+| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI 4c93345 | transistors |
+| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI 4c93345 | transistors |
+| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.24 to 2.69 ps | within +-5 ps | bench `sampler`, CI 4c93345 | transistors, sampler driven with the swing of a loaded DCO run at the band that the bench finds at its corner |
+| Lock, settling run from a fast relock | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 4c93345 | behavioural DCO and divider fitted to the corner's short DCO and divider runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
 | Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee, before the gear enables followed the next state | transistors, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.2 to 75.7 ps (typ), 109.5 to 86.0 (slow), 110.4 to 75.8 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI 280c75d | transistors, logic RTL by d_cosim |
-| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 280c75d | transistors |
-| Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 280c75d | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
-| Bang-bang bandwidth | 4.65 MHz (typ), 5.11 (slow), 4.03 (fast), with an estimated 0.3 ps rms of sampler noise | 2 to 8 MHz | bench `model`, CI 280c75d | model, jitter transfer of the noisy SystemVerilog model |
-| Lock time from reset, band search included | 10.45 us (typ), 11.99 (slow), 12.15 (fast) | at most 15 us | bench `model`, CI 280c75d | model |
-| Supply-induced jitter, 10 mV peak at 10 MHz | 2.50 ps (typ), 1.88 (slow), 3.12 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI 280c75d | model, with pushing, the reference path and the output path from ripple runs on transistors |
-| Model against transistors, 15 ps phase step | 8.8 % (typ), 24.8 % (slow), 4.8 % (fast); a copy of the loop deck with a 4 ps step limit gave 0.56, 2.3 and 10.0 % outside CI | at most 20 % | bench `agree`, CI 280c75d | model and transistors |
-| Logic bench | 44 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI 280c75d | RTL with the real-number model (hand-written test parameters) |
-| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs; the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path`; bench `model`, CI 280c75d | transistors |
-| Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
-| DCO pushing at 10 MHz, through the core, bias and drivers | 23.4 MHz/V at 129 deg (typ), 16.8 at 137 (slow), 29.2 at 125 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI 280c75d | transistors |
-| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 280c75d | transistors |
-| CI | 280c75d: `.ci/run` exited 0 with SIGNOFF OPEN in 43 min 27 s on 8 cores and 250 CPU-minutes; 22 of 29 rows met, the three planted faults caught. 4386eeb before it took 54 min 11 s and 331 CPU-minutes, with 19 rows met | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.4 to 75.9 ps (typ), 109.5 to 80.3 (slow), 109.9 to 61.7 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI 4c93345 | transistors, logic RTL by d_cosim |
+| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 4c93345 | transistors |
+| Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 4c93345 | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
+| Bang-bang bandwidth | 6.51 MHz (typ), 6.63 (slow), 5.50 (fast), with a typed-in estimate of 0.3 ps rms of sampler noise and no DCO noise (listed) | 2 to 8 MHz | bench `model`, CI 4c93345 | model, jitter transfer of the noisy SystemVerilog model |
+| Lock time from reset, band search included | 14.53 us (typ), 14.20 (slow), 14.45 (fast), with a 336-cycle lock window that sees every slip above the run bound | at most 15 us | bench `model`, CI 4c93345 | model |
+| Supply-induced jitter, 10 mV peak at 10 MHz | 2.55 ps (typ), 1.90 (slow), 3.12 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI 4c93345 | model, with pushing, the reference path and the output path from ripple runs on transistors |
+| Model against transistors, 15 ps phase step | not measured: the row now reads the `cycles` bench, which does not print it yet (listed); the former `agree` bench, a Python replay of gear B, gave 8.8 % (typ), 24.8 % (slow) and 4.8 % (fast) in the CI run of commit 280c75d | at most 20 % | bench `cycles`, CI 4c93345 | model and transistors |
+| Logic bench | 51 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI 4c93345 | RTL with the real-number model (hand-written test parameters) |
+| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs; the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path`; bench `model`, CI 4c93345 | transistors |
+| Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple; with the split gear varactors (before their final driver gates) 0.46 mV, 8.6 ns and 1/49 at typ | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
+| Gear steps about the frequency held before the gear, decisions alternating | mean +0.12 % (gear B), +1.5 % (gear C) and +4.6 % (eight tracking units) of the step from the gear-off frequency at typ, against -50.7, -53.3 and -51.5 % with the former one-sided varactors | within 10 % of the step (design review) | `make gear-steps` at typ, commit c421795 | transistors |
+| DCO pushing at 10 MHz, through the core, bias and drivers | 23.5 MHz/V at 128 deg (typ), 16.7 at 138 (slow), 29.3 at 125 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI 4c93345 | transistors |
+| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 4c93345 | transistors |
+| CI | 4c93345: `.ci/run` exited 2 with SIGNOFF FAIL in 62 min on 8 cores, because the `dco` bench stopped at fast with "timestep too small" (mended after it, below); every other row that the run judged was met at every corner where it applies, 19 of 29 rows passed, and the three planted faults were caught, the tracking fault at typ and slow only because a stray kill of ngspice processes outside CI cut its runs short there. 280c75d before it exited 0 with SIGNOFF OPEN in 43 min 27 s and 250 CPU-minutes, with 22 of 29 rows met and the `agree` bench still run | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-Per bench, the CI run of commit 280c75d took these wall and CPU minutes at each corner (wall time with every bench sharing 8 cores):
+Per bench, the clean-clone run of commit 4c93345 on this machine's 8 cores took these wall and CPU minutes at each corner (wall time with every bench sharing the cores):
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| `dco` | 9.1 / 7.6 | 8.2 / 7.1 | 9.1 / 7.7 |
-| `div` | 3.3 / 3.3 | 3.2 / 3.2 | 3.5 / 3.5 |
-| `tdc` | 2.0 / 2.0 | | |
-| `sampler` (30 samples at slow) | | at most 0.36 / 0.36 a sample, 6.9 CPU-minutes in all | |
-| `loop` | 9.6 / 7.6 | 8.1 / 7.1 | 9.1 / 7.5 |
-| `cycles` | 16.4 / 18.8 | 12.4 / 15.1 | 16.9 / 21.5 |
-| `model` | 10.7 / 11.6 | 10.2 / 10.9 | 10.2 / 11.4 |
-| `agree` | 14.5 / 21.1 | 12.4 / 17.8 | 14.2 / 23.6 |
-| `logic` | 0.7 / 0.7 | | |
+| `dco` | 24.2 / 18.3 | 23.0 / 17.0 | 23.9 / 17.8 (stopped, see below) |
+| `div` | 6.8 / 5.9 | 6.3 / 5.5 | 7.1 / 6.2 |
+| `tdc` | 3.7 / 3.2 | | |
+| `sampler` (30 samples at slow) | | at most 0.83 wall a sample, 16.0 CPU-minutes in all | |
+| `loop` | 16.6 / 13.6 | 15.9 / 13.2 | 17.1 / 13.8 |
+| `cycles` | 20.4 / 26.4 | 19.2 / 25.0 | 15.3 / 24.9 |
+| `model` | 10.7 / 16.6 | 10.3 / 16.0 | 10.3 / 16.4 |
+| `logic` | 1.3 / 1.2 | | |
 
-The benches add up to 216 CPU-minutes, and the whole CI run to 250 with the planted faults (the tracking fault runs the model bench again at every corner), over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. Each bench's `minutes` is at least twice its wall time above.
+The benches add up to 257 CPU-minutes, over the 200 that lets CI land within 120 minutes on a 2-core machine, although the `agree` bench no longer runs. The same benches took about 154 CPU-minutes in the record of commit 280c75d, so this machine spends about 1.6 times the CPU time on the same work. This is an open item. The whole run took 62 minutes, 16 of them for the planted faults, while a settling run and three single DCO runs shared the machine for part of it. Each bench's `minutes` is at least twice its wall time above.
 
 The `loop` bench is the settling run that the specification allows in place of the whole transistor loop, which takes over 30 minutes a corner. It fits the behavioural DCO to seven 5 ns runs of `benches/model_dco.sp` at the corner. The coarse bank's two end codes pick the band nearest 3.2 GHz, and the base setting, a lower acquisition word, gear B late and early and a higher DAC code are then run in that band. One 22 ns run of the divider at 3.2 GHz gives its delay. Gear C and tracking are not fitted, so the bench fails if the run leaves gear B. Two short runs of the transistor DAC give the acquisition word and DAC word for 3.2 GHz, and one 160 ns run with the modulator dithering corrects the DAC word, because the DAC's mean under dither differs from its static transfer. The reference buffer's slow nodes start at their running values, found from that dither run and an 80 ns run of the buffer alone, and vfine starts at the DAC's mean under dither. The bench aligns the divider's edge with the reference's, releases the logic at 2 ns, starts the DCO 30 ps late against the sampler's decision point and runs 420 ns. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 
@@ -78,7 +78,7 @@ The behavioural normal start at typical (`make settle`, run folder `build/run/ma
 
 The DCO's 16 coarse bands against the acquisition word at typical (bench `dco` in the CI run of commit 4386eeb, schematic).
 
-Random jitter and phase noise need the noise budget, which is not built. The model's agreement at slow and the CPU budget are open items in `signoff/pending`.
+Random jitter and phase noise need the noise budget, which is not built. The model's agreement, which the `cycles` bench does not print yet, the behavioural normal start that does not reach tracking, and the CPU budget are open items in `signoff/pending`.
 
 ## Using the repository
 

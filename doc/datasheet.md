@@ -124,6 +124,9 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 
 | Run | Figure |
 |---|---|
+| `loop`, each corner, CI 4c93345 (split gear varactors, lock and gear rules of this release) | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error |
+| `cycles`, each corner, CI 4c93345 | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.4 to 75.9 ps (typ), 109.5 to 80.3 (slow) and 109.9 to 61.7 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
+| `make settle`, typ, behavioural DCO and divider, normal start, gear A's balance rule, logic of commit 925a35f, 8 us, 111 CPU-minutes | acquisition at 0.17 us, gear A at 1.39 us, gear B at 2.75 us, gear C at 3.64 us; gear C made runs of up to 107 equal decisions with its mean within 43 kHz of 3.2 GHz, timed out into gear A at 5.64 us, and reached gear C again at 6.93 us; no tracking and no `lock` by 8 us; frequency error 7.8 kHz at the end |
 | `loop`, each corner, CI 280c75d | began 30.2 / 29.3 / 29.6 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.37 / 4.08 / 3.43 ps with their mean 0.23 / 0.16 / 0.57 ps from it; no count error |
 | `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee (gear enables one edge late) | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |
 | `cycles`, each corner, CI 280c75d | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.2 to 75.7 ps (typ), 109.5 to 86.0 (slow) and 110.4 to 75.8 (fast); no count error |
@@ -148,28 +151,31 @@ The loop model runs the logic RTL inside real-number SystemVerilog models of the
 
 Pushing, the reference path and the output path are measured under the specification's 10 mV peak, 10 MHz ripple on vdd, as an amplitude and a phase, because every rail is RC-filtered and a static supply step passes the filters whole. The DCO's pushing comes from two 24 ns runs with the supply rippled at opposite signs, fitted as a term that follows the supply at once and one that integrates it, so it is an estimate. The reference path is bisected at five reference edges under the ripple and is good to about 30 %.
 
-| Parameter (model bench, CI 280c75d) | typ | slow | fast |
+| Parameter (model bench, CI 4c93345) | typ | slow | fast |
 |---|---|---|---|
 | Acquisition LSB (MHz) | 4.08 | 4.00 | 4.34 |
 | TDC step (ns) | 0.500 | 0.789 | 0.320 |
-| DCO pushing at 10 MHz (MHz/V, phase) | 23.4 at 129 deg | 16.8 at 137 deg | 29.2 at 125 deg |
+| DCO pushing at 10 MHz (MHz/V, phase) | 23.5 at 128 deg | 16.7 at 138 deg | 29.3 at 125 deg |
+| Gear step centre from the gear-off frequency, gear B / gear C / tracking (% of the step) | 0.01 / 0.64 / 8.9 | -0.13 / -0.86 / 7.1 | 0.05 / 2.4 / 11.3 |
 | Reference path at 10 MHz (ps/mV, phase) | 0.0029 at 73 deg | 0.0056 at 125 deg | 0.0059 at 41 deg |
 | Output path at 10 MHz (ps/mV, phase) | 0.0029 at 177 deg | 0.0051 at 168 deg | 0.0015 at -174 deg |
 
-| Figure (model bench, CI 280c75d) | typ | slow | fast | Limit |
+| Figure (model bench, CI 4c93345) | typ | slow | fast | Limit |
 |---|---|---|---|---|
 | Acquisition loop phase margin (deg) | 64.8 | 60.3 | 65.0 | at least 45 |
 | Acquisition loop bandwidth (MHz) | 2.52 | 1.62 | 4.49 | at most 10 |
-| Bang-bang bandwidth (MHz), estimated sampler noise | 4.65 | 5.11 | 4.03 | 2 to 8 |
-| Lock time from reset, band search included (us) | 10.45 | 11.99 | 12.15 | at most 15 |
-| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.50 | 1.88 | 3.12 | at most 4 (stretch 2) |
-| Phase-step agreement with transistors (%), bench `agree` | 8.8 | 24.8 | 4.8 | at most 20 |
+| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 6.51 | 6.63 | 5.50 | 2 to 8 |
+| Lock time from reset, band search included (us) | 14.53 | 14.20 | 14.45 | at most 15 |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.55 | 1.90 | 3.12 | at most 4 (stretch 2) |
+| Phase-step agreement with transistors (%) | not measured | not measured | not measured | at most 20 |
 
 Supply-induced jitter adds the three paths without regard to phase. The DCO's pushing through the closed loop gives 1.7 to 3.0 ps of it, the reference path through the jitter transfer 0.05 to 0.08 ps and the output path directly 0.03 to 0.10 ps (branch runs before the merge, `signoff sim` at each corner).
 
 The lock time at slow has a figure since gear A carries whole acquisition words out of the H1 integrator, which keeps the DAC near mid-scale during capture. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound locks from every start phase but still slips by up to 1.8 cycles at typical and 2.1 at slow, against half a cycle.
 
-The `agree` bench steps the phase of the whole transistor loop by 15 ps in gear B and compares the difference of a stepped and an unstepped run with a gear-B model started from the same phases, which replays the logic's integrator and modulator exactly. Gear B's step and the DAC pole come from DCO block runs at the loop's band and word, and the DAC's step from the preset runs. At slow the loop deck's 8 ps step limit shrinks gear B's step in the transistor runs to about 0.83 MHz against 1.10 MHz from the block runs. A copy of the deck with a 4 ps limit gave 0.56, 2.3 and 10.0 % at typ, slow and fast outside CI, at about twice the CPU time.
+The lock time grew by about 2 us from the CI run of commit 280c75d (10.45, 11.99 and 12.15 us), because `lock` now qualifies over 336 cycles, in which every slip above the run bound crosses two TDC steps at slow, and gear A waits for a balanced window of its decisions before it hands over. The bang-bang bandwidth rose from 4.65, 5.11 and 4.03 MHz because the gear and tracking steps are now taken from both sides of the gear-off frequency.
+
+The model's agreement with the transistors is not measured at present. The row now reads the `cycles` bench, which is to compare its pair of gear-B runs with the SystemVerilog model and does not yet do so. The former `agree` bench compared a Python replay of gear B with the transistors and gave 8.8, 24.8 and 4.8 % at typ, slow and fast in the CI run of commit 280c75d.
 
 ## Registers
 
