@@ -217,6 +217,15 @@ module trisco_core_tb;
     late  = is_late;
   endtask
 
+  // Alternate decisions for ten cycles with the code toggling between two values
+  task automatic toggle_codes(input int high);
+    for (int k = 0; k < 10; k++) begin
+      decide(k % 2 == 0, k % 2 == 1);
+      tdc(high - (k % 2));
+      cycles(1);
+    end
+  endtask
+
   // Reduce the outputs with XOR, which is X if any bit is unknown
   // $isunknown on this concatenation misreads known values in Icarus 13.
   function automatic bit outputs_known();
@@ -1148,27 +1157,15 @@ module trisco_core_tb;
     relock = 1'b1;
     restart();
     reach_tracking(waited);
-    for (int k = 0; k < 10; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
-      tdc(-(k % 2));
-      cycles(1);
-    end
+    toggle_codes(0);
     tdc(3);
     #1;
     check(dut.u_lock.spread, "lock detector: a window of -1 to 0 followed by +3 reads as spread");
     tdc(0);
     cycles(1);
-    for (int k = 0; k < 10; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
-      tdc(-1 - (k % 2));
-      cycles(1);
-    end
+    toggle_codes(-1);
     check(dut.u_lock.held < 9'd2, "a window of -2 to -1, in which H2 moves the word, does not count");
-    for (int k = 0; k < 10; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
-      tdc(-(k % 2));
-      cycles(1);
-    end
+    toggle_codes(0);
     check(dut.u_lock.held >= 9'd8, "a window of -1 to 0 counts");
     tdc(2);
     cycles(1);
@@ -1177,19 +1174,11 @@ module trisco_core_tb;
     defaults();
     relock = 1'b1;
     restart();
-    for (int k = 0; k < 10; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
-      tdc(-(k % 2));
-      cycles(1);
-    end
+    toggle_codes(0);
     tdc(3);
     #1;
     check(state == GEAR_B && dut.u_sequencer.spread, "sequencer: a window of -1 to 0 followed by +3 reads as spread");
-    for (int k = 0; k < 10; k++) begin
-      decide(k % 2 == 0, k % 2 == 1);
-      tdc(-1 - (k % 2));
-      cycles(1);
-    end
+    toggle_codes(-1);
     check(dut.u_sequencer.reversals >= 8'd8, "gear B counts over -2 to -1");
     tdc(2);
     cycles(1);
