@@ -11,9 +11,11 @@ xbias vdd vbp vbn vrefh vrefl vctl vdrv ready vdd 0 bias
 xrefbuf vdd vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=8
 
 * code inputs at the logic level of vdd
-* Steps are tanh-shaped over 20 ps. A clipped linear ramp made the fast corner
-* stop with "timestep too small" after early switched.
-.func up(t0) {0.5 + 0.5*tanh((time - t0 - 10p)/5p)}
+* Steps are tanh-shaped, 33 ps from 10 to 90 %, as a logic output drives them.
+* A clipped linear ramp stopped the fast corner after early switched, and with
+* the split gear varactors an 11 ps step of gear B and the tracking units
+* together stopped it at the acquisition bank's driver.
+.func up(t0) {0.5 + 0.5*tanh((time - t0 - 30p)/15p)}
 bb3 band3 0 v=v(vdd)*b3
 bb2 band2 0 v=v(vdd)*b2
 bb1 band1 0 v=v(vdd)*b1
