@@ -17,7 +17,7 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI 4c93345" is `signoff run` in a clean-clone run of `.ci/run` on commit 4c93345, in which every bench ran at every corner it has. Commits after it changed only the DCO bench's time-out, the README, the datasheet, the design review table and `signoff/pending`. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
+Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI 4c93345" is `signoff run` in a clean-clone run of `.ci/run` on commit 4c93345, in which every bench ran at every corner it has. Commits after it changed the DCO bench's time-out and its code edges (33 ps, so that the fast corner runs through; the deck alone then gave the same range at every corner), one task in the core testbench, the README, the datasheet, the design review table and `signoff/pending`; no whole CI run was made after them. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
