@@ -396,6 +396,18 @@ module trisco_logic_tb;
     wait_status(ST_LOCK, ST_LOCK, LOCK_POLLS, locked);
   endtask
 
+  // Disable the loop and load its codes back as the configuration for a relock
+  task automatic store_codes();
+    logic [31:0] stored_codes;
+    logic [31:0] stored_integ;
+    read_reg(CODES, stored_codes);
+    read_reg(INTEG, stored_integ);
+    write_reg(CTRL, CTRL_BIAS);
+    write_reg(BAND, {28'd0, stored_codes[3:0]});
+    write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, stored_codes[9:4]});
+    write_reg(BB_COEF, {stored_integ[17:10], 24'h38_9853});
+  endtask
+
   logic [31:0] value;
   logic [31:0] codes;
   bit          met;
@@ -532,12 +544,7 @@ module trisco_logic_tb;
       restart();
       power_up(met);
       check(met, "lock before the relock");
-      read_reg(CODES, codes);
-      read_reg(INTEG, value);
-      write_reg(CTRL, CTRL_BIAS);
-      write_reg(BAND, {28'd0, codes[3:0]});
-      write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
-      write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+      store_codes();
       write_reg(GEARS, 32'h00C8_20C8);
       write_reg(IRQ, 32'h1F);
       write_reg(IRQ_EN, IRQ_TIMEOUT);
@@ -682,12 +689,7 @@ module trisco_logic_tb;
       power_up(met);
       check(met, "lock before the relock");
       foreach (RELOCK_DELAYS[k]) begin
-        read_reg(CODES, codes);
-        read_reg(INTEG, value);
-        write_reg(CTRL, CTRL_BIAS);
-        write_reg(BAND, {28'd0, codes[3:0]});
-        write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, codes[9:4]});
-        write_reg(BB_COEF, {value[17:10], 24'h38_9853});
+        store_codes();
         repeat (RELOCK_DELAYS[k]) @(posedge pclk);
         write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
         relock_start = $realtime;
