@@ -9,8 +9,10 @@ Trisco settling run: behavioural DCO and divider, transistor TDC, sampler, DAC a
 .include $ROOT/model/spice/behavioural.sp
 * parameters fitted to transistor runs at the corner, written into the run folder
 .include settle_fit.sp
-* The run lasts 8 us because lock needs 336 cycles of tracking after the gears.
-.param tstop=8u tref=2.5n trst=2n div_offset=0
+* The run lasts 10 us: lock needs 336 cycles of tracking after the gears, and the
+* loop model from this start, without noise and on the hand-written typical
+* parameters, locks after 7.4 to 8.4 us.
+.param tstop=10u tref=2.5n trst=2n div_offset=0
 
 * configured codes on the analog nodes at the operating point
 *ic band 0 band3 band2 band1 band0

@@ -58,6 +58,8 @@ module bb_filter (
   logic               armed;
   logic               reversal;
   logic               hold;
+  logic [5:0]         held_run;
+  logic               released;
   logic [2:0]         step_size;
   logic signed [19:0] adjusted;
   logic [17:0]        word_share;
@@ -105,22 +107,37 @@ module bb_filter (
   //   tracking, e = two gear C steps (0.8 ps), s = 43 kHz: N = 6, shift >= 9
   // The hold keeps the first slew out of the integral whatever the shift, so
   // the rule is what protects a gear against a second slew after a slip.
+  //
+  // The hold also ends after HOLD_RUN valid decisions without a reversal. A
+  // gear that inherits a frequency error larger than its own proportional
+  // step never reverses, and a hold without an end then leaves the phase to
+  // run away until the dwell time-out (gear C in the behavioural normal start,
+  // 170 kHz against its 125 kHz). HOLD_RUN = 40 lies above the longest slew
+  // above (38 decisions, gear B at step_a = 5), so a slew still stays out of
+  // the integral, and the sizing rule bounds what a longer run winds up.
+  localparam logic [5:0] HOLD_RUN = 6'd40;
+
   assign reversal = decision_valid && seen && early != last_early && !entry;
-  assign hold     = !((armed && !entry) || reversal);
+  assign released = decision_valid && !entry && held_run == HOLD_RUN - 6'd1;
+  assign hold     = !((armed && !entry) || reversal || released);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       seen       <= 1'b0;
       last_early <= 1'b0;
       armed      <= 1'b0;
+      held_run   <= '0;
     end else begin
       if (entry) begin
         armed      <= 1'b0;
         seen       <= decision_valid;
         last_early <= early;
+        held_run   <= '0;
       end else begin
-        if (reversal)
+        if (reversal || released)
           armed <= 1'b1;
+        if (decision_valid && !armed && held_run != HOLD_RUN - 6'd1)
+          held_run <= held_run + 6'd1;
         if (decision_valid) begin
           seen       <= 1'b1;
           last_early <= early;

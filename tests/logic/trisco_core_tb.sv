@@ -786,6 +786,30 @@ module trisco_core_tb;
     cycles(1);
     check(dut.u_bb.integ - integ_before == 18'd1 << 7, "gear C integrates from its own first reversal");
 
+    // A gear whose entry error exceeds its step never reverses: the hold ends
+    // after forty equal decisions
+    $display("integral hold ends after a run of forty");
+    defaults();
+    relock = 1'b1;
+    reversals_b = 8'd40;
+    restart();
+    wait_state(GEAR_B, 10, waited);
+    // The first late decision falls in the entry cycle, which is not counted
+    decide(0, 1);
+    cycles(1);
+    integ_before = dut.u_bb.integ;
+    count = 0;
+    while (dut.u_bb.integ == integ_before && count < 60) begin
+      cycles(1);
+      count++;
+    end
+    $display("gear B integral first moved after %0d further late decisions", count);
+    check(state == GEAR_B && count == 40 && dut.u_bb.integ - integ_before == 18'd1 << 9,
+          "gear B's integral starts on the fortieth late decision after its entry, without a reversal");
+    integ_before = dut.u_bb.integ;
+    cycles(3);
+    check(dut.u_bb.integ - integ_before == 18'd3 << 9, "and steps on every late decision after it");
+
     // H2 in the gears acts only on a large code
     $display("H2 hold in gears");
     defaults();
