@@ -60,6 +60,11 @@ module bb_filter (
   logic               hold;
   logic [5:0]         held_run;
   logic               released;
+  logic [17:0]        run_base;
+  logic [17:0]        last_base;
+  logic [18:0]        run_sum;
+  logic               centre;
+  logic [17:0]        base;
   logic [2:0]         step_size;
   logic signed [19:0] adjusted;
   logic [17:0]        word_share;
@@ -188,7 +193,34 @@ module bb_filter (
                      : carry_down ? $signed({2'b00, word_share}) : 20'sd0;
 
   // Add the re-centring step to the integrator, with saturation
-  assign adjusted = $signed({2'b00, integ_next}) + 20'(adjust) + carried_out;
+  assign base     = centre ? run_sum[18:1] : integ_next;
+  assign adjusted = $signed({2'b00, base}) + 20'(adjust) + carried_out;
+
+  // Hand gears C and tracking the integral's mean, not its last value
+  // An integrating gear's integral rides a triangle of one run of steps about
+  // its mean: in gear B, 2^-5 of a DAC LSB (about 48 kHz at typical) on every
+  // decision, so 240 kHz peak to peak for runs of five against gear C's step
+  // of +-125 kHz. The gear after it then inherits up to half that triangle as
+  // a frequency error. The mean is the midpoint of the last whole run, between
+  // the integral at the last two reversals, whatever part of the present run
+  // has passed, so the entry loads that midpoint. It does for the integral
+  // what the half-capacitance rest of the gear varactors does for the
+  // proportional step: a gear change leaves the mean frequency where it was.
+  assign run_sum = {1'b0, last_base} + {1'b0, run_base};
+  assign centre  = entry && armed && (state == GEAR_C || state == TRACK);
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      run_base  <= '0;
+      last_base <= '0;
+    end else if (entry) begin
+      run_base  <= base;
+      last_base <= base;
+    end else if (reversal) begin
+      run_base  <= integ;
+      last_base <= run_base;
+    end
+  end
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin

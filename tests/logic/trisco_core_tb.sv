@@ -786,6 +786,44 @@ module trisco_core_tb;
     cycles(1);
     check(dut.u_bb.integ - integ_before == 18'd1 << 7, "gear C integrates from its own first reversal");
 
+    // Gear C starts from the middle of gear B's last whole run
+    $display("gear C takes the mean of gear B's integral");
+    defaults();
+    relock = 1'b1;
+    reversals_b = 8'd8;
+    restart();
+    wait_state(GEAR_B, 10, waited);
+    begin
+      logic [17:0] low, high, seen_low, seen_high;
+      low = '1;
+      high = '0;
+      count = 0;
+      while (state == GEAR_B && count < 200) begin
+        decide((count / 3) % 2 == 0, (count / 3) % 2 == 1);
+        cycles(1);
+        count++;
+        // the triangle of the last six decisions, taken before the entry
+        if (state == GEAR_B) begin
+          if (count % 6 == 0) begin
+            seen_low = low;
+            seen_high = high;
+            low = '1;
+            high = '0;
+          end
+          if (dut.u_bb.integ < low) low = dut.u_bb.integ;
+          if (dut.u_bb.integ > high) high = dut.u_bb.integ;
+        end
+      end
+      // the entry cycle loads the midpoint at its end
+      decide(1, 1);
+      cycles(1);
+      $display("gear B left after %0d cycles, integral %0d..%0d, gear C starts at %0d",
+               count, seen_low, seen_high, dut.u_bb.integ);
+      check(state == GEAR_C && seen_high - seen_low == 18'd3 << 9,
+            "gear B's runs of three make a triangle of three integral steps");
+      check(dut.u_bb.integ == seen_low + (18'd3 << 8), "gear C starts from the triangle's midpoint");
+    end
+
     // A gear whose entry error exceeds its step never reverses: the hold ends
     // after forty equal decisions
     $display("integral hold ends after a run of forty");

@@ -1,0 +1,21 @@
+# Gear C held its integral through a run that never reversed
+
+## Failure
+
+The behavioural normal start at typical (`make settle`, 8 us, logic of commit 925a35f) passed gears A and B, entered gear C, timed out back to gear A after 200 cycles, passed A and B again and entered gear C at 6.93 us. There it made one run of 107 early-or-late decisions, all the same, to the end of the run, and never reached tracking.
+
+## Cause
+
+Read from the run's waves (decision at each reference edge, phase from the DCO's cycle count): in the second gear C stay the sampler decided late on every edge, the DCO ran with gear C's step added (+125 kHz in the fit) and the phase still fell behind by 0.045 cycles a microsecond, so the frequency without the step sat about 170 kHz low. Gear B's own decisions had balanced (27 early and 25 late in its last 52 cycles, and its mean frequency 48 kHz low with its ±0.6 MHz step), but gear B's integral steps 2^-5 of a DAC LSB (about 48 kHz at typical) on every decision, so at the handover it sits up to a run's worth of steps from its mean. Gear C took that integral over, and its proportional step could not turn the phase round. In the first gear C stay of the same run the frequency without the step was within 10 kHz of 3.2 GHz, and gear C held the phase for 198 cycles (it then timed out for want of reversals inside its bound).
+
+Each gear holds its H1 integral from its entry until the sampler's first reversal, so that the slew of an inherited phase error does not wind it up (see the note on gear B's windup). A gear whose inherited frequency error exceeds its own proportional step never reverses, so the integral that would remove the error never starts: the loop waits for the dwell time-out with the phase running away.
+
+## Fix
+
+The hold now also ends on the fortieth valid decision after the entry (`HOLD_RUN` in `rtl/bb_filter.sv`). Forty lies above the longest slew that the integral step sizes allow for (38 decisions, gear B after a gear A step of five words), so a slew still stays out of the integral, and a longer run is a frequency error that the integral must take. At gear C's step of 2^-8 of a DAC LSB (about 5 kHz a decision at typical) the 45 kHz left beyond the proportional step is gone in about nine decisions.
+
+The core testbench (`make logic-test`) checks that gear B, held by late decisions from its entry, first steps its integral on the fortieth and then on every decision.
+
+## Run after the fix
+
+To be recorded: `make settle` on the logic with the bounded hold, 10 us.
