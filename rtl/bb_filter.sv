@@ -62,7 +62,7 @@ module bb_filter (
   logic               released;
   logic [17:0]        run_base;
   logic [17:0]        last_base;
-  logic [18:0]        run_sum;
+  logic [17:0]        run_mean;
   logic               centre;
   logic [17:0]        base;
   logic [2:0]         step_size;
@@ -193,7 +193,7 @@ module bb_filter (
                      : carry_down ? $signed({2'b00, word_share}) : 20'sd0;
 
   // Add the re-centring step to the integrator, with saturation
-  assign base     = centre ? run_sum[18:1] : integ_next;
+  assign base     = centre ? run_mean : integ_next;
   assign adjusted = $signed({2'b00, base}) + 20'(adjust) + carried_out;
 
   // Hand gears C and tracking the integral's mean, not its last value
@@ -206,7 +206,8 @@ module bb_filter (
   // has passed, so the entry loads that midpoint. It does for the integral
   // what the half-capacitance rest of the gear varactors does for the
   // proportional step: a gear change leaves the mean frequency where it was.
-  assign run_sum = {1'b0, last_base} + {1'b0, run_base};
+  // floor((last_base + run_base) / 2) without a carry bit
+  assign run_mean = (last_base >> 1) + (run_base >> 1) + 18'(last_base[0] & run_base[0]);
   assign centre  = entry && armed && (state == GEAR_C || state == TRACK);
 
   always_ff @(posedge clk or posedge rst) begin

@@ -1,4 +1,4 @@
-# Gear C held its integral through a run that never reversed
+# Gear C inherited gear B's integral ripple and held it through a run that never reversed
 
 ## Failure
 
@@ -12,10 +12,15 @@ Each gear holds its H1 integral from its entry until the sampler's first reversa
 
 ## Fix
 
-The hold now also ends on the fortieth valid decision after the entry (`HOLD_RUN` in `rtl/bb_filter.sv`). Forty lies above the longest slew that the integral step sizes allow for (38 decisions, gear B after a gear A step of five words), so a slew still stays out of the integral, and a longer run is a frequency error that the integral must take. At gear C's step of 2^-8 of a DAC LSB (about 5 kHz a decision at typical) the 45 kHz left beyond the proportional step is gone in about nine decisions.
+Two changes in `rtl/bb_filter.sv`:
 
-The core testbench (`make logic-test`) checks that gear B, held by late decisions from its entry, first steps its integral on the fortieth and then on every decision.
+- Gears C and tracking start from the integral's mean. On their entry the integral is loaded with the midpoint of the previous gear's last whole run, between its values at the last two reversals, whatever part of the present run has passed. A limit cycle's integral rides a triangle about its mean, so the midpoint of a whole run is that mean, and gear C no longer inherits up to half of gear B's triangle (240 kHz peak to peak for runs of five). This is for the integral what the half-capacitance rest of the gear varactors is for the proportional step.
+- The hold also ends on the fortieth valid decision after the entry (`HOLD_RUN`). Forty lies above the longest slew that the integral step sizes allow for (38 decisions, gear B after a gear A step of five words), so a slew still stays out of the integral, and a longer run is a frequency error that the integral must take. At gear C's step of 2^-8 of a DAC LSB (about 5 kHz a decision at typical) the 45 kHz left beyond the proportional step is gone in about nine decisions.
 
-## Run after the fix
+The core testbench (`make logic-test`) checks both: gear B driven with runs of three (a triangle of three integral steps) hands gear C the triangle's midpoint, and gear B held by late decisions from its entry first steps its integral on the fortieth decision and then on every one.
 
-To be recorded: `make settle` on the logic with the bounded hold, 10 us.
+The loop model without noise (sampler noise 0, hand-written typical parameters of `tests/cases`, eight start phases from this start with no band search) locked after 7.37 to 8.39 us with the bounded hold alone and with both changes, with gear C left after its 73-cycle window every time; model runs, not a figure of any row.
+
+## Runs after the fix
+
+To be recorded: `make settle`, 10 us, on the bounded hold alone (commit 11cca7f) and on both changes (commit 6a815e9).
