@@ -275,6 +275,17 @@ module trisco_core_tb;
     end
   endtask
 
+  // Start a fast relock with the given reversal counts, which begins in gear B
+  task automatic relock_gear_b(input logic [7:0] count_b, input logic [7:0] count_c);
+    int waited;
+    defaults();
+    relock      = 1'b1;
+    reversals_b = count_b;
+    reversals_c = count_c;
+    restart();
+    wait_state(GEAR_B, 10, waited);
+  endtask
+
   // Bring the edge into the centre through a code of 1, then hand over
   task automatic reach_gear_a();
     int waited;
@@ -756,11 +767,7 @@ module trisco_core_tb;
 
     // Each gear holds its integral again on entry
     $display("integral hold on gear entry");
-    defaults();
-    relock  = 1'b1;
-    reversals_c = 8'd40;
-    restart();
-    wait_state(GEAR_B, 10, waited);
+    relock_gear_b(8'd16, 8'd40);
     integ_before = dut.u_bb.integ;
     decide(0, 1);
     cycles(3);
@@ -788,11 +795,7 @@ module trisco_core_tb;
 
     // Gear C starts from the middle of gear B's last whole run
     $display("gear C takes the mean of gear B's integral");
-    defaults();
-    relock = 1'b1;
-    reversals_b = 8'd8;
-    restart();
-    wait_state(GEAR_B, 10, waited);
+    relock_gear_b(8'd8, 8'd16);
     begin
       logic [17:0] low, high, seen_low, seen_high;
       low = '1;
@@ -827,11 +830,7 @@ module trisco_core_tb;
     // A gear whose entry error exceeds its step never reverses: the hold ends
     // after forty equal decisions
     $display("integral hold ends after a run of forty");
-    defaults();
-    relock = 1'b1;
-    reversals_b = 8'd40;
-    restart();
-    wait_state(GEAR_B, 10, waited);
+    relock_gear_b(8'd40, 8'd16);
     // The first late decision falls in the entry cycle, which is not counted
     decide(0, 1);
     cycles(1);
