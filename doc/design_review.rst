@@ -303,8 +303,8 @@ Review of the second amendment
    * - P5
      - Moving the H1 integral at a gear entry reaches the DCO only through the DAC's pole.
      - medium
-     - The half-capacitance rest for every gear and tracking unit, and no integral move.
-     - ``make gear-steps`` at typical and the model's ``gear_step`` case, as for N2.
+     - The half-capacitance rest for every gear and tracking unit, and no integral move to make up the one-sided step. The entry of gear C and of tracking does load the integral with the midpoint of the previous gear's last whole run, which removes only that gear's own ripple (about 72 kHz for gear B's runs of three at typical), so that gear C does not inherit more than its step (see the note on gear C's inherited ripple).
+     - ``make gear-steps`` at typical and the model's ``gear_step`` case, as for N2. Core testbench: gear B's runs of three hand gear C the triangle's midpoint.
    * - P6
      - Pushing at 10 MHz is 23.4, 16.8 and 29.2 MHz/V against the 15 MHz/V budget.
      - medium

@@ -23,4 +23,10 @@ The loop model without noise (sampler noise 0, hand-written typical parameters o
 
 ## Runs after the fix
 
-To be recorded: `make settle`, 10 us, on the bounded hold alone (commit 11cca7f) and on both changes (commit 6a815e9).
+`make settle` at typical, 10 us, behavioural DCO and divider fitted to the corner's dco and div bench runs, transistor bias, DAC, reference buffer, sampler and TDC, logic RTL by d_cosim:
+
+| Logic | Result |
+|---|---|
+| Bounded hold alone (commit 11cca7f, 119 CPU-minutes) | acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41 us. Gear C stayed its 200 cycles with runs of up to 21 decisions, against its bound of 6, and timed out into gear A at 4.41 us. The same came twice more: gear C at 5.90 us (runs of up to 11, time-out at 7.89 us) and at 9.36 us. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns 21 kHz. No gear C run was longer than 21, so the hold no longer stalls it. |
+
+Gear C's runs in these stays were 1 to 12 long with a few longer ones, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. What makes them long is not found; the DAC's glitch on the carry from code 7 to 8 (see the notes on the DAC), where the loop keeps its codes, is the suspect.
