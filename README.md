@@ -72,7 +72,7 @@ The whole loop on transistors at typical (`make loop`, commit 784f3ee), from the
 
 ![Settling run](doc/img/settling.png)
 
-The behavioural normal start at typical (`make settle`, run folder `build/run/make/settle`, logic of commit 925a35f), with the DCO and divider fitted to their benches. Gears A and B hand over, but gear C times out once and does not reach tracking within 8 us (see the note on gear A's balance).
+The behavioural normal start at typical (`make settle`, 10 us, run folder `build/run/make/settle`, logic of commit fb971b5), with the DCO and divider fitted to their benches and the bias, DAC, reference buffer, sampler and TDC as transistors. Gears A and B hand over three times, but gear C makes runs of up to 19 decisions against its bound of 6, times out twice and does not reach tracking, so `lock` does not rise (see the note on gear C's inherited ripple). This is an open item of the release.
 
 ![DCO tuning](doc/img/dco_tuning.png)
 

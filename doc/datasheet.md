@@ -2,7 +2,7 @@
 
 Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network of two halves coupled by k = 0.6 (0.094 nH common mode at the centre tap), outside every cell.
 
-You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB and carries every whole word that the H1 integrator gathers into the held word, so the DAC stays near mid-scale. Gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear's varactor is enabled at the edge where the loop enters the gear, so it answers that edge's decision. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB and carries every whole word that the H1 integrator gathers into the held word, so the DAC stays near mid-scale. Gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear's varactor is enabled at the edge where the loop enters the gear, so it answers that edge's decision. Each gear holds its H1 integral from its entry until the sampler's first reversal or its fortieth decision, whichever comes first, and gear C and tracking start from the midpoint of the previous gear's last whole run of integral steps. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
 
 The supply is shared with switching I/O, so every bias that the loop does not correct is filtered. The bias block gives `vctl` for the static bank controls and `vdrv`, a regulated rail for every driver that switches in operation. The reference buffer runs its CML stage and its CMOS stages from two RC-filtered rails.
 
@@ -126,6 +126,8 @@ The lock rows come from the `loop` bench, a settling run with the behavioural DC
 |---|---|
 | `loop`, each corner, CI 4c93345 (split gear varactors, lock and gear rules of this release) | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error |
 | `cycles`, each corner, CI 4c93345 | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.4 to 75.9 ps (typ), 109.5 to 80.3 (slow) and 109.9 to 61.7 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
+| `make settle`, typ, behavioural DCO and divider, normal start, gear C and tracking starting from the midpoint of the previous gear's last run and H1's hold ending after 40 decisions, logic of commit fb971b5, 10 us, 118 CPU-minutes | acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41, 5.75 and 9.03 us; gear C made runs of up to 19, 13 and 12 decisions against its bound of 6, with DAC codes 7 to 9, and timed out twice; no tracking and no `lock` by 10 us; mean frequency error over the last 200 ns -11 kHz |
+| `make settle`, same with H1's hold ending after 40 decisions only, logic of commit 11cca7f, 10 us, 119 CPU-minutes | gear C at 2.41, 5.90 and 9.36 us, runs of up to 21 and 11, two time-outs; no tracking and no `lock` by 10 us; 21 kHz at the end |
 | `make settle`, typ, behavioural DCO and divider, normal start, gear A's balance rule, logic of commit 925a35f, 8 us, 111 CPU-minutes | acquisition at 0.17 us, gear A at 1.39 us, gear B at 2.75 us, gear C at 3.64 us; gear C made runs of up to 107 equal decisions with its mean within 43 kHz of 3.2 GHz, timed out into gear A at 5.64 us, and reached gear C again at 6.93 us; no tracking and no `lock` by 8 us; frequency error 7.8 kHz at the end |
 | `loop`, each corner, CI 280c75d | began 30.2 / 29.3 / 29.6 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.37 / 4.08 / 3.43 ps with their mean 0.23 / 0.16 / 0.57 ps from it; no count error |
 | `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, 480 ns, commit 784f3ee (gear enables one edge late) | began 21.1 ps from the decision point (-7.9 ps), and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; 32 DCO cycles in every reference cycle; 69.6 min of wall time with CI running beside it |

@@ -28,5 +28,6 @@ The loop model without noise (sampler noise 0, hand-written typical parameters o
 | Logic | Result |
 |---|---|
 | Bounded hold alone (commit 11cca7f, 119 CPU-minutes) | acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41 us. Gear C stayed its 200 cycles with runs of up to 21 decisions, against its bound of 6, and timed out into gear A at 4.41 us. The same came twice more: gear C at 5.90 us (runs of up to 11, time-out at 7.89 us) and at 9.36 us. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns 21 kHz. No gear C run was longer than 21, so the hold no longer stalls it. |
+| Both changes (commit fb971b5, 118 CPU-minutes) | the same path: acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41, 5.75 and 9.03 us. Gear C timed out twice after its 200 cycles, with runs of up to 19 and 13 (5 of 61 and 7 of 67 runs over its bound of 6), and had runs of up to 12 in its last 97 cycles. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns -11 kHz. |
 
-Gear C's runs in these stays were 1 to 12 long with a few longer ones, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. What makes them long is not found; the DAC's glitch on the carry from code 7 to 8 (see the notes on the DAC), where the loop keeps its codes, is the suspect.
+In both runs gear C's DAC codes were 7, 8 and 9 (mean about 7.9), and its runs were 1 to 6 long with a few of 7 to 21, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. What makes them long is not found; the DAC's glitch on the carry from code 7 to 8 (see the notes on the DAC), where the loop keeps its codes, is the suspect.
