@@ -31,3 +31,14 @@ The loop model without noise (sampler noise 0, hand-written typical parameters o
 | Both changes (commit fb971b5, 118 CPU-minutes) | the same path: acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41, 5.75 and 9.03 us. Gear C timed out twice after its 200 cycles, with runs of up to 19 and 13 (5 of 61 and 7 of 67 runs over its bound of 6), and had runs of up to 12 in its last 97 cycles. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns -11 kHz. |
 
 In both runs gear C's DAC codes were 7, 8 and 9 (mean about 7.9), and its runs were 1 to 6 long with a few of 7 to 21, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. What makes them long is not found; the DAC's glitch on the carry from code 7 to 8 (see the notes on the DAC), where the loop keeps its codes, is the suspect.
+
+## The DAC as the cause
+
+Two scratch runs of the same deck, logic of commit fb971b5, started as a fast relock in gear B from the codes the normal start held in gear C (band 9, word 38, integrator 126, that is DAC code 7.875), 2.5 us, typical. Neither deck is committed; the second differs from `benches/settle.sp` only in the DAC.
+
+| DAC | Result |
+|---|---|
+| transistor `dac4`, as in `make settle` (33 CPU-minutes) | gear B, after its first slew of 36 decisions, kept making runs of 11 to 22 decisions (a slow relaxation with codes 7 to 12) and never qualified; time-out into gear A at 2.02 us |
+| the hand-written typical file's static transfer (0.587 V at code 8, 36.7 mV a code) behind a 54 ns pole (26 CPU-minutes) | gear B qualified after its first slew, gear C at 1.34 us left after its 73-cycle window with runs of at most 4, tracking at 2.07 us with runs of at most 5, 72 Hz from 3.2 GHz over the last 200 ns; `lock` needs 336 cycles of tracking and the run ended after 43 |
+
+So the long runs come from the transistor DAC under the modulator's dither, whose mean sits up to 9 mV (about 0.4 MHz) off its static transfer and moves with the codes it crosses (see the note on the DAC's mean under dither and the one on glitches on a carry), three times gear C's half step. The repair belongs in `dac4`: matched true and complement drivers for each level of its tree, and a DAC bench that toggles across the carry under dither. It has not been made.
