@@ -162,20 +162,20 @@ Pushing, the reference path and the output path are measured under the specifica
 | Reference path at 10 MHz (ps/mV, phase) | 0.0029 at 73 deg | 0.0056 at 125 deg | 0.0059 at 41 deg |
 | Output path at 10 MHz (ps/mV, phase) | 0.0029 at 177 deg | 0.0051 at 168 deg | 0.0015 at -174 deg |
 
-| Figure (model bench, CI 4c93345) | typ | slow | fast | Limit |
+| Figure (model bench, CI b06b2b5) | typ | slow | fast | Limit |
 |---|---|---|---|---|
 | Acquisition loop phase margin (deg) | 64.8 | 60.3 | 65.0 | at least 45 |
 | Acquisition loop bandwidth (MHz) | 2.52 | 1.62 | 4.49 | at most 10 |
-| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 6.51 | 6.63 | 5.50 | 2 to 8 |
+| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 5.62 | 6.80 | 5.15 | 2 to 8 |
 | Lock time from reset, band search included (us) | 14.53 | 14.20 | 14.45 | at most 15 |
-| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.55 | 1.90 | 3.12 | at most 4 (stretch 2) |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.55 | 1.92 | 3.12 | at most 4 (stretch 2) |
 | Phase-step agreement with transistors (%) | not measured | not measured | not measured | at most 20 |
 
 Supply-induced jitter adds the three paths without regard to phase. The DCO's pushing through the closed loop gives 1.7 to 3.0 ps of it, the reference path through the jitter transfer 0.05 to 0.08 ps and the output path directly 0.03 to 0.10 ps (branch runs before the merge, `signoff sim` at each corner).
 
 The lock time at slow has a figure since gear A carries whole acquisition words out of the H1 integrator, which keeps the DAC near mid-scale during capture. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound locks from every start phase but still slips by up to 1.8 cycles at typical and 2.1 at slow, against half a cycle.
 
-The lock time grew by about 2 us from the CI run of commit 280c75d (10.45, 11.99 and 12.15 us), because `lock` now qualifies over 336 cycles, in which every slip above the run bound crosses two TDC steps at slow, and gear A waits for a balanced window of its decisions before it hands over. The bang-bang bandwidth rose from 4.65, 5.11 and 4.03 MHz because the gear and tracking steps are now taken from both sides of the gear-off frequency.
+The lock time grew by about 2 us from the CI run of commit 280c75d (10.45, 11.99 and 12.15 us), because `lock` now qualifies over 336 cycles, in which every slip above the run bound crosses two TDC steps at slow, and gear A waits for a balanced window of its decisions before it hands over. The bang-bang bandwidth rose from 4.65, 5.11 and 4.03 MHz because the gear and tracking steps are now taken from both sides of the gear-off frequency. It was 6.51, 6.63 and 5.50 MHz in the CI run of commit 4c93345; gear C and tracking now start from the previous gear's mean integral, which changes the noisy run that the bandwidth is read from, and the acquisition, lock-time and supply-jitter figures moved by less than 1 %.
 
 The model's agreement with the transistors is not measured at present. The row now reads the `cycles` bench, which is to compare its pair of gear-B runs with the SystemVerilog model and does not yet do so. The former `agree` bench compared a Python replay of gear B with the transistors and gave 8.8, 24.8 and 4.8 % at typ, slow and fast in the CI run of commit 280c75d.
 
