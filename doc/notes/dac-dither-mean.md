@@ -16,4 +16,4 @@ A scratch deck (not committed) ran `benches/dac.sp`'s DAC with its real bias, lo
 | pass gates 2 and 4 um wide, branch dac13 | 0.5631 V | -4.9 mV |
 | same, with the complements of the two lower bits from `inv_4` and `inv_2`, branch dac13 | 0.5629 V | -5.1 mV |
 
-Smaller pass gates cut the offset by a factor of 3.3, and stronger complement drivers add nothing, so what remains is not the complement's lag alone. Neither change is in the product: the narrower gates' resistance at midscale when slow and cold, the corners and the loop runs are still to be run, and the offset is still larger than gear C's half step.
+Smaller pass gates cut the offset by a factor of 3.3, and stronger complement drivers add nothing, so what remains is not the complement's lag alone. Neither change is in the product: the narrower gates' resistance at midscale when slow and cold and the corners are still to be run, and the offset is still larger than gear C's half step. A relock from gear B on the trial DAC (see the note on gear C's inherited ripple) made the same long runs as on `dac4`.

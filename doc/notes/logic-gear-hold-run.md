@@ -41,4 +41,6 @@ Two scratch runs of the same deck, logic of commit fb971b5, started as a fast re
 | transistor `dac4`, as in `make settle` (33 CPU-minutes) | gear B, after its first slew of 36 decisions, kept making runs of 11 to 22 decisions (a slow relaxation with codes 7 to 12) and never qualified; time-out into gear A at 2.02 us |
 | the hand-written typical file's static transfer (0.587 V at code 8, 36.7 mV a code) behind a 54 ns pole (26 CPU-minutes) | gear B qualified after its first slew, gear C at 1.34 us left after its 73-cycle window with runs of at most 4, tracking at 2.07 us with runs of at most 5, 72 Hz from 3.2 GHz over the last 200 ns; `lock` needs 336 cycles of tracking and the run ended after 43 |
 
-So the long runs come from the transistor DAC under the modulator's dither, whose mean sits up to 9 mV (about 0.4 MHz) off its static transfer and moves with the codes it crosses (see the note on the DAC's mean under dither and the one on glitches on a carry), three times gear C's half step. The repair belongs in `dac4`: matched true and complement drivers for each level of its tree, and a DAC bench that toggles across the carry under dither. It has not been made.
+| the trial `dac4` of branch dac13 (pass gates a quarter as wide, stronger complement drivers for the two lower bits; 29.5 CPU-minutes) | the same as the transistor `dac4`: runs of 10 to 22 with codes 7 to 12, time-out into gear A at 2.02 us |
+
+So the long runs come from the transistor DAC and what it draws on, not from the logic. With the transistor DACs the codes walk from 7 to 12 in long runs, while the ideal one holds them at 7 and 8. The trial DAC cut the mean offset under a 7-to-8 toggle from -16.1 to -4.9 mV (see the note on the DAC under dither) and changed nothing here, so that offset is not the whole cause. The remaining suspects are the references `vrefh` and `vrefl` from the bias block, which the ideal DAC does not use, and the DAC's output dynamics under dither. Neither has been run apart yet.
