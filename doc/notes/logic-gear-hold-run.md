@@ -30,17 +30,16 @@ The loop model without noise (sampler noise 0, hand-written typical parameters o
 | Bounded hold alone (commit 11cca7f, 119 CPU-minutes) | acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41 us. Gear C stayed its 200 cycles with runs of up to 21 decisions, against its bound of 6, and timed out into gear A at 4.41 us. The same came twice more: gear C at 5.90 us (runs of up to 11, time-out at 7.89 us) and at 9.36 us. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns 21 kHz. No gear C run was longer than 21, so the hold no longer stalls it. |
 | Both changes (commit fb971b5, 118 CPU-minutes) | the same path: acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41, 5.75 and 9.03 us. Gear C timed out twice after its 200 cycles, with runs of up to 19 and 13 (5 of 61 and 7 of 67 runs over its bound of 6), and had runs of up to 12 in its last 97 cycles. No tracking and no `lock` by 10 us; mean frequency error over the last 200 ns -11 kHz. |
 
-In both runs gear C's DAC codes were 7, 8 and 9 (mean about 7.9), and its runs were 1 to 6 long with a few of 7 to 21, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. What makes them long is not found; the DAC's glitch on the carry from code 7 to 8 (see the notes on the DAC), where the loop keeps its codes, is the suspect.
+In both runs gear C's DAC codes were 7, 8 and 9 (mean about 7.9), and its runs were 1 to 6 long with a few of 7 to 21, where the loop model without noise gives runs of 1 to 3 in gear C from the same start. The runs below put the cause in the transistor DAC path; the DAC's glitch on the carry from code 7 to 8, the first suspect, is not the whole of it.
 
-## The DAC as the cause
+## The DAC path as the cause
 
-Two scratch runs of the same deck, logic of commit fb971b5, started as a fast relock in gear B from the codes the normal start held in gear C (band 9, word 38, integrator 126, that is DAC code 7.875), 2.5 us, typical. Neither deck is committed; the second differs from `benches/settle.sp` only in the DAC.
+Three scratch runs, logic of commit fb971b5, typical, 2.5 us each. Their deck is `benches/settle.sp` started as a fast relock in gear B from the codes the normal start held in gear C (band 9, word 38, integrator 126, that is DAC code 7.875); the three differ from each other only in the DAC. None of the decks is committed.
 
 | DAC | Result |
 |---|---|
 | transistor `dac4`, as in `make settle` (33 CPU-minutes) | gear B, after its first slew of 36 decisions, kept making runs of 11 to 22 decisions (a slow relaxation with codes 7 to 12) and never qualified; time-out into gear A at 2.02 us |
 | the hand-written typical file's static transfer (0.587 V at code 8, 36.7 mV a code) behind a 54 ns pole (26 CPU-minutes) | gear B qualified after its first slew, gear C at 1.34 us left after its 73-cycle window with runs of at most 4, tracking at 2.07 us with runs of at most 5, 72 Hz from 3.2 GHz over the last 200 ns; `lock` needs 336 cycles of tracking and the run ended after 43 |
-
 | the trial `dac4` of branch dac13 (pass gates a quarter as wide, stronger complement drivers for the two lower bits; 29.5 CPU-minutes) | the same as the transistor `dac4`: runs of 10 to 22 with codes 7 to 12, time-out into gear A at 2.02 us |
 
 So the long runs come from the transistor DAC and what it draws on, not from the logic. With the transistor DACs the codes walk from 7 to 12 in long runs, while the ideal one holds them at 7 and 8. The trial DAC cut the mean offset under a 7-to-8 toggle from -16.1 to -4.9 mV (see the note on the DAC under dither) and changed nothing here, so that offset is not the whole cause. The remaining suspects are the references `vrefh` and `vrefl` from the bias block, which the ideal DAC does not use, and the DAC's output dynamics under dither. Neither has been run apart yet.
