@@ -8,9 +8,12 @@ CORNER ?= typ
 CELLS := dco_core dco_bank_coarse dco_bank_acq dco_bank_fine bias cml2cmos tspc_div2 div8 \
          tdc sampler dac4 ref_buf cml_buf out_drv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := dco_core dco_bank_coarse
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN := build/run/make
 
-.PHONY: all deps netlists test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
+.PHONY: all deps netlists layout test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
         bias-bench dac-bench rail rail-fine gear-steps crossings clean
 all: netlists cosim
 
@@ -28,17 +31,28 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set netlist_dir $(abspath $(@D))' -o $(abspath $(@D)) $< >$@.log 2>&1
 	@grep -q '^\.subckt' $@ || { cat $@.log; rm -f $@; echo "netlist of $< has no subcircuit"; exit 1; }
 
+# One Magic script, one drawn cell. The script writes CELL.gds in its folder.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || \
+	  { tail -20 $(@D)/$*.log; echo "layout script $< failed"; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "layout script $< wrote no GDS"; exit 1; }
+
 include cosim/Makefile.inc
 include model/Makefile.inc
 
 # Tests that CI runs, then sign-off
-test: deps netlists cosim pytest logic-test signoff
+test: deps netlists layout cosim pytest logic-test signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists layout cosim
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+	signoff run signoff/dco.toml
 	signoff run signoff/trisco.toml
 
 # Closed loop on transistors at one corner, with its lock figures and plot;

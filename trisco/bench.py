@@ -106,6 +106,7 @@ def main(argv=None):
                            if not any(str(level) in line for level in spice.levels()))
         header += f"\n.include {spice.STDCELLS}"
         netlists = [os.environ["SIGNOFF_NETLIST"]]
+        netlists += spice.schematic_rest(netlists[0])
     else:
         run = pathlib.Path(args.dir or spice.ROOT / "build/run" / f"{deck.stem}-{args.corner}")
         header = spice.corner_header(args.corner, args.seed, args.vdd, args.temp)

@@ -76,6 +76,26 @@ def levels():
     return sorted((ROOT / "spice").glob("*.sp"))
 
 
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def schematic_rest(netlist, folder=None):
+    """Schematic netlists of the cells that a sign-off netlist leaves out.
+
+    A configuration that lists only the drawn cells hands over their extracted
+    netlists; the blocks around them are simulated from their schematics.
+    """
+    folder = pathlib.Path(folder or ROOT / "build/xschem")
+    given = defined_cells(netlist)
+    rest = [n for n in sorted(folder.glob("*.spice")) if n.stem.lower() not in given]
+    if not rest and not given:
+        raise SimulationError(f"{netlist} defines no cell and {folder} has no netlist")
+    return rest
+
+
 def assemble(deck, header, netlists, params=None, extra=()):
     """Title, header, cells, levels, then the deck's body with $ROOT resolved."""
     lines = pathlib.Path(deck).read_text().splitlines()
