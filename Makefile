@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN := build/run/make
 
-.PHONY: all deps netlists layout test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
+.PHONY: all deps netlists layout layout-png test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
         bias-bench dac-bench rail rail-fine gear-steps crossings clean
 all: netlists cosim
 
@@ -40,6 +40,11 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || \
 	  { tail -20 $(@D)/$*.log; echo "layout script $< failed"; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "layout script $< wrote no GDS"; exit 1; }
+
+# Picture of the drawn cells for the datasheet
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) -m trisco.layout_png doc/img/dco_layout.png $(LAYOUTS)
 
 include cosim/Makefile.inc
 include model/Makefile.inc
