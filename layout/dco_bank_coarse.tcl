@@ -1,0 +1,199 @@
+# DCO coarse bank layout
+
+drc off
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load dco_bank_coarse
+snap user
+
+# Paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint a rectangle and make its label a port
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Generate a kit device and move its lower left corner to x y
+proc device {cell name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$cell $name {*}$args
+    select cell $name
+    move to [format %.3fum $x] [format %.3fum $y]
+    select clear
+}
+
+# Unit pitch, switch half width and the bias resistor centre
+set pitch 12.0
+set half 5.25
+set res_y 31.0
+set res_half 19.43
+set head_y [expr {$res_y + 19.24}]
+
+# Rails above the top resistor heads
+set vctl_rail {52.0 53.0}
+set vss_rail {53.6 54.6}
+set top 56.0
+
+# Largest bit next to the left end, where the buses are fed
+set extblock {}
+set sx 0.0
+set units 0
+foreach bit {3 2 1 0} {
+    set count [expr {1 << $bit}]
+    set ix [expr {$sx + 1.0}]
+    set first [expr {$sx + 9.0}]
+    set last [expr {$first + $pitch * ($count - 1)}]
+    puts "bit $bit: $count units from x = $first um"
+
+    # Inverters, flipped about the axis so that they share the vss rail
+    box [format %.3fum $ix] 0 [format %.3fum $ix] 0
+    getcell sg13g2_inv_1 child 0 0 parent [format %.3fum $ix] 0
+    identify x[expr {2 * $bit + 1}]
+    getcell sg13g2_inv_1 v child 0 0 parent [format %.3fum $ix] 0
+    identify x[expr {2 * $bit + 2}]
+
+    # Inverter ground to a riser up to the vss rail
+    rect metal1 [expr {$ix - 0.6}] -0.22 $ix 0.22
+    rect metal2 [expr {$ix - 0.55}] -0.15 [expr {$ix - 0.15}] 0.8
+    rect via1 [expr {$ix - 0.45}] -0.1 [expr {$ix - 0.25}] 0.1
+    rect metal3 [expr {$ix - 0.55}] 0.4 [expr {$ix - 0.15}] [lindex $vss_rail 1]
+    rect via2 [expr {$ix - 0.45}] 0.45 [expr {$ix - 0.25}] 0.65
+    rect via3 [expr {$ix - 0.5}] 53.85 [expr {$ix - 0.2}] 54.35
+
+    # Band input from the top edge to the first inverter
+    rect metal2 [expr {$ix + 0.32}] 1.54 [expr {$ix + 0.62}] 2.3
+    rect via1 [expr {$ix + 0.37}] 1.585 [expr {$ix + 0.57}] 1.785
+    rect metal3 [expr {$ix + 0.32}] 1.9 [expr {$ix + 0.62}] $top
+    rect via2 [expr {$ix + 0.37}] 1.95 [expr {$ix + 0.57}] 2.15
+    pin band$bit metal3 [expr {$ix + 0.32}] [expr {$top - 0.6}] [expr {$ix + 0.62}] $top
+
+    # Switch gate drive, equal runs to the top and bottom gate straps
+    rect metal2 [expr {$ix + 0.82}] -1.32 [expr {$ix + 1.12}] 1.32
+    rect via1 [expr {$ix + 0.87}] 1.12 [expr {$ix + 1.07}] 1.32
+    rect metal2 [expr {$ix + 0.82}] 1.12 [expr {$first - 5.0}] 1.32
+    rect metal2 [expr {$ix + 0.32}] -1.32 [expr {$first - 5.0}] -1.12
+    rect metal2 [expr {$ix + 0.32}] -1.85 [expr {$ix + 0.62}] -1.12
+    rect via1 [expr {$ix + 0.37}] -1.785 [expr {$ix + 0.57}] -1.585
+
+    # Switch off level to a riser between the two resistor rows
+    rect metal2 [expr {$ix + 0.82}] -2.9 [expr {$ix + 1.8}] -2.3
+    rect via1 [expr {$ix + 0.87}] -2.8 [expr {$ix + 1.07}] -2.4
+    rect via2 [expr {$ix + 1.5}] -2.7 [expr {$ix + 1.7}] -2.5
+    rect metal3 [expr {$ix + 1.45}] -50.43 [expr {$ix + 1.75}] 50.43
+    foreach sign {1 -1} {
+        set y1 [expr {$sign * 50.055}]
+        set y2 [expr {$sign * 50.425}]
+        rect metal2 [expr {$ix + 1.45}] [expr {min($y1, $y2)}] [expr {$last + 0.18}] [expr {max($y1, $y2)}]
+        set yv [expr {$sign * 50.24}]
+        rect via2 [expr {$ix + 1.5}] [expr {$yv - 0.1}] [expr {$ix + 1.7}] [expr {$yv + 0.1}]
+    }
+
+    # Inverter supply rails to one vctl riser
+    rect metal4 [expr {$ix + 2.0}] -5.2 [expr {$ix + 2.4}] [lindex $vctl_rail 1]
+    foreach sign {1 -1} {
+        set ya [expr {$sign * 3.56}]
+        set yb [expr {$sign * 4.0}]
+        rect metal1 [expr {$ix + 1.4}] [expr {min($ya, $yb)}] [expr {$ix + 2.45}] [expr {max($ya, $yb)}]
+        set yc [expr {$sign * 3.78}]
+        rect metal2 [expr {$ix + 2.0}] [expr {min($sign * 3.6, $sign * 4.6)}] [expr {$ix + 2.4}] [expr {max($sign * 3.6, $sign * 4.6)}]
+        rect via1 [expr {$ix + 2.1}] [expr {$yc - 0.1}] [expr {$ix + 2.3}] [expr {$yc + 0.1}]
+        rect metal3 [expr {$ix + 2.0}] [expr {min($sign * 4.2, $sign * 5.2)}] [expr {$ix + 2.4}] [expr {max($sign * 4.2, $sign * 5.2)}]
+        set yv [expr {$sign * 4.4}]
+        rect via2 [expr {$ix + 2.1}] [expr {$yv - 0.1}] [expr {$ix + 2.3}] [expr {$yv + 0.1}]
+        set yv [expr {$sign * 5.0}]
+        rect via3 [expr {$ix + 2.1}] [expr {$yv - 0.1}] [expr {$ix + 2.3}] [expr {$yv + 0.1}]
+    }
+
+    for {set j 0} {$j < $count} {incr j} {
+        set xc [expr {$first + $pitch * $j}]
+        incr units
+
+        # Switch on the axis, drains up to the outp side and sources down
+        # to the outn side, so that each side sees the same wiring
+        device sg13_lv_nmos xm${bit}_$j [expr {$xc - $half}] -1.37 w 2 l 0.13 nf 20 m 1 conn_gates 1
+        device cap_cmim xcp${bit}_$j [expr {$xc - 4.4}] 1.4 w 7.6 l 7.6
+        device cap_cmim xcn${bit}_$j [expr {$xc - 4.4}] -10.2 w 7.6 l 7.6
+
+        # Drain and source straps
+        rect metal3 [expr {$xc - 5.2}] 0.2 [expr {$xc + 5.2}] 2.0
+        rect metal3 [expr {$xc - 5.2}] -2.0 [expr {$xc + 5.2}] -0.2
+        for {set k 0} {$k <= 20} {incr k} {
+            set xf [expr {$xc - 5.1 + 0.51 * $k}]
+            if {$k % 2 == 0} {
+                rect via2 [expr {$xf - 0.1}] 0.3 [expr {$xf + 0.1}] 0.8
+            } else {
+                rect via2 [expr {$xf - 0.1}] -0.8 [expr {$xf + 0.1}] -0.3
+            }
+        }
+
+        # Straps up to the bottom plates, vias clear of the MIM
+        foreach sign {1 -1} {
+            set ya [expr {$sign * 0.9}]
+            set yb [expr {$sign * 2.0}]
+            rect metal4 [expr {$xc - 4.3}] [expr {min($ya, $yb)}] [expr {$xc + 4.3}] [expr {max($ya, $yb)}]
+            set ya [expr {$sign * 0.95}]
+            set yb [expr {$sign * 1.25}]
+            rect via3 [expr {$xc - 4.2}] [expr {min($ya, $yb)}] [expr {$xc + 4.2}] [expr {max($ya, $yb)}]
+            set ya [expr {$sign * 1.5}]
+            set yb [expr {$sign * 1.9}]
+            rect via4 [expr {$xc - 4.2}] [expr {min($ya, $yb)}] [expr {$xc + 4.2}] [expr {max($ya, $yb)}]
+        }
+
+        # Bias resistors above and below, mirrored like the capacitors
+        device rppd xrp${bit}_$j [expr {$xc - 0.25}] [expr {$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
+        device rppd xrn${bit}_$j [expr {$xc - 0.25}] [expr {-$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
+        set foot [expr {$res_y - 19.24}]
+        rect metal3 [expr {$xc - 0.2}] 2.0 [expr {$xc + 0.2}] [expr {$foot + 0.14}]
+        rect via2 [expr {$xc - 0.1}] [expr {$foot - 0.1}] [expr {$xc + 0.1}] [expr {$foot + 0.1}]
+        rect metal3 [expr {$xc - 0.2}] [expr {-$foot - 0.14}] [expr {$xc + 0.2}] -2.0
+        rect via2 [expr {$xc - 0.1}] [expr {-$foot - 0.1}] [expr {$xc + 0.1}] [expr {-$foot + 0.1}]
+        foreach yr [list $res_y [expr {-$res_y}]] {
+            lappend extblock [expr {$xc - 0.43}] [expr {$yr - 19.61}] [expr {$xc + 0.43}] [expr {$yr + 19.61}]
+        }
+
+        # Gate straps and switch sides joined along the bit, which the
+        # schematic draws as one device of m units
+        if {$j < $count - 1} {
+            rect metal2 [expr {$xc + 5.0}] 1.12 [expr {$xc + $pitch - 5.0}] 1.32
+            rect metal2 [expr {$xc + 5.0}] -1.32 [expr {$xc + $pitch - 5.0}] -1.12
+            rect metal4 [expr {$xc + 4.3}] 0.9 [expr {$xc + $pitch - 4.3}] 2.0
+            rect metal4 [expr {$xc + 4.3}] -2.0 [expr {$xc + $pitch - 4.3}] -0.9
+        }
+
+        # Substrate tie beside every switch, within the latch-up distance
+        set xg [expr {$xc + 6.0}]
+        rect ptap [expr {$xg - 0.18}] -0.9 [expr {$xg + 0.18}] 0.9
+        rect ptapc [expr {$xg - 0.08}] -0.82 [expr {$xg + 0.08}] -0.05
+        rect metal1 [expr {$xg - 0.13}] -0.87 [expr {$xg + 0.13}] 0.87
+        rect metal2 [expr {$xg - 0.2}] -0.85 [expr {$xg + 0.2}] 0.85
+        rect via1 [expr {$xg - 0.1}] 0.15 [expr {$xg + 0.1}] 0.75
+        rect via2 [expr {$xg - 0.1}] -0.75 [expr {$xg + 0.1}] -0.15
+        rect metal3 [expr {$xg - 0.25}] -0.85 [expr {$xg + 0.25}] [lindex $vss_rail 1]
+        rect via3 [expr {$xg - 0.15}] 53.85 [expr {$xg + 0.15}] 54.35
+    }
+    set sx [expr {$last + 6.5}]
+}
+set width [expr {$sx + 0.5}]
+puts "placed $units units, width $width um"
+
+# Tank buses on TopMetal1 over the capacitor top plates
+pin outp metal6 0 2.2 $width 9.4
+pin outn metal6 0 -9.4 $width -2.2
+
+# Control supply and ground rails
+pin vctl metal4 0 [lindex $vctl_rail 0] $width [lindex $vctl_rail 1]
+pin vss metal4 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
+
+# Magic writes rppd without EXTBlock, so the kit deck sees no resistor
+property MASKHINTS_EXTBLOCK [join [lmap v $extblock {format %.3f $v}]]
+
+puts "writing dco_bank_coarse.gds"
+select top cell
+gds write dco_bank_coarse
+quit -noprompt
