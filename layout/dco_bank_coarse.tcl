@@ -115,20 +115,23 @@ foreach bit {3 2 1 0} {
         incr units
 
         # Switch on the axis, drains up to the outp side and sources down
-        # to the outn side, so that each side sees the same wiring
-        device sg13_lv_nmos xm${bit}_$j [expr {$xc - $half}] -1.37 w 2 l 0.13 nf 20 m 1 conn_gates 1
+        # to the outn side, so that each side sees the same wiring. Drain
+        # vias sit on the upper half of the fingers and source vias on the
+        # lower half to keep the capacitance across the open switch low.
+        device sg13_lv_nmos xm${bit}_$j [expr {$xc - $half}] -1.37 w 2 l 0.13 nf 20 m 1 \
+            conn_gates 1 viadrn -40 viasrc +40
         device cap_cmim xcp${bit}_$j [expr {$xc - 4.4}] 1.4 w 7.6 l 7.6
         device cap_cmim xcn${bit}_$j [expr {$xc - 4.4}] -10.2 w 7.6 l 7.6
 
         # Drain and source straps
-        rect metal3 [expr {$xc - 5.2}] 0.2 [expr {$xc + 5.2}] 2.0
-        rect metal3 [expr {$xc - 5.2}] -2.0 [expr {$xc + 5.2}] -0.2
+        rect metal3 [expr {$xc - 5.2}] 0.25 [expr {$xc + 5.2}] 2.0
+        rect metal3 [expr {$xc - 5.2}] -2.0 [expr {$xc + 5.2}] -0.25
         for {set k 0} {$k <= 20} {incr k} {
             set xf [expr {$xc - 5.1 + 0.51 * $k}]
             if {$k % 2 == 0} {
-                rect via2 [expr {$xf - 0.1}] 0.3 [expr {$xf + 0.1}] 0.8
+                rect via2 [expr {$xf - 0.1}] 0.3 [expr {$xf + 0.1}] 0.7
             } else {
-                rect via2 [expr {$xf - 0.1}] -0.8 [expr {$xf + 0.1}] -0.3
+                rect via2 [expr {$xf - 0.1}] -0.7 [expr {$xf + 0.1}] -0.3
             }
         }
 
@@ -150,6 +153,8 @@ foreach bit {3 2 1 0} {
         device rppd xrn${bit}_$j [expr {$xc - 0.25}] [expr {-$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
         set foot [expr {$res_y - 19.24}]
         rect metal3 [expr {$xc - 0.2}] 2.0 [expr {$xc + 0.2}] [expr {$foot + 0.14}]
+        rect metal2 [expr {$xc - 0.2}] [expr {$foot - 0.2}] [expr {$xc + 0.2}] [expr {$foot + 0.2}]
+        rect metal2 [expr {$xc - 0.2}] [expr {-$foot - 0.2}] [expr {$xc + 0.2}] [expr {-$foot + 0.2}]
         rect via2 [expr {$xc - 0.1}] [expr {$foot - 0.1}] [expr {$xc + 0.1}] [expr {$foot + 0.1}]
         rect metal3 [expr {$xc - 0.2}] [expr {-$foot - 0.14}] [expr {$xc + 0.2}] -2.0
         rect via2 [expr {$xc - 0.1}] [expr {-$foot - 0.1}] [expr {$xc + 0.1}] [expr {-$foot + 0.1}]
