@@ -40,6 +40,10 @@ set vctl_rail {52.0 53.0}
 set vss_rail {53.6 54.6}
 set top 56.0
 
+# Risers that pass the outp bus on their way up run as far past the outn
+# bus, so that both tank nodes see the same coupling to them
+set mirror 12.0
+
 # Largest bit next to the left end, where the buses are fed
 set extblock {}
 set sx 0.0
@@ -62,7 +66,7 @@ foreach bit {3 2 1 0} {
     rect metal1 [expr {$ix - 0.6}] -0.22 $ix 0.22
     rect metal2 [expr {$ix - 0.55}] -0.15 [expr {$ix - 0.15}] 0.8
     rect via1 [expr {$ix - 0.45}] -0.1 [expr {$ix - 0.25}] 0.1
-    rect metal3 [expr {$ix - 0.55}] 0.4 [expr {$ix - 0.15}] [lindex $vss_rail 1]
+    rect metal3 [expr {$ix - 0.55}] -$mirror [expr {$ix - 0.15}] [lindex $vss_rail 1]
     rect via2 [expr {$ix - 0.45}] 0.45 [expr {$ix - 0.25}] 0.65
     rect via3 [expr {$ix - 0.5}] 53.85 [expr {$ix - 0.2}] 54.35
 
@@ -95,7 +99,7 @@ foreach bit {3 2 1 0} {
     }
 
     # Inverter supply rails to one vctl riser
-    rect metal4 [expr {$ix + 2.0}] -5.2 [expr {$ix + 2.4}] [lindex $vctl_rail 1]
+    rect metal4 [expr {$ix + 2.0}] -$mirror [expr {$ix + 2.4}] [lindex $vctl_rail 1]
     foreach sign {1 -1} {
         set ya [expr {$sign * 3.56}]
         set yb [expr {$sign * 4.0}]
@@ -179,7 +183,7 @@ foreach bit {3 2 1 0} {
         rect metal2 [expr {$xg - 0.2}] -0.85 [expr {$xg + 0.2}] 0.85
         rect via1 [expr {$xg - 0.1}] 0.15 [expr {$xg + 0.1}] 0.75
         rect via2 [expr {$xg - 0.1}] -0.75 [expr {$xg + 0.1}] -0.15
-        rect metal3 [expr {$xg - 0.25}] -0.85 [expr {$xg + 0.25}] [lindex $vss_rail 1]
+        rect metal3 [expr {$xg - 0.25}] -$mirror [expr {$xg + 0.25}] [lindex $vss_rail 1]
         rect via3 [expr {$xg - 0.15}] 53.85 [expr {$xg + 0.15}] 54.35
     }
     set sx [expr {$last + 6.5}]
