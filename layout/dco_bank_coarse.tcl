@@ -28,23 +28,28 @@ proc device {cell name x y args} {
     select clear
 }
 
-# Unit pitch, switch half width and the bias resistor centre
-set pitch 12.0
+# Unit pitch, switch half width, and the bias resistor centre, half
+# length and head offset
+set pitch 11.5
 set half 5.25
 set res_y 31.0
 set res_half 19.43
-set head_y [expr {$res_y + 19.24}]
+set res_head 19.24
+set head [expr {$res_y + $res_head}]
+set foot [expr {$res_y - $res_head}]
 
 # Rails above the top resistor heads
 set vctl_rail {52.0 53.0}
 set vss_rail {53.6 54.6}
+set vss_via 54.1
 set top 56.0
 
 # Risers that pass the outp bus on their way up run as far past the outn
 # bus, so that both tank nodes see the same coupling to them
 set mirror 12.0
 
-# Largest bit next to the left end, where the buses are fed
+# Bits from the largest at the left end, where the tank connects, so that
+# the least bus resistance is in series with the largest capacitance
 set extblock {}
 set sx 0.0
 set units 0
@@ -56,7 +61,6 @@ foreach bit {3 2 1 0} {
     puts "bit $bit: $count units from x = $first um"
 
     # Inverters, flipped about the axis so that they share the vss rail
-    box [format %.3fum $ix] 0 [format %.3fum $ix] 0
     getcell sg13g2_inv_1 child 0 0 parent [format %.3fum $ix] 0
     identify x[expr {2 * $bit + 1}]
     getcell sg13g2_inv_1 v child 0 0 parent [format %.3fum $ix] 0
@@ -68,7 +72,7 @@ foreach bit {3 2 1 0} {
     rect via1 [expr {$ix - 0.45}] -0.1 [expr {$ix - 0.25}] 0.1
     rect metal3 [expr {$ix - 0.55}] -$mirror [expr {$ix - 0.15}] [lindex $vss_rail 1]
     rect via2 [expr {$ix - 0.45}] 0.45 [expr {$ix - 0.25}] 0.65
-    rect via3 [expr {$ix - 0.5}] 53.85 [expr {$ix - 0.2}] 54.35
+    rect via3 [expr {$ix - 0.5}] [expr {$vss_via - 0.25}] [expr {$ix - 0.2}] [expr {$vss_via + 0.25}]
 
     # Band input from the top edge to the first inverter
     rect metal2 [expr {$ix + 0.32}] 1.54 [expr {$ix + 0.62}] 2.3
@@ -89,12 +93,12 @@ foreach bit {3 2 1 0} {
     rect metal2 [expr {$ix + 0.82}] -2.9 [expr {$ix + 1.8}] -2.3
     rect via1 [expr {$ix + 0.87}] -2.8 [expr {$ix + 1.07}] -2.4
     rect via2 [expr {$ix + 1.5}] -2.7 [expr {$ix + 1.7}] -2.5
-    rect metal3 [expr {$ix + 1.45}] -50.43 [expr {$ix + 1.75}] 50.43
+    rect metal3 [expr {$ix + 1.45}] [expr {-$head - 0.19}] [expr {$ix + 1.75}] [expr {$head + 0.19}]
     foreach sign {1 -1} {
-        set y1 [expr {$sign * 50.055}]
-        set y2 [expr {$sign * 50.425}]
+        set y1 [expr {$sign * ($head - 0.185)}]
+        set y2 [expr {$sign * ($head + 0.185)}]
         rect metal2 [expr {$ix + 1.45}] [expr {min($y1, $y2)}] [expr {$last + 0.18}] [expr {max($y1, $y2)}]
-        set yv [expr {$sign * 50.24}]
+        set yv [expr {$sign * $head}]
         rect via2 [expr {$ix + 1.5}] [expr {$yv - 0.1}] [expr {$ix + 1.7}] [expr {$yv + 0.1}]
     }
 
@@ -155,7 +159,6 @@ foreach bit {3 2 1 0} {
         # Bias resistors above and below, mirrored like the capacitors
         device rppd xrp${bit}_$j [expr {$xc - 0.25}] [expr {$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
         device rppd xrn${bit}_$j [expr {$xc - 0.25}] [expr {-$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
-        set foot [expr {$res_y - 19.24}]
         rect metal3 [expr {$xc - 0.2}] 2.0 [expr {$xc + 0.2}] [expr {$foot + 0.14}]
         rect metal2 [expr {$xc - 0.2}] [expr {$foot - 0.2}] [expr {$xc + 0.2}] [expr {$foot + 0.2}]
         rect metal2 [expr {$xc - 0.2}] [expr {-$foot - 0.2}] [expr {$xc + 0.2}] [expr {-$foot + 0.2}]
@@ -176,7 +179,7 @@ foreach bit {3 2 1 0} {
         }
 
         # Substrate tie beside every switch, within the latch-up distance
-        set xg [expr {$xc + 6.0}]
+        set xg [expr {$xc + $pitch / 2}]
         rect ptap [expr {$xg - 0.18}] -0.9 [expr {$xg + 0.18}] 0.9
         rect ptapc [expr {$xg - 0.08}] -0.82 [expr {$xg + 0.08}] -0.05
         rect metal1 [expr {$xg - 0.13}] -0.87 [expr {$xg + 0.13}] 0.87
@@ -184,9 +187,9 @@ foreach bit {3 2 1 0} {
         rect via1 [expr {$xg - 0.1}] 0.15 [expr {$xg + 0.1}] 0.75
         rect via2 [expr {$xg - 0.1}] -0.75 [expr {$xg + 0.1}] -0.15
         rect metal3 [expr {$xg - 0.25}] -$mirror [expr {$xg + 0.25}] [lindex $vss_rail 1]
-        rect via3 [expr {$xg - 0.15}] 53.85 [expr {$xg + 0.15}] 54.35
+        rect via3 [expr {$xg - 0.15}] [expr {$vss_via - 0.25}] [expr {$xg + 0.15}] [expr {$vss_via + 0.25}]
     }
-    set sx [expr {$last + 6.5}]
+    set sx [expr {$last + $pitch / 2 + 0.5}]
 }
 set width [expr {$sx + 0.5}]
 puts "placed $units units, width $width um"
@@ -199,7 +202,8 @@ pin outn metal6 0 -9.4 $width -2.2
 pin vctl metal4 0 [lindex $vctl_rail 0] $width [lindex $vctl_rail 1]
 pin vss metal4 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
 
-# Magic writes rppd without EXTBlock, so the kit deck sees no resistor
+# Magic writes rppd without the EXTBlock layer that the kit expects over
+# the resistor, so it goes in as a mask hint of the top cell
 property MASKHINTS_EXTBLOCK [join [lmap v $extblock {format %.3f $v}]]
 
 puts "writing dco_bank_coarse.gds"
