@@ -28,21 +28,26 @@ proc device {cell name x y args} {
     select clear
 }
 
-# Unit pitch, switch half width, and the bias resistor centre, half
-# length and head offset
+# Unit pitch and switch half width
 set pitch 11.5
 set half 5.25
-set res_y 31.0
-set res_half 19.43
-set res_head 19.24
-set head [expr {$res_y + $res_head}]
-set foot [expr {$res_y - $res_head}]
 
-# Rails above the top resistor heads
-set vctl_rail {52.0 53.0}
-set vss_rail {53.6 54.6}
-set vss_via 54.1
-set top 56.0
+# Each 38 um bias resistor is five straight rppd segments in series, which
+# LVS merges back into one, so that the resistor rows stay short
+set segments 5
+set seg_length 7.6
+set seg_pitch 1.4
+set res_y 15.1
+set seg_half [expr {$seg_length / 2 + 0.43}]
+set head [expr {$res_y + $seg_length / 2 + 0.24}]
+set foot [expr {$res_y - $seg_length / 2 - 0.24}]
+set off_y [expr {$head + 0.96}]
+
+# Rails above the off lines
+set vctl_rail {21.0 22.0}
+set vss_rail {22.6 23.6}
+set vss_via 23.1
+set top 25.0
 
 # Risers that pass the outp bus on their way up run as far past the outn
 # bus, so that both tank nodes see the same coupling to them
@@ -93,12 +98,13 @@ foreach bit {3 2 1 0} {
     rect metal2 [expr {$ix + 0.82}] -2.9 [expr {$ix + 1.8}] -2.3
     rect via1 [expr {$ix + 0.87}] -2.8 [expr {$ix + 1.07}] -2.4
     rect via2 [expr {$ix + 1.5}] -2.7 [expr {$ix + 1.7}] -2.5
-    rect metal3 [expr {$ix + 1.45}] [expr {-$head - 0.19}] [expr {$ix + 1.75}] [expr {$head + 0.19}]
+    set tail [expr {($segments - 1) / 2.0 * $seg_pitch}]
+    rect metal3 [expr {$ix + 1.45}] [expr {-$off_y - 0.19}] [expr {$ix + 1.75}] [expr {$off_y + 0.19}]
     foreach sign {1 -1} {
-        set y1 [expr {$sign * ($head - 0.185)}]
-        set y2 [expr {$sign * ($head + 0.185)}]
-        rect metal2 [expr {$ix + 1.45}] [expr {min($y1, $y2)}] [expr {$last + 0.18}] [expr {max($y1, $y2)}]
-        set yv [expr {$sign * $head}]
+        set y1 [expr {$sign * ($off_y - 0.185)}]
+        set y2 [expr {$sign * ($off_y + 0.185)}]
+        rect metal2 [expr {$ix + 1.45}] [expr {min($y1, $y2)}] [expr {$last + $tail + 0.18}] [expr {max($y1, $y2)}]
+        set yv [expr {$sign * $off_y}]
         rect via2 [expr {$ix + 1.5}] [expr {$yv - 0.1}] [expr {$ix + 1.7}] [expr {$yv + 0.1}]
     }
 
@@ -156,17 +162,33 @@ foreach bit {3 2 1 0} {
             rect via4 [expr {$xc - 4.2}] [expr {min($ya, $yb)}] [expr {$xc + 4.2}] [expr {max($ya, $yb)}]
         }
 
-        # Bias resistors above and below, mirrored like the capacitors
-        device rppd xrp${bit}_$j [expr {$xc - 0.25}] [expr {$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
-        device rppd xrn${bit}_$j [expr {$xc - 0.25}] [expr {-$res_y - $res_half}] w 0.5 l 38 bar 0 guard 0
-        rect metal3 [expr {$xc - 0.2}] 2.0 [expr {$xc + 0.2}] [expr {$foot + 0.14}]
-        rect metal2 [expr {$xc - 0.2}] [expr {$foot - 0.2}] [expr {$xc + 0.2}] [expr {$foot + 0.2}]
-        rect metal2 [expr {$xc - 0.2}] [expr {-$foot - 0.2}] [expr {$xc + 0.2}] [expr {-$foot + 0.2}]
-        rect via2 [expr {$xc - 0.1}] [expr {$foot - 0.1}] [expr {$xc + 0.1}] [expr {$foot + 0.1}]
-        rect metal3 [expr {$xc - 0.2}] [expr {-$foot - 0.14}] [expr {$xc + 0.2}] -2.0
-        rect via2 [expr {$xc - 0.1}] [expr {-$foot - 0.1}] [expr {$xc + 0.1}] [expr {-$foot + 0.1}]
-        foreach yr [list $res_y [expr {-$res_y}]] {
-            lappend extblock [expr {$xc - 0.43}] [expr {$yr - 19.61}] [expr {$xc + 0.43}] [expr {$yr + 19.61}]
+        # Bias resistors above and below, mirrored like the capacitors,
+        # entered at the first segment's foot and left at the last one's head
+        foreach sign {1 -1} side {p n} {
+            set near [expr {$sign * $foot}]
+            set far [expr {$sign * $head}]
+            for {set k 0} {$k < $segments} {incr k} {
+                set xk [expr {$xc - $tail + $seg_pitch * $k}]
+                device rppd xr${side}${bit}_${j}_$k [expr {$xk - 0.25}] [expr {$sign * $res_y - $seg_half}] \
+                    w 0.5 l $seg_length bar 0 guard 0
+                if {$k < $segments - 1} {
+                    set yj [expr {$k % 2 == 0 ? $far : $near}]
+                    rect metal2 [expr {$xk - 0.18}] [expr {$yj - 0.185}] [expr {$xk + $seg_pitch + 0.18}] [expr {$yj + 0.185}]
+                }
+            }
+            set x0 [expr {$xc - $tail}]
+            rect metal2 [expr {$x0 - 0.2}] [expr {$near - 0.2}] [expr {$x0 + 0.2}] [expr {$near + 0.2}]
+            rect via2 [expr {$x0 - 0.1}] [expr {$near - 0.1}] [expr {$x0 + 0.1}] [expr {$near + 0.1}]
+            set y1 [expr {$sign * 2.0}]
+            set y2 [expr {$near + $sign * 0.14}]
+            rect metal3 [expr {$x0 - 0.2}] [expr {min($y1, $y2)}] [expr {$x0 + 0.2}] [expr {max($y1, $y2)}]
+            set x4 [expr {$xc + $tail}]
+            set y1 [expr {$sign * ($head - 0.185)}]
+            set y2 [expr {$sign * ($off_y + 0.185)}]
+            rect metal2 [expr {$x4 - 0.18}] [expr {min($y1, $y2)}] [expr {$x4 + 0.18}] [expr {max($y1, $y2)}]
+            set yr [expr {$sign * $res_y}]
+            set ext [expr {$seg_length / 2 + 0.61}]
+            lappend extblock [expr {$xc - $tail - 0.43}] [expr {$yr - $ext}] [expr {$xc + $tail + 0.43}] [expr {$yr + $ext}]
         }
 
         # Gate straps and switch sides joined along the bit, which the
