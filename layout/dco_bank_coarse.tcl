@@ -33,7 +33,8 @@ set pitch 11.5
 set half 5.25
 
 # Each 38 um bias resistor is five straight rppd segments in series, which
-# LVS merges back into one, so that the resistor rows stay short
+# LVS merges back into one, so that the resistor rows stay short. The four
+# extra pairs of heads add about 0.56 kohm (3 %), which the bias tolerates.
 set segments 5
 set seg_length 7.6
 set seg_pitch 1.4
