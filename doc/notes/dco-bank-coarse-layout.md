@@ -6,6 +6,6 @@ The kit deck then reported 30 Metal2 areas under 0.144 um² (M2.d). They were th
 
 With the generator's default vias (full height on every finger), the extraction put 13 fF across each open switch, because the drain and source Metal2 columns faced each other over the whole finger. Drain vias now sit on the upper half of the fingers and source vias on the lower half (`viadrn -40 viasrc +40`), which brings it to 7.6 fF a unit.
 
-The vss and vctl risers first ran from the axis up to the rails only, so they passed under the `outp` bus and not the `outn` bus, and `outp` carried 1.4 fF more. The risers now also run below the axis, past the `outn` bus. Both tank nodes read 40.7 fF of wiring capacitance.
+The vss and vctl risers first ran from the axis up to the rails only, so they passed under the `outp` bus and not the `outn` bus, and `outp` carried 1.4 fF more. The risers now also run below the axis, past the `outn` bus. Both tank nodes now read 40.8 fF of wiring capacitance.
 
 Magic writes `rppd` without EXTBlock (111/0), so the script adds it over every resistor as a mask hint of the top cell (`MASKHINTS_EXTBLOCK`).
