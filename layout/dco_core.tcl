@@ -73,9 +73,9 @@ place pair_bl $left_x $bottom_y {*}$device
 place pair_br $right_x $bottom_y {*}$device
 
 # Metal3 bar heights in a row: gates at both ends, sources below drains.
-# Bars keep 0.24 um apart (M3.e).
+# Narrow bars 0.45 um apart keep the coupling between tank and ground low.
 set gate_bars {0.225 0.515 2.665 2.955}
-set bars {1.71 2.425 0.755 1.47}
+set bars {1.815 2.215 0.965 1.365}
 
 # Tie sources and drains to Metal3 bars, gates through their Metal2 bars
 foreach {x y} [list $left_x $top_y $right_x $top_y $left_x $bottom_y $right_x $bottom_y] {
@@ -126,20 +126,19 @@ rect metal3 -26.0 -1.6 34.0 -0.6
 # Metal5 band; the others end on the lower band, which holds the C3 units.
 set band_low {8.4 20.6}
 set band_high {21.4 24.4}
-set strip_pitch 2.6
-proc strip_net {column index} {
-    if {$index % 2 == 0} {return outp}
-    return outn
-}
+set strips 6
+set strip_pitch 3.4
+set strip_half 0.3
 set strip_bars(outp,left) [list [list $top_y drain] [list $bottom_y gate]]
 set strip_bars(outn,left) [list [list $top_y gate] [list $bottom_y drain]]
 set strip_bars(outp,right) [list [list $top_y gate] [list $bottom_y drain]]
 set strip_bars(outn,right) [list [list $top_y drain] [list $bottom_y gate]]
 foreach column {left right} x [list $left_x $right_x] {
     set center [expr {$x + 0.51 + $pitch * $fingers / 2.0}]
-    for {set index 0} {$index < 8} {incr index} {
-        set cx [expr {$center + ($index - 3.5) * $strip_pitch}]
-        set net [strip_net $column $index]
+    for {set index 0} {$index < $strips} {incr index} {
+        set cx [expr {$center + ($index - ($strips - 1) / 2.0) * $strip_pitch}]
+        set net [expr {$index % 2 ? "outn" : "outp"}]
+        set strip_x($column,$index) $cx
         set rises [expr {($column eq "left") == ($net eq "outp")}]
         if {$rises} {
             set top [lindex $band_high 1]
@@ -148,17 +147,17 @@ foreach column {left right} x [list $left_x $right_x] {
             set top [expr {[lindex $band_low 0] + 3.2}]
             set via_low [expr {[lindex $band_low 0] + 0.2}]
         }
-        rect metal4 [expr {$cx - 0.5}] 0.225 [expr {$cx + 0.5}] $top
-        rect via4 [expr {$cx - 0.4}] $via_low [expr {$cx + 0.4}] [expr {$top - 0.2}]
+        rect metal4 [expr {$cx - $strip_half}] 0.225 [expr {$cx + $strip_half}] $top
+        rect via4 [expr {$cx - $strip_half + 0.1}] $via_low [expr {$cx + $strip_half - 0.1}] [expr {$top - 0.2}]
         foreach bar $strip_bars($net,$column) {
             lassign $bar y kind
             lassign $bars d1 d2 s1 s2
             if {$kind eq "gate"} {
                 foreach {g1 g2} $gate_bars {
-                    rect via3 [expr {$cx - 0.4}] [expr {$y + $g1}] [expr {$cx + 0.4}] [expr {$y + $g2}]
+                    rect via3 [expr {$cx - $strip_half + 0.1}] [expr {$y + $g1}] [expr {$cx + $strip_half - 0.1}] [expr {$y + $g2}]
                 }
             } else {
-                rect via3 [expr {$cx - 0.4}] [expr {$y + $d1 + 0.06}] [expr {$cx + 0.4}] [expr {$y + $d2 - 0.06}]
+                rect via3 [expr {$cx - $strip_half + 0.1}] [expr {$y + $d1 + 0.06}] [expr {$cx + $strip_half - 0.1}] [expr {$y + $d2 - 0.06}]
             }
         }
     }
@@ -167,8 +166,11 @@ foreach column {left right} x [list $left_x $right_x] {
 # Crossover of the two tank nets at the axis
 # outn crosses on Metal4 from its last left strip to its first rising right
 # strip, outp on a Metal5 step from the upper left band to the lower right band.
-rect metal4 -2.79 11.4 -1.79 13.9
-rect metal4 -2.79 12.4 5.39 13.9
+set twist_left $strip_x(left,[expr {$strips - 1}])
+set twist_right $strip_x(right,1)
+set twist_low [expr {[lindex $band_low 0] + 4.0}]
+rect metal4 [expr {$twist_left - $strip_half}] 11.4 [expr {$twist_left + $strip_half}] [expr {$twist_low + 0.6}]
+rect metal4 [expr {$twist_left - $strip_half}] $twist_low [expr {$twist_right + $strip_half}] [expr {$twist_low + 0.6}]
 rect metal5 -0.5 [lindex $band_low 0] 0.5 [lindex $band_high 1]
 
 # Tank bands on Metal5
