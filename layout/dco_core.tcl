@@ -66,7 +66,9 @@ set left_x [expr {-$gap - $part_width}]
 set right_x [expr {$gap + 0.08}]
 set bottom_y 0.0
 set top_y 4.34
-set device {sg13_lv_nmos w 2 l 0.13 nf 40 conn_gates 1 guard 1}
+# Contact the gates at both ends. With one end open the generator draws its
+# guard ring too close to the gate (pSD.i, pSD.j).
+set device [list sg13_lv_nmos w 2 l 0.13 nf $fingers conn_gates 1 guard 1]
 place pair_tl $left_x $top_y {*}$device
 place pair_tr $right_x $top_y {*}$device
 place pair_bl $left_x $bottom_y {*}$device
@@ -190,12 +192,12 @@ foreach name {c3_0 c3_1 c4_0 c4_1} x {-25.6 -13.4 1.2 13.4} {
 }
 
 # Top plates and pins on TopMetal1
-rect metal6 -25.6 $low1 -1.0 25.9
-rect metal6 1.0 $low1 25.6 25.9
+rect metal6 -25.6 $low1 -1.0 26.4
+rect metal6 1.0 $low1 25.6 26.4
 rect via5 -25.0 [expr {$high1 + 0.2}] -1.6 [expr {$high2 - 0.2}]
 rect via5 1.6 [expr {$high1 + 0.2}] 25.0 [expr {$high2 - 0.2}]
-pin outp metal6 -14.0 24.9 -12.6 25.9
-pin outn metal6 12.6 24.9 14.0 25.9
+pin outp metal6 -14.0 25.4 -12.6 26.4
+pin outn metal6 12.6 25.4 14.0 26.4
 
 # Tail source
 # 100 fingers of 2 um in two rows of 50, centred under the pair
@@ -204,6 +206,8 @@ set tail_fingers 50
 set tail_pitch 0.88
 set tail_x -22.51
 set tail_rows {-5.7 -9.39}
+# Cover 85 % of each finger with vias. Full cover brings the PMOS source and
+# drain Metal2 within 0.105 um of the gate bars (M2.b).
 foreach name {tail_0 tail_1} y $tail_rows {
     place $name $tail_x $y sg13_lv_pmos w 2 l 0.5 nf $tail_fingers conn_gates 1 guard 1 \
         viasrc 85 viadrn 85
@@ -317,7 +321,7 @@ foreach name {c2_0 c2_1 c2_2 c2_3} dx {0 1 0 1} dy {0 0 1 1} {
 rect metal6 $c2_x $c2_y [expr {$c2_x + 2 * $c2_unit}] [expr {$c2_y + 2 * $c2_unit}]
 rect via5 24.9 -14.3 26.0 -13.1
 rect metal6 24.4 -14.9 31.5 -12.4
-pin ct metal6 50.0 24.6 60.0 25.6
+pin ct metal6 50.0 25.4 60.0 26.4
 
 # vss bus and R1 substrate ring down to the C2 bottom plate
 foreach layer {metal4 metal5} {
