@@ -34,3 +34,22 @@ def test_schematic_rest_of_empty_netlist_fails(tmp_path):
     (tmp_path / "xschem").mkdir()
     with pytest.raises(spice.SimulationError):
         spice.schematic_rest(given, tmp_path / "xschem")
+
+
+def test_local_netlists_take_drawn_cells_from_extraction(tmp_path):
+    (tmp_path / "build/xschem").mkdir(parents=True)
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    for cell in ("bias", "dco_core", "dco_bank_coarse"):
+        (tmp_path / f"build/xschem/{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
+    for cell in ("dco_core", "dco_bank_coarse"):
+        (tmp_path / f"build/extracted/{cell}.merged.spice").write_text(f".subckt {cell} a\n.ends\n")
+    found = [str(n.relative_to(tmp_path)) for n in spice.local_netlists(tmp_path)]
+    assert found == ["build/xschem/bias.spice", "build/extracted/dco_bank_coarse.merged.spice",
+                     "build/extracted/dco_core.merged.spice"]
+
+
+def test_local_netlists_without_extraction_fail(tmp_path):
+    (tmp_path / "build/xschem").mkdir(parents=True)
+    (tmp_path / "build/xschem/dco_core.spice").write_text(".subckt dco_core a\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        spice.local_netlists(tmp_path)

@@ -110,7 +110,11 @@ def main(argv=None):
     else:
         run = pathlib.Path(args.dir or spice.ROOT / "build/run" / f"{deck.stem}-{args.corner}")
         header = spice.corner_header(args.corner, args.seed, args.vdd, args.temp)
-        netlists = sorted((spice.ROOT / "build/xschem").glob("*.spice"))
+        try:
+            netlists = spice.local_netlists()
+        except spice.SimulationError as error:
+            print(f"bench: {error}", file=sys.stderr)
+            return 1
     run = run.resolve()
     print(f"bench: {deck.name} in {run}", flush=True)
 

@@ -76,6 +76,25 @@ def levels():
     return sorted((ROOT / "spice").glob("*.sp"))
 
 
+# Drawn cells, simulated from their extraction (make extracted)
+DRAWN = ("dco_core", "dco_bank_coarse")
+
+
+def local_netlists(root=None):
+    """Netlists for runs outside signoff: the schematics, and the drawn cells' extraction."""
+    root = pathlib.Path(root or ROOT)
+    netlists = []
+    for schematic in sorted((root / "build/xschem").glob("*.spice")):
+        if schematic.stem in DRAWN:
+            schematic = root / "build/extracted" / f"{schematic.stem}.merged.spice"
+            if not schematic.is_file():
+                raise SimulationError(f"no extracted netlist at {schematic}: run make extracted")
+        netlists.append(schematic)
+    if not netlists:
+        raise SimulationError(f"no netlists under {root / 'build/xschem'}: run make netlists")
+    return netlists
+
+
 def defined_cells(netlist):
     """Names of the subcircuits that a netlist file defines, in lower case."""
     text = pathlib.Path(netlist).read_text(errors="replace")
