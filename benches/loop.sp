@@ -1,18 +1,18 @@
 Trisco closed loop on transistors, started in the bang-bang loop
 * Fast relock from preset codes in gear B. trisco.loop finds the codes, the
 * DAC voltage and the reference skew from two runs with the logic in reset.
-* Band and word for 3.2 GHz at each corner are the dco bench's, with the word
-* raised for the tank's real loads and for the trapezoidal shift of the 8 ps
-* step. In the CI run of commit 4386eeb the preset runs at word 35 (typical)
-* and 36 (slow) gave 3.180 to 3.191 GHz, and the second tries at word 39 gave
-* 3.196 to 3.204 GHz, so 39 saves those two runs.
 *cosim relock 1
+* Codes for 3.2 GHz, written by make presets (trisco/presets.py)
 *cosim band 9
 *cosim acq 39
 *cosim.slow band 11
 *cosim.slow acq 39
 *cosim.fast band 6
 *cosim.fast acq 44
+*kacq typ 3.79e6
+*kacq slow 3.61e6
+*kacq fast 4.03e6
+* end of the written codes
 *cosim integ 128
 *cosim dwell_b 255
 *cosim reversals_b 255

@@ -188,7 +188,7 @@ rect metal5 1.2 $high1 25.6 $high2
 # right pair on outn, so both tank nodes carry the same plate parasitics.
 puts "dco_core: tank capacitors"
 foreach name {c3_0 c3_1 c4_0 c4_1} x {-25.6 -13.4 1.2 13.4} {
-    place $name $x $low1 cap_cmim w 11 l 11
+    place $name $x $low1 cap_cmim w 9 l 9
 }
 
 # Top plates and pins on TopMetal1

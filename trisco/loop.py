@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from trisco import blocks, lockmeas, loop_post, spice
+from trisco import blocks, lockmeas, loop_post, presets, spice
 from trisco.waves import WaveError, crossings, read_wrdata
 
 DECK = "benches/loop.sp"
@@ -42,8 +42,6 @@ RELEASE = 2e-9
 # divider's reset release by one period moves its output by as much
 QUARTER = 4 / FNOM
 
-# Acquisition-bank gain a word (dco bench at each corner), to move the preset word
-K_ACQ = {"typ": 3.79e6, "slow": 3.61e6, "fast": 4.03e6}
 
 
 class PresetError(RuntimeError):
@@ -196,7 +194,8 @@ def find_preset(base, corner, tries=2, release=RELEASE):
         if 40 <= integ <= 200:
             break
         middle = 0.5 * (low["frequency"] + high["frequency"])
-        word += int(round((FNOM - middle) / K_ACQ[corner]))
+        gain = presets.word_gains(pathlib.Path(spice.ROOT / DECK).read_text())[corner]
+        word += int(round((FNOM - middle) / gain))
     else:
         raise PresetError(f"3.2 GHz needs DAC word {integ / 16:.2f}, outside the DSM's range")
     share = (vfine - low["vfine"]) / (high["vfine"] - low["vfine"])

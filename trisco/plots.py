@@ -85,7 +85,8 @@ def tuning(run, png):
     ax.axhspan(3.12, 3.28, color="0.85", zorder=0, label="3.12 to 3.28 GHz")
     ax.set_xlabel("acquisition word")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("DCO tuning, 16 coarse bands (schematic, bench dco)", fontsize=9)
+    ax.set_title("DCO tuning, 16 coarse bands, typical (extracted core and coarse bank, dco bench)",
+                 fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
     fig.tight_layout()

@@ -40,11 +40,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=C2 model=cap_cmim w=40u l=40u m=4 spi
 C {devices/lab_pin.sym} 0 320 0 0 {name=l17 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {9.6 pF, keeps pushing low with the coupled coil. Four 40 um units, since one MIM may not exceed 5625 um2} 40 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 350 0 0 {name=C3 model=cap_cmim w=11u l=11u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 350 0 0 {name=C3 model=cap_cmim w=9u l=9u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 500 380 0 0 {name=l20 sig_type=std_logic lab=outn}
-T {0.73 pF differential with C4, sets the 3.6 GHz top} 540 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=C4 model=cap_cmim w=11u l=11u m=2 spiceprefix=X}
+T {0.49 pF differential with C4, sets the top of the range with the drawn wiring} 540 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=C4 model=cap_cmim w=9u l=9u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 320 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l22 sig_type=std_logic lab=outp}
 T {Half of the tank MIM turned round: top plates on outp and outn alike keep the layout symmetric} 1040 395 0 0 0.2 0.2 {}
