@@ -3,15 +3,16 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * DAC voltage and the reference skew from two runs with the logic in reset.
 *cosim relock 1
 * Codes for 3.2 GHz, written by make presets (trisco/presets.py)
-*cosim band 9
-*cosim acq 39
-*cosim.slow band 11
-*cosim.slow acq 39
-*cosim.fast band 6
-*cosim.fast acq 44
-*kacq typ 3.79e6
-*kacq slow 3.61e6
-*kacq fast 4.03e6
+* from the dco bench runs in build/run/make/presets
+*cosim band 6
+*cosim acq 34
+*cosim.slow band 8
+*cosim.slow acq 37
+*cosim.fast band 4
+*cosim.fast acq 32
+*kacq typ 4.146e+06
+*kacq slow 3.907e+06
+*kacq fast 4.639e+06
 * end of the written codes
 *cosim integ 128
 *cosim dwell_b 255

@@ -80,6 +80,21 @@ The DCO's 16 coarse bands against the acquisition word at typical (bench `dco` i
 
 Random jitter and phase noise need the noise budget, which is not built. The model's agreement, which the `cycles` bench does not print yet, the behavioural normal start that does not reach tracking, and the CPU budget are open items in `signoff/pending`.
 
+## Drawn DCO
+
+![Drawn DCO](doc/img/dco_layout.png)
+
+The DCO core (left) and its coarse bank (right) are the one drawn block, each a short Magic script under `layout/` that places the kit's devices and draws the wires and labels (`make layout`, picture by `make layout-png`). The coil stays outside as its pi model and joins the core's `outp`, `outn` and `ct` pins on the top edge.
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| `dco_core` | 139.4 x 82.4 | 11487 | 500.2 |
+| `dco_bank_coarse` | 188.0 x 45.3 | 8514.5 | 582.8 |
+
+The figures are from `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a (zero DRC errors in the kit's deck and an LVS match for both cells). The cross-coupled pair is split into four parts placed common-centroid and mirrored about the tank's axis, with the tail source and its filter below it, and the fixed tank capacitor is two units each way round so that both tank nodes carry the same plate parasitics. The bank's 15 units are identical, each a pair of capacitors mirrored about the axis with the switch between them, on two equal TopMetal1 buses, with the largest bit nearest the tank.
+
+Every bench of both configurations simulates these two cells from Magic's extraction, capacitance only, merged into whole devices by `make extracted` (see the note on extracted DCO netlists): fingers into multi-finger transistors as the kit's model expects them, resistor pieces into whole resistors, and each floating resistor body taken out by the star-mesh transform. The other blocks are still schematics with estimated wire loads.
+
 ## Using the repository
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and `d_cosim`, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -90,19 +105,20 @@ Run the whole closed loop on transistors at typical (about 40 minutes), with its
 make loop
 ```
 
-Run the tests that CI runs (netlists, cosimulation library, measurement tests, a Yosys check for latches and combinational loops, the logic testbench, then `signoff run signoff/trisco.toml`):
+Run the tests that CI runs (netlists, the drawn cells' GDS and their merged extraction, cosimulation library, measurement tests, a Yosys check for latches and combinational loops, the logic testbench, then `signoff run signoff/dco.toml` and `signoff run signoff/trisco.toml`):
 
 ```
 make test
 ```
 
-`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make gear-steps` (the DCO with each gear's decisions alternating, against a run with every gear off), `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
+`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make gear-steps` (the DCO with each gear's decisions alternating, against a run with every gear off), `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make layout` builds the drawn cells' GDS, `make extracted` their merged extraction and `make layout-png` the layout picture. `make -j3 presets` runs the `dco` bench at every corner on the extracted cells, writes the loop deck's codes for 3.2 GHz and redraws the tuning plot. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one block a schematic |
+| `layout/` | Magic scripts of the drawn DCO core and coarse bank |
 | `spice/` | Levels above the leaves (`dco`, `div32`, `out_path`, `pll_analog`) and the coil model |
 | `rtl/`, `cosim/` | Loop logic and APB register block in SystemVerilog, and the core's wrapper for `d_cosim` |
 | `model/sv/` | Real-number SystemVerilog models of the analog blocks and the loop model's runner |

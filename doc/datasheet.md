@@ -27,6 +27,19 @@ The bias is enabled by CTRL.BIAS_EN from the `pclk` domain, so the bias and the 
 | slow | ss | 1.14 V | 105 C | worst case |
 | fast | ff | 1.26 V | -40 C | best case |
 
+## Drawn DCO
+
+![Drawn DCO core and coarse bank](img/dco_layout.png)
+
+The DCO core and the coarse bank are drawn, each by a Magic script (`layout/`), and simulated from their extraction. The coil is not part of either cell; it joins the core's `outp`, `outn` and `ct` pins on the top edge.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS |
+|---|---|---|---|---|---|
+| `dco_core` | 139.4 x 82.4 | 11487 | 500.2 | 0 | match |
+| `dco_bank_coarse` | 188.0 x 45.3 | 8514.5 | 582.8 | 0 | match |
+
+From `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a. The wiring figure is the capacitance of the netlist that the benches simulate, after its devices are merged (Magic's own extraction gives 506.8 and 725.8 fF; see the note on extracted DCO netlists). The other blocks have no layout, so the whole IP's area is not given.
+
 ## Block results
 
 Every figure in this section is from the schematic netlists with estimated wire loads, simulated with ngspice on the kit's models. No layout is drawn yet. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone.

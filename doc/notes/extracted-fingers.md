@@ -35,4 +35,12 @@ Merging the fingers alone left the coarse bank 3.5 times slower than its schemat
 
 The merged bank carries 582.8 fF of wiring against Magic's 725.8 fF, and the core 500.2 fF against 506.8 fF.
 
-The merged tank still sat about 3 % below the schematic's, from 110 fF of drawn wiring across the core's tank and a coarse bank whose open switches carry 7.6 fF of wiring a unit between their sides, which also cut the coarse step from about 32 MHz to 20 MHz. Four 10 um units in place of 11 um raised band 0 at word 0 by 3.0 % at typical, which would have left the top of the range at slow within about 2 % of its limit. The fixed tank capacitor (C3 and C4) is four 9 um units, 0.49 pF differential against the schematic's former 0.73 pF, so that the range sits about as far inside both limits.
+The merged tank sat about 3 % below the schematic's at band 8 and word 32, from 110 fF of drawn wiring across the core's tank and a coarse bank whose open switches carry 7.6 fF of wiring a unit between their sides. The fixed tank capacitor (C3 and C4) went from four 11 um units (0.73 pF differential) to four 9 um units (0.49 pF). The size came from the lowest bands of the 11 um run, whose coarse step (about 20 MHz) is well below the bank's mean step at the top, so the range moved up further than aimed. The `dco` bench on the extracted cells (`make -j3 presets`, commit c24cb7a) then gave these figures.
+
+| Corner | fmin (GHz) | fmax (GHz) | Least overlap (%) | K band (MHz) | K word (MHz) | Code for 3.2 GHz |
+|---|---|---|---|---|---|---|
+| typ | 2.920 | 3.726 | 621 | 31.5 | 4.15 | band 6, word 30 |
+| slow | 2.840 | 3.659 | 473 | 33.7 | 3.91 | band 8, word 33 |
+| fast | 2.974 | 3.789 | 917 | 29.0 | 4.64 | band 4, word 29 |
+
+The bottom of the range at fast is 146 MHz inside its 3.12 GHz limit and the top at slow 379 MHz inside its 3.28 GHz limit. Four 10 um units would centre the range better, but 3.2 GHz already sits four or more bands from either end at every corner, so the 9 um units stay.
