@@ -53,3 +53,12 @@ def test_local_netlists_without_extraction_fail(tmp_path):
     (tmp_path / "build/xschem/dco_core.spice").write_text(".subckt dco_core a\n.ends\n")
     with pytest.raises(spice.SimulationError):
         spice.local_netlists(tmp_path)
+
+
+def test_missing_logic_library_voids_a_run():
+    log = ("Cannot open shared library /x/build/cosim/trisco_cosim.so: no such file\n"
+           "Instance: atrisco   Message: d_cosim failed to load simulation binary /x.so.\n"
+           "Initial Transient Solution\n")
+    assert len(spice.failures(log)) == 2
+    assert spice.failures("Initial Transient Solution\nNo. of Data Rows : 445\n") == []
+    assert spice.failures("Error: incomplete or empty netlist\n")

@@ -144,6 +144,18 @@ def write_init(run):
         init + "\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
 
 
+# Log lines of a run that must not pass. ngspice goes on without the logic
+# when d_cosim cannot load its library, and says so only in a message.
+FAILURES = ("simulation(s) aborted", "Simulation interrupted", "doAnalyses: TRAN:  Timestep too small",
+            "Cannot open shared library", "failed to load simulation binary")
+
+
+def failures(text):
+    """Lines of an ngspice log that void the run."""
+    return [line for line in text.splitlines()
+            if line.startswith("Error") or any(mark in line for mark in FAILURES)]
+
+
 def run_ngspice(text, run, log_name="run.log"):
     """Run one assembled deck in its folder; return the log text."""
     run = pathlib.Path(run)
@@ -156,9 +168,7 @@ def run_ngspice(text, run, log_name="run.log"):
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=env,
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (run / log_name).read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line
-              or "Simulation interrupted" in line or "doAnalyses: TRAN:  Timestep too small" in line]
+    failed = failures(text)
     if proc.returncode != 0 or failed:
         detail = failed[0] if failed else f"exit {proc.returncode}"
         raise SimulationError(f"ngspice failed in {run}: {detail}")
