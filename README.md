@@ -97,7 +97,7 @@ Every bench of both configurations simulates these two cells from Magic's extrac
 
 ## Using the repository
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and `d_cosim`, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and `d_cosim`, xschem, Magic, Netgen, KLayout (with its Python module for the layout picture), Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the whole closed loop on transistors at typical (about 40 minutes), with its lock figures and the lock-transient plot (`doc/img/lock_transient.png`):
 
