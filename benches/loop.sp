@@ -5,11 +5,11 @@ Trisco closed loop on transistors, started in the bang-bang loop
 * Codes for 3.2 GHz, written by make presets (trisco/presets.py)
 * from the dco bench runs in build/run/make/presets
 *cosim band 6
-*cosim acq 34
+*cosim acq 31
 *cosim.slow band 8
-*cosim.slow acq 37
+*cosim.slow acq 34
 *cosim.fast band 4
-*cosim.fast acq 32
+*cosim.fast acq 30
 *kacq typ 4.146e+06
 *kacq slow 3.907e+06
 *kacq fast 4.639e+06

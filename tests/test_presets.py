@@ -15,19 +15,19 @@ DECK = f"""title
 
 
 def test_word_raised_by_the_loop_shift():
-    band, word, gain = presets.loop_codes(FIGURES)
+    band, word, gain = presets.loop_codes({**FIGURES, "k_acq_mhz": 1.0})
     assert (band, word) == (9, 35)
-    assert gain == pytest.approx(3e6)
+    assert gain == pytest.approx(1e6)
 
 
 def test_high_word_moves_up_a_band():
     band, word, _ = presets.loop_codes({**FIGURES, "acq_3g2": 58})
-    assert (band, word) == (10, 56)
+    assert (band, word) == (10, 53)
 
 
 def test_low_word_moves_down_a_band():
     band, word, _ = presets.loop_codes({**FIGURES, "acq_3g2": -4, "k_acq_mhz": 5.0})
-    assert (band, word) == (7, 7)
+    assert (band, word) == (7, 5)
 
 
 def test_block_rewrites_only_the_codes():

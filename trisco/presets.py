@@ -9,10 +9,12 @@ from trisco import spice
 CORNERS = ("typ", "slow", "fast")
 NEEDED = ("band_3g2", "acq_3g2", "k_band_mhz", "k_acq_mhz")
 
-# The loop deck's tank runs below the dco bench's at the same code: the preset
-# runs at the bench's word gave 3.180 to 3.191 GHz (CI run of commit 4386eeb),
-# from its real loads and the 8 ps step. The preset word is raised by this much.
-LOOP_SHIFT_MHZ = 15.0
+# The loop deck's tank runs below the dco bench's at the same code, from its
+# real loads and the 8 ps step. On the extracted cells at typical, word 30 in
+# band 6 gave 3.198 GHz at DAC code 8 in the loop deck against 3.203 GHz in the
+# bench (signoff sim of the cycles bench, commit 1c4e778). The preset word is
+# raised by this much.
+LOOP_SHIFT_MHZ = 5.0
 
 # Words kept free at each end of the acquisition word
 MARGIN = 4
