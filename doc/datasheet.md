@@ -423,4 +423,4 @@ The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no c
 
 ## What was not run
 
-Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at commit 784f3ee, before the gear enables followed the next state and before gear A's carry. Area is not given because nothing is drawn. The re-centring trim bank is in the logic and the model, not in the schematics.
+Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at commit 784f3ee, before the gear enables followed the next state and before gear A's carry. Only the DCO core and coarse bank are drawn, so the area of the other blocks and of the whole IP is not given. The re-centring trim bank is in the logic and the model, not in the schematics.
