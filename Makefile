@@ -37,7 +37,8 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	cd $(@D) && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || \
+	@echo "layout: $< with Magic, log in $(@D)/$*.log"
+	@cd $(@D) && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || \
 	  { tail -20 $(@D)/$*.log; echo "layout script $< failed"; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "layout script $< wrote no GDS"; exit 1; }
 

@@ -17,46 +17,47 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and names the run that made it. "CI b06b2b5" is `signoff run` in a clean-clone run of `.ci/run` on commit b06b2b5, in which every bench ran at every corner it has; commits after it changed only notes, the README, the datasheet, the settling plot and `signoff/pending`. "CI 4c93345" is the same on commit 4c93345, before the DCO bench's softer code edges and the H1 changes at gear entry; every row that both runs judged gave the same figures except the bang-bang bandwidth and, by under 1 %, the supply jitter. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
+Every figure below names the run that made it. The DCO core and coarse bank are simulated from their extracted layouts, and every other block from its schematic with estimated wire loads. "CI ba29f54" is `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit ba29f54, in which every bench ran at every corner it has and nothing else ran on the machine. "CI 4c93345" is the same on commit 4c93345, before the DCO was drawn. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| DCO range, all capacitance in / out | 2.800 / 3.574 GHz (typ), 2.707 / 3.494 (slow), 2.863 / 3.650 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco`, CI b06b2b5 | transistors, with the real bias, rails and next stages |
-| Least overlap of adjacent coarse bands | 566 % (typ), 420 % (slow), 788 % (fast) | at least 20 % | bench `dco`, CI b06b2b5 | transistors |
-| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI 4c93345 | transistors |
-| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI 4c93345 | transistors |
-| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.24 to 2.69 ps | within +-5 ps | bench `sampler`, CI 4c93345 | transistors, sampler driven with the swing of a loaded DCO run at the band that the bench finds at its corner |
-| Lock, settling run from a fast relock | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI 4c93345 | behavioural DCO and divider fitted to the corner's short DCO and divider runs; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
-| Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee, before the gear enables followed the next state | transistors, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.4 to 75.9 ps (typ), 109.5 to 80.3 (slow), 109.9 to 61.7 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI 4c93345 | transistors, logic RTL by d_cosim |
-| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI 4c93345 | transistors |
-| Acquisition loop phase margin and bandwidth | 64.8 deg and 2.52 MHz (typ), 60.3 and 1.62 (slow), 65.0 and 4.49 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI 4c93345 | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
-| Bang-bang bandwidth | 5.62 MHz (typ), 6.80 (slow), 5.15 (fast), with a typed-in estimate of 0.3 ps rms of sampler noise and no DCO noise (listed); 6.51, 6.63 and 5.50 in CI 4c93345, before gear C and tracking started from the previous gear's mean integral | 2 to 8 MHz | bench `model`, CI b06b2b5 | model, jitter transfer of the noisy SystemVerilog model |
-| Lock time from reset, band search included | 14.53 us (typ), 14.20 (slow), 14.45 (fast), with a 336-cycle lock window that sees every slip above the run bound | at most 15 us | bench `model`, CI b06b2b5 (the same in CI 4c93345) | model |
-| Supply-induced jitter, 10 mV peak at 10 MHz | 2.55 ps (typ), 1.92 (slow), 3.12 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI b06b2b5 | model, with pushing, the reference path and the output path from ripple runs on transistors |
+| DCO range, all capacitance in / out | 2.920 / 3.726 GHz (typ), 2.840 / 3.659 (slow), 2.974 / 3.789 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco` of both configurations, CI ba29f54 | extracted core and coarse bank, with the real bias, rails and next stages |
+| Least overlap of adjacent coarse bands | 621 % (typ), 473 % (slow), 917 % (fast) | at least 20 % | bench `dco` of both configurations, CI ba29f54 | extracted core and coarse bank |
+| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI ba29f54 | transistors |
+| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI ba29f54 | transistors |
+| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.25 to 2.70 ps | within +-5 ps | bench `sampler`, CI ba29f54 | transistors, sampler driven with the swing of a loaded run of the extracted DCO at the band that the bench finds at its corner |
+| Lock, settling run from a fast relock | began 30.3 / 28.6 / 29.9 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.84 / 4.63 / 5.13 ps with their mean 0.20 / 0.69 / 0.35 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI ba29f54 | behavioural DCO and divider fitted to the corner's short runs of the extracted DCO and the divider; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
+| Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee, before the gear enables followed the next state | transistors with the schematic DCO, logic RTL by d_cosim |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.5 to 74.7 ps (typ), 109.5 to 79.6 (slow), 109.7 to 55.1 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI ba29f54 | transistors with the extracted DCO, logic RTL by d_cosim |
+| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI ba29f54 | transistors with the extracted DCO |
+| Acquisition loop phase margin and bandwidth | 65.0 deg and 2.62 MHz (typ), 60.7 and 1.67 (slow), 64.6 and 4.92 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI ba29f54 | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
+| Bang-bang bandwidth | 6.08 MHz (typ), 6.90 (slow), 5.32 (fast), with a typed-in estimate of 0.3 ps rms of sampler noise and no DCO noise (listed) | 2 to 8 MHz | bench `model`, CI ba29f54 | model, jitter transfer of the noisy SystemVerilog model, gains from runs of the extracted DCO |
+| Lock time from reset, band search included | 13.96 us (typ), 14.83 (slow), 13.42 (fast), with a 336-cycle lock window that sees every slip above the run bound | at most 15 us | bench `model`, CI ba29f54 | model |
+| Supply-induced jitter, 10 mV peak at 10 MHz | 2.41 ps (typ), 1.73 (slow), 3.08 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI ba29f54 | model, with pushing of the extracted DCO, the reference path and the output path from ripple runs on transistors |
 | Model against transistors, 15 ps phase step | not measured: the row now reads the `cycles` bench, which does not print it yet (listed); the former `agree` bench, a Python replay of gear B, gave 8.8 % (typ), 24.8 % (slow) and 4.8 % (fast) in the CI run of commit 280c75d | at most 20 % | bench `cycles`, CI 4c93345 | model and transistors |
-| Logic bench | 51 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI 4c93345 | RTL with the real-number model (hand-written test parameters) |
-| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs; the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path`; bench `model`, CI 4c93345 | transistors |
-| Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple; with the split gear varactors (before their final driver gates) 0.46 mV, 8.6 ns and 1/49 at typ | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors |
-| Gear steps about the frequency held before the gear, decisions alternating | mean +0.12 % (gear B), +1.5 % (gear C) and +4.6 % (eight tracking units) of the step from the gear-off frequency at typ, against -50.7, -53.3 and -51.5 % with the former one-sided varactors | within 10 % of the step (design review) | `make gear-steps` at typ, commit c421795 | transistors |
-| DCO pushing at 10 MHz, through the core, bias and drivers | 23.5 MHz/V at 128 deg (typ), 16.7 at 138 (slow), 29.3 at 125 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI 4c93345 | transistors |
-| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI 4c93345 | transistors |
-| CI | b06b2b5: `.ci/run` exited 0 with SIGNOFF OPEN in 80 min on 8 cores and 296 CPU-minutes of benches, while two settling runs and four shorter scratch runs shared the machine for most of it; 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and the three planted faults caught. 4c93345 before it exited 2 with SIGNOFF FAIL in 62 min, because the `dco` bench stopped at fast (mended since) | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| Logic bench | 51 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI ba29f54 | RTL with the real-number model (hand-written test parameters) |
+| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs (CI ba29f54); the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path` (before the DCO was drawn); bench `model`, CI ba29f54 | transistors |
+| Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple; with the split gear varactors (before their final driver gates) 0.46 mV, 8.6 ns and 1/49 at typ | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors, schematic DCO |
+| Gear steps about the frequency held before the gear, decisions alternating | mean +0.12 % (gear B), +1.5 % (gear C) and +4.6 % (eight tracking units) of the step from the gear-off frequency at typ, against -50.7, -53.3 and -51.5 % with the former one-sided varactors | within 10 % of the step (design review) | `make gear-steps` at typ, commit c421795 | transistors, schematic DCO |
+| DCO pushing at 10 MHz, through the core, bias and drivers | 22.3 MHz/V at 129 deg (typ), 15.1 at 141 (slow), 28.7 at 126 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI ba29f54 | extracted core and coarse bank, other blocks transistors |
+| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI ba29f54 | transistors |
+| CI | ba29f54: `.ci/run` exited 0 in 58 min on 8 cores with nothing else running. `signoff/dco.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the three drawn-DCO rows met at every corner, the layout fault caught). `signoff/trisco.toml` gave SIGNOFF OPEN: 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and its three planted faults caught. The benches took 228 CPU-minutes | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-Per bench, the clean-clone run of commit b06b2b5 on this machine's 8 cores took these wall and CPU minutes at each corner (wall time with every bench sharing the cores, and with up to four scratch simulations of this session beside them):
+Per bench, the clean-clone run of commit ba29f54 on this machine's 8 cores took these wall and CPU minutes at each corner, with every bench sharing the cores and nothing else running:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| `dco` | 27.6 / 18.2 | 25.0 / 16.9 | 27.6 / 18.5 |
-| `div` | 7.4 / 5.8 | 7.4 / 5.5 | 8.4 / 6.1 |
-| `tdc` | 4.9 / 3.3 | | |
-| `sampler` (30 samples at slow) | | at most 0.84 wall a sample, 14.2 CPU-minutes in all | |
-| `loop` | 19.7 / 14.0 | 18.8 / 13.4 | 21.1 / 14.4 |
-| `cycles` | 25.7 / 28.7 | 24.0 / 26.9 | 25.2 / 36.4 |
-| `model` | 18.3 / 24.5 | 17.8 / 23.5 | 17.8 / 24.2 |
-| `logic` | 1.8 / 1.4 | | |
+| `dco` of `signoff/dco.toml` | 10.5 / 10.5 | 9.6 / 9.6 | 10.4 / 10.4 |
+| `dco` | 13.4 / 11.7 | 12.5 / 11.0 | 13.2 / 11.5 |
+| `div` | 3.8 / 3.8 | 3.4 / 3.4 | 3.8 / 3.8 |
+| `tdc` | 2.1 / 2.1 | | |
+| `sampler` (30 samples at slow) | | at most 0.63 wall a sample, 14.7 CPU-minutes in all | |
+| `loop` | 10.6 / 9.1 | 9.7 / 8.5 | 10.9 / 9.1 |
+| `cycles` | 14.3 / 19.5 | 16.4 / 21.7 | 15.1 / 22.9 |
+| `model` | 10.6 / 14.9 | 10.4 / 14.3 | 10.2 / 14.9 |
+| `logic` | 0.8 / 0.8 | | |
 
-The benches add up to 296 CPU-minutes, over the 200 that lets CI land within 120 minutes on a 2-core machine; in the run of commit 4c93345, with less beside it, they took 257 (cycles 76.3 and model 49.0 there, against 92.0 and 72.2 here). The same benches took about 154 CPU-minutes in the record of commit 280c75d, so this machine spends at least 1.6 times the CPU time on the same work. This is an open item. The whole run took 80 minutes, 28 of them for the planted faults. Each bench's `minutes` is at least twice its wall time above.
+The benches of `signoff/trisco.toml` add up to 198 CPU-minutes and those of `signoff/dco.toml` to 31, 228 in all, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. The same benches on the schematic DCO took 296 CPU-minutes in the run of commit b06b2b5, with scratch simulations beside it, and 257 in that of commit 4c93345, so the CPU time that a bench reports grows with the load on the machine. The extracted cells cost little: a band run of the `dco` bench takes 33 s on them against 29 s on the schematics (see the note on extracted DCO netlists). The whole run took 58 minutes, 10.5 of them for `signoff/dco.toml` and 15.4 for the planted faults of `signoff/trisco.toml`. Each bench's `minutes` is at least twice its wall time above.
 
 The `loop` bench is the settling run that the specification allows in place of the whole transistor loop, which takes over 30 minutes a corner. It fits the behavioural DCO to seven 5 ns runs of `benches/model_dco.sp` at the corner. The coarse bank's two end codes pick the band nearest 3.2 GHz, and the base setting, a lower acquisition word, gear B late and early and a higher DAC code are then run in that band. One 22 ns run of the divider at 3.2 GHz gives its delay. Gear C and tracking are not fitted, so the bench fails if the run leaves gear B. Two short runs of the transistor DAC give the acquisition word and DAC word for 3.2 GHz, and one 160 ns run with the modulator dithering corrects the DAC word, because the DAC's mean under dither differs from its static transfer. The reference buffer's slow nodes start at their running values, found from that dither run and an 80 ns run of the buffer alone, and vfine starts at the DAC's mean under dither. The bench aligns the divider's edge with the reference's, releases the logic at 2 ns, starts the DCO 30 ps late against the sampler's decision point and runs 420 ns. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 
@@ -68,11 +69,11 @@ The `model` bench measures every block the model needs through short transistor 
 
 ![Lock transient](doc/img/lock_transient.png)
 
-The whole loop on transistors at typical (`make loop`, commit 784f3ee), from the edge where it closes in gear B.
+The whole loop on transistors at typical (`make loop`, commit 784f3ee, schematic DCO), from the edge where it closes in gear B.
 
 ![Settling run](doc/img/settling.png)
 
-The behavioural normal start at typical (`make settle`, 10 us, run folder `build/run/make/settle`, logic of commit fb971b5), with the DCO and divider fitted to their benches and the bias, DAC, reference buffer, sampler and TDC as transistors. Gears A and B hand over three times, but gear C makes runs of up to 19 decisions against its bound of 6, times out twice and does not reach tracking, so `lock` does not rise (see the note on gear C's inherited ripple). This is an open item of the release.
+The behavioural normal start at typical (`make settle`, 10 us, run folder `build/run/make/settle`, logic of commit fb971b5, before the DCO was drawn), with the DCO and divider fitted to their benches and the bias, DAC, reference buffer, sampler and TDC as transistors. Gears A and B hand over three times, but gear C makes runs of up to 19 decisions against its bound of 6, times out twice and does not reach tracking, so `lock` does not rise (see the note on gear C's inherited ripple). This is an open item of the release.
 
 ![DCO tuning](doc/img/dco_tuning.png)
 

@@ -38,23 +38,25 @@ The DCO core and the coarse bank are drawn, each by a Magic script (`layout/`), 
 | `dco_core` | 139.4 x 82.4 | 11487 | 500.2 | 0 | match |
 | `dco_bank_coarse` | 188.0 x 45.3 | 8514.5 | 582.8 | 0 | match |
 
-From `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a. The wiring figure is the capacitance of the netlist that the benches simulate, after its devices are merged (Magic's own extraction gives 506.8 and 725.8 fF; see the note on extracted DCO netlists). The other blocks have no layout, so the whole IP's area is not given.
+From `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a, and the same in CI ba29f54, where `signoff/dco.toml` gave SIGNOFF PASS with the range rows met at every corner and the planted layout fault (`bank_switch_via`, a via left out between a bank switch and its capacitor) caught by LVS. The wiring figure is the capacitance of the netlist that the benches simulate, after its devices are merged (Magic's own extraction gives 506.8 and 725.8 fF; see the note on extracted DCO netlists). The other blocks have no layout, so the whole IP's area is not given.
 
 ## Block results
 
-Every figure in this section is from the schematic netlists with estimated wire loads, simulated with ngspice on the kit's models. No layout is drawn yet. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone.
+Every figure in this section is simulated with ngspice on the kit's models. The DCO core and coarse bank are their extracted layouts (see Drawn DCO), and every other block is its schematic with estimated wire loads. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone, before the DCO was drawn, and "CI ba29f54" the same on commit ba29f54, with the drawn cells.
 
 ### DCO
 
-From bench `dco` (`benches/dco.sp`), CI 784f3ee. The tank carries the cells that load it in the loop: the sampler clocked at 100 MHz, `cml2cmos` with both TSPC stages (`div8` as its clock-pin capacitance), and the output path into 150 fF a side. The tail, `vctl` and `vdrv` come from the real bias block.
+From bench `dco` (`benches/dco.sp`) of `signoff/dco.toml`, CI ba29f54, on the extracted core and coarse bank. The tank carries the cells that load it in the loop: the sampler clocked at 100 MHz, `cml2cmos` with both TSPC stages (`div8` as its clock-pin capacitance), and the output path into 150 fF a side. The tail, `vctl` and `vdrv` come from the real bias block.
 
 | Corner | fmin (GHz) | fmax (GHz) | Least band overlap (%) | K band (MHz) | K word (MHz) | K vfine (MHz/V) | Gear B (MHz) | Gear C (kHz) | Tracking unit (kHz) | Swing (V, differential peak) | Current (mA) | 3.2 GHz code (band, word) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2.800 | 3.575 | 567 | 32.0 | 4.13 | 42.0 | 1.203 | 249 | 10.8 | 0.892 | 5.22 | 10, 31 |
-| slow | 2.707 | 3.495 | 426 | 33.6 | 3.90 | 39.9 | 1.107 | 236 | 10.8 | 0.790 | 4.40 | 12, 32 |
-| fast | 2.863 | 3.652 | 810 | 29.9 | 4.58 | 44.8 | 1.171 | 249 | 10.7 | 0.961 | 6.04 | 8, 31 |
+| typ | 2.920 | 3.726 | 621 | 31.5 | 4.15 | 42.2 | 1.216 | 234 | 13.3 | 0.894 | 5.21 | 6, 30 |
+| slow | 2.840 | 3.659 | 473 | 33.7 | 3.91 | 40.5 | 1.078 | 251 | 14.1 | 0.787 | 4.39 | 8, 33 |
+| fast | 2.974 | 3.789 | 917 | 29.0 | 4.64 | 44.8 | 1.405 | 263 | 12.7 | 0.964 | 6.04 | 4, 29 |
 
-The acquisition bank spans about 250 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. Two crossings were run by hand with `signoff sim ... --at` before the driver rail was merged (ideal tail and `vctl`): slow at -40 C gave 2.742 to 3.490 GHz (385 %) and fast at 105 C and 1.14 V gave 2.852 to 3.664 GHz (831 %).
+![DCO tuning](img/dco_tuning.png)
+
+The acquisition bank spans about 260 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The drawn wiring added about 110 fF across the core's tank and 7.6 fF across each open bank switch, and the fixed tank capacitor was cut from 0.73 pF to 0.49 pF to make up for it. The range then came out higher than on the schematic, which gave 2.800 to 3.575 GHz at typical in CI 784f3ee. The tracking unit grew from 10.8 kHz to 13.3 kHz at typical with the smaller fixed capacitance. The crossings (`make crossings`) and the hand runs at slow and cold and fast and hot were made before the DCO was drawn.
 
 Pushing, from `make pushing` with the coupled coil and a 9.6 pF centre-tap capacitor, is -4.6 and -2.2 MHz/V at typical (all capacitance out, all in), -5.7 and +2.0 at slow, and -4.5 and -3.7 at fast, against a budget of 15 MHz/V. That bench feeds the core and `vctl` from ideal sources. With the real bias block on the same supply, the model bench's static step gives -70, -44 and -88 MHz/V (typ, slow, fast), because the tail current and `vctl` follow a static supply step through their filters. Their share at 10 MHz has not been measured.
 
@@ -133,10 +135,12 @@ The TDC step, which the specification holds only at typical, spans 0.37 to 0.77 
 
 ## Loop results
 
-The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to seven 5 ns DCO runs and one 22 ns divider run of its own at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors.
+The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to seven 5 ns DCO runs and one 22 ns divider run of its own at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors, the DCO core and coarse bank from their extracted layouts since CI ba29f54. The `make settle` and `make loop` rows below predate the drawn cells.
 
 | Run | Figure |
 |---|---|
+| `loop`, each corner, CI ba29f54 (behavioural DCO fitted to runs of the extracted core and coarse bank) | began 30.3 / 28.6 / 29.9 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.84 / 4.63 / 5.13 ps with their mean 0.20 / 0.69 / 0.35 ps from it; no count error |
+| `cycles`, each corner, CI ba29f54 (extracted core and coarse bank) | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.5 to 74.7 ps (typ), 109.5 to 79.6 (slow) and 109.7 to 55.1 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
 | `loop`, each corner, CI 4c93345 (split gear varactors, lock and gear rules of this release) | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error |
 | `cycles`, each corner, CI 4c93345 | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.4 to 75.9 ps (typ), 109.5 to 80.3 (slow) and 109.9 to 61.7 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
 | `make settle`, typ, behavioural DCO and divider, normal start, gear C and tracking starting from the midpoint of the previous gear's last run and H1's hold ending after 40 decisions, logic of commit fb971b5, 10 us, 118 CPU-minutes | acquisition at 0.17 us, gear A at 1.21 us, gear B at 1.92 us, gear C at 2.41, 5.75 and 9.03 us; gear C made runs of up to 19, 13 and 12 decisions against its bound of 6, with DAC codes 7 to 9, and timed out twice; no tracking and no `lock` by 10 us; mean frequency error over the last 200 ns -11 kHz |
@@ -166,23 +170,25 @@ The loop model runs the logic RTL inside real-number SystemVerilog models of the
 
 Pushing, the reference path and the output path are measured under the specification's 10 mV peak, 10 MHz ripple on vdd, as an amplitude and a phase, because every rail is RC-filtered and a static supply step passes the filters whole. The DCO's pushing comes from two 24 ns runs with the supply rippled at opposite signs, fitted as a term that follows the supply at once and one that integrates it, so it is an estimate. The reference path is bisected at five reference edges under the ripple and is good to about 30 %.
 
-| Parameter (model bench, CI 4c93345) | typ | slow | fast |
+| Parameter (model bench, CI ba29f54) | typ | slow | fast |
 |---|---|---|---|
-| Acquisition LSB (MHz) | 4.08 | 4.00 | 4.34 |
+| Acquisition LSB (MHz) | 4.23 | 4.13 | 4.64 |
 | TDC step (ns) | 0.500 | 0.789 | 0.320 |
-| DCO pushing at 10 MHz (MHz/V, phase) | 23.5 at 128 deg | 16.7 at 138 deg | 29.3 at 125 deg |
-| Gear step centre from the gear-off frequency, gear B / gear C / tracking (% of the step) | 0.01 / 0.64 / 8.9 | -0.13 / -0.86 / 7.1 | 0.05 / 2.4 / 11.3 |
+| DCO pushing at 10 MHz (MHz/V, phase) | 22.3 at 129 deg | 15.1 at 141 deg | 28.7 at 126 deg |
+| Gear step centre from the gear-off frequency, gear B / gear C / tracking (% of the step) | -0.16 / 0.34 / 8.6 | -0.14 / -0.90 / 6.9 | -0.16 / 2.5 / 11.4 |
 | Reference path at 10 MHz (ps/mV, phase) | 0.0029 at 73 deg | 0.0056 at 125 deg | 0.0059 at 41 deg |
 | Output path at 10 MHz (ps/mV, phase) | 0.0029 at 177 deg | 0.0051 at 168 deg | 0.0015 at -174 deg |
 
-| Figure (model bench, CI b06b2b5) | typ | slow | fast | Limit |
+| Figure (model bench, CI ba29f54) | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| Acquisition loop phase margin (deg) | 64.8 | 60.3 | 65.0 | at least 45 |
-| Acquisition loop bandwidth (MHz) | 2.52 | 1.62 | 4.49 | at most 10 |
-| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 5.62 | 6.80 | 5.15 | 2 to 8 |
-| Lock time from reset, band search included (us) | 14.53 | 14.20 | 14.45 | at most 15 |
-| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.55 | 1.92 | 3.12 | at most 4 (stretch 2) |
+| Acquisition loop phase margin (deg) | 65.0 | 60.7 | 64.6 | at least 45 |
+| Acquisition loop bandwidth (MHz) | 2.62 | 1.67 | 4.92 | at most 10 |
+| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 6.08 | 6.90 | 5.32 | 2 to 8 |
+| Lock time from reset, band search included (us) | 13.96 | 14.83 | 13.42 | at most 15 |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.41 | 1.73 | 3.08 | at most 4 (stretch 2) |
 | Phase-step agreement with transistors (%) | not measured | not measured | not measured | at most 20 |
+
+The DCO's gains come from the model bench's own runs of the extracted core and coarse bank. In CI b06b2b5, on the schematic DCO, the same figures were 64.8 / 60.3 / 65.0 deg, 2.52 / 1.62 / 4.49 MHz, 5.62 / 6.80 / 5.15 MHz of bang-bang bandwidth, 14.53 / 14.20 / 14.45 us of lock time and 2.55 / 1.92 / 3.12 ps of supply-induced jitter. The lock time at slow is 0.17 us inside its limit.
 
 Supply-induced jitter adds the three paths without regard to phase. The DCO's pushing through the closed loop gives 1.7 to 3.0 ps of it, the reference path through the jitter transfer 0.05 to 0.08 ps and the output path directly 0.03 to 0.10 ps (branch runs before the merge, `signoff sim` at each corner).
 
@@ -423,4 +429,4 @@ The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no c
 
 ## What was not run
 
-Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at commit 784f3ee, before the gear enables followed the next state and before gear A's carry. Only the DCO core and coarse bank are drawn, so the area of the other blocks and of the whole IP is not given. The re-centring trim bank is in the logic and the model, not in the schematics.
+Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at commit 784f3ee, before the gear enables followed the next state and before gear A's carry. Only the DCO core and coarse bank are drawn, so the area of the other blocks and of the whole IP is not given. Their extraction holds capacitance only, no wire resistance, and the DRC run leaves out the antenna and density rules. The crossings, `make rail`, `make gear-steps`, `make pushing`, `make ref-path`, `make loop` and `make settle` were last run on the schematic DCO. The re-centring trim bank is in the logic and the model, not in the schematics.
