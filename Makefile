@@ -42,9 +42,9 @@ build/layout/%.gds: layout/%.tcl
 	  { tail -20 $(@D)/$*.log; echo "layout script $< failed"; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "layout script $< wrote no GDS"; exit 1; }
 
-# Extracted netlists with each device's fingers merged, which the benches
-# simulate: Magic gives every finger its own device, 576 in the two cells,
-# and ngspice takes about three times as long over them.
+# Extracted netlists merged into whole devices, which the benches simulate.
+# Magic gives every finger and resistor piece its own device and leaves each
+# resistor body floating, which ran the bank 3.5 times slower than its schematic.
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 extracted: $(EXTRACTED)
 

@@ -43,7 +43,6 @@ RELEASE = 2e-9
 QUARTER = 4 / FNOM
 
 
-
 class PresetError(RuntimeError):
     pass
 

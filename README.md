@@ -41,9 +41,9 @@ Every figure below names the run that made it. The DCO core and coarse bank are 
 | Gear steps about the frequency held before the gear, decisions alternating | mean +0.12 % (gear B), +1.5 % (gear C) and +4.6 % (eight tracking units) of the step from the gear-off frequency at typ, against -50.7, -53.3 and -51.5 % with the former one-sided varactors | within 10 % of the step (design review) | `make gear-steps` at typ, commit c421795 | transistors, schematic DCO |
 | DCO pushing at 10 MHz, through the core, bias and drivers | 22.3 MHz/V at 129 deg (typ), 15.1 at 141 (slow), 28.7 at 126 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI ba29f54 | extracted core and coarse bank, other blocks transistors |
 | Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI ba29f54 | transistors |
-| CI | ba29f54: `.ci/run` exited 0 in 58 min on 8 cores with nothing else running. `signoff/dco.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the three drawn-DCO rows met at every corner, the layout fault caught). `signoff/trisco.toml` gave SIGNOFF OPEN: 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and its three planted faults caught. The benches took 228 CPU-minutes | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| CI | ba29f54: `.ci/run` exited 0 in 58 min on 8 cores with nothing else running but one 20 s layout build. `signoff/dco.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the three drawn-DCO rows met at every corner, the layout fault caught). `signoff/trisco.toml` gave SIGNOFF OPEN: 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and its three planted faults caught. The benches took 228 CPU-minutes | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-Per bench, the clean-clone run of commit ba29f54 on this machine's 8 cores took these wall and CPU minutes at each corner, with every bench sharing the cores and nothing else running:
+Per bench, the clean-clone run of commit ba29f54 on this machine's 8 cores took these wall and CPU minutes at each corner, with every bench sharing the cores and nothing else running but one 20 s layout build:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The DCO core (left) and its coarse bank (right) are the one drawn block, each a 
 | `dco_core` | 139.4 x 82.4 | 11487 | 500.2 |
 | `dco_bank_coarse` | 188.0 x 45.3 | 8514.5 | 582.8 |
 
-The figures are from `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a (zero DRC errors in the kit's deck and an LVS match for both cells). The cross-coupled pair is split into four parts placed common-centroid and mirrored about the tank's axis, with the tail source and its filter below it, and the fixed tank capacitor is two units each way round so that both tank nodes carry the same plate parasitics. The bank's 15 units are identical, each a pair of capacitors mirrored about the axis with the switch between them, on two equal TopMetal1 buses, with the largest bit nearest the tank.
+The figures are from `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a (zero DRC errors in the kit's deck and an LVS match for both cells). The cross-coupled pair is split into four parts placed common-centroid and mirrored about the tank's axis, with the tail source and its filter below it, and the fixed tank capacitor is two units each way round so that both tank nodes carry the same plate parasitics. The bank's 15 units are identical, each a pair of capacitors mirrored about the axis with the switch between them, on two equal TopMetal1 buses, with the largest bit at the end meant for the tank connection (the level that joins the core and bank is not drawn).
 
 Every bench of both configurations simulates these two cells from Magic's extraction, capacitance only, merged into whole devices by `make extracted` (see the note on extracted DCO netlists): fingers into multi-finger transistors as the kit's model expects them, resistor pieces into whole resistors, and each floating resistor body taken out by the star-mesh transform. The other blocks are still schematics with estimated wire loads.
 

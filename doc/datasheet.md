@@ -56,7 +56,7 @@ From bench `dco` (`benches/dco.sp`) of `signoff/dco.toml`, CI ba29f54, on the ex
 
 ![DCO tuning](img/dco_tuning.png)
 
-The acquisition bank spans about 260 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The drawn wiring added about 110 fF across the core's tank and 7.6 fF across each open bank switch, and the fixed tank capacitor was cut from 0.73 pF to 0.49 pF to make up for it. The range then came out higher than on the schematic, which gave 2.800 to 3.575 GHz at typical in CI 784f3ee. The tracking unit grew from 10.8 kHz to 13.3 kHz at typical with the smaller fixed capacitance. The crossings (`make crossings`) and the hand runs at slow and cold and fast and hot were made before the DCO was drawn.
+The acquisition bank spans about 260 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The drawn wiring added about 110 fF across the core's tank and 7.6 fF across each open bank switch, and the fixed tank capacitor was cut from 0.73 pF to 0.49 pF to make up for it. The range then came out higher than on the schematic, which gave 2.800 to 3.575 GHz at typical in CI 784f3ee. The tracking unit grew from 10.8 kHz to 13.3 kHz at typical on the drawn cells, and its cause was not run apart. The crossings (`make crossings`) and the hand runs at slow and cold and fast and hot were made before the DCO was drawn.
 
 Pushing, from `make pushing` with the coupled coil and a 9.6 pF centre-tap capacitor, is -4.6 and -2.2 MHz/V at typical (all capacitance out, all in), -5.7 and +2.0 at slow, and -4.5 and -3.7 at fast, against a budget of 15 MHz/V. That bench feeds the core and `vctl` from ideal sources. With the real bias block on the same supply, the model bench's static step gives -70, -44 and -88 MHz/V (typ, slow, fast), because the tail current and `vctl` follow a static supply step through their filters. Their share at 10 MHz has not been measured.
 

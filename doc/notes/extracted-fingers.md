@@ -4,7 +4,7 @@ Magic extracts every finger of a multi-finger transistor as a device of its own,
 
 ## Failure
 
-The first DCO run on the drawn cells, `signoff sim signoff/dco.toml dco --corner typ` on the per-finger extraction, took about 2.5 minutes a band where the schematic took under one, and gave 2.718 GHz at band 0 and word 0. The swing deck (`benches/dco_swing.sp`, typical, band 8, word 32) gave these figures on three netlists of the same cells:
+The first DCO run on the drawn cells, `signoff sim signoff/dco.toml dco --corner typ` on the per-finger extraction, took about 2.5 minutes a band where the schematic took under one, and gave 2.718 GHz at band 0 and word 0. The swing deck (`benches/dco_swing.sp`, typical, band 8, word 32, run with `python3 -m trisco.bench` in scratch work trees whose drawn-cell netlists were swapped by hand) gave these figures on three netlists of the same cells:
 
 | Netlist | Frequency (GHz) | Swing (V) | Run (CPU min) |
 |---|---|---|---|
@@ -14,13 +14,13 @@ The first DCO run on the drawn cells, `signoff sim signoff/dco.toml dco --corner
 
 ## Cause
 
-The kit's PSP model divides its outer-fringe capacitance by the finger count (`cfrw` over `ng` in the kit's parameter file), so it expects a multi-finger device as one instance with `ng` set, as the kit's own LVS extracts it. A finger given as a device of its own carries a whole device's fringe. At 0.6 V on drain and gate and 3.2 GHz, 80 fingers of 2 um read 108.5 fF on the drain as 80 devices and 76.4 fF as one device of `ng=80` with the same summed junction areas and perimeters (96.9 fF from the schematic's instance, whose `pre_layout=1` adds the overlap that the extraction replaces with drawn wiring).
+The kit's PSP model divides its outer-fringe capacitance by the finger count (`cfrw` over `ng` in the kit's parameter file), so it expects a multi-finger device as one instance with `ng` set. Its model file also says that junction areas given from outside must be adjusted for `ng` by the extractor. Whether the kit's own KLayout LVS writes one instance with `ng` was not checked. A finger given as a device of its own carries a whole device's fringe. In scratch AC runs (not committed) at 0.6 V on drain and gate and 3.2 GHz, 80 fingers of 2 um read 108.5 fF on the drain as 80 devices and 76.4 fF as one device of `ng=80` with the same summed junction areas and perimeters (96.9 fF from the schematic's instance, whose `pre_layout=1` adds the overlap that the extraction replaces with drawn wiring).
 
 ## Fix
 
 `make extracted` takes Magic's extraction from `signoff extract` and merges it into whole devices (`trisco/merge.py`). Fingers that share model, gate, bulk, length and both channel nodes become one transistor, with width, junction areas and perimeters summed and `ng` counting the fingers. Both configurations sign off on these netlists through their `extracted` keys, and the benches run outside signoff take them too.
 
-Merging the fingers alone left the coarse bank 3.5 times slower than its schematic in a 12.7 ns band run at typical (102.8 s against 29.2 s, with the same 2182 time points). Two more parts of the extraction caused that.
+Merging the fingers alone left the coarse bank 3.5 times slower than its schematic in a 12.7 ns band run at typical (102.8 s against 29.2 s, with the same 2182 time points). The runs below are scratch copies of one band run of the `dco` bench's deck with each netlist (not committed). Two more parts of the extraction caused that.
 
 | Netlist of the coarse bank | Band run (s) |
 |---|---|
@@ -43,4 +43,4 @@ The merged tank sat about 3 % below the schematic's at band 8 and word 32, from 
 | slow | 2.840 | 3.659 | 473 | 33.7 | 3.91 | band 8, word 33 |
 | fast | 2.974 | 3.789 | 917 | 29.0 | 4.64 | band 4, word 29 |
 
-The bottom of the range at fast is 146 MHz inside its 3.12 GHz limit and the top at slow 379 MHz inside its 3.28 GHz limit. Four 10 um units would centre the range better, but 3.2 GHz already sits four or more bands from either end at every corner, so the 9 um units stay.
+The bottom of the range at fast is 146 MHz inside its 3.12 GHz limit and the top at slow 379 MHz inside its 3.28 GHz limit. Four 10 um units should centre the range better (an estimate from the lowest bands of an unfinished 10 um run), but 3.2 GHz already sits four or more bands from either end at every corner, so the 9 um units stay.
