@@ -8,33 +8,38 @@ module trisco_cosim (
   output logic [23:0] dout
 );
 
+  /* verilator lint_off UNUSEDPARAM */
+  `include "rtl/trisco_defaults.svh"
+  /* verilator lint_on UNUSEDPARAM */
+
   // Settings are ints; the core takes their low bits
+  // They start at the shipped settings, and the file below replaces them.
   /* verilator lint_off UNUSEDSIGNAL */
   int relock = 0;
-  int band_cfg = 8;
-  int acq_cfg = 32;
-  int integ_cfg = 107;
-  int ratio_cfg = 43;
-  int acq_alpha_shift = 3;
-  int acq_beta_shift = 2;
-  int step_a = 3;
-  int alpha_a = 3;
-  int alpha_b = 5;
-  int alpha_c = 8;
-  int alpha_t = 9;
-  int units = 8;
+  int band_cfg = DEFAULT_BAND;
+  int acq_cfg = DEFAULT_ACQ;
+  int integ_cfg = DEFAULT_INTEG;
+  int ratio_cfg = DEFAULT_RATIO;
+  int acq_alpha_shift = DEFAULT_ACQ_ALPHA_SHIFT;
+  int acq_beta_shift = DEFAULT_ACQ_BETA_SHIFT;
+  int step_a = DEFAULT_STEP_A;
+  int alpha_a = DEFAULT_ALPHA_A;
+  int alpha_b = DEFAULT_ALPHA_B;
+  int alpha_c = DEFAULT_ALPHA_C;
+  int alpha_t = DEFAULT_ALPHA_T;
+  int units = DEFAULT_UNITS;
   int enable = 1;
-  int search_en = 0;
-  int recentre_en = 0;
-  int reversals_a = 16;
-  int reversals_b = 16;
-  int reversals_c = 16;
-  int lock_hold = 336;
-  int lock_run = 32;
-  int loss_run = 64;
-  int dwell_a = 200;
-  int dwell_b = 200;
-  int dwell_c = 200;
+  int search_en = DEFAULT_SEARCH_EN;
+  int recentre_en = DEFAULT_RECENTRE_EN;
+  int reversals_a = DEFAULT_REVERSALS_A;
+  int reversals_b = DEFAULT_REVERSALS_B;
+  int reversals_c = DEFAULT_REVERSALS_C;
+  int lock_hold = DEFAULT_LOCK_HOLD;
+  int lock_run = DEFAULT_LOCK_RUN;
+  int loss_run = DEFAULT_LOSS_RUN;
+  int dwell_a = DEFAULT_DWELL_A;
+  int dwell_b = DEFAULT_DWELL_B;
+  int dwell_c = DEFAULT_DWELL_C;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // Read the configuration once: the marker c0f1, then the settings above in

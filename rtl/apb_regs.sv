@@ -2,13 +2,14 @@
 
 module apb_regs #(
   parameter logic [31:0] ID              = 32'h5452_0001,
-  parameter logic [4:0]  CTRL_RESET      = 5'b00100,
-  parameter logic [3:0]  BAND_RESET      = 4'd8,
-  parameter logic [21:0] ACQ_COEF_RESET  = 22'h2B_2320,
-  parameter logic [31:0] BB_COEF_RESET   = 32'h6B38_9853,
-  parameter logic [23:0] GEARS_RESET     = 24'hC8_C8C8,
-  parameter logic [23:0] REVERSALS_RESET = 24'h10_1010,
-  parameter logic [30:0] LOCK_CFG_RESET  = 31'h4020_0150
+  // Reset words, given by trisco_logic from the shipped settings
+  parameter logic [4:0]  CTRL_RESET      = '0,
+  parameter logic [3:0]  BAND_RESET      = '0,
+  parameter logic [21:0] ACQ_COEF_RESET  = '0,
+  parameter logic [31:0] BB_COEF_RESET   = '0,
+  parameter logic [23:0] GEARS_RESET     = '0,
+  parameter logic [23:0] REVERSALS_RESET = '0,
+  parameter logic [30:0] LOCK_CFG_RESET  = '0
 ) (
   input  logic        pclk,
   input  logic        rst_n,

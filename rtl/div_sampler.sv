@@ -53,11 +53,12 @@ module div_sampler (
   assign diff     = position - position_q;
 
   // Fold a step that is one edge off back by eight
-  // The edge count changes a little after the Johnson step that makes the
-  // divided edge, so a sample taken in between reads the count one low. The
-  // DCO's whole range gives 7.1 to 9 quarter periods a reference cycle, so a
-  // step of -4 to 3 or of 12 to 19 is such a sample and is folded into 4 to 11;
-  // the next step carries the opposite correction, and the sum stays exact.
+  // The edge count steps at the divided edge, the change from state 4 to 5,
+  // not where the index wraps, and a sample taken just after the edge can
+  // still read it one low, so a position can be eight off. The DCO's whole
+  // range gives 7.1 to 9 quarter periods a reference cycle, so a step of -4 to
+  // 3 or of 12 to 19 is such a sample and is folded into 4 to 11; the next
+  // step carries the opposite correction, and the sum stays exact.
   always_comb begin
     if (diff >= 7'd12 && diff <= 7'd19)
       step = 5'(diff - 7'd8);

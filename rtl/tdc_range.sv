@@ -11,8 +11,10 @@ module tdc_range (
 );
 
   // Johnson states on either side of the divided edge
-  localparam logic [2:0] BEFORE_EDGE = 3'd3;
-  localparam logic [2:0] AFTER_EDGE  = 3'd4;
+  // div is the retiming flop's output, one divide-by-4 period after state3,
+  // so it rises at the change from state 4 to state 5.
+  localparam logic [2:0] BEFORE_EDGE = 3'd4;
+  localparam logic [2:0] AFTER_EDGE  = 3'd5;
 
   logic one_step;
   logic centred;

@@ -35,17 +35,12 @@ module trisco_logic (
   localparam int EVENT_BITS  = 11;
   localparam int WARM_CYCLES = 16;
 
-  // Reset values of the loop settings, the core's defaults
-  // ACQ_COEF: word 32, alpha shift 3, beta shift 2, ratio 43. BB_COEF: shifts
-  // 3, 5, 8 and 9, 8 tracking units, gear A step 3, integrator preset 0x6B.
-  // LOCK_CFG: 336 cycles, runs of 32, loss on a run over 64.
-  localparam logic [4:0]  CTRL_RESET      = 5'b00100;
-  localparam logic [3:0]  BAND_RESET      = 4'd8;
-  localparam logic [21:0] ACQ_COEF_RESET  = 22'h2B_2320;
-  localparam logic [31:0] BB_COEF_RESET   = 32'h6B38_9853;
-  localparam logic [23:0] GEARS_RESET     = 24'hC8_C8C8;
-  localparam logic [23:0] REVERSALS_RESET = 24'h10_1010;
-  localparam logic [30:0] LOCK_CFG_RESET  = 31'h4020_0150;
+  // Reset values of the loop settings, the shipped configuration
+  // The path is from the repository's root, so every tool is run from there
+  // or given it as an include folder.
+  /* verilator lint_off UNUSEDPARAM */
+  `include "rtl/trisco_defaults.svh"
+  /* verilator lint_on UNUSEDPARAM */
 
   // Pack the settings that the core uses, leaving reserved bits out
   function automatic logic [CONFIG_BITS-1:0] pack(

@@ -1,6 +1,7 @@
 /* Trisco bring-up driver */
 #include "trisco_driver.h"
 #include "trisco_regs.h"
+#include "trisco_defaults.h"
 
 static int reg_read(struct trisco *device, uint32_t offset, uint32_t *value)
 {
@@ -33,20 +34,14 @@ static int wait_status(struct trisco *device, uint32_t mask, uint32_t value, uns
 
 void trisco_default_config(struct trisco_config *config)
 {
-    config->search = 1;
-    config->band = 8;
-    config->acq_coef = TRISCO_PUT(32, TRISCO_ACQ_WORD) | TRISCO_PUT(3, TRISCO_ACQ_ALPHA) |
-                       TRISCO_PUT(2, TRISCO_ACQ_BETA) | TRISCO_PUT(43, TRISCO_ACQ_RATIO);
-    config->bb_coef = TRISCO_PUT(3, TRISCO_BB_ALPHA_A) | TRISCO_PUT(5, TRISCO_BB_ALPHA_B) |
-                      TRISCO_PUT(8, TRISCO_BB_ALPHA_C) | TRISCO_PUT(9, TRISCO_BB_ALPHA_T) |
-                      TRISCO_PUT(8, TRISCO_BB_UNITS) | TRISCO_PUT(3, TRISCO_BB_STEP_A) |
-                      TRISCO_PUT(0x6B, TRISCO_BB_INTEG);
-    config->gears = TRISCO_PUT(200, TRISCO_GEAR_A) | TRISCO_PUT(200, TRISCO_GEAR_B) |
-                    TRISCO_PUT(200, TRISCO_GEAR_C);
-    config->reversals = TRISCO_PUT(16, TRISCO_GEAR_A) | TRISCO_PUT(16, TRISCO_GEAR_B) |
-                        TRISCO_PUT(16, TRISCO_GEAR_C);
-    config->lock_cfg = TRISCO_PUT(336, TRISCO_LOCK_HOLD) | TRISCO_PUT(32, TRISCO_LOCK_RUN) |
-                       TRISCO_PUT(64, TRISCO_LOSS_RUN);
+    config->search = (TRISCO_DEFAULT_CTRL & TRISCO_CTRL_SEARCH_EN) != 0;
+    config->recentre = (TRISCO_DEFAULT_CTRL & TRISCO_CTRL_RECENTRE_EN) != 0;
+    config->band = TRISCO_DEFAULT_BAND;
+    config->acq_coef = TRISCO_DEFAULT_ACQ_COEF;
+    config->bb_coef = TRISCO_DEFAULT_BB_COEF;
+    config->gears = TRISCO_DEFAULT_GEARS;
+    config->reversals = TRISCO_DEFAULT_REVERSALS;
+    config->lock_cfg = TRISCO_DEFAULT_LOCK_CFG;
     config->pending_polls = 20;
     config->lock_polls = 400;
 }
@@ -105,7 +100,8 @@ int trisco_power_up(struct trisco *device, const struct trisco_config *config)
         return error;
 
     /* Enable */
-    device->ctrl |= TRISCO_CTRL_ENABLE | (config->search ? TRISCO_CTRL_SEARCH_EN : 0);
+    device->ctrl |= TRISCO_CTRL_ENABLE | (config->search ? TRISCO_CTRL_SEARCH_EN : 0) |
+                    (config->recentre ? TRISCO_CTRL_RECENTRE_EN : 0);
     if ((error = reg_write(device, TRISCO_CTRL, device->ctrl)))
         return error;
 

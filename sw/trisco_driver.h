@@ -25,6 +25,7 @@ struct trisco_bus {
 
 struct trisco_config {
     int search;              /* band search, or band when 0 */
+    int recentre;            /* re-centring in lock */
     uint32_t band;
     uint32_t acq_coef;       /* ACQ_COEF word */
     uint32_t bb_coef;        /* BB_COEF word */

@@ -94,7 +94,8 @@ def run(command, log, cwd=ROOT):
 def icarus(folder, testbench, name):
     """Compile and run one testbench; a compiler warning is an error, as it hides a port mismatch."""
     binary = folder / f"{name}.vvp"
-    log = run(["iverilog", *IVERILOG_FLAGS, "-o", str(binary), testbench, *rtl()], folder / f"{name}.build.log")
+    log = run(["iverilog", *IVERILOG_FLAGS, "-I", str(ROOT), "-o", str(binary), testbench, *rtl()],
+              folder / f"{name}.build.log")
     warnings = [line for line in log.splitlines() if "warning:" in line]
     if warnings:
         raise LogicError(f"iverilog warned: {warnings[0]}")
@@ -105,7 +106,7 @@ def verilator(folder):
     """Build the testbench around the loop model, with the C driver linked in."""
     build = folder / "model"
     shutil.rmtree(build, ignore_errors=True)
-    command = ["verilator", *VERILATOR_FLAGS, "--top-module", "trisco_logic_tb", "-Mdir", str(build),
+    command = ["verilator", *VERILATOR_FLAGS, f"-I{ROOT}", "--top-module", "trisco_logic_tb", "-Mdir", str(build),
                "-o", "trisco_logic_tb", "-CFLAGS", f"-I{ROOT / 'sw'}", *models(), *rtl(), LOGIC_TB,
                *(str(ROOT / path) for path in DRIVER_C)]
     run(command, folder / "model.build.log")

@@ -3,11 +3,12 @@
 `timescale 1ns / 1fs
 
 // Two divide-by-2 stages feed a Johnson divide-by-8 of four bits, so its state
-// steps every fourth DCO cycle and its top bit is the retimed divide-by-32
-// output. The state follows the DCO's whole cycle count c as step
-// (c / 4 + 4) mod 8, so that div_clk rises where c is a multiple of 32, and
-// every step lands div_delay after the DCO cycle that caused it. The DCO
-// (u_dco) is found by name in the enclosing harness.
+// steps every fourth DCO cycle. div_clk is the retiming flop's output, which
+// takes the top bit on the same divide-by-4 clock and so rises one step after
+// it, at the change from state 4 to state 5. The state follows the DCO's whole
+// cycle count c as step (c / 4 + 5) mod 8, so that div_clk rises where c is a
+// multiple of 32, and every step lands div_delay after the DCO cycle that
+// caused it. The DCO (u_dco) is found by name in the enclosing harness.
 module divider_model (
   output logic       div_clk,
   output logic [3:0] div_state
@@ -18,10 +19,11 @@ module divider_model (
   localparam real TOLERANCE = 1e-5;
 
   real target;
+  logic [3:0] previous;
 
   function automatic logic [3:0] johnson(real count);
     int step;
-    step = (int'($floor(count / 4.0 + 0.5)) + 4) % 8;
+    step = (int'($floor(count / 4.0 + 0.5)) + 5) % 8;
     if (step < 0)
       step += 8;
     return (step <= 4) ? 4'((1 << step) - 1) : 4'(4'b1111 << (step - 4));
@@ -51,13 +53,14 @@ module divider_model (
     assert (div_delay < 4.0 / f_dco())
       else $fatal(1, "div_delay %g s is over four DCO cycles", div_delay);
     target = 4.0 * ($floor(u_dco.phase_at(now_seconds()) / 4.0) + 1.0);
+    previous = johnson(target - 8.0);
     div_state = johnson(target - 4.0);
-    div_clk = div_state[3];
+    div_clk = previous[3];
     forever begin
       wait_for_count(target);
       #(div_delay * 1e9);
-      div_state = johnson(target);
       div_clk = div_state[3];
+      div_state = johnson(target);
       target += 4.0;
     end
   end

@@ -40,9 +40,12 @@ module div_sampler_tb;
   endfunction
 
   // Present a count of quarter periods, with the edge count one low if stale
+  // The divided edge rises at the change from state 4 to state 5, so the edge
+  // count steps there and not where the Johnson index wraps. A sample can
+  // find the count not yet stepped only in state 5, just after the edge.
   task automatic present(input int position, input bit stale);
     int edges;
-    edges = (position / 8 - (stale ? 1 : 0)) & 15;
+    edges = ((position + 3) / 8 - (stale && position % 8 == 5 ? 1 : 0)) & 15;
     gray    = 4'(edges ^ (edges >> 1));
     johnson = johnson_of(position % 8);
     @(negedge clk);
@@ -56,7 +59,7 @@ module div_sampler_tb;
     rst = 1'b1;
     @(negedge clk);
     rst = 1'b0;
-    position = 5;
+    position = 45;
     for (int k = 0; k < 4; k++) begin
       present(position / 8, 1'b0);
       position += rate_eighths;
@@ -65,7 +68,7 @@ module div_sampler_tb;
     // sample at k = 60 alone is left at the end of the window
     sum = 0;
     for (int k = 0; k < 64; k++) begin
-      present(position / 8, stale_every != 0 && (k % stale_every == 1 || k == 60));
+      present(position / 8, stale_every == 1 || (stale_every != 0 && (k % stale_every == 1 || k == 60)));
       position += rate_eighths;
       // Two flops of synchroniser, then the step of the cycle before
       if (k >= 2 && k < 62) sum += step;
@@ -87,6 +90,7 @@ module div_sampler_tb;
     rate_case(64, 2, 480, "stale samples every other cycle leave the count");
     rate_case(57, 5, 427, "stale samples at 2.85 GHz leave the count");
     rate_case(72, 3, 540, "stale samples at 3.6 GHz leave the count");
+    rate_case(57, 1, 427, "every sample in state 5 stale at 2.85 GHz leaves the count");
 
     // Dead after 32 cycles without an edge, alive at the next edge
     rst = 1'b1;

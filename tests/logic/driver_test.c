@@ -117,6 +117,13 @@ static void restart(void)
 }
 
 /* Wait for the irq pin, at most EVENT_POLLS pauses */
+/* Read a register straight after reset, 0xFFFFFFFF on a bus error */
+static uint32_t reset_word(uint32_t offset)
+{
+    uint32_t value;
+    return bus_read(NULL, offset, &value) ? 0xFFFFFFFFu : value;
+}
+
 static int wait_irq(void)
 {
     for (int i = 0; i < EVENT_POLLS; i++) {
@@ -135,6 +142,18 @@ static void driver_main(void)
     struct trisco_codes codes;
     uint32_t events;
     int result;
+
+    printf("driver: defaults equal the register reset values\n");
+    restart();
+    trisco_default_config(&config);
+    check(reset_word(TRISCO_BAND) == config.band, "BAND");
+    check(reset_word(TRISCO_ACQ_COEF) == config.acq_coef, "ACQ_COEF");
+    check(reset_word(TRISCO_BB_COEF) == config.bb_coef, "BB_COEF");
+    check(reset_word(TRISCO_GEARS) == config.gears, "GEARS");
+    check(reset_word(TRISCO_REVERSALS) == config.reversals, "REVERSALS");
+    check(reset_word(TRISCO_LOCK_CFG) == config.lock_cfg, "LOCK_CFG");
+    check(!!(reset_word(TRISCO_CTRL) & TRISCO_CTRL_SEARCH_EN) == config.search, "CTRL search");
+    check(!!(reset_word(TRISCO_CTRL) & TRISCO_CTRL_RECENTRE_EN) == config.recentre, "CTRL re-centring");
 
     printf("driver: power up and lock\n");
     restart();

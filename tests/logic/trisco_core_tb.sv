@@ -80,8 +80,9 @@ module trisco_core_tb;
 
   always #5 if (ref_on) ref_clk = !ref_clk;
 
-  // DCO divided by four into a Johnson counter, whose top bit is the
-  // divide-by-32 output
+  // DCO divided by four into a Johnson counter and a retiming flop
+  // div_clk takes the counter's top bit one divide-by-4 period late, as the
+  // circuit's retiming flop does, so it rises at the change from state 4 to 5.
   // The frequency follows the band, with a step per band and an offset per
   // test; dco_gap overrides it for a band range with a gap. By default band 8
   // runs at exactly 32 times the reference.
@@ -98,8 +99,8 @@ module trisco_core_tb;
       dco_freq = band < 8 ? 3.0e9 + 10e6 * band : 3.3e9 + 10e6 * (band - 8);
     if (dco_on) begin
       #(4.0e9 / dco_freq);
-      div_state = {div_state[2:0], !div_state[3]};
       div_clk   = div_state[3];
+      div_state = {div_state[2:0], !div_state[3]};
     end else
       #1;
   end
@@ -117,12 +118,14 @@ module trisco_core_tb;
   task automatic align(input real dt_ns);
     real wait_ns;
     int steps;
+    logic [3:0] previous;
     @(negedge ref_clk);
     wait_ns = dt_ns - 1.25 * $floor(dt_ns / 1.25);
     #(wait_ns);
     steps = int'((5.0 + dt_ns - wait_ns) / 1.25);
-    div_state = johnson_of(((4 - steps) % 8 + 8) % 8);
-    div_clk   = div_state[3];
+    previous  = johnson_of(((4 - steps) % 8 + 8) % 8);
+    div_state = johnson_of(((5 - steps) % 8 + 8) % 8);
+    div_clk   = previous[3];
     disable dco;
   endtask
 
@@ -154,6 +157,9 @@ module trisco_core_tb;
     if (tdc_read < -3) tdc_read = -3;
     if (tdc_auto) tdc(tdc_read);
   end
+
+  // Offset of the divided edge from the reference edge at each restart
+  real start_edge_ns = 0.1;
 
   // Record one check
   task automatic check(input bit ok, input string name);
@@ -200,6 +206,7 @@ module trisco_core_tb;
     dco_gap         = 1'b0;
     tdc_auto        = 1'b0;
     tdc_step_ns     = 0.5;
+    start_edge_ns   = 0.1;
   endtask
 
   // Drive inputs away from the active edge
@@ -249,10 +256,10 @@ module trisco_core_tb;
 
   // Reset, then wait for the sequencer to leave Start
   // The divided edge is put 0.1 ns after the reference edge, the Johnson
-  // state reading 3 there.
+  // state reading 4 there.
   task automatic restart();
     int count;
-    align(0.1);
+    align(start_edge_ns);
     @(negedge ref_clk);
     rst_n = 1'b0;
     tdc(0);
@@ -357,6 +364,47 @@ module trisco_core_tb;
   real mean;
   logic [3:0]  band_history [0:1023];
   int          band_changes;
+
+  // Relock from stored codes with the divided edge dt_ns from the reference
+  // and the TDC held at zero, alternating decisions for up to 4000 cycles
+  task automatic relock_edge_case(input real dt_ns);
+    int cycle;
+    int tracked_at;
+    int locked_at;
+    int expiries;
+    logic [1:0] timeouts_q;
+    string      where;
+    if (dt_ns < 0)
+      where = $sformatf("%0.1f ns before", -dt_ns);
+    else
+      where = $sformatf("%0.1f ns after", dt_ns);
+    defaults();
+    dwell_a       = 8'd200;
+    dwell_b       = 8'd200;
+    dwell_c       = 8'd200;
+    relock        = 1'b1;
+    band_cfg      = 4'd8;
+    acq_cfg       = 6'd32;
+    start_edge_ns = dt_ns;
+    restart();
+    tracked_at = -1;
+    locked_at  = -1;
+    expiries   = 0;
+    timeouts_q = timeouts;
+    for (cycle = 0; cycle < 4000 && locked_at < 0; cycle++) begin
+      decide(cycle % 2 == 0, cycle % 2 == 1);
+      cycles(1);
+      if (state == TRACK && tracked_at < 0) tracked_at = cycle + 1;
+      if (lock && locked_at < 0) locked_at = cycle + 1;
+      if (timeouts != timeouts_q) expiries++;
+      timeouts_q = timeouts;
+    end
+    $display("relock with the divided edge %s the reference: index %0d, tracking at %0d, lock at %0d, %0d time-outs in %0d cycles",
+             where, dut.div_index, tracked_at, locked_at, expiries, cycle);
+    check(tracked_at > 0 && locked_at > 0 && expiries == 0,
+          $sformatf("relock with the divided edge %s the reference locks at code 0", where));
+    decide(0, 0);
+  endtask
 
   // Run a band search on the DCO model and report the result
   task automatic search_case(input real base, input real band_step, input bit gap,
@@ -888,6 +936,13 @@ module trisco_core_tb;
       cycles(1);
     end
     check(count == 0, "DAC stays near the stored integrator after relock");
+
+    // Relock with the divided edge either side of the reference
+    $display("relock next to the divided edge");
+    relock_edge_case(-0.2);
+    relock_edge_case(-0.1);
+    relock_edge_case(0.1);
+    relock_edge_case(0.2);
 
     // Integrator rails
     $display("rails");

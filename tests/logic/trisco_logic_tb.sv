@@ -6,6 +6,8 @@ module trisco_logic_tb;
 
   import model_params::*;
 
+  `include "rtl/trisco_defaults.svh"
+
   localparam logic [7:0] ID        = 8'h00;
   localparam logic [7:0] CTRL      = 8'h04;
   localparam logic [7:0] STATUS    = 8'h08;
@@ -404,8 +406,8 @@ module trisco_logic_tb;
     read_reg(INTEG, stored_integ);
     write_reg(CTRL, CTRL_BIAS);
     write_reg(BAND, {28'd0, stored_codes[3:0]});
-    write_reg(ACQ_COEF, 32'h002B_2300 | {26'd0, stored_codes[9:4]});
-    write_reg(BB_COEF, {stored_integ[17:10], 24'h38_9853});
+    write_reg(ACQ_COEF, {10'd0, ACQ_COEF_RESET[21:6], stored_codes[9:4]});
+    write_reg(BB_COEF, {stored_integ[17:10], BB_COEF_RESET[23:0]});
   endtask
 
   logic [31:0] value;
@@ -603,19 +605,26 @@ module trisco_logic_tb;
 
       begin_case("settings_and_errors");
       restart();
-      check(band == 4'd8 && acq == 6'd32 && dac == 4'd6, "banks at the reset settings before any write");
+      check(band == 4'(DEFAULT_BAND) && acq == 6'(DEFAULT_ACQ) && dac == 4'(DEFAULT_INTEG / 16),
+            "banks at the reset settings before any write");
       read_reg(STATUS, value);
       check(value == ST_PENDING, "STATUS after reset shows the posted reset values pending");
+      read_reg(CTRL, value);
+      check(value == 32'(CTRL_RESET), "CTRL resets to the shipped word");
+      read_reg(BAND, value);
+      check(value == 32'(BAND_RESET), "BAND resets to the shipped word");
       read_reg(ACQ_COEF, value);
-      check(value == 32'h002B_2320, "ACQ_COEF resets to word 32, shifts 3 and 2, ratio 43");
+      check(value == 32'(ACQ_COEF_RESET), "ACQ_COEF resets to the shipped word");
       read_reg(BB_COEF, value);
-      check(value == 32'h6B38_9853, "BB_COEF resets to the core's defaults");
+      check(value == BB_COEF_RESET, "BB_COEF resets to the shipped word");
       read_reg(GEARS, value);
-      check(value == 32'h00C8_C8C8, "GEARS resets to 200 cycles a gear");
+      check(value == 32'(GEARS_RESET), "GEARS resets to the shipped word");
       read_reg(REVERSALS, value);
-      check(value == 32'h0010_1010, "REVERSALS resets to 16 a gear");
+      check(value == 32'(REVERSALS_RESET), "REVERSALS resets to the shipped word");
       read_reg(LOCK_CFG, value);
-      check(value == 32'h4020_0150, "LOCK_CFG resets to 336, 32 and 64");
+      check(value == 32'(LOCK_CFG_RESET), "LOCK_CFG resets to the shipped word");
+      check(dut.u_core.step_a == 3'(DEFAULT_STEP_A) && !dut.u_core.recentre_en,
+            "core takes gear A's step and re-centring off from reset");
       write_reg(LOCK_CFG, 32'hFFFF_FFFF);
       read_reg(LOCK_CFG, value);
       check(value == 32'h7F3F_01FF, "LOCK_CFG keeps its 9, 6 and 7 bits");

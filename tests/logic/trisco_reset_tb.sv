@@ -46,9 +46,10 @@ module trisco_reset_tb;
   always #5 if (clocks_on) ref_clk = !ref_clk;
 
   // Step the Johnson state every 1.25 ns, a 3.2 GHz DCO
+  // div_clk is retimed from the top bit, so it rises a step after it.
   always #1.25 if (clocks_on) begin
-    div_state = {div_state[2:0], !div_state[3]};
     div_clk   = div_state[3];
+    div_state = {div_state[2:0], !div_state[3]};
   end
 
   // Count output bits that are not 0 or 1
