@@ -13,17 +13,23 @@ module band_search (
 );
 
   localparam int SETTLE = 4;
-  localparam int SHORT  = 64;
-  localparam int LONG   = 128;
+
+  // Reference cycles a measurement
+  // The count of quarter periods over 32 cycles resolves 12.5 MHz and reads
+  // within one count of the true error. The neighbour check then keeps a band
+  // within half a band step (up to 20 MHz) plus two counts, far inside the
+  // acquisition bank's reach, and six measurements take 216 cycles.
+  localparam int WINDOW = 32;
 
   // Quarter periods a reference cycle at 32 times the reference
   localparam int RATE = 8;
 
-  // Reach of the acquisition word from mid-scale, in counts of the long
-  // measurement (3.125 MHz each). The 6-bit bank spans about +-115 MHz at slow;
-  // H2's proportional term takes up to 12 words (43 MHz) of that, leaving
-  // about 70 MHz, and 20 counts (62.5 MHz) keeps a margin.
-  localparam int REACH = 20;
+  // Reach of the acquisition word from mid-scale, in counts (12.5 MHz each)
+  // The 6-bit bank spans about +-115 MHz at slow; H2's proportional term takes
+  // up to 12 words (43 MHz) of that, leaving about 70 MHz. A band passes on at
+  // most 4 counts, so it is less than 62.5 MHz off, and fails on 5 or more,
+  // so it is more than 50 MHz off, beyond what a good DCO leaves.
+  localparam int REACH = 4;
 
   localparam logic [2:0] CAUSE_LOW    = 3'd2;
   localparam logic [2:0] CAUSE_HIGH   = 3'd3;
@@ -50,7 +56,7 @@ module band_search (
   logic [12:0]        chosen_size;
 
   assign total      = count + 12'(step);
-  assign error      = $signed({1'b0, total}) - 13'(stage < 3'd4 ? SHORT * RATE : LONG * RATE);
+  assign error      = $signed({1'b0, total}) - 13'(WINDOW * RATE);
   assign error_size = error < 0 ? 13'(-error) : 13'(error);
   assign best_size  = best_error < 0 ? 13'(-best_error) : 13'(best_error);
   assign slow       = error < 0;
@@ -103,7 +109,7 @@ module band_search (
           count <= '0;
           if (timer == 8'd1) begin
             phase <= COUNTING;
-            timer <= stage < 3'd4 ? 8'(SHORT) : 8'(LONG);
+            timer <= 8'(WINDOW);
           end else
             timer <= timer - 8'd1;
         end
@@ -121,7 +127,7 @@ module band_search (
               trial  <= kept | (4'b0100 >> stage);
               band   <= kept | (4'b0100 >> stage);
             end else if (stage == 3'd3) begin
-              // Measure the band found, for longer
+              // Measure the band found
               result <= kept;
               trial  <= kept;
               band   <= kept;

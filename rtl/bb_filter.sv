@@ -64,6 +64,7 @@ module bb_filter (
   logic [17:0]        last_base;
   logic [17:0]        run_mean;
   logic               centre;
+  logic [2:0]         prior;
   logic [17:0]        base;
   logic [2:0]         step_size;
   logic signed [19:0] adjusted;
@@ -112,6 +113,11 @@ module bb_filter (
   //   tracking, e = two gear C steps (0.8 ps), s = 43 kHz: N = 6, shift >= 9
   // The hold keeps the first slew out of the integral whatever the shift, so
   // the rule is what protects a gear against a second slew after a slip.
+  //
+  // Gear A's shift also sets how fast it settles: its integral takes out a
+  // residual with a time constant of s / alpha = step_a * ratio * 2^shift
+  // decisions, about 66 at slow with step_a = 5 and shift 2. The shipped
+  // shift follows the shipped step, so a smaller step needs a larger shift.
   //
   // The hold also ends after HOLD_RUN valid decisions without a reversal. A
   // gear that inherits a frequency error larger than its own proportional
@@ -196,30 +202,48 @@ module bb_filter (
   assign base     = centre ? run_mean : integ_next;
   assign adjusted = $signed({2'b00, base}) + 20'(adjust) + carried_out;
 
-  // Hand gears C and tracking the integral's mean, not its last value
+  // Hand gears B, C and tracking the integral's mean, not its last value
   // An integrating gear's integral rides a triangle of one run of steps about
   // its mean: in gear B, 2^-5 of a DAC LSB (about 48 kHz at typical) on every
   // decision, so 240 kHz peak to peak for runs of five against gear C's step
-  // of +-125 kHz. The gear after it then inherits up to half that triangle as
-  // a frequency error. The mean is the midpoint of the last whole run, between
-  // the integral at the last two reversals, whatever part of the present run
-  // has passed, so the entry loads that midpoint. It does for the integral
-  // what the half-capacitance rest of the gear varactors does for the
-  // proportional step: a gear change leaves the mean frequency where it was.
+  // of +-125 kHz, and in gear A a quarter of a DAC LSB a decision, about
+  // 1 MHz for its runs of three against gear B's +-0.5 MHz. The gear after it
+  // then inherits up to half that triangle as a frequency error. The mean is
+  // the midpoint of the last whole run, between the integral at the last two
+  // reversals, whatever part of the present run has passed, so the entry
+  // loads that midpoint. It does for the integral what the half-capacitance
+  // rest of the gear varactors does for the proportional step: a gear change
+  // leaves the mean frequency where it was. Gear B takes it only from gear A,
+  // because a relock enters gear B from Start with the stored integral.
   // floor((last_base + run_base) / 2) without a carry bit
   assign run_mean = (last_base >> 1) + (run_base >> 1) + 18'(last_base[0] & run_base[0]);
-  assign centre  = entry && armed && (state == GEAR_C || state == TRACK);
+  assign centre  = entry && armed && ((state == GEAR_B && prior == GEAR_A) || state == GEAR_C || state == TRACK);
+
+  // Move a stored integral by gear A's carry, so that the run's two ends
+  // stay in the frame of the integral they are compared with
+  function automatic logic [17:0] carried_by(input logic [17:0] value, input logic signed [19:0] amount);
+    logic signed [19:0] sum;
+    sum = $signed({2'b00, value}) + amount;
+    return sum < 0 ? '0 : sum > 20'sh3FFFF ? '1 : sum[17:0];
+  endfunction
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
+      prior     <= '0;
       run_base  <= '0;
       last_base <= '0;
-    end else if (entry) begin
-      run_base  <= base;
-      last_base <= base;
-    end else if (reversal) begin
-      run_base  <= integ;
-      last_base <= run_base;
+    end else begin
+      prior <= state;
+      if (entry) begin
+        run_base  <= base;
+        last_base <= base;
+      end else if (reversal) begin
+        run_base  <= carried_by(integ, carried_out);
+        last_base <= carried_by(run_base, carried_out);
+      end else if (carry != 0) begin
+        run_base  <= carried_by(run_base, carried_out);
+        last_base <= carried_by(last_base, carried_out);
+      end
     end
   end
 

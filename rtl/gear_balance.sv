@@ -1,7 +1,13 @@
 // Early and late balance of a gear
 
 module gear_balance #(
-  parameter int WINDOW = 64,
+  // Shortest window, in decisions
+  // A window of W decisions with |sum| <= LIMIT admits a residual of up to
+  // (LIMIT + 1) s / W for gear A's step s, the one being a decision of window
+  // phase. It must stay below gear B's half step k_B / 2, so W >= 6 s / k_B:
+  // 109 at slow (s = 19.6 MHz at step 5, k_B = 1.08 MHz) and 129 at fast
+  // (s = 23.2 MHz). 160 leaves 0.44 MHz at fast against 0.54 MHz.
+  parameter int WINDOW = 160,
   parameter int LIMIT  = 2
 ) (
   input  logic clk,

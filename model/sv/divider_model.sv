@@ -21,6 +21,9 @@ module divider_model (
   real target;
   logic [3:0] previous;
 
+  // DCO cycles by which a testbench moves the divider against the DCO
+  real edge_shift = 0.0;
+
   function automatic logic [3:0] johnson(real count);
     int step;
     step = (int'($floor(count / 4.0 + 0.5)) + 5) % 8;
@@ -57,7 +60,7 @@ module divider_model (
     div_state = johnson(target - 4.0);
     div_clk = previous[3];
     forever begin
-      wait_for_count(target);
+      wait_for_count(target + edge_shift);
       #(div_delay * 1e9);
       div_clk = div_state[3];
       div_state = johnson(target);

@@ -304,14 +304,17 @@ module trisco_core_tb;
   endtask
 
   // Decision k of runs of three, with runs of four and two in the first
-  // extra periods of every 66 decisions, and late first when mirrored
+  // extra periods of every 162 decisions (gear A's window of 160 and a run),
+  // and late first when mirrored
+  localparam int BALANCE_PERIOD = 162;
+
   function automatic bit run_early(input int extra, input bit mirrored, input int k);
     int place;
-    place = k % 66;
+    place = k % BALANCE_PERIOD;
     return (place < 6 * extra ? place % 6 < 4 : place % 6 < 3) ^ mirrored;
   endfunction
 
-  // Drive gear A with those runs until it leaves, at most 300 cycles
+  // Drive gear A with those runs until it leaves, at most 600 cycles
   task automatic balance_case(input int extra, input bit mirrored, input int dwell, output int stayed);
     bit is_early;
     defaults();
@@ -320,7 +323,7 @@ module trisco_core_tb;
     restart();
     reach_gear_a();
     stayed = 0;
-    while (state == GEAR_A && stayed < 300) begin
+    while (state == GEAR_A && stayed < 600) begin
       is_early = run_early(extra, mirrored, stayed);
       decide(is_early, !is_early);
       cycles(1);
@@ -406,10 +409,38 @@ module trisco_core_tb;
     decide(0, 0);
   endtask
 
+  // Compare each band search count with the DCO's true error
+  // A count over 32 reference cycles is 12.5 MHz, and a count of the quarter
+  // periods between two samples is less than one count from the true error.
+  int  measurements;
+  int  last_trial;
+  real worst_count_error;
+
+  function automatic real band_frequency(input int trial);
+    if (dco_gap)
+      return trial < 8 ? 3.0e9 + 10e6 * trial : 3.3e9 + 10e6 * (trial - 8);
+    return dco_base + dco_band_step * trial + dco_offset;
+  endfunction
+
+  always @(posedge ref_clk)
+    if (dut.u_search.phase == 2'd2 && dut.u_search.timer == 8'd1) begin
+      real expected;
+      real miss;
+      expected = (band_frequency(dut.u_search.trial) - 3.2e9) / 12.5e6;
+      miss = dut.u_search.error - expected;
+      if (miss < 0) miss = -miss;
+      if (miss > worst_count_error) worst_count_error = miss;
+      measurements++;
+      last_trial = dut.u_search.trial;
+    end
+
   // Run a band search on the DCO model and report the result
   task automatic search_case(input real base, input real band_step, input bit gap,
                              output int cycles_taken);
     defaults();
+    measurements      = 0;
+    last_trial        = -1;
+    worst_count_error = 0.0;
     search_en     = 1'b1;
     dco_base      = base;
     dco_band_step = band_step;
@@ -432,6 +463,13 @@ module trisco_core_tb;
     $display("search from %0.3f GHz, %0.1f MHz a band%s: band %0d, state %0d, fail %0d, cause %0d after %0d cycles",
              base / 1e9, band_step / 1e6, gap ? ", with a gap" : "", band, state, band_fail,
              fail_cause, cycles_taken);
+    $display("  %0d counts, last on band %0d, largest miss %0.2f counts of 12.5 MHz", measurements, last_trial,
+             worst_count_error);
+    check(measurements >= 5 && worst_count_error < 1.0,
+          $sformatf("every search count within one count of the DCO's error, %0.2f", worst_count_error));
+    check(band_changes == (band == last_trial ? 0 : 1),
+          $sformatf("band changes once at the end of search only if it leaves the last band counted, %0d changes",
+                    band_changes));
   endtask
 
   // Check that the DSM mean equals its input over 1024 cycles
@@ -674,7 +712,7 @@ module trisco_core_tb;
     begin
       int in_a, in_b, in_c, on_b, on_c;
       in_a = 0; in_b = 0; in_c = 0; on_b = 0; on_c = 0;
-      for (int k = 0; k < 200; k++) begin
+      for (int k = 0; k < 320; k++) begin
         if (state == TRACK)
           decide(0, 0);
         else
@@ -689,9 +727,9 @@ module trisco_core_tb;
       $display("cycles in A %0d B %0d C %0d, gear B on %0d, gear C on %0d", in_a, in_b, in_c, on_b, on_c);
       // Gear A's first decision follows invalid ones, so it is no reversal.
       // Its second one, late, opens a balance window, which the reversal to
-      // late after 64 decisions closes with a sum of zero, after gear A's
+      // late after 160 decisions closes with a sum of zero, after gear A's
       // window of 48. Gears B and C leave after their windows of 48 and 72.
-      check(in_a == 67 && in_b == 49 && in_c == 73,
+      check(in_a == 163 && in_b == 49 && in_c == 73,
             "gears A, B and C each leave after their windows, gear A on a balanced window");
       check(on_b == 49 && on_c == 73, "gear enables follow the state");
       check(state == TRACK && beta == 4'd8, "tracking with eight units");
@@ -742,22 +780,22 @@ module trisco_core_tb;
     $display("gear A balance");
     balance_case(0, 1'b0, 0, count);
     $display("runs of three: gear A left after %0d cycles", count);
-    check(count == 71 && state == GEAR_B, "runs of three balance after 66 decisions and advance on the next reversal");
+    check(count == 167 && state == GEAR_B, "runs of three balance after 162 decisions and advance on the next reversal");
     balance_case(1, 1'b0, 0, count);
-    $display("two more early decisions every 66: gear A left after %0d cycles", count);
-    check(count == 72 && state == GEAR_B, "two more early decisions in 66 advance");
+    $display("two more early decisions every 162: gear A left after %0d cycles", count);
+    check(count == 168 && state == GEAR_B, "two more early decisions in 162 advance");
     balance_case(1, 1'b1, 0, count);
-    $display("two more late decisions every 66: gear A left after %0d cycles", count);
+    $display("two more late decisions every 162: gear A left after %0d cycles", count);
     // Late first, the first reversal to late comes two decisions later
-    check(count == 74 && state == GEAR_B, "two more late decisions in 66 advance");
+    check(count == 170 && state == GEAR_B, "two more late decisions in 162 advance");
     balance_case(2, 1'b0, 0, count);
-    $display("four more early decisions every 66: state %0d after %0d cycles", state, count);
-    check(count == 300 && state == GEAR_A, "four more early decisions in 66 hold gear A");
+    $display("four more early decisions every 162: state %0d after %0d cycles", state, count);
+    check(count == 600 && state == GEAR_A, "four more early decisions in 162 hold gear A");
     balance_case(2, 1'b1, 0, count);
-    $display("four more late decisions every 66: state %0d after %0d cycles", state, count);
-    check(count == 300 && state == GEAR_A, "four more late decisions in 66 hold gear A");
-    balance_case(2, 1'b0, 100, count);
-    check(count == 300 && state == GEAR_A && !timeout, "gear A with its reversals waits for the balance without a time-out");
+    $display("four more late decisions every 162: state %0d after %0d cycles", state, count);
+    check(count == 600 && state == GEAR_A, "four more late decisions in 162 hold gear A");
+    balance_case(2, 1'b0, 200, count);
+    check(count == 600 && state == GEAR_A && !timeout, "gear A with its reversals waits for the balance without a time-out");
     defaults();
     reversals_a = 8'd8;
     dwell_a = 8'd100;
@@ -875,6 +913,56 @@ module trisco_core_tb;
       check(dut.u_bb.integ == seen_low + (18'd3 << 8), "gear C starts from the triangle's midpoint");
     end
 
+    // Gear B starts from the middle of gear A's last whole run, counted in
+    // the frame of the held word, which gear A's carries move
+    // A ratio of 3 (a word share of 3072) against gear A's step of 2048 makes
+    // the triangle cross a carry bound in every run, so a mean taken across
+    // a carry without moving the run's ends is half a share off.
+    $display("gear B takes the mean of gear A's integral");
+    for (int share = 0; share < 2; share++) begin
+      logic [17:0] word_share;
+      int unwrapped, low, high, seen_low, seen_high, expected, start_word;
+      defaults();
+      reversals_a = 8'd8;
+      ratio_cfg   = share == 0 ? 6'd43 : 6'd3;
+      word_share  = 18'(ratio_cfg) << 10;
+      restart();
+      reach_gear_a();
+      start_word = dut.acq_held;
+      low = 1 << 30;
+      high = -(1 << 30);
+      seen_low = 0;
+      seen_high = 0;
+      count = 0;
+      carried = 1'b0;
+      while (state == GEAR_A && count < 400) begin
+        decide((count / 3) % 2 == 0, (count / 3) % 2 == 1);
+        cycles(1);
+        count++;
+        if (state == GEAR_A) begin
+          if (dut.acq_held != start_word) carried = 1'b1;
+          unwrapped = int'(dut.u_bb.integ) + int'(word_share) * (int'(dut.acq_held) - start_word);
+          if (count % 6 == 0) begin
+            seen_low = low;
+            seen_high = high;
+            low = 1 << 30;
+            high = -(1 << 30);
+          end
+          if (unwrapped < low) low = unwrapped;
+          if (unwrapped > high) high = unwrapped;
+        end
+      end
+      decide(1, 1);
+      cycles(1);
+      expected = (seen_low + seen_high) / 2 - int'(word_share) * (int'(dut.acq_held) - start_word);
+      $display("ratio %0d: gear A left after %0d cycles, carries %0d, integral %0d..%0d, gear B starts at %0d, expected %0d",
+               ratio_cfg, count, carried, seen_low, seen_high, dut.u_bb.integ, expected);
+      check(state == GEAR_B && seen_high - seen_low == 3 << 11, "gear A's runs of three make a triangle of three steps");
+      check(share == 0 || carried, "a word share of 3072 makes gear A carry in every run");
+      check(int'(dut.u_bb.integ) == expected,
+            $sformatf("gear B starts from the middle of gear A's run, ratio %0d", ratio_cfg));
+    end
+
     // A gear whose entry error exceeds its step never reverses: the hold ends
     // after forty equal decisions
     $display("integral hold ends after a run of forty");
@@ -973,15 +1061,18 @@ module trisco_core_tb;
 
     // Band search on the DCO model
     $display("band search");
-    search_case(2.9e9, 31.2e6, 1'b0, count);
-    // 3.2 GHz lies between band 9 (3.181 GHz) and band 10 (3.212 GHz)
+    search_case(2.9e9 + 4e6 - 0.4 * 31.2e6, 31.2e6, 1'b0, count);
+    // Band 9 gives 3.173 GHz and band 10 3.204 GHz, two counts closer
     check(state == ACQUIRE && band == 4'd10 && !band_fail, "search keeps band 10, the closer neighbour");
-    check(band_changes == 0, $sformatf("band held from the last measurement into acquisition, %0d changes", band_changes));
-    check(count >= 530 && count <= 545, "search takes 536 cycles from Start");
+    check(last_trial == 10, "the neighbour was counted last");
+    check(count >= 215 && count <= 220, $sformatf("search takes 217 cycles from Start with the neighbour, %0d", count));
+    search_case(2.9e9, 31.2e6, 1'b0, count);
+    // Band 9 gives 3.181 GHz and band 10 3.212 GHz, within a count of a tie
+    check(state == ACQUIRE && (band == 4'd9 || band == 4'd10) && !band_fail,
+          "a band 19 MHz low against one 12 MHz high keeps either");
     search_case(2.9e9 + 0.4 * 31.2e6, 31.2e6, 1'b0, count);
     // Band 9 now gives 3.193 GHz and band 10 3.225 GHz
     check(state == ACQUIRE && band == 4'd9 && !band_fail, "search keeps band 9 when it is closer");
-    check(band_changes == 1, $sformatf("band changes exactly once at the end of search, %0d changes", band_changes));
     search_case(3.2e9 - 9.5 * 31.2e6, 31.2e6, 1'b0, count);
     // A tie between bands 9 and 10 may end in either, never in a failure
     check(state == ACQUIRE && (band == 4'd9 || band == 4'd10) && !band_fail, "a tie keeps band 9 or 10");

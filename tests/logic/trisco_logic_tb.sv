@@ -43,6 +43,7 @@ module trisco_logic_tb;
 
   localparam int LOCK_POLLS = 100;
   localparam int RELOCK_DELAYS [5] = '{0, 7, 19, 41, 83};
+  localparam real EDGE_OFFSETS [4] = '{-0.2, -0.1, 0.1, 0.2};
   localparam int POLL_PAUSE = 20;
 
   // Bus and logic
@@ -293,6 +294,27 @@ module trisco_logic_tb;
                  dut.status_ref[2], lock_before, enable_before);
     end
 
+  // Time of the last divided edge
+  real div_rise = 0.0;
+
+  always @(posedge div_clk_model) div_rise = $realtime;
+
+  // Offset of the divided edge from a reference edge, in ns
+  task automatic edge_offset(output real offset);
+    real reference;
+    @(posedge ref_clk);
+    reference = $realtime;
+    #5;
+    offset = div_rise - reference;
+  endtask
+
+  // Reference cycles spent in each core state, while split_on is set
+  bit split_on = 1'b0;
+  int split [8];
+
+  always @(posedge ref_clk)
+    if (split_on) split[dut.state]++;
+
   // Print state changes with +trace
   bit trace;
   initial trace = $test$plusargs("trace");
@@ -429,7 +451,13 @@ module trisco_logic_tb;
       read_reg(CTRL, value);
       check(value == CTRL_SEARCH, "CTRL resets to SEARCH_EN alone");
       check(!bias_en, "bias off after reset");
+      split = '{default: 0};
+      split_on = 1'b1;
       power_up(met);
+      split_on = 1'b0;
+      $display("  cycles from enable to lock: search %0d, acquisition %0d, gear A %0d, B %0d, C %0d, tracking %0d",
+               split[6], split[1], split[2], split[3], split[4], split[5]);
+      check(split[6] <= 220, $sformatf("band search within 220 cycles, %0d", split[6]));
       check(met, "lock within the poll bound");
       check(lock, "lock output high");
       repeat (4) @(posedge pclk);
@@ -717,6 +745,46 @@ module trisco_logic_tb;
         check(codes[3:0] == dut.band_cfg, "band kept without a search");
       end
       end_case("fast_relock");
+
+      // Relock from stored codes with the divided edge held 0.1 and 0.2 ns
+      // either side of the reference
+      // The divider is moved against the DCO 100 cycles into the relock, once
+      // the bang-bang loop has taken out the drift of the stay in Start, and
+      // the Johnson state at the reference edge then reads 5 before the edge
+      // and 4 after it.
+      begin_case("relock_next_to_edge");
+      restart();
+      power_up(met);
+      check(met, "lock before the relocks");
+      foreach (EDGE_OFFSETS[k]) begin
+        real offset;
+        real placed;
+        store_codes();
+        write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
+        relock_start = $realtime;
+        wait (dut.state == 3'd3);
+        repeat (100) @(posedge ref_clk);
+        edge_offset(offset);
+        u_div.edge_shift += (EDGE_OFFSETS[k] - offset) * 1e-9 * f_dco();
+        met = 1'b0;
+        for (int i = 0; i < 500 && !met; i++) begin
+          read_reg(STATUS, value);
+          met = (value & ST_LOCK) != 0;
+          if (!met) repeat (20) @(posedge pclk);
+        end
+        relock_us = ($realtime - relock_start) * 1e-3;
+        edge_offset(placed);
+        $display("  edge %0.2f ns from the reference: index %0d, code %0d, lock %0d after %0.2f us, %0d time-outs",
+                 placed, dut.u_core.div_index, tdc_code, met, relock_us, dut.timeouts);
+        check(placed > EDGE_OFFSETS[k] - 0.05 && placed < EDGE_OFFSETS[k] + 0.05,
+              $sformatf("edge placed at %0.1f ns, %0.2f", EDGE_OFFSETS[k], placed));
+        check(dut.u_core.div_index == (EDGE_OFFSETS[k] < 0 ? 3'd5 : 3'd4),
+              $sformatf("Johnson index next to the edge at %0.1f ns", EDGE_OFFSETS[k]));
+        check(met && relock_us < 15.0, $sformatf("lock again with the edge at %0.1f ns, %0.2f us", EDGE_OFFSETS[k],
+                                                 relock_us));
+      end
+      u_div.edge_shift = 0.0;
+      end_case("relock_next_to_edge");
 
       begin_case("warm_up_after_bias");
       restart();
