@@ -10,4 +10,4 @@ The settings now live once, in `sw/trisco_defaults.toml`, one value a register f
 | `alpha_a` | 2 | 3 |
 | `recentre_en` | 0 | 0 in the registers, 1 in the model |
 
-Every other field keeps its former value. The logic bench (`python3 -m trisco.logic`, branch logic19) passed all 51 cases and the driver's checks with these reset values at the three model parameter files in `tests/cases`; it does not sign off lock time or capture, which the model runs must show with these settings at every corner.
+Every other field keeps its former value. The logic bench (`python3 -m trisco.logic`, branch logic19, commit 73172a5) passed all 54 cases and the driver's checks, among them that the driver's defaults equal the registers' reset values, with the three hand-written model parameter files in `tests/cases`. It does not sign off lock time or capture, which the model runs must show with these settings at every corner. A synthesis flow that reads the RTL must give the repository's root as an include folder.
