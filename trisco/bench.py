@@ -6,17 +6,19 @@ import pathlib
 import re
 import sys
 
-from trisco import spice
+from trisco import defaults, spice
 
 
 # Logic settings in the order the cosimulation wrapper reads them
-COSIM_DEFAULTS = {
-    "relock": 0, "band": 8, "acq": 32, "integ": 107, "ratio": 43, "acq_alpha_shift": 3,
-    "acq_beta_shift": 2, "step_a": 3, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8, "alpha_t": 9,
-    "units": 8, "enable": 1, "search_en": 0, "recentre_en": 0, "reversals_a": 16,
-    "reversals_b": 16, "reversals_c": 16, "lock_hold": 336, "lock_run": 32, "loss_run": 64,
-    "dwell_a": 200, "dwell_b": 200, "dwell_c": 200,
-}
+COSIM_ORDER = ("relock", "band", "acq", "integ", "ratio", "acq_alpha_shift", "acq_beta_shift", "step_a",
+               "alpha_a", "alpha_b", "alpha_c", "alpha_t", "units", "enable", "search_en", "recentre_en",
+               "reversals_a", "reversals_b", "reversals_c", "lock_hold", "lock_run", "loss_run",
+               "dwell_a", "dwell_b", "dwell_c")
+
+# The shipped settings, with band search off: every loop deck starts in a
+# preset band, and the behavioural divider has no Johnson state to search with
+_SHIPPED = {**defaults.settings(), "relock": 0, "enable": 1, "search_en": 0}
+COSIM_DEFAULTS = {name: _SHIPPED[name] for name in COSIM_ORDER}
 
 
 def cosim_file(settings):

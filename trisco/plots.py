@@ -30,8 +30,8 @@ def lock(run, png, corner="typ"):
     ax.plot(table["edge_ns"][~early], table["phase_ps"][~early], "^", ms=3, label="late")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("reference - DCO crossing (ps)")
-    ax.set_title(f"Closed loop on transistors, gear B, {CORNER_NAMES[corner]} (make loop, schematic)",
-                 fontsize=9)
+    ax.set_title(f"Closed loop on transistors, gear B, {CORNER_NAMES[corner]}\n"
+                 "(make loop, extracted DCO core and coarse bank, other blocks schematic)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
