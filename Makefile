@@ -12,6 +12,7 @@ DRAWN := dco_core dco_bank_coarse
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN := build/run/make
+LEVELS := $(wildcard spice/*.sp)
 
 .PHONY: all deps netlists layout extracted layout-png presets test pytest signoff loop cycles settle relock timed pushing ref-path out-path \
         bias-bench dac-bench rail rail-fine gear-steps crossings clean
@@ -85,7 +86,7 @@ cycles: deps netlists extracted cosim
 # Loop presets: the dco bench at every corner on the extracted cells gives the
 # codes for 3.2 GHz, which are written into the loop deck (make -j3 presets)
 PRESET_LOGS := $(foreach c,typ slow fast,$(RUN)/presets/dco-$(c).log)
-$(RUN)/presets/dco-%.log: $(NETLISTS) $(EXTRACTED) benches/dco.sp
+$(RUN)/presets/dco-%.log: $(NETLISTS) $(EXTRACTED) $(LEVELS) benches/dco.sp
 	@mkdir -p $(@D)
 	set -o pipefail; $(PYTHON) -m trisco.bench benches/dco.sp --corner $* --dir $(RUN)/presets/dco-$* | tee $@.tmp && mv $@.tmp $@
 presets: deps $(PRESET_LOGS)
@@ -94,10 +95,10 @@ presets: deps $(PRESET_LOGS)
 
 # Behavioural settling run: acquisition, handover and gears, with the DCO and
 # divider fitted to their benches at typical
-$(RUN)/fit-typ/dco.log: $(NETLISTS) $(EXTRACTED) benches/dco.sp
+$(RUN)/fit-typ/dco.log: $(NETLISTS) $(EXTRACTED) $(LEVELS) benches/dco.sp
 	@mkdir -p $(@D)
 	set -o pipefail; $(PYTHON) -m trisco.bench benches/dco.sp --corner typ --dir $(RUN)/fit-typ/dco | tee $@.tmp && mv $@.tmp $@
-$(RUN)/fit-typ/div.log: $(NETLISTS) $(EXTRACTED) benches/div.sp
+$(RUN)/fit-typ/div.log: $(NETLISTS) $(EXTRACTED) $(LEVELS) benches/div.sp
 	@mkdir -p $(@D)
 	set -o pipefail; $(PYTHON) -m trisco.bench benches/div.sp --post div_measure --corner typ --dir $(RUN)/fit-typ/div | tee $@.tmp && mv $@.tmp $@
 $(RUN)/settle/settle_fit.sp: $(RUN)/fit-typ/dco.log $(RUN)/fit-typ/div.log
@@ -152,7 +153,7 @@ CROSS_CORNERS := slow_cold fast_hot slow_bcs fast_wcs
 CROSS_BENCHES := dco div:div_measure tdc sampler bias dac:dacmeas out_path:delaymeas ref_path
 CROSS := $(RUN)/crossings
 define cross_run
-$(CROSS)/$(firstword $(subst :, ,$(1)))-$(2).log: $(NETLISTS) $(EXTRACTED) benches/$(firstword $(subst :, ,$(1))).sp
+$(CROSS)/$(firstword $(subst :, ,$(1)))-$(2).log: $(NETLISTS) $(EXTRACTED) $(LEVELS) benches/$(firstword $(subst :, ,$(1))).sp
 	@mkdir -p $(CROSS)
 	-$(PYTHON) -m trisco.bench benches/$(firstword $(subst :, ,$(1))).sp --corner $(2) \
 	  $(if $(word 2,$(subst :, ,$(1))),--post $(word 2,$(subst :, ,$(1)))) \

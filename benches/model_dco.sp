@@ -77,6 +77,7 @@ xcoarse outp outn band3 band2 band1 band0 vctl 0 dco_bank_coarse
 xacq outp outn acq5 acq4 acq3 acq2 acq1 acq0 vctl vdrv 0 dco_bank_acq
 xfine outp outn early gear1 gear0 beta3 beta2 beta1 beta0 vfine vctl vdrv vddd 0 dco_bank_fine
 xcoil outp outn ct coil
+xwiring outp outn ct 0 dco_wiring
 cwctl vctl 0 10f
 
 * integral path: DAC into the fine bank's analog varactor
