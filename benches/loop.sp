@@ -4,15 +4,15 @@ Trisco closed loop on transistors, started in the bang-bang loop
 *cosim relock 1
 * Codes for 3.2 GHz, written by make presets (trisco/presets.py)
 * from the dco bench runs in build/run/make/presets
-*cosim band 6
-*cosim acq 31
-*cosim.slow band 8
-*cosim.slow acq 34
+*cosim band 7
+*cosim acq 30
+*cosim.slow band 9
+*cosim.slow acq 31
 *cosim.fast band 4
-*cosim.fast acq 30
-*kacq typ 4.146e+06
-*kacq slow 3.907e+06
-*kacq fast 4.639e+06
+*cosim.fast acq 35
+*kacq typ 4.16e+06
+*kacq slow 3.913e+06
+*kacq fast 4.546e+06
 * end of the written codes
 *cosim integ 128
 *cosim dwell_b 255

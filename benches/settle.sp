@@ -1,9 +1,11 @@
 Trisco settling run: behavioural DCO and divider, transistor TDC, sampler, DAC and bias
-* Normal start in the band of the fit, six words (about 23 MHz) above the word
+* Normal start in the band of the fit, six words (about 25 MHz) above the word
 * that gives 3.2 GHz. The loop bench starts it in gear B from preset codes
 * instead, and both give the DCO's starting phase as an initial condition.
+* The fit takes band 7 and word 29 from the dco bench at typical (extracted
+* cells with the estimated tank wiring), so these codes move with that code.
 *cosim relock 0
-*cosim band 9
+*cosim band 7
 *cosim acq 35
 *cosim integ 128
 .include $ROOT/model/spice/behavioural.sp

@@ -17,7 +17,7 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below names the run that made it. The DCO core and coarse bank are simulated from their extracted layouts, and every other block from its schematic with estimated wire loads. "CI ba29f54" is `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit ba29f54, in which every bench ran at every corner it has and nothing else ran on the machine. "CI 4c93345" is the same on commit 4c93345, before the DCO was drawn. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
+Every figure below names the run that made it. The DCO core and coarse bank are simulated from their extracted layouts, and every other block from its schematic with estimated wire loads. The tank routes outside the two drawn cells are estimated loads at the DCO level, which the CI ba29f54 figures below do not include. "CI ba29f54" is `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit ba29f54, in which every bench ran at every corner it has and nothing else ran on the machine. "CI 4c93345" is the same on commit 4c93345, before the DCO was drawn. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ The behavioural normal start at typical (`make settle`, 10 us, run folder `build
 
 ![DCO tuning](doc/img/dco_tuning.png)
 
-The DCO's 16 coarse bands against the acquisition word at typical (`make -j3 presets` on commit c24cb7a, the `dco` bench on the extracted core and coarse bank).
+The DCO's 16 coarse bands against the acquisition word at typical (`make -j3 presets` on commit 141d6e8, the `dco` bench on the extracted core and coarse bank with the estimated tank wiring).
 
 Random jitter and phase noise need the noise budget, which is not built. The model's agreement, which the `cycles` bench does not print yet, the behavioural normal start that does not reach tracking, and the CPU budget are open items in `signoff/pending`.
 
@@ -94,7 +94,7 @@ The DCO core (left) and its coarse bank (right) are the one drawn block, each a 
 
 The figures are from `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a (zero DRC errors in the kit's deck and an LVS match for both cells). The cross-coupled pair is split into four parts placed common-centroid and mirrored about the tank's axis, with the tail source and its filter below it, and the fixed tank capacitor is two units each way round so that both tank nodes carry the same plate parasitics. The bank's 15 units are identical, each a pair of capacitors mirrored about the axis with the switch between them, on two equal TopMetal1 buses, with the largest bit at the end meant for the tank connection (the level that joins the core and bank is not drawn).
 
-Every bench of both configurations simulates these two cells from Magic's extraction, capacitance only, merged into whole devices by `make extracted` (see the note on extracted DCO netlists): fingers into multi-finger transistors as the kit's model expects them, resistor pieces into whole resistors, and each floating resistor body taken out by the star-mesh transform. The other blocks are still schematics with estimated wire loads.
+Every bench of both configurations simulates these two cells from Magic's extraction, capacitance only, merged into whole devices by `make extracted` (see the note on extracted DCO netlists): fingers into multi-finger transistors as the kit's model expects them, resistor pieces into whole resistors, and each floating resistor body taken out by the star-mesh transform. The other blocks are still schematics with estimated wire loads. The tank routes that neither cell holds (core to bank, the coil's leads and centre tap, and the taps to the acquisition and fine banks, the sampler, `cml2cmos` and `cml_buf`) are estimates at the DCO level, sized from a floorplan of the drawn cells (see the note on the tank wiring estimate).
 
 ## Using the repository
 

@@ -40,6 +40,8 @@ The DCO core and the coarse bank are drawn, each by a Magic script (`layout/`), 
 
 From `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a, and the same in CI ba29f54, where `signoff/dco.toml` gave SIGNOFF PASS with the range rows met at every corner and the planted layout fault (`bank_switch_via`, a via left out between a bank switch and its capacitor) caught by LVS. The wiring figure is the capacitance of the netlist that the benches simulate, after its devices are merged (Magic's own extraction gives 506.8 and 725.8 fF; see the note on extracted DCO netlists). The other blocks have no layout, so the whole IP's area is not given.
 
+The tank routes that neither cell holds (core to bank, the coil's leads and centre tap, and the taps to the undrawn acquisition and fine banks, the sampler, `cml2cmos` and `cml_buf`) are estimated loads at the DCO level: 32.7 fF from each tank node to ground, 7.2 fF between the tank nodes and 10.3 fF on the centre tap, sized from a floorplan of the drawn cells (see the note on the tank wiring estimate). The CI ba29f54 figures below predate them, and with them the range moves down by 0.6 to 1.0 % (`make -j3 presets` on commit 141d6e8, extracted core and coarse bank).
+
 ## Block results
 
 Every figure in this section is simulated with ngspice on the kit's models. The DCO core and coarse bank are their extracted layouts (see Drawn DCO), and every other block is its schematic with estimated wire loads. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone, before the DCO was drawn, and "CI ba29f54" the same on commit ba29f54, with the drawn cells.
