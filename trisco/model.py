@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-from trisco import bench, blocks, linear, loop, ref_path, spice
+from trisco import bench, blocks, linear, loop, model_run, ref_path, spice
 from trisco.spice import figures as log_figures
-from trisco.waves import WaveError, read_wrdata
+from trisco.waves import WaveError, crossings, read_wrdata
 
 F_REF = 100e6
 RATIO = 32
@@ -29,7 +29,12 @@ PARAMETERS = ["corner", "f_ref", "ratio"] + [f"f_band_{code}" for code in range(
     "k_acq", "k_gear_b", "k_gear_c", "k_track", "centre_gear_b", "centre_gear_c", "centre_track",
     "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
     "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase",
-    "out_path_sens", "out_path_phase"]
+    "out_path_sens", "out_path_phase", "bias_start"]
+
+# Bias start-up: the tails must be within this share of their final current,
+# which is taken over the last BIAS_FINAL of the run
+BIAS_SETTLED = 0.03
+BIAS_FINAL = 100e-9
 
 # Output path run: its ripple response is read after the bias has settled
 OUT_PATH_SETTLE = 20e-9
@@ -142,6 +147,7 @@ def block_jobs(base, corner):
     jobs[2:2] = [command("benches/model_out_path.sp", base / "out_path", corner,
                          {"tstop": "60n"}),
                  command("benches/model_tdc.sp", base / "tdc", corner),
+                 command("benches/model_bias.sp", base / "bias", corner),
                  command("benches/sampler.sp", base / "sampler", corner)]
     return band, jobs
 
@@ -223,6 +229,46 @@ def out_path_response(folder):
     return blocks.delay_ripple(time, waves["vin"], waves["vout"], OUT_PATH_SETTLE)
 
 
+def bias_start(time, enable, ready, tails, vdd):
+    """Delays from the enable's rising edge to ready and to every tail current settled (s).
+
+    Each tail counts as settled from the last sample at which it is more than
+    BIAS_SETTLED of its final value away, the final value being its mean over
+    the run's last BIAS_FINAL.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 10 or time[-1] - time[0] < 4 * BIAS_FINAL:
+        raise ModelError("bias run too short to judge its start-up")
+    rises = crossings(time, np.asarray(enable, dtype=float), vdd / 2)
+    if len(rises) != 1:
+        raise ModelError(f"bias enable rises {len(rises)} times, expected once")
+    start = rises[0]
+    after = time > start
+    ready_rises = crossings(time[after], np.asarray(ready, dtype=float)[after], vdd / 2)
+    if not len(ready_rises):
+        raise ModelError("bias ready never rises after the enable")
+    settled = 0.0
+    for name, current in tails.items():
+        current = np.abs(np.asarray(current, dtype=float))
+        final = float(np.mean(current[time > time[-1] - BIAS_FINAL]))
+        if final <= 0:
+            raise ModelError(f"bias tail {name} carries no current")
+        away = np.flatnonzero(np.abs(current - final) > BIAS_SETTLED * final)
+        if len(away) and away[-1] + 1 >= len(time):
+            raise ModelError(f"bias tail {name} is still moving at the end of the run")
+        last = time[away[-1] + 1] if len(away) else time[0]
+        if time[-1] - last < BIAS_FINAL:
+            raise ModelError(f"bias tail {name} settles only in the run's last {BIAS_FINAL * 1e9:.0f} ns")
+        settled = max(settled, last - start)
+    return ready_rises[0] - start, max(settled, 0.0)
+
+
+def bias_response(folder):
+    time, waves = read_wrdata(folder / "bias_waves.txt", ["ten", "trdy", "tail", "cml"])
+    return bias_start(time, waves["ten"], waves["trdy"], {"dco": waves["tail"], "cml": waves["cml"]},
+                      vdd_of(folder))
+
+
 def parameters(base, corner, band, ref_path):
     """The model's parameters from the block runs' files."""
     runs = read_dco_runs(base, DCO_RUNS)
@@ -238,6 +284,7 @@ def parameters(base, corner, band, ref_path):
     tdc = bench_figures(base / "tdc", ["step_ns"])
     out_sens, out_phase = out_path_response(base / "out_path")
     sampler = bench_figures(base / "sampler", ["static_phase_error_ps", "delay_ps"])
+    ready, tails = bias_response(base / "bias")
 
     params = {"corner": corner, "f_ref": F_REF, "ratio": RATIO}
     params.update({f"f_band_{code}": table[code] for code in range(16)})
@@ -252,9 +299,9 @@ def parameters(base, corner, band, ref_path):
         "sampler_offset": sampler["static_phase_error_ps"] * 1e-12,
         "sampler_delay": sampler["delay_ps"] * 1e-12, "sampler_noise": SAMPLER_NOISE,
         "ref_path_sens": ref_path[0], "ref_path_phase": ref_path[1],
-        "out_path_sens": out_sens, "out_path_phase": out_phase,
+        "out_path_sens": out_sens, "out_path_phase": out_phase, "bias_start": tails,
     })
-    extra = {"band": band, "band_misfit_mhz": misfit / 1e6,
+    extra = {"band": band, "band_misfit_mhz": misfit / 1e6, "bias_ready_us": ready * 1e6,
              "push_misfit_ps": values["push_misfit"] * 1e12}
     for gear in GEAR_RUNS:
         extra[f"{gear}_centre_pct"] = 100 * values[f"centre_{gear}"] / values[f"k_{gear}"]
@@ -271,6 +318,8 @@ def write_parameters(path, params, corner):
              "# sampler_noise is an estimate, not simulated; k_trim is 0 (no re-centring bank)",
              "# push_*, ref_path_* and out_path_* hold at a 10 MHz ripple on vdd; each phase (degrees) "
              "is the path's lead on the ripple",
+             "# bias_start runs from the bias enable to the DCO and CML tails within "
+             f"{BIAS_SETTLED:.0%} of their final currents",
              "# f_band_N: codes 0 and 15 and the operating band measured, the rest from "
              "1/f^2 fitted as a straight line in the code",
              "# k_* run from early to late and centre_* is their middle less the gear-off frequency, "
@@ -326,7 +375,10 @@ def run_sv_model(base, path):
     return found
 
 
-def model_main(base, corner):
+def model_main(base, corner, params_only=False):
+    settings = model_run.shipped_settings()
+    print("model: shipped settings " + " ".join(f"{name}={value}" for name, value in settings.items()),
+          flush=True)
     band, jobs = block_jobs(base, corner)
     run_jobs(jobs)
     ref_path = ref_path_response(base / "ref_path", corner)
@@ -345,7 +397,12 @@ def model_main(base, corner):
         "push_ripple_mhz_per_v": params["push_ripple"] / 1e6, "push_phase_deg": params["push_phase"],
         "ref_path_ps_per_mv": params["ref_path_sens"] * 1e9, "ref_path_phase_deg": params["ref_path_phase"],
         "out_path_ps_per_mv": params["out_path_sens"] * 1e9, "out_path_phase_deg": params["out_path_phase"],
+        "bias_ready_us": extra["bias_ready_us"], "bias_start_us": params["bias_start"] * 1e6,
     })
+    if params_only:
+        print("model: stopped after the parameter file, as asked; the SystemVerilog model was not run",
+              flush=True)
+        return figures
     figures.update(run_sv_model(base, path))
     return figures
 
@@ -354,6 +411,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir", default="build/run/model")
+    parser.add_argument("--params-only", action="store_true",
+                        default=os.environ.get("MODEL_PARAMS_ONLY", "") == "1",
+                        help="stop after writing the parameter file (also MODEL_PARAMS_ONLY=1)")
     parser.add_argument("--agree", action="store_true",
                         help="compare a phase step on transistors with the model")
     args = parser.parse_args(argv)
@@ -365,9 +425,9 @@ def main(argv=None):
             from trisco import agree
             figures = agree.agree_main(base, args.corner)
         else:
-            figures = model_main(base, args.corner)
+            figures = model_main(base, args.corner, args.params_only)
     except (ModelError, blocks.BlockError, linear.LoopError, loop.PresetError, WaveError,
-            ref_path.RefPathError,
+            ref_path.RefPathError, model_run.ModelError,
             OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

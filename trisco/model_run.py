@@ -11,13 +11,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
 KEEP_TRACES = False
 
-# Core settings shared by every run, as in the cosimulation wrapper; the gear A
-# step, the band and the ratio come from the corner
-CORE = {"acq_alpha_shift": 3, "acq_beta_shift": 2, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8,
-        "alpha_t": 9, "units": 8, "reversals_a": 16, "reversals_b": 16, "reversals_c": 16,
-        "dwell_a": 200, "dwell_b": 200, "dwell_c": 200, "lock_hold": 336, "lock_run": 32, "loss_run": 64,
-        "recentre_en": 1}
-STEP_A_MAX = 5
+# Register reset values, the settings that ship until trisco.defaults holds them
+RESET_SETTINGS = {"search_en": 1, "recentre_en": 0, "band": 8, "acq": 32, "acq_alpha_shift": 3,
+                  "acq_beta_shift": 2, "ratio": 43, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8, "alpha_t": 9,
+                  "units": 8, "step_a": 3, "integ": 107, "dwell_a": 200, "dwell_b": 200, "dwell_c": 200,
+                  "reversals_a": 16, "reversals_b": 16, "reversals_c": 16, "lock_hold": 336, "lock_run": 32,
+                  "loss_run": 64}
+
+
+def shipped_settings():
+    """The settings that the registers reset to and the C driver writes."""
+    try:
+        from trisco import defaults
+    except ImportError:
+        return dict(RESET_SETTINGS)
+    return dict(defaults.settings())
+
+
+CORE = shipped_settings()
 TRACK = 5
 GEAR_A = 2
 
@@ -39,7 +50,7 @@ NAMES = (["corner", "f_ref", "ratio"] + ["f_band_%d" % b for b in range(16)]
          + ["k_acq", "k_gear_b", "k_gear_c", "k_track", "centre_gear_b", "centre_gear_c", "centre_track",
             "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
             "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens",
-            "ref_path_phase", "out_path_sens", "out_path_phase"])
+            "ref_path_phase", "out_path_sens", "out_path_phase", "bias_start"])
 
 
 def read_params(path):
@@ -90,11 +101,6 @@ def handover_bound(params):
     return params["tdc_step"] * params["f0"] / (16 / params["f_ref"])
 
 
-def step_a_for(params):
-    """Smallest gear A step above the handover bound, in acquisition LSB."""
-    return int(math.floor(handover_bound(params) / params["k_acq"])) + 1
-
-
 def nearest_band(params):
     return min(range(16), key=lambda b: abs(params["f_band"][b] - params["f0"]))
 
@@ -138,7 +144,25 @@ def run(params_file, folder, name, settings):
         os.remove(trace)
     data["violations"] = int(summary[0].split(",")[-1].split()[0])
     data["messages"] = [line for line in result.stdout.splitlines() if line.startswith("ASSERTION")]
+    data.update(start_events(result.stdout))
     return data
+
+
+def start_events(text):
+    """Times of presetn's release and the bias's start, and the settings the core acted on."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        for key, event in (("release", "model: presetn released at"), ("bias_enabled", "model: bias enabled at"),
+                           ("bias_started", "model: bias started at")):
+            if line.startswith(event):
+                found[key] = float(words[-2])
+        if line.startswith("model: core settings "):
+            found["core_settings"] = {key: int(value) for key, value in
+                                      (word.split("=") for word in words[3:])}
+        if line.startswith("driver: power up "):
+            found["driver"] = " ".join(words[3:])
+    return found
 
 
 def read_trace(path):
@@ -250,38 +274,85 @@ def acquisition_loop(params):
 
 # Figures
 
-def ratio_code(params):
-    """K_acq / K_DAC with four fractional bits, as the core takes it."""
-    return int(round(16 * params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])))
-
-
 def base_settings(params):
-    """Band, word and integrator of a fast relock at 32 f_ref."""
+    """Shipped settings with the band, word and integrator of a fast relock at 32 f_ref.
+
+    A relock from stored codes keeps these three; every coefficient is the
+    shipped one.
+    """
     band = nearest_band(params)
     acq = 32 + int(round((params["f0"] - params["f_band"][band]) / params["k_acq"]))
     settings = dict(CORE)
-    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq),
-                     "step_a": min(step_a_for(params), STEP_A_MAX), "ratio": ratio_code(params)})
+    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq)})
     return settings
 
 
+SPLIT = (("start", (0, 7)), ("band_search", (6,)), ("acquisition", (1,)), ("gear_a", (2,)), ("gear_b", (3,)),
+         ("gear_c", (4,)), ("tracking", (5,)))
+PCLK_NS = 10.0
+
+
+def state_split(time, state, lock, release):
+    """Time from presetn's release to lock spent in each core state (s).
+
+    Each trace row holds the state that held over the cycle before it, so the
+    span up to a row counts for that row's state; the time before the first
+    reference edge counts as start, as do Start and a failed search.
+    """
+    time = np.asarray(time, dtype=float)
+    state = np.asarray(state).astype(int)
+    locked = first_index(np.asarray(lock) > 0)
+    if len(time) < 2 or len(time) != len(state):
+        raise ModelError("trace too short for a state split")
+    if locked is None:
+        raise ModelError("no lock in the trace")
+    if release is None or release > time[0]:
+        raise ModelError("presetn's release is missing or after the first reference edge")
+    known = {code for _, codes in SPLIT for code in codes}
+    if not set(state[:locked + 1]) <= known:
+        raise ModelError("unknown core state in the trace")
+    split = {name: 0.0 for name, _ in SPLIT}
+    split["start"] = time[0] - release
+    for index in range(1, locked + 1):
+        name = next(name for name, codes in SPLIT if state[index] in codes)
+        split[name] += time[index] - time[index - 1]
+    return split, time[locked] - release
+
+
 def lock_time(params, params_file, folder, starts=8):
-    """Reset to lock from several start phases; the worst one counts."""
-    worst = 0.0
+    """From presetn's release to lock through the IP's top, with the C driver's writes.
+
+    The starts spread the DCO's phase over a divided period and pclk's phase
+    over a reference period, each with its own noise seed; the worst counts.
+    """
+    shipped = shipped_settings()
+    worst = None
     for start in range(starts):
-        settings = base_settings(params)
-        settings.update({"relock": 0, "search_en": 1, "band": 0, "acq": 32, "integ": 128, "seed": 11 + start,
-                         "initial_phase": 0.37 + start / starts * 32, "cycles": 3000, "after_lock": 300})
+        settings = {"through_logic": 1, "seed": 11 + start, "initial_phase": 0.37 + start / starts * 32,
+                    "pclk_period": PCLK_NS, "pclk_phase": start / starts * PCLK_NS,
+                    "cycles": 3000, "after_lock": 300}
         data = run(params_file, folder, "lock_%d" % start, settings)
-        index = first_index(data["lock"] > 0)
         if data["violations"]:
             raise ModelError("start %d: %s" % (start, "; ".join(data["messages"][:3])))
-        if index is None:
+        if "core_settings" not in data:
+            raise ModelError("start %d: the loop was never enabled (driver: %s)"
+                             % (start, data.get("driver", "no result")))
+        differ = ["%s %d, shipped %d" % (key, value, shipped[key]) for key, value in data["core_settings"].items()
+                  if key in shipped and shipped[key] != value]
+        if differ:
+            raise ModelError("start %d: the driver's settings are not the shipped ones: %s"
+                             % (start, "; ".join(differ)))
+        if first_index(data["lock"] > 0) is None:
             raise ModelError("start %d: no lock in %d cycles" % (start, settings["cycles"]))
-        reset_end = 3 / params["f_ref"]
-        worst = max(worst, data["time"][index] - reset_end)
-        print("lock_time: start %d locked after %.2f us" % (start, (data["time"][index] - reset_end) * 1e6))
-    return worst * 1e6
+        split, total = state_split(data["time"], data["state"], data["lock"], data.get("release"))
+        print("lock_time: start %d locked after %.2f us (%s), bias up %.3f us after its enable"
+              % (start, total * 1e6, ", ".join("%s %.2f" % (name, split[name] * 1e6) for name, _ in SPLIT),
+                 (data["bias_started"] - data["bias_enabled"]) * 1e6))
+        if worst is None or total > worst[0]:
+            worst = (total, start, split)
+    print("lock_time: worst start %d: %s us" % (worst[1], " ".join("%.2f" % (worst[2][name] * 1e6)
+                                                                  for name, _ in SPLIT)))
+    return worst[0] * 1e6, worst[1], {name: value * 1e6 for name, value in worst[2].items()}
 
 
 def relock_settings(params, offset=0.1):
@@ -419,13 +490,13 @@ def case_capture(params, params_file, folder, phases=8):
     The start phase is swept by moving the divider delay by eighths of a DCO
     cycle, which moves the sampler's phase and leaves the TDC's alone.
     """
-    step_a = step_a_for(params)
+    step_a = CORE["step_a"] * params["k_acq"]
     worst = 0.0
     largest = 0.0
     failures = []
-    if step_a > STEP_A_MAX:
-        failures.append("gear A needs %d LSB for %.1f MHz, the core gives at most %d"
-                        % (step_a, handover_bound(params) * 1e-6, STEP_A_MAX))
+    if step_a <= handover_bound(params):
+        failures.append("the shipped gear A step of %d LSB (%.1f MHz) is not above the %.1f MHz handover bound"
+                        % (CORE["step_a"], step_a * 1e-6, handover_bound(params) * 1e-6))
     for sign in (1, -1):
         for k in range(phases):
             settings = capture_settings(params, params_file, folder, sign, k / phases / params["f0"], 20 + k)
@@ -521,7 +592,11 @@ def case_timeout(params, params_file, folder):
 
 
 def case_recentre(params, params_file, folder, cycles=50000):
-    """Drift over four acquisition LSB with the ratio 10 % off either way."""
+    """Drift over four acquisition LSB with re-centring enabled and the ratio 10 % off either way.
+
+    The shipped settings leave re-centring off, because the trim bank is not
+    in the schematics, so this case enables it and sets its own ratio.
+    """
     ratio = params["k_acq"] / (params["k_vfine"] * params["dac_lsb"])
     worst = 0.0
     failures = []
@@ -529,7 +604,7 @@ def case_recentre(params, params_file, folder, cycles=50000):
         for sign in (1, -1):
             name = "recentre_%s%d" % ("p" if sign > 0 else "m", round(error * 100))
             settings = relock_settings(params)
-            settings.update({"ratio": min(63, int(round(ratio * 16 * error))), "ramp_start": 1500,
+            settings.update({"recentre_en": 1, "ratio": min(63, int(round(ratio * 16 * error))), "ramp_start": 1500,
                              "ramp_cycles": cycles, "ramp_rate": sign * 4 * params["k_acq"] * params["f_ref"] / cycles,
                              "cycles": cycles + 2000, "seed": 50})
             data = run(params_file, folder, name, settings)
@@ -843,12 +918,13 @@ def main(argv=None):
     print("model: corner %s, sampler noise %.3g ps (an estimate; bb_bw depends on it)"
           % (params["corner"], params["sampler_noise"] * 1e12), flush=True)
     print("model: handover bound %.2f MHz, gear A step %d LSB (%.2f MHz)"
-          % (handover_bound(params) * 1e-6, min(step_a_for(params), STEP_A_MAX),
-             min(step_a_for(params), STEP_A_MAX) * params["k_acq"] * 1e-6), flush=True)
+          % (handover_bound(params) * 1e-6, CORE["step_a"], CORE["step_a"] * params["k_acq"] * 1e-6), flush=True)
+    print("model: shipped settings %s" % " ".join("%s=%s" % item for item in CORE.items()), flush=True)
 
     steps = [
         ("lock_time", lambda: lock_time(params, params_file, args.dir),
-         lambda r: report("lock_time_us", "%.3f" % r)),
+         lambda r: [report("lock_time_us", "%.3f" % r[0]),
+                    report("lock_time_split_us", " ".join("%.2f" % r[2][name] for name, _ in SPLIT))]),
         ("acquisition", lambda: acquisition_loop(params),
          lambda r: [report("acq_phase_margin_deg", "%.1f" % r[0]), report("acq_bw_mhz", "%.3f" % (r[1] * 1e-6))]),
         ("bb_bw", lambda: jitter_transfer(params, params_file, args.dir),

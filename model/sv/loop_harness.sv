@@ -34,6 +34,10 @@ module loop_harness;
   int     ripple_paths = 3;
   int     hold_state = 0;
   int     hold_cycles = 0;
+  int     through_logic = 0;
+  real    pclk_period = 10.0;
+  real    pclk_phase = 0.0;
+  real    release_time = 25.0;
 
   // Core configuration
   int enable = 1;
@@ -73,6 +77,10 @@ module loop_harness;
   logic [2:0] lag;
   logic       div_clk;
   logic [3:0] div_state;
+  logic       div_clk_model;
+  logic [3:0] div_state_model;
+  logic       early_model;
+  logic       late_model;
   logic [3:0] band;
   logic [5:0] acq;
   logic [1:0] gear;
@@ -94,6 +102,17 @@ module loop_harness;
   logic [1:0] timeout_gear;
   logic [1:0] timeouts;
   logic       recentring;
+  logic [3:0] core_band;
+  logic [5:0] core_acq;
+  logic [1:0] core_gear;
+  logic [3:0] core_units;
+  logic [3:0] core_dac;
+  logic [15:0] core_trim;
+  logic       core_lock;
+  logic [2:0] core_state;
+  logic       core_dsm_clamped;
+  logic       core_timeout;
+  logic       core_band_fail;
   int         tdc_code;
   real        ref_edge;
   int         ref_count;
@@ -140,6 +159,10 @@ module loop_harness;
     void'($value$plusargs("ripple_paths=%d", ripple_paths));
     void'($value$plusargs("hold_state=%d", hold_state));
     void'($value$plusargs("hold_cycles=%d", hold_cycles));
+    void'($value$plusargs("through_logic=%d", through_logic));
+    void'($value$plusargs("pclk_period=%f", pclk_period));
+    void'($value$plusargs("pclk_phase=%f", pclk_phase));
+    void'($value$plusargs("release=%f", release_time));
 
     void'($value$plusargs("enable=%d", enable));
     void'($value$plusargs("search_en=%d", search_en));
@@ -215,7 +238,7 @@ module loop_harness;
     .acq           (acq),
     .trim          ($countones(trim)),
     .trim_max      (16),
-    .early         (early),
+    .early         (early_model),
     .gear          (gear),
     .units         (units),
     .drift         (drift),
@@ -223,8 +246,8 @@ module loop_harness;
   );
 
   divider_model u_div (
-    .div_clk   (div_clk),
-    .div_state (div_state)
+    .div_clk   (div_clk_model),
+    .div_state (div_state_model)
   );
 
   tdc_model u_tdc (
@@ -239,13 +262,13 @@ module loop_harness;
     .ref_clk (ref_clk),
     .seed    (seed),
     .noisy   (noisy != 0),
-    .early   (early),
-    .late    (late)
+    .early   (early_model),
+    .late    (late_model)
   );
 
   trisco_core u_core (
     .ref_clk         (ref_clk),
-    .rst_n           (rst_n),
+    .rst_n           (rst_n && through_logic == 0),
     .early           (early),
     .late            (late),
     .lead            (lead),
@@ -277,32 +300,215 @@ module loop_harness;
     .lock_hold       (9'(lock_hold)),
     .lock_run        (6'(lock_run)),
     .loss_run        (7'(loss_run)),
-    .band            (band),
-    .acq             (acq),
-    .gear            (gear),
-    .beta            (units),
-    .dac             (dac),
-    .trim            (trim),
-    .lock            (lock),
+    .band            (core_band),
+    .acq             (core_acq),
+    .gear            (core_gear),
+    .beta            (core_units),
+    .dac             (core_dac),
+    .trim            (core_trim),
+    .lock            (core_lock),
     .lock_rise       (lock_rise),
     .lock_fall       (lock_fall),
-    .state           (state),
+    .state           (core_state),
     .integ_rail      (integ_rail),
-    .dsm_clamped     (dsm_clamped),
+    .dsm_clamped     (core_dsm_clamped),
     .integ_word      (integ_word),
     .ref_lost        (ref_lost),
     .dco_dead        (dco_dead),
-    .band_fail       (band_fail),
+    .band_fail       (core_band_fail),
     .fail_cause      (fail_cause),
-    .timeout         (timeout),
+    .timeout         (core_timeout),
     .timeout_gear    (timeout_gear),
     .timeouts        (timeouts),
     .recentring      (recentring)
   );
 
-  // Stop the reference for a while; the edge count runs on meanwhile
+  // IP top with its APB block, for runs from presetn
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        bias_en;
+  logic        irq;
+  logic        bias_up = 1'b0;
+  logic        dco_on;
+  logic [3:0]  logic_band;
+  logic [5:0]  logic_acq;
+  logic [15:0] logic_trim;
+  logic [1:0]  logic_gear;
+  logic [3:0]  logic_units;
+  logic [3:0]  logic_dac;
+  logic        logic_lock;
+
+  trisco_logic u_logic (
+    .pclk      (pclk),
+    .presetn   (presetn),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .pready    (pready),
+    .pslverr   (pslverr),
+    .ref_clk   (ref_clk),
+    .div_clk   (div_clk),
+    .div_state (div_state),
+    .early     (early),
+    .late      (late),
+    .lead      (lead),
+    .lag       (lag),
+    .band      (logic_band),
+    .acq       (logic_acq),
+    .trim      (logic_trim),
+    .gear      (logic_gear),
+    .beta      (logic_units),
+    .dac       (logic_dac),
+    .bias_en   (bias_en),
+    .lock      (logic_lock),
+    .irq       (irq)
+  );
+
+  // Drive the models from whichever logic runs
+  always_comb begin
+    if (through_logic != 0) begin
+      band        = logic_band;
+      acq         = logic_acq;
+      trim        = logic_trim;
+      gear        = logic_gear;
+      units       = logic_units;
+      dac         = logic_dac;
+      lock        = logic_lock;
+      state       = u_logic.state;
+      dsm_clamped = u_logic.dsm_clamped;
+      timeout     = u_logic.timeout;
+      band_fail   = u_logic.band_fail;
+    end else begin
+      band        = core_band;
+      acq         = core_acq;
+      trim        = core_trim;
+      gear        = core_gear;
+      units       = core_units;
+      dac         = core_dac;
+      lock        = core_lock;
+      state       = core_state;
+      dsm_clamped = core_dsm_clamped;
+      timeout     = core_timeout;
+      band_fail   = core_band_fail;
+    end
+  end
+
+  // Start the bias when CTRL enables it
+  // The DCO and the reference buffer's output stay off until the tails carry
+  // their current, bias_start after bias_en.
+  always @(posedge bias_en) begin
+    $display("model: bias enabled at %.6e s", now_seconds());
+    #(bias_start * 1e9);
+    if (bias_en) begin
+      bias_up = 1'b1;
+      $display("model: bias started at %.6e s", now_seconds());
+    end
+  end
+
+  always @(negedge bias_en)
+    bias_up = 1'b0;
+
+  assign dco_on = through_logic == 0 || bias_up;
+
+  // Hold the divider and the latch while the DCO is off
+  always @(dco_on, div_clk_model, div_state_model, early_model, late_model)
+    if (dco_on) begin
+      div_clk   = div_clk_model;
+      div_state = div_state_model;
+      early     = early_model;
+      late      = late_model;
+    end
+
+  initial begin
+    div_clk   = 1'b0;
+    div_state = 4'b0000;
+    early     = 1'b0;
+    late      = 1'b0;
+  end
+
+  // Clock the bus and release presetn, in runs through the top only
+  real release_seconds = -1.0;
+
+  initial begin
+    #0.1;
+    if (through_logic != 0) begin
+      #(pclk_phase);
+      fork
+        forever begin
+          #(pclk_period / 2.0);
+          pclk = !pclk;
+        end
+        begin
+          #(release_time - pclk_phase);
+          presetn = 1'b1;
+          release_seconds = now_seconds();
+          $display("model: presetn released at %.6e s", release_seconds);
+        end
+      join_none
+    end
+  end
+
+  // Hand each pclk edge to the C driver, which returns the next bus state
+  import "DPI-C" context function void model_driver_cycle(
+    input int prdata, input bit pready, input bit pslverr,
+    output bit psel, output bit penable, output bit pwrite, output int paddr, output int pwdata,
+    output bit finished);
+
+  bit next_psel;
+  bit next_penable;
+  bit next_pwrite;
+  int next_paddr;
+  int next_pwdata;
+  bit driver_done;
+
+  always @(posedge pclk)
+    if (presetn) begin
+      model_driver_cycle(prdata, pready, pslverr, next_psel, next_penable, next_pwrite, next_paddr,
+                         next_pwdata, driver_done);
+      psel    <= next_psel;
+      penable <= next_penable;
+      pwrite  <= next_pwrite;
+      paddr   <= 8'(next_paddr);
+      pwdata  <= next_pwdata;
+    end
+
+  // Report the settings that the core acts on, once the loop is enabled
+  bit settings_shown = 0;
+
+  always @(posedge ref_clk)
+    if (through_logic != 0 && !settings_shown && u_logic.enable) begin
+      settings_shown = 1;
+      $display("model: core settings search_en=%0d recentre_en=%0d relock=%0d band=%0d acq=%0d integ=%0d ratio=%0d acq_alpha_shift=%0d acq_beta_shift=%0d step_a=%0d alpha_a=%0d alpha_b=%0d alpha_c=%0d alpha_t=%0d units=%0d reversals_a=%0d reversals_b=%0d reversals_c=%0d dwell_a=%0d dwell_b=%0d dwell_c=%0d lock_hold=%0d lock_run=%0d loss_run=%0d",
+               u_logic.search_en, u_logic.recentre_en, u_logic.relock, u_logic.band_cfg, u_logic.acq_cfg,
+               u_logic.integ_cfg, u_logic.ratio_cfg, u_logic.acq_alpha_shift, u_logic.acq_beta_shift,
+               u_logic.step_a, u_logic.alpha_shifts[3:0], u_logic.alpha_shifts[7:4], u_logic.alpha_shifts[11:8],
+               u_logic.alpha_shifts[15:12], u_logic.units, u_logic.reversals_ref[7:0], u_logic.reversals_ref[15:8],
+               u_logic.reversals_ref[23:16], u_logic.dwells[7:0], u_logic.dwells[15:8], u_logic.dwells[23:16],
+               u_logic.lock_hold, u_logic.lock_run, u_logic.loss_run);
+    end
+
+  // End a run whose reference never starts
   always @(ref_count)
-    ref_stopped = ref_stop >= 0 && ref_count >= ref_stop && ref_count < ref_stop + ref_stop_cycles;
+    if (ref_count > cycles + 2) begin
+      $display("model: the reference stopped before cycle %0d", cycles);
+      $display("model: %0d cycles, lock cycle %0d, %0d assertion failures", ref_count, lock_cycle, violations);
+      $finish;
+    end
+
+  // Stop the reference for a while; the edge count runs on meanwhile
+  always @(ref_count, dco_on)
+    ref_stopped = !dco_on || (ref_stop >= 0 && ref_count >= ref_stop && ref_count < ref_stop + ref_stop_cycles);
 
   // Record each reference cycle and run the case's schedule
   // The core's outputs are read before the edge's own updates.

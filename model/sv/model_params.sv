@@ -31,12 +31,13 @@ package model_params;
   real ref_path_phase;
   real out_path_sens;
   real out_path_phase;
+  real bias_start;
 
-  localparam int NAMES = 42;
-  localparam string REAL_NAMES [25] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
+  localparam int NAMES = 43;
+  localparam string REAL_NAMES [26] = '{"f_ref", "ratio", "k_acq", "k_gear_b", "k_gear_c", "k_track",
     "centre_gear_b", "centre_gear_c", "centre_track", "k_trim", "k_vfine", "dac_lsb", "dac_mid", "tau_dac", "push_ripple", "push_phase", "tdc_step",
     "div_delay", "sampler_offset", "sampler_delay", "sampler_noise", "ref_path_sens", "ref_path_phase",
-    "out_path_sens", "out_path_phase"};
+    "out_path_sens", "out_path_phase", "bias_start"};
 
   // Check that a token is a plain decimal number
   // $sscanf reads "1.5x" as 1.5, so every character is checked first.
@@ -157,6 +158,7 @@ package model_params;
         "ref_path_phase": ref_path_phase = value;
         "out_path_sens":  out_path_sens = value;
         "out_path_phase": out_path_phase = value;
+        "bias_start":     bias_start = value;
         default: $fatal(1, "%s:%0d: unknown name %s", path, line_number, name);
       endcase
     end
@@ -175,8 +177,8 @@ package model_params;
       $fatal(1, "%s: f_ref must be positive and ratio 32", path);
     if (tdc_step <= 0 || tau_dac <= 0 || dac_lsb <= 0 || k_acq <= 0 || k_vfine <= 0)
       $fatal(1, "%s: tdc_step, tau_dac, dac_lsb, k_acq and k_vfine must be positive", path);
-    if (sampler_noise < 0 || div_delay < 0 || sampler_delay < 0)
-      $fatal(1, "%s: sampler_noise, div_delay and sampler_delay must not be negative", path);
+    if (sampler_noise < 0 || div_delay < 0 || sampler_delay < 0 || bias_start < 0)
+      $fatal(1, "%s: sampler_noise, div_delay, sampler_delay and bias_start must not be negative", path);
     // Refuse a centre that no varactor resting between its two states can give
     // Half a step is the limit in principle; the whole step leaves room for
     // the error of the short runs that measure it.
