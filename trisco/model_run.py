@@ -776,6 +776,130 @@ def case_edge(params, params_file, folder, changes=None):
     return slowest * 1e6, failures
 
 
+DIVIDED_EDGES = (-0.2e-9, -0.1e-9, 0.1e-9, 0.2e-9)
+
+
+def case_divided_edge(params, params_file, folder, edges=DIVIDED_EDGES, cycles=1500):
+    """Relock from stored codes with the divided edge just before or after the reference.
+
+    At the lock point the divided edge lies 0.1 or 0.2 ns from the reference
+    edge, so the TDC code holds at zero, and the Johnson state read at the
+    reference edge is the one on either side of the state change that makes
+    the divided edge. Each run must reach tracking, raise lock and hold it with
+    the phase bounded.
+    """
+    slowest = 0.0
+    failures = []
+    for index, delay in enumerate(edges):
+        crossing, extra = placement(params, delay)
+        settings = relock_settings(params)
+        settings.update({"div_delay_extra": extra, "initial_phase": crossing + 0.1, "cycles": cycles,
+                         "seed": 110 + index})
+        name = "divided_edge_%s%d" % ("p" if delay > 0 else "m", round(abs(delay) * 1e12))
+        data = run(params_file, folder, name, settings)
+        tracking = first_index(data["state"] == STATES["track"])
+        locked = first_index(data["lock"] > 0)
+        codes = sorted(set(int(c) for c in data["code"][data["state"] >= STATES["gear_b"]]))
+        excursion = locked_excursion(data["phase"], data["lock"])
+        if locked is not None:
+            slowest = max(slowest, data["time"][locked])
+        print("divided_edge: %s edge %+.0f ps from the reference, codes %s, tracking at %s, lock at %s, "
+              "largest phase error in lock %s"
+              % (name, delay * 1e12, codes, tracking, locked,
+                 "-" if excursion is None else "%.1f ps" % (excursion / params["f0"] * 1e12)))
+        if tracking is None or locked is None or data["lock"][-1] == 0:
+            failures.append("%s: %s" % (name, "never reached tracking" if tracking is None else
+                                        "no lock" if locked is None else "lock lost at the end"))
+        elif excursion > 0.25 or data["violations"]:
+            failures.append("%s: lock high %.2f DCO cycles from the settled phase%s"
+                            % (name, excursion, "".join("; " + m for m in data["messages"][:1])))
+        if codes != [0]:
+            failures.append("%s: codes %s where the edge should hold the code at zero" % (name, codes))
+    return slowest * 1e6, failures
+
+
+# Gear A's balance rule: |sum| <= LIMIT over a window, plus a decision of window phase
+BALANCE_LIMIT = 2
+
+
+def balance_window():
+    return CORE.get("balance_a", 64)
+
+
+def admitted_residual(params):
+    """Largest residual that gear A's balance rule hands to gear B, Hz."""
+    return (BALANCE_LIMIT + 1) * CORE["step_a"] * params["k_acq"] / balance_window()
+
+
+def case_gear_b_residual(params, params_file, folder, cycles=1200):
+    """Gear B handed the largest residual that gear A's balance rule admits, both signs.
+
+    A relock from stored codes enters gear B at once, and the offset is
+    there from the start. Gear B must hold the phase within half a DCO cycle
+    and advance to gear C without a time-out.
+    """
+    residual = admitted_residual(params)
+    failures = []
+    held = 0.0
+    for sign in (1, -1):
+        name = "gear_b_residual_%s" % ("p" if sign > 0 else "m")
+        settings = relock_settings(params)
+        settings.update({"drift": sign * residual, "cycles": cycles, "seed": 120})
+        data = run(params_file, folder, name, settings)
+        entered_c = first_index(data["state"] == STATES["gear_c"])
+        timed_out = first_index(data["timeout"] > 0)
+        inside = data["state"] == STATES["gear_b"]
+        if entered_c is not None:
+            inside[entered_c:] = False
+        drift = float(np.max(np.abs(data["phase"][inside] - data["phase"][inside][0]))) if inside.any() else 0.0
+        held = max(held, drift)
+        print("gear_b_residual: %s %+.2f MHz (gear A's step %.2f MHz, window %d), gear C at %s, time-out at %s, "
+              "phase moved %.2f DCO cycles in gear B"
+              % (name, sign * residual * 1e-6, CORE["step_a"] * params["k_acq"] * 1e-6, balance_window(),
+                 entered_c, timed_out, drift))
+        if entered_c is None or (timed_out is not None and timed_out < entered_c):
+            failures.append("%s: %s" % (name, "gear B timed out" if timed_out is not None else "gear C never entered"))
+        elif drift > 0.5 or data["violations"]:
+            failures.append("%s: phase moved %.2f DCO cycles in gear B%s"
+                            % (name, drift, "".join("; " + m for m in data["messages"][:1])))
+    return residual, held, failures
+
+
+def harmonic_cycles(phase, lock):
+    """Cycles with lock high while the DCO runs a whole cycle a reference period off 32 f_ref."""
+    step = np.diff(np.asarray(phase, dtype=float), prepend=phase[0])
+    return int(np.sum((np.asarray(lock) > 0) & (np.abs(step) > 0.5)))
+
+
+def case_harmonic(params, params_file, folder, cycles=3000):
+    """Starts one neighbouring harmonic away, with the band and word of 32 f_ref.
+
+    The DCO starts a reference frequency above or below 32 f_ref, where the
+    sampler sees the same phase every cycle. From stored codes the loop enters
+    gear B at once, and from acquisition it must pull the word. Lock must
+    never be high while the DCO runs at the neighbouring harmonic.
+    """
+    failures = []
+    worst = 0
+    for sign in (1, -1):
+        for start, changes in (("codes", {"relock": 1}), ("acquisition", {"relock": 0, "search_en": 0})):
+            name = "harmonic_%s_%s" % ("p" if sign > 0 else "m", start)
+            settings = relock_settings(params)
+            settings.update(changes)
+            settings.update({"drift": sign * params["f_ref"], "cycles": cycles, "seed": 130})
+            data = run(params_file, folder, name, settings)
+            wrong = harmonic_cycles(data["phase"], data["lock"])
+            worst = max(worst, wrong)
+            tail = slice(-200, None)
+            offset = slope(data["time"][tail], data["phase"][tail])
+            locked = first_index(data["lock"] > 0)
+            print("harmonic: %s from %+.0f MHz, lock high at the neighbouring harmonic for %d cycles, first lock at %s, "
+                  "ends %+.2f MHz from 32 f_ref" % (name, sign * params["f_ref"] * 1e-6, wrong, locked, offset * 1e-6))
+            if wrong:
+                failures.append("%s: lock high for %d cycles at the neighbouring harmonic" % (name, wrong))
+    return worst, failures
+
+
 def slope(time, phase):
     """Least-squares slope of the phase over a window, Hz."""
     time = np.asarray(time, dtype=float)
@@ -953,6 +1077,13 @@ def main(argv=None):
                     failures_of("relock", r[2])]),
         ("edge", lambda: case_edge(params, params_file, args.dir),
          lambda r: [report("case_edge_lock_us", "%.2f" % r[0]), failures_of("edge", r[1])]),
+        ("divided_edge", lambda: case_divided_edge(params, params_file, args.dir),
+         lambda r: [report("case_divided_edge_lock_us", "%.2f" % r[0]), failures_of("divided_edge", r[1])]),
+        ("gear_b_residual", lambda: case_gear_b_residual(params, params_file, args.dir),
+         lambda r: [report("case_gear_b_residual_mhz", "%.3f" % (r[0] * 1e-6)),
+                    report("case_gear_b_residual_phase_cycles", "%.2f" % r[1]), failures_of("gear_b_residual", r[2])]),
+        ("harmonic", lambda: case_harmonic(params, params_file, args.dir),
+         lambda r: [report("case_harmonic_lock_cycles", "%d" % r[0]), failures_of("harmonic", r[1])]),
         ("gear_step", lambda: case_gear_step(params, params_file, args.dir),
          lambda r: [[report("case_gear_step_%s_khz" % gear, "%.1f" % (step * 1e-3)),
                      report("case_gear_step_%s_ps" % gear, "%.2f" % (phase * 1e12))]
