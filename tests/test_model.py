@@ -143,3 +143,48 @@ def test_model_bench_runs_the_late_runs():
     print("checking that the model bench runs every gear's early and late runs")
     for early, late, _ in model.GEAR_RUNS.values():
         assert early in model.DCO_RUNS and late in model.DCO_RUNS
+
+
+def bias_waves(ready_at=200e-9, ramp=(30e-9, 80e-9), enable_at=20e-9, vdd=1.2):
+    """Enable and ready steps, tails rising linearly over ramp, 1.5 us at 0.5 ns."""
+    time = np.arange(3001) * 0.5e-9
+    enable = np.where(time >= enable_at, vdd, 0.0)
+    ready = np.where(time >= ready_at, vdd, 0.0)
+    tail = np.clip((time - ramp[0]) / (ramp[1] - ramp[0]), 0, 1) * 4e-3
+    return time, enable, ready, {"dco": tail, "cml": 0.9 * tail}
+
+
+def test_bias_start_known_answer():
+    print("checking the bias start-up figures of a known waveform")
+    time, enable, ready, tails = bias_waves()
+    ready_delay, settled = model.bias_start(time, enable, ready, tails, 1.2)
+    assert ready_delay == pytest.approx(180e-9, abs=1e-9)
+    # within 3 % from 30 + 0.97 * 50 ns
+    assert settled == pytest.approx(78.5e-9 - 20e-9, abs=1e-9)
+
+    # A ramp twice as long doubles the time from the ramp's start
+    time, enable, ready, tails = bias_waves(ramp=(30e-9, 130e-9))
+    _, slower = model.bias_start(time, enable, ready, tails, 1.2)
+    assert slower - 10e-9 == pytest.approx(2 * (settled - 10e-9), abs=1e-9)
+
+    # The later tail counts
+    time, enable, ready, tails = bias_waves()
+    tails["cml"] = np.clip((time - 30e-9) / 150e-9, 0, 1) * 3e-3
+    _, later = model.bias_start(time, enable, ready, tails, 1.2)
+    assert later == pytest.approx(30e-9 + 0.97 * 150e-9 - 20e-9, abs=1e-9)
+
+
+def test_bias_start_refuses_swapped_and_missing_edges(tmp_path):
+    time, enable, ready, tails = bias_waves()
+    with pytest.raises(model.ModelError):
+        model.bias_start(time, 1.2 - enable, ready, tails, 1.2)
+    with pytest.raises(model.ModelError):
+        model.bias_start(time, enable, 1.2 - ready, tails, 1.2)
+    with pytest.raises(model.ModelError):
+        model.bias_start(time, enable, ready, {"dco": np.zeros(len(time))}, 1.2)
+    with pytest.raises(model.ModelError):
+        model.bias_start(time, enable, ready, {"dco": time * 1e3}, 1.2)
+    with pytest.raises(model.ModelError):
+        model.bias_start(time[:5], enable[:5], ready[:5], {"dco": tails["dco"][:5]}, 1.2)
+    with pytest.raises(Exception):
+        model.bias_response(tmp_path)

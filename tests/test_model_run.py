@@ -82,11 +82,91 @@ def test_settled_crossing():
     assert spread == pytest.approx(0.01, abs=1e-3)
 
 
-def test_handover_bound_and_gear_a_step():
+def test_handover_bound_and_nearest_band():
     params = model_run.read_params(EXACT)
     assert model_run.handover_bound(params) == pytest.approx(10e6)
-    assert model_run.step_a_for(params) == 3
     assert model_run.nearest_band(params) == 7
+
+
+def test_runs_take_the_shipped_settings():
+    print("checking that every run starts from the shipped settings")
+    from trisco import defaults
+    shipped = defaults.settings()
+    assert model_run.shipped_settings() == shipped
+    params = model_run.read_params(EXACT)
+    settings = model_run.base_settings(params)
+    for name, value in shipped.items():
+        if name not in ("band", "acq", "integ"):
+            assert settings[name] == value, name
+
+
+def split_trace():
+    """Release at 5 ns, edges every 10 ns: 3 Start, 4 search, 2 acquisition, 5 gear A, 3 gear B, 1 gear C, 10 tracking with lock from the 7th."""
+    states = [0] * 3 + [6] * 4 + [1] * 2 + [2] * 5 + [3] * 3 + [4] * 1 + [5] * 6 + [5] * 4
+    time = 10e-9 * (np.arange(len(states)) + 1)
+    lock = np.zeros(len(states))
+    lock[24:] = 1
+    return time, np.array(states), lock
+
+
+def test_state_split_known_answer():
+    print("checking the per-state split of a known trace")
+    time, state, lock = split_trace()
+    split, total = model_run.state_split(time, state, lock, 5e-9)
+    assert total == pytest.approx(time[24] - 5e-9)
+    assert sum(split.values()) == pytest.approx(total)
+    want = {"start": 5e-9 + 20e-9, "band_search": 40e-9, "acquisition": 20e-9, "gear_a": 50e-9,
+            "gear_b": 30e-9, "gear_c": 10e-9, "tracking": 70e-9}
+    for name, value in want.items():
+        assert split[name] == pytest.approx(value, abs=1e-15), name
+
+    # A release twice as early lengthens only the start
+    early, total_early = model_run.state_split(time, state, lock, 0.0)
+    assert early["start"] - split["start"] == pytest.approx(5e-9)
+    assert total_early - total == pytest.approx(5e-9)
+
+
+def test_state_split_refuses_bad_traces():
+    time, state, lock = split_trace()
+    with pytest.raises(ModelError):
+        model_run.state_split(time, state, np.zeros(len(lock)), 5e-9)
+    with pytest.raises(ModelError):
+        model_run.state_split(time, state, lock, None)
+    with pytest.raises(ModelError):
+        model_run.state_split(time, state, lock, 20e-9)
+    with pytest.raises(ModelError):
+        model_run.state_split(time[:1], state[:1], lock[:1], 5e-9)
+
+
+def test_start_events_are_read():
+    text = "\n".join(["model: presetn released at 2.510000e-08 s", "model: bias enabled at 5.500000e-08 s",
+                      "model: bias started at 9.700000e-08 s", "model: core settings step_a=5 alpha_a=2",
+                      "driver: power up ok at pclk 1353"])
+    found = model_run.start_events(text)
+    assert found["release"] == pytest.approx(25.1e-9)
+    assert found["bias_started"] - found["bias_enabled"] == pytest.approx(42e-9)
+    assert found["core_settings"] == {"step_a": 5, "alpha_a": 2}
+    assert found["driver"] == "ok at pclk 1353"
+
+
+def test_admitted_residual_known_answer(monkeypatch):
+    print("checking gear A's admitted residual: 3 s / 64 decisions")
+    params = model_run.read_params(EXACT)
+    monkeypatch.setitem(model_run.CORE, "step_a", 5)
+    monkeypatch.setattr(model_run, "balance_window", lambda: 64)
+    assert model_run.admitted_residual(params) == pytest.approx(3 * 5 * 4e6 / 64)
+    monkeypatch.setattr(model_run, "balance_window", lambda: 128)
+    assert model_run.admitted_residual(params) == pytest.approx(3 * 5 * 4e6 / 128)
+
+
+def test_harmonic_cycles_known_answer():
+    print("checking that lock at a neighbouring harmonic is counted, either side")
+    phase = np.concatenate((np.zeros(10), np.arange(1, 11)))
+    lock = np.ones(20)
+    assert model_run.harmonic_cycles(phase, lock) == 10
+    assert model_run.harmonic_cycles(-phase, lock) == 10
+    assert model_run.harmonic_cycles(phase, np.concatenate((np.ones(10), np.zeros(10)))) == 0
+    assert model_run.harmonic_cycles(0.01 * phase, lock) == 0
 
 
 def test_parameter_reader_refuses_bad_files(tmp_path):
@@ -190,7 +270,7 @@ def test_relock_settles_at_the_nearest_crossing(binary, tmp_path):
 def test_swapped_early_sign_diverges(tmp_path):
     print("building the model with the early sign swapped")
     copy = tmp_path / "copy"
-    for folder in ("model", "rtl", "cosim"):
+    for folder in ("model", "rtl", "cosim", "sw"):
         shutil.copytree(os.path.join(ROOT, folder), copy / folder)
     shutil.copy(os.path.join(ROOT, "Makefile"), copy / "Makefile")
     patch = os.path.join(ROOT, "tests", "faults", "model_early_sign.patch")
@@ -411,3 +491,34 @@ def test_model_refuses_a_centre_beyond_its_step(binary, tmp_path):
     result = harness(binary, path, cycles=5)
     assert result.returncode != 0
     assert "centre" in result.stdout
+
+
+def test_lock_time_runs_from_presetn(binary, tmp_path):
+    print("checking lock time through the top from presetn, with the driver's settings")
+    params = model_run.read_params(EXACT)
+    worst, start, split = model_run.lock_time(params, EXACT, str(tmp_path), starts=2)
+    assert 2 < worst < 30
+    assert sum(split.values()) == pytest.approx(worst, abs=1e-6)
+    assert split["start"] > 0.3 and split["band_search"] > 0
+
+
+def test_bias_start_holds_the_loop(binary, tmp_path):
+    print("checking that the reference and DCO wait bias_start after the bias enable")
+    params = model_run.read_params(EXACT)
+    times = {}
+    for delay in (0.1e-6, 1.0e-6):
+        path = str(tmp_path / "params.txt")
+        model_run.write_params(params, path, bias_start=delay)
+        data = model_run.run(path, str(tmp_path), "bias", {"through_logic": 1, "cycles": 400})
+        assert data["bias_started"] - data["bias_enabled"] == pytest.approx(delay, rel=1e-6)
+        assert data["time"][0] > data["bias_started"]
+        times[delay] = data["time"][0] - data["bias_enabled"]
+    assert times[1.0e-6] - times[0.1e-6] == pytest.approx(0.9e-6, abs=11e-9)
+
+
+def test_lock_time_fails_when_the_bias_never_starts(binary, tmp_path):
+    params = model_run.read_params(EXACT)
+    path = str(tmp_path / "params.txt")
+    model_run.write_params(params, path, bias_start=1.0)
+    with pytest.raises(ModelError):
+        model_run.lock_time(params, path, str(tmp_path), starts=1)

@@ -331,7 +331,7 @@ def write_parameters(path, params, corner):
 
 
 def acquisition(params):
-    shifts = bench.COSIM_DEFAULTS
+    shifts = model_run.shipped_settings()
     alpha = 1 / (1 << shifts["acq_alpha_shift"])
     beta = 1 << shifts["acq_beta_shift"]
     return linear.acquisition_figures(params["k_acq"], params["tdc_step"], F_DCO, F_REF,
