@@ -278,12 +278,12 @@ def base_settings(params):
     """Shipped settings with the band, word and integrator of a fast relock at 32 f_ref.
 
     A relock from stored codes keeps these three; every coefficient is the
-    shipped one.
+    shipped one. The cases start from the corner's band, so the search is off.
     """
     band = nearest_band(params)
     acq = 32 + int(round((params["f0"] - params["f_band"][band]) / params["k_acq"]))
     settings = dict(CORE)
-    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq)})
+    settings.update({"band": band, "acq": acq, "integ": preset_integ(params, band, acq), "search_en": 0})
     return settings
 
 
