@@ -150,13 +150,28 @@ def test_start_events_are_read():
 
 
 def test_admitted_residual_known_answer(monkeypatch):
-    print("checking gear A's admitted residual: 3 s / 64 decisions")
+    print("checking gear A's admitted residual: 3 s / W decisions")
     params = model_run.read_params(EXACT)
     monkeypatch.setitem(model_run.CORE, "step_a", 5)
-    monkeypatch.setattr(model_run, "balance_window", lambda: 64)
+    monkeypatch.setattr(model_run, "balance_rule", lambda: (64, 2))
     assert model_run.admitted_residual(params) == pytest.approx(3 * 5 * 4e6 / 64)
-    monkeypatch.setattr(model_run, "balance_window", lambda: 128)
+    monkeypatch.setattr(model_run, "balance_rule", lambda: (128, 2))
     assert model_run.admitted_residual(params) == pytest.approx(3 * 5 * 4e6 / 128)
+    monkeypatch.setattr(model_run, "balance_rule", lambda: (128, 1))
+    assert model_run.admitted_residual(params) == pytest.approx(2 * 5 * 4e6 / 128)
+
+
+def test_balance_rule_is_read_from_the_rtl(tmp_path):
+    window, limit = model_run.balance_rule()
+    assert window >= 64 and limit >= 1
+    path = tmp_path / "gear_balance.sv"
+    path.write_text("module gear_balance #(\n  parameter int WINDOW = 96,\n  parameter int LIMIT  = 3\n);\n")
+    assert model_run.balance_rule(str(path)) == (96, 3)
+    path.write_text("module gear_balance #(\n  parameter int LIMIT  = 3\n);\n")
+    with pytest.raises(ModelError):
+        model_run.balance_rule(str(path))
+    with pytest.raises(ModelError):
+        model_run.balance_rule(str(tmp_path / "none.sv"))
 
 
 def test_harmonic_cycles_known_answer():

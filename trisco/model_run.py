@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -819,16 +820,31 @@ def case_divided_edge(params, params_file, folder, edges=DIVIDED_EDGES, cycles=1
 
 
 # Gear A's balance rule: |sum| <= LIMIT over a window, plus a decision of window phase
-BALANCE_LIMIT = 2
+BALANCE_RTL = os.path.join(ROOT, "rtl", "gear_balance.sv")
+
+
+def balance_rule(path=BALANCE_RTL):
+    """Gear A's balance window and limit, from the RTL's parameter defaults."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ModelError("cannot read %s: %s" % (path, error))
+    found = {}
+    for name in ("WINDOW", "LIMIT"):
+        match = re.findall(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, text)
+        if len(match) != 1:
+            raise ModelError("%s: no single default for %s" % (path, name))
+        found[name] = int(match[0])
+    return found["WINDOW"], found["LIMIT"]
 
 
 def balance_window():
-    return CORE.get("balance_a", 64)
+    return balance_rule()[0]
 
 
 def admitted_residual(params):
     """Largest residual that gear A's balance rule hands to gear B, Hz."""
-    return (BALANCE_LIMIT + 1) * CORE["step_a"] * params["k_acq"] / balance_window()
+    return (balance_rule()[1] + 1) * CORE["step_a"] * params["k_acq"] / balance_window()
 
 
 def case_gear_b_residual(params, params_file, folder, cycles=1200):
