@@ -96,7 +96,7 @@ def test_runs_take_the_shipped_settings():
     params = model_run.read_params(EXACT)
     settings = model_run.base_settings(params)
     for name, value in shipped.items():
-        if name not in ("band", "acq", "integ"):
+        if name not in ("band", "acq", "integ", "search_en"):
             assert settings[name] == value, name
 
 

@@ -815,7 +815,8 @@ def case_divided_edge(params, params_file, folder, edges=DIVIDED_EDGES, cycles=1
             failures.append("%s: lock high %.2f DCO cycles from the settled phase%s"
                             % (name, excursion, "".join("; " + m for m in data["messages"][:1])))
         if codes != [0]:
-            failures.append("%s: codes %s where the edge should hold the code at zero" % (name, codes))
+            failures.append("%s: codes %s where the edge should hold the code at zero (half the TDC step is %.0f ps)"
+                            % (name, codes, 0.5 * params["tdc_step"] * 1e12))
     return slowest * 1e6, failures
 
 
