@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from trisco import model, ref_path
+from trisco.waves import WaveError
 
 
 def full_parameters():
@@ -186,5 +187,5 @@ def test_bias_start_refuses_swapped_and_missing_edges(tmp_path):
         model.bias_start(time, enable, ready, {"dco": time * 1e3}, 1.2)
     with pytest.raises(model.ModelError):
         model.bias_start(time[:5], enable[:5], ready[:5], {"dco": tails["dco"][:5]}, 1.2)
-    with pytest.raises(Exception):
+    with pytest.raises(WaveError):
         model.bias_response(tmp_path)
