@@ -310,3 +310,76 @@ Review of the second amendment
      - medium
      - Split the pushing by path at fast and bring it under 15 MHz/V.
      - Not covered yet (listed).
+
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The logic took the divided edge at ``state3``, one Johnson state before the retimed ``div`` of the circuit, so a relock with the reference 0 to about 250 ps after the divided edge never counted a zero code as in range and timed out of the gears.
+     - high
+     - The in-range rule reads Johnson states 4 and 5 on either side of the retimed edge, and the divider model and every testbench raise ``div`` one divide-by-4 period after ``state3``.
+     - Core testbench: four relocks with the edge 0.1 and 0.2 ns either side of the reference, which failed before the repair on the two sides before it. Logic bench case ``relock_next_to_edge``. The model's ``divided_edge`` case at every corner; at fast the 0.32 ns TDC step reads the 0.2 ns runs as a code of one, so they do not test the zero-code rule and count as failures (listed).
+   * - Q2
+     - Lock time was counted from the core's own reset with the bias, the reference buffer and the DCO already running.
+     - high
+     - Lock time runs through ``trisco_logic`` from the release of ``presetn``, with the C driver's writes through DPI at a 100 MHz ``pclk``, and the DCO and reference held off for the bias start-up that the ``model`` bench measures at its corner.
+     - ``model`` bench ``lock_time``, the worst of eight starts with its per-state split.
+   * - Q3
+     - Gear A's balance window of 64 decisions admitted a residual above gear B's half step at slow, and gear B then timed out.
+     - high
+     - Gear A's balance window is 160 decisions, at least 6s/k_B at every corner with the shipped step of 5.
+     - Core testbench balance cases. The model's ``gear_b_residual`` case, gear B handed the largest residual that the rule admits at every corner.
+   * - Q4
+     - The model signed off lock time and capture with a gear A step chosen per corner, which the product cannot know.
+     - medium
+     - One source of shipped settings (``sw/trisco_defaults.toml``) from which ``trisco/defaults.py`` generates the register reset values and the C driver's defaults. The model, the loop decks and the cosimulation wrapper take the same values.
+     - ``python3 -m trisco.defaults --check`` in the unit tests. The logic testbench checks every reset value against the generated words, the driver test checks the driver's defaults against them, and the model refuses a start whose core settings differ from them. The ``model`` bench prints the settings it runs.
+   * - Q5
+     - The tank wiring outside the two drawn cells carried no load.
+     - medium
+     - Estimated loads for the coil leads, the route between core and bank, the taps to the undrawn banks and to the next stages, and the centre tap, in one subcircuit (``spice/dco_wiring.sp``) that the DCO level and the model's DCO deck both use.
+     - ``dco`` bench of both configurations and ``make -j3 presets``.
+   * - Q6
+     - The transistor DAC's mean under dither is not its static transfer.
+     - high
+     - Not built yet. The DAC under dither is later work.
+     - Not covered yet (listed as ``dac_dither_mean``).
+   * - Q7
+     - The model's failing cases and the pending list disagreed, and the re-centring case ran on a shipped setting whose trim bank is not built.
+     - medium
+     - Re-centring is off in the shipped settings. Its model case enables it on purpose and says so. The pending list names each failing case at each corner from the last whole CI run.
+     - The ``model`` bench's case lines against ``signoff/pending``.
+   * - Q8
+     - The ``dco`` bench stopped with "timestep too small" at the fast-transistor, slow-passive crossing, and the crossing table predates the drawn cells.
+     - medium
+     - Not built yet, apart from the fast corner's stop (see the note on the DCO bench at fast).
+     - Not covered yet (listed).
+   * - Q9
+     - Gear A's step reaches the DCO two reference cycles after its decision, which makes a limit cycle that slips a DCO cycle at slow from any residual above the bound.
+     - high
+     - Not built yet. Gear A's step within the cycle of its decision is later work.
+     - The model's ``capture`` case at every corner, which fails (listed).
+   * - Q10
+     - The lock-time budget did not follow the measured split, and band search took 5.4 us of the worst start.
+     - high
+     - Band search counts over 32 reference cycles with the Johnson state, gear A's integral shift is 2 at its step of 5, and gear B's integral starts from the mean of gear A's last whole run.
+     - ``model`` bench ``lock_time`` with its per-state split at every corner. Core testbench cases for the count's resolution and for gear B's start.
+   * - Q11
+     - The DAC bound of Q6 was on the wrong quantity, because the offset under dither also depends on the modulator's state.
+     - medium
+     - Not built yet.
+     - Not covered yet (listed as ``dac_dither_mean``).
+   * - Q12
+     - Gear A's carries move the word over most of the acquisition bank, so the fine bank's 50 MHz reach does not guard gear A against a neighbouring harmonic.
+     - low
+     - In gear A the guard is H2's rule of acting again on a code of two or more.
+     - The model's ``harmonic`` case, started 100 MHz either side, which must never raise ``lock`` at the neighbouring harmonic.
