@@ -409,6 +409,114 @@ module trisco_core_tb;
     decide(0, 0);
   endtask
 
+  // Relock with the frequency right and the divided edge dt_ns off, one TDC step
+  // Gear B holds the sampler at one phase, as at a neighbouring harmonic, and
+  // times out. While the edge is off the centre gear A gets the runs of five
+  // late and two early that the loop model showed with its word at the rail,
+  // and runs of three once the edge is back in the zero bin. The edge moves
+  // into the centre once H2 has moved the word against the code, as the DCO
+  // would follow it.
+  task automatic off_centre_case(input real dt_ns, input int limit);
+    int cycle;
+    int in_a;
+    int expiries;
+    int expiries_a;
+    int expired_at;
+    int acquired_at;
+    int tracked_at;
+    int locked_at;
+    int read_at_lock;
+    int settled;
+    int code_held;
+    bit word_followed;
+    bit moved_back;
+    bit is_early;
+    logic [1:0] timeouts_q;
+    logic [2:0] state_q;
+    logic [5:0] word_before;
+    string      where;
+    if (dt_ns < 0)
+      where = $sformatf("%0.1f ns before", -dt_ns);
+    else
+      where = $sformatf("%0.1f ns after", dt_ns);
+    defaults();
+    dwell_a       = 8'd200;
+    dwell_b       = 8'd200;
+    dwell_c       = 8'd200;
+    relock        = 1'b1;
+    start_edge_ns = dt_ns;
+    restart();
+    tdc_auto = 1'b1;
+    cycles(1);
+    code_held = tdc_read;
+    in_a          = 0;
+    expiries      = 0;
+    expiries_a    = 0;
+    expired_at    = -1;
+    acquired_at   = -1;
+    tracked_at    = -1;
+    locked_at     = -1;
+    read_at_lock  = 99;
+    settled       = 0;
+    word_followed = 1'b0;
+    moved_back    = 1'b0;
+    word_before   = acq;
+    timeouts_q    = timeouts;
+    state_q       = state;
+    for (cycle = 0; cycle < limit && locked_at < 0; cycle++) begin
+      case (state)
+        GEAR_A: begin
+          if (tdc_read != 0)
+            is_early = in_a % 7 >= 5;
+          else
+            is_early = run_early(0, 1'b0, settled++);
+          in_a++;
+          decide(is_early, !is_early);
+        end
+        GEAR_B:
+          if (expiries == 0)
+            decide(1, 0);
+          else
+            decide(cycle % 2 == 0, cycle % 2 == 1);
+        GEAR_C, TRACK:
+          decide(cycle % 2 == 0, cycle % 2 == 1);
+        default: begin
+          decide(0, 0);
+          if (state == ACQUIRE && !moved_back && (code_held < 0 ? acq < word_before : acq > word_before)) begin
+            word_followed = 1'b1;
+            moved_back    = 1'b1;
+            align(0.1);
+          end
+        end
+      endcase
+      if (state != ACQUIRE) word_before = acq;
+      cycles(1);
+      if (timeouts != timeouts_q) begin
+        if (expiries == 0) expired_at = cycle + 1;
+        expiries++;
+        if (state_q == GEAR_A) expiries_a++;
+      end
+      if (state == ACQUIRE && acquired_at < 0) acquired_at = cycle + 1;
+      if (state == TRACK && tracked_at < 0) tracked_at = cycle + 1;
+      if (lock && locked_at < 0) begin
+        locked_at    = cycle + 1;
+        read_at_lock = tdc_read;
+      end
+      timeouts_q = timeouts;
+      state_q    = state;
+    end
+    $display("relock with the edge %s the reference, code %0d: state %0d, gear B time-out at %0d, %0d time-outs (%0d in gear A), acquisition at %0d, tracking at %0d, lock at %0d, code at lock %0d, band %0d, %0d cycles",
+             where, code_held, state, expired_at, expiries, expiries_a, acquired_at, tracked_at, locked_at, read_at_lock, band, cycle);
+    check(code_held == (dt_ns < 0 ? -1 : 1), $sformatf("edge %s the reference reads a code of %0d", where, code_held));
+    check(locked_at > 0 && read_at_lock == 0 && band == 4'd8,
+          $sformatf("relock with the edge %s the reference, one TDC step off, locks at 32 f_ref with code 0", where));
+    check(acquired_at > 0 && expiries_a == 1 && word_followed,
+          $sformatf("gear A's time-out off the zero bin returns to acquisition once, and H2 moves the word against code %0d", code_held));
+    tdc_auto = 1'b0;
+    tdc(0);
+    decide(0, 0);
+  endtask
+
   // Compare each band search count with the DCO's true error
   // A count over 32 reference cycles is 12.5 MHz, and a count of the quarter
   // periods between two samples is less than one count from the true error.
@@ -1031,6 +1139,10 @@ module trisco_core_tb;
     relock_edge_case(-0.1);
     relock_edge_case(0.1);
     relock_edge_case(0.2);
+
+    $display("relock one TDC step off the centre");
+    off_centre_case(-0.5, 3000);
+    off_centre_case(0.5, 3000);
 
     // Integrator rails
     $display("rails");
