@@ -119,6 +119,8 @@ module sequencer (
   logic              moved;
   logic              slipping;
   logic              balanced;
+  logic              zero_bin;
+  logic              zero_read;
 
   assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
@@ -184,7 +186,7 @@ module sequencer (
           if (advance)
             state_next = GEAR_B;
           else if (expired)
-            state_next = GEAR_A;
+            state_next = zero_read || zero_bin ? GEAR_A : ACQUIRE;
         GEAR_B:
           if (advance)
             state_next = GEAR_C;
@@ -218,6 +220,25 @@ module sequencer (
       state <= state_next;
       entry <= state_next != state || expired;
     end
+  end
+
+  // Note a reading in the zero bin during each visit to gear A
+  // Gear A holds the sampler's phase wherever the divided edge lies, and H2
+  // acts there only on a code of 2 or more, so an edge held at +-1 is never
+  // moved. A gear A time-out with no zero read since entry therefore returns
+  // to acquisition, where H2 takes out the step and the 16-zero handover
+  // follows. At a neighbouring harmonic the edge slips 312 ps a cycle through
+  // the zero bin, and an edge on the boundary of the bin reads zero at times,
+  // so both still return to gear A.
+  assign zero_bin = code == 0 && in_range;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      zero_read <= 1'b0;
+    else if (state != GEAR_A || state_next != state || expired)
+      zero_read <= 1'b0;
+    else if (zero_bin)
+      zero_read <= 1'b1;
   end
 
   // Time acquisition

@@ -466,10 +466,12 @@ module trisco_core_tb;
     for (cycle = 0; cycle < limit && locked_at < 0; cycle++) begin
       case (state)
         GEAR_A: begin
-          if (tdc_read != 0)
+          if (tdc_read != 0) begin
             is_early = in_a % 7 >= 5;
-          else
-            is_early = run_early(0, 1'b0, settled++);
+          end else begin
+            is_early = run_early(0, 1'b0, settled);
+            settled++;
+          end
           in_a++;
           decide(is_early, !is_early);
         end
@@ -1143,6 +1145,38 @@ module trisco_core_tb;
     $display("relock one TDC step off the centre");
     off_centre_case(-0.5, 3000);
     off_centre_case(0.5, 3000);
+
+    // Gear A times out into gear A again wherever the zero bin is read
+    for (int slipping = 0; slipping < 2; slipping++) begin
+      defaults();
+      dwell_a = 8'd200;
+      restart();
+      reach_gear_a();
+      if (slipping) begin
+        tdc_auto   = 1'b1;
+        dco_offset = 100e6;
+      end
+      seen  = 1'b0;
+      count = 0;
+      while (!timeout && count < 300) begin
+        decide(count % 7 >= 5, count % 7 < 5);
+        if (!slipping) tdc(-(count % 2));
+        cycles(1);
+        seen |= tdc_read == 0 && slipping;
+        count++;
+      end
+      if (slipping)
+        $display("gear A 100 MHz off, the edge slipping 312 ps a cycle: time-out after %0d cycles, state %0d", count, state);
+      else
+        $display("gear A with the code alternating 0 and -1: time-out after %0d cycles, state %0d", count, state);
+      check(timeout && timeout_gear == 2'd0 && state == GEAR_A && (seen || !slipping),
+            slipping ? "gear A at a neighbouring harmonic times out into gear A"
+                     : "gear A on the zero bin's boundary times out into gear A");
+      tdc_auto   = 1'b0;
+      dco_offset = 0.0;
+      tdc(0);
+      decide(0, 0);
+    end
 
     // Integrator rails
     $display("rails");
