@@ -147,7 +147,7 @@ module sequencer (
     .balanced (balanced)
   );
 
-  // Advance on reversals, return to gear A on the dwell time-out
+  // Advance on reversals, go back on the dwell time-out
   // A dwell of zero never times out. A count of zero advances at once; the
   // register block writes no count under 8, and only the loop bench's run with
   // every filter frozen uses it through the cosimulation wrapper.
@@ -222,14 +222,12 @@ module sequencer (
     end
   end
 
-  // Note a reading in the zero bin during each visit to gear A
+  // Note whether gear A has read the edge in the zero bin since its entry
   // Gear A holds the sampler's phase wherever the divided edge lies, and H2
-  // acts there only on a code of 2 or more, so an edge held at +-1 is never
-  // moved. A gear A time-out with no zero read since entry therefore returns
-  // to acquisition, where H2 takes out the step and the 16-zero handover
-  // follows. At a neighbouring harmonic the edge slips 312 ps a cycle through
-  // the zero bin, and an edge on the boundary of the bin reads zero at times,
-  // so both still return to gear A.
+  // does not act on +-1 there, so an edge held one TDC step off is never
+  // moved and gear A's time-out returns to acquisition instead. An edge that
+  // slips through the bin at a neighbouring harmonic, or sits on its
+  // boundary, reads zero at times and returns to gear A as before.
   assign zero_bin = code == 0 && in_range;
 
   always_ff @(posedge clk or posedge rst) begin
