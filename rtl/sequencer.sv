@@ -119,6 +119,8 @@ module sequencer (
   logic              moved;
   logic              slipping;
   logic              balanced;
+  logic              zero_bin;
+  logic              zero_read;
 
   assign gear    = state == GEAR_A || state == GEAR_B || state == GEAR_C;
   assign running = state == ACQUIRE || gear || state == TRACK || state == SEARCH;
@@ -145,7 +147,7 @@ module sequencer (
     .balanced (balanced)
   );
 
-  // Advance on reversals, return to gear A on the dwell time-out
+  // Advance on reversals, go back on the dwell time-out
   // A dwell of zero never times out. A count of zero advances at once; the
   // register block writes no count under 8, and only the loop bench's run with
   // every filter frozen uses it through the cosimulation wrapper.
@@ -184,7 +186,7 @@ module sequencer (
           if (advance)
             state_next = GEAR_B;
           else if (expired)
-            state_next = GEAR_A;
+            state_next = zero_read || zero_bin ? GEAR_A : ACQUIRE;
         GEAR_B:
           if (advance)
             state_next = GEAR_C;
@@ -218,6 +220,23 @@ module sequencer (
       state <= state_next;
       entry <= state_next != state || expired;
     end
+  end
+
+  // Note whether gear A has read the edge in the zero bin since its entry
+  // Gear A holds the sampler's phase wherever the divided edge lies, and H2
+  // does not act on +-1 there, so an edge held one TDC step off is never
+  // moved and gear A's time-out returns to acquisition instead. An edge that
+  // slips through the bin at a neighbouring harmonic, or sits on its
+  // boundary, reads zero at times and returns to gear A as before.
+  assign zero_bin = code == 0 && in_range;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      zero_read <= 1'b0;
+    else if (state != GEAR_A || state_next != state || expired)
+      zero_read <= 1'b0;
+    else if (zero_bin)
+      zero_read <= 1'b1;
   end
 
   // Time acquisition
