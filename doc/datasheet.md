@@ -2,7 +2,7 @@
 
 Trisco generates a 3.2 GHz differential CML clock from a 100 MHz reference on IHP SG13G2 at 1.2 V. The DCO is an LC oscillator with an NMOS cross-coupled pair and a PMOS tail, tuned by a 4-bit coarse bank of MIM capacitors, a 6-bit acquisition bank of MOS varactors, and a fine bank that holds the bang-bang loop's proportional varactors and one analog varactor driven by a 4-bit resistor-string DAC. The coil is a centre-tapped 1.5 nH differential inductor with a Q of 10, modelled as a pi network of two halves coupled by k = 0.6 (0.094 nH common mode at the centre tap), outside every cell.
 
-You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB and carries every whole word that the H1 integrator gathers into the held word, so the DAC stays near mid-scale. Gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear's varactor is enabled at the edge where the loop enters the gear, so it answers that edge's decision. Each gear holds its H1 integral from its entry until the sampler's first reversal or its fortieth decision, whichever comes first, and gear C and tracking start from the midpoint of the previous gear's last whole run of integral steps. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and returns to gear A on its time-out. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
+You bring the loop up in two steps. The acquisition loop divides the DCO by 32 and compares it with the reference in a 3-bit mid-tread TDC (0.5 ns step), and its filter H2 (alpha = 1/8, beta = 4) writes the acquisition word. Once the TDC has read zero for 16 reference cycles after a code of +-1, the bang-bang loop takes over. The sampler compares the tank's zero crossing with the reference edge, and its latch drives the gear and tracking varactors directly. Gear A steps the acquisition word by 1 to 5 LSB and carries every whole word that the H1 integrator gathers into the held word, so the DAC stays near mid-scale. Gears B and C enable 1 MHz and 250 kHz varactors, and tracking enables 1 to 8 units of about 10 kHz. Each gear's varactor is enabled at the edge where the loop enters the gear, so it answers that edge's decision. Each gear holds its H1 integral from its entry until the sampler's first reversal or its fortieth decision, whichever comes first, and gears B and C and tracking start from the midpoint of the previous gear's last whole run of integral steps. Each gear advances after a programmed count of decision reversals, counted only while the TDC code holds, and gear A also waits for a window of 160 of its decisions that is balanced between early and late. A gear's time-out returns the loop to gear A, or to acquisition when gear A times out without having read the divided edge in the TDC's zero bin since it was entered, because gear A cannot move an edge held one TDC step off. The integral path runs through a second-order delta-sigma modulator to the DAC. A fast relock starts from stored band, word and integrator in gear B.
 
 The supply is shared with switching I/O, so every bias that the loop does not correct is filtered. The bias block gives `vctl` for the static bank controls and `vdrv`, a regulated rail for every driver that switches in operation. The reference buffer runs its CML stage and its CMOS stages from two RC-filtered rails.
 
@@ -234,7 +234,7 @@ Every register is 32 bits wide at a word address. Bits not listed read as zero a
 | 0x10 | IRQ_EN | RW | 0x0000_0000 | interrupt enables, same bits as IRQ |
 | 0x14 | BAND | RW | 0x0000_0008 | coarse band when the search is off |
 | 0x18 | ACQ_COEF | RW | 0x002B_2320 | acquisition word and H2 shifts |
-| 0x1C | BB_COEF | RW | 0x6B38_9853 | H1 shifts, tracking units, gear A step, integrator preset |
+| 0x1C | BB_COEF | RW | 0x6B58_9852 | H1 shifts, tracking units, gear A step, integrator preset |
 | 0x20 | GEARS | RW | 0x00C8_C8C8 | time-out of each gear |
 | 0x24 | REVERSALS | RW | 0x0010_1010 | decision reversals that advance each gear |
 | 0x28 | LOCK_CFG | RW | 0x4020_0150 | lock and loss-of-lock rules |
@@ -261,7 +261,7 @@ STATUS reads 0x0000_0020 after reset because the reset configuration is posted t
 | 1 | REF_LOST | no reference edge for eight divided-clock cycles |
 | 2 | BAND_FAIL | the loop failed, in the band search, at start or with the DCO lost in operation (cause in FAIL_CAUSE) |
 | 3 | DCO_DEAD | no divided-clock edges at start or in operation |
-| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time, or tracking went twice LOCK_CFG.HOLD cycles without lock, and the loop went back to gear A; or acquisition ran 1024 reference cycles without a handover |
+| 4 | GEAR_TIMEOUT | a gear ran out of its GEARS time, or tracking went twice LOCK_CFG.HOLD cycles without lock, and the loop went back to gear A (to acquisition when gear A timed out without reading the divided edge in the zero bin); or acquisition ran 1024 reference cycles without a handover |
 | 5 | PENDING | the core has not yet acted on a posted write (taken it and, on an enable, cleared the flags of the last run) |
 | 6 | SNAP_TIMEOUT | the last CODES read timed out |
 | 7 | RUNNING | the core is enabled, which is ENABLE after the 16-cycle warm-up |
@@ -292,9 +292,9 @@ Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the 
 | ACQ_COEF | 10:8 | ALPHA | 3 | H2 alpha = 2^-ALPHA |
 | ACQ_COEF | 13:12 | BETA | 2 | H2 beta = 2^BETA |
 | ACQ_COEF | 21:16 | RATIO | 43 | K_acq/K_DAC with four fractional bits (43 is 2.6875) |
-| BB_COEF | 3:0, 7:4, 11:8, 15:12 | ALPHA_A, ALPHA_B, ALPHA_C, ALPHA_T | 3, 5, 8, 9 | H1 integral shift in gears A, B, C and tracking |
+| BB_COEF | 3:0, 7:4, 11:8, 15:12 | ALPHA_A, ALPHA_B, ALPHA_C, ALPHA_T | 2, 5, 8, 9 | H1 integral shift in gears A, B, C and tracking |
 | BB_COEF | 19:16 | UNITS | 8 | tracking units, 1 to 8 |
-| BB_COEF | 22:20 | STEP_A | 3 | gear A step, 1 to 5 acquisition LSB |
+| BB_COEF | 22:20 | STEP_A | 5 | gear A step, 1 to 5 acquisition LSB |
 | BB_COEF | 31:24 | INTEG | 0x6B | integrator preset, four integer DAC bits and four fractional |
 | GEARS | 7:0, 15:8, 23:16 | A, B, C | 200 each | reference cycles a gear may take before its time-out |
 | REVERSALS | 7:0, 15:8, 23:16 | A, B, C | 16 each | decision reversals that advance each gear; a count written under 8 is stored as 8 |
@@ -302,9 +302,9 @@ Write ones to IRQ to clear those bits. Reads clear nothing, and an event in the 
 | LOCK_CFG | 21:16 | RUN | 32 | longest run of equal decisions that still counts towards lock |
 | LOCK_CFG | 30:24 | LOSS | 64 | run of equal decisions that declares loss of lock |
 
-Gear A's step must exceed the handover residual at your corner. The model's runs use 3 at typical and up to 5 at slow.
+The reset values are the shipped settings, and the C driver's `trisco_default_config` writes the same words. Both are generated by `trisco/defaults.py` from `sw/trisco_defaults.toml`, which the loop model and the loop benches read as well. Gear A's step must exceed the handover residual at every corner, 15.8 MHz at slow, so it is 5 LSB (about 19.6 MHz at slow), and its integral shift of 2 keeps its time constant near 66 decisions. RECENTRE_EN is clear at reset and in the driver's defaults, because the re-centring trim bank is not built.
 
-A gear counts reversals only while the divided edge reads in the TDC's range, its code stays within two adjacent values, its Johnson state stays within two adjacent values, and no run of equal decisions exceeds the gear's bound (4 in gears A and B, 6 in gear C). It advances once it has its count and this has held for 48 reference cycles in gears A and B and 72 in gear C. A code of +-3 is out of range, and so is a zero unless the edge came in through +-1 or the Johnson state read at the reference edge lies next to the divided edge. Keep HOLD at 336 or more. A slip whose runs stay within RUN moves the edge by at least 4.9 ps a cycle, which crosses two TDC steps at slow (1.58 ns) within 324 cycles, so a shorter window can lock on a slipping loop.
+A gear counts reversals only while the divided edge reads in the TDC's range, its code stays within two adjacent values, its Johnson state stays within two adjacent values, and no run of equal decisions exceeds the gear's bound (4 in gears A and B, 6 in gear C). It advances once it has its count and this has held for 48 reference cycles in gears A and B and 72 in gear C. A code of +-3 is out of range, and so is a zero unless the edge came in through +-1 or the Johnson state read at the reference edge lies next to the divided edge. The divided edge is the retiming flop's output, one divide-by-4 period after `state3`, so the states next to it are 4 and 5. Keep HOLD at 336 or more. A slip whose runs stay within RUN moves the edge by at least 4.9 ps a cycle, which crosses two TDC steps at slow (1.58 ns) within 324 cycles, so a shorter window can lock on a slipping loop.
 
 #### CODES and INTEG
 
@@ -347,6 +347,8 @@ A refused write changes nothing. The core reads its settings without a handshake
 ### Start-up
 
 The reference buffer's AC coupling moves its output edge for about 100 ns after the reference appears, so the loop is held for 16 reference cycles after the bias is enabled before ENABLE reaches the core. The hold starts again whenever BIAS_EN has been cleared. `lock` falls at once when BIAS_EN is cleared, and on the first reference edge after a cleared ENABLE has crossed. With the bias off the reference and the DCO stop together, and the core's own watchdog could not see it.
+
+With SEARCH_EN set, the loop first searches the coarse bank. Each band is counted over 32 reference cycles, divided edges and the Johnson state together, which resolves 12.5 MHz. The band found is compared with its closer neighbour, and the search takes 217 reference cycles.
 
 Bring the loop up in this order, as the driver in `sw/` does:
 
