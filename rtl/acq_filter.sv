@@ -28,6 +28,9 @@ module acq_filter (
   logic [13:0]        integral_next;
   logic signed [7:0]  proportional;
   logic signed [7:0]  total;
+  logic [5:0]         centre;
+  logic [5:0]         reach;
+  logic signed [3:0]  gear_step;
   logic [5:0]         word_next;
 
   // Act every cycle in acquisition, in the gears only on a large code
@@ -44,9 +47,20 @@ module acq_filter (
 
   assign integral_next = (sum < 0) ? '0 : (sum > TOP) ? TOP[13:0] : sum[13:0];
 
+  // Cut the gear A step equally both ways near the bank's ends
+  // A step cut on one side only moves the centre of gear A's limit cycle off
+  // the held word, and a balanced count of decisions no longer means a
+  // balanced frequency. The cut lasts until gear A's carry has moved the word
+  // clear of the end, and stays where the integrator has no room for that.
+  assign centre = integral_next[13:FRAC];
+  assign reach  = centre < 6'd32 ? centre : 6'd63 - centre;
+  assign gear_step = (offset > 4'sd0 && {2'b00, offset} > {1'b0, reach}) ? 4'(reach)
+                   : (offset < 4'sd0 && {2'b00, -offset} > {1'b0, reach}) ? -4'(reach)
+                   : offset;
+
   // Add the proportional term and the gear A step
   assign proportional = act ? (8'(code) <<< beta_shift) : '0;
-  assign total = $signed({2'b00, integral_next[13:FRAC]}) + proportional + 8'(offset);
+  assign total = $signed({2'b00, integral_next[13:FRAC]}) + proportional + 8'(gear_step);
 
   assign word_next = (total < 0) ? '0 : (total > 8'sd63) ? 6'd63 : total[5:0];
 

@@ -71,6 +71,11 @@ module bb_filter (
   logic [17:0]        word_share;
   logic               carry_up;
   logic               carry_down;
+  logic               near_low;
+  logic               near_high;
+  logic               shift_up;
+  logic               shift_down;
+  logic [3:0]         quiet;
   logic signed [19:0] carried_out;
 
   // Ignore a decision whose outputs agree
@@ -190,10 +195,33 @@ module bb_filter (
 
   // The guard reads the held word, without this cycle's step, so that a full
   // step stays open on both sides of the carried word.
-  assign carry_up   = state == GEAR_A && integ_next > MIDDLE + word_share
+  assign carry_up   = state == GEAR_A && (integ_next > MIDDLE + word_share || shift_up)
                       && {1'b0, held} + 7'(step_size) < 7'd63;
-  assign carry_down = state == GEAR_A && integ_next < MIDDLE - word_share
+  assign carry_down = state == GEAR_A && (integ_next < MIDDLE - word_share || shift_down)
                       && held > 6'(step_size);
+
+  // Move a held word within a step of the bank's end away from it
+  // H2 and the entry can leave the word there, and a step cut at the end
+  // makes gear A's early and late steps unequal, so that a balanced count of
+  // decisions leaves half their difference as a residual for gear B. The
+  // integrator gives a word's share for each word while it stays in range.
+  // Forced moves wait 16 cycles after any carry, because the word steps at
+  // once and the DAC follows through its pole, and each carry kicks the phase
+  // by about one gear A decision.
+  assign near_low   = held < 6'(step_size);
+  assign near_high  = {1'b0, held} + 7'(step_size) > 7'd63;
+  assign shift_up   = near_low && quiet == 4'hF && integ_next >= LOW + word_share;
+  assign shift_down = near_high && quiet == 4'hF && {1'b0, integ_next} + {1'b0, word_share} <= {1'b0, HIGH};
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      quiet <= '0;
+    else if (state != GEAR_A || carry != 0)
+      quiet <= '0;
+    else if (quiet != 4'hF)
+      quiet <= quiet + 4'd1;
+  end
+
   assign carry       = carry_up ? 2'sd1 : carry_down ? -2'sd1 : 2'sd0;
   assign carried_out = carry_up ? -$signed({2'b00, word_share})
                      : carry_down ? $signed({2'b00, word_share}) : 20'sd0;

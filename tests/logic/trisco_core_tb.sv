@@ -1483,6 +1483,70 @@ module trisco_core_tb;
     check(!carried && acq == 6'd63, "no carry past 62, which would cut the step");
     decide(1, 1);
 
+    // Gear A next to the bank's end, closed around a phase model
+    // The word's share and the integrator set the frequency, 4.03 MHz a word
+    // and a word to 2.6875 DAC codes as at fast, zero at gear A's entry. Each
+    // decision reads the phase a cycle late, as the sampler and the word's
+    // register make it. Gear B must start within its half step, 0.5 MHz. The
+    // third run starts the integrator 2.7 codes up, too low to give a word.
+    $display("gear A next to the bank's end");
+    for (int side = 0; side < 3; side++) begin
+      real kword;
+      real kcode;
+      real lead_ps;
+      real late_ps;
+      real error_mhz;
+      real residual;
+      real window [0:159];
+      real window_sum;
+      int  cut;
+      logic [5:0]  held_entry;
+      logic [17:0] integ_entry;
+      defaults();
+      step_a        = 3'd5;
+      alpha_shift_a = 4'd2;
+      dwell_a       = 8'd200;
+      dwell_b       = 8'd200;
+      acq_cfg       = side == 1 ? 6'd59 : 6'd4;
+      integ_cfg     = side == 2 ? 8'h10 : 8'h6B;
+      kword = 4.03;
+      kcode = kword / 2.6875;
+      restart();
+      reach_gear_a();
+      held_entry  = dut.u_acq.held;
+      integ_entry = integ_word;
+      lead_ps = 0.0;
+      late_ps = 0.0;
+      cut = 0;
+      count = 0;
+      while (state == GEAR_A && count < 2000) begin
+        decide(late_ps > 0.0, late_ps <= 0.0);
+        cycles(1);
+        error_mhz = kword * (int'(acq) - int'(held_entry))
+                  + kcode * (real'(integ_word) - real'(integ_entry)) / 16384.0;
+        late_ps = lead_ps;
+        lead_ps += 3.125 * error_mhz;
+        if (dut.u_acq.held < 6'd5 || dut.u_acq.held > 6'd58) cut++;
+        window[count % 160] = error_mhz;
+        count++;
+      end
+      window_sum = 0.0;
+      for (int k = 0; k < 160; k++) window_sum += window[k] / 160.0;
+
+      // Read gear B's start once its entry has loaded the integral
+      cycles(1);
+      residual = kword * (int'(dut.u_acq.held) - int'(held_entry))
+               + kcode * (real'(integ_word) - real'(integ_entry)) / 16384.0;
+      $display("word %0d at entry: gear A left after %0d cycles (%0d within a step of the end), held word %0d, gear A's mean %0.2f MHz, gear B starts %0.2f MHz off",
+               held_entry, count, cut, dut.u_acq.held, window_sum, residual);
+      check(state == GEAR_B && residual < 0.5 && residual > -0.5,
+            $sformatf("gear A entered at word %0d, integrator %0d, hands gear B less than half its step",
+                      held_entry, integ_entry));
+      if (side == 2)
+        check(dut.u_acq.held == held_entry, "with no room in the integrator the word stays and the step is cut both ways");
+      decide(0, 0);
+    end
+
     // Acquisition time-out
     $display("acquisition time-out");
     defaults();
