@@ -54,8 +54,8 @@ module acq_filter (
   // clear of the end, and stays where the integrator has no room for that.
   assign centre = integral_next[13:FRAC];
   assign reach  = centre < 6'd32 ? centre : 6'd63 - centre;
-  assign gear_step = (offset > 4'sd0 && {2'b00, offset} > {1'b0, reach}) ? 4'(reach)
-                   : (offset < 4'sd0 && {2'b00, -offset} > {1'b0, reach}) ? -4'(reach)
+  assign gear_step = (offset > 4'sd0 && {3'b000, offset} > {1'b0, reach}) ? 4'(reach)
+                   : (offset < 4'sd0 && {3'b000, -offset} > {1'b0, reach}) ? -4'(reach)
                    : offset;
 
   // Add the proportional term and the gear A step
