@@ -15,7 +15,7 @@ RESET_TB = "tests/logic/trisco_reset_tb.sv"
 CROSSINGS_TB = "tests/logic/crossings_tb.sv"
 CORE_TB = "tests/logic/trisco_core_tb.sv"
 LOGIC_TB = "tests/logic/trisco_logic_tb.sv"
-DRIVER_C = ["tests/logic/driver_test.c", "sw/trisco_driver.c"]
+DRIVER_C = ["tests/logic/driver_test.c", "model/sv/apb_master.c", "sw/trisco_driver.c"]
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector"]
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale-override", "1ns/1fs", "-O2", "-Wno-fatal",
                    "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
@@ -107,7 +107,8 @@ def verilator(folder):
     build = folder / "model"
     shutil.rmtree(build, ignore_errors=True)
     command = ["verilator", *VERILATOR_FLAGS, f"-I{ROOT}", "--top-module", "trisco_logic_tb", "-Mdir", str(build),
-               "-o", "trisco_logic_tb", "-CFLAGS", f"-I{ROOT / 'sw'}", *models(), *rtl(), LOGIC_TB,
+               "-o", "trisco_logic_tb", "-CFLAGS", f"-I{ROOT / 'sw'}", "-CFLAGS", f"-I{ROOT / 'model' / 'sv'}",
+               *models(), *rtl(), LOGIC_TB,
                *(str(ROOT / path) for path in DRIVER_C)]
     run(command, folder / "model.build.log")
     return build / "trisco_logic_tb"

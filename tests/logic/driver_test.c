@@ -1,91 +1,26 @@
 /* Trisco driver test through Verilator DPI */
 #include <stdint.h>
 #include <stdio.h>
-#include <stdlib.h>
-#include <ucontext.h>
 
 #include "Vtrisco_logic_tb__Dpi.h"
+#include "apb_master.h"
 #include "trisco_driver.h"
 #include "trisco_regs.h"
 
-#define STACK_BYTES (1 << 18)
-#define ACCESS_LIMIT 1000
 #define PAUSE_CYCLES 25
 #define EVENT_POLLS 200
 
-enum request_kind { REQUEST_NONE, REQUEST_READ, REQUEST_WRITE, REQUEST_PAUSE, REQUEST_DONE };
-enum phase { PHASE_IDLE, PHASE_SETUP, PHASE_ACCESS, PHASE_PAUSE, PHASE_DONE };
-
-struct request {
-    enum request_kind kind;
-    uint32_t offset;
-    uint32_t data;
-    int error;
-    int cycles;
-};
-
-static ucontext_t simulator_context;
-static ucontext_t driver_context;
-static char *driver_stack;
-static struct request request;
-static enum phase phase = PHASE_IDLE;
 static int started;
-static int waits;
 static int failures;
 
-/* Switch between the simulator and the driver */
-static void to_simulator(void)
-{
-    swapcontext(&driver_context, &simulator_context);
-}
-
-static void to_driver(void)
-{
-    swapcontext(&simulator_context, &driver_context);
-    switch (request.kind) {
-    case REQUEST_READ:
-    case REQUEST_WRITE: phase = PHASE_SETUP; break;
-    case REQUEST_PAUSE: phase = PHASE_PAUSE; break;
-    case REQUEST_DONE: phase = PHASE_DONE; break;
-    default: phase = PHASE_IDLE; break;
-    }
-}
-
 /* Bus for the driver */
-static int bus_read(void *context, uint32_t offset, uint32_t *value)
-{
-    (void)context;
-    request.kind = REQUEST_READ;
-    request.offset = offset;
-    to_simulator();
-    *value = request.data;
-    return request.error;
-}
-
-static int bus_write(void *context, uint32_t offset, uint32_t value)
-{
-    (void)context;
-    request.kind = REQUEST_WRITE;
-    request.offset = offset;
-    request.data = value;
-    to_simulator();
-    return request.error;
-}
-
-static void pause_cycles(int cycles)
-{
-    request.kind = REQUEST_PAUSE;
-    request.cycles = cycles;
-    to_simulator();
-}
-
 static void bus_pause(void *context)
 {
     (void)context;
-    pause_cycles(PAUSE_CYCLES);
+    apb_master_pause(PAUSE_CYCLES);
 }
 
-static const struct trisco_bus bus = { bus_read, bus_write, bus_pause, NULL };
+static const struct trisco_bus bus = { apb_master_read, apb_master_write, bus_pause, NULL };
 
 /* Record one check */
 static void check(int ok, const char *name)
@@ -111,25 +46,25 @@ static void restart(void)
     sim_dco(1);
     sim_drift(0.0);
     sim_reset(1);
-    pause_cycles(4);
+    apb_master_pause(4);
     sim_reset(0);
-    pause_cycles(4);
+    apb_master_pause(4);
 }
 
-/* Wait for the irq pin, at most EVENT_POLLS pauses */
 /* Read a register straight after reset, 0xFFFFFFFF on a bus error */
 static uint32_t reset_word(uint32_t offset)
 {
     uint32_t value;
-    return bus_read(NULL, offset, &value) ? 0xFFFFFFFFu : value;
+    return apb_master_read(NULL, offset, &value) ? 0xFFFFFFFFu : value;
 }
 
+/* Wait for the irq pin, at most EVENT_POLLS pauses */
 static int wait_irq(void)
 {
     for (int i = 0; i < EVENT_POLLS; i++) {
         if (sim_irq())
             return 1;
-        pause_cycles(PAUSE_CYCLES);
+        apb_master_pause(PAUSE_CYCLES);
     }
     return 0;
 }
@@ -228,62 +163,24 @@ static void driver_main(void)
 
     printf("driver_failures %d\n", failures);
     fflush(stdout);
-    request.kind = REQUEST_DONE;
-    to_simulator();
-}
-
-static void driver_entry(void)
-{
-    driver_main();
-    for (;;) {
-        request.kind = REQUEST_DONE;
-        to_simulator();
-    }
 }
 
 /* Advance the bus by one pclk edge */
 void driver_cycle(int prdata, svBit pready, svBit pslverr, svBit *psel, svBit *penable, svBit *pwrite,
                   int *paddr, int *pwdata, svBit *finished)
 {
+    struct apb_pins pins;
+
     if (!started) {
         started = 1;
-        driver_stack = (char *)malloc(STACK_BYTES);
-        getcontext(&driver_context);
-        driver_context.uc_stack.ss_sp = driver_stack;
-        driver_context.uc_stack.ss_size = STACK_BYTES;
-        driver_context.uc_link = NULL;
-        makecontext(&driver_context, driver_entry, 0);
-        to_driver();
-    } else {
-        switch (phase) {
-        case PHASE_SETUP:
-            phase = PHASE_ACCESS;
-            waits = 0;
-            break;
-        case PHASE_ACCESS:
-            if (pready) {
-                request.data = (uint32_t)prdata;
-                request.error = pslverr ? 1 : 0;
-                to_driver();
-            } else if (++waits > ACCESS_LIMIT) {
-                printf("driver: no pready within %d cycles\n", ACCESS_LIMIT);
-                request.error = 2;
-                to_driver();
-            }
-            break;
-        case PHASE_PAUSE:
-            if (--request.cycles <= 0)
-                to_driver();
-            break;
-        default:
-            break;
-        }
+        apb_master_start(driver_main);
     }
+    apb_master_cycle((uint32_t)prdata, pready, pslverr, &pins);
 
-    *psel = phase == PHASE_SETUP || phase == PHASE_ACCESS;
-    *penable = phase == PHASE_ACCESS;
-    *pwrite = request.kind == REQUEST_WRITE;
-    *paddr = (int)request.offset;
-    *pwdata = (int)request.data;
-    *finished = phase == PHASE_DONE;
+    *psel = pins.psel;
+    *penable = pins.penable;
+    *pwrite = pins.pwrite;
+    *paddr = (int)pins.paddr;
+    *pwdata = (int)pins.pwdata;
+    *finished = pins.finished;
 }

@@ -16,6 +16,7 @@ The analog world is event-driven. The DCO's phase, in cycles, is integrated in c
 | Parameters | `model_params.sv` | reads the parameter file; a missing, repeated or unknown name or a value that is not a number is fatal |
 | Harness | `loop_harness.sv` | the core or the IP's top (`trisco_logic`) with the models, a trace line a reference cycle |
 | Driver | `loop_driver.c` | the C driver (`sw/trisco_driver.c`) on the top's APB bus through Verilator DPI |
+| APB master | `apb_master.c` | runs a C driver on its own stack and moves the APB pins one `pclk` edge a DPI call, for this harness and the logic testbench |
 
 Each gear and tracking varactor rests at half its capacitance while its gear is off, so f_band is the gear-off frequency and an enabled gear steps -/+ k/2 about the frequency that the loop held before it. The centre terms carry whatever the circuit's runs measure of the middle of early and late less the gear-off frequency (about 0 with the half-capacitance rest, -k/2 for a varactor that moves on early decisions only), so the model steps as the measured circuit does.
 
