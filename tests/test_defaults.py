@@ -56,35 +56,20 @@ def test_stale_file_is_found(tmp_path):
     assert defaults.stale() == []
 
 
-def test_value_beyond_its_width_fails(tmp_path):
-    print("a lock window of 512 in a 9-bit field")
-    source = tmp_path / "wide.toml"
-    source.write_text(shipped_text(lock_hold=512))
-    with pytest.raises(defaults.DefaultsError, match="lock_hold"):
-        defaults.read(source)
+BAD_SOURCES = [
+    ("a lock window of 512 in a 9-bit field", {"lock_hold": 512}, "lock_hold"),
+    ("a gear A step of 6, which bb_filter would cut to 5", {"step_a": 6}, "step_a"),
+    ("a source without alpha_b", {"alpha_b": None}, "alpha_b is missing"),
+    ("a source with a misspelt field", {"loss_run": "64\nlock_holds = 3"}, "lock_holds"),
+]
 
 
-def test_value_outside_its_range_fails(tmp_path):
-    print("a gear A step of 6, which bb_filter would cut to 5")
-    source = tmp_path / "step.toml"
-    source.write_text(shipped_text(step_a=6))
-    with pytest.raises(defaults.DefaultsError, match="step_a"):
-        defaults.read(source)
-
-
-def test_missing_field_fails(tmp_path):
-    print("a source without alpha_b")
-    source = tmp_path / "short.toml"
-    source.write_text(shipped_text(alpha_b=None))
-    with pytest.raises(defaults.DefaultsError, match="alpha_b is missing"):
-        defaults.read(source)
-
-
-def test_unknown_field_fails(tmp_path):
-    print("a source with a misspelt field")
-    source = tmp_path / "typo.toml"
-    source.write_text(shipped_text(loss_run="64\nlock_holds = 3"))
-    with pytest.raises(defaults.DefaultsError, match="lock_holds"):
+@pytest.mark.parametrize("case, changes, message", BAD_SOURCES, ids=["wide", "step", "short", "typo"])
+def test_bad_source_fails(tmp_path, case, changes, message):
+    print(case)
+    source = tmp_path / "bad.toml"
+    source.write_text(shipped_text(**changes))
+    with pytest.raises(defaults.DefaultsError, match=message):
         defaults.read(source)
 
 
