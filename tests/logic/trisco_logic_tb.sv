@@ -389,16 +389,21 @@ module trisco_logic_tb;
     check(!error && !hung, $sformatf("read of %02h accepted", address));
   endtask
 
-  // Poll STATUS until the masked bits equal value, at most polls reads
-  task automatic wait_status(input logic [31:0] mask, input logic [31:0] value, input int polls,
-                             output bit met);
-    logic [31:0] status;
+  // Poll a register until the masked bits equal value, at most polls reads pause pclk cycles apart
+  task automatic wait_register(input logic [7:0] address, input logic [31:0] mask, input logic [31:0] value,
+                               input int polls, input int pause, output bit met);
+    logic [31:0] word;
     met = 1'b0;
     for (int i = 0; i < polls && !met; i++) begin
-      read_reg(STATUS, status);
-      met = (status & mask) == value;
-      if (!met) repeat (POLL_PAUSE * 10) @(posedge pclk);
+      read_reg(address, word);
+      met = (word & mask) == value;
+      if (!met) repeat (pause) @(posedge pclk);
     end
+  endtask
+
+  task automatic wait_status(input logic [31:0] mask, input logic [31:0] value, input int polls,
+                             output bit met);
+    wait_register(STATUS, mask, value, polls, POLL_PAUSE * 10, met);
   endtask
 
   // Reset the logic and put the analog side back
@@ -603,12 +608,7 @@ module trisco_logic_tb;
       write_reg(IRQ, IRQ_TIMEOUT);
       repeat (4) @(posedge pclk);
       check(!irq, "irq falls once the time-out is cleared");
-      met = 1'b0;
-      for (int i = 0; i < LOCK_POLLS && !met; i++) begin
-        read_reg(IRQ, value);
-        met = (value & IRQ_TIMEOUT) != 0;
-        if (!met) repeat (POLL_PAUSE * 10) @(posedge pclk);
-      end
+      wait_register(IRQ, IRQ_TIMEOUT, IRQ_TIMEOUT, LOCK_POLLS, POLL_PAUSE * 10, met);
       read_reg(STATUS, value);
       $display("  second time-out in gear %0d, time-out count %0d modulo 4", value[13:12], dut.timeouts);
       check(met && irq, "irq again on the next time-out");
@@ -730,12 +730,7 @@ module trisco_logic_tb;
         repeat (RELOCK_DELAYS[k]) @(posedge pclk);
         write_reg(CTRL, CTRL_BIAS | 32'h08 | CTRL_ENABLE);
         relock_start = $realtime;
-        met = 1'b0;
-        for (int i = 0; i < 500 && !met; i++) begin
-          read_reg(STATUS, value);
-          met = (value & ST_LOCK) != 0;
-          if (!met) repeat (20) @(posedge pclk);
-        end
+        wait_register(STATUS, ST_LOCK, ST_LOCK, 500, 20, met);
         relock_us = ($realtime - relock_start) * 1e-3;
         $display("  relock after %0d extra pclk cycles in Start: %0.2f us", RELOCK_DELAYS[k], relock_us);
         check(met, $sformatf("lock again from the stored codes, %0d extra cycles", RELOCK_DELAYS[k]));
@@ -766,12 +761,7 @@ module trisco_logic_tb;
         repeat (100) @(posedge ref_clk);
         edge_offset(offset);
         u_div.edge_shift += (EDGE_OFFSETS[k] - offset) * 1e-9 * f_dco();
-        met = 1'b0;
-        for (int i = 0; i < 500 && !met; i++) begin
-          read_reg(STATUS, value);
-          met = (value & ST_LOCK) != 0;
-          if (!met) repeat (20) @(posedge pclk);
-        end
+        wait_register(STATUS, ST_LOCK, ST_LOCK, 500, 20, met);
         relock_us = ($realtime - relock_start) * 1e-3;
         edge_offset(placed);
         $display("  edge %0.2f ns from the reference: index %0d, code %0d, lock %0d after %0.2f us, %0d time-outs",
