@@ -368,15 +368,8 @@ module trisco_core_tb;
   logic [3:0]  band_history [0:1023];
   int          band_changes;
 
-  // Relock from stored codes with the divided edge dt_ns from the reference
-  // and the TDC held at zero, alternating decisions for up to 4000 cycles
-  task automatic relock_edge_case(input real dt_ns);
-    int cycle;
-    int tracked_at;
-    int locked_at;
-    int expiries;
-    logic [1:0] timeouts_q;
-    string      where;
+  // Restart into a relock from the shipped codes, dwells of 200, divided edge dt_ns off
+  task automatic start_relock(input real dt_ns, output string where);
     if (dt_ns < 0)
       where = $sformatf("%0.1f ns before", -dt_ns);
     else
@@ -386,10 +379,20 @@ module trisco_core_tb;
     dwell_b       = 8'd200;
     dwell_c       = 8'd200;
     relock        = 1'b1;
-    band_cfg      = 4'd8;
-    acq_cfg       = 6'd32;
     start_edge_ns = dt_ns;
     restart();
+  endtask
+
+  // Relock from stored codes with the divided edge dt_ns from the reference
+  // and the TDC held at zero, alternating decisions for up to 4000 cycles
+  task automatic relock_edge_case(input real dt_ns);
+    int cycle;
+    int tracked_at;
+    int locked_at;
+    int expiries;
+    logic [1:0] timeouts_q;
+    string      where;
+    start_relock(dt_ns, where);
     tracked_at = -1;
     locked_at  = -1;
     expiries   = 0;
@@ -435,17 +438,7 @@ module trisco_core_tb;
     logic [2:0] state_q;
     logic [5:0] word_before;
     string      where;
-    if (dt_ns < 0)
-      where = $sformatf("%0.1f ns before", -dt_ns);
-    else
-      where = $sformatf("%0.1f ns after", dt_ns);
-    defaults();
-    dwell_a       = 8'd200;
-    dwell_b       = 8'd200;
-    dwell_c       = 8'd200;
-    relock        = 1'b1;
-    start_edge_ns = dt_ns;
-    restart();
+    start_relock(dt_ns, where);
     tdc_auto = 1'b1;
     cycles(1);
     code_held = tdc_read;
