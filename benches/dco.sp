@@ -29,7 +29,13 @@ ba0 acq0 0 v=v(vdd)*(mode_sweep*up(9.3n) + (1-mode_sweep)*a0)
 * The gain run is repeated with hold=1 (early low), and each step is taken
 * against that run in the same window. The bank bias nodes drift by a few
 * hundred kHz after start-up, which would swamp the 10 kHz tracking unit.
-bearly early 0 v=v(vdd)*(mode_gain*(1-hold)*(up(4n) - up(19n)) + (1-mode_gain)*e)
+* early is driven as in pll_analog, by the sampler's output gate (nor2_2) and
+* 10 fF of wire. Its rise then takes about 220 ps at fast. An ideal 33 ps step
+* here switched the tracking varactors faster than the trapezoidal step can
+* follow their channel charge, and the fast run stopped.
+bearly earlyn 0 v=v(vdd)*(1 - (mode_gain*(1-hold)*(up(4n) - up(19n)) + (1-mode_gain)*e))
+xearly early earlyn 0 vdd 0 sg13g2_nor2_2
+cwearly early 0 10f
 bg0 gear0 0 v=v(vdd)*(mode_gain*(up(12.6n) - up(15.8n)) + (1-mode_gain)*g0)
 bg1 gear1 0 v=v(vdd)*(mode_gain*(up(15.8n) - up(19n)) + (1-mode_gain)*g1)
 bu3 beta3 0 v=v(vdd)*(mode_gain*(1 - up(12.6n)) + (1-mode_gain)*u3)
