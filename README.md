@@ -77,7 +77,7 @@ The behavioural normal start at typical (`make settle`, 10 us, run folder `build
 
 ![DCO tuning](doc/img/dco_tuning.png)
 
-The DCO's 16 coarse bands against the acquisition word at typical (`make -j3 presets` on commit 141d6e8, the `dco` bench on the extracted core and coarse bank with the estimated tank wiring).
+The DCO's 16 coarse bands against the acquisition word at typical (`make -j3 presets` on commit 088d416, the `dco` bench on the extracted core and coarse bank with the estimated tank wiring).
 
 Random jitter and phase noise need the noise budget, which is not built. The model's agreement, which the `cycles` bench does not print yet, the behavioural normal start that does not reach tracking, and the CPU budget are open items in `signoff/pending`.
 

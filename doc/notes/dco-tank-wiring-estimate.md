@@ -53,9 +53,9 @@ The `dco` bench on the extracted core and coarse bank (`make -j3 presets`, commi
 
 The range moves down by 0.6 % at its bottom and 1.0 % at its top. At typical the former code (band 6, word 30) now runs at about 3.177 GHz on the band sweep, 23 MHz (0.7 %) lower. Every range row still holds: fmin is at most 3.12 GHz with 165 MHz or more to spare (fast), fmax at least 3.28 GHz with 345 MHz or more (slow), and every overlap is far above 20 %.
 
-At fast the bench stopped in its second gain run with "timestep too small" (see the note on the DCO bench's stop at fast on the early edge), after its range and band sweep had run, and `signoff sim` of the `dco` bench at fast stopped at the same point in both configurations. The fast figures above are taken from that run's own log: fmin and fmax from its two range runs' crossing times, and the overlap, band step, word gain and code by the bench's own rules from its 16 band lines. The fast range rows are listed in the pending file until the bench runs through.
+At fast the bench first stopped in its second gain run with "timestep too small" (see the note on the DCO bench's stop at fast on the early edge), after its range and band sweep had run, and `signoff sim` of the `dco` bench at fast stopped at the same point in both configurations. The fast figures above were first taken from that run's own log, by the bench's own rules. Once the bench drove `early` as the chip does, `make -j3 presets` and `signoff sim` in both configurations ran through at fast (commit 088d416) and gave the same figures.
 
-The loop deck's codes, each word raised by 5 MHz over the bench's code, were written by the presets module's own functions, from the typical and slow logs and from the fast figures above, because `make presets` stops without a fast log. The tuning plot was redrawn from the typical run.
+The loop deck's codes, each word raised by 5 MHz over the bench's code, were written by the presets module's own functions, from the typical and slow logs and from the fast figures above, because `make presets` stopped without a fast log. The complete run of commit 088d416 wrote the same codes. The tuning plot was redrawn from the typical run.
 
 | Corner | Loop deck, before (commit 024ee24) | Loop deck, with the estimate |
 |---|---|---|
