@@ -36,6 +36,14 @@ In the chip, `early` is the sampler's latch output, an `sg13g2_nor2_2` on `vdd`,
 | `make -j3 presets`, and `signoff sim` of `dco` in both configurations | fast | 2.955 | 3.751 | 903 | 4, 34 | 12.75 |
 | `python3 -m trisco.bench benches/dco.sp --corner fast_wcs` | ff, 1.26 V, -40 C, passives wcs | 2.797 | 3.593 | 711 | 10, 30 | 14.60 |
 
-Every figure is from the extracted core and coarse bank with the schematics of the other blocks and the estimated tank wiring. The range runs hold `early` static, so typical and slow read as before. The gain runs moved at typical by 0.14 kHz for the tracking unit and 15 kHz for gear C, and at slow by 15 kHz for gear B, differences between two runs each with its own step sequence. The loop deck's codes did not change, and the rest of `make crossings` was not run.
+Every figure is from the extracted core and coarse bank with the schematics of the other blocks and the estimated tank wiring. The range runs hold `early` static, so typical and slow read as before. The gain runs moved at typical by 0.14 kHz for the tracking unit and 15 kHz for gear C, and at slow by 15 kHz for gear B. Each gain is the difference of two runs, each with its own step sequence. The loop deck's codes did not change.
 
-Note that a step of `early` faster than about 100 ps still stops a trapezoidal run at fast. The `gear_steps` and `rail` benches still drive `early` from ideal sources.
+The `dco` bench alone also ran through at the other three crossings (`python3 -m trisco.bench benches/dco.sp` with the crossing's name as `--corner`, commit 088d416, on the same netlists):
+
+| Crossing | fmin (GHz) | fmax (GHz) | Least overlap (%) | 3.2 GHz code (band, word) |
+|---|---|---|---|---|
+| `slow_cold` (ss, 1.14 V, -40 C, passives wcs) | 2.851 | 3.627 | 472 | 8, 31 |
+| `fast_hot` (ff, 1.14 V, 105 C, passives bcs) | 2.943 | 3.755 | 733 | 5, 31 |
+| `slow_bcs` (ss, 1.14 V, 105 C, passives bcs) | 3.009 | 3.793 | 564 | 3, 32 |
+
+Note that a step of `early` faster than about 100 ps still stops a trapezoidal run at fast. The `gear_steps` and `rail` benches still drive `early` from ideal sources, and the other benches of `make crossings` were not run.
