@@ -4,7 +4,7 @@ With the estimated tank wiring in the DCO level, `make -j3 presets` (commit 141d
 
 ## Cause
 
-The stop comes from the fine bank's tracking varactors (`XM7` to `XM14` and `XM19` to `XM26`, 0.15 by 0.25 um), not from the acquisition bank. With `rfmode=1` the kit models them with its non-quasi-static PSP (five collocation points), whose channel-charge states have time constants far below the 6 ps step, shortest at fast and -40 C. The ideal `early` step pulls the units' NAND and NOR outputs from `vdrv` to ground in about 25 ps, so the channels invert within a few steps. Under the trapezoidal rule those states then overshoot: an internal flow of `XM7` reached -57 against the -21 it settles at. The Newton iteration then finds no solution at any step size. The node in the message is only the first one in the matrix order that fails the test, which is why it falls on nodes of the acquisition bank near 0 V, where the absolute tolerance of 1 uV is the whole tolerance.
+The stop comes from the fine bank's tracking varactors (`XM7` to `XM14` and `XM19` to `XM26`, 0.15 by 0.25 um), not from the acquisition bank. With `rfmode=1` the kit models them with its non-quasi-static PSP (five collocation points), whose channel-charge states are stiff against a 6 ps step once the channel inverts. The ideal `early` step pulls the units' NAND and NOR outputs from `vdrv` to ground in about 25 ps, so the channels invert within a few steps. Under the trapezoidal rule those states then overshoot: an internal flow of `XM7` reached -57 against the -21 it settles at. The Newton iteration then finds no solution at any step size. The node in the message is only the first one in the matrix order that fails the test, which is why it falls on nodes of the acquisition bank near 0 V, where the absolute tolerance of 1 uV is the whole tolerance.
 
 The 6 ns copies (word 34, `hold=0`, fast, ngspice-45 on one thread, branch dco19 at commit 41e747b) gave:
 
