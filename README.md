@@ -17,59 +17,59 @@ Trisco is a 3.2 GHz clock-generator IP for the PHY of a wide stacked-memory inte
 
 ## Results
 
-Every figure below names the run that made it. The DCO core and coarse bank are simulated from their extracted layouts, and every other block from its schematic with estimated wire loads. The tank routes outside the two drawn cells are estimated loads at the DCO level, which the CI ba29f54 figures below do not include. "CI ba29f54" is `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit ba29f54, in which every bench ran at every corner it has and nothing else ran on the machine. "CI 4c93345" is the same on commit 4c93345, before the DCO was drawn. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
+Every figure below names the run that made it. The DCO core and coarse bank are simulated from their extracted layouts, the tank routes outside them as estimated loads at the DCO level, and every other block from its schematic with estimated wire loads. "CI d738507" is `signoff run` of both configurations in a clean-clone run of `.ci/run` on commit d738507, in which every bench ran at every corner it has and nothing else ran on the machine. "CI ba29f54" is the same on commit ba29f54, before the tank wiring estimate and the logic changes of that landing. A run named `bench X` is the command that `signoff/trisco.toml` gives that bench.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| DCO range, all capacitance in / out | 2.920 / 3.726 GHz (typ), 2.840 / 3.659 (slow), 2.974 / 3.789 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco` of both configurations, CI ba29f54 | extracted core and coarse bank, with the real bias, rails and next stages |
-| Least overlap of adjacent coarse bands | 621 % (typ), 473 % (slow), 917 % (fast) | at least 20 % | bench `dco` of both configurations, CI ba29f54 | extracted core and coarse bank |
-| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI ba29f54 | transistors |
-| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI ba29f54 | transistors |
-| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.25 to 2.70 ps | within +-5 ps | bench `sampler`, CI ba29f54 | transistors, sampler driven with the swing of a loaded run of the extracted DCO at the band that the bench finds at its corner |
-| Lock, settling run from a fast relock | began 30.3 / 28.6 / 29.9 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.84 / 4.63 / 5.13 ps with their mean 0.20 / 0.69 / 0.35 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI ba29f54 | behavioural DCO and divider fitted to the corner's short runs of the extracted DCO and the divider; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
-| Lock, whole loop on transistors, logic released at 80 ns | began 21.1 ps from the decision point (-7.9 ps) at typ, and the last 16 cycles spanned 4.86 ps with their mean 0.15 ps from it; no count error; 69.6 min wall and 66.3 CPU-minutes while CI ran beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 784f3ee, before the gear enables followed the next state | transistors with the schematic DCO, logic RTL by d_cosim |
-| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.5 to 74.7 ps (typ), 109.5 to 79.6 (slow), 109.7 to 55.1 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI ba29f54 | transistors with the extracted DCO, logic RTL by d_cosim |
-| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI ba29f54 | transistors with the extracted DCO |
-| Acquisition loop phase margin and bandwidth | 65.0 deg and 2.62 MHz (typ), 60.7 and 1.67 (slow), 64.6 and 4.92 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI ba29f54 | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
-| Bang-bang bandwidth | 6.08 MHz (typ), 6.90 (slow), 5.32 (fast), with a typed-in estimate of 0.3 ps rms of sampler noise and no DCO noise (listed) | 2 to 8 MHz | bench `model`, CI ba29f54 | model, jitter transfer of the noisy SystemVerilog model, gains from runs of the extracted DCO |
-| Lock time from reset, band search included | 13.96 us (typ), 14.83 (slow), 13.42 (fast), with a 336-cycle lock window that sees every slip above the run bound | at most 15 us | bench `model`, CI ba29f54 | model |
-| Supply-induced jitter, 10 mV peak at 10 MHz | 2.41 ps (typ), 1.73 (slow), 3.08 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI ba29f54 | model, with pushing of the extracted DCO, the reference path and the output path from ripple runs on transistors |
-| Model against transistors, 15 ps phase step | not measured: the row now reads the `cycles` bench, which does not print it yet (listed); the former `agree` bench, a Python replay of gear B, gave 8.8 % (typ), 24.8 % (slow) and 4.8 % (fast) in the CI run of commit 280c75d | at most 20 % | bench `cycles`, CI 4c93345 | model and transistors |
-| Logic bench | 51 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI ba29f54 | RTL with the real-number model (hand-written test parameters) |
-| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs (CI ba29f54); the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path` (before the DCO was drawn); bench `model`, CI ba29f54 | transistors |
+| DCO range, all capacitance in / out | 2.902 / 3.689 GHz (typ), 2.822 / 3.625 (slow), 2.955 / 3.751 (fast) | at most 3.12 / at least 3.28 GHz | bench `dco` of both configurations, CI d738507 | extracted core and coarse bank, estimated tank wiring, with the real bias, rails and next stages |
+| Least overlap of adjacent coarse bands | 624 % (typ), 474 % (slow), 903 % (fast) | at least 20 % | bench `dco` of both configurations, CI d738507 | extracted core and coarse bank, estimated tank wiring |
+| Divide-by-32 top frequency | 4.4 GHz or more at every corner (top of the sweep) | at least 3.6 GHz | bench `div`, CI d738507 | transistors |
+| TDC step | 0.500 ns (typ) | 0.45 to 0.55 ns at typical | bench `tdc`, CI d738507 | transistors |
+| Static phase error, 30 mismatch samples at slow | mean +-3 sigma from -2.24 to 2.70 ps | within +-5 ps | bench `sampler`, CI d738507 | transistors, sampler driven with the swing of a loaded run of the extracted DCO at the band that the bench finds at its corner |
+| Lock, settling run from a fast relock | began 30.4 / 29.5 / 29.7 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.04 / 2.82 / 3.94 ps with their mean 0.03 / 0.24 / 0.11 ps from it; no count error | at most 20 ps peak-to-peak over the last 16 cycles, no count error | bench `loop`, CI d738507 | behavioural DCO and divider fitted to the corner's short runs of the extracted DCO and the divider; bias, DAC, reference buffer, sampler and TDC transistors; logic RTL by d_cosim |
+| Lock, whole loop on transistors, logic released at 80 ns | began 21.8 ps from the decision point (-8.0 ps) at typ, and the last 16 cycles spanned 3.91 ps with their mean 0.08 ps from it; no count error; 35.8 min wall and 36.8 CPU-minutes with other simulations beside it | at most 20 ps peak-to-peak over the last 16 cycles, no count error | `make loop` at typ, commit 41e747b | transistors with the extracted DCO core and coarse bank and the estimated tank wiring, logic RTL by d_cosim |
+| Ten cycles in gear B, two runs 55 ps either side of the decision point | every correction against the error at every corner, the first closed cycle included: difference from 109.3 to 74.6 ps (typ), 109.5 to 79.6 (slow), 109.9 to 60.5 (fast); no count error | no count error, every correction against the error | bench `cycles`, CI d738507 | transistors with the extracted DCO, logic RTL by d_cosim |
+| Analog power | 15.4 mW (typ), 12.1 (slow), 19.0 (fast) | at most 36 mW with the logic | bench `cycles`, CI d738507 | transistors with the extracted DCO |
+| Acquisition loop phase margin and bandwidth | 65.0 deg and 2.63 MHz (typ), 60.8 and 1.68 (slow), 64.8 and 4.77 (fast) | at least 45 deg, at most 10 MHz | bench `model`, CI d738507 | model: sampled loop with the corner's TDC step and acquisition gain from transistor runs |
+| Bang-bang bandwidth | 6.08 MHz (typ), 6.31 (slow), 5.34 (fast), with a typed-in estimate of 0.3 ps rms of sampler noise and no DCO noise (listed) | 2 to 8 MHz | bench `model`, CI d738507 | model, jitter transfer of the noisy SystemVerilog model, gains from runs of the extracted DCO |
+| Lock time from the release of `presetn`, band search included | 11.84 us (typ), 12.00 (slow), 11.53 (fast), the worst of eight starts with the C driver's writes, the bias start-up and the shipped settings; the worst slow start spent 0.43, 2.17, 1.59, 2.45, 1.24, 0.73 and 3.38 us in start, band search, acquisition, gears A, B and C and tracking to `lock` | at most 15 us (13.5 us with the budget's 10 % margin) | bench `model`, CI d738507 | model, bias start-up from a transistor run at the corner |
+| Supply-induced jitter, 10 mV peak at 10 MHz | 2.44 ps (typ), 1.80 (slow), 2.98 (fast) peak-to-peak; the 2 ps stretch goal is met at slow only | at most 4 ps | bench `model`, CI d738507 | model, with pushing of the extracted DCO, the reference path and the output path from ripple runs on transistors |
+| Model against transistors, 15 ps phase step | not measured: the row reads the `cycles` bench, which does not print it yet (listed); the former `agree` bench, a Python replay of gear B, gave 8.8 % (typ), 24.8 % (slow) and 4.8 % (fast) in the CI run of commit 280c75d | at most 20 % | bench `cycles`, CI d738507 | model and transistors |
+| Logic bench | 54 cases, 0 failures, 0 unknown output bits after reset, 0 C-driver failures | 0, at least 6, 0, 0 | bench `logic`, CI d738507 | RTL with the real-number model (hand-written test parameters) |
+| Reference path, decision-instant shift under a 10 MHz ripple | 0.0018 (typ), 0.0048 (slow), 0.0042 (fast) ps/mV with `make ref-path`, and 0.0029, 0.0056 and 0.0059 ps/mV from the model bench's five-edge runs (CI d738507); the former buffer gave 0.227 and 0.694 | 0.04 ps/mV (budget) | `make ref-path` (before the DCO was drawn); bench `model`, CI d738507 | transistors |
 | Driver rail `vdrv` | moves 0.47 mV (typ) and 0.67 mV (slow) with every gear switching, recovers in 7 and 11 ns; passes 1/49, 1/37 and 1/65 of a 10 MHz vdd ripple; with the split gear varactors (before their final driver gates) 0.46 mV, 8.6 ns and 1/49 at typ | 1 mV, 50 ns, 1/30 (budget) | `make rail` | transistors, schematic DCO |
 | Gear steps about the frequency held before the gear, decisions alternating | mean +0.12 % (gear B), +1.5 % (gear C) and +4.6 % (eight tracking units) of the step from the gear-off frequency at typ, against -50.7, -53.3 and -51.5 % with the former one-sided varactors | within 10 % of the step (design review) | `make gear-steps` at typ, commit c421795 | transistors, schematic DCO |
-| DCO pushing at 10 MHz, through the core, bias and drivers | 22.3 MHz/V at 129 deg (typ), 15.1 at 141 (slow), 28.7 at 126 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI ba29f54 | extracted core and coarse bank, other blocks transistors |
-| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI ba29f54 | transistors |
-| CI | ba29f54: `.ci/run` exited 0 in 58 min on 8 cores with nothing else running but one 20 s layout build. `signoff/dco.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the three drawn-DCO rows met at every corner, the layout fault caught). `signoff/trisco.toml` gave SIGNOFF OPEN: 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and its three planted faults caught. The benches took 228 CPU-minutes | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
+| DCO pushing at 10 MHz, through the core, bias and drivers | 22.5 MHz/V at 129 deg (typ), 15.8 at 139 (slow), 28.0 at 126 (fast), an estimate fitted to a 24 ns pair of ripple runs | none of its own; enters supply-induced jitter | bench `model`, CI d738507 | extracted core and coarse bank, other blocks transistors |
+| Output path delay per volt, 10 MHz ripple | 0.0029 (typ), 0.0051 (slow), 0.0015 (fast) ps/mV | 0.02 ps/mV (budget) | bench `model`, CI d738507 | transistors |
+| CI | d738507: `.ci/run` exited 0 in 51 min on 8 cores with nothing else running, 253 CPU-minutes by `/usr/bin/time`. `signoff/dco.toml` gave SIGNOFF PASS (zero DRC errors, LVS match, the three drawn-DCO rows met at every corner, the layout fault caught). `signoff/trisco.toml` gave SIGNOFF OPEN: 22 of 29 rows met at every corner where they apply, the other 7 listed (model agreement, random jitter, five flow rows), the total-power goal listed, and its three planted faults caught. The benches took 207 CPU-minutes | 30 minutes on 8 cores (aim), 200 CPU-minutes | `.ci/run` on a clean clone | |
 
-Per bench, the clean-clone run of commit ba29f54 on this machine's 8 cores took these wall and CPU minutes at each corner, with every bench sharing the cores and nothing else running but one 20 s layout build:
+Per bench, the clean-clone run of commit d738507 on this machine's 8 cores took these wall and CPU minutes at each corner, with every bench sharing the cores and nothing else running:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| `dco` of `signoff/dco.toml` | 10.5 / 10.5 | 9.6 / 9.6 | 10.4 / 10.4 |
-| `dco` | 13.4 / 11.7 | 12.5 / 11.0 | 13.2 / 11.5 |
-| `div` | 3.8 / 3.8 | 3.4 / 3.4 | 3.8 / 3.8 |
-| `tdc` | 2.1 / 2.1 | | |
-| `sampler` (30 samples at slow) | | at most 0.63 wall a sample, 14.7 CPU-minutes in all | |
-| `loop` | 10.6 / 9.1 | 9.7 / 8.5 | 10.9 / 9.1 |
-| `cycles` | 14.3 / 19.5 | 16.4 / 21.7 | 15.1 / 22.9 |
-| `model` | 10.6 / 14.9 | 10.4 / 14.3 | 10.2 / 14.9 |
-| `logic` | 0.8 / 0.8 | | |
+| `dco` of `signoff/dco.toml` | 8.8 / 8.8 | 8.3 / 8.3 | 9.2 / 9.2 |
+| `dco` | 11.8 / 10.2 | 11.0 / 9.2 | 12.2 / 10.4 |
+| `div` | 2.8 / 2.8 | 2.6 / 2.6 | 2.9 / 2.9 |
+| `tdc` | 1.6 / 1.6 | | |
+| `sampler` (30 samples at slow) | | 11.4 CPU-minutes in all | |
+| `loop` | 9.0 / 7.9 | 8.5 / 7.4 | 9.5 / 8.1 |
+| `cycles` | 12.9 / 17.9 | 14.9 / 20.6 | 14.5 / 23.0 |
+| `model` | 10.5 / 15.0 | 10.1 / 14.3 | 10.0 / 14.7 |
+| `logic` | 1.2 / 1.0 | | |
 
-The benches of `signoff/trisco.toml` add up to 198 CPU-minutes and those of `signoff/dco.toml` to 31, 228 in all, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. The same benches on the schematic DCO took 296 CPU-minutes in the run of commit b06b2b5, with scratch simulations beside it, and 257 in that of commit 4c93345, so the CPU time that a bench reports grows with the load on the machine. The extracted cells cost little: a band run of the `dco` bench takes 33 s on them against 29 s on the schematics (see the note on extracted DCO netlists). The whole run took 58 minutes, 10.5 of them for `signoff/dco.toml` and 15.4 for the planted faults of `signoff/trisco.toml`. Each bench's `minutes` is at least twice its wall time above.
+The benches of `signoff/trisco.toml` add up to 181 CPU-minutes and those of `signoff/dco.toml` to 26, 207 in all, over the 200 that lets CI land within 120 minutes on a 2-core machine. This is an open item. The same benches took 228 CPU-minutes in the run of commit ba29f54 and 296 in that of commit b06b2b5, with scratch simulations beside it, so the CPU time that a bench reports grows with the load on the machine. The extracted cells cost little: a band run of the `dco` bench takes 33 s on them against 29 s on the schematics (see the note on extracted DCO netlists). Each bench's `minutes` is at least twice its wall time above.
 
 The `loop` bench is the settling run that the specification allows in place of the whole transistor loop, which takes over 30 minutes a corner. It fits the behavioural DCO to seven 5 ns runs of `benches/model_dco.sp` at the corner. The coarse bank's two end codes pick the band nearest 3.2 GHz, and the base setting, a lower acquisition word, gear B late and early and a higher DAC code are then run in that band. One 22 ns run of the divider at 3.2 GHz gives its delay. Gear C and tracking are not fitted, so the bench fails if the run leaves gear B. Two short runs of the transistor DAC give the acquisition word and DAC word for 3.2 GHz, and one 160 ns run with the modulator dithering corrects the DAC word, because the DAC's mean under dither differs from its static transfer. The reference buffer's slow nodes start at their running values, found from that dither run and an 80 ns run of the buffer alone, and vfine starts at the DAC's mean under dither. The bench aligns the divider's edge with the reference's, releases the logic at 2 ns, starts the DCO 30 ps late against the sampler's decision point and runs 420 ns. The figures count only if the run began at least 20 ps from the decision point and the mean of the last 16 cycles ended within 5 ps of it.
 
 The `cycles` bench runs ten reference cycles of the whole transistor loop twice, from presets found by two runs with the logic in reset (25 ns at DAC code 6, and 15 ns at code 10 moved by the first run's drift after 15 ns), in gear B, with the DCO 55 ps early against the decision point in one run and 55 ps late in the other. Their difference, cycle by cycle, is the correction, and the trapezoidal rule's frequency shift, the run's own offset and the reference buffer's start-up drift cancel in it.
 
-The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). Pushing, the reference path and the output path are measured under the specification's 10 mV, 10 MHz ripple on vdd, as amplitude and phase, because every rail is RC-filtered and a static step passes the filters whole. Each gear's step is taken from an early and a late run against the gear-off run, with the middle of the two as a measured centre, because the tracking units' halves are not equal. The bench then runs the model's own cases at the corner: capture from the handover bound, each gear entered from the state that the gear before leaves, relock from stored codes 13 MHz and 2 MHz off with the phase checked whenever `lock` is high, a divided edge held on a TDC threshold or a Johnson step under ripple, a time-out, and re-centring. The `agree` bench, which compared a Python replay of gear B with the transistors, is no longer run, because the model's agreement now comes from the `cycles` bench, which does not print it yet. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
+The `model` bench measures every block the model needs through short transistor runs of its own at the corner (the DCO from the real bias with its real loads, one setting a run, the TDC, the sampler, the output path), writes the parameter file, computes the acquisition loop's margin and bandwidth and runs the SystemVerilog model (`model/README.md`). Pushing, the reference path and the output path are measured under the specification's 10 mV, 10 MHz ripple on vdd, as amplitude and phase, because every rail is RC-filtered and a static step passes the filters whole. Each gear's step is taken from an early and a late run against the gear-off run, with the middle of the two as a measured centre, because the tracking units' halves are not equal. A short run of the bias block gives its start-up time at the corner. Lock time runs through `trisco_logic` from the release of `presetn`, with the C driver's `trisco_open` and `trisco_power_up` over APB at a 100 MHz `pclk` through Verilator DPI, the DCO and the reference held off until the bias tails have settled, and the settings that the registers reset to. The bench prints those settings, each start's time in every state and the worst start. It then runs the model's own cases at the corner: capture from the handover bound, each gear entered from the state that the gear before leaves, relock from stored codes 13 MHz and 2 MHz off with the phase checked whenever `lock` is high, a divided edge held on a TDC threshold or a Johnson step under ripple, a relock with the divided edge 0.1 and 0.2 ns either side of the reference, gear B handed the largest residual that gear A's balance rule admits, starts one neighbouring harmonic away, a time-out, and re-centring, which the case enables on purpose. The `agree` bench, which compared a Python replay of gear B with the transistors, is no longer run, because the model's agreement now comes from the `cycles` bench, which does not print it yet. The `logic` bench runs the APB top and core around the real-number models in Verilator and Icarus, and the C driver through Verilator DPI.
 
 `make loop` runs the whole loop on transistors from a fast relock at one corner, as a make target: two preset runs and a placement run with the logic in reset, then the closed run, with the logic released at 80 ns. It writes the lock-transient plot at typical. `make relock` runs the `loop` bench's settling run by hand.
 
 ![Lock transient](doc/img/lock_transient.png)
 
-The whole loop on transistors at typical (`make loop`, commit 784f3ee, schematic DCO), from the edge where it closes in gear B.
+The whole loop on transistors at typical (`make loop`, commit 41e747b, extracted DCO core and coarse bank with the estimated tank wiring), from the edge where it closes in gear B.
 
 ![Settling run](doc/img/settling.png)
 
@@ -100,7 +100,7 @@ Every bench of both configurations simulates these two cells from Magic's extrac
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and `d_cosim`, xschem, Magic, Netgen, KLayout (with its Python module for the layout picture), Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the whole closed loop on transistors at typical (about 40 minutes), with its lock figures and the lock-transient plot (`doc/img/lock_transient.png`):
+Run the whole closed loop on transistors at typical (about 36 minutes), with its lock figures and the lock-transient plot (`doc/img/lock_transient.png`):
 
 ```
 make loop
@@ -112,7 +112,7 @@ Run the tests that CI runs (netlists, the drawn cells' GDS and their merged extr
 make test
 ```
 
-`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make gear-steps` (the DCO with each gear's decisions alternating, against a run with every gear off), `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make layout` builds the drawn cells' GDS, `make extracted` their merged extraction and `make layout-png` the layout picture. `make -j3 presets` runs the `dco` bench at every corner on the extracted cells, writes the loop deck's codes for 3.2 GHz and redraws the tuning plot. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file.
+`.ci/run` installs the Debian and Python packages and calls `make test`. Other targets, each with `CORNER=typ|slow|fast`: `make gear-steps` (the DCO with each gear's decisions alternating, against a run with every gear off), `make cycles`, `make relock` (the `loop` bench's behavioural settling run), `make pushing`, `make ref-path`, `make rail`, `make out-path`, `make bias-bench` and `make dac-bench`. `make settle` runs the behavioural normal start and `make timed` a timed 100 ns transistor run, both at typical. `make layout` builds the drawn cells' GDS, `make extracted` their merged extraction and `make layout-png` the layout picture. `make -j3 presets` runs the `dco` bench at every corner on the extracted cells, writes the loop deck's codes for 3.2 GHz and redraws the tuning plot. `make crossings` runs the shortest block benches once at the crossings of the ranges, and `make model-run PARAMS=file OUT=folder` runs the loop model on a parameter file. The shipped settings live in `sw/trisco_defaults.toml`: after you change one, `python3 -m trisco.defaults` writes the register reset values (`rtl/trisco_defaults.svh`) and the C driver's defaults (`sw/trisco_defaults.h`) again, and the unit tests fail while either is stale.
 
 ## Layout of the repository
 

@@ -40,25 +40,25 @@ The DCO core and the coarse bank are drawn, each by a Magic script (`layout/`), 
 
 From `signoff run signoff/dco.toml --only drc,lvs,pex` on commit c24cb7a, and the same in CI ba29f54, where `signoff/dco.toml` gave SIGNOFF PASS with the range rows met at every corner and the planted layout fault (`bank_switch_via`, a via left out between a bank switch and its capacitor) caught by LVS. The wiring figure is the capacitance of the netlist that the benches simulate, after its devices are merged (Magic's own extraction gives 506.8 and 725.8 fF; see the note on extracted DCO netlists). The other blocks have no layout, so the whole IP's area is not given.
 
-The tank routes that neither cell holds (core to bank, the coil's leads and centre tap, and the taps to the undrawn acquisition and fine banks, the sampler, `cml2cmos` and `cml_buf`) are estimated loads at the DCO level: 32.7 fF from each tank node to ground, 7.2 fF between the tank nodes and 10.3 fF on the centre tap, sized from a floorplan of the drawn cells (see the note on the tank wiring estimate). The CI ba29f54 figures below predate them, and with them the range moves down by 0.6 to 1.0 % (`make -j3 presets` on commit 141d6e8, extracted core and coarse bank).
+The tank routes that neither cell holds (core to bank, the coil's leads and centre tap, and the taps to the undrawn acquisition and fine banks, the sampler, `cml2cmos` and `cml_buf`) are estimated loads at the DCO level: 32.7 fF from each tank node to ground, 7.2 fF between the tank nodes and 10.3 fF on the centre tap, sized from a floorplan of the drawn cells (see the note on the tank wiring estimate). The range moves down by 0.6 to 1.0 % with them (`make -j3 presets` on commit 141d6e8, extracted core and coarse bank), and every figure of CI d738507 below includes them.
 
 ## Block results
 
-Every figure in this section is simulated with ngspice on the kit's models. The DCO core and coarse bank are their extracted layouts (see Drawn DCO), and every other block is its schematic with estimated wire loads. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone, before the DCO was drawn, and "CI ba29f54" the same on commit ba29f54, with the drawn cells.
+Every figure in this section is simulated with ngspice on the kit's models. The DCO core and coarse bank are their extracted layouts (see Drawn DCO), and every other block is its schematic with estimated wire loads. "CI 784f3ee" is `signoff run` in the CI run of commit 784f3ee on a clean clone, before the DCO was drawn, "CI ba29f54" the same on commit ba29f54, with the drawn cells, and "CI d738507" the same on commit d738507, with the drawn cells and the estimated tank wiring.
 
 ### DCO
 
-From bench `dco` (`benches/dco.sp`) of `signoff/dco.toml`, CI ba29f54, on the extracted core and coarse bank. The tank carries the cells that load it in the loop: the sampler clocked at 100 MHz, `cml2cmos` with both TSPC stages (`div8` as its clock-pin capacitance), and the output path into 150 fF a side. The tail, `vctl` and `vdrv` come from the real bias block.
+From bench `dco` (`benches/dco.sp`) of `signoff/dco.toml`, CI d738507, on the extracted core and coarse bank with the estimated tank wiring. The sampler's output gate drives `early` through its 10 fF wire, as in the loop (see the note on the DCO bench at fast). The tank carries the cells that load it in the loop: the sampler clocked at 100 MHz, `cml2cmos` with both TSPC stages (`div8` as its clock-pin capacitance), and the output path into 150 fF a side. The tail, `vctl` and `vdrv` come from the real bias block.
 
 | Corner | fmin (GHz) | fmax (GHz) | Least band overlap (%) | K band (MHz) | K word (MHz) | K vfine (MHz/V) | Gear B (MHz) | Gear C (kHz) | Tracking unit (kHz) | Swing (V, differential peak) | Current (mA) | 3.2 GHz code (band, word) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2.920 | 3.726 | 621 | 31.5 | 4.15 | 42.2 | 1.216 | 234 | 13.3 | 0.894 | 5.21 | 6, 30 |
-| slow | 2.840 | 3.659 | 473 | 33.7 | 3.91 | 40.5 | 1.078 | 251 | 14.1 | 0.787 | 4.39 | 8, 33 |
-| fast | 2.974 | 3.789 | 917 | 29.0 | 4.64 | 44.8 | 1.405 | 263 | 12.7 | 0.964 | 6.04 | 4, 29 |
+| typ | 2.902 | 3.689 | 624 | 30.9 | 4.16 | 42.2 | 1.189 | 249 | 13.5 | 0.894 | 5.21 | 7, 29 |
+| slow | 2.822 | 3.625 | 474 | 32.1 | 3.91 | 40.4 | 1.077 | 236 | 14.1 | 0.786 | 4.39 | 9, 30 |
+| fast | 2.955 | 3.751 | 903 | 28.4 | 4.55 | 44.7 | 1.420 | 205 | 12.8 | 0.966 | 6.04 | 4, 34 |
 
 ![DCO tuning](img/dco_tuning.png)
 
-The acquisition bank spans about 260 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The drawn wiring added about 110 fF across the core's tank and 7.6 fF across each open bank switch, and the fixed tank capacitor was cut from 0.73 pF to 0.49 pF to make up for it. The range then came out higher than on the schematic, which gave 2.800 to 3.575 GHz at typical in CI 784f3ee. The tracking unit grew from 10.8 kHz to 13.3 kHz at typical on the drawn cells, and its cause was not run apart. The crossings (`make crossings`) and the hand runs at slow and cold and fast and hot were made before the DCO was drawn.
+The acquisition bank spans about 260 MHz, about eight coarse steps, so adjacent bands overlap by far more than the 20 % that the specification asks. The drawn wiring added about 110 fF across the core's tank and 7.6 fF across each open bank switch, and the fixed tank capacitor was cut from 0.73 pF to 0.49 pF to make up for it. The range then came out higher than on the schematic, which gave 2.800 to 3.575 GHz at typical in CI 784f3ee. The tracking unit grew from 10.8 kHz to 13.3 kHz at typical on the drawn cells, and its cause was not run apart. The crossings (`make crossings`) and the hand runs at slow and cold and fast and hot were made before the DCO was drawn. On the drawn cells with the tank wiring estimate only the `dco` bench was run again at the four crossings (branch runs on commit 088d416): 2.851 to 3.627 GHz at slow and cold, 2.943 to 3.755 at fast and hot, 3.009 to 3.793 with slow transistors and best-case passives, and 2.797 to 3.593 with fast transistors and worst-case passives, every least overlap above 470 %.
 
 Pushing, from `make pushing` with the coupled coil and a 9.6 pF centre-tap capacitor, is -4.6 and -2.2 MHz/V at typical (all capacitance out, all in), -5.7 and +2.0 at slow, and -4.5 and -3.7 at fast, against a budget of 15 MHz/V. That bench feeds the core and `vctl` from ideal sources. With the real bias block on the same supply, the model bench's static step gives -70, -44 and -88 MHz/V (typ, slow, fast), because the tail current and `vctl` follow a static supply step through their filters. Their share at 10 MHz has not been measured.
 
@@ -137,10 +137,13 @@ The TDC step, which the specification holds only at typical, spans 0.37 to 0.77 
 
 ## Loop results
 
-The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to seven 5 ns DCO runs and one 22 ns divider run of its own at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors, the DCO core and coarse bank from their extracted layouts since CI ba29f54. The `make settle` and `make loop` rows below predate the drawn cells.
+The lock rows come from the `loop` bench, a settling run with the behavioural DCO and divider, which the specification allows where the whole transistor loop takes over 30 minutes a corner. The bench fits them to seven 5 ns DCO runs and one 22 ns divider run of its own at the corner, and every other block (bias, DAC, reference buffer, sampler, TDC) is transistors, with the loop logic as RTL cosimulated through `d_cosim`. The `cycles` bench and `make loop` run every analog block as transistors, the DCO core and coarse bank from their extracted layouts since CI ba29f54. The `make settle` rows and the `make loop` rows other than the first predate the drawn cells.
 
 | Run | Figure |
 |---|---|
+| `loop`, each corner, CI d738507 (behavioural DCO fitted to runs of the extracted core and coarse bank with the tank wiring estimate) | began 30.4 / 29.5 / 29.7 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 4.04 / 2.82 / 3.94 ps with their mean 0.03 / 0.24 / 0.11 ps from it; no count error |
+| `cycles`, each corner, CI d738507 | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.3 to 74.6 ps (typ), 109.5 to 79.6 (slow) and 109.9 to 60.5 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
+| `make loop`, typ, whole loop on transistors in gear B, logic released at 80 ns, commit 41e747b (extracted core and coarse bank, tank wiring estimate) | began 21.8 ps from the decision point (-8.0 ps), and the last 16 cycles spanned 3.91 ps with their mean 0.08 ps from it; 32 DCO cycles in every reference cycle; 35.8 min of wall time and 36.8 CPU-minutes with other simulations beside it |
 | `loop`, each corner, CI ba29f54 (behavioural DCO fitted to runs of the extracted core and coarse bank) | began 30.3 / 28.6 / 29.9 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.84 / 4.63 / 5.13 ps with their mean 0.20 / 0.69 / 0.35 ps from it; no count error |
 | `cycles`, each corner, CI ba29f54 (extracted core and coarse bank) | every correction against the error at typ, slow and fast, the first closed cycle included: the difference fell from 109.5 to 74.7 ps (typ), 109.5 to 79.6 (slow) and 109.7 to 55.1 (fast); no count error; analog power 15.4, 12.1 and 19.0 mW |
 | `loop`, each corner, CI 4c93345 (split gear varactors, lock and gear rules of this release) | began 30.3 / 29.1 / 29.8 ps from the decision point (typ / slow / fast), and the last 16 cycles spanned 3.60 / 4.53 / 3.73 ps with their mean 0.62 / 0.19 / 0.60 ps from it; no count error |
@@ -172,29 +175,45 @@ The loop model runs the logic RTL inside real-number SystemVerilog models of the
 
 Pushing, the reference path and the output path are measured under the specification's 10 mV peak, 10 MHz ripple on vdd, as an amplitude and a phase, because every rail is RC-filtered and a static supply step passes the filters whole. The DCO's pushing comes from two 24 ns runs with the supply rippled at opposite signs, fitted as a term that follows the supply at once and one that integrates it, so it is an estimate. The reference path is bisected at five reference edges under the ripple and is good to about 30 %.
 
-| Parameter (model bench, CI ba29f54) | typ | slow | fast |
+| Parameter (model bench, CI d738507) | typ | slow | fast |
 |---|---|---|---|
-| Acquisition LSB (MHz) | 4.23 | 4.13 | 4.64 |
+| Acquisition LSB (MHz) | 4.26 | 4.15 | 4.54 |
 | TDC step (ns) | 0.500 | 0.789 | 0.320 |
-| DCO pushing at 10 MHz (MHz/V, phase) | 22.3 at 129 deg | 15.1 at 141 deg | 28.7 at 126 deg |
-| Gear step centre from the gear-off frequency, gear B / gear C / tracking (% of the step) | -0.16 / 0.34 / 8.6 | -0.14 / -0.90 / 6.9 | -0.16 / 2.5 / 11.4 |
+| Bias start-up, enable to the tails within 3 % (ns) | 34 | 42 | 27 |
+| DCO pushing at 10 MHz (MHz/V, phase) | 22.5 at 129 deg | 15.8 at 139 deg | 28.0 at 126 deg |
+| Gear step centre from the gear-off frequency, gear B / gear C / tracking (% of the step) | 1.1 / -0.27 / 7.9 | 0.61 / 2.1 / 11.1 | -0.13 / 2.0 / 10.7 |
 | Reference path at 10 MHz (ps/mV, phase) | 0.0029 at 73 deg | 0.0056 at 125 deg | 0.0059 at 41 deg |
 | Output path at 10 MHz (ps/mV, phase) | 0.0029 at 177 deg | 0.0051 at 168 deg | 0.0015 at -174 deg |
 
-| Figure (model bench, CI ba29f54) | typ | slow | fast | Limit |
+| Figure (model bench, CI d738507) | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| Acquisition loop phase margin (deg) | 65.0 | 60.7 | 64.6 | at least 45 |
-| Acquisition loop bandwidth (MHz) | 2.62 | 1.67 | 4.92 | at most 10 |
-| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 6.08 | 6.90 | 5.32 | 2 to 8 |
-| Lock time from reset, band search included (us) | 13.96 | 14.83 | 13.42 | at most 15 |
-| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.41 | 1.73 | 3.08 | at most 4 (stretch 2) |
+| Acquisition loop phase margin (deg) | 65.0 | 60.8 | 64.8 | at least 45 |
+| Acquisition loop bandwidth (MHz) | 2.63 | 1.68 | 4.77 | at most 10 |
+| Bang-bang bandwidth (MHz), typed-in sampler noise, no DCO noise | 6.08 | 6.31 | 5.34 | 2 to 8 |
+| Lock time from the release of `presetn`, band search included (us) | 11.84 | 12.00 | 11.53 | at most 15 |
+| Supply-induced jitter, 10 mV at 10 MHz (ps peak-to-peak) | 2.44 | 1.80 | 2.98 | at most 4 (stretch 2) |
 | Phase-step agreement with transistors (%) | not measured | not measured | not measured | at most 20 |
 
-The DCO's gains come from the model bench's own runs of the extracted core and coarse bank. In CI b06b2b5, on the schematic DCO, the same figures were 64.8 / 60.3 / 65.0 deg, 2.52 / 1.62 / 4.49 MHz, 5.62 / 6.80 / 5.15 MHz of bang-bang bandwidth, 14.53 / 14.20 / 14.45 us of lock time and 2.55 / 1.92 / 3.12 ps of supply-induced jitter. The lock time at slow is 0.17 us inside its limit.
+The DCO's gains come from the model bench's own runs of the extracted core and coarse bank with the estimated tank wiring. Every model run uses the shipped settings (the registers' reset values), and the bench prints them.
+
+Lock time is the worst of eight starts from the release of `presetn`. The C driver runs through Verilator DPI at a 100 MHz `pclk`, writes the settings and enables the bias, and the model holds the DCO and the reference off until the bias tails have settled. The logic then releases its warm-up reset, waits 16 reference cycles and starts the core. The worst start at each corner spent its time as follows.
+
+| State (us, worst start, CI d738507) | typ | slow | fast |
+|---|---|---|---|
+| Start: driver writes, bias start-up, warm cycles, the core's start | 0.43 | 0.43 | 0.42 |
+| Band search, 32 reference cycles a count, neighbour check | 2.17 | 2.17 | 2.17 |
+| Acquisition | 1.73 | 1.59 | 1.35 |
+| Gear A | 2.46 | 2.45 | 2.44 |
+| Gear B | 0.85 | 1.24 | 1.03 |
+| Gear C | 0.81 | 0.73 | 0.73 |
+| Tracking to `lock` | 3.38 | 3.38 | 3.38 |
+| Total | 11.84 | 12.00 | 11.53 |
+
+Every corner keeps more than the 10 % margin that the lock-time budget asks (13.5 us). In CI ba29f54 the same rows, counted from the core's own reset with everything running and a gear A step chosen per corner, gave 13.96, 14.83 and 13.42 us. The 32-cycle band search took about 3.2 us out of every start, while gear A's longer balance window of 160 decisions added up to 0.8 us (see the note on the lock time from the IP's reset).
 
 Supply-induced jitter adds the three paths without regard to phase. The DCO's pushing through the closed loop gives 1.7 to 3.0 ps of it, the reference path through the jitter transfer 0.05 to 0.08 ps and the output path directly 0.03 to 0.10 ps (branch runs before the merge, `signoff sim` at each corner).
 
-The lock time at slow has a figure since gear A carries whole acquisition words out of the H1 integrator, which keeps the DAC near mid-scale during capture. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound locks from every start phase but still slips by up to 1.8 cycles at typical and 2.1 at slow, against half a cycle.
+The lock time at slow has a figure since gear A carries whole acquisition words out of the H1 integrator, which keeps the DAC near mid-scale during capture. The model's own cases (capture from the handover bound, each gear entered at its worst phase error, a residual that a gear cannot hold, re-centring with a 10 % ratio error, a divider edge on a TDC threshold) are printed by the bench. Capture from the handover bound locks from every start phase, but with the shipped gear A step of 5 it slips by more than half a cycle in 7 of 16 starts at typical (up to 1.08 cycles), all 16 at slow (up to 2.13) and 1 at fast (0.62) in CI d738507, because gear A's step reaches the DCO two reference cycles after its decision. The other failing cases of that run are listed in `signoff/pending`: entering gear B from -140 ps at typical and slow, the time-out case at typical, re-centring at every corner (its trim bank is not built, and the case enables it on purpose), and two runs of the divided-edge case at fast, whose 0.2 ns offset the fast TDC step reads as a code of one.
 
 The lock time grew by about 2 us from the CI run of commit 280c75d (10.45, 11.99 and 12.15 us), because `lock` now qualifies over 336 cycles, in which every slip above the run bound crosses two TDC steps at slow, and gear A waits for a balanced window of its decisions before it hands over. The bang-bang bandwidth rose from 4.65, 5.11 and 4.03 MHz because the gear and tracking steps are now taken from both sides of the gear-off frequency. It was 6.51, 6.63 and 5.50 MHz in the CI run of commit 4c93345; gear C and tracking now start from the previous gear's mean integral, which changes the noisy run that the bandwidth is read from, and the acquisition, lock-time and supply-jitter figures moved by less than 1 %.
 
@@ -433,4 +452,4 @@ The figures are from `signoff sim signoff/trisco.toml logic` (the bench has no c
 
 ## What was not run
 
-Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at commit 784f3ee, before the gear enables followed the next state and before gear A's carry. Only the DCO core and coarse bank are drawn, so the area of the other blocks and of the whole IP is not given. Their extraction holds capacitance only, no wire resistance, and the DRC run leaves out the antenna and density rules. The crossings, `make rail`, `make gear-steps`, `make pushing`, `make ref-path`, `make loop` and `make settle` were last run on the schematic DCO. The re-centring trim bank is in the logic and the model, not in the schematics.
+Random jitter and phase noise need the noise budget, which is not built. No figure here is a random-jitter estimate, and the sampler noise in the model is an estimate. Mismatch was run for the sampler only. `make crossings` ran the block benches once at the crossings (see Crossings), but not the loop benches, the model or `make ref-path`. The whole transistor loop runs only as `make loop`, by hand, and was last run at typical on commit 41e747b, on the extracted DCO core and coarse bank with the tank wiring estimate and before the two repairs of gear A's time-out and clipped step, which act only outside gear B. Only the DCO core and coarse bank are drawn, so the area of the other blocks and of the whole IP is not given. Their extraction holds capacitance only, no wire resistance, and the DRC run leaves out the antenna and density rules. The crossings other than the `dco` bench, `make rail`, `make gear-steps`, `make pushing`, `make ref-path` and `make settle` were last run on the schematic DCO. The re-centring trim bank is in the logic and the model, not in the schematics, so the shipped settings leave re-centring off.
