@@ -361,8 +361,8 @@ Review of the third landing
    * - Q8
      - The ``dco`` bench stopped with "timestep too small" at the fast-transistor, slow-passive crossing, and the crossing table predates the drawn cells.
      - medium
-     - Not built yet, apart from the fast corner's stop (see the note on the DCO bench at fast).
-     - Not covered yet (listed).
+     - The stop came from the bench's ideal 33 ps ``early`` edge, which switched the tracking varactors faster than the trapezoidal rule follows their channel charge. The ``dco`` bench now drives ``early`` through the sampler's output gate and its wire, as in the loop (see the note on the DCO bench at fast). The crossing table is not yet run again on the drawn cells.
+     - ``dco`` bench of both configurations at every corner, and by hand at the four crossings on the drawn cells (every range met). ``make crossings`` on the drawn cells is not run yet (listed).
    * - Q9
      - Gear A's step reaches the DCO two reference cycles after its decision, which makes a limit cycle that slips a DCO cycle at slow from any residual above the bound.
      - high
