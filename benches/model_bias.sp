@@ -16,7 +16,8 @@ vtail taild 0 dc 0.6
 xcml cmld vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=45
 vcml vdd cmld dc 0.8
 
-* DAC at midscale with its varactor load, bank drivers on vdrv
+* DAC at midscale into a MIM capacitor in place of the fine varactor, and
+* two bank drivers on vdrv
 xdac vdd 0 0 0 vrefh vrefl vfine vdd 0 dac4
 xvar vfine 0 cap_cmim w=5.7u l=5.7u m=1
 xdrv1 d1 vdd vdrv 0 sg13g2_inv_1

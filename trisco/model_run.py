@@ -8,24 +8,15 @@ import sys
 
 import numpy as np
 
+from trisco import defaults
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BINARY = os.path.join(ROOT, "build", "model", "obj", "Vloop_harness")
 KEEP_TRACES = False
 
-# Register reset values, the settings that ship until trisco.defaults holds them
-RESET_SETTINGS = {"search_en": 1, "recentre_en": 0, "band": 8, "acq": 32, "acq_alpha_shift": 3,
-                  "acq_beta_shift": 2, "ratio": 43, "alpha_a": 3, "alpha_b": 5, "alpha_c": 8, "alpha_t": 9,
-                  "units": 8, "step_a": 3, "integ": 107, "dwell_a": 200, "dwell_b": 200, "dwell_c": 200,
-                  "reversals_a": 16, "reversals_b": 16, "reversals_c": 16, "lock_hold": 336, "lock_run": 32,
-                  "loss_run": 64}
-
 
 def shipped_settings():
     """The settings that the registers reset to and the C driver writes."""
-    try:
-        from trisco import defaults
-    except ImportError:
-        return dict(RESET_SETTINGS)
     return dict(defaults.settings())
 
 
