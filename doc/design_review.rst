@@ -383,3 +383,23 @@ Review of the third landing
      - low
      - In gear A the guard is H2's rule of acting again on a code of two or more.
      - The model's ``harmonic`` case, started 100 MHz either side, which must never raise ``lock`` at the neighbouring harmonic.
+
+Conditions of use
+-----------------
+
+The case below was found after the reviews, in the connection of the IP's blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - No document said what drives ``rstb`` and ``en``, or what ``ref_in`` must not carry.
+     - medium
+     - The datasheet's Ports section states both connections, the divider's reset after power-up and the reference bound.
+     - The datasheet alone.
