@@ -401,5 +401,5 @@ The case below was found after the reviews, in the connection of the IP's blocks
    * - U1
      - No document said what drives ``rstb`` and ``en``, or what ``ref_in`` must not carry.
      - medium
-     - The datasheet's Ports section states both connections, the divider's reset after power-up and the reference bound.
-     - The datasheet alone.
+     - The datasheet's Ports section states both connections, the divider's reset and the reference bound.
+     - Nothing: no netlist joins them yet (listed as ``ip_top``).

@@ -89,7 +89,7 @@ Wall and CPU minutes of each bench at each corner in the clean-clone run of comm
 | `flow` (no corner, 3 threads) | 14.7 / 27.9 | | | 27.9 |
 | Planted faults: `model` again at three corners (`track_unit_wide`), `tdc` (`tdc_short_loads`), `logic` (`irq_clear_all`) | | | | 28.1 |
 
-The benches add up to 167 CPU-minutes (149 for `signoff/trisco.toml` and 19 for `signoff/dco.toml`), and to 195 with the planted faults' reruns, within the 200 that lets CI land within 120 minutes on a 2-core machine; the whole of `.ci/run` took 198 CPU-minutes. The margin is small: the same benches, without the flow, took 207 CPU-minutes in the clean-clone run of commit d738507 and 228 in that of commit ba29f54 on this workplace's machines, so the CPU time that a bench reports grows with the machine and its load. The clean-clone run of commit 7966bb3, which changed only documents, ran on a slower machine here and took 90.8 minutes and 454 CPU-minutes (benches 387, 449 with the faults' reruns), every bench about 2.4 times slower than above, with the same rows met, so on such a machine the budget is missed (listed in `signoff/pending`). The levers used so far: the `loop` bench is the settling run with a behavioural DCO and divider that the specification allows, fitted to seven 5 ns DCO runs; the `cycles` bench runs ten reference cycles from short preset runs; the noise budget's DCO decks load the tank with 20 fF in place of the next stages and run at typical only (about 2 CPU-minutes); the flow runs once, on 3 threads; and the fault that moves a model row reruns only the `model` bench. The wall time, 40 minutes, is over the aim of 30, because the two configurations run one after the other and the flow bench's detailed routing takes 9 of its 15 minutes (listed in `signoff/pending`). Each bench's `minutes` in `signoff/trisco.toml` is at least twice its wall time above.
+The benches add up to 167 CPU-minutes (149 for `signoff/trisco.toml` and 19 for `signoff/dco.toml`), and to 195 with the planted faults' reruns, within the 200 that lets CI land within 120 minutes on a 2-core machine; the whole of `.ci/run` took 198 CPU-minutes. The margin is small: the same benches, without the flow, took 207 CPU-minutes in the clean-clone run of commit d738507 and 228 in that of commit ba29f54 on this workplace's machines, so the CPU time that a bench reports grows with the machine and its load. The clean-clone run of commit 7966bb3, which changed only documents, ran on a slower machine here and took 90.8 minutes and 454 CPU-minutes (benches 387, 449 with the faults' reruns), every bench 2.1 to 2.6 times slower in CPU time than above, with the same rows met, so on such a machine the budget is missed (listed in `signoff/pending`). The levers used so far: the `loop` bench is the settling run with a behavioural DCO and divider that the specification allows, fitted to seven 5 ns DCO runs; the `cycles` bench runs ten reference cycles from short preset runs; the noise budget's DCO decks load the tank with 20 fF in place of the next stages and run at typical only (about 2 CPU-minutes); the flow runs once, on 3 threads; and the fault that moves a model row reruns only the `model` bench. The wall time, 40 minutes, is over the aim of 30, because the two configurations run one after the other and the flow bench's detailed routing takes 9 of its 15 minutes (listed in `signoff/pending`). Each bench's `minutes` in `signoff/trisco.toml` is at least twice its wall time above, but not in the run of commit 7966bb3: there the `flow` bench took 31.1 of its 60 minutes of wall time (62.5 CPU-minutes), so on a busier or 2-core machine it can reach its limit and fail CI (listed in `signoff/pending`); the other benches took at most 38 % of theirs (`cycles` at slow, 22.5 of 60), and the planted faults' reruns 20.5 minutes together, whose walls one by one were not kept.
 
 ## Make targets
 

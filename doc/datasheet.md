@@ -89,9 +89,9 @@ The logic and flow rows have no transistor corner: the logic bench runs RTL, and
 
 The bias is enabled by CTRL.BIAS_EN from the `pclk` domain, so the bias and the reference buffer can run while the loop is disabled.
 
-Inside the IP, the analog block `pll_analog` takes its bias enable `en` from the logic's `bias_en`, and the reset of its divide-by-8, `rstb`, from the IP's reset: `rstb` is low while `presetn` is low. The divide-by-8 is a Johnson counter of four kit flip-flops with an asynchronous reset and no path out of its eight unused states, and flip-flops power up in any state, so the counter must be reset once after power-up. Left in its unused cycle it gives divided edges at the wrong spacing, and the loop cannot lock. Because the reset is asynchronous, it takes effect while the DCO is still stopped, before the bias is enabled.
+Inside the IP, the analog block `pll_analog` takes its bias enable `en` from the logic's `bias_en`, and the reset of its divide-by-8, `rstb`, from the IP's reset: `rstb` is low while `presetn` is low. No netlist of the project joins `pll_analog` and `trisco_logic` yet, so this connection is stated here for the IP's top level and is not simulated as such; every deck that has `en` or `rstb` drives it from a source of its own. The divide-by-8 is a Johnson counter of four kit flip-flops with an asynchronous reset and no path out of its eight unused states, and flip-flops power up in any state, so the counter must be reset once after power-up. Left in its unused cycle it gives divided edges at the wrong spacing, and the loop cannot lock. Because the reset is asynchronous, it takes effect while the DCO is still stopped, before the bias is enabled.
 
-The reference must come from a source whose edges do not follow the ripple on the IP's supply: not, for example, from a CMOS buffer on that supply. Every figure of the reference path here is for a clean source, a square wave through 50 ohm. A 10 MHz movement of the reference edge at the sampler moves the decision instant with it, and when it is large the decisions follow the ripple in runs too long for gear B to count its reversals, so the loop falls back to gear A on time-outs. In the loop model at slow (fast relocks with a 10 MHz ripple on the reference path alone, hand-written slow parameters, recorded in the note "Gears never advance at slow under supply ripple" at commit c38edb2), the loop locked with up to about 2.5 ps peak of movement of the reference edge (6 mV at 0.425 ps/mV) and did not lock from about 3.4 ps (8 mV).
+The reference must come from a source whose edges do not follow the ripple on the IP's supply: not, for example, from a CMOS buffer on that supply. Every figure of the reference path here is for a clean source, a square wave through 50 ohm. A 10 MHz movement of the reference edge at the sampler moves the decision instant with it, and when it is large the decisions follow the ripple in runs too long for gear B to count its reversals, so the loop falls back to gear A on time-outs. In the loop model at slow (fast relocks with a 10 MHz ripple on the reference path alone, hand-written slow parameters, recorded in the note "Gears never advance at slow under supply ripple" at commit c38edb2), the loop locked with up to about 2.5 ps peak of movement of the reference edge (6 mV at 0.425 ps/mV) and did not lock from about 3.4 ps (8 mV). Those runs used the logic of that commit; the gear logic has changed since, and the bound was not run again on the present logic or on the transistors.
 
 ## Operating conditions
 
